@@ -1,0 +1,76 @@
+* quad_mc: troughtrack quadrature divider (quad) at 640 MHz in, 160 MHz out, 0.5 pF a side
+
+*---- Include ------------------------------------------------------------------
+.include ../spice/quad.spice
+
+*---- Options ------------------------------------------------------------------
+.options method=trap
+
+*---- Parameters ---------------------------------------------------------------
+* fclk: the DCO at the top of its range. The clock reaches quad through a tap
+* inverter of 6 inv_u (sizing/tables/unit_cells.csv) into 15 fF of tap wire
+* and 4 fF of the predivider's clock input: a CMOS edge of 57 ps up, 46 ps
+* down (10-90 %) at tt, shaped by the corner as the DCO's own tap is. The tap
+* inverter sits on its own supply so that power_mw is the quad's alone.
+* en is high from the start: the synchroniser and the pair start by themselves.
+.param vdd=1.8
+.param fclk=640e6
+.param tclk={1/fclk}
+.param cout=0.5p
+
+*---- Sources ------------------------------------------------------------------
+Vdd  VDD  0 {vdd}
+Vddt VDDT 0 {vdd}
+Ven  en   0 {vdd}
+Vdrv drv  0 PULSE({vdd} 0 {tclk/4} 30p 30p {tclk/2-30p} {tclk})
+XTP clk drv VDDT VDDT sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 m=6 mult=6  $ tap inverter, 6 inv_u
+XTN clk drv 0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6
+Ctap clk 0 19f                                                         $ tap wire 15 fF + predivider clock 4 fF
+
+*---- DUT ----------------------------------------------------------------------
+Xdut clk en i q VDD 0 quad
+Cli i 0 {cout}
+Clq q 0 {cout}
+
+*---- Measures -----------------------------------------------------------------
+* After 8 ns (the synchroniser and the pair have started), from the first rise
+* of i: its fall and next rise give the duty cycle and the period; the first
+* rise of q after it gives the spacing; 10-90 % edges of both outputs, the
+* slowest printed; supply power over one output period (power_mw, for review).
+* Each measure starts from the one before, so none depends on the state the
+* pair woke in. A measure that finds nothing voids the run. The measures are
+* control-block commands, since each takes its start from the one before.
+
+*---- Control ------------------------------------------------------------------
+.control
+tran 2p 25n
+let vh = 0.5*mean(v(VDD))
+let v10 = 0.2*vh
+let v90 = 1.8*vh
+meas tran t_ir when v(i)=$&vh rise=1 from=8n
+meas tran t_if when v(i)=$&vh fall=1 from=$&t_ir
+meas tran t_ir2 when v(i)=$&vh rise=1 from=$&t_if
+meas tran t_qr when v(q)=$&vh rise=1 from=$&t_ir
+meas tran t_qf when v(q)=$&vh fall=1 from=$&t_qr
+meas tran t_qr2 when v(q)=$&vh rise=1 from=$&t_qf
+let ta = t_ir - 500p
+meas tran tr_i trig v(i) val=$&v10 rise=1 td=$&ta targ v(i) val=$&v90 rise=1 td=$&ta
+meas tran tf_i trig v(i) val=$&v90 fall=1 td=$&ta targ v(i) val=$&v10 fall=1 td=$&ta
+meas tran tr_q trig v(q) val=$&v10 rise=1 td=$&ta targ v(q) val=$&v90 rise=1 td=$&ta
+meas tran tf_q trig v(q) val=$&v90 fall=1 td=$&ta targ v(q) val=$&v10 fall=1 td=$&ta
+meas tran i_vdd avg i(Vdd) from=$&t_ir to=$&t_ir2
+let tout = t_ir2 - t_ir
+let duty_i_pct = 100*(t_if - t_ir)/tout
+let duty_q_pct = 100*(t_qf - t_qr)/(t_qr2 - t_qr)
+let iq_deg = 360*(t_qr - t_ir)/tout
+compose edges values $&tr_i $&tf_i $&tr_q $&tf_q
+let edge_ps = 1e12*vecmax(edges)
+let power_mw = -1e3*i_vdd*2*vh
+echo "duty_i_pct = $&duty_i_pct"
+echo "duty_q_pct = $&duty_q_pct"
+echo "iq_deg = $&iq_deg"
+echo "edge_ps = $&edge_ps"
+echo "power_mw = $&power_mw"
+quit
+.endc
+.end
