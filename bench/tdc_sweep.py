@@ -14,14 +14,16 @@ $SIGNOFF_DIR, one ngspice thread a run, and prints `name = value` figures only.
    quarter cycle from the rises of ph0 and ph4). Each configuration gets
    EDGES ref edges from the generator in bench/tdc/refgen.spice, which places
    every edge on the ring's own phase crossings in the run itself (no
-   prediction of the ring's phase):
-     32 sweep edges, one in an even and one in an odd sixteenth of the cycle
-        after each of the eight phase boundaries, each twice, the second
-        pass one cycle later: sixteen positions a cycle over two cycles (a
-        150 ps 10-90 % ramp, the ref_edge row's limit; see plan());
-     16 boundary edges, 5 ps before and 5 ps after each phase boundary: ref
-        follows the phase's own rising edge shifted by an RC of 5 ps (late)
-        or by its linear extrapolation 2 s - RC(s) (early).
+   prediction of the ring's phase); ref follows the selected phase's own
+   rising edge, shifted in time:
+     32 sweep edges, at the centre of the first (T/32 later) and of the
+        second (3T/32 later) sixteenth of the cycle after each of the eight
+        phase boundaries, each twice, the second pass skipping one cycle:
+        sixteen positions a cycle over two cycles. The shift is a matched
+        lossless line, an exact delay (T from the search);
+     16 boundary edges, 5 ps before and 5 ps after each phase boundary:
+        shifted by an RC of 5 ps (late) or by its linear extrapolation
+        2 s - RC(s) (early).
    Each edge is held high TH after it reaches 80 %, then low TCLR at least;
    the generator arms the next one while its phase is low and fires only on
    a rise that began after it had armed. The time step is at most T/10 of
@@ -42,8 +44,7 @@ $SIGNOFF_DIR, one ngspice thread a run, and prints `name = value` figures only.
    planned number of edges, a boundary edge landed more than
    BOUNDARY_TOL_PS from its mark, or a configuration's sweep left an eighth
    of its two cycles without an edge or a stretch wider than SWEEP_GAP
-   sixteenths (the generator aims at one edge a sixteenth; its timing
-   spreads the edges by up to ~1/2 sixteenth at the top band).
+   sixteenths (the generator aims at one edge a sixteenth).
 
 Figures:
   count_errors      edges whose decoded Phi is more than one TDC step (an
@@ -77,7 +78,6 @@ SEARCH_DWELL_NS = 9.0       # a code, DCO-only search run
 SEARCH_SETTLE_NS = 2.0      # after a code step, before measuring
 SEARCH_TMAX = 40e-12
 EDGE = 50e-12               # code, enable, window edges; ref fall
-TR = 187.5e-12              # sweep ref ramp 0-100 %: 150 ps 10-90 %
 TH = 0.1e-9                 # ref high after it reaches 80 %
 TCLR = 0.2e-9               # ref low before the next edge may arm
 ARM_LEAD = 0.12e-9          # the generator arms this long before the phase rises
@@ -91,7 +91,7 @@ GROUPS = (("f320", "f480", "f640", "top"),)  # the long runs, each at its own ti
 RUN_MINUTES = 30            # a long run's time-out (the entry allows 40)
 RELTOL = 3e-3               # the long run (KLU): counts, not frequencies, are judged
 EDGES = 48                  # a configuration: 32 sweep + 16 boundary
-GEN_LATENCY = 40e-12        # sweep edges: generator's own delay, crossing to timer start
+EDGE_80 = 100e-12           # a tap's rise from VDD/2 to 80 %, at most (plan's margin)
 WINDOW_MARGIN = 1.02        # a configuration's window over its planned length
 BOUNDARY_TOL_PS = 3.0       # a boundary edge within 5 +- this of its crossing
 SWEEP_GAP = 3.0             # sweep: widest untested stretch, sixteenths of a cycle
@@ -204,35 +204,24 @@ def pick_runs(f):
 def plan(T):
     """Edge schedule of one configuration at period T.
 
-    Sweep edges put ref's VDD/2 crossing inside a sixteenth of the cycle: S1
-    in an even sixteenth (the first half of an eighth), S2 in an odd one,
-    each the first that a ramp started after the phase's crossing can reach
-    (the ramp's half-time and the generator's latency come first), at its
-    centre or 15 ps inside its end. Timer delay = that - tr/2 - latency. An edge
-    of kind X frees the generator o_X + th + tclr (+ latch delays) after its
-    phase crossing; the generator must then arm (ARM_LEAD) before the next
-    phase rises, so each kind advances the phase by its own `step` eighths,
-    odd so that eight edges visit all eight phases. Returns the steps (S1,
-    S2, B), the two timer delays and a generous length of the configuration.
+    Sweep edges follow the selected phase delayed by TD1 = T/32 (S1, the
+    centre of the even sixteenth after the phase) or TD2 = 3T/32 (S2, the
+    centre of the odd one); boundary edges by 5 ps. An edge of kind X frees
+    the generator TD_X + EDGE_80 + th + tclr (+ latch delays) after its phase
+    crossing; the generator must then arm (ARM_LEAD), with both the new phase
+    and its shifted copy low (TD_X more, while the line still carries the
+    last phase), before the next phase rises, so each kind advances the phase by its own `step` eighths, odd so
+    that eight edges visit all eight phases. Returns the steps (S1, S2, B),
+    the two delays and a generous length of the configuration (the skip of
+    the second pass is one cycle).
     """
-    lead = GEN_LATENCY + TR / 2 + 10e-12
-    sixteenth = T / 16
-
-    def target(parity):
-        """First point of a sixteenth of this parity that the ramp can reach: its
-        centre, or (if the lead is past the centre) the lead, 15 ps inside."""
-        m = parity
-        while (m + 1) * sixteenth - 15e-12 < max((m + 0.5) * sixteenth, lead):
-            m += 2
-        return max((m + 0.5) * sixteenth, lead)
-    d1 = target(0) - TR / 2 - GEN_LATENCY
-    d2 = target(1) - TR / 2 - GEN_LATENCY
+    td1, td2 = T / 32, 3 * T / 32
     steps = []
-    for o in (d1 + GEN_LATENCY + 0.8 * TR, d2 + GEN_LATENCY + 0.8 * TR, 30e-12):
-        st = math.ceil((o + TH + TCLR + 0.12e-9 + ARM_LEAD + T / 32) / (T / 8))
+    for o in (td1, td2, SHIFT):
+        st = math.ceil((2 * o + EDGE_80 + TH + TCLR + 0.12e-9 + ARM_LEAD + T / 32) / (T / 8))
         steps.append(st + 1 - st % 2)
-    length = 16 * sum(steps) * T / 8 + 3 * T
-    return tuple(steps), d1, d2, length
+    length = 16 * sum(steps) * T / 8 + 4 * T
+    return tuple(steps), td1, td2, length
 
 
 def phase_select(pairs, kind_expr):
@@ -257,7 +246,7 @@ def long_run(run, configs, vdd):
     windows, codes = [], []
     for name, code, fr in configs:
         T = 1 / fr
-        step, d1, d2, length = plan(T)
+        step, td1, td2, length = plan(T)
         if windows:
             codes.append((t_free, code))
             a = t_free + SETTLE_CYCLES * T + 0.5e-9
@@ -265,13 +254,15 @@ def long_run(run, configs, vdd):
             codes.append((0.0, code))
             a = t_free
         windows.append({"a": a, "b": a + length * WINDOW_MARGIN, "T": T, "step": step,
-                        "d1": d1, "d2": d2, "name": name, "code": code, "kind": "cfg"})
+                        "td": (td1, td2), "line": len(windows), "name": name, "code": code,
+                        "kind": "cfg"})
         t_free = windows[-1]["b"] + 0.2e-9
         if name == HOLD_AFTER and code[1] == FINE_FULL:
             # one edge held HOLD high and HOLD low: its window closes while it is high
             a = windows[-1]["b"] + 1e-9
-            windows.append({"a": a, "b": a + 2 * T + 3e-9, "T": T, "step": step, "d1": d1,
-                            "d2": d2, "name": name, "code": code, "kind": "hold"})
+            windows.append({"a": a, "b": a + 2 * T + 3e-9, "T": T, "step": step,
+                            "td": (td1, td2), "line": windows[-1]["line"], "name": name,
+                            "code": code, "kind": "hold"})
             t_free = a + 2 * T + 2 * HOLD + 1e-9
     t = t_free
     t_end = t
@@ -299,9 +290,6 @@ def long_run(run, configs, vdd):
         crst += [(w["a"] - 0.3e-9, 1), (w["a"] - 0.3e-9 + EDGE, 0),
                  (w["b"] + 0.1e-9, 0), (w["b"] + 0.1e-9 + EDGE, 1)]
     lines += [pwl("gen_en", "gen_en", en), pwl("crst", "crst", crst),
-              pwl("d1", "d1", per_window(lambda w: w["d1"] * 1e9)),
-              pwl("d2", "d2", per_window(lambda w: w["d2"] * 1e9)),
-              pwl("tcyc", "tcyc", per_window(lambda w: w["T"] * 1e9)),
               pwl("th", "th", per_window(lambda w: (HOLD if w["kind"] == "hold" else TH) * 1e9, TH * 1e9)),
               pwl("tclr", "tclr", per_window(lambda w: (HOLD if w["kind"] == "hold" else TCLR) * 1e9,
                                              TCLR * 1e9))]
@@ -315,17 +303,28 @@ def long_run(run, configs, vdd):
     # edge counter, stepped at the rise of the clear
     lines += ["Bcc cc 0 V = {rg_sg(v(cl)-0.85)}",
               "Xcnt cc crst " + " ".join(f"cb{j}" for j in range(6)) + " 0 tdc_cnt6"]
-    # phase selection and edge kinds: counter 0-31 sweep, 32-39 boundary -5 ps,
-    # 40-47 boundary +5 ps, 48 stop; phase k = step * (count mod 8); the first
-    # edge of the second sweep pass (count 16) waits one cycle more
+    # phase selection and edge kinds: counter 0-31 sweep (S1 if bit 3 is 0,
+    # else S2), 32-39 boundary -5 ps, 40-47 boundary +5 ps, 48 stop; phase
+    # k = step * (count mod 8); the first edge of the second sweep pass
+    # (count 16) skips one rise of its phase
     first16 = "*".join(["(1-v(cb0))", "(1-v(cb1))", "(1-v(cb2))", "(1-v(cb3))", "v(cb4)", "(1-v(cb5))"])
     lines += ["Bs0 s0 0 V = {" + " + ".join(f"v(sel{k})*v(ph{k})" for k in range(8)) + "}",
-              f"Rd5 s0 d5 {SHIFT / 1e-15:.0f}", "Cd5 d5 0 1f",
-              "Bsb sb 0 V = {v(cb3)*v(d5) + (1-v(cb3))*(2*v(s0)-v(d5))}",
-              "BisS isS 0 V = {1-v(cb5)}",
-              "BisB isB 0 V = {v(cb5)*(1-v(cb4))}",
-              f"Bdly dly 0 V = {{v(d1) + v(cb3)*(v(d2)-v(d1)) + {first16}*v(tcyc)}}",
-              f"Xgen s0 sb ini gen_en isS isB dly th tclr ref cl 0 tdc_refgen vdd={vdd} tr={TR:.4e}",
+              f"Rd5 s0 d5 {SHIFT / 1e-15:.0f}", "Cd5 d5 0 1f"]
+    # sweep shifts: a matched lossless line a configuration and kind (output =
+    # input delayed by TD exactly), chosen by the window selectors lw<i>
+    sweep = []
+    for w in windows:
+        if w["kind"] != "cfg":
+            continue
+        i = w["line"]
+        for j, td in enumerate(w["td"]):
+            lines += [f"Tl{i}k{j} s0 0 l{i}k{j} 0 Z0=50 TD={td:.6e} rel=10 abs=10", f"Rl{i}k{j} l{i}k{j} 0 50"]
+        lines.append(pwl(f"lw{i}", f"lw{i}", per_window(lambda w2, i=i: 1.0 if w2["line"] == i else 0.0)))
+        sweep.append(f"v(lw{i})*((1-v(cb3))*v(l{i}k0) + v(cb3)*v(l{i}k1))")
+    lines += ["Bsw sw 0 V = {" + " + ".join(sweep) + "}",
+              "Bsb sb 0 V = {(1-v(cb5))*v(sw) + v(cb5)*(1-v(cb4))*(v(cb3)*v(d5) + (1-v(cb3))*(2*v(s0)-v(d5)))}",
+              f"Bskip skip 0 V = {{{first16}}}",
+              f"Xgen s0 sb ini gen_en skip th tclr ref cl 0 tdc_refgen vdd={vdd}",
               f"Xrst ph1 ph2 ini rst_en rst_n 0 tdc_rstgen vdd={vdd}"]
     lines += ["*---- DUT",
               "Xdco " + " ".join(PORTS_DCO) + " vdd_dco 0 dco",

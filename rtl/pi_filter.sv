@@ -24,7 +24,7 @@
 //   even when I[n] is clamped, and needs no wait for the integrator's clamp.
 // Sums of registered and static values (the bases, Ki + Kp) have a whole cycle.
 // Estimated at the slow corner this path still needs about twice the half cycle:
-// docs/failures/logic.md.
+// docs/failures.md.
 //
 // Until a first Phi has been registered after reset, dPhi is undefined and the
 // integrator holds.

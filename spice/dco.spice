@@ -25,7 +25,7 @@
 * They must grow with the band: with the always-on pair alone (4 % of the
 * drive at band 31) the a/b sides realigned over 20 cycles after every code
 * step, and the ring fell into the common-mode latch at band 31, fine 1023
-* (docs/failures/dco.md).
+* (docs/failures.md).
 *
 * Code map, tt (bench/dco_tune.py through `signoff sim ... dco_tune --corner tt`,
 * 2026-12-20; ss_hot and ff_cold in the datasheet rows):
@@ -40,7 +40,7 @@
 * to four units on a node, whose worth then moved with the band by about 2 LSB
 * against the all-node bits. Bits 0 and 1 are the unit with one current device
 * and longer data/enable devices, trimmed by measurement (beside them); bit 0
-* is +1 LSB at band 0 and about -2 LSB at band 31 (docs/failures/dco.md).
+* is +1 LSB at band 0 and about -2 LSB at band 31 (docs/failures.md).
 *
 * Node capacitance: charge a cycle / VDD / 8 at the 640 MHz code is 256-270 fF
 * (dco_tune node_cap_ff, all corners; it includes each tap's 18 fF output load
@@ -53,7 +53,7 @@
 *
 * Multipliers: each size is on the kit device line (m={n}); an `m` on the
 * instance of an own subcircuit is not applied reliably by ngspice 45 here
-* (docs/failures/dco.md), so units are counted with the parameter n.
+* (docs/failures.md), so units are counted with the parameter n.
 
 * ---------------------------------------------------------------- coarse unit
 * n units of tri_u in parallel: data devices at the output, enables at the rails.

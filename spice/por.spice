@@ -13,7 +13,7 @@
 * process shifts partly cancel: the trip moves 1.27-1.38 V over the three.
 * RPU is a resistor, not a pfet: a current with no threshold, so at a low VDD
 * it always beats MND's leakage (a pfet pull-up lost to it at 0.53 V, ss_hot:
-* docs/failures/quad.md).
+* docs/failures.md).
 * When s falls, MPH shorts R1b: k rises to 0.56, d rises, MND pulls harder and
 * s snaps; the same step is the hysteresis (falling trip ~0.13 V lower).
 * Delay: det charges Cd through Rd; por_n rises when c passes the first

@@ -21,7 +21,7 @@
 *   has two pull-ups and two pull-downs in its path and a P/N skew (sf, fs)
 *   largely cancels between them. The slave gate is 4x minimum in both devices
 *   so that s1 rises (a high through the gate) about as fast as it falls; at
-*   2x the falling output lagged by 36 ps at tt (docs/failures/quad.md).
+*   2x the falling output lagged by 36 ps at tt (docs/failures.md).
 * - the stages taper by ~4 (sizing/tables/cell_delay.csv: inv_u FO4 77 ps at
 *   tt, 105 ps at ss_hot) so consecutive stages have like delays, which that
 *   cancellation needs.

@@ -11,7 +11,7 @@
 * device's strength against the input stack: at l = 10 it is ~1/20 of the input
 * devices' drive (sizing/tables/fet_n_tt.csv, I_D/W at l = 10 against l = 0.5),
 * which gives 145-200 mV over the corners; at l = 1 it was 0.5 V
-* (docs/failures/quad.md). The input devices are l = 0.5 so that the crowbar
+* (docs/failures.md). The input devices are l = 0.5 so that the crowbar
 * current while a 2 ns edge crosses the window stays ~10 uA (fet_n_tt.csv:
 * 17 uA/um at V_GS = 0.9 V, l = 0.5), most of this block's power.
 * The chain uses inv_u (sizing/tables/unit_cells.csv: nfet 0.42/0.15, pfet

@@ -50,8 +50,8 @@ REF_EDGE = 2e-9          # ... and takes this long
 # -0.5 % from 25 ps to 50 ps), so the code found 2 % below target must be
 # found at the step the whole deck runs at. With the decks' chgtol both run at
 # their 50 ps limit through the ring's cycle. (Before it, the whole deck's other
-# blocks cut its steps, and the DCO deck needed 45 ps to match: docs/failures/
-# loop.md.) The loop's error is measured on the same simulated edges that the
+# blocks cut its steps, and the DCO deck needed 45 ps to match: docs/failures.md,
+# section "Closed loop".) The loop's error is measured on the same simulated edges that the
 # loop locks, so it does not rest on that bias. 50 ps is 31 points a cycle at
 # 640 MHz.
 TMAX_DCO = 50e-12

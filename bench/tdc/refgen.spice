@@ -1,14 +1,16 @@
 * Reference-edge generator of bench/tdc_sweep.py: behavioural, bench only.
 *
 * It places each ref edge on the ring's own phase crossings in the same run,
-* so no edge depends on a prediction of the ring's phase:
-*   boundary edges follow the selected phase's own rising edge, shifted by an
-*     RC of 5 ps: sb = d5 (5 ps late) or 2 s0 - d5 (5 ps early, a linear
-*     extrapolation); the deck forms sb, this block follows it, then holds;
-*   sweep edges start a 0-100 % ramp of length tr a timer delay dly after the
-*     selected phase crosses VDD/2.
-* A counter of edges (tdc_cnt6, below) selects the phase and the kind of each
-* edge; it steps at the rise of the clear, while ref is held low.
+* so no edge depends on a prediction of the ring's phase. The deck forms sb,
+* the waveform this block follows: the selected phase s0 shifted in time,
+*   boundary edges: by an RC of 5 ps, sb = d5 (5 ps late) or 2 s0 - d5
+*     (5 ps early, a linear extrapolation);
+*   sweep edges: by a matched lossless line, an exact delay of T/32 or 3T/32
+*     (the centre of the first or second sixteenth after the phase).
+* ref follows sb's rise, so its VDD/2 crossing is sb's, then holds high for th
+* after it reaches 80 % and is cleared low for tclr. A counter of edges
+* (tdc_cnt6, below) selects the phase and the kind of each edge; it steps at
+* the rise of the clear, while ref is held low.
 *
 * State is held on 1 pF nodes (1 G to VSS keeps the operating point regular;
 * the size lets the time-step control see them) charged by behavioural
@@ -17,31 +19,32 @@
 * timer against its threshold. A latch x follows max(set, x > 0.5) * (1 - reset)
 * with a 40 ps time constant: bistable, no state between. ini (1 at the start
 * of the run) resets everything.
-*   a   armed: set while the selected phase s0 is low
-*   a2  armed and settled: set while a is set and s0 is still low, so an edge
-*       is only ever followed or timed from a rise that began after both
-*       latches had settled (if s0 rises first, a2 waits for the next cycle)
-*   h   boundary edge latched high (ref holds after the phase falls again)
-*   l1  sweep edge: the phase has crossed VDD/2; tm counts from then
-*   r   sweep ramp, 1/tr a ns from tm = dly (+25 ps)
-*   f   ref has reached 90 %; ht counts the hold time th from then
+*   a   armed: set while both s0 and sb are low
+*   a2  armed and settled: set while a is set and both are still low, so an
+*       edge only ever follows a rise of sb that began after both latches had
+*       settled (if sb rises first, a2 waits for the next cycle)
+*   k1, k2  skip (skip = 1): k1 latches at the first rise of sb after a2,
+*       k2 once sb is low again; the edge then follows the next rise, one
+*       cycle later
+*   h   edge latched high (ref holds after sb falls again)
+*   f   ref has reached 80 %; ht counts the hold time th from then
 *   cl  clear: ref low for tclr (tc counts it); every other latch and timer
 *       sees c, its logical form, so no reset starts before cl has latched
 *
-* Ports: s0 sb (V) ini en isS isB dly th tclr (0..1 logic / ns) ref cl VSS
-* Parameters: vdd, tr (ramp 0-100 %, s)
+* Ports: s0 sb (V) ini en skip th tclr (0..1 logic / ns) ref cl VSS
+* Parameter: vdd
 .func rg_sg(x) {1/(1+exp(-max(min(x/0.03,40),-40)))}
 .func rg_t(x) {1/(1+exp(-max(min(x/0.004,40),-40)))}
 .func rg_b(x) {min(max(x,0),1)}
 .func rg_latch(x, set, rst) {rg_b(max(set, rg_sg(x-0.5)))*(1-rg_b(rst)) - x}
 
-.subckt tdc_refgen s0 sb ini en isS isB dly th tclr ref cl VSS vdd=1.8 tr=187.5p
+.subckt tdc_refgen s0 sb ini en skip th tclr ref cl VSS vdd=1.8
 .param ck={1p/40p}
 Bn0 n0 VSS V = {min(max(v(s0,VSS)/vdd,0),1)}
 Bnb nb VSS V = {min(max(v(sb,VSS)/vdd,0),1)}
 Brs rs VSS V = {rg_b(v(c,VSS)+v(ini,VSS))}
 * armed
-Bg g VSS V = {rg_sg(0.15-v(n0,VSS))}
+Bg g VSS V = {rg_sg(0.15-max(v(n0,VSS),v(nb,VSS)))}
 Ba VSS a I = {ck*rg_latch(v(a,VSS), v(g,VSS), v(rs,VSS)+1-rg_b(v(en,VSS)))}
 Ca a VSS 1p
 Ra a VSS 1G
@@ -49,22 +52,20 @@ Ba2 VSS a2 I = {ck*rg_latch(v(a2,VSS), rg_sg(v(a,VSS)-0.75)*v(g,VSS), v(rs,VSS)+
 Ca2 a2 VSS 1p
 Ra2 a2 VSS 1G
 Baa aa VSS V = {rg_sg(v(a2,VSS)-0.75)}
-* boundary edge: follow sb, then hold
-Bh VSS h I = {ck*rg_latch(v(h,VSS), rg_sg(v(aa,VSS)*rg_b(v(isB,VSS))*v(nb,VSS)-0.8), v(rs,VSS))}
+* skip one rise of sb
+Bk1 VSS k1 I = {ck*rg_latch(v(k1,VSS), rg_sg(v(aa,VSS)*rg_b(v(skip,VSS))*v(nb,VSS)-0.8), v(rs,VSS))}
+Ck1 k1 VSS 1p
+Rk1 k1 VSS 1G
+Bk2 VSS k2 I = {ck*rg_latch(v(k2,VSS), rg_sg(v(k1,VSS)-0.75)*rg_sg(0.15-v(nb,VSS)), v(rs,VSS))}
+Ck2 k2 VSS 1p
+Rk2 k2 VSS 1G
+Bab ab VSS V = {v(aa,VSS)*(1-rg_b(v(skip,VSS))) + rg_b(v(skip,VSS))*rg_sg(v(k2,VSS)-0.75)}
+* follow sb, then hold
+Bh VSS h I = {ck*rg_latch(v(h,VSS), rg_sg(v(ab,VSS)*v(nb,VSS)-0.8), v(rs,VSS))}
 Ch h VSS 1p
 Rh h VSS 1G
-* sweep edge: latch the crossing, time dly, ramp
-Bl1 VSS l1 I = {ck*rg_latch(v(l1,VSS), rg_sg(v(aa,VSS)*rg_b(v(isS,VSS))*v(n0,VSS)-0.5), v(rs,VSS))}
-Cl1 l1 VSS 1p
-Rl1 l1 VSS 1G
-Btm VSS tm I = {1p*1e9*rg_sg(v(l1,VSS)-0.5)*(1-v(rs,VSS)) - ck*v(rs,VSS)*v(tm,VSS)}
-Ctm tm VSS 1p
-Rtm tm VSS 1G
-Br VSS r I = {1p/tr*rg_sg(v(l1,VSS)-0.5)*rg_t(v(tm,VSS)-v(dly,VSS)-0.025)*rg_sg(1.04-v(r,VSS))*(1-v(rs,VSS)) - ck*v(rs,VSS)*v(r,VSS)}
-Cr r VSS 1p
-Rr r VSS 1G
 * the edge
-Bref ref VSS V = {vdd*(1-v(c,VSS))*max(max(v(aa,VSS)*rg_b(v(isB,VSS))*v(nb,VSS), rg_b(v(h,VSS))), rg_b(v(r,VSS)))}
+Bref ref VSS V = {vdd*(1-v(c,VSS))*max(v(ab,VSS)*v(nb,VSS), rg_b(v(h,VSS)))}
 * hold, then clear
 Bf VSS f I = {ck*rg_latch(v(f,VSS), rg_sg(v(ref,VSS)/vdd-0.8), v(rs,VSS))}
 Cf f VSS 1p

@@ -2,7 +2,7 @@
 manual -> fallback hand-over, and closed loops against an ideal DCO and TDC."""
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from dco import F_REF, T_REF, dco_freq, f_zero_for
 from model.phase import decode, sample
@@ -81,6 +81,31 @@ async def reset_values_and_manual(dut):
         await edge(dut)
         assert (int(dut.band.value), int(dut.fine.value)) == (band, fine)
         assert int(dut.u_pi.integ_q.value) == fine * 256 and int(dut.quad_en.value) == 1
+
+
+@cocotb.test()
+async def capture_falling_edge(dut):
+    """R8: tdc_q is captured on the falling edge of ref_clk, not on the rising edge
+    whose sample it is. A word that changes just after a rising edge (as the
+    samplers settle, ~0.5 ns) is the one taken; one that changes just after the
+    falling edge is not."""
+    await start(dut)
+    for _ in range(3):
+        await edge(dut)
+    first, second = sample(100.3), sample(340.6)
+    await RisingEdge(dut.ref_clk)
+    dut.tdc_q.value = first                  # settles 0.5 ns after the rising edge
+    await Timer(500, "ps")
+    await FallingEdge(dut.ref_clk)
+    await Timer(100, "ps")
+    assert int(dut.q_cap.value) == first
+    dut.tdc_q.value = second                 # changes after the falling edge
+    await RisingEdge(dut.ref_clk)
+    await Timer(100, "ps")
+    assert int(dut.q_cap.value) == first     # the rising edge took nothing
+    await FallingEdge(dut.ref_clk)
+    await Timer(100, "ps")
+    assert int(dut.q_cap.value) == second
 
 
 @cocotb.test()

@@ -58,7 +58,9 @@ most H: the guardband in fallback, 0.5 % in adaptive.
 At ff_cold, fallback, N = 8 and gb = 15/128, the DCO must run at 282 MHz with
 the fine code outside the watchdog's end zone (1/16 of the range). The DCO's
 floor is designed for it (`spice/dco.spice`; the project's own row
-`fallback_floor` in `signoff/troughtrack.toml` holds `dco_tune.fmin_mhz`).
+`fallback_floor` in `signoff/troughtrack.toml` asks of `dco_tune`'s
+`floor_headroom_codes`, the fine codes of band 0 that lie below 282.5 MHz, at
+least 64: the end zone is 1/16 of 1024 codes).
 Test still to come with the sequencer: fallback lock at N = 8, gb = 15/128, at
 ff_cold in the model.
 

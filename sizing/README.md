@@ -123,15 +123,5 @@ ring (no extraction) runs 2.28 GHz at tt; 5 of 40 gives 291 MHz, a 7.8:1 span.
 
 ## Failures met
 
-- Unit ring with a cross-coupled inverter of L = 1 µm (to make it ≈ 0.25 of the
-  unit's drive): 277 MHz at tt, its ≈ 12 fF gate outweighing the 10 fF wire.
-  Cause: a long cc device's gate area. Fix: 0.42/0.5 µm on both sides (≈ 3.6 fF).
-- Input capacitance first came out 1.4–2.2 fF scattered over fan-out for the
-  same cell. Cause: the charge integral subtracted the current's last sample as
-  DC, and trap integration rings on a voltage source's current. Fix: plain
-  integral (the gate draws no DC); the input charge is then the same at every
-  fan-out (1.84 fF for inv_u, as it must be over a complete edge).
-- Disabled fine-unit output capacitance came out non-monotonic in L (5–7 fF).
-  Cause: the same DC subtraction over a window in which the long channel was
-  still charging. Fix: plain integrals over two stated windows (0.78 ns, a half
-  period at 640 MHz, and 2.9 ns).
+The failures met while writing these sweeps are in `docs/failures.md`,
+section "Sizing sweeps".

@@ -1,0 +1,481 @@
+# Design failures
+
+One short note a failure met while designing troughtrack: its symptom, cause and fix.
+Each section keeps the notes of one block in the order they were met; the runs
+named are `signoff sim signoff/troughtrack.toml BENCH --corner CORNER` or hand
+runs of the same decks in a scratch folder, at tt unless a note says otherwise.
+
+## DCO (spice/dco.spice, bench/dco_tune.py)
+
+Each note: symptom, cause, fix. Runs are hand runs in /tmp/dco at tt unless
+said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
+
+### 1. Instance `m` on an own subcircuit was ignored
+- Symptom: the first functional dco.spice (with `XA ... dco_tri m=7` and
+  `m=2..16` on the coarse bits) ran, but a changed copy ran at 91 MHz instead
+  of about 200 MHz. A DC check of one half-stage gave 53 µA of pull-up where
+  7 units give 368 µA; `X... dco_tri m=7` at top level gave the current of one
+  unit for m = 1, 3 and 7.
+- Cause: ngspice 45 here does not reliably apply `m` on the instance line of a
+  subcircuit that wraps kit devices (it was honoured in one netlist and not in
+  another with the same subcircuit). `m` on the kit device line itself is
+  always applied.
+- Fix: every multiplier is a subcircuit parameter `n` passed down as `m={n}` on
+  the `sky130_fd_pr__*` lines (checked: n = 1, 3, 7, 16 give 1, 3, 7, 16 times
+  the unit current, with and without signoff's .spiceinit). The first
+  functional file (landed for the TDC and loop decks) had this fault; its
+  frequencies are void. Anyone who measured the DCO before the fix must
+  measure again. This belongs in tool-notes (ngspice).
+
+### 2. A subcircuit parameter named `ln`
+- Symptom: `Formula() error ... l=ln`, run aborted.
+- Cause: `ln` is ngspice's natural-log function.
+- Fix: renamed (later removed).
+
+### 3. Common-mode latch after a short `en` low
+- Symptom: start from the common-mode latch state (a_k = b_k) with `en` low for
+  0.2 ns: the ring stayed latched (a0 = b0 = 1.68 V) for 8 ns.
+- Cause: the circuit is symmetric in a and b; only the stop logic breaks the
+  symmetry, and with reset devices on two nodes it needs ~4 ns to act.
+- Fix: reset devices on all eight nodes (nfet on a0 a2 b1 b3, pfet on b0 b2 a1
+  a3, all drivers off while `en` is low); the stop state is reached in < 2 ns.
+  The bench holds `en` low for 2 ns after setting the start state (the logic
+  holds it low for at least one 25 ns reference cycle).
+
+### 4. Weak cross-coupling at the top bands
+- Symptom: (a) at band 31 the ring fell into the common-mode latch when the
+  fine code stepped 512 -> 1023 (ph0 stuck at 1.0-1.8 V); (b) after `en` and
+  after each code step the frequency crept by 0.1-0.3 % over 20-25 cycles
+  (τ ≈ 6 ns at band 31), also with every fine unit removed.
+- Cause: one always-on cross-coupled pair sized for <= 20 % of the band-0
+  drive is only 4 % of the drive at band 31; the a and b sides realign slowly
+  and a disturbance can tip the ring into the even common-mode loop.
+- Fix: tristate cross-coupled pairs enabled with band bits 3 and 4 (1 and 3
+  units), so the pair is 14-20 % of the enabled drive at every band. The
+  creep is gone (flat to 0.001 % from the 3rd cycle at band 31), band 31 fine
+  1023 runs.
+
+### 5. Long-channel fine devices act as charge buckets
+- Symptom: fine bits with longer current devices were not weaker: one unit
+  with 0.42/12 gave 0.316 MHz, with 0.42/7.2 0.267 MHz, with 0.42/10.4 (one
+  stage) about 4x the wanted 1 LSB; the weights also grew with frequency
+  (bit 5: 3.3 MHz at band 0, 6.1 MHz at band 31) and the LSBs settled over
+  several cycles after a code step.
+- Cause: at these frequencies the unit's worth is mostly the charge its long
+  device's channel takes from the ring node through the data and enable
+  devices each cycle, not its DC current; a longer channel is a larger bucket.
+- Fix: weights by replication only: bits 2..9 use one identical unit
+  (0.42/0.15 data and enable, two 0.42/7.2 current devices) on 1..128 node
+  slots; bits 0 and 1 use one current device and longer data/enable devices
+  (l 2.0 and 0.36), trimmed by measurement.
+
+### 6. Fine current devices gated by `en`
+- Symptom: ring started 40 ns after `en` (band 31).
+- Cause: the long devices' gates (about 25 pF in all) were put on `eni` to stop
+  the fine bank with `en`; the `en` buffer took 40 ns to charge them.
+- Fix: long-device gates back at VDD (ungated); each fine bit's enable is
+  gated by `en` in its own NAND, as the band bits are.
+
+### 7. One-stage LSB bank
+- Symptom: with bits 0..4 on both sides of one stage (up to 3.9 units on one
+  node), the carries differed by about 2 LSB between the lowest and the
+  highest band (analysis of the measured bit weights, band 0 and 31).
+- Cause: the worth of current concentrated on one node falls as 1/I_node is
+  convex (up to 7 % less at band 0, 1.4 % at band 31).
+- Fix: bits 2, 3, 4 are one unit on 1, 2 and 4 different nodes, bits 0 and 1
+  share the eighth node: at most one unit a node. Phase error stays below
+  one unit's share of a half-stage (about 2.5 % of T/8).
+
+### 8. Sweep benches too slow, first code unsettled
+- Symptom: the band sweep ran 8 minutes without finishing; the same code
+  measured at the start and the end of a run differed by 0.15 %.
+- Cause: the maximum time step was set by the fastest code of the run (330
+  steps a cycle at band 0); the first code was measured while the ring was
+  still starting.
+- Fix: maximum step T/15 of the fastest code with trap's own step control
+  (reltol 1e-4 for fine steps, 3e-4 for bands: reltol 1e-3 moved carries by
+  0.1 %); 8 ns of warm-up before the first code; 1.5 cycles (>= 2 ns) of
+  settling after each step.
+
+### 9. Sub-unit fine bits 0 and 1 depend on the band
+- Symptom: bit 0 built as the fine unit with one current device and 1.5-2.0 µm
+  data and enable devices was +1 LSB at band 0 but -0.15 to -0.43 MHz (a
+  wrong-sign step, -2 to -3 LSB) at band 31 (`dco_tune` ss_hot: fine_step_pct
+  0.1075 from the 1 -> 2 step at band 31). With 1.2-1.3 µm it was positive at
+  band 31 but 1.4-1.6 LSB at band 0 (tt 0.079 %, ss_hot 0.103 %).
+- Cause: the long data device's own channel charge is switched on the ring
+  node when the unit is enabled; at the top band that load outweighs the
+  unit's current. A weaker unit than about half the fine unit cannot be made
+  of minimum-width devices without a long device somewhere (the weight floor
+  of one 0.42/7.2 current device with minimum data/enable is 0.56 unit).
+- Fix (compromise): data/enable l 1.7 (bit 0) and 0.55 (bit 1), trimmed at
+  ss_hot band 0, the corner and band where the LSB is the largest share of
+  the period. Bit 0 stays about -2 LSB at band 31 (-0.03 % of the period, a
+  wrong-sign step of a third of the row's limit); it is counted in
+  `fine_nonmonotonic`. A clean bit 0 needs a unit a quarter of the fine unit,
+  i.e. a fine unit four times larger and four times the all-node fine
+  capacitance, which the node budget does not allow.
+
+### 10. Bench time near the 15-minute limit
+- Symptom: `dco_tune` took 797-870 s a corner (ff_cold, tt, ss_hot; load
+  average about 5 on the 8-core machine).
+- Cause: about 530 kit devices, 10-14 ms a time point at reltol 1e-4.
+- Fix: band sweep on one period a code after one period of settling (its
+  figures need 0.1 %, the code-repeat check shows 0.005 %); start windows of
+  5 ns at bands 15 and 31 (20 ns only when that fails) at reltol 3e-4 (the
+  start runs size the sweeps and judge the mode, neither needs 1e-4); fine
+  steps settle 2 cycles (>= 2 ns) and are measured over 3. Final runs: 638 s
+  (tt), 695 s (ss_hot), 709 s (ff_cold), load average 3-5.
+
+## Predivider, TDC and their bench (spice/prediv.spice, spice/tdc.spice, bench/tdc_sweep.py)
+
+Each note: symptom, cause, fix. Hand runs in a scratch folder at tt unless
+said; ideal 8-phase taps (pulse sources through tap-like inverters, 15 fF) for
+the prediv notes, the real `dco` for the bench notes.
+
+### prediv: counter A settled too late (first cut)
+- Symptom: the last A bit settled 0.48 T after ph0 at 1.25 GHz tt and 0.47 T at
+  1.5 GHz ff_cold, against 0.4 T; 829 uW at 1.25 GHz.
+- Cause: three delays in series: a unit-inverter clock buffer (~120 ps to the
+  flops), the TSPC's third stage, and an output inverter driving ~24 fF of
+  carry logic, register B and the sampler.
+- Fix: the flop's output is its third-stage node (q = not d; each flop takes
+  the complement of its next state), the complement comes from a unit
+  inverter that is also the keeper's forward half; 2x input inverter and 4x
+  clock driver; evaluate and stage-3 stacks at 2x unit (1.68 um was slower and
+  drew 20 % more). A settles in 0.29 T at 1.25 GHz tt, 0.28 T at 1.5 GHz
+  ff_cold, 369 uW at 640 MHz tt.
+
+### prediv: clear gave A = 63
+- Symptom: with the output taken from the third-stage node, the first clear
+  (y discharged, precharge blocked) set every bit to 1.
+- Cause: y low turns the stage-3 pull-up on; q is that node now.
+- Fix: the clear holds x low (MNRX, with MPRX opening stage 1's pull-up), y
+  high (MPRY) and q low (MNRQ); nothing fights. Checked at both clock levels,
+  with the clock stopped high and low, and released at either level.
+
+### bench: phases predicted from a DCO-only replay drifted
+- Symptom: boundary windows planned from a replay of the ring alone missed by
+  0.28 ns growing to 1.3 ns over 150 ns at ~490 MHz; edges doubled.
+- Cause: the simulated ring period depends on the time step by ~0.5-1 % at
+  T/15 (T/70 is still 0.1 % off T/175); the long run, with its extra
+  time points, ran 0.8 % faster than the replay, with +-3 ps of step noise a
+  cycle.
+- Fix: no prediction at all: a behavioural generator (bench/tdc/refgen.spice)
+  places every edge on the run's own phase crossings.
+
+### bench: XSPICE counter cost
+- Symptom: one adc_bridge/dac_bridge pair on a ring phase doubled the accepted
+  time points (1180 vs 531 in 30 ns) and multiplied rejected ones by 27.
+- Fix: the generator's counter is analog behavioural (master-slave bistable
+  latches); cost of the generator then equal to a plain PWL ref (66 s both).
+
+### bench: behavioural latches stuck between states
+- Symptom: the generator stopped after one to three edges; latch nodes sat at
+  0.4-0.9.
+- Cause: (a) with 10 fF state nodes the time-step control ignored them (the
+  charge is below chgtol), so 120 ps steps skipped the counter's transfer and
+  it counted two per edge; (b) latch forms with no restoring term held any
+  value between 0 and 1; (c) the clear's own reset (via its logical form)
+  removed its set condition before it latched, and its timer stopped at the
+  threshold.
+- Fix: 1 pF state nodes; every latch follows max(set, x > 0.5)(1 - reset)
+  (bistable); resets act on the clear's latched form (cl > 0.85) and its
+  timer runs on cl > 0.5; sharp steps only for timers against thresholds.
+
+### bench: over its 15-minute budget at ff_cold
+- Symptom: the long run timed out (14 min) at ff_cold three times; ~1.6 s a
+  simulated ns for dco + prediv + tdc (1100 MOSFETs) on a shared machine,
+  ~1.1 s at tt; 40-45 s a run only to expand the netlist.
+- Cause: edges spaced by the ring's eighths with wide margins (1.3-1.9 ns an
+  edge), idle window margins and settling, two runs (two expansions), and the
+  installed ngspice solving with SPARSE unless told.
+- Fix: one long run for all eight configurations; each edge kind its own
+  phase step; sweep positions at the first sixteenth a ramp can reach;
+  arming on the selected phase alone (a second latch waits for a rise that
+  began after arming) instead of a guard of T/8; ref held 0.1 ns after 80 %
+  and read before the next rise; reltol 3e-3 and `.options klu` (12 % faster
+  than SPARSE on this deck).
+
+### bench: sweep edges bunched; the sweep left sixteenths untested
+- Symptom: `tdc_sweep` at tt and ss_hot (signoff sim, 2026-12-20) failed its
+  own coverage check: at 640 MHz and the top band the sweep reached 29 of the
+  32 sixteenths of two cycles (tt) and 15 of the 16 eighths (ss_hot). In the
+  ss_hot run, edges planned at one and the same delay after their phase came
+  50 to 185 ps after it; the phases themselves were even to 0.03 of an eighth.
+- Cause: the sweep edges were timed by the generator's behavioural timer (a
+  latch on the phase crossing, a 1 V/ns integrator, a ramp started at a
+  threshold), whose latency followed the time step (up to 80 ps) and the
+  latches' 40 ps constants; a late re-arm also pushed some edges a cycle on,
+  so the two cycles were filled unevenly.
+- Fix: no timer. The sweep edges follow the selected phase's own rise through
+  a matched lossless line (an exact delay of T/32 or 3T/32, one line a
+  configuration and kind), as the boundary edges follow it through 5 ps of
+  RC; the second pass skips one rise of its phase by two latches, not by a
+  timed cycle. A top-band check at ss_hot put every edge within 0.13 of a
+  sixteenth of its mark (widest gap 1.30 sixteenths, 96 edges, no count
+  error; hand run of the bench's own functions, 2026-12-20).
+
+### bench: lossless lines stopped the run ("timestep too small")
+- Symptom: with the lines in, ngspice aborted at 10 ns, "Timestep too small
+  ... trouble with node b.xrst.bo#branch".
+- Cause: each line sets a breakpoint at every change of its input's slope
+  (REL = ABS = 1 by default), here the selected phase's edges sixteen times
+  over, crowding the reset generator's own sharp step.
+- Fix: `rel=10 abs=10` on each line: breakpoints only at large slope changes;
+  the delayed crossings stay exact (a line is an exact delay whatever its
+  breakpoints), and the run completes.
+
+## Quadrature divider, reference buffer, power-on reset (spice/quad.spice, spice/refbuf.spice, spice/por.spice)
+
+Short notes, one a failure met while designing these three blocks: symptom,
+cause, fix. Runs named are `signoff sim` on a private copy of the
+configuration with the three [[bench]] entries, or hand runs of the same decks
+at the corner named.
+
+### refbuf: hysteresis 0.52 V, not 0.15 V
+- Symptom: slow triangle on `in`, tt: thresholds 1.10 V up, 0.59 V down.
+- Cause: feedback devices (MNF, MPF) at w/l 0.42/1 against input devices of
+  0.42/0.5 are strong enough to hold the source nodes far from the rail.
+- Fix: feedback l = 10 and input devices widened (n 0.64, p 1.68, l = 0.5):
+  145 mV (ss_hot) to 200 mV (ff_cold), 181 mV at tt.
+
+### por: trips at 0.53 V at ss_hot
+- Symptom: por_ramp, ss_hot: release at 0.63 V on the 10 us ramp.
+- Cause: the comparator's pull-up was a long pfet with its gate at VSS. Below
+  ~0.7 V it is in weak inversion like the detector nfet, and at 125 C the
+  nfet's leakage at d = 0.25 V beat it: the comparator flipped on leakage.
+- Fix: a poly pull-up (1.2 MOhm xhigh_po): its current has no threshold, so
+  at low VDD it always wins. Release then 1.46 to 1.54 V; the divider was
+  re-ratioed for 1.3 to 1.45 V.
+
+### por: release delay spread 232 to 414 ns
+- Symptom: por_ramp: delay from detector trip to release 232 ns ff_cold, 303 ns tt, 414 ns ss_hot.
+- Cause: the kit's resistor and MIM corners move together (res high, cap high
+  at ss_hot): RC 359 to 620 ns, 1.73:1.
+- Fix: Cd a pfet in accumulation (gate = c, well at VSS): its capacitance moves
+  +-3 % over the corners, against +-12 % for MIM. Delay 217 to 244 ns.
+
+### quad: device terminals in the wrong order
+- Symptom: quad_mc, tt: no output edges; the initial solution had ckb at 1.33 V.
+- Cause: the transmission-gate devices were written source-first (d g s b
+  read as s d g): the clock drove the data node.
+- Fix: terminal order checked against `d g s b` on every device.
+
+### quad: bank mismatch scaled as one minimum device
+- Symptom: quad_mc, tt, 30 samples: iq_deg sigma 0.56 deg, the fall time of
+  the 44-unit buffer varying 108 to 151 ps.
+- Cause: devices written `m=44` only. The kit draws a device's mismatch from
+  `/sqrt(l*w*mult)`, and `mult` defaults to 1, so the whole bank moved as one
+  0.42 x 0.15 um device: 6.6 times too much spread, and fully correlated.
+- Fix: `m=N mult=N` on every multi-unit device, as the kit's own xschem
+  symbols write it.
+
+### quad: duty cycle +0.6 % at tt, +1.1 % at ss_hot
+- Symptom: quad_mc nominal: duty_i 50.58 % tt, 51.06 % ss_hot, 50.80 % fs_cold.
+- Cause: per-stage delays of flop 1 showed the falling output 36 ps later
+  than the rising one at tt; most of it in the slave: s1 rising (the slave
+  gate passing a high, 0.84 um devices) was slow, and its slow edge delayed
+  the output inverter's pull-down by a further 18 ps.
+- Fix: slave gate devices 1.68 um: duty 49.50 % (sf_cold) to 50.39 % (ss_hot).
+
+### Benches: a figure re-measured as "failed", and a wrong maximum
+- Symptom: ref_edge: `edge_ps = failed` after a good value; quad_mc: edge_ps
+  276 ps while the four edges measured 128 to 148 ps.
+- Cause: ngspice in batch mode ran the analysis a second time after the
+  control block, and a `.meas param` cannot be re-evaluated; `vecmax` of two
+  arguments is not a maximum of two values.
+- Fix: `quit` ends each control block; the four edges are composed into one
+  vector and its `vecmax` taken.
+
+### por: por_n near VDD/2 below 0.5 V of supply
+- Symptom: hand run of a 10 us ramp, ss_hot: por_n 0.39 V at VDD = 0.43 V;
+  after a collapse to 0 V and a new ramp, por_n crossed VDD/2 at 0.09 V.
+- Cause: the first output inverter (c to cb) had l = 1 devices; below
+  threshold the pfet (Vth ~0.9 V long) leaked no more than the nfet, so cb
+  and por_n sat near mid-supply.
+- Fix: a short pfet (Vth 0.62 V) against an l = 0.5 nfet (0.58 V): cb follows
+  VDD at any supply, por_n stays at 0.02 V (tt) to 0.13 V (ss_hot, VDD 0.4 V).
+  The threshold moved up, so Cd was trimmed for delays of 219-297 ns.
+
+## Reference-rate logic (rtl/, tests/rtl/, bench/logic_tests.sh)
+
+One note a failure: symptom, cause, fix. Timing figures below are hand estimates
+(Yosys synthesis of rtl/, then OpenROAD `repair_design` and `repair_timing` with
+no placement and near-zero wire RC, 40 MHz clock, 1 ns input delay on `tdc_q`),
+run on 2026-12-20; they are not a `logic_flow` result.
+
+### Half-cycle path from the falling-edge capture does not fit at the slow corner (open)
+- Symptom: the path from the `tdc_q` capture (falling edge, R8) to the integrator
+  and `fine` registers (next rising edge) needs about 26 ns in
+  sky130_fd_sc_hd__ss_100C_1v60 against 12.5 ns (slack -14.1 ns; Yosys `-booth`
+  with Kogge-Stone adders). With tt_025C_1v80 the slack is -0.9 ns. The first cut
+  needed about 40 ns at ss (ORFS synthesis, slack -37.7 ns).
+- Cause: D = 2 puts the whole update in half a reference cycle: phase decode,
+  dPhi and e, two 13 x 12 multiply-adds, two clamps and the delta-sigma add, in
+  series.
+- Fix so far: the arithmetic is rearranged without changing a result (see
+  `rtl/pi_filter.sv`): e's three fraction bits are N_eff's, so rounding becomes a
+  static term; the registered and static sums are made a whole cycle early; the
+  code word is clamp(I[n-1] + Ki*e + Kp*e), equal to clamp(I[n] + Kp*e) because
+  both terms share e's sign, so it no longer waits for the integrator's clamp;
+  the multiply-adds take a 10-bit e. This took the ss path from about 40 ns to
+  about 26 ns. It cannot reach 12.5 ns: a hand count of the shortest structure
+  is about 16 ns at ss.
+- Still open, for the lead to decide: (a) keep D = 2, drop the falling-edge
+  register and time `tdc_q` to the next rising edge over a whole cycle, with the
+  race of R8 closed by hold repair on `tdc_q` (SDC min and max input delay from
+  the measured TDC clock-to-output). Measured the same way, that path needs about
+  28 ns at ss (slack -3.1 ns) and meets timing at tt. Registered configuration
+  (N_eff, Ki + Kp, the rounding terms) and the delta-sigma add folded into the
+  code sum would recover the 3 ns. Or (b) D = 3 (register e at n + 1): g = 0.108
+  for 1 MHz and 0.0151 for 100 kHz, from T(z) = g z^-3 / (1 - z^-1 + g z^-3).
+  Either is a change to the plan (R3, R8), so it is not made here.
+
+### Serial maximum in the phase decode
+- Symptom: in the first timing estimate, the decode alone took about 13 ns at ss.
+- Cause: the decode took the largest window sum by eight compares in a chain,
+  and abc kept the chain.
+- Fix: the decode uses threshold flags, W(c) >= k for k = 1..4 (each one a
+  function of four bits), picks the highest k that some window reaches, and
+  finds the first set bit. It gives the same result for all 256 patterns (the
+  test `every_pattern_matches_model`) in about 5 ns at ss.
+
+### Cell count above the budget
+- Symptom: ORFS synthesis of this logic gives 1,995 cells (tt library) and
+  Yosys `-booth` gives 2,601. The budget for the whole logic is 2,000 cells, and
+  that includes the sequencer, band search, calibration, lock detection and
+  registers of the next issue.
+- Cause: two signed multiply-adds of e by 12-bit gains, each about 600 to 800
+  cells, make up about 60 % of the logic.
+- Fix: none yet. The options trade features for cells: Kp as a power of two
+  (a shifter), e saturated to +-64 eighths (8-bit multiplier input), or a
+  larger budget. The interface fixes 12-bit gains, so the choice is the lead's.
+
+## Closed loop (bench/loop.py, bench/behav.py, spice/behav/, spice/troughtrack.spice)
+
+One note a failure: symptom, cause, fix.
+
+### Behavioural DCO: eight phase oscillators lost their offsets
+- Symptom: in the first behavioural closed loop the logic's dPhi jumped by
+  7 or 8 eighths every few cycles (a count error of one DCO cycle) and the
+  loop limit-cycled at +-0.4 %; a DCO-only check showed ph1 and ph5 never
+  toggling, ph2 = ph3 and ph6 = ph7.
+- Cause: eight XSPICE `d_osc` instances, one a phase, with `init_phase` set
+  to -45k degrees. `d_osc` places its first edges from the initial phase in a
+  way that does not keep the offsets (and rejects init_phase outside +-180
+  degrees).
+- Fix: one `d_osc` at 8 f clocking a four-flop Johnson counter, whose outputs
+  and complements are the eight phases: the offsets are T/8 by construction
+  (checked: each ph[k] rises k/8 cycle after ph0 to 1e-9 of a cycle).
+
+### Behavioural DCO: "frequency 0 is not positive" at the operating point
+- Symptom: each `d_osc` reported an error at t = 0 (not caught by the log
+  filter, as the line starts with the instance name).
+- Cause: the control is 0 V in the operating point, and the model's table
+  mapped 0 V to 0 Hz.
+- Fix: the table maps 0 V to 1 kHz (then 1 GHz a volt), so the disabled ring
+  idles at a positive frequency.
+
+### Behavioural refbuf: single-bit bridge without brackets
+- Symptom: "Missing [, an array connection was expected", no simulation.
+- Cause: `adc_bridge`/`dac_bridge` ports are vectors even for one bit.
+- Fix: `[in] [din]`.
+
+### DCO band sweep: two ph0 edges in the lowest band
+- Symptom: the band sweep failed at band 0 ("2 ph0 edges in 7.0 ns").
+- Cause: a 10 ns dwell less 3 ns of settling holds under two cycles at
+  342 MHz.
+- Fix: 12 ns dwell, 2 ns settling; a frequency needs two edges. The bands far
+  from 640 MHz only rank the bands; the start code and the LSB come from
+  longer dwells on the chosen band.
+
+### Transistor por: the logic was never reset
+- Symptom: with `--transistor por` the logic's fine code was x from t = 0 and
+  the run's code log could not be read.
+- Cause: the supply was at its full value in the operating point, so the por's
+  delay capacitor started charged and por_n started high: no reset edge, and
+  the logic's registers stayed x.
+- Fix: the loop deck switches the supply on at t = 0 (0 to the corner's value
+  in 1 ns), so the operating point is the unpowered circuit; the por then
+  releases about 270 ns later at tt. The code log skips the rows before reset.
+
+### Partly swapped deck (prediv, tdc) ran out of time; XSPICE tightens trtol
+- Symptom: `bench/behav.py --transistor prediv,tdc` timed out at 30 min with
+  62 of 68 reference cycles done; a 400 ns slice of the whole transistor deck
+  took 10 min, so the loop bench would have needed about 45 min at one corner.
+- Cause: ngspice sets the truncation tolerance trtol to 1 (from 7) whenever
+  XSPICE devices are present ("Override trtol ... for xspice 'A' devices").
+  A single `adc_bridge` on a DC node was enough to double the time points and
+  reject one step in four (3525 points, 940 rejected in 70 ns, against 1554
+  and 78 without it); trtol set in `.options` has no effect then.
+- Fix: `set xtrtol=7` in the decks' control section. Larger step limits (65 ps)
+  and looser reltol gave no further gain: the ring is at its truncation floor.
+
+### Loop deck ran past its budget at tt
+- Symptom: the first `signoff sim ... loop --corner tt` timed out in its
+  20-minute ngspice limit at 64 of 70 reference edges (DCO measurement 1 min
+  50 s before it).
+- Cause: the deck ran to a fixed tstop with four spare reference cycles for a
+  late por release, and the loop took over at a fixed edge 16 whatever the
+  release time; the whole deck costs about 20 s of one core per reference cycle
+  once the ring runs.
+- Fix: the wrapper raises loop_done half a reference cycle after the run's
+  last edge and the deck stops there (`stop when`), the switch comes five
+  edges after the por releases, and the band sweep holds each band 8 ns.
+
+### Loop started 1.81 % below target, not 2 %
+- Symptom: `loop` at tt: start_error_pct = -1.81 % with the manual code that
+  the DCO measurement had found for 627.2 MHz.
+- Cause: the simulated ring's frequency depends on the time step (tt, DCO
+  alone: -0.5 % from 25 ps to 50 ps). The DCO deck ran at its 50 ps limit,
+  while in the whole deck the other blocks' edges cut the steps below that
+  limit, so the same code ran 0.2 % faster there.
+- Fix: the DCO measurement runs at 45 ps (40 ps overshot: -2.18 % at tt,
+  -2.20 % at ss_hot). The loop's own error needs no such match: it is taken
+  from the same simulated edges that the loop locks.
+
+### Tap wire loads counted twice
+- Symptom: ph0's 10-90 % rise in the whole deck was 221 ps at 640 MHz (tt),
+  14 % of the period; reading the cells, spice/dco.spice carries a 15 fF tap
+  wire (CT) on every ph output, and spice/troughtrack.spice added another
+  15 fF a phase (the DCO measurement deck too).
+- Cause: the plan's "taps 15 fF" was placed by both the dco and the top.
+- Fix: the top adds no ph load (the dco's CT is the tap wire); the DCO
+  measurement deck loads each tap with what it drives in the top besides that
+  wire: 5.1 fF a phase (sampler and prediv input or dummy, tdc.spice) and
+  5.6 fF more on ph0 (quad clock input). The tt, ss_hot and ff_cold loop runs
+  were made again after this fix.
+
+### Loop bench took 41 min at ff_cold
+- Symptom: `signoff sim ... loop --corner ff_cold` took 41.5 min (DCO
+  measurement 2.5 min, loop 39 min, just inside its 40-minute ngspice limit),
+  against 27 min at tt and 23.5 min at ss_hot on the same shared machine.
+- Cause: at ff_cold the whole deck took 34 time points a ns and rejected one
+  step in four (tt: 22 a ns). Removing the quad, tdc, prediv, refbuf or the
+  logic one at a time changed nothing; the DCO alone with only its own 15 fF
+  on each tap did the same (2794 points and 780 rejections in 80 ns), while
+  the DCO with 15 fF more on each tap did not: the fast, lightly loaded tap
+  outputs failed the charge-based truncation test, whose floor (chgtol,
+  0.01 pC) sat under their charge. itl4 = 30 and abstol changed nothing.
+- Fix: chgtol = 0.1 pC in both loop decks (ring nodes hold about 0.45 pC and
+  keep their relative test): an 80 ns slice of the whole deck ran in 58 s
+  instead of 101 s at ff_cold, 49 s instead of 86 s at tt, no rejections.
+  The ring then runs at the 50 ps step limit in both the DCO deck and the
+  loop deck, so both use 50 ps again.
+
+## Sizing sweeps (sizing/)
+
+- Unit ring with a cross-coupled inverter of L = 1 µm (to make it ≈ 0.25 of the
+  unit's drive): 277 MHz at tt, its ≈ 12 fF gate outweighing the 10 fF wire.
+  Cause: a long cc device's gate area. Fix: 0.42/0.5 µm on both sides (≈ 3.6 fF).
+- Input capacitance first came out 1.4–2.2 fF scattered over fan-out for the
+  same cell. Cause: the charge integral subtracted the current's last sample as
+  DC, and trap integration rings on a voltage source's current. Fix: plain
+  integral (the gate draws no DC); the input charge is then the same at every
+  fan-out (1.84 fF for inv_u, as it must be over a complete edge).
+- Disabled fine-unit output capacitance came out non-monotonic in L (5–7 fF).
+  Cause: the same DC subtraction over a window in which the long channel was
+  still charging. Fix: plain integrals over two stated windows (0.78 ns, a half
+  period at 640 MHz, and 2.9 ns).
+
