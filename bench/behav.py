@@ -74,7 +74,9 @@ def main():
     def run(name, deck):
         return spicerun.run(name, deck, minutes=30)
 
-    dco = cl.dco_measure(run, "\n".join(dco_inc), vdd, tmax_dco)
+    # the whole-deck step bias applies to a transistor ring only
+    dco = cl.dco_measure(run, "\n".join(dco_inc), vdd, tmax_dco,
+                         bias=cl.DECK_BIAS if "dco" in swap else 0.0)
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder, dco["band"], dco["fine"], gain["ki_code"], gain["kp_code"],
                      rtl=args.rtl)

@@ -42,7 +42,7 @@ def main():
     head = [f".include {spicerun.env('HEADER')}", f".include {spicerun.env('NETLIST')}"]
 
     def run(name, deck):
-        return spicerun.run(name, deck, minutes=40)
+        return spicerun.run(name, deck, minutes=52)   # the entry allows 58
 
     dco = cl.dco_measure(run, "\n".join(head), c["vdd"], cl.TMAX_DCO)
     gain = cl.gains(dco["lsb_hz"])

@@ -32,6 +32,13 @@ T_REF = 1 / F_REF
 N_TARGET = 16.0          # DCO cycles a reference cycle: 640 MHz, CLK_I at 160 MHz
 F_TARGET = N_TARGET * F_REF
 F_START = 0.98 * F_TARGET  # the run starts 2 % below target: 627.2 MHz
+# The same code runs the ring faster in the whole deck than in the DCO deck that
+# finds it: the other blocks' edges cut the time step below 50 ps there (a tenth
+# of the steps at 22-25 ps at ff_cold). Aimed at 627.2 MHz, the loop runs of
+# 2026-12-20 started at -1.73 % (tt) and -1.56 % (ff_cold). The DCO deck aims
+# this much lower so the whole deck starts near -2 %; start_error_pct prints
+# where each run did start, from its own edges.
+DECK_BIAS = 0.0035
 G_FAST = 0.125           # loop gain of the 1 MHz gear with D = 2 (architecture.md, "Loop (R3)")
 KP_FAST = 0.0            # no proportional path: sound with D = 2, g = 0.125 (architecture.md)
 LOOP_START = 8           # the loop takes over at this reference edge (from t = 0) or
@@ -121,16 +128,19 @@ def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_o
     return np.array(freqs)
 
 
-def dco_measure(run, includes, vdd, tmax):
-    """Band and fine code for F_START, and the fine LSB there (Hz a code).
+def dco_measure(run, includes, vdd, tmax, bias=DECK_BIAS):
+    """Band and fine code for F_AIM = F_START (1 - bias), which runs at F_START in
+    the whole transistor deck, and the fine LSB there (Hz a code). The
+    behavioural deck has no such bias (bench/behav.py passes 0).
 
     1. every band at fine 512 (8 ns each: ranking needs no more): the band whose mid code is nearest 640 MHz has
        its 640 MHz code nearest mid-range (preferred: headroom both ways);
-    2. that band at fine 256..768 in steps of 64: the code for F_START by
+    2. that band at fine 256..768 in steps of 64: the code for F_AIM by
        linear interpolation;
     3. that code and +-64 codes: LSB = (f(c+64) - f(c-64)) / 128, and the code
        corrected by the measured error at c.
     """
+    F_AIM = F_START * (1 - bias)
     mid = 512
     bands = [(b, mid) for b in range(32)]
     f_bands = dco_frequencies(run, includes, vdd, bands, 8e-9, 2e-9, "dco_bands", tmax,
@@ -145,9 +155,9 @@ def dco_measure(run, includes, vdd, tmax):
     if np.any(np.diff(f_codes) <= 0):
         spicerun.fail(f"dco_fine: band {band} is not monotonic in the fine code: "
                       + ", ".join(f"{c}:{f / 1e6:.2f}" for c, f in zip(codes, f_codes)))
-    c_est = float(np.interp(F_START, f_codes, codes, left=np.nan, right=np.nan))
+    c_est = float(np.interp(F_AIM, f_codes, codes, left=np.nan, right=np.nan))
     if not np.isfinite(c_est):
-        spicerun.fail(f"dco_fine: {F_START / 1e6:.1f} MHz is outside band {band}'s fine codes "
+        spicerun.fail(f"dco_fine: {F_AIM / 1e6:.1f} MHz is outside band {band}'s fine codes "
                       f"256..768 ({f_codes[0] / 1e6:.1f}..{f_codes[-1] / 1e6:.1f} MHz)")
     c = int(round(c_est))
     f3 = dco_frequencies(run, includes, vdd, [(band, c - 64), (band, c), (band, c + 64)],
@@ -155,7 +165,7 @@ def dco_measure(run, includes, vdd, tmax):
     lsb = (f3[2] - f3[0]) / 128
     if lsb <= 0:
         spicerun.fail(f"dco_lsb: fine LSB {lsb:.4g} Hz at band {band} code {c} is not positive")
-    fine = int(round(c + (F_START - f3[1]) / lsb))
+    fine = int(round(c + (F_AIM - f3[1]) / lsb))
     if not 64 <= fine <= 1023 - 64:
         spicerun.fail(f"dco_lsb: the start code {fine} is not well inside the fine range")
     return {"band": band, "fine": fine, "lsb_hz": lsb, "f_band_mid": f_bands[band],

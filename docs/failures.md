@@ -464,6 +464,32 @@ One note a failure: symptom, cause, fix.
   The ring then runs at the 50 ps step limit in both the DCO deck and the
   loop deck, so both use 50 ps again.
 
+### Loop started 1.56-1.73 % below target with the 50 ps DCO deck
+- Symptom: after the chgtol fix, with both decks at 50 ps, `loop` started at
+  -1.73 % at tt and -1.56 % at ff_cold (signoff sim, 2026-12-20), where the
+  specification's closed-loop run starts 2 % off target.
+- Cause: the whole deck still cuts a tenth of its steps to 22-25 ps at the
+  other blocks' edges (ff_cold: median step 50 ps, 10th percentile 25 ps,
+  from the run's own time points), which runs the same code 0.27-0.44 %
+  faster than the DCO deck does.
+- Fix: the DCO deck aims 0.35 % lower (`DECK_BIAS` in
+  `bench/loop/closedloop.py`), so the whole deck starts near -2 %; each run
+  prints `start_error_pct` from its own edges. The behavioural deck aims
+  without it.
+
+### Loop bench near its limit at ff_cold on a loaded machine
+- Symptom: `loop` at ff_cold took 41.5 min (closed loop 39 min of its
+  40-minute ngspice limit) beside five other runs, tt 24 min, though the
+  ff_cold deck has only 6 % more time points than tt's (34208 against 32156).
+- Cause: each time point costs more at ff_cold (72 against 41 ms under that
+  load); reltol 2e-3 or 3e-3, trtol 10 and itl4 20 each changed a 400 ns
+  slice by under 5 % (hand runs, four at once, 2026-12-20), and a larger step
+  limit would move the ring's simulated frequency (0.5 % from 25 to 50 ps).
+- Fix: none in the deck yet; the closed loop's ngspice limit is 52 min and
+  the bench's 58, so the CI run, which holds eight runs at once, does not
+  time out. A faster loop deck is the next issue's (the model takes over the
+  long runs).
+
 ## Sizing sweeps (sizing/)
 
 - Unit ring with a cross-coupled inverter of L = 1 µm (to make it ≈ 0.25 of the
