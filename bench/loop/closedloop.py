@@ -35,9 +35,11 @@ F_START = 0.98 * F_TARGET  # the run starts 2 % below target: 627.2 MHz
 # The same code runs the ring faster in the whole deck than in the DCO deck that
 # finds it: the other blocks' edges cut the time step below 50 ps there (a tenth
 # of the steps at 22-25 ps at ff_cold). Aimed at 627.2 MHz, the loop runs of
-# 2026-12-20 started at -1.73 % (tt) and -1.56 % (ff_cold). The DCO deck aims
-# this much lower so the whole deck starts near -2 %; start_error_pct prints
-# where each run did start, from its own edges.
+# 2026-12-20 started at -1.73 % (tt) and -1.56 % (ff_cold); aimed this much
+# lower, at -2.47 % (tt), -2.30 % (ss_hot), -2.29 % (ff_cold): the code found
+# here scatters by 0.2-0.4 % with the alignment of the 50 ps steps to the
+# ring's edges (docs/failures.md, "Closed loop"). start_error_pct prints where
+# each run did start, from its own edges.
 DECK_BIAS = 0.0035
 G_FAST = 0.125           # loop gain of the 1 MHz gear with D = 2 (architecture.md, "Loop (R3)")
 KP_FAST = 0.0            # no proportional path: sound with D = 2, g = 0.125 (architecture.md)

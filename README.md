@@ -44,7 +44,40 @@ all blocks on VDD (the fabric's supply) / VSS
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was made by one run: the CI run of `.ci/run` on a clean
+clone of commit `a194412` on 2026-12-20 (`signoff run
+signoff/troughtrack.toml`, verdict SIGNOFF OPEN, wall time 2707 s on 8
+cores). All are transistor schematics with wire loads on routed nets
+("schematic"); nothing is extracted yet, and no figure comes from a model.
+Duty cycle and I/Q spacing are the mean ± 3σ of 30 fixed-seed mismatch
+samples at each corner; the others are one run at each corner.
+
+| row (limit) | bench | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| DCO lowest frequency, MHz (≤ 320) | `dco_tune` | 198.7 | 143.9 | 268.1 | met |
+| DCO highest frequency, MHz (≥ 640) | `dco_tune` | 1083 | 821.3 | 1429 | met |
+| least band overlap, % (≥ 3) | `dco_tune` | 14.8 | 17.4 | 13.7 | met |
+| largest fine step, % of period (≤ 0.1) | `dco_tune` | 0.078 | 0.094 | 0.087 | met |
+| start failures (0) | `dco_tune` | 0 | 0 | 0 | met |
+| fine codes of band 0 below 282.5 MHz (≥ 64; own row, issue 4 case 2) | `dco_tune` | 721 | 1488 | 93.6 | met |
+| TDC count errors over 385 edges (0) | `tdc_sweep` | 0 | 0 | 0 | met |
+| TDC word settled after the ref edge, ps (figure) | `tdc_sweep` | 473 | 622 | 499 | — |
+| CLK_I duty, % (48.5–51.5) | `quad_mc` | 49.74–50.33 | 49.90–50.86 | 49.62–50.00 | met (sf_cold 49.19–49.80, fs_cold 49.82–50.62) |
+| CLK_Q duty, % (48.5–51.5) | `quad_mc` | 49.78–50.36 | 49.97–50.91 | 49.63–50.02 | met (sf_cold 49.20–49.82, fs_cold 49.86–50.65) |
+| I/Q spacing, ° (88–92) | `quad_mc` | 89.40–90.68 | 88.99–91.09 | 89.63–90.46 | met (sf_cold 89.39–90.79, fs_cold 89.20–90.93) |
+| output edge into 0.5 pF, ps (≤ 300) | `quad_mc` | 148 | 197 | 133 | met (sf_cold 197, fs_cold 147) |
+| reference buffer edge, ps (≤ 150) | `ref_edge` | 75.1 | 108.0 | 65.7 | met |
+| POR release on a 10 µs ramp, V (1.2–1.55) | `por_ramp` | 1.391 | 1.324 | 1.422 | met |
+| POR trips on a 90 mV, 1 µs droop (0) | `por_ramp` | 0 | 0 | 0 | met |
+| closed-loop frequency error, last 16 of 48 cycles, % (±0.25) | `loop` | −0.0027 | −0.0292 | +0.0156 | met |
+| closed-loop start error, % (figure; 2 % below target asked) | `loop` | −2.47 | −2.30 | −2.29 | — |
+| closed-loop settling to ±0.5 %, reference cycles (figure) | `loop` | 11.5 | 10.6 | 10.5 | — |
+| power, DCO at 640 MHz, both outputs into 0.5 pF, mW (≤ 7, tt) | `loop` | 5.71 | 5.30 | 6.21 | met |
+| logic test failures (0) | `logic_tests` | 0 (20 tests) | | | met |
+| supply tracking, lock time, jitter, bandwidths, release overshoot, model agreement, logic flow | — | | | | not built yet: `signoff/pending` |
+
+The planted fault `tests/faults/tdc_select_swapped.patch` (the phase decode's
+A/B count select swapped) was caught by `logic_tests` in the same run.
 
 ## Commands
 

@@ -473,9 +473,14 @@ One note a failure: symptom, cause, fix.
   from the run's own time points), which runs the same code 0.27-0.44 %
   faster than the DCO deck does.
 - Fix: the DCO deck aims 0.35 % lower (`DECK_BIAS` in
-  `bench/loop/closedloop.py`), so the whole deck starts near -2 %; each run
-  prints `start_error_pct` from its own edges. The behavioural deck aims
-  without it.
+  `bench/loop/closedloop.py`); each run prints `start_error_pct` from its own
+  edges. The behavioural deck aims without it. In the CI run of 2026-12-20
+  (commit a194412) the loop started at -2.47 % (tt), -2.30 % (ss_hot) and
+  -2.29 % (ff_cold): the code found by the DCO deck itself scatters by
+  0.2-0.4 % from run to run with the alignment of 50 ps steps to the ring's
+  edges (tt found fine 404 for 627.2 MHz in one run, 377 for 625.0 MHz in the
+  next, 27 codes for a 13-code move), so the start lies 0.3-0.5 % beyond 2 %,
+  the harder side; not tuned further.
 
 ### Loop bench near its limit at ff_cold on a loaded machine
 - Symptom: `loop` at ff_cold took 41.5 min (closed loop 39 min of its
@@ -487,8 +492,10 @@ One note a failure: symptom, cause, fix.
   limit would move the ring's simulated frequency (0.5 % from 25 to 50 ps).
 - Fix: none in the deck yet; the closed loop's ngspice limit is 52 min and
   the bench's 58, so the CI run, which holds eight runs at once, does not
-  time out. A faster loop deck is the next issue's (the model takes over the
-  long runs).
+  time out. signoff starts the loop's ff_cold run only when a core frees
+  (after `dco_tune` at tt, about 12 min in); in the CI run of 2026-12-20 it
+  then took 31 min and CI 45 min (2707 s). A faster loop deck is the next
+  issue's (the model takes over the long runs).
 
 ## Sizing sweeps (sizing/)
 

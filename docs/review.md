@@ -15,7 +15,7 @@ the run that made it.
 |---|---|---|---|
 | R1 | TARGET 4.6 cannot hold 16.0 | TARGET is 5.6 on 11 bits (`rtl/target_clamp.sv`); cocotb `test_troughtrack_logic.target_clamp` writes 7.984375, 8.0, 12.5, 15.984375, 16.0, 16.015625 and all ones and checks the clamp to 8.0–16.0 and its flag; the `loop` bench runs at TARGET = 16.0 and locks to 640 MHz (`freq_error` row). The model run at 16.0 waits for the model | answered in the logic and the closed loop; model part pending |
 | R2 | lock threshold finer than one TDC step | lock detection on phase over 16 cycles is part of the sequencer, not built (`signoff/pending`: `cell-lock-detect`) | pending |
-| R3 | 1 MHz gear sized without latency | cocotb `test_troughtrack_logic.latency_d2` counts D = 2 from a step of `tdc_q` to the ΔΦ that first sees the changed code; the `loop` bench sets Ki of the 1 MHz gear from the LSB it measures on this corner's DCO (g = 0.125 with D = 2) and settles in about 9 cycles at every corner (`settle_cycles`). The bandwidth rows (`bw_fallback`, `bw_adaptive`) wait for the `blocks` bench | answered in the logic and the closed loop; bandwidth rows pending |
+| R3 | 1 MHz gear sized without latency | cocotb `test_troughtrack_logic.latency_d2` counts D = 2 from a step of `tdc_q` to the ΔΦ that first sees the changed code; the `loop` bench sets Ki of the 1 MHz gear from the LSB it measures on this corner's DCO (g = 0.125 with D = 2) and settles to ±0.5 % in 10.5–11.5 reference cycles from a start 2.3–2.5 % low at the three corners (`settle_cycles`, CI run of 2026-12-20). The bandwidth rows (`bw_fallback`, `bw_adaptive`) wait for the `blocks` bench | answered in the logic and the closed loop; bandwidth rows pending |
 | R4 | DCO span sized for a 1.6:1 spread | `sizing/ring.py` measures the unit ring at each corner (`sizing/tables/ring.csv`): ss_hot/tt 0.69–0.75 and ff_cold/tt 1.24–1.35, a spread of about 1.9:1 on this kit, not 2.2:1 (`sizing/README.md`, "R4 reading"); the DCO was sized with margin over both: `dco_tune` rows `dco_fmax` at ss_hot and `dco_fmin` at ff_cold | answered (`dco_fmin`, `dco_fmax` met at three corners) |
 | R5 | 8-bit fine code cannot meet step, overlap, headroom | `fine[9:0]` and a 10.8 code word in the PI filter and ΔΣ (cocotb `test_pi_filter.*`, `test_dsm1.mean_equals_code`); `dco_tune` prints the step and overlap of every band at every corner (`dco_fine_step`, `dco_overlap` rows). The droop headroom case waits for the model | answered for step and overlap; droop case pending |
 | R6 | long-channel fine LSB on every node swamps its step | no long-channel fine devices: fine bits 5–9 are replicated minimum units on all eight nodes (exact ratios), bits 2–4 the same unit on 1, 2 and 4 nodes, bits 0–1 trimmed sub-units (`spice/dco.spice`); `dco_tune` prints `fine_carry_pct_*` at the carries of the lowest and highest band and `fine_nonmonotonic`; `tdc_sweep` runs at fine 0 and full scale | answered (`dco_fine_step` met; `fine_nonmonotonic` = 2: bit 0's step at band 31 goes the wrong way, by 0.020 % of the period at ff_cold, inside the 0.1 % step limit) |
