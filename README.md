@@ -36,7 +36,7 @@ all blocks on VDD (the fabric's supply) / VSS
 | `spice/troughtrack.spice` | the top: wires the six blocks with wire loads (not a signoff cell) |
 | `spice/behav/` | behavioural versions of the blocks, same ports (fast regression) |
 | `rtl/` | reference-rate logic: phase decode, PI filter, ΔΣ, TARGET clamp, minimal control |
-| `bench/` | benches: `dco_tune.py`, `tdc_sweep.py`, `loop.py`, `logic_tests.sh`, decks `quad_mc.sp`, `ref_edge.sp`, `por_ramp.sp`, and `behav.py` |
+| `bench/` | benches: `dco_tune.py`, `tdc_sweep.py`, `loop.py`, `logic_tests.sh`, decks `quad_mc.sp`, `ref_edge.sp`, `por_ramp.sp`; `fine_skew.py` (no row yet: second review, case 5) and `behav.py` |
 | `sizing/` | device and unit-cell tables that every first-cut size cites (generated) |
 | `model/` | Python model of the loop (so far: the phase decode reference) |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |

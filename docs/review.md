@@ -37,5 +37,5 @@ stated in the project's words, with what was run.
 | 2 | At ff_cold, fallback with N = 8 and gb = 15/128 needs 282.5 MHz, which the planned floor did not reach with the fine code outside the watchdog's end zone. | The DCO's floor was designed for it: band 0 at fine 0 runs at 268 MHz at ff_cold (`dco_tune`), and the project's own row `fallback_floor` (`dco_tune.floor_headroom_codes` ≥ 64, the end zone) holds at three corners. The fallback lock test at N = 8, gb = 15/128 waits for the sequencer and model. | fixed in the DCO (`fallback_floor` met); lock test pending (`case2-fallback-lock-n8-gb15`) |
 | 3 | With a guardband below the droop's sensitivity, loss of lock lifts the clamp and the clock overshoots when the droop ends; keeping the clamp alone still lets I_ref creep up. | Rules added (`docs/sequencer.md`): the clamp holds through a droop's loss of lock and I_ref freezes for ≥ 10 µs once the clamp acts; `release_overshoot` to run at gb = 3, 7, 15. The clamp and model are not built. | not built yet (`case3-clamp-through-lol`) |
 | 4 | With gb = 0 the clamp lets the frequency fall but never rise, so a lasting small supply drop leaves the clock slow. | Rule added: a floor of ≈ 0.1 % on H; test a lasting 15 mV drop at gb = 0. Not built. | not built yet (`case4-clamp-floor`) |
-| 5 | Skew between the binary fine bits adds a glitch at the major carry that the model cannot see. | Rule added: matched retiming flops for `fine[9:0]` beside the DCO (≤ 20 ps skew), and the carry glitch measured on transistors added to the model's jitter. Not built; the `dco_tune` carry steps are static only. | still open, listed (`case5-fine-skew`, `cell-fine-retime`) |
+| 5 | Skew between the binary fine bits adds a glitch at the major carry that the model cannot see. | Shown on transistors: `fine_skew` (`signoff sim signoff/troughtrack.toml fine_skew --corner tt`, 2026-12-20; band 15 at 650.7 MHz) steps the fine code 511 ↔ 512 with bit 9 late: every later edge moves by +13.4 ps (up) and −11.8 ps (down) for 100 ps of skew, +2.7 and −2.4 ps for 20 ps, 0.126 ps a ps of skew, as the case says. Rule added: matched retiming flops for `fine[9:0]` beside the DCO (≤ 20 ps skew), and this shift added to the model's period jitter. The flops and the model term are not built. | held; still open, listed (`case5-fine-skew`, `cell-fine-retime`) |
 | 6 | Leaving manual mode before any calibration would run the loop with a default gain. | The `loop` bench programs Ki from the gain it measures at this corner, so the closed-loop run is in its designed gear at every corner; the `gain_valid` flag and calibration-before-handover are a sequencer rule (`docs/sequencer.md`), not built. | partly answered; listed (`case6-gain-valid`) |

@@ -70,3 +70,12 @@ flops beside the DCO, with arrival skew (rise against fall included) of at most
 20 ps, and add the transistor-measured carry glitch (511 ↔ 512 with the
 measured skew) to the model's period jitter. Not built yet: the retiming flops
 and the jitter term stand on `signoff/pending`.
+
+Measured (`bench/fine_skew.py`, `signoff sim signoff/troughtrack.toml
+fine_skew --corner tt`, 2026-12-20, band 15 at 650.7 MHz): with bit 9 late by
+100 ps at the 511 → 512 step, every later edge of the ring moves by +13.4 ps
+(−11.8 ps at 512 → 511); by 20 ps, +2.7 ps (−2.4 ps): 0.126 ps of edge
+shift a ps of skew. At the rule's 20 ps, a dither toggling the carry once a
+reference cycle moves one output period in four by about 2.7 ps, about
+1.3 ps rms, inside the 2 ps that the plan budgets for dither; at 100 ps it
+would take the whole 6 ps limit.
