@@ -6,6 +6,7 @@
 #   make behav           the closed loop on behavioural blocks (fast regression)
 #   make rtl-test        the cocotb tests of the logic alone
 #   make sizing          regenerate the sizing tables (generated files, committed)
+#   make plots LABEL=".." redraw docs/plots/*.png from the last `make test` run
 
 SHELL        := /bin/bash
 BASE_PYTHON  ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) python3)
@@ -17,7 +18,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test sizing signoff pending venv
+.PHONY: all test sim behav rtl-test sizing signoff pending venv plots
 
 all: venv
 	signoff sim $(CONFIG) loop --corner tt
@@ -39,6 +40,9 @@ rtl-test: venv
 
 sizing: venv
 	$(MAKE) -C sizing all
+
+plots: venv
+	python3 docs/plots/plots.py build/signoff/troughtrack/spec "$(LABEL)"
 
 # The sign-off's last line is its verdict; SIGNOFF FAIL or ERROR fails the target.
 signoff: venv

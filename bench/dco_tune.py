@@ -41,7 +41,9 @@ plain LSB step 0 -> 1), fine_nonmonotonic (steps below zero), resolution_pct
 (the same code twice), band_640 / fine_640 / f_640_mhz, fine_lsb_mhz_640
 ((f(c + 128) - f(c - 128)) / 256), idd_ma_640 and power_mw_640 (supply
 current over whole cycles), node_cap_ff (charge a cycle / VDD / 8 at that
-code: ring node, tap output load and crowbar charge together).
+code: ring node, tap output load and crowbar charge together), and the
+tuning curve: fmhz_b<band>_f0 and fmhz_b<band>_f1023 for every band
+(docs/plots/plots.py draws them).
 """
 import sys
 from pathlib import Path
@@ -300,6 +302,9 @@ def main():
     sr.figure("idd_ma_640", i640 * 1e3)
     sr.figure("power_mw_640", i640 * vdd * 1e3)
     sr.figure("node_cap_ff", node_cap * 1e15)
+    for band in range(32):
+        sr.figure(f"fmhz_b{band}_f0", f0[band] / 1e6, "{:.2f}")
+        sr.figure(f"fmhz_b{band}_f1023", f1[band] / 1e6, "{:.2f}")
 
 
 if __name__ == "__main__":

@@ -96,6 +96,7 @@ make sim BENCH=dco_tune CORNER=tt     # one bench at one corner (signoff sim)
 make behav                            # the closed loop on behavioural blocks
 make rtl-test                         # the cocotb tests of the logic
 make sizing                           # regenerate the sizing tables
+make plots LABEL="..."                # redraw docs/plots/*.png from the last `make test`
 ```
 
 `.ci/run` installs what the project uses and calls `make test`.
