@@ -40,14 +40,15 @@ all blocks on VDD (the fabric's supply) / VSS
 | `sizing/` | device and unit-cell tables that every first-cut size cites (generated) |
 | `model/` | Python model of the loop (so far: the phase decode reference) |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
-| `docs/` | `failures.md`, `review.md`, `sequencer.md`, `attempts/` |
+| `docs/` | `failures.md`, `review.md`, `sequencer.md`, `plots/` (generated PNGs and their generator), `attempts/` |
 
 ## Results
 
 Every figure below was made by one run: the CI run of `.ci/run` on a clean
-clone of commit `a194412` on 2026-12-20 (`signoff run
-signoff/troughtrack.toml`, verdict SIGNOFF OPEN, wall time 2707 s on 8
-cores). All are transistor schematics with wire loads on routed nets
+clone of commit `1954b80` on 2026-12-20 (`signoff run
+signoff/troughtrack.toml`, verdict SIGNOFF OPEN, wall time 2694 s on 8
+cores; the CI run of commit `a194412` earlier that day printed the same
+figures). All are transistor schematics with wire loads on routed nets
 ("schematic"); nothing is extracted yet, and no figure comes from a model.
 Duty cycle and I/Q spacing are the mean ± 3σ of 30 fixed-seed mismatch
 samples at each corner; the others are one run at each corner.
@@ -75,6 +76,13 @@ samples at each corner; the others are one run at each corner.
 | power, DCO at 640 MHz, both outputs into 0.5 pF, mW (≤ 7, tt) | `loop` | 5.71 | 5.30 | 6.21 | met |
 | logic test failures (0) | `logic_tests` | 0 (20 tests) | | | met |
 | supply tracking, lock time, jitter, bandwidths, release overshoot, model agreement, logic flow | — | | | | not built yet: `signoff/pending` |
+
+Plots of the same run, drawn by `docs/plots/plots.py` (`make plots`; the PNG
+files are generated):
+
+![DCO tuning: every band at fine 0 and 1023, three corners](docs/plots/dco_tuning.png)
+
+![Closed loop: one-cycle frequency error and fine code after the switch to the 1 MHz gear, three corners](docs/plots/lock_transient.png)
 
 The planted fault `tests/faults/tdc_select_swapped.patch` (the phase decode's
 A/B count select swapped) was caught by `logic_tests` in the same run.
