@@ -47,7 +47,7 @@ all blocks on VDD (the fabric's supply) / VSS
 Every figure below was made by one run: the CI run of `.ci/run` on a clean
 clone of commit `1954b80` on 2026-12-20 (`signoff run
 signoff/troughtrack.toml`, verdict SIGNOFF OPEN, wall time 2694 s on 8
-cores; the CI run of commit `a194412` earlier that day printed the same
+cores; the CI run of commit `a194412` earlier that day gave the same
 figures). All are transistor schematics with wire loads on routed nets
 ("schematic"); nothing is extracted yet, and no figure comes from a model.
 Duty cycle and I/Q spacing are the mean ± 3σ of 30 fixed-seed mismatch
