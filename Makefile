@@ -42,6 +42,7 @@ sizing: venv
 	$(MAKE) -C sizing all
 
 plots: venv
+	@[ -n "$(LABEL)" ] || { echo "make plots: give LABEL, the run the plots come from"; exit 1; }
 	python3 docs/plots/plots.py build/signoff/troughtrack/spec "$(LABEL)"
 
 # The sign-off's last line is its verdict; SIGNOFF FAIL or ERROR fails the target.

@@ -2,7 +2,8 @@
 
 architecture.md, "Closed-loop run" and "Loop (R3)":
   1. the DCO alone, codes stepped by PWL in single long transients: the band
-     and fine code giving 2 % below the 640 MHz target (627.2 MHz), and the
+     and fine code giving 2 % below the 640 MHz target (627.2 MHz) in the
+     whole deck (aimed 0.35 % lower here, closedloop.DECK_BIAS), and the
      fine LSB there over +-64 codes, so the corner's gain K = 8 LSB / f_ref
      (eighths a code) and Ki_fast = 0.125 / K (1 MHz gear, D = 2), Kp_fast = 0;
   2. the whole deck ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/troughtrack.spice,

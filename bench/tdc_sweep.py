@@ -24,9 +24,12 @@ $SIGNOFF_DIR, one ngspice thread a run, and prints `name = value` figures only.
      16 boundary edges, 5 ps before and 5 ps after each phase boundary:
         shifted by an RC of 5 ps (late) or by its linear extrapolation
         2 s - RC(s) (early).
+   ref's edge is therefore the tap's own, not a set ramp: 114-369 ps 10-90 %
+   (median 210 ps) at tt in the CI run of 2026-12-20, about the ref_edge
+   row's 150 ps limit but not held at it (signoff/pending: tdc-ref-slope).
    Each edge is held high TH after it reaches 80 %, then low TCLR at least;
-   the generator arms the next one while its phase is low and fires only on
-   a rise that began after it had armed. The time step is at most T/10 of
+   the generator arms the next one while its phase and the phase's shifted
+   copy are both low, and fires only on a rise that began after it had armed. The time step is at most T/10 of
    the fastest configuration and TMAX, reltol RELTOL: the bench judges
    counts, which come from the run's own crossings, not frequencies.
    After the 640 MHz fine-1023 configuration one edge is held HOLD_NS high
@@ -210,8 +213,9 @@ def plan(T):
     the generator TD_X + EDGE_80 + th + tclr (+ latch delays) after its phase
     crossing; the generator must then arm (ARM_LEAD), with both the new phase
     and its shifted copy low (TD_X more, while the line still carries the
-    last phase), before the next phase rises, so each kind advances the phase by its own `step` eighths, odd so
-    that eight edges visit all eight phases. Returns the steps (S1, S2, B),
+    last phase), before the next phase rises, so each kind advances the
+    phase by its own `step` eighths, odd so that eight edges visit all eight
+    phases. Returns the steps (S1, S2, B),
     the two delays and a generous length of the configuration (the skip of
     the second pass is one cycle).
     """

@@ -57,10 +57,12 @@ REF_EDGE = 2e-9          # ... and takes this long
 
 # Step limits. The simulated ring's frequency depends on the time step (at tt,
 # -0.5 % from 25 ps to 50 ps), so the code found 2 % below target must be
-# found at the step the whole deck runs at. With the decks' chgtol both run at
-# their 50 ps limit through the ring's cycle. (Before it, the whole deck's other
+# found at the step the whole deck runs at. With the decks' chgtol both run
+# mostly at their 50 ps limit; the whole deck still cuts a tenth of its steps
+# to 22-25 ps at the other blocks' edges (DECK_BIAS above). (Before it, the whole deck's other
 # blocks cut its steps, and the DCO deck needed 45 ps to match: docs/failures.md,
-# section "Closed loop".) The loop's error is measured on the same simulated edges that the
+# section "Closed loop".) The loop's error is measured on the same simulated
+# edges that the
 # loop locks, so it does not rest on that bias. 50 ps is 31 points a cycle at
 # 640 MHz.
 TMAX_DCO = 50e-12
@@ -131,9 +133,11 @@ def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_o
 
 
 def dco_measure(run, includes, vdd, tmax, bias=DECK_BIAS):
-    """Band and fine code for F_AIM = F_START (1 - bias), which runs at F_START in
-    the whole transistor deck, and the fine LSB there (Hz a code). The
-    behavioural deck has no such bias (bench/behav.py passes 0).
+    """Band and fine code for F_AIM = F_START (1 - bias), aimed so that the whole
+    transistor deck starts near F_START (it lands 0.3-0.5 % beyond it in the
+    runs of 2026-12-20; each run prints where it started), and the fine LSB
+    there (Hz a code). The behavioural deck has no such bias (bench/behav.py
+    passes 0).
 
     1. every band at fine 512 (8 ns each: ranking needs no more): the band whose mid code is nearest 640 MHz has
        its 640 MHz code nearest mid-range (preferred: headroom both ways);

@@ -214,7 +214,11 @@ the prediv notes, the real `dco` for the bench notes.
   RC; the second pass skips one rise of its phase by two latches, not by a
   timed cycle. A top-band check at ss_hot put every edge within 0.13 of a
   sixteenth of its mark (widest gap 1.30 sixteenths, 96 edges, no count
-  error; hand run of the bench's own functions, 2026-12-20).
+  error; hand run of the bench's own functions, 2026-12-20). What it costs:
+  ref now rises with the tap's own edge, 114-369 ps 10-90 % at tt (CI run
+  of 2026-12-20), where the timed ramp was set at the ref_edge limit's
+  150 ps; a sweep at that set edge rate stands on `signoff/pending`
+  (`tdc-ref-slope`).
 
 ### bench: lossless lines stopped the run ("timestep too small")
 - Symptom: with the lines in, ngspice aborted at 10 ns, "Timestep too small
