@@ -1,30 +1,11 @@
-// phase_decode: TDC word -> DCO phase Phi, in eighths of a DCO cycle, mod 512.
-//
-// q = {b, a, ph[7:0]}: ph[k] is ring phase k sampled at the ref_clk edge (ph[k]
-// rises k*T/8 after ph[0], each high for half a cycle); a = counter A, which
-// increments just after each rise of ph0; b = register B, A captured at each rise
-// of ph4. The count of whole cycles comes from whichever of A, B did not just
-// change, so it needs no calibration (embedded TDC with the counter bits joined
-// to the ring phase: Moore, "Circuits and Techniques for Cell-based Analog Design
-// Automation in Advanced Processes", ch. 4).
-//
-// theta (0..7): the ideal pattern for theta has ph[theta..theta-3] high and the
-// rest low (indices mod 8). Agreement with it is the window sum
-// W(c) = ph[c] + ph[c-1] + ph[c-2] + ph[c-3]; theta is the c of largest W
-// (least Hamming distance). Ties: the candidates whose predecessor c-1 also has
-// the largest W are preferred, then the lowest c. A single metastable pair at a
-// boundary (ph[c+1] and ph[c-3] both high or both low) ties c with c+1 and gives
-// c+1, the later phase, whose counter (A for 4, B for 0) changed half a DCO cycle
-// earlier. model/phase.py decode() is the bit-exact reference.
-//
-// count = theta < 4 ? B + 1 : A (mod 64);  Phi = 8*count + theta (mod 512).
+// TDC word to DCO phase
 module phase_decode #(
   parameter int unsigned CountW = 6,
   localparam int unsigned QW    = 2 * CountW + 8,
   localparam int unsigned PhiW  = CountW + 3
 ) (
   input  logic [QW-1:0]   q_i,     // {b, a, ph[7:0]}
-  output logic [PhiW-1:0] phi_o    // {count, theta}
+  output logic [PhiW-1:0] phi_o    // {count, theta}, eighths of a DCO cycle
 );
 
   logic [7:0]        ph;
@@ -33,10 +14,7 @@ module phase_decode #(
   assign a  = q_i[CountW+7:8];
   assign b  = q_i[2*CountW+7:CountW+8];
 
-  // Window sums as threshold flags, so the decode is a few gate levels deep:
-  // ge[k][c] = (W(c) >= k), k = 1..4. The largest W is the highest k that any
-  // window reaches; best[c] marks the windows that reach it (all eight when ph is
-  // all zero, where every W is 0).
+  // Window sums W(c) = ph[c] + ph[c-1] + ph[c-2] + ph[c-3] as threshold flags
   logic [7:0]        ge1, ge2, ge3, ge4, best, later, pick;
   logic [2:0]        theta;
   logic [CountW-1:0] count;
@@ -55,14 +33,17 @@ module phase_decode #(
     end
   end
 
+  // Keep the windows of the largest sum. On a tie, a window whose predecessor
+  // also ties wins: a metastable pair at a boundary then decodes to the later
+  // eighth, whose counter changed half a DCO cycle earlier and has settled.
   assign best  = (ge4 != '0) ? ge4 :
                  (ge3 != '0) ? ge3 :
                  (ge2 != '0) ? ge2 :
                  (ge1 != '0) ? ge1 : '1;
-  assign later = best & {best[6:0], best[7]};   // c whose predecessor c-1 is also best
+  assign later = best & {best[6:0], best[7]};
   assign pick  = (later != '0) ? later : best;
 
-  // Lowest set bit of pick.
+  // Take the lowest picked window
   always_comb begin
     theta = '0;
     for (int c = 7; c >= 0; c--) begin
@@ -70,6 +51,7 @@ module phase_decode #(
     end
   end
 
+  // Count from the counter that did not just change: B + 1 before ph4 rises, A after
   assign count = theta[2] ? a : b + 1'b1;
   assign phi_o = {count, theta};
 

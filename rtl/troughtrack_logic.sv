@@ -1,52 +1,23 @@
-// troughtrack_logic: reference-rate (40 MHz) loop logic of the adaptive fabric clock.
-//
-//   tdc_q --(falling edge, R8)--> phase_decode --> pi_filter --> dsm1 --> fine
-//   cfg_target --> target_clamp (R1) --^                      cfg_band --> band
-//
-// Latency (R3, D = 2): the TDC samples at rising edge n; tdc_q is captured at
-// n + 1/2; the integrator and the fine code are registered at n + 1; the DCO runs
-// that code over (n + 1, n + 2] and the TDC first sees it in dPhi[n + 2].
-//
-// Minimal control of this issue: manual mode (cfg_mode 0 or 3) drives band/fine
-// from cfg_band/cfg_fine, registered, and keeps the integrator preloaded with the
-// manual code; adaptive (1) and fallback (2) run the loop from that preload
-// (bumpless hand-over) in the gear seq_gear_slow selects, band held at cfg_band.
-//
-// Places for the next issue (none of it is here yet, and nothing stands in for it):
-//   - register block (R1): drives the cfg_* inputs; target_clamped goes to STATUS;
-//   - sequencer (R9): drives run/preload, the gear and quad_en, where loop_run,
-//     loop_preload and quad_en_q are made below;
-//   - band search: replaces cfg_band at band_q's input;
-//   - gain calibration: scales the Ki inputs of u_pi;
-//   - lock detection (R2): reads phi (Phi[n], eighths mod 512) beside u_pi.
+// troughtrack reference-rate logic
 module troughtrack_logic (
   input  logic        ref_clk,
-  input  logic        rst_n,          // active-low reset: POR and RST_N; synchronised release inside
-  input  logic [19:0] tdc_q,          // {b[5:0], a[5:0], ph[7:0]} from the TDC, valid 0.5 ns after ref_clk rises
-  // configuration: driven by the register block of the next issue; plain inputs for now
-  input  logic [1:0]  cfg_mode,       // 0 manual, 1 adaptive, 2 fallback (3 = manual)
-  input  logic [10:0] cfg_target,     // N_target, 5.6 format
-  input  logic [3:0]  cfg_guard,      // gb, in 1/128
-  input  logic [4:0]  cfg_band,       // manual band
-  input  logic [9:0]  cfg_fine,       // manual fine code
-  input  logic [11:0] cfg_ki_fast, cfg_kp_fast, cfg_ki_slow, cfg_kp_slow,   // 4.8 format
-  input  logic        seq_gear_slow,  // gear select from the sequencer of the next issue: 0 = 1 MHz gear
-  output logic [4:0]  band,
-  output logic [9:0]  fine,
-  output logic        quad_en,        // outputs running (high in manual mode and in loop modes for now)
-  output logic        sat,            // integrator or code word clamped at this edge
-  output logic        target_clamped  // TARGET outside 8.0-16.0 was clamped
+  input  logic        rst_n,
+  input  logic [19:0] tdc_q,
+  input  logic        reg_we,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [4:0]  band_d,
+  output logic [9:0]  fine_d,
+  output logic        quad_en,
+  output logic        lock,
+  output logic        lol
 );
 
-  localparam int unsigned CountW = 6;               // predivider bits (divide by 64)
-  localparam int unsigned PhiW   = CountW + 3;      // Phi in eighths of a DCO cycle
-  localparam int unsigned QW     = 2 * CountW + 8;  // TDC word
-  localparam int unsigned FineW  = 10;
-  localparam int unsigned FracW  = 8;
-  localparam int unsigned BandW  = 5;
-  localparam logic [BandW-1:0] BandReset = BandW'(16);  // mid band until the search exists
+  localparam logic [7:0]  SpanNominal = 8'd74;     // 2048 K_nom, K_nom = 0.036 eighth per LSB
+  localparam logic [13:0] FastReset   = 14'h003C;  // Ki 3.0 LSB per eighth (g = 0.108), Kp 0
+  localparam logic [13:0] SlowReset   = 14'h000D;  // Ki 0.406 LSB per eighth (g = 0.0146), Kp 0
 
-  // Reset: asserted at once, released on the second rising edge of ref_clk.
   logic rst_ni;
   rst_sync u_rst (
     .clk_i  (ref_clk),
@@ -54,79 +25,214 @@ module troughtrack_logic (
     .rst_no (rst_ni)
   );
 
-  // TDC word captured on the falling edge (R8): it settles about 0.5 ns after the
-  // rising edge and stays 12 ns either side of this edge.
-  logic [QW-1:0] q_cap;
-  always_ff @(negedge ref_clk or negedge rst_ni) begin
-    if (!rst_ni) q_cap <= '0;
-    else         q_cap <= tdc_q;
-  end
+  // Registers
+  logic [1:0]  mode;
+  logic [5:0]  lock_trim, lol_trim;
+  logic [10:0] target;
+  logic [3:0]  guard;
+  logic [4:0]  manual_band;
+  logic [9:0]  manual_fine;
+  logic [13:0] nominal_fast, nominal_slow;
+  logic [6:0]  write_ki, ki_fast, ki_slow;
+  logic        write_fast, write_slow, config_write, target_clamped;
+  logic [15:0] status;
+  logic [4:0]  band;
+  logic [9:0]  fine_q;
 
-  logic [PhiW-1:0] phi;
-  phase_decode #(.CountW(CountW)) u_decode (
-    .q_i   (q_cap),
-    .phi_o (phi)
+  registers #(.FastReset(FastReset), .SlowReset(SlowReset)) u_registers (
+    .clk_i            (ref_clk),
+    .rst_ni           (rst_ni),
+    .we_i             (reg_we),
+    .addr_i           (reg_addr),
+    .wdata_i          (reg_wdata),
+    .rdata_o          (reg_rdata),
+    .mode_o           (mode),
+    .lock_trim_o      (lock_trim),
+    .lol_trim_o       (lol_trim),
+    .target_o         (target),
+    .guard_o          (guard),
+    .manual_band_o    (manual_band),
+    .manual_fine_o    (manual_fine),
+    .nominal_fast_o   (nominal_fast),
+    .nominal_slow_o   (nominal_slow),
+    .write_fast_o     (write_fast),
+    .write_slow_o     (write_slow),
+    .write_ki_o       (write_ki),
+    .config_o         (config_write),
+    .target_clamped_o (target_clamped),
+    .ki_fast_i        (ki_fast),
+    .ki_slow_i        (ki_slow),
+    .status_i         (status),
+    .code_i           ({band, fine_q})
   );
 
-  logic [10:0] n_target;
-  logic        target_clamp_now;
-  target_clamp u_target (
-    .target_i  (cfg_target),
-    .target_o  (n_target),
-    .clamped_o (target_clamp_now)
+  // Effective target, calibrated gains, thresholds and clamp headroom
+  logic [10:0] n_eff;
+  logic [11:0] headroom_codes;
+  logic [7:0]  span;
+  logic [4:0]  lock_threshold;
+  logic [6:0]  lol_threshold;
+  logic        target_ready, scale, rescale;
+  serial_math #(
+    .SpanNominal (SpanNominal),
+    .KiFastReset (FastReset[6:0]),
+    .KiSlowReset (SlowReset[6:0])
+  ) u_math (
+    .clk_i            (ref_clk),
+    .rst_ni           (rst_ni),
+    .config_i         (config_write),
+    .rescale_i        (rescale),
+    .scale_i          (scale),
+    .span_i           (span),
+    .target_i         (target),
+    .guard_i          (guard),
+    .fallback_i       (mode == 2'd2),
+    .lock_trim_i      (lock_trim),
+    .lol_trim_i       (lol_trim),
+    .ki_fast_i        (nominal_fast[6:0]),
+    .ki_slow_i        (nominal_slow[6:0]),
+    .write_fast_i     (write_fast),
+    .write_slow_i     (write_slow),
+    .write_ki_i       (write_ki),
+    .n_eff_o          (n_eff),
+    .target_ready_o   (target_ready),
+    .ki_fast_o        (ki_fast),
+    .ki_slow_o        (ki_slow),
+    .lock_threshold_o (lock_threshold),
+    .lol_threshold_o  (lol_threshold),
+    .headroom_o       (headroom_codes)
   );
 
-  // Mode decode. Manual (0, 3) holds the integrator at the manual code.
-  logic loop_run, loop_preload, fallback;
-  assign loop_run     = (cfg_mode == 2'd1) || (cfg_mode == 2'd2);
-  assign loop_preload = !loop_run;
-  assign fallback     = (cfg_mode == 2'd2);
+  // Phase measurement
+  logic [8:0]  dphi, residue, residue_target;
+  logic        dphi_valid;
+  phase_meter u_meter (
+    .clk_i     (ref_clk),
+    .rst_ni    (rst_ni),
+    .tdc_q_i   (tdc_q),
+    .n_eff_i   (n_eff),
+    .dphi_o    (dphi),
+    .residue_o (residue),
+    .target_o  (residue_target),
+    .valid_o   (dphi_valid)
+  );
 
-  logic [FineW+FracW-1:0] code;
-  pi_filter #(.PhiW(PhiW), .IntW(FineW), .FracW(FracW)) u_pi (
+  // Sequencer
+  logic [3:0]  state, retries;
+  logic [4:0]  band_next;
+  logic [9:0]  fine_next, center;
+  logic [11:0] integ;
+  logic        loop_next, run, update, restart, slow_gear, clamp_on, clamp_load;
+  logic        cal_fail, gain_valid, lock_flag;
+
+  sequencer #(.SpanNominal(SpanNominal)) u_sequencer (
     .clk_i          (ref_clk),
     .rst_ni         (rst_ni),
-    .run_i          (loop_run),
-    .preload_i      (loop_preload),
-    .preload_code_i (cfg_fine),
-    .phi_i          (phi),
-    .n_target_i     (n_target),
-    .fallback_i     (fallback),
-    .guard_i        (cfg_guard),
-    .gear_slow_i    (seq_gear_slow),
-    .ki_fast_i      (cfg_ki_fast),
-    .kp_fast_i      (cfg_kp_fast),
-    .ki_slow_i      (cfg_ki_slow),
-    .kp_slow_i      (cfg_kp_slow),
-    .code_o         (code),
-    .sat_o          (sat)
+    .mode_i         (mode),
+    .n_eff_i        (n_eff),
+    .target_ready_i (target_ready),
+    .manual_band_i  (manual_band),
+    .manual_fine_i  (manual_fine),
+    .dphi_i         (dphi),
+    .dphi_valid_i   (dphi_valid),
+    .lock_i         (lock_flag),
+    .fine_i         (fine_q),
+    .gain_write_i   (write_fast || write_slow),
+    .state_o        (state),
+    .band_o         (band),
+    .band_next_o    (band_next),
+    .fine_next_o    (fine_next),
+    .loop_next_o    (loop_next),
+    .center_o       (center),
+    .run_o          (run),
+    .update_o       (update),
+    .restart_o      (restart),
+    .slow_gear_o    (slow_gear),
+    .clamp_on_o     (clamp_on),
+    .clamp_load_o   (clamp_load),
+    .quad_en_o      (quad_en),
+    .retries_o      (retries),
+    .cal_fail_o     (cal_fail),
+    .gain_valid_o   (gain_valid),
+    .scale_o        (scale),
+    .rescale_o      (rescale),
+    .span_o         (span)
   );
 
-  // The fine code is the dsm1 output register: in manual mode the code word is
-  // {cfg_fine, 0}, which the modulator passes unchanged.
-  dsm1 #(.IntW(FineW), .FracW(FracW)) u_dsm (
+  // Lock detection
+  logic window;
+  lock_detect u_lock (
+    .clk_i       (ref_clk),
+    .rst_ni      (rst_ni),
+    .judge_i     (update),
+    .restart_i   (restart),
+    .dphi_i      (dphi),
+    .n_eff_i          (n_eff),
+    .lock_threshold_i (lock_threshold),
+    .lol_threshold_i  (lol_threshold),
+    .lock_o      (lock_flag),
+    .lol_o       (lol),
+    .window_o    (window)
+  );
+  assign lock = lock_flag;
+
+  // Loop filter, clamp and modulator
+  logic [11:0] upper;
+  logic [14:0] code;
+  logic [9:0]  loop_fine;
+  logic        limit, sat, clamp_active;
+  logic [6:0]  ki, kp;
+  assign ki = slow_gear ? ki_slow : ki_fast;
+  assign kp = slow_gear ? nominal_slow[13:7] : nominal_fast[13:7];
+
+  loop_filter u_filter (
+    .clk_i     (ref_clk),
+    .rst_ni    (rst_ni),
+    .run_i     (run),
+    .update_i  (update),
+    .center_i  (center),
+    .residue_i (residue),
+    .target_i  (residue_target),
+    .ki_i      (ki),
+    .kp_i      (kp),
+    .upper_i   (upper),
+    .code_o    (code),
+    .integ_o   (integ),
+    .limit_o   (limit),
+    .sat_o     (sat)
+  );
+
+  upward_clamp u_clamp (
+    .clk_i      (ref_clk),
+    .rst_ni     (rst_ni),
+    .on_i       (clamp_on),
+    .load_i     (clamp_load),
+    .window_i   (window),
+    .hit_i      (limit),
+    .integ_i    (integ),
+    .headroom_i (headroom_codes),
+    .upper_o    (upper),
+    .active_o   (clamp_active)
+  );
+
+  dsm1 #(.IntW(10), .FracW(5)) u_dsm (
     .clk_i  (ref_clk),
     .rst_ni (rst_ni),
+    .run_i  (run),
     .code_i (code),
-    .fine_o (fine)
+    .fine_o (loop_fine)
   );
 
-  logic [BandW-1:0] band_q;
-  logic             quad_en_q, target_clamped_q;
+  // Next code, and its copy as the code register takes it
+  assign band_d = band_next;
+  assign fine_d = loop_next ? loop_fine : fine_next;
+
   always_ff @(posedge ref_clk or negedge rst_ni) begin
-    if (!rst_ni) begin
-      band_q           <= BandReset;
-      quad_en_q        <= 1'b0;
-      target_clamped_q <= 1'b0;
-    end else begin
-      band_q           <= cfg_band;
-      quad_en_q        <= 1'b1;   // every mode of this issue runs the outputs
-      target_clamped_q <= target_clamp_now;
-    end
+    if (!rst_ni) fine_q <= 10'd512;
+    else         fine_q <= fine_d;
   end
 
-  assign band           = band_q;
-  assign quad_en        = quad_en_q;
-  assign target_clamped = target_clamped_q;
+  assign status = {state, retries, quad_en, target_clamped, gain_valid, cal_fail,
+                   clamp_active, sat, lol, lock_flag};
 
 endmodule

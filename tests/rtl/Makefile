@@ -1,27 +1,34 @@
-# cocotb tests of the reference-rate logic (rtl/) on Icarus Verilog.
-#   make            every top level below, one cocotb run each
-#   make TOPLEVEL=pi_filter MODULE=test_pi_filter    one run
-# Results: $(BUILD)/<top>/results.xml (bench/logic_tests.sh counts them).
+# cocotb tests of the reference-rate logic on Icarus Verilog.
+#   make                               every test module below
+#   make one MODULE=test_sequencer TOPLEVEL=troughtrack_logic
+# Results: $(BUILD)/<module>/results.xml
 REPO  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 BUILD ?= $(REPO)/build/logic_tests
-TOPS  := phase_decode pi_filter dsm1 troughtrack_logic
+
+# module:toplevel
+RUNS := test_phase_decode:phase_decode test_loop_filter:loop_filter \
+        test_lock_detect:lock_detect test_serial_math:serial_math \
+        test_upward_clamp:upward_clamp test_registers:troughtrack_logic \
+        test_sequencer:troughtrack_logic test_loop:troughtrack_logic
 
 ifeq ($(TOPLEVEL),)
 
-.PHONY: all $(TOPS)
-all: $(TOPS)
-$(TOPS):
-	$(MAKE) -f $(lastword $(MAKEFILE_LIST)) TOPLEVEL=$@ MODULE=test_$@
+.PHONY: all $(RUNS)
+all: $(RUNS)
+$(RUNS):
+	@echo "logic_tests: $(word 1,$(subst :, ,$@)) on $(word 2,$(subst :, ,$@))" >&2
+	$(MAKE) -f $(lastword $(MAKEFILE_LIST)) MODULE=$(word 1,$(subst :, ,$@)) TOPLEVEL=$(word 2,$(subst :, ,$@))
 
 else
 
 SIM                      ?= icarus
 TOPLEVEL_LANG            ?= verilog
 VERILOG_SOURCES          := $(sort $(wildcard $(REPO)/rtl/*.sv))
-SIM_BUILD                := $(BUILD)/$(TOPLEVEL)
-COCOTB_RESULTS_FILE      := $(BUILD)/$(TOPLEVEL)/results.xml
+SIM_BUILD                := $(BUILD)/$(MODULE)
+COCOTB_RESULTS_FILE      := $(BUILD)/$(MODULE)/results.xml
 COCOTB_HDL_TIMEUNIT      := 1ns
 COCOTB_HDL_TIMEPRECISION := 1ps
+COMPILE_ARGS             += -Wno-sensitivity-entire-vector -Wno-sensitivity-entire-array
 export PYTHONPATH        := $(REPO):$(REPO)/tests/rtl:$(PYTHONPATH)
 export COCOTB_RESULTS_FILE
 

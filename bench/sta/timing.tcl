@@ -1,0 +1,32 @@
+# Setup and hold of the synthesised logic at one Liberty corner
+read_liberty $env(STA_LIB)
+read_verilog $env(STA_OUT)/netlist.v
+link_design troughtrack_logic
+
+create_clock -name ref_clk -period 25.0 [get_ports ref_clk]
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# tdc_q settles 622 ps after the rising edge at ss_hot (tdc_sweep q_settle_ps)
+# and holds until the next rising edge; it is captured on the falling edge.
+set_input_delay -clock ref_clk -max 0.65 [get_ports tdc_q*]
+set_input_delay -clock ref_clk -min 0.10 [get_ports tdc_q*]
+
+# Register port: a bus master on ref_clk, a fifth of the cycle each way
+set_input_delay -clock ref_clk 5.0 [get_ports {reg_we reg_addr* reg_wdata* rst_n}]
+set_output_delay -clock ref_clk 5.0 [get_ports {reg_rdata* lock lol quad_en}]
+
+# The code register beside the DCO: its setup and the route to it
+set_output_delay -clock ref_clk -max 1.0 [get_ports {band_d* fine_d*}]
+set_output_delay -clock ref_clk -min 0.0 [get_ports {band_d* fine_d*}]
+
+# Wires are not placed yet: 5 fF on every net (25 um at 0.2 fF/um)
+set_load 0.005 [get_nets *]
+set_input_transition 0.2 [all_inputs]
+set_load 0.01 [all_outputs]
+
+report_checks -path_delay max -format full_clock_expanded -digits 3 > $env(STA_OUT)/setup.rpt
+report_checks -path_delay min -digits 3 > $env(STA_OUT)/hold.rpt
+puts "setup_slack_ns [format %.3f [sta::worst_slack_cmd max]]"
+puts "hold_slack_ns [format %.3f [sta::worst_slack_cmd min]]"
+exit
