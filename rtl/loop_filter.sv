@@ -1,69 +1,71 @@
-// Proportional-integral loop filter
+// Proportional-integral loop filter and delta-sigma modulator
 module loop_filter (
-  input  logic        clk_i,
-  input  logic        rst_ni,
-  input  logic        run_i,         // loop closed this cycle
-  input  logic        update_i,      // integrate this cycle's error
-  input  logic [9:0]  center_i,      // integrator value while the loop is open
-  input  logic [8:0]  residue_i,     // (8 N_eff - dPhi) mod 512
-  input  logic [8:0]  target_i,      // 8 N_eff in whole eighths, as the residue took it
-  input  logic [6:0]  ki_i,          // {shift, mantissa}: m 2^s / 32 fine LSB per eighth
-  input  logic [6:0]  kp_i,
-  input  logic [11:0] upper_i,       // highest integrator value, 10.2
-  output logic [14:0] code_o,        // code word, 10.5, combinational
-  output logic [11:0] integ_o,       // integrator, 10.2
-  output logic        limit_o,       // the integrator met upper_i at this update
-  output logic        sat_o
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  logic       run_i,         // loop closed this cycle
+  input  logic       update_i,      // integrate this cycle's error
+  input  logic [9:0] center_i,      // integrator value while the loop is open
+  input  logic [6:0] error_i,       // e, whole eighths, signed
+  input  logic [6:0] ki_i,          // {shift, mantissa}: m 2^s / 32 fine LSB per eighth
+  input  logic [6:0] kp_i,
+  input  logic [9:0] upper_i,       // highest integrator value, whole codes
+  output logic [9:0] fine_o,        // next fine code, combinational
+  output logic [9:0] integ_o,       // integrator, whole codes
+  output logic       limit_o,       // the integrator met upper_i at this update
+  output logic       sat_o
 );
 
-  // Error in whole eighths, limited to +-32
-  logic              negative;
-  logic signed [9:0] error_full;
+  // A cycle that does not integrate sees no error
   logic signed [6:0] error;
-  assign negative   = residue_i > target_i;
-  assign error_full = {negative, residue_i};
-  always_comb begin
-    if (error_full < -10'sd32)     error = -7'sd32;
-    else if (error_full > 10'sd31) error = 7'sd31;
-    else                           error = error_full[6:0];
-  end
+  assign error = update_i ? error_i : '0;
 
-  // Gain terms: mantissa times error, shifted, in 1/32 of a fine LSB
-  logic signed [11:0] ki_prod, kp_prod;
-  logic signed [18:0] ki_term, kp_term;
+  // Integral term: mantissa times error, shifted, in 1/32 of a fine LSB
+  logic signed [11:0] ki_prod;
+  logic signed [18:0] ki_term;
   assign ki_prod = error * $signed({1'b0, ki_i[3:0]});
-  assign kp_prod = error * $signed({1'b0, kp_i[3:0]});
   assign ki_term = $signed({{7{ki_prod[11]}}, ki_prod}) <<< ki_i[6:4];
-  assign kp_term = $signed({{7{kp_prod[11]}}, kp_prod}) <<< kp_i[6:4];
 
-  // Both terms share the sign of e, so the code word needs no wait for the
-  // integrator's clamp. At the upper limit the proportional term is dropped.
   logic [14:0]        integ_q;
-  logic signed [18:0] upper, sum_i, sum_c;
-  logic [14:0]        integ_new, code_new;
-  logic               low_i, low_c, high_i, over_c;
-  assign upper  = $signed({4'b0000, upper_i, 3'b111});
-  assign sum_i  = $signed({4'b0000, integ_q}) + ki_term;
-  assign sum_c  = sum_i + kp_term;
-  assign low_i  = sum_i[18];
-  assign low_c  = sum_c[18];
-  assign high_i = sum_i > upper;
-  assign over_c = !low_c && sum_c[17:15] != '0;
-  assign integ_new = low_i ? '0 : high_i ? upper[14:0] : sum_i[14:0];
-  assign code_new  = low_c ? '0 : high_i ? upper[14:0] : over_c ? '1 : sum_c[14:0];
+  logic signed [18:0] sum;
+  logic [14:0]        integ_new;
+  logic               low, high;
+  assign sum       = $signed({4'b0000, integ_q}) + ki_term;
+  assign low       = sum[18];
+  assign high      = !low && sum[17:5] > {3'b000, upper_i};
+  assign integ_new = low ? '0 : high ? {upper_i, 5'b11111} : sum[14:0];
 
-  assign code_o  = update_i ? code_new : integ_q;
-  assign integ_o = integ_q[14:3];
-  assign limit_o = update_i && high_i;
+  // Proportional term in whole fine codes, rounded down; dropped at the upper limit
+  logic signed [11:0] kp_prod;
+  logic signed [18:0] kp_scaled;
+  logic signed [12:0] kp_codes;
+  assign kp_prod   = error * $signed({1'b0, kp_i[3:0]});
+  assign kp_scaled = $signed({{7{kp_prod[11]}}, kp_prod}) <<< kp_i[6:4];
+  assign kp_codes  = high ? '0 : $signed(kp_scaled[17:5]);
+
+  // First-order delta-sigma on the five fraction bits; its carry and the
+  // proportional term join the whole code in one addition
+  logic [4:0]         dither_q;
+  logic [5:0]         dither_sum;
+  logic signed [13:0] fine_sum;
+  logic               fine_low, fine_high;
+  assign dither_sum = {1'b0, dither_q} + {1'b0, integ_new[4:0]};
+  assign fine_sum   = $signed({4'b0000, integ_new[14:5]}) + kp_codes + $signed({13'd0, dither_sum[5]});
+  assign fine_low   = fine_sum[13];
+  assign fine_high  = !fine_low && fine_sum[12:10] != '0;
+  assign fine_o     = fine_low ? '0 : fine_high ? '1 : fine_sum[9:0];
+
+  assign integ_o = integ_q[14:5];
+  assign limit_o = high;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      integ_q <= {10'd512, 5'd0};
-      sat_o   <= 1'b0;
+      integ_q  <= {10'd512, 5'd0};
+      dither_q <= '0;
+      sat_o    <= 1'b0;
     end else begin
-      if (!run_i)        integ_q <= {center_i, 5'd0};
-      else if (update_i) integ_q <= integ_new;
-      sat_o <= update_i && (low_i || low_c || over_c || (upper_i == '1 && high_i));
+      integ_q  <= run_i ? integ_new : {center_i, 5'd0};
+      dither_q <= run_i ? dither_sum[4:0] : '0;
+      sat_o    <= update_i && (low || fine_low || fine_high || (upper_i == '1 && high));
     end
   end
 

@@ -1,8 +1,5 @@
 // Register block
-module registers #(
-  parameter logic [13:0] FastReset = 14'h003C,
-  parameter logic [13:0] SlowReset = 14'h000D
-) (
+module registers (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        we_i,
@@ -16,8 +13,8 @@ module registers #(
   output logic [3:0]  guard_o,
   output logic [4:0]  manual_band_o,
   output logic [9:0]  manual_fine_o,
-  output logic [13:0] nominal_fast_o,   // {kp shift, kp mantissa, ki shift, ki mantissa}
-  output logic [13:0] nominal_slow_o,
+  output logic [6:0]  kp_fast_o,        // {shift, mantissa}
+  output logic [6:0]  kp_slow_o,
   output logic        write_fast_o,
   output logic        write_slow_o,
   output logic [6:0]  write_ki_o,
@@ -41,7 +38,7 @@ module registers #(
     .clamped_o (target_out_of_range)
   );
 
-  // Gain fields: Ki in [6:0], Kp in [14:8]
+  // Gain fields: Ki in [6:0], Kp in [14:8]; Ki itself is kept where calibration sets it
   assign write_fast_o = we_i && addr_i == AddrGainFast;
   assign write_slow_o = we_i && addr_i == AddrGainSlow;
   assign write_ki_o   = wdata_i[6:0];
@@ -57,8 +54,8 @@ module registers #(
       guard_o          <= '0;
       manual_band_o    <= 5'd16;
       manual_fine_o    <= 10'd512;
-      nominal_fast_o   <= FastReset;
-      nominal_slow_o   <= SlowReset;
+      kp_fast_o        <= '0;
+      kp_slow_o        <= '0;
     end else if (we_i) begin
       case (addr_i)
         AddrCtrl: begin
@@ -72,8 +69,8 @@ module registers #(
         end
         AddrGuard:    guard_o <= wdata_i[3:0];
         AddrManual:   {manual_band_o, manual_fine_o} <= wdata_i[14:0];
-        AddrGainFast: nominal_fast_o <= {wdata_i[14:8], wdata_i[6:0]};
-        AddrGainSlow: nominal_slow_o <= {wdata_i[14:8], wdata_i[6:0]};
+        AddrGainFast: kp_fast_o <= wdata_i[14:8];
+        AddrGainSlow: kp_slow_o <= wdata_i[14:8];
         default: ;
       endcase
     end
@@ -86,8 +83,8 @@ module registers #(
       AddrTarget:   rdata_o = {5'd0, target_o};
       AddrGuard:    rdata_o = {12'd0, guard_o};
       AddrManual:   rdata_o = {1'b0, manual_band_o, manual_fine_o};
-      AddrGainFast: rdata_o = {1'b0, nominal_fast_o[13:7], 1'b0, ki_fast_i};
-      AddrGainSlow: rdata_o = {1'b0, nominal_slow_o[13:7], 1'b0, ki_slow_i};
+      AddrGainFast: rdata_o = {1'b0, kp_fast_o, 1'b0, ki_fast_i};
+      AddrGainSlow: rdata_o = {1'b0, kp_slow_o, 1'b0, ki_slow_i};
       AddrStatus:   rdata_o = status_i;
       default:      rdata_o = {1'b0, code_i};
     endcase

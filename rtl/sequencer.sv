@@ -5,11 +5,13 @@ module sequencer #(
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic [1:0]  mode_i,
-  input  logic [10:0] n_eff_i,
   input  logic        target_ready_i,
+  input  logic        target_moved_i,  // N_eff changed
+  input  logic        target_small_i,  // by less than 1/2
   input  logic [4:0]  manual_band_i,
   input  logic [9:0]  manual_fine_i,
-  input  logic [8:0]  dphi_i,
+  input  logic [13:0] sum_i,           // sum of dPhi since the last first_o, with this cycle's
+  input  logic        slow_i,          // e >= 0: the DCO ran at or below 8 N_eff eighths
   input  logic        dphi_valid_i,
   input  logic        lock_i,
   input  logic [9:0]  fine_i,          // fine code in the code register
@@ -32,7 +34,8 @@ module sequencer #(
   output logic        gain_valid_o,
   output logic        scale_o,
   output logic        rescale_o,
-  output logic [7:0]  span_o
+  output logic [7:0]  span_o,
+  output logic        first_o          // start a new sum of dPhi
 );
 
   localparam logic [2:0] Settle = 3'd0, Hold = 3'd1, Search = 3'd2, CalLow = 3'd3,
@@ -40,22 +43,20 @@ module sequencer #(
   localparam logic [7:0] SpanMin = SpanNominal >> 1;
   localparam logic [8:0] SpanMax = {SpanNominal, 1'b0};
   localparam logic [9:0] FineMid = 10'd512, CalStep = 10'd128;
-  localparam logic [3:0] MaxRetries = 4'd15, MaxSettleTries = 4'd15;
+  localparam logic [3:0] MaxRetries = 4'd15;
   localparam logic [6:0] AcquireLast = 7'd127;
-  localparam logic [10:0] SlewLimit = 11'd32;   // N_eff change slewed below 1/2
 
   logic [2:0]  state_q, state_d;
   logic [7:0]  count_q, count_d;
-  logic [11:0] sum_q, sum_d, half_new_q, half_new_d, half_old_q, half_old_d;
-  logic [1:0]  halves_q, halves_d, flush_q, flush_d;
-  logic [3:0]  tries_q, tries_d, retries_q, retries_d, zone_q, zone_d;
+  logic [11:0] half_new_q, half_new_d, half_old_q, half_old_d;
+  logic [1:0]  flush_q, flush_d;
+  logic [3:0]  retries_q, retries_d, zone_q, zone_d;
   logic [4:0]  band_q, band_d, mask_q, mask_d;
-  logic [10:0] n_run_q, n_run_d;
   logic [7:0]  span_q, span_d;
   logic        attempt_q, attempt_d, from_manual_q, from_manual_d;
   logic        cal_fail_q, cal_fail_d, gain_valid_q, gain_valid_d;
   logic        quad_en_q, quad_en_d, scale_q, scale_d;
-  logic        rescale, restart;
+  logic        rescale, restart, update_q, slow_gear_q;
 
   logic manual, looping;
   logic [9:0] center;
@@ -69,7 +70,7 @@ module sequencer #(
   logic [12:0]        change_size;
   logic [5:0]         drift_limit;
   logic               agree, span_ok;
-  assign half_sum    = sum_q + 12'(dphi_i);
+  assign half_sum    = sum_i[11:0];
   assign change      = $signed({1'b0, half_sum}) - $signed({1'b0, half_old_q});
   assign change_size = change[12] ? ~change : change;
 
@@ -80,15 +81,9 @@ module sequencer #(
   // Calibration: count change for 256 fine codes over 8 cycles, within 0.5 to 2 nominal
   assign span_ok = !change[12] && change >= 13'(SpanMin) && change <= 13'(SpanMax);
 
-  // Search: DCO above 8 N_eff eighths in one reference cycle
+  // Search: the sign of e tells a DCO above 8 N_eff eighths in one reference cycle
   logic too_fast;
-  assign too_fast = {dphi_i, 3'b000} > {1'b0, n_eff_i};
-
-  // A change of N_eff below 1/2 is slewed, 112 fine codes at the nominal gain
-  logic signed [11:0] n_change;
-  logic               slew_fits;
-  assign n_change  = $signed({1'b0, n_eff_i}) - $signed({1'b0, n_run_q});
-  assign slew_fits = n_change[11] ? ~n_change < 12'(SlewLimit) : n_change < 12'(SlewLimit);
+  assign too_fast = !slow_i;
 
   // Watchdog: fine code within 1/16 of an end for 16 cycles, or no lock in 128 cycles
   logic in_zone, zone_fire, time_fire, retry;
@@ -100,25 +95,21 @@ module sequencer #(
   always_comb begin
     state_d       = state_q;
     count_d       = count_q;
-    sum_d         = sum_q;
     half_new_d    = half_new_q;
     half_old_d    = half_old_q;
-    halves_d      = halves_q;
     flush_d       = flush_q;
-    tries_d       = tries_q;
     retries_d     = retries_q;
     zone_d        = !(looping && in_zone) ? '0 : (zone_q == 4'd15) ? zone_q : zone_q + 1'b1;
     band_d        = band_q;
     mask_d        = mask_q;
-    n_run_d       = n_run_q;
     span_d        = span_q;
     attempt_d     = attempt_q;
     from_manual_d = from_manual_q;
     cal_fail_d    = cal_fail_q;
     gain_valid_d  = gain_valid_q || gain_write_i;
     quad_en_d     = quad_en_q;
-    scale_d       = scale_q && !gain_write_i;
-    rescale       = gain_write_i;
+    scale_d       = scale_q;
+    rescale       = 1'b0;
     restart       = 1'b0;
 
     if (manual) begin
@@ -130,16 +121,13 @@ module sequencer #(
     end else begin
       case (state_q)
         Settle: begin
+          // Compare from the third half on; after 31 halves go on regardless
           if (dphi_valid_i) begin
-            count_d = count_q + 1'b1;
-            sum_d   = half_sum;
+            count_d = (count_q == 8'd255) ? count_q : count_q + 1'b1;
             if (count_q[2:0] == 3'd7) begin
-              sum_d      = '0;
               half_old_d = half_new_q;
               half_new_d = half_sum;
-              if (halves_q != 2'd2) halves_d = halves_q + 1'b1;
-              else if (tries_q != MaxSettleTries) tries_d = tries_q + 1'b1;
-              if (target_ready_i && halves_q == 2'd2 && (agree || tries_q == MaxSettleTries))
+              if (target_ready_i && count_q[7:4] != '0 && (agree || count_q == 8'd255))
                 state_d = Hold;
             end
           end
@@ -147,7 +135,6 @@ module sequencer #(
 
         Hold: begin
           count_d   = '0;
-          sum_d     = '0;
           attempt_d = 1'b0;
           if (!from_manual_q) begin
             state_d = Search;
@@ -159,7 +146,6 @@ module sequencer #(
             // A centre too near an end fails at once: a second try meets the same end
             state_d    = Acquire;
             flush_d    = 2'd2;
-            n_run_d    = n_eff_i;
             cal_fail_d = 1'b1;
             scale_d    = 1'b0;
             span_d     = SpanNominal;
@@ -185,17 +171,14 @@ module sequencer #(
         CalLow, CalHigh: begin
           // Two edges to reach dPhi, then eight cycles summed
           count_d = count_q + 1'b1;
-          if (count_q >= 8'd2) sum_d = half_sum;
           if (count_q == 8'd9) begin
             count_d = '0;
-            sum_d   = '0;
             if (state_q == CalLow) begin
               state_d    = CalHigh;
               half_old_d = half_sum;
             end else if (span_ok || attempt_q) begin
               state_d       = Acquire;
               flush_d       = 2'd2;
-              n_run_d       = n_eff_i;
               cal_fail_d    = !span_ok;
               gain_valid_d  = gain_valid_q || span_ok;
               scale_d       = span_ok;
@@ -214,12 +197,11 @@ module sequencer #(
             else               count_d = count_q + 1'b1;
           end
 
-          if (target_ready_i && n_eff_i != n_run_q) begin
-            if (slew_fits) begin
+          if (target_moved_i) begin
+            if (target_small_i) begin
               // Slew in the 1 MHz gear with the outputs running
               state_d = Acquire;
               count_d = '0;
-              n_run_d = n_eff_i;
               restart = 1'b1;
             end else begin
               state_d       = Hold;
@@ -240,7 +222,6 @@ module sequencer #(
         default: begin
           // Leaving manual: calibrate around the manual code unless the gains are valid
           count_d = '0;
-          n_run_d = n_eff_i;
           if (gain_valid_q) begin
             state_d = Acquire;
             flush_d = '0;
@@ -257,17 +238,11 @@ module sequencer #(
     if (!rst_ni) begin
       state_q       <= Settle;
       count_q       <= '0;
-      sum_q         <= '0;
-      half_new_q    <= '0;
-      half_old_q    <= '0;
-      halves_q      <= '0;
       flush_q       <= '0;
-      tries_q       <= '0;
       retries_q     <= '0;
       zone_q        <= '0;
       band_q        <= 5'b10000;
       mask_q        <= 5'b10000;
-      n_run_q       <= 11'd1024;
       span_q        <= SpanNominal;
       attempt_q     <= 1'b0;
       from_manual_q <= 1'b0;
@@ -278,17 +253,11 @@ module sequencer #(
     end else begin
       state_q       <= state_d;
       count_q       <= count_d;
-      sum_q         <= sum_d;
-      half_new_q    <= half_new_d;
-      half_old_q    <= half_old_d;
-      halves_q      <= halves_d;
       flush_q       <= flush_d;
-      tries_q       <= tries_d;
       retries_q     <= retries_d;
       zone_q        <= zone_d;
       band_q        <= band_d;
       mask_q        <= mask_d;
-      n_run_q       <= n_run_d;
       span_q        <= span_d;
       attempt_q     <= attempt_d;
       from_manual_q <= from_manual_d;
@@ -297,6 +266,23 @@ module sequencer #(
       quad_en_q     <= quad_en_d;
       scale_q       <= scale_d;
     end
+  end
+
+  // Loop controls come straight from flops, ahead of the loop filter's long path
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      update_q    <= 1'b0;
+      slow_gear_q <= 1'b0;
+    end else begin
+      update_q    <= (state_d == Acquire || state_d == Locked) && flush_d == '0;
+      slow_gear_q <= state_d == Locked && mode_i == 2'd1;
+    end
+  end
+
+  // Held half sums need no reset: each is written before it is compared
+  always_ff @(posedge clk_i) begin
+    half_new_q <= half_new_d;
+    half_old_q <= half_old_d;
   end
 
   // Next code while the loop is open
@@ -310,15 +296,17 @@ module sequencer #(
     endcase
   end
 
+  // Sums start at each half in settle and two edges into each calibration step
+  assign first_o      = (state_q == Settle) ? count_q[2:0] == 3'd0 : count_q == 8'd2;
   assign state_o      = {1'b0, state_q};
   assign band_o       = band_q;
   assign band_next_o  = band_d;
   assign loop_next_o  = state_d == Acquire || state_d == Locked;
   assign center_o     = state_q == Manual ? manual_fine_i : center;
   assign run_o        = looping;
-  assign update_o     = looping && flush_q == '0;
+  assign update_o     = update_q;
   assign restart_o    = restart;
-  assign slow_gear_o  = state_q == Locked && mode_i == 2'd1;
+  assign slow_gear_o  = slow_gear_q;
   assign clamp_on_o   = state_q == Locked;
   assign clamp_load_o = state_d == Locked && state_q != Locked;
   assign quad_en_o    = quad_en_q;

@@ -1,32 +1,32 @@
 // Serial arithmetic for the slow loop parameters
 module serial_math #(
-  parameter logic [7:0]  SpanNominal = 8'd74,     // 2048 K_nom, K_nom = 0.036 eighth per LSB
-  parameter logic [6:0]  KiFastReset = 7'h3C,     // 3.0 LSB per eighth
-  parameter logic [6:0]  KiSlowReset = 7'h0D      // 0.406 LSB per eighth
+  parameter logic [7:0] SpanNominal = 8'd74,     // 2048 K_nom, K_nom = 0.036 eighth per LSB
+  parameter logic [6:0] KiFast      = 7'h3C,     // 3.0 LSB per eighth at K_nom: g = 0.108
+  parameter logic [6:0] KiSlow      = 7'h0D      // 0.406 LSB per eighth at K_nom: g = 0.0146
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
-  input  logic        config_i,        // a register was written: redo the target part
-  input  logic        rescale_i,       // new span or gains: redo everything
-  input  logic        scale_i,         // apply the measured span to the nominal Ki
-  input  logic [7:0]  span_i,          // count change over 8 cycles for 256 fine codes
+  input  logic        config_i,          // CTRL, TARGET or GUARD written: redo the target part
+  input  logic        rescale_i,         // calibration done: redo everything
+  input  logic        scale_i,           // the span is measured: scale the nominal Ki by it
+  input  logic [7:0]  span_i,            // count change over 8 cycles for 256 fine codes
   input  logic [10:0] target_i,
   input  logic [3:0]  guard_i,
   input  logic        fallback_i,
   input  logic [5:0]  lock_trim_i,
   input  logic [5:0]  lol_trim_i,
-  input  logic [6:0]  ki_fast_i,       // nominal {shift, mantissa}
-  input  logic [6:0]  ki_slow_i,
-  input  logic        write_fast_i,    // a GAIN register was written
+  input  logic        write_fast_i,      // a GAIN register was written
   input  logic        write_slow_i,
   input  logic [6:0]  write_ki_i,
-  output logic [10:0] n_eff_o,         // N_eff, 5.6
-  output logic        target_ready_o,  // n_eff_o follows the registers
-  output logic [6:0]  ki_fast_o,       // Ki in use
+  output logic [10:0] n_eff_o,           // N_eff, 5.6
+  output logic        target_ready_o,    // n_eff_o follows the registers
+  output logic        target_moved_o,    // n_eff_o changed at the last edge
+  output logic        target_small_o,    // and by less than 1/2
+  output logic [6:0]  ki_fast_o,         // Ki in use
   output logic [6:0]  ki_slow_o,
   output logic [4:0]  lock_threshold_o,  // eighths over 16 cycles
   output logic [6:0]  lol_threshold_o,
-  output logic [11:0] headroom_o         // clamp headroom H, 1/4 fine code
+  output logic [9:0]  headroom_o         // clamp headroom H, fine codes
 );
 
   localparam logic [3:0] OpRatio = 4'd0, OpGainFast = 4'd1, OpGainSlow = 4'd2,
@@ -35,15 +35,17 @@ module serial_math #(
   localparam logic [12:0] RatioDividend = 13'(64 * SpanNominal);
   localparam logic [6:0]  FractionBase  = 7'd41;
 
-  logic [3:0]  op_q;
-  logic [4:0]  step_q;
+  logic [3:0]  op_q, step_q;
   logic [19:0] acc_q;
   logic [18:0] quotient_q;
   logic        stale_q;
 
-  // Operation table: kind, length, multiplier bits (MSB first), multiplicand
+  // Operation table: kind, multiplier bits (MSB first), multiplicand. Products
+  // take 8 steps and quotients 16, dividends and fields padded with zeros.
+  // N_eff = N_t (128 - gb) / 128. H N_eff in 1/1024 cycle = N_t f / 128, with f
+  // 15 gb in fallback (15/16 of the guardband, so a gain measured 3 % high cannot
+  // carry the clock above N_target), never below 2 (0.1 %), and 10 in adaptive (0.49 %).
   logic        divide;
-  logic [4:0]  length;
   logic [7:0]  field;
   logic [10:0] multiplicand;
   logic [7:0]  guard_factor, headroom_factor;
@@ -56,17 +58,16 @@ module serial_math #(
 
   always_comb begin
     divide       = 1'b0;
-    length       = 5'd8;
     field        = guard_factor;
     multiplicand = target_i;
     case (op_q)
-      OpRatio:    begin divide = 1'b1; length = 5'd13; end
-      OpGainFast: begin length = 5'd4; field = {ki_fast_i[3:0], 4'b0}; multiplicand = 11'(quotient_q[7:0]); end
-      OpGainSlow: begin length = 5'd4; field = {ki_slow_i[3:0], 4'b0}; multiplicand = 11'(quotient_q[7:0]); end
+      OpRatio:    divide = 1'b1;
+      OpGainFast: begin field = {4'b0, KiFast[3:0]}; multiplicand = 11'(quotient_q[7:0]); end
+      OpGainSlow: begin field = {4'b0, KiSlow[3:0]}; multiplicand = 11'(quotient_q[7:0]); end
       OpHeadroom: field = headroom_factor;
-      OpLock:     begin length = 5'd7; field = {lock_fraction, 1'b0}; multiplicand = n_eff_o; end
-      OpLoss:     begin length = 5'd7; field = {lol_fraction, 1'b0}; multiplicand = n_eff_o; end
-      OpCodes:    begin divide = 1'b1; length = 5'd19; end
+      OpLock:     begin field = {1'b0, lock_fraction}; multiplicand = n_eff_o; end
+      OpLoss:     begin field = {1'b0, lol_fraction}; multiplicand = n_eff_o; end
+      OpCodes:    divide = 1'b1;
       default: ;
     endcase
   end
@@ -95,23 +96,30 @@ module serial_math #(
     return {nominal[6:4], 4'((half + 5'd1) >> 1)};
   endfunction
 
-  logic       last, restart;
-  logic [6:0] ki_nominal, ki_scaled;
-  assign last       = step_q == length - 5'd1;
+  logic        last, restart;
+  logic [6:0]  ki_nominal, ki_scaled;
+  logic [10:0] sum_high;
+  logic [11:0] n_move;
+  logic        n_small;
+  assign last       = step_q[2:0] == 3'd7 && (!divide || step_q[3]);
   assign restart    = rescale_i || (config_i && op_q >= OpTarget);
-  assign ki_nominal = (op_q == OpGainFast) ? ki_fast_i : ki_slow_i;
+  assign ki_nominal = (op_q == OpGainFast) ? KiFast : KiSlow;
   assign ki_scaled  = scale_i ? rescaled(ki_nominal, sum[10:0]) : ki_nominal;
+  assign sum_high   = sum[17:7];
+  assign n_move     = {1'b0, sum_high} - {1'b0, n_eff_o};
+  assign n_small    = (n_move[11:5] == '0) || (n_move[11:5] == '1 && n_move[4:0] != '0);
 
   // Working registers need no reset: every operation starts by loading them.
+  // The ratio's dividend and the headroom's sit in bits 18 to 3 of the quotient.
   // The ratio stays in the low quotient bits through the two gain products, and
   // the headroom waits in the high bits through the two threshold products.
   always_ff @(posedge clk_i) begin
     if (restart) begin
       acc_q      <= '0;
-      quotient_q <= {RatioDividend, 6'd0};
+      quotient_q <= {3'b000, RatioDividend, 3'd0};
     end else if (last) begin
       acc_q <= '0;
-      if (op_q == OpHeadroom) quotient_q <= {2'b00, sum[17:7], 6'd0};
+      if (op_q == OpHeadroom) quotient_q <= {1'b0, sum_high, 7'd0};
       else if (divide)        quotient_q <= {quotient_q[17:0], fits};
     end else begin
       acc_q <= (!divide || fits) ? sum : shifted;
@@ -124,15 +132,18 @@ module serial_math #(
       op_q             <= OpIdle;
       step_q           <= '0;
       stale_q          <= 1'b0;
+      target_moved_o   <= 1'b0;
+      target_small_o   <= 1'b0;
       n_eff_o          <= 11'd1024;
-      ki_fast_o        <= KiFastReset;
-      ki_slow_o        <= KiSlowReset;
+      ki_fast_o        <= KiFast;
+      ki_slow_o        <= KiSlow;
       lock_threshold_o <= 5'd5;
       lol_threshold_o  <= 7'd20;
-      headroom_o       <= 12'd69;
+      headroom_o       <= 10'd17;
     end else begin
+      target_moved_o <= 1'b0;
       if (restart) begin
-        // Restart: the ratio first after a new span, the target part after a write
+        // Restart: the ratio first after a calibration, the target part after a write
         op_q   <= rescale_i ? OpRatio : OpTarget;
         step_q <= '0;
       end else if (op_q != OpIdle) begin
@@ -142,10 +153,14 @@ module serial_math #(
           case (op_q)
             OpGainFast: ki_fast_o <= ki_scaled;
             OpGainSlow: ki_slow_o <= ki_scaled;
-            OpTarget:   n_eff_o <= sum[17:7];
+            OpTarget: begin
+              n_eff_o        <= sum_high;
+              target_moved_o <= sum_high != n_eff_o;
+              target_small_o <= n_small;
+            end
             OpLock:     lock_threshold_o <= 5'(sum >> 13);
             OpLoss:     lol_threshold_o  <= 7'(sum >> 11);
-            OpCodes:    headroom_o <= (quotient_q[17:11] != '0) ? '1 : {quotient_q[10:0], fits};
+            OpCodes:    headroom_o <= (quotient_q[14:9] != '0) ? '1 : {quotient_q[8:0], fits};
             default: ;
           endcase
         end

@@ -1,25 +1,15 @@
 // TARGET clamp
-module target_clamp #(
-  parameter int unsigned NMin = 8 * 64,
-  parameter int unsigned NMax = 16 * 64
-) (
-  input  logic [15:0] value_i,
-  output logic [10:0] target_o,
+module target_clamp (
+  input  logic [15:0] value_i,     // the written word, read as 10.6
+  output logic [10:0] target_o,    // 8.0 to 16.0
   output logic        clamped_o
 );
 
-  // Clamp the whole written word, read as 10.6, so 32.0 and above land on 16.0
-  always_comb begin
-    if (value_i < 16'(NMin)) begin
-      target_o  = 11'(NMin);
-      clamped_o = 1'b1;
-    end else if (value_i > 16'(NMax)) begin
-      target_o  = 11'(NMax);
-      clamped_o = 1'b1;
-    end else begin
-      target_o  = value_i[10:0];
-      clamped_o = 1'b0;
-    end
-  end
+  // Clamp the whole word, so 32.0 and above land on 16.0 and not on its low bits
+  logic below, above;
+  assign below     = value_i[15:9] == '0;
+  assign above     = value_i[15:11] != '0 || (value_i[10] && value_i[9:0] != '0);
+  assign target_o  = below ? 11'd512 : above ? 11'd1024 : value_i[10:0];
+  assign clamped_o = below || above;
 
 endmodule

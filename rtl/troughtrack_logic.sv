@@ -15,8 +15,8 @@ module troughtrack_logic (
 );
 
   localparam logic [7:0]  SpanNominal = 8'd74;     // 2048 K_nom, K_nom = 0.036 eighth per LSB
-  localparam logic [13:0] FastReset   = 14'h003C;  // Ki 3.0 LSB per eighth (g = 0.108), Kp 0
-  localparam logic [13:0] SlowReset   = 14'h000D;  // Ki 0.406 LSB per eighth (g = 0.0146), Kp 0
+  localparam logic [6:0]  KiFast      = 7'h3C;     // 3.0 LSB per eighth: g = 0.108 at K_nom
+  localparam logic [6:0]  KiSlow      = 7'h0D;     // 0.406 LSB per eighth: g = 0.0146 at K_nom
 
   logic rst_ni;
   rst_sync u_rst (
@@ -32,14 +32,13 @@ module troughtrack_logic (
   logic [3:0]  guard;
   logic [4:0]  manual_band;
   logic [9:0]  manual_fine;
-  logic [13:0] nominal_fast, nominal_slow;
-  logic [6:0]  write_ki, ki_fast, ki_slow;
+  logic [6:0]  kp_fast, kp_slow, write_ki, ki_fast, ki_slow;
   logic        write_fast, write_slow, config_write, target_clamped;
   logic [15:0] status;
   logic [4:0]  band;
   logic [9:0]  fine_q;
 
-  registers #(.FastReset(FastReset), .SlowReset(SlowReset)) u_registers (
+  registers u_registers (
     .clk_i            (ref_clk),
     .rst_ni           (rst_ni),
     .we_i             (reg_we),
@@ -53,8 +52,8 @@ module troughtrack_logic (
     .guard_o          (guard),
     .manual_band_o    (manual_band),
     .manual_fine_o    (manual_fine),
-    .nominal_fast_o   (nominal_fast),
-    .nominal_slow_o   (nominal_slow),
+    .kp_fast_o        (kp_fast),
+    .kp_slow_o        (kp_slow),
     .write_fast_o     (write_fast),
     .write_slow_o     (write_slow),
     .write_ki_o       (write_ki),
@@ -68,15 +67,15 @@ module troughtrack_logic (
 
   // Effective target, calibrated gains, thresholds and clamp headroom
   logic [10:0] n_eff;
-  logic [11:0] headroom_codes;
+  logic [9:0]  headroom_codes;
   logic [7:0]  span;
   logic [4:0]  lock_threshold;
   logic [6:0]  lol_threshold;
-  logic        target_ready, scale, rescale;
+  logic        target_ready, target_moved, target_small, scale, rescale;
   serial_math #(
     .SpanNominal (SpanNominal),
-    .KiFastReset (FastReset[6:0]),
-    .KiSlowReset (SlowReset[6:0])
+    .KiFast      (KiFast),
+    .KiSlow      (KiSlow)
   ) u_math (
     .clk_i            (ref_clk),
     .rst_ni           (rst_ni),
@@ -89,13 +88,13 @@ module troughtrack_logic (
     .fallback_i       (mode == 2'd2),
     .lock_trim_i      (lock_trim),
     .lol_trim_i       (lol_trim),
-    .ki_fast_i        (nominal_fast[6:0]),
-    .ki_slow_i        (nominal_slow[6:0]),
     .write_fast_i     (write_fast),
     .write_slow_i     (write_slow),
     .write_ki_i       (write_ki),
     .n_eff_o          (n_eff),
     .target_ready_o   (target_ready),
+    .target_moved_o   (target_moved),
+    .target_small_o   (target_small),
     .ki_fast_o        (ki_fast),
     .ki_slow_o        (ki_slow),
     .lock_threshold_o (lock_threshold),
@@ -104,7 +103,8 @@ module troughtrack_logic (
   );
 
   // Phase measurement
-  logic [8:0]  dphi, residue, residue_target;
+  logic [8:0]  dphi;
+  logic [6:0]  error;
   logic        dphi_valid;
   phase_meter u_meter (
     .clk_i     (ref_clk),
@@ -112,8 +112,7 @@ module troughtrack_logic (
     .tdc_q_i   (tdc_q),
     .n_eff_i   (n_eff),
     .dphi_o    (dphi),
-    .residue_o (residue),
-    .target_o  (residue_target),
+    .error_o   (error),
     .valid_o   (dphi_valid)
   );
 
@@ -121,19 +120,22 @@ module troughtrack_logic (
   logic [3:0]  state, retries;
   logic [4:0]  band_next;
   logic [9:0]  fine_next, center;
-  logic [11:0] integ;
+  logic [9:0]  integ;
   logic        loop_next, run, update, restart, slow_gear, clamp_on, clamp_load;
-  logic        cal_fail, gain_valid, lock_flag;
+  logic        cal_fail, gain_valid, lock_flag, sum_first;
+  logic [13:0] phase_sum;
 
   sequencer #(.SpanNominal(SpanNominal)) u_sequencer (
     .clk_i          (ref_clk),
     .rst_ni         (rst_ni),
     .mode_i         (mode),
-    .n_eff_i        (n_eff),
     .target_ready_i (target_ready),
+    .target_moved_i (target_moved),
+    .target_small_i (target_small),
     .manual_band_i  (manual_band),
     .manual_fine_i  (manual_fine),
-    .dphi_i         (dphi),
+    .sum_i          (phase_sum),
+    .slow_i         (!error[6]),
     .dphi_valid_i   (dphi_valid),
     .lock_i         (lock_flag),
     .fine_i         (fine_q),
@@ -156,7 +158,8 @@ module troughtrack_logic (
     .gain_valid_o   (gain_valid),
     .scale_o        (scale),
     .rescale_o      (rescale),
-    .span_o         (span)
+    .span_o         (span),
+    .first_o        (sum_first)
   );
 
   // Lock detection
@@ -166,24 +169,25 @@ module troughtrack_logic (
     .rst_ni      (rst_ni),
     .judge_i     (update),
     .restart_i   (restart),
+    .first_i     (sum_first),
     .dphi_i      (dphi),
     .n_eff_i          (n_eff),
     .lock_threshold_i (lock_threshold),
     .lol_threshold_i  (lol_threshold),
     .lock_o      (lock_flag),
     .lol_o       (lol),
-    .window_o    (window)
+    .window_o    (window),
+    .sum_o       (phase_sum)
   );
   assign lock = lock_flag;
 
-  // Loop filter, clamp and modulator
-  logic [11:0] upper;
-  logic [14:0] code;
+  // Loop filter and clamp
+  logic [9:0]  upper;
   logic [9:0]  loop_fine;
   logic        limit, sat, clamp_active;
   logic [6:0]  ki, kp;
   assign ki = slow_gear ? ki_slow : ki_fast;
-  assign kp = slow_gear ? nominal_slow[13:7] : nominal_fast[13:7];
+  assign kp = slow_gear ? kp_slow : kp_fast;
 
   loop_filter u_filter (
     .clk_i     (ref_clk),
@@ -191,12 +195,11 @@ module troughtrack_logic (
     .run_i     (run),
     .update_i  (update),
     .center_i  (center),
-    .residue_i (residue),
-    .target_i  (residue_target),
+    .error_i   (error),
     .ki_i      (ki),
     .kp_i      (kp),
     .upper_i   (upper),
-    .code_o    (code),
+    .fine_o    (loop_fine),
     .integ_o   (integ),
     .limit_o   (limit),
     .sat_o     (sat)
@@ -213,14 +216,6 @@ module troughtrack_logic (
     .headroom_i (headroom_codes),
     .upper_o    (upper),
     .active_o   (clamp_active)
-  );
-
-  dsm1 #(.IntW(10), .FracW(5)) u_dsm (
-    .clk_i  (ref_clk),
-    .rst_ni (rst_ni),
-    .run_i  (run),
-    .code_i (code),
-    .fine_o (loop_fine)
   );
 
   // Next code, and its copy as the code register takes it

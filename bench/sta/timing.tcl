@@ -25,8 +25,8 @@ set_load 0.005 [get_nets *]
 set_input_transition 0.2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-report_checks -path_delay max -format full_clock_expanded -digits 3 > $env(STA_OUT)/setup.rpt
-report_checks -path_delay min -digits 3 > $env(STA_OUT)/hold.rpt
-puts "setup_slack_ns [format %.3f [sta::worst_slack_cmd max]]"
-puts "hold_slack_ns [format %.3f [sta::worst_slack_cmd min]]"
+report_checks -path_delay max -group_path_count 5 -digits 3 > $env(STA_OUT)/setup.rpt
+report_checks -path_delay min -group_path_count 5 -digits 3 > $env(STA_OUT)/hold.rpt
+puts "setup_slack_ns [format %.3f [worst_slack -max]]"
+puts "hold_slack_ns [format %.3f [worst_slack -min]]"
 exit
