@@ -48,6 +48,7 @@ module sequencer #(
 
   logic [2:0]  state_q, state_d;
   logic [7:0]  count_q, count_d;
+  logic        count_clear, count_hold;
   logic [11:0] half_new_q, half_new_d, half_old_q, half_old_d;
   logic [1:0]  flush_q, flush_d;
   logic [3:0]  retries_q, retries_d, zone_q, zone_d;
@@ -94,7 +95,8 @@ module sequencer #(
 
   always_comb begin
     state_d       = state_q;
-    count_d       = count_q;
+    count_clear   = 1'b0;
+    count_hold    = 1'b0;
     half_new_d    = half_new_q;
     half_old_d    = half_old_q;
     flush_d       = flush_q;
@@ -114,6 +116,7 @@ module sequencer #(
 
     if (manual) begin
       // Manual: code from MANUAL, outputs running
+      count_clear   = 1'b1;
       state_d       = Manual;
       band_d        = manual_band_i;
       from_manual_d = 1'b1;
@@ -122,8 +125,9 @@ module sequencer #(
       case (state_q)
         Settle: begin
           // Compare from the third half on; after 31 halves go on regardless
+          count_hold = !dphi_valid_i;
           if (dphi_valid_i) begin
-            count_d = (count_q == 8'd255) ? count_q : count_q + 1'b1;
+            count_hold = count_q == 8'd255;
             if (count_q[2:0] == 3'd7) begin
               half_old_d = half_new_q;
               half_new_d = half_sum;
@@ -134,8 +138,8 @@ module sequencer #(
         end
 
         Hold: begin
-          count_d   = '0;
-          attempt_d = 1'b0;
+          count_clear = 1'b1;
+          attempt_d   = 1'b0;
           if (!from_manual_q) begin
             state_d = Search;
             band_d  = 5'b10000;
@@ -155,9 +159,8 @@ module sequencer #(
 
         Search: begin
           // A trial band shows in dPhi three edges after it is set
-          count_d = count_q + 1'b1;
           if (count_q[1:0] == 2'd2) begin
-            count_d = '0;
+            count_clear = 1'b1;
             if (too_fast) band_d = band_q & ~mask_q;
             if (mask_q[0]) begin
               state_d = CalLow;
@@ -170,9 +173,8 @@ module sequencer #(
 
         CalLow, CalHigh: begin
           // Two edges to reach dPhi, then eight cycles summed
-          count_d = count_q + 1'b1;
           if (count_q == 8'd9) begin
-            count_d = '0;
+            count_clear = 1'b1;
             if (state_q == CalLow) begin
               state_d    = CalHigh;
               half_old_d = half_sum;
@@ -194,15 +196,15 @@ module sequencer #(
         Acquire, Locked: begin
           if (state_q == Acquire) begin
             if (flush_q != '0) flush_d = flush_q - 1'b1;
-            else               count_d = count_q + 1'b1;
+            count_hold = flush_q != '0;
           end
 
           if (target_moved_i) begin
             if (target_small_i) begin
               // Slew in the 1 MHz gear with the outputs running
-              state_d = Acquire;
-              count_d = '0;
-              restart = 1'b1;
+              state_d     = Acquire;
+              count_clear = 1'b1;
+              restart     = 1'b1;
             end else begin
               state_d       = Hold;
               quad_en_d     = 1'b0;
@@ -221,7 +223,7 @@ module sequencer #(
 
         default: begin
           // Leaving manual: calibrate around the manual code unless the gains are valid
-          count_d = '0;
+          count_clear = 1'b1;
           if (gain_valid_q) begin
             state_d = Acquire;
             flush_d = '0;
@@ -233,6 +235,8 @@ module sequencer #(
       endcase
     end
   end
+
+  assign count_d = count_clear ? '0 : count_hold ? count_q : count_q + 1'b1;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

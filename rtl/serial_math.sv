@@ -38,7 +38,7 @@ module serial_math #(
   logic [3:0]  op_q, step_q;
   logic [19:0] acc_q;
   logic [18:0] quotient_q;
-  logic        stale_q;
+  logic        stale_q, pending_q;
 
   // Operation table: kind, multiplier bits (MSB first), multiplicand. Products
   // take 8 steps and quotients 16, dividends and fields padded with zeros.
@@ -50,7 +50,7 @@ module serial_math #(
   logic [10:0] multiplicand;
   logic [7:0]  guard_factor, headroom_factor;
   logic [6:0]  lock_fraction, lol_fraction;
-  assign guard_factor    = 8'd128 - 8'(guard_i);
+  assign guard_factor    = fallback_i ? 8'd128 - 8'(guard_i) : 8'd128;
   assign headroom_factor = !fallback_i ? 8'd10 :
                            (guard_i == '0) ? 8'd2 : {guard_i, 4'b0000} - 8'(guard_i);
   assign lock_fraction   = FractionBase + {lock_trim_i[5], lock_trim_i};
@@ -72,14 +72,18 @@ module serial_math #(
     endcase
   end
 
-  // One adder: shift and add for products, shift and subtract for quotients
+  // One adder: shift and add for products; for quotients, shift and subtract
+  // while the remainder is positive and add back while it is negative
+  // (non-restoring), so the remainder never needs a second path
   logic [19:0] shifted, addend, sum;
-  logic        carry, fits;
-  assign shifted = {acc_q[18:0], divide & quotient_q[18]};
-  assign addend  = divide ? ~{12'd0, span_i} :
-                   field[3'd7 - step_q[2:0]] ? {9'd0, multiplicand} : '0;
-  assign {carry, sum} = {1'b0, shifted} + {1'b0, addend} + 21'(divide);
-  assign fits = divide & carry;
+  logic        subtract, fits;
+  assign shifted  = {acc_q[18:0], divide & quotient_q[18]};
+  assign subtract = divide && !acc_q[19];
+  assign addend   = subtract ? ~{12'd0, span_i} :
+                    divide ? {12'd0, span_i} :
+                    field[3'd7 - step_q[2:0]] ? {9'd0, multiplicand} : '0;
+  assign sum      = shifted + addend + 20'(subtract);
+  assign fits     = divide & !sum[19];
 
   // Ki times the span ratio, back to a 4-bit mantissa, rounded
   function automatic logic [6:0] rescaled(input logic [6:0] nominal, input logic [10:0] product);
@@ -102,7 +106,12 @@ module serial_math #(
   logic [11:0] n_move;
   logic        n_small;
   assign last       = step_q[2:0] == 3'd7 && (!divide || step_q[3]);
-  assign restart    = rescale_i || (config_i && op_q >= OpTarget);
+  // A new span restarts the ratio at once unless the target part is running,
+  // which then finishes first so that a stream of calibrations cannot starve it
+  logic target_part;
+  assign target_part = op_q >= OpTarget && op_q != OpIdle;
+  assign restart     = (rescale_i && !target_part) || (pending_q && op_q == OpIdle) ||
+                       (config_i && op_q >= OpTarget);
   assign ki_nominal = (op_q == OpGainFast) ? KiFast : KiSlow;
   assign ki_scaled  = scale_i ? rescaled(ki_nominal, sum[10:0]) : ki_nominal;
   assign sum_high   = sum[17:7];
@@ -122,7 +131,7 @@ module serial_math #(
       if (op_q == OpHeadroom) quotient_q <= {1'b0, sum_high, 7'd0};
       else if (divide)        quotient_q <= {quotient_q[17:0], fits};
     end else begin
-      acc_q <= (!divide || fits) ? sum : shifted;
+      acc_q <= sum;
       if (divide) quotient_q <= {quotient_q[17:0], fits};
     end
   end
@@ -132,6 +141,7 @@ module serial_math #(
       op_q             <= OpIdle;
       step_q           <= '0;
       stale_q          <= 1'b0;
+      pending_q        <= 1'b0;
       target_moved_o   <= 1'b0;
       target_small_o   <= 1'b0;
       n_eff_o          <= 11'd1024;
@@ -144,7 +154,7 @@ module serial_math #(
       target_moved_o <= 1'b0;
       if (restart) begin
         // Restart: the ratio first after a calibration, the target part after a write
-        op_q   <= rescale_i ? OpRatio : OpTarget;
+        op_q   <= (rescale_i || pending_q) && !(config_i && target_part) ? OpRatio : OpTarget;
         step_q <= '0;
       end else if (op_q != OpIdle) begin
         step_q <= last ? '0 : step_q + 1'b1;
@@ -166,6 +176,8 @@ module serial_math #(
         end
       end
 
+      if (rescale_i && target_part)         pending_q <= 1'b1;
+      else if (restart && op_q == OpIdle)   pending_q <= 1'b0;
       if (config_i)                      stale_q <= 1'b1;
       else if (op_q == OpTarget && last) stale_q <= 1'b0;
 

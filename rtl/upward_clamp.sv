@@ -12,14 +12,13 @@ module upward_clamp (
   output logic       active_o       // I_ref frozen after the clamp acted
 );
 
-  localparam int unsigned AverageShift = 5;        // 32 windows of 16 cycles: 12.8 us
-  localparam logic [8:0]  FreezeCycles = 9'd511;   // 12.8 us
-  localparam logic [3:0]  QuietCycles  = 4'd15;
+  localparam int unsigned AverageShift  = 5;        // 32 windows of 16 cycles: 12.8 us
+  localparam logic [4:0]  FreezeWindows = 5'd31;    // 12.0 to 12.4 us
 
   // I_ref, with five more fraction bits for the running average
   logic [14:0]        ref_q;
-  logic [8:0]         freeze_q;
-  logic [3:0]         quiet_q;
+  logic [4:0]         freeze_q;
+  logic               hit_now_q, hit_last_q;
   logic [10:0]        limit;
   assign limit      = 11'(ref_q[14:5]) + 11'(headroom_i);
   assign upper_o    = (on_i && !limit[10]) ? limit[9:0] : '1;
@@ -35,16 +34,21 @@ module upward_clamp (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      freeze_q <= '0;
-      quiet_q  <= QuietCycles;
+      freeze_q   <= '0;
+      hit_now_q  <= 1'b0;
+      hit_last_q <= 1'b0;
     end else begin
-      // Freeze I_ref when the clamp starts to act after 15 quiet cycles. A hold
-      // that lasts beyond the freeze lets I_ref follow, so a lasting supply
-      // drop is tracked at last.
-      if (on_i && hit_i && quiet_q == QuietCycles) freeze_q <= FreezeCycles;
-      else if (freeze_q != '0)                     freeze_q <= freeze_q - 1'b1;
-      if (on_i && hit_i)               quiet_q <= '0;
-      else if (quiet_q != QuietCycles) quiet_q <= quiet_q + 1'b1;
+      // Freeze I_ref when the clamp starts to act after a whole window without
+      // acting. A hold that lasts beyond the freeze lets I_ref follow, so a
+      // lasting supply drop is tracked at last.
+      if (on_i && hit_i && !hit_now_q && !hit_last_q) freeze_q <= FreezeWindows;
+      else if (window_i && freeze_q != '0)            freeze_q <= freeze_q - 1'b1;
+      if (window_i) begin
+        hit_last_q <= hit_now_q || (on_i && hit_i);
+        hit_now_q  <= 1'b0;
+      end else if (on_i && hit_i) begin
+        hit_now_q  <= 1'b1;
+      end
     end
   end
 

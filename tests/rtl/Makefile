@@ -6,7 +6,7 @@ REPO  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 BUILD ?= $(REPO)/build/logic_tests
 
 # module:toplevel
-RUNS := test_phase_decode:phase_decode test_loop_filter:loop_filter \
+RUNS := test_phase_decode:phase_decode test_phase_meter:phase_meter test_loop_filter:loop_filter \
         test_lock_detect:lock_detect test_serial_math:serial_math \
         test_upward_clamp:upward_clamp test_registers:troughtrack_logic \
         test_sequencer:troughtrack_logic test_loop:troughtrack_logic

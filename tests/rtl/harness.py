@@ -68,8 +68,9 @@ class Plant:
 
 
 async def start(dut, plant=None, hold_cycles=3):
-    """Start ref_clk, hold rst_n low for a few cycles and release it just after a
-    falling edge. Returns the plant, running."""
+    """Start ref_clk, hold rst_n low for a few cycles, release it just after a falling
+    edge and return on the rising edge where the synchroniser lets the logic go (the
+    second), so a register write from here on is taken. Returns the plant, running."""
     dut.rst_n.value = 0
     dut.reg_we.value = 0
     dut.reg_addr.value = 0
@@ -82,6 +83,10 @@ async def start(dut, plant=None, hold_cycles=3):
         await RisingEdge(dut.ref_clk)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
+    if plant is not None:
+        plant.release_edge = plant.edges + 2
+    await RisingEdge(dut.ref_clk)
+    await RisingEdge(dut.ref_clk)
     return plant
 
 

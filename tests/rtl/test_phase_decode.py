@@ -21,9 +21,11 @@ async def apply(dut, q):
 
 @cocotb.test()
 async def every_theta_clean(dut):
-    """Clean patterns: theta as sampled, count = B + 1 (theta < 4) or A, Phi = 8*count + theta."""
+    """Clean patterns: theta as sampled, count = B + 1 (theta < 4) or A, Phi = 8*count + theta.
+    B + 1 differs from A in every pair, so a swapped select shows."""
     for theta in range(8):
-        for a, b in ((0, 63), (17, 16), (63, 62), (40, 40)):
+        for a, b in ((0, 40), (17, 5), (63, 20), (33, 63)):
+            assert (b + 1) % 64 != a
             q = word(ideal_ph(theta), a, b)
             got = await apply(dut, q)
             count = (b + 1) % 64 if theta < 4 else a
