@@ -1,6 +1,6 @@
 # cocotb tests of the reference-rate logic on Icarus Verilog.
 #   make                               every test module below
-#   make one MODULE=test_sequencer TOPLEVEL=troughtrack_logic
+#   make test_sequencer                one module
 # Results: $(BUILD)/<module>/results.xml
 REPO  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 BUILD ?= $(REPO)/build/logic_tests
@@ -11,13 +11,16 @@ RUNS := test_phase_decode:phase_decode test_phase_meter:phase_meter test_loop_fi
         test_upward_clamp:upward_clamp test_registers:troughtrack_logic \
         test_sequencer:troughtrack_logic test_loop:troughtrack_logic
 
+MODULES := $(foreach run,$(RUNS),$(word 1,$(subst :, ,$(run))))
+top_of   = $(word 2,$(subst :, ,$(filter $(1):%,$(RUNS))))
+
 ifeq ($(TOPLEVEL),)
 
-.PHONY: all $(RUNS)
-all: $(RUNS)
-$(RUNS):
-	@echo "logic_tests: $(word 1,$(subst :, ,$@)) on $(word 2,$(subst :, ,$@))" >&2
-	$(MAKE) -f $(lastword $(MAKEFILE_LIST)) MODULE=$(word 1,$(subst :, ,$@)) TOPLEVEL=$(word 2,$(subst :, ,$@))
+.PHONY: all $(MODULES)
+all: $(MODULES)
+$(MODULES):
+	@echo "logic_tests: $@ on $(call top_of,$@)" >&2
+	$(MAKE) -f $(lastword $(MAKEFILE_LIST)) MODULE=$@ TOPLEVEL=$(call top_of,$@)
 
 else
 

@@ -4,8 +4,8 @@ and the threshold trims of CTRL."""
 import cocotb
 from cocotb.triggers import RisingEdge
 
-from harness import (CODE, CTRL, GAIN_FAST, GAIN_SLOW, GUARD, MANUAL, STATUS, TARGET,
-                     cycles, read, start, status, write)
+from harness import (CODE, CTRL, GAIN_FAST, GAIN_SLOW, GUARD, LOCKED, MANUAL, STATUS, TARGET,
+                     Plant, cycles, read, start, status, wait_state, write)
 
 
 @cocotb.test()
@@ -93,8 +93,10 @@ async def math_idle(dut, limit=400):
 @cocotb.test()
 async def threshold_trims(dut):
     """CTRL[7:2] and [13:8] trim the lock and loss fractions from 41: +10 and -10 give
-    6 and 15 eighths at N = 16, and a plain mode write restores 5 and 20."""
-    await start(dut)
+    6 and 15 eighths at N = 16, and a plain mode write restores 5 and 20. A locked DCO
+    keeps the sequencer from recalibrating meanwhile."""
+    await start(dut, Plant(dut))
+    await wait_state(dut, LOCKED, 400)
     await write(dut, CTRL, 0x0001 | (10 << 2) | (0x36 << 8))
     await math_idle(dut)
     assert (int(dut.u_math.lock_threshold_o.value), int(dut.u_math.lol_threshold_o.value)) == (6, 15)
