@@ -6,14 +6,29 @@ module loop_filter (
   input  logic       update_i,      // integrate this cycle's error
   input  logic [9:0] center_i,      // integrator value while the loop is open
   input  logic [6:0] error_i,       // e, whole eighths, signed
-  input  logic [6:0] ki_i,          // {shift, mantissa}: m 2^s / 32 fine LSB per eighth
-  input  logic [6:0] kp_i,
+  input  logic       slow_gear_i,   // next cycle in the 100 kHz gear
+  input  logic [6:0] ki_fast_i,     // {shift, mantissa}: m 2^s / 32 fine LSB per eighth
+  input  logic [6:0] kp_fast_i,
+  input  logic [6:0] ki_slow_i,
+  input  logic [6:0] kp_slow_i,
   input  logic [9:0] upper_i,       // highest integrator value, whole codes
   output logic [9:0] fine_o,        // next fine code, combinational
   output logic [9:0] integ_o,       // integrator, whole codes
   output logic       limit_o,       // the integrator met upper_i at this update
   output logic       sat_o
 );
+
+  // The gear's gains are registered, so their choice is off the long path
+  logic [6:0] ki_i, kp_i;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ki_i <= '0;
+      kp_i <= '0;
+    end else begin
+      ki_i <= slow_gear_i ? ki_slow_i : ki_fast_i;
+      kp_i <= slow_gear_i ? kp_slow_i : kp_fast_i;
+    end
+  end
 
   // A cycle that does not integrate sees no error
   logic signed [6:0] error;

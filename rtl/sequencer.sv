@@ -15,17 +15,18 @@ module sequencer #(
   input  logic        dphi_valid_i,
   input  logic        lock_i,
   input  logic [9:0]  fine_i,          // fine code in the code register
+  input  logic [9:0]  fine_next_i,     // fine code the code register takes at the next edge
   input  logic        gain_write_i,
   output logic [3:0]  state_o,
   output logic [4:0]  band_o,          // band in the code register
   output logic [4:0]  band_next_o,
-  output logic [9:0]  fine_next_o,     // next fine code while the loop is open
-  output logic        loop_next_o,     // next fine code comes from the loop filter
+  output logic [9:0]  fine_cmd_o,      // next fine code while the loop is open
+  output logic        loop_o,          // next fine code comes from the loop filter
   output logic [9:0]  center_o,        // integrator value while the loop is open
   output logic        run_o,
   output logic        update_o,
   output logic        restart_o,
-  output logic        slow_gear_o,
+  output logic        slow_gear_o,     // the next cycle runs the 100 kHz gear
   output logic        clamp_on_o,
   output logic        clamp_load_o,
   output logic        quad_en_o,
@@ -57,7 +58,7 @@ module sequencer #(
   logic        attempt_q, attempt_d, from_manual_q, from_manual_d;
   logic        cal_fail_q, cal_fail_d, gain_valid_q, gain_valid_d;
   logic        quad_en_q, quad_en_d, scale_q, scale_d;
-  logic        rescale, restart, update_q, slow_gear_q;
+  logic        rescale, restart, update_q;
 
   logic manual, looping;
   logic [9:0] center;
@@ -149,7 +150,7 @@ module sequencer #(
           end else begin
             // A centre too near an end fails at once: a second try meets the same end
             state_d    = Acquire;
-            flush_d    = 2'd2;
+            flush_d    = 2'd3;
             cal_fail_d = 1'b1;
             scale_d    = 1'b0;
             span_d     = SpanNominal;
@@ -158,8 +159,9 @@ module sequencer #(
         end
 
         Search: begin
-          // A trial band shows in dPhi three edges after it is set
-          if (count_q[1:0] == 2'd2) begin
+          // A trial band shows in dPhi three edges after it is set; the first
+          // waits one more for the middle fine code
+          if (count_q[1:0] == {1'b1, mask_q[4]}) begin
             count_clear = 1'b1;
             if (too_fast) band_d = band_q & ~mask_q;
             if (mask_q[0]) begin
@@ -172,15 +174,15 @@ module sequencer #(
         end
 
         CalLow, CalHigh: begin
-          // Two edges to reach dPhi, then eight cycles summed
-          if (count_q == 8'd9) begin
+          // Three edges to reach dPhi, then eight cycles summed
+          if (count_q == 8'd10) begin
             count_clear = 1'b1;
             if (state_q == CalLow) begin
               state_d    = CalHigh;
               half_old_d = half_sum;
             end else if (span_ok || attempt_q) begin
               state_d       = Acquire;
-              flush_d       = 2'd2;
+              flush_d       = 2'd3;
               cal_fail_d    = !span_ok;
               gain_valid_d  = gain_valid_q || span_ok;
               scale_d       = span_ok;
@@ -272,15 +274,10 @@ module sequencer #(
     end
   end
 
-  // Loop controls come straight from flops, ahead of the loop filter's long path
+  // The loop filter's controls come straight from flops, ahead of its long path
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      update_q    <= 1'b0;
-      slow_gear_q <= 1'b0;
-    end else begin
-      update_q    <= (state_d == Acquire || state_d == Locked) && flush_d == '0;
-      slow_gear_q <= state_d == Locked && mode_i == 2'd1;
-    end
+    if (!rst_ni) update_q <= 1'b0;
+    else         update_q <= (state_d == Acquire || state_d == Locked) && flush_d == '0;
   end
 
   // Held half sums need no reset: each is written before it is compared
@@ -289,28 +286,42 @@ module sequencer #(
     half_old_q <= half_old_d;
   end
 
-  // Next code while the loop is open
+  // Next fine code, registered so that no decision of this block reaches the
+  // code register in the same cycle; the code of a state runs one edge after
+  // the band's, which the waits above count
+  logic [9:0] fine_next;
+  logic [9:0] center_next;
+  assign center_next = from_manual_d ? manual_fine_i : FineMid;
   always_comb begin
     case (state_d)
-      Search:  fine_next_o = FineMid;
-      CalLow:  fine_next_o = center - CalStep;
-      CalHigh: fine_next_o = center + CalStep;
-      Manual:  fine_next_o = manual_fine_i;
-      default: fine_next_o = fine_i;
+      Search:  fine_next = FineMid;
+      CalLow:  fine_next = center_next - CalStep;
+      CalHigh: fine_next = center_next + CalStep;
+      Manual:  fine_next = manual_fine_i;
+      default: fine_next = fine_next_i;
     endcase
   end
 
-  // Sums start at each half in settle and two edges into each calibration step
-  assign first_o      = (state_q == Settle) ? count_q[2:0] == 3'd0 : count_q == 8'd2;
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fine_cmd_o <= FineMid;
+      loop_o     <= 1'b0;
+    end else begin
+      fine_cmd_o <= fine_next;
+      loop_o     <= state_d == Acquire || state_d == Locked;
+    end
+  end
+
+  // Sums start at each half in settle and three edges into each calibration step
+  assign first_o      = (state_q == Settle) ? count_q[2:0] == 3'd0 : count_q == 8'd3;
   assign state_o      = {1'b0, state_q};
   assign band_o       = band_q;
   assign band_next_o  = band_d;
-  assign loop_next_o  = state_d == Acquire || state_d == Locked;
   assign center_o     = state_q == Manual ? manual_fine_i : center;
   assign run_o        = looping;
   assign update_o     = update_q;
   assign restart_o    = restart;
-  assign slow_gear_o  = slow_gear_q;
+  assign slow_gear_o  = state_d == Locked && mode_i == 2'd1;
   assign clamp_on_o   = state_q == Locked;
   assign clamp_load_o = state_d == Locked && state_q != Locked;
   assign quad_en_o    = quad_en_q;

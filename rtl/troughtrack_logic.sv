@@ -119,9 +119,9 @@ module troughtrack_logic (
   // Sequencer
   logic [3:0]  state, retries;
   logic [4:0]  band_next;
-  logic [9:0]  fine_next, center;
+  logic [9:0]  fine_cmd, center;
   logic [9:0]  integ;
-  logic        loop_next, run, update, restart, slow_gear, clamp_on, clamp_load;
+  logic        loop_code, run, update, restart, slow_gear, clamp_on, clamp_load;
   logic        cal_fail, gain_valid, lock_flag, sum_first;
   logic [13:0] phase_sum;
 
@@ -139,12 +139,13 @@ module troughtrack_logic (
     .dphi_valid_i   (dphi_valid),
     .lock_i         (lock_flag),
     .fine_i         (fine_q),
+    .fine_next_i    (fine_d),
     .gain_write_i   (write_fast || write_slow),
     .state_o        (state),
     .band_o         (band),
     .band_next_o    (band_next),
-    .fine_next_o    (fine_next),
-    .loop_next_o    (loop_next),
+    .fine_cmd_o     (fine_cmd),
+    .loop_o         (loop_code),
     .center_o       (center),
     .run_o          (run),
     .update_o       (update),
@@ -185,25 +186,26 @@ module troughtrack_logic (
   logic [9:0]  upper;
   logic [9:0]  loop_fine;
   logic        limit, sat, clamp_active;
-  logic [6:0]  ki, kp;
-  assign ki = slow_gear ? ki_slow : ki_fast;
-  assign kp = slow_gear ? kp_slow : kp_fast;
 
   loop_filter u_filter (
-    .clk_i     (ref_clk),
-    .rst_ni    (rst_ni),
-    .run_i     (run),
-    .update_i  (update),
-    .center_i  (center),
-    .error_i   (error),
-    .ki_i      (ki),
-    .kp_i      (kp),
-    .upper_i   (upper),
-    .fine_o    (loop_fine),
-    .integ_o   (integ),
-    .limit_o   (limit),
-    .sat_o     (sat)
+    .clk_i       (ref_clk),
+    .rst_ni      (rst_ni),
+    .run_i       (run),
+    .update_i    (update),
+    .center_i    (center),
+    .error_i     (error),
+    .slow_gear_i (slow_gear),
+    .ki_fast_i   (ki_fast),
+    .kp_fast_i   (kp_fast),
+    .ki_slow_i   (ki_slow),
+    .kp_slow_i   (kp_slow),
+    .upper_i     (upper),
+    .fine_o      (loop_fine),
+    .integ_o     (integ),
+    .limit_o     (limit),
+    .sat_o       (sat)
   );
+
 
   upward_clamp u_clamp (
     .clk_i      (ref_clk),
@@ -220,7 +222,7 @@ module troughtrack_logic (
 
   // Next code, and its copy as the code register takes it
   assign band_d = band_next;
-  assign fine_d = loop_next ? loop_fine : fine_next;
+  assign fine_d = loop_code ? loop_fine : fine_cmd;
 
   always_ff @(posedge ref_clk or negedge rst_ni) begin
     if (!rst_ni) fine_q <= 10'd512;

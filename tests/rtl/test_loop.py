@@ -56,7 +56,7 @@ async def small_target_change_slews(dut):
     mark = plant.edges
     await write(dut, TARGET, n_q(15.75))
     await wait_state(dut, ACQUIRE, 60)
-    assert int(dut.u_sequencer.slow_gear_q.value) == 0
+    assert int(dut.u_filter.ki_i.value) == int(dut.u_math.ki_fast_o.value)
     await wait_state(dut, LOCKED, 300)
     await cycles(dut, 64)
     states = plant.states[mark:]
@@ -90,11 +90,11 @@ async def gear_change_is_bumpless(dut):
     the gear changes, the integrator and code stay, lock holds."""
     plant = Plant(dut)
     await locked(dut, plant)
-    assert int(dut.u_sequencer.slow_gear_q.value) == 1
+    assert int(dut.u_filter.ki_i.value) == int(dut.u_math.ki_slow_o.value)
     before = int(dut.u_filter.integ_q.value)
     await write(dut, CTRL, 2)
     await cycles(dut, 3)
-    assert int(dut.u_sequencer.slow_gear_q.value) == 0
+    assert int(dut.u_filter.ki_i.value) == int(dut.u_math.ki_fast_o.value)
     assert abs(int(dut.u_filter.integ_q.value) - before) <= 3 * 32
     for _ in range(64):
         await RisingEdge(dut.ref_clk)

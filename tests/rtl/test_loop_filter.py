@@ -15,8 +15,11 @@ async def setup(dut, center=512, ki=KI_3, kp=0, upper=1023):
     dut.update_i.value = 0
     dut.center_i.value = center
     dut.error_i.value = 0
-    dut.ki_i.value = ki
-    dut.kp_i.value = kp
+    dut.slow_gear_i.value = 0
+    dut.ki_fast_i.value = ki
+    dut.kp_fast_i.value = kp
+    dut.ki_slow_i.value = 0
+    dut.kp_slow_i.value = 0
     dut.upper_i.value = upper
     cocotb.start_soon(Clock(dut.clk_i, 25, units="ns").start())
     await Timer(30, "ns")
@@ -67,7 +70,8 @@ async def shift_and_mantissa(dut):
     moves I by 16 and by 4."""
     await setup(dut, ki=0x71)
     assert (await step(dut, 4))[1] == 528
-    dut.ki_i.value = 0x28
+    dut.ki_fast_i.value = 0x28
+    await step(dut, 0)
     assert (await step(dut, 4))[1] == 532
 
 
@@ -80,7 +84,8 @@ async def proportional_term(dut):
     assert await step(dut, 5) == (527, 512)
     assert await step(dut, 0) == (512, 512)
     assert await step(dut, -5) == (497, 512)
-    dut.kp_i.value = 0x08
+    dut.kp_fast_i.value = 0x08
+    await step(dut, 0)
     assert await step(dut, 1) == (512, 512)
     assert await step(dut, -1) == (511, 512)
 
@@ -124,6 +129,19 @@ async def range_ends(dut):
     fine, integ = await step(dut, 3)
     assert (fine, integ) == (1023, 1023), (fine, integ)
     assert int(dut.sat_o.value) == 1
+
+
+@cocotb.test()
+async def gear_select(dut):
+    """The gear's gains are taken one edge after the select changes: Ki 3.0 in the
+    1 MHz gear, 13/32 in the 100 kHz gear."""
+    await setup(dut)
+    dut.ki_slow_i.value = KI_SLOW
+    assert (await step(dut, 8))[1] == 536
+    dut.slow_gear_i.value = 1
+    await step(dut, 0)
+    await step(dut, 8)
+    assert int(dut.integ_q.value) == 536 * 32 + 8 * 13
 
 
 @cocotb.test()

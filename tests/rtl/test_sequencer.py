@@ -51,7 +51,7 @@ async def cold_start(dut, n, plant=None):
         await RisingEdge(dut.ref_clk)
         flags.append((int(dut.lock.value), int(dut.lol.value)))
     assert set(flags) == {(1, 0)}, set(flags)
-    assert int(dut.u_sequencer.slow_gear_q.value) == 1
+    assert int(dut.u_filter.ki_i.value) == int(dut.u_math.ki_slow_o.value)
     err = mean_error(plant, target, len(plant.freqs) - 256, len(plant.freqs))
     assert abs(err) <= 0.0005, err
     return plant, lock_time
@@ -191,7 +191,10 @@ async def watchdog_after_lock(dut):
     assert len(zone) >= 16, zone
     assert plant.quad_en[hold_at - 1] == 1 and plant.quad_en[relock_at] == 1
     assert not any(plant.quad_en[hold_at:relock_at])
-    assert probe_at > hold_at and plant.codes[probe_at + 1] == (16, 512), plant.codes[probe_at - 1:probe_at + 2]
+    # The probe band runs from the edge after the search starts, its middle fine code
+    # one edge later
+    assert probe_at > hold_at and plant.codes[probe_at + 1][0] == 16
+    assert plant.codes[probe_at + 2] == (16, 512), plant.codes[probe_at - 1:probe_at + 3]
     assert plant.codes[hold_at + 1] == plant.codes[hold_at]
     st = await status(dut)
     assert (st["retries"], st["lock"]) == (1, 1), st
@@ -206,14 +209,14 @@ async def manual_mode(dut):
     await start(dut, plant)
     await write(dut, MANUAL, (9 << 10) | 700)
     await write(dut, CTRL, 0)
-    await cycles(dut, 2)
+    await cycles(dut, 3)
     assert plant.running == (9, 700) and int(dut.quad_en.value) == 1
     await write(dut, MANUAL, (31 << 10) | 1023)
-    await cycles(dut, 2)
+    await cycles(dut, 3)
     assert plant.running == (31, 1023)
     await write(dut, CTRL, 3)
     await write(dut, MANUAL, 0)
-    await cycles(dut, 2)
+    await cycles(dut, 3)
     assert plant.running == (0, 0) and int(dut.quad_en.value) == 1 and int(dut.lock.value) == 0
 
 
