@@ -5,7 +5,7 @@ module phase_meter (
   input  logic [19:0] tdc_q_i,
   input  logic [10:0] n_eff_i,      // N_eff, 5.6
   output logic [8:0]  dphi_o,       // dPhi[n] in eighths, mod 512
-  output logic [6:0]  error_o,      // e[n] = 8 N_eff - dPhi[n], whole eighths, limited to +-32
+  output logic [5:0]  error_o,      // e[n] = 8 N_eff - dPhi[n], whole eighths, limited to -16 and +15
   output logic        valid_o
 );
 
@@ -27,18 +27,15 @@ module phase_meter (
   logic [3:0] fraction_sum;
   assign fraction_sum = {1'b0, fraction_q} + {1'b0, n_eff_i[2:0]};
 
-  // The second half cycle holds one subtraction for each result. The base of
-  // e comes from registers, and the wrap of dPhi is the borrow of its own
-  // subtraction, so e needs no compare after it.
-  logic [8:0]         phi_prev_q;
-  logic [9:0]         base;
-  logic [9:0]         difference;
-  logic signed [10:0] residue, error;
+  // The second half cycle holds the two subtractions, dPhi and then e: the
+  // decode has moved ahead of the capture
+  logic [8:0]         phi_prev_q, target;
+  logic [8:0]         difference;
+  logic signed [9:0]  error;
   logic [1:0]         seen_q;
-  assign base       = 10'(n_eff_i[10:3]) + 10'(phi_prev_q) + 10'(fraction_sum[3]);
-  assign residue    = $signed({1'b0, base}) - $signed({2'b00, phi_cap});
-  assign difference = {1'b0, phi_cap} - {1'b0, phi_prev_q};
-  assign error      = difference[9] ? residue - 11'sd512 : residue;
+  assign target     = 9'(n_eff_i[10:3]) + 9'(fraction_sum[3]);
+  assign difference = phi_cap - phi_prev_q;
+  assign error      = $signed({1'b0, target}) - $signed({1'b0, difference});
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -49,9 +46,9 @@ module phase_meter (
       seen_q     <= '0;
     end else begin
       phi_prev_q <= phi_cap;
-      dphi_o     <= difference[8:0];
-      error_o    <= (error[10:5] == '0 || error[10:5] == '1) ? error[6:0] :
-                    error[10] ? -7'sd32 : 7'sd31;
+      dphi_o     <= difference;
+      error_o    <= (error[9:4] == '0 || error[9:4] == '1) ? error[5:0] :
+                    error[9] ? -6'sd16 : 6'sd15;
       fraction_q <= fraction_sum[2:0];
       seen_q     <= {seen_q[0], 1'b1};
     end

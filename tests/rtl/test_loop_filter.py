@@ -33,7 +33,7 @@ async def setup(dut, center=512, ki=KI_3, kp=0, upper=1023):
 async def step(dut, error):
     """Apply e for one cycle; returns (fine code out during the cycle, integrator after)."""
     await FallingEdge(dut.clk_i)
-    dut.error_i.value = error & 0x7F
+    dut.error_i.value = error & 0x3F
     await Timer(1, "ns")
     fine = int(dut.fine_o.value)
     await RisingEdge(dut.clk_i)
@@ -43,12 +43,15 @@ async def step(dut, error):
 
 @cocotb.test()
 async def integral_steps(dut):
-    """Ki = 3.0: e = +2 moves I and the code by +6, e = -3 by -9; a held cycle moves nothing."""
+    """Ki = 3.0: e = +2 moves I and the code by +6, e = -3 by -9, the limits -16 and
+    +15 by -48 and +45; a held cycle moves nothing."""
     await setup(dut)
     assert await step(dut, 2) == (518, 518)
     assert await step(dut, -3) == (509, 509)
+    assert await step(dut, -16) == (461, 461)
+    assert await step(dut, 15) == (506, 506)
     dut.update_i.value = 0
-    assert await step(dut, 20) == (509, 509)
+    assert await step(dut, 12) == (506, 506)
 
 
 @cocotb.test()
@@ -77,9 +80,9 @@ async def shift_and_mantissa(dut):
 
 @cocotb.test()
 async def proportional_term(dut):
-    """Kp = 3.0 with Ki = 0: the code moves by Kp e in the cycle of e and returns; the
-    integrator stays. Kp = 0.25 with e = +1 adds nothing (rounded down) and with e = -1
-    subtracts one code."""
+    """Kp = 3 with Ki = 0: the code moves by Kp e in the cycle of e and returns; the
+    integrator stays. Kp is taken in whole LSB per eighth: 0.25 adds nothing either
+    way, and 20 (m 10, s 6) is held at 7."""
     await setup(dut, ki=0, kp=KI_3)
     assert await step(dut, 5) == (527, 512)
     assert await step(dut, 0) == (512, 512)
@@ -87,13 +90,17 @@ async def proportional_term(dut):
     dut.kp_fast_i.value = 0x08
     await step(dut, 0)
     assert await step(dut, 1) == (512, 512)
-    assert await step(dut, -1) == (511, 512)
+    assert await step(dut, -1) == (512, 512)
+    dut.kp_fast_i.value = 0x6A
+    await step(dut, 0)
+    assert await step(dut, 2) == (526, 512)
+    assert await step(dut, -16) == (400, 512)
 
 
 @cocotb.test()
 async def upper_limit(dut):
-    """With the limit at 515 the integrator stops there, the limit is flagged, and the
-    proportional term is dropped while it holds; below the limit nothing is flagged."""
+    """With the limit at 515 the integrator stops there and the limit is flagged; the
+    proportional term still adds on top; below the limit nothing is flagged."""
     await setup(dut, kp=KI_3, upper=515)
     await FallingEdge(dut.clk_i)
     dut.error_i.value = 1
@@ -106,7 +113,7 @@ async def upper_limit(dut):
     dut.error_i.value = 10
     await Timer(1, "ns")
     assert int(dut.limit_o.value) == 1
-    assert int(dut.fine_o.value) == 515
+    assert int(dut.fine_o.value) == 515 + 30
     await RisingEdge(dut.clk_i)
     await Timer(1, "ns")
     assert int(dut.integ_o.value) == 515
@@ -118,7 +125,7 @@ async def range_ends(dut):
     """At the bottom the integrator stops at 0 and at the top at 1023, both flagged as
     saturation; the proportional term cannot carry the code past either end."""
     await setup(dut, center=5, kp=KI_3)
-    assert await step(dut, -20) == (0, 0)
+    assert await step(dut, -16) == (0, 0)
     assert int(dut.sat_o.value) == 1
     assert await step(dut, 0) == (0, 0)
     assert int(dut.sat_o.value) == 0

@@ -26,7 +26,7 @@ async def run(dut, advances, phase=0.3):
         await Timer(500, "ps")
         if int(dut.valid_o.value):
             e = int(dut.error_o.value)
-            results.append((int(dut.dphi_o.value), e - 128 if e & 64 else e))
+            results.append((int(dut.dphi_o.value), e - 64 if e & 32 else e))
         phase += advance
         dut.tdc_q_i.value = sample(phase)
     assert len(results) >= len(advances), results
@@ -53,11 +53,11 @@ async def counter_wrap(dut):
 
 @cocotb.test()
 async def error_limits(dut):
-    """e is limited to -32 and +31 eighths: 30 cycles at N = 16 give -32, 4 cycles +31,
-    and 12.0 cycles exactly +32, which is limited to +31."""
+    """e is limited to -16 and +15 eighths: 30 cycles at N = 16 give -16, 4 cycles +15,
+    14.0 cycles exactly +16, which is limited to +15, and 18.0 exactly -16."""
     await setup(dut)
-    got = await run(dut, [16.0] * 3 + [30.0, 4.0, 12.0, 12.125])
-    assert got[-4:] == [(240, -32), (32, 31), (96, 31), (97, 31)], got
+    got = await run(dut, [16.0] * 3 + [30.0, 4.0, 14.0, 18.0, 14.125])
+    assert got[-5:] == [(240, -16), (32, 15), (112, 15), (144, -16), (113, 15)], got
 
 
 @cocotb.test()

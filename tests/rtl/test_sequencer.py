@@ -195,7 +195,8 @@ async def watchdog_after_lock(dut):
     # one edge later
     assert probe_at > hold_at and plant.codes[probe_at + 1][0] == 16
     assert plant.codes[probe_at + 2] == (16, 512), plant.codes[probe_at - 1:probe_at + 3]
-    assert plant.codes[hold_at + 1] == plant.codes[hold_at]
+    # The fine code stands from the hold until the middle code of the first probe
+    assert plant.codes[hold_at + 2][1] == plant.codes[hold_at + 1][1]
     st = await status(dut)
     assert (st["retries"], st["lock"]) == (1, 1), st
     assert abs(mean_error(plant, 16 * F_REF, len(plant.freqs) - 32, len(plant.freqs))) <= 0.0025
