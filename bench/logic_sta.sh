@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Static timing of the reference-rate logic before the flow: Yosys synthesis of
-# rtl/ onto sky130_fd_sc_hd at the slow corner, then OpenSTA at 25 ns with a 5 %
-# derate. Prints setup_slack_ns, hold_slack_ns and cells; reports in OUT.
-#   bash bench/logic_sta.sh [OUT]
+# Static timing of the logic before the flow
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 OUT=${1:-$ROOT/build/logic_sta}

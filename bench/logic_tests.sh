@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# logic_tests: the reference-rate logic's own tests, with a fixed seed. Runs every
-# cocotb module of tests/rtl/ on Icarus, the reset test and its mutation cases,
-# the closed-loop cases of tests/loop/ when they are present, and the static
-# timing check. Figures on stdout, progress on stderr, logs in OUT.
+# Logic tests bench
 set -u
 start_s=$(date +%s)
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

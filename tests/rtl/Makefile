@@ -1,11 +1,8 @@
-# cocotb tests of the reference-rate logic on Icarus Verilog.
-#   make                               every test module below
-#   make test_sequencer                one module
-# Results: $(BUILD)/<module>/results.xml
+# cocotb tests of the logic
 REPO  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 BUILD ?= $(REPO)/build/logic_tests
 
-# module:toplevel
+# Test modules and their top levels
 RUNS := test_phase_decode:phase_decode test_phase_meter:phase_meter test_loop_filter:loop_filter \
         test_lock_detect:lock_detect test_serial_math:serial_math \
         test_upward_clamp:upward_clamp test_registers:troughtrack_logic \

@@ -1,4 +1,4 @@
-"""Clock, reset, register port and a simple DCO and TDC for the logic's cocotb tests."""
+"""Clock, reset, register port and a simple DCO for the logic tests."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer

@@ -1,5 +1,4 @@
-"""lock_detect: windows of 16 cycles judged on the summed dPhi against 128 N_eff, lock
-after two good windows, loss after eight bad ones, thresholds both ways."""
+"""Tests of the lock detector."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer

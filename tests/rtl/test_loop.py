@@ -1,5 +1,4 @@
-"""The closed loop around a simple DCO: latency, target changes slewed or searched,
-gears, the guardband, and the upward clamp through a droop."""
+"""Closed-loop tests of the logic against a simple DCO."""
 import cocotb
 from cocotb.triggers import RisingEdge
 

@@ -1,6 +1,4 @@
-"""loop_filter: the integral and proportional terms in their mantissa-and-shift form,
-the clamps, the delta-sigma dither and the open-loop preload, each against a value
-worked out by hand."""
+"""Tests of the loop filter."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer

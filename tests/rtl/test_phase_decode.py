@@ -1,4 +1,4 @@
-"""phase_decode: every theta, single bubbles, every pattern, count wrap, A/B boundary."""
+"""Tests of the phase decode."""
 import random
 
 import cocotb

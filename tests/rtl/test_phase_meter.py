@@ -1,5 +1,4 @@
-"""phase_meter: falling-edge capture, dPhi and the error e = 8 N_eff - dPhi with its
-wrap, fraction carry and limits."""
+"""Tests of the phase meter."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer

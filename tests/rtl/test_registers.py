@@ -1,6 +1,4 @@
-"""Register block on the synchronous port: reset values, every field read back,
-TARGET's clamp and flag, GAIN writes and gain_valid, read-only STATUS and CODE,
-and the threshold trims of CTRL."""
+"""Tests of the register block."""
 import cocotb
 from cocotb.triggers import RisingEdge
 

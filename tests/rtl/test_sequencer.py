@@ -1,6 +1,4 @@
-"""Start-up sequence against a simple monotonic DCO: settle, band search, calibration,
-acquisition, lock and the shift of gear; calibration that fails; the watchdog; manual
-mode and the hand-over from it."""
+"""Start-up sequence tests against a simple DCO."""
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 

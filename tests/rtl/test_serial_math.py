@@ -1,5 +1,4 @@
-"""serial_math: N_eff, lock thresholds, calibrated Ki and clamp headroom, each
-against a value worked out by hand from the rule it implements."""
+"""Tests of the serial arithmetic."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer

@@ -1,4 +1,4 @@
-"""upward_clamp: the limit I_ref + H, the running average of I and its freeze."""
+"""Tests of the upward clamp."""
 import math
 
 import cocotb
