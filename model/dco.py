@@ -1,0 +1,137 @@
+"""Ring DCO, placed edge by edge."""
+import functools
+
+import numpy as np
+
+from model.fit import FINE_BITS, FINE_MAX
+
+CARRY_LOW, CARRY_HIGH = 511, 512
+F_JITTER_HZ = 640e6           # the fit's random period jitter is given at this code
+
+
+def fine_worths(fit, band):
+    """w_k(band), Hz: bit worths interpolated linearly in band, scaled to the band's span.
+
+    f(band, 1023) - f(band, 0) = sum_k w_k, so the band table holds at both ends.
+    """
+    table = np.asarray(fit["bit_hz"], dtype=float)
+    worth = np.array([np.interp(band, fit["bit_bands"], table[:, k]) for k in range(FINE_BITS)])
+    span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
+    return worth * span / worth.sum()
+
+
+def frequency(fit, band, fine):
+    """f(band, fine) = f(band, 0) + sum_k w_k(band) * fine_k, at the corner's vdd."""
+    bits = (int(fine) >> np.arange(FINE_BITS)) & 1
+    return fit["f_fine0_hz"][band] + float(fine_worths(fit, band) @ bits)
+
+
+def supply_sensitivity(fit, f_hz):
+    """dT/T for a supply step of supply_dv, interpolated linearly in frequency between supply_codes."""
+    f_codes = np.array([frequency(fit, b, c) for b, c in fit["supply_codes"]])
+    order = np.argsort(f_codes)
+    return float(np.interp(f_hz, f_codes[order], np.asarray(fit["supply_dt_frac"])[order]))
+
+
+def code_table(fit):
+    """Cached (band, fine) -> (T at vdd, dT/T per volt of supply) for one fit."""
+    @functools.lru_cache(maxsize=None)
+    def lookup(band, fine):
+        f = frequency(fit, band, fine)
+        return 1.0 / f, supply_sensitivity(fit, f) / fit["supply_dv"]
+    return lookup
+
+
+def supply_pwl(points):
+    """v(t) for a piecewise-linear supply [(t, v), ...], held flat outside its points."""
+    times, volts = (np.asarray(x, dtype=float) for x in zip(*points))
+    if np.any(np.diff(times) < 0):
+        raise ValueError("supply points must be in time order")
+    return lambda t: float(np.interp(t, times, volts))
+
+
+class Dco:
+    """DCO phase: rising edges of ph0 placed one period at a time.
+
+    T_k = T(code) * (1 + s * (v(t_k) - vdd)) + dt_random + dt_carry, with the code
+    the code register holds over the period (piecewise where it changes inside one),
+    v the supply at the period's start, dt_random a seeded Gaussian (an estimate,
+    from the fit's jitter) and dt_carry the code register's skew at the fine
+    code's major carry times the DCO's edge shift a ps of skew.
+    """
+
+    def __init__(self, fit, supply, band, fine, seed=1, jitter=True, carry=True, t0=0.0):
+        self.fit, self.supply = fit, supply
+        self.lookup = code_table(fit)
+        self.rng = np.random.default_rng(seed)
+        jitter_fit = fit.get("jitter") if jitter else None
+        self.sigma_640 = 1e-12 * jitter_fit["dco_period_rms_ps"] if jitter_fit else 0.0
+        self.carry_shift = 1e-12 * fit["carry_ps_per_ps"] * fit["codereg_skew_ps"] if carry else 0.0
+        self.codes = [(t0, band, fine)]     # (time it takes effect, band, fine), in time order
+        self.edges = [t0]                   # ph0 rising edges placed so far
+        self.count = 0                      # edges placed before edges[-1]
+        self.carries = 0
+
+    def set_code(self, t, band, fine):
+        """The code register's outputs change at t (its clock edge plus clock-to-output)."""
+        if t < self.codes[-1][0] or t < self.edges[-1]:
+            raise ValueError("code changes must come in time order, after the edges placed")
+        self.codes.append((t, int(band), int(fine)))
+
+    def code_at(self, t):
+        for start, band, fine in reversed(self.codes):
+            if start <= t:
+                return band, fine
+        return self.codes[0][1:]
+
+    def next_edge(self):
+        """Place the edge after the last one; None when the code is not known that far."""
+        t = self.edges[-1]
+        v = self.supply(t)
+        remaining, shift = 1.0, 0.0
+        changes = [c for c in self.codes if c[0] > t]
+        band, fine = self.code_at(t)
+
+        # Accumulate phase over the code segments of this period
+        for start, new_band, new_fine in changes:
+            period = self.period(band, fine, v)
+            if t + remaining * period <= start:
+                break
+            remaining -= (start - t) / period
+            if (fine <= CARRY_LOW) != (new_fine <= CARRY_LOW) and band == new_band:
+                shift += self.carry_shift if new_fine >= CARRY_HIGH else -self.carry_shift
+                self.carries += 1
+            t, band, fine = start, new_band, new_fine
+        period = self.period(band, fine, v)
+        t_edge = t + remaining * period + shift
+
+        # Random period jitter, white, scaled as sqrt(T) from the 640 MHz code
+        if self.sigma_640:
+            t_edge += self.sigma_640 * np.sqrt(period * F_JITTER_HZ) * self.rng.standard_normal()
+        return t_edge
+
+    def period(self, band, fine, v):
+        period, per_volt = self.lookup(band, fine)
+        return period * (1.0 + per_volt * (v - self.fit["vdd"]))
+
+    def run_until(self, t_stop):
+        """Place every edge up to the first one after t_stop; the code must be known to t_stop."""
+        while self.edges[-1] <= t_stop:
+            self.edges.append(self.next_edge())
+
+    def phase_at(self, t):
+        """DCO phase in cycles at time t, linear between the edges around it."""
+        self.run_until(t)
+        edges = self.edges
+        k = len(edges) - 2
+        while edges[k] > t:
+            k -= 1
+        return self.count + k + (t - edges[k]) / (edges[k + 1] - edges[k])
+
+    def forget(self, t):
+        """Drop edges and codes before t, keeping the counts (long runs stay small)."""
+        keep = max(0, len([e for e in self.edges if e < t]) - 1)
+        self.count += keep
+        del self.edges[:keep]
+        while len(self.codes) > 1 and self.codes[1][0] <= t:
+            self.codes.pop(0)
