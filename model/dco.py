@@ -42,6 +42,22 @@ def code_table(fit):
     return lookup
 
 
+def code_for(fit, f_hz):
+    """The (band, fine) nearest f_hz, in the band that holds it nearest mid-range."""
+    best = None
+    for band in range(32):
+        low, high = fit["f_fine0_hz"][band], fit["f_fine1023_hz"][band]
+        if low <= f_hz <= high:
+            middle = abs((f_hz - low) / (high - low) - 0.5)
+            if best is None or middle < best[0]:
+                best = (middle, band)
+    if best is None:
+        raise ValueError(f"no band holds {f_hz / 1e6:.1f} MHz")
+    band = best[1]
+    fine = min(range(1024), key=lambda c: abs(frequency(fit, band, c) - f_hz))
+    return band, fine
+
+
 def supply_pwl(points):
     """v(t) for a piecewise-linear supply [(t, v), ...], held flat outside its points."""
     times, volts = (np.asarray(x, dtype=float) for x in zip(*points))
@@ -71,6 +87,11 @@ class Dco:
         self.edges = [t0]                   # ph0 rising edges placed so far
         self.count = 0                      # edges placed before edges[-1]
         self.carries = 0
+        self.kick = 0.0
+
+    def shift(self, dt):
+        """Move the next edge placed, and every later one, by dt (a phase step)."""
+        self.kick += dt
 
     def set_code(self, t, band, fine):
         """The code register's outputs change at t (its clock edge plus clock-to-output)."""
@@ -103,7 +124,8 @@ class Dco:
                 self.carries += 1
             t, band, fine = start, new_band, new_fine
         period = self.period(band, fine, v)
-        t_edge = t + remaining * period + shift
+        t_edge = t + remaining * period + shift + self.kick
+        self.kick = 0.0
 
         # Random period jitter, white, scaled as sqrt(T) from the 640 MHz code
         if self.sigma_640:

@@ -69,20 +69,27 @@ def transfer(h, f, f_ref):
     return np.abs(np.exp(-2j * np.pi * np.outer(np.atleast_1d(f), n) / f_ref) @ h)
 
 
-def impulse_response(f, steps, step_hz, length):
-    """h[n] = (f[k + n] - f[k + n - 1]) / step, averaged over the steps k.
+def impulse_response(f, steps, step_hz, length, ends=32):
+    """h[n] = s[n] - s[n-1], s the step response normalised to step_hz, averaged over the steps.
 
     f: frequency per reference cycle; steps: [(k, sign)], the first cycle that
-    can see each step and the step's sign.
+    can see each step and the step's sign. s[n] = sign (f[k + n] - f_before) / step,
+    f_before the mean of the ends cycles before k; the last ends cycles of each
+    response are replaced by their mean, so the noise of single cycles at either
+    end does not set the DC gain.
     """
     f = series(f, "f")
     if not steps or step_hz == 0:
         raise MeasureError("no step to measure")
+    if not 0 < ends < length:
+        raise MeasureError("ends must be shorter than the response")
     rows = []
     for k, sign in steps:
-        if k < 1 or k + length > len(f):
+        if k < ends or k + length > len(f):
             raise MeasureError(f"step at cycle {k} leaves no room for {length} cycles")
-        rows.append(sign * np.diff(f[k - 1:k + length]) / step_hz)
+        response = sign * (f[k:k + length] - np.mean(f[k - ends:k])) / step_hz
+        response[-ends:] = np.mean(response[-ends:])
+        rows.append(np.diff(response, prepend=0.0))
     return np.mean(rows, axis=0)
 
 

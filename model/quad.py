@@ -15,6 +15,7 @@ class Quad:
         self.i_rises = []           # times of the rising edges of I
         self.i_falls = []
         self.q_rises = []
+        self.q_falls = []
 
     def feed(self, edges, en):
         """Clock the divider with DCO edges while quad_en holds the value en."""
@@ -30,4 +31,6 @@ class Quad:
                 self.i_falls.append(t)
             if q and not self.q:
                 self.q_rises.append(t)
+            if self.q and not q:
+                self.q_falls.append(t)
             self.i, self.q = i, q

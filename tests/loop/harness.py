@@ -69,12 +69,14 @@ class Loop:
     register, place the DCO edges, drive the TDC word, clock the divider."""
 
     def __init__(self, dut, fit, supply=None, seed=1, jitter=True, carry=True, watch_status=False):
+        """supply: [(t, v), ...] with t from the start of the case; set_supply takes simulation times."""
         self.dut, self.fit = dut, fit
         self.period_ps = int(round(1e12 / fit["ref_hz"]))
         self.t_ref = self.period_ps * 1e-12
         self.settle_ps = int(round(fit["tdc_settle_ps"]))
         self.codereg_delay = 1e-12 * fit["codereg_delay_ps"]
-        self.supply_points = supply or [(0.0, fit["vdd"])]
+        self.t_base = get_sim_time("ps") * 1e-12
+        self.supply_points = [(self.t_base + t, v) for t, v in supply or [(0.0, fit["vdd"])]]
         self.seed, self.jitter, self.carry = seed, jitter, carry
         self.watch_status = watch_status
         self.writes = []
@@ -94,7 +96,9 @@ class Loop:
             self.dco.supply = dco_model.supply_pwl(points)
 
     def supply_step(self, t_start, dv, t_end=None, edge=2e-9):
-        """A supply step of dv at t_start, with edge-long ramps, released at t_end if given."""
+        """A supply step of dv at t_start, with edge-long ramps, released at t_end if given.
+
+        Times are simulation times, as now() gives them."""
         vdd = self.fit["vdd"]
         points = [(0.0, vdd), (t_start, vdd), (t_start + edge, vdd + dv)]
         if t_end is not None:
@@ -124,7 +128,7 @@ class Loop:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.tdc_q.value = 0
-        self.edge_ps = self.period_ps
+        self.edge_ps = get_sim_time("ps") + self.period_ps
         await Timer(self.period_ps // 2, "ps")
         band, fine = value(dut.band_d, "band_d"), value(dut.fine_d, "fine_d")
         self.dco = dco_model.Dco(self.fit, dco_model.supply_pwl(self.supply_points), band, fine,
@@ -211,3 +215,27 @@ class Loop:
 
     def elapsed(self):
         return time.time() - self.wall
+
+
+# Shared steps of the closed-loop cases
+async def cold_start(dut, fit, n, mode=ADAPTIVE, guard=0, **options):
+    """Reset, then the mode, TARGET and GUARD written in the first cycles after release."""
+    loop = Loop(dut, fit, **options)
+    await loop.start(mode=mode, target=n_to_word(n), guard=guard)
+    return loop
+
+
+def is_locked(loop):
+    return bool(loop.records["lock"]) and loop.records["lock"][-1] == 1
+
+
+async def wait_lock(loop, limit_s):
+    """Run until the lock flag is asserted; fail after limit_s."""
+    limit = int(round(limit_s / loop.t_ref))
+    if not await loop.until(is_locked, limit):
+        raise AssertionError(f"no lock flag within {limit_s * 1e6:.1f} us "
+                             f"(band {loop.records['band'][-1]}, fine {loop.records['fine'][-1]})")
+
+
+def retries(status):
+    return (int(status) >> 8) & 0xF

@@ -93,6 +93,13 @@ class Bandwidth(unittest.TestCase):
         expected = measure.first_order_bandwidth(0.015, F_REF)
         self.assertAlmostEqual(measure.bandwidth(h, F_REF) / expected, 1, delta=0.01)
 
+    def test_quantisation_noise(self):
+        f, steps = first_order_steps(0.125, 0.625e6, 200, [1, -1] * 8)
+        phase_error = np.random.default_rng(3).uniform(0, 1, len(f) + 1)
+        noisy = f + 0.3 * 0.625e6 * np.diff(phase_error)
+        h = measure.impulse_response(noisy, steps, 0.625e6, 160)
+        self.assertAlmostEqual(measure.bandwidth(h, F_REF) / 1e3, 851, delta=30)
+
     def test_swapped_sign_fails(self):
         f, steps = first_order_steps(0.125, 0.625e6, 200, [1, -1])
         wrong = [(k, -sign) for k, sign in steps]
