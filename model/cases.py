@@ -1,8 +1,4 @@
-"""Closed-loop cases of the logic around the model.
-
-python3 -m model.cases --fit FIT --out DIR --set rows     the model rows, into DIR/figures.json
-python3 -m model.cases --out DIR --set logic              the logic's test list at every committed fit
-"""
+"""Closed-loop cases of the logic around the model."""
 import argparse
 import json
 import os

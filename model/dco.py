@@ -88,6 +88,8 @@ class Dco:
         self.count = 0                      # edges placed before edges[-1]
         self.carries = 0
         self.kick = 0.0
+        self.random_shifts = []             # (edge time, random part of its period)
+        self.carry_shifts = []              # (edge time, carry shift of its period)
 
     def shift(self, dt):
         """Move the next edge placed, and every later one, by dt (a phase step)."""
@@ -126,10 +128,14 @@ class Dco:
         period = self.period(band, fine, v)
         t_edge = t + remaining * period + shift + self.kick
         self.kick = 0.0
+        if shift:
+            self.carry_shifts.append((t_edge, shift))
 
         # Random period jitter, white, scaled as sqrt(T) from the 640 MHz code
         if self.sigma_640:
-            t_edge += self.sigma_640 * np.sqrt(period * F_JITTER_HZ) * self.rng.standard_normal()
+            random = self.sigma_640 * np.sqrt(period * F_JITTER_HZ) * self.rng.standard_normal()
+            t_edge += random
+            self.random_shifts.append((t_edge, random))
         return t_edge
 
     def period(self, band, fine, v):

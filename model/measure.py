@@ -211,3 +211,18 @@ def period_deviation(rises, t_ref, df_frac):
     if np.any(covered < 0.999 * (stop - start)):
         raise MeasureError("output periods outside the reference cycles given")
     return -(overlap @ df_frac)
+
+
+def shifts_per_period(rises, shifts):
+    """Sum of the edge shifts [(t, dt), ...] that fall inside each output period.
+
+    A shift at a DCO edge moves that edge and every later one, so it lengthens
+    the output period (rises[j], rises[j + 1]] that holds it by dt.
+    """
+    rises = series(rises, "rises")
+    if len(shifts) == 0:
+        return np.zeros(len(rises) - 1)
+    times, sizes = (np.asarray(x, dtype=float) for x in zip(*shifts))
+    period = np.searchsorted(rises, times, side="left") - 1
+    inside = (period >= 0) & (period < len(rises) - 1)
+    return np.bincount(period[inside], weights=sizes[inside], minlength=len(rises) - 1)

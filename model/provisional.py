@@ -1,7 +1,4 @@
-"""Provisional per-corner fits, until the blocks bench writes measured ones.
-
-Run `python3 -m model.provisional` to rewrite tests/cases/fits/{tt,ss_hot,ff_cold}.json.
-"""
+"""Provisional per-corner fits."""
 import json
 import pathlib
 

@@ -1,7 +1,4 @@
-"""Settling of the closed-loop run in the model, for comparison with transistors.
-
-python3 -m model.settle --fit FIT --target 16 --gain-fast WORD [--band B --fine F] [--out DIR]
-"""
+"""Settling of the closed-loop run in the model."""
 import argparse
 import json
 import os

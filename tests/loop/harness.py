@@ -120,7 +120,8 @@ class Loop:
         return get_sim_time("ps") * 1e-12
 
     async def start(self, reset_cycles=4, mode=None, target=None, guard=None):
-        """Hold rst_n low for reset_cycles, then release it at a falling edge of ref_clk."""
+        """Hold rst_n low for reset_cycles, release it at a falling edge of ref_clk, run
+        three cycles and queue the writes of mode, target and guard given."""
         dut = self.dut
         dut.ref_clk.value = 0
         dut.rst_n.value = 0
@@ -138,6 +139,9 @@ class Loop:
         await Timer(self.period_ps // 2 - self.settle_ps, "ps")
         dut.rst_n.value = 1
         self.t_release = self.now()
+
+        # Writes wait out the logic's reset synchroniser, which releases on the second edge
+        await self.cycles(3)
         for addr, data in ((CTRL, mode), (TARGET, target), (GUARD, guard)):
             if data is not None:
                 self.write(addr, data)

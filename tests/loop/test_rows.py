@@ -133,20 +133,40 @@ def on_carry(fit, f_hz):
     return check(shifted)
 
 
-async def jitter_run(dut, fit, jitter, carry, record=20e-6):
-    """Adaptive lock at N = 16, 10 us in the slow gear, then record: (loop, window start)."""
-    loop = await cold_start(dut, fit, N, jitter=jitter, carry=carry, seed=11)
+async def jitter_run(dut, fit, record=20e-6):
+    """Adaptive lock at N = 16, 10 us in the slow gear, then record: (loop, I rises, first cycle)."""
+    loop = await cold_start(dut, fit, N, seed=11)
     await wait_lock(loop, LOCK_LIMIT)
     await loop.cycles(cycles(loop, 10e-6))
     start = len(loop.records["t"])
     await loop.cycles(cycles(loop, record))
-    return loop, start
-
-
-def window_rises(loop, start):
-    t0 = loop.records["t"][start]
     rises = np.array(loop.quad.i_rises)
-    return rises[rises > t0]
+    t = loop.records["t"]
+    return loop, rises[(rises > t[start + 2]) & (rises < t[-1])], start
+
+
+def jitter_parts(loop, rises, start):
+    """Period jitter of the I output and its parts, in s.
+
+    The DCO's random and carry shifts are summed over each output period as the
+    model placed them. The code's share is split into Kp * e, with e the TDC
+    error decoded from the words, and the rest (delta-sigma dither and the
+    integrator's wander), each turned into output-period change.
+    """
+    fit = loop.fit
+    t_ref = np.array(loop.records["t"][start:])
+    fine = np.array(loop.records["fine"][start:], dtype=float)
+    e = 8 * N - loop.dphi()[start - 1:]
+    kp, kp_code, rest_code = measure.code_parts(fine, e, 2)
+    lsb = dco.fine_worths(fit, loop.records["band"][-1])[0]
+    f0 = N * fit["ref_hz"]
+    return dict(
+        total=measure.period_rms(rises),
+        random=float(np.std(measure.shifts_per_period(rises, loop.dco.random_shifts))),
+        carry=float(np.std(measure.shifts_per_period(rises, loop.dco.carry_shifts))),
+        tdc_kp=float(np.std(measure.period_deviation(rises, t_ref[2:], kp_code[:-1] * lsb / f0))),
+        dither=float(np.std(measure.period_deviation(rises, t_ref[2:], rest_code[:-1] * lsb / f0))),
+        kp=kp, crossings=loop.dco.carries)
 
 
 @cocotb.test()
@@ -156,47 +176,20 @@ async def row_period_jitter(dut):
     if "jitter" not in fit:
         progress("row_period_jitter: no jitter in this fit, not run")
         return
-    progress("row_period_jitter: five runs (random and carry on and off, lock code on the carry)")
+    progress("row_period_jitter: at the fit, then with 640 MHz moved onto the major carry")
+    parts = jitter_parts(*await jitter_run(dut, fit))
+    worst = jitter_parts(*await jitter_run(dut, on_carry(fit, N * fit["ref_hz"])))
 
-    full, start = await jitter_run(dut, fit, True, True)
-    sigma_full = measure.period_rms(window_rises(full, start))
-    quiet, start_quiet = await jitter_run(dut, fit, False, False)
-    rises = window_rises(quiet, start_quiet)
-    sigma_quiet = measure.period_rms(rises)
-    carried, start_carried = await jitter_run(dut, fit, False, True)
-    sigma_carried = measure.period_rms(window_rises(carried, start_carried))
-    shifted = on_carry(fit, N * fit["ref_hz"])
-    worst, start_worst = await jitter_run(dut, shifted, False, True)
-    worst_plain, start_plain = await jitter_run(dut, shifted, False, False)
-    carry_on_carry = math.sqrt(max(0.0, measure.period_rms(window_rises(worst, start_worst)) ** 2
-                                   - measure.period_rms(window_rises(worst_plain, start_plain)) ** 2))
-
-    # Split the quiet run's code into Kp * e and the rest
-    t_ref = np.array(quiet.records["t"][start_quiet:])
-    fine = np.array(quiet.records["fine"][start_quiet:], dtype=float)
-    band = quiet.records["band"][-1]
-    dphi = quiet.dphi()[start_quiet - 1:]
-    e = 8 * N - dphi
-    kp, kp_code, rest_code = measure.code_parts(fine, e, 2)
-    lsb = dco.fine_worths(fit, band)[0]
-    f0 = N * fit["ref_hz"]
-    inside = rises[(rises > t_ref[2]) & (rises < t_ref[-1])]
-    kp_dev = measure.period_deviation(inside, t_ref[2:], kp_code[:-1] * lsb / f0)
-    rest_dev = measure.period_deviation(inside, t_ref[2:], rest_code[:-1] * lsb / f0)
-
-    random_estimate = 2 * fit["jitter"]["dco_period_rms_ps"] * 1e-12
     divider = fit["jitter"]["divider_rms_ps"] * 1e-12
-    total = math.sqrt(sigma_full ** 2 + divider ** 2)
     report("row_period_jitter",
-           period_jitter_ps=total * 1e12,
-           period_jitter_model_ps=sigma_full * 1e12,
-           period_jitter_random_estimate_ps=random_estimate * 1e12,
-           period_jitter_random_ps=math.sqrt(max(0.0, sigma_full ** 2 - sigma_carried ** 2)) * 1e12,
-           period_jitter_code_ps=sigma_quiet * 1e12,
-           period_jitter_dither_ps=float(np.std(rest_dev)) * 1e12,
-           period_jitter_tdc_kp_ps=float(np.std(kp_dev)) * 1e12,
-           kp_lsb_per_eighth=kp,
-           period_jitter_carry_ps=math.sqrt(max(0.0, sigma_carried ** 2 - sigma_quiet ** 2)) * 1e12,
-           period_jitter_carry_on_carry_ps=carry_on_carry * 1e12,
-           carry_crossings=carried.dco.carries,
-           period_jitter_divider_ps=divider * 1e12)
+           period_jitter_ps=1e12 * math.hypot(parts["total"], divider),
+           period_jitter_model_ps=1e12 * parts["total"],
+           period_jitter_random_estimate_ps=1e12 * parts["random"],
+           period_jitter_dither_ps=1e12 * parts["dither"],
+           period_jitter_tdc_kp_ps=1e12 * parts["tdc_kp"],
+           period_jitter_carry_ps=1e12 * parts["carry"],
+           period_jitter_divider_ps=1e12 * divider,
+           code_lsb_per_eighth=parts["kp"], carry_crossings=parts["crossings"],
+           period_jitter_on_carry_ps=1e12 * math.hypot(worst["total"], divider),
+           period_jitter_carry_on_carry_ps=1e12 * worst["carry"],
+           carry_crossings_on_carry=worst["crossings"])

@@ -193,6 +193,12 @@ class Jitter(unittest.TestCase):
         a_wrong, _, _ = measure.code_parts(fine, e, 1)
         self.assertLess(abs(a_wrong), 0.3)
 
+    def test_shifts_per_period(self):
+        rises = np.array([0.0, 10.0, 20.0, 30.0])
+        shifts = [(5.0, 1.0), (10.0, 2.0), (10.5, -4.0), (35.0, 9.0), (-1.0, 9.0)]
+        np.testing.assert_allclose(measure.shifts_per_period(rises, shifts), [3.0, -4.0, 0.0])
+        np.testing.assert_allclose(measure.shifts_per_period(rises, []), [0.0, 0.0, 0.0])
+
     def test_period_deviation(self):
         t_ref = T_REF * np.arange(5)
         rises = np.array([0, 20e-9, 30e-9, 60e-9])

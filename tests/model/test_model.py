@@ -122,6 +122,10 @@ class Edges(unittest.TestCase):
         sigma = np.std(np.diff(model.edges)) / 1e-12
         expected = fit["jitter"]["dco_period_rms_ps"] * np.sqrt(640e6 / dco.frequency(fit, 15, 474))
         self.assertAlmostEqual(sigma / expected, 1, delta=0.05)
+        from model.measure import shifts_per_period
+        rises = np.array(model.edges[::4])
+        sums = shifts_per_period(rises, model.random_shifts)
+        np.testing.assert_allclose(np.diff(rises) - np.mean(np.diff(rises)), sums - np.mean(sums), atol=1e-16)
         again = dco.Dco(fit, flat(fit), 15, 474, seed=7, jitter=True, carry=False)
         again.run_until(1e-6)
         self.assertEqual(again.edges[:100], model.edges[:100])
