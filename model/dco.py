@@ -21,7 +21,12 @@ def fine_worths(fit, band):
 
 
 def frequency(fit, band, fine):
-    """f(band, fine) = f(band, 0) + sum_k w_k(band) * fine_k, at the corner's vdd."""
+    """f(band, fine) = f(band, 0) + sum_k w_k(band) * fine_k, at the corner's vdd.
+
+    Linear in the enabled fine drive, since every unit loads every ring node
+    whether enabled or not (D. M. Moore, Circuits and Techniques for Cell-based
+    Analog Design Automation in Advanced Processes (2018), section 2.1.1).
+    """
     bits = (int(fine) >> np.arange(FINE_BITS)) & 1
     return fit["f_fine0_hz"][band] + float(fine_worths(fit, band) @ bits)
 

@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model import dco as dco_model
-from model.fit import load, with_gain
+from model.fit import load
 from model.measure import cycle_frequency
 from model.phase import decode, sample
 from model.quad import Quad
@@ -23,12 +23,11 @@ STATUS_BITS = dict(lock=0, lol=1, saturation=2, clamp=3, cal_fail=4, gain_valid=
 READ_BEFORE_PS = 200          # band_d/fine_d are read this long before the rising edge
 
 
-def fit_from_env(gain=1.0):
+def fit_from_env():
     path = os.environ.get("TROUGHTRACK_FIT")
     if not path:
         raise RuntimeError("TROUGHTRACK_FIT is not set")
-    fit = load(path)
-    return with_gain(fit, gain) if gain != 1.0 else fit
+    return load(path)
 
 
 def out_dir():
