@@ -74,11 +74,12 @@ def supply_pwl(points):
 class Dco:
     """DCO phase: rising edges of ph0 placed one period at a time.
 
-    T_k = T(code) * (1 + s * (v(t_k) - vdd)) + dt_random + dt_carry, with the code
-    the code register holds over the period (piecewise where it changes inside one),
-    v the supply at the period's start, dt_random a seeded Gaussian (an estimate,
-    from the fit's jitter) and dt_carry the code register's skew at the fine
-    code's major carry times the DCO's edge shift a ps of skew.
+    T_k = T(code) (1 + s (v(t_k) - vdd)) / (1 + x) + dt_random + dt_carry, with the
+    code the code register holds over the period (piecewise where it changes
+    inside one), v the supply at the period's start, x a frequency offset that
+    cases may step, dt_random a seeded Gaussian (an estimate, from the fit's
+    jitter) and dt_carry the code register's skew at the fine code's major carry
+    times the DCO's edge shift a ps of skew.
     """
 
     def __init__(self, fit, supply, band, fine, seed=1, jitter=True, carry=True, t0=0.0):
@@ -88,49 +89,55 @@ class Dco:
         jitter_fit = fit.get("jitter") if jitter else None
         self.sigma_640 = 1e-12 * jitter_fit["dco_period_rms_ps"] if jitter_fit else 0.0
         self.carry_shift = 1e-12 * fit["carry_ps_per_ps"] * fit["codereg_skew_ps"] if carry else 0.0
-        self.codes = [(t0, band, fine)]     # (time it takes effect, band, fine), in time order
-        self.edges = [t0]                   # ph0 rising edges placed so far
-        self.count = 0                      # edges placed before edges[-1]
+        self.segments = [(t0, band, fine, 0.0)]   # (start, band, fine, offset x), in time order
+        self.edges = [t0]                         # ph0 rising edges placed so far
+        self.count = 0                            # edges dropped before edges[0]
         self.carries = 0
         self.kick = 0.0
-        self.random_shifts = []             # (edge time, random part of its period)
-        self.carry_shifts = []              # (edge time, carry shift of its period)
+        self.random_shifts = []                   # (edge time, random part of its period)
+        self.carry_shifts = []                    # (edge time, carry shift of its period)
 
     def shift(self, dt):
         """Move the next edge placed, and every later one, by dt (a phase step)."""
         self.kick += dt
 
+    def change(self, t, band=None, fine=None, offset=None):
+        """From t on, run this code (or keep it) with this frequency offset (or keep it)."""
+        if t < self.segments[-1][0] or t < self.edges[-1]:
+            raise ValueError("changes must come in time order, after the edges placed")
+        _, last_band, last_fine, last_offset = self.segments[-1]
+        self.segments.append((t, last_band if band is None else int(band),
+                              last_fine if fine is None else int(fine),
+                              last_offset if offset is None else float(offset)))
+
     def set_code(self, t, band, fine):
         """The code register's outputs change at t (its clock edge plus clock-to-output)."""
-        if t < self.codes[-1][0] or t < self.edges[-1]:
-            raise ValueError("code changes must come in time order, after the edges placed")
-        self.codes.append((t, int(band), int(fine)))
+        self.change(t, band, fine)
 
-    def code_at(self, t):
-        for start, band, fine in reversed(self.codes):
-            if start <= t:
-                return band, fine
-        return self.codes[0][1:]
+    def segment_at(self, t):
+        for segment in reversed(self.segments):
+            if segment[0] <= t:
+                return segment
+        return self.segments[0]
 
     def next_edge(self):
-        """Place the edge after the last one; None when the code is not known that far."""
+        """The time of the edge after the last one placed."""
         t = self.edges[-1]
         v = self.supply(t)
         remaining, shift = 1.0, 0.0
-        changes = [c for c in self.codes if c[0] > t]
-        band, fine = self.code_at(t)
+        _, band, fine, offset = self.segment_at(t)
 
-        # Accumulate phase over the code segments of this period
-        for start, new_band, new_fine in changes:
-            period = self.period(band, fine, v)
+        # Accumulate phase over the segments of this period
+        for start, new_band, new_fine, new_offset in [s for s in self.segments if s[0] > t]:
+            period = self.period(band, fine, v, offset)
             if t + remaining * period <= start:
                 break
             remaining -= (start - t) / period
             if (fine <= CARRY_LOW) != (new_fine <= CARRY_LOW) and band == new_band:
                 shift += self.carry_shift if new_fine >= CARRY_HIGH else -self.carry_shift
                 self.carries += 1
-            t, band, fine = start, new_band, new_fine
-        period = self.period(band, fine, v)
+            t, band, fine, offset = start, new_band, new_fine, new_offset
+        period = self.period(band, fine, v, offset)
         t_edge = t + remaining * period + shift + self.kick
         self.kick = 0.0
         if shift:
@@ -143,9 +150,9 @@ class Dco:
             self.random_shifts.append((t_edge, random))
         return t_edge
 
-    def period(self, band, fine, v):
+    def period(self, band, fine, v, offset=0.0):
         period, per_volt = self.lookup(band, fine)
-        return period * (1.0 + per_volt * (v - self.fit["vdd"]))
+        return period * (1.0 + per_volt * (v - self.fit["vdd"])) / (1.0 + offset)
 
     def run_until(self, t_stop):
         """Place every edge up to the first one after t_stop; the code must be known to t_stop."""
@@ -162,9 +169,9 @@ class Dco:
         return self.count + k + (t - edges[k]) / (edges[k + 1] - edges[k])
 
     def forget(self, t):
-        """Drop edges and codes before t, keeping the counts (long runs stay small)."""
+        """Drop edges and segments before t, keeping the counts (long runs stay small)."""
         keep = max(0, len([e for e in self.edges if e < t]) - 1)
         self.count += keep
         del self.edges[:keep]
-        while len(self.codes) > 1 and self.codes[1][0] <= t:
-            self.codes.pop(0)
+        while len(self.segments) > 1 and self.segments[1][0] <= t:
+            self.segments.pop(0)

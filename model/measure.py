@@ -69,7 +69,7 @@ def transfer(h, f, f_ref):
     return np.abs(np.exp(-2j * np.pi * np.outer(np.atleast_1d(f), n) / f_ref) @ h)
 
 
-def impulse_response(f, steps, step_hz, length, ends=32):
+def impulse_response(f, steps, step_hz, length, ends=32, disturbance=False):
     """h[n] = s[n] - s[n-1], s the step response normalised to step_hz, averaged over the steps.
 
     f: frequency per reference cycle; steps: [(k, sign)], the first cycle that
@@ -77,6 +77,9 @@ def impulse_response(f, steps, step_hz, length, ends=32):
     f_before the mean of the ends cycles before k; the last ends cycles of each
     response are replaced by their mean, so the noise of single cycles at either
     end does not set the DC gain.
+
+    disturbance: the step is in the DCO's own frequency, from cycle k exactly,
+    and the loop removes it, so f follows 1 - T(z) and T's step response is 1 - s.
     """
     f = series(f, "f")
     if not steps or step_hz == 0:
@@ -88,6 +91,8 @@ def impulse_response(f, steps, step_hz, length, ends=32):
         if k < ends or k + length > len(f):
             raise MeasureError(f"step at cycle {k} leaves no room for {length} cycles")
         response = sign * (f[k:k + length] - np.mean(f[k - ends:k])) / step_hz
+        if disturbance:
+            response = 1 - response
         response[-ends:] = np.mean(response[-ends:])
         rows.append(np.diff(response, prepend=0.0))
     return np.mean(rows, axis=0)

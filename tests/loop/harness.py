@@ -11,7 +11,7 @@ from cocotb.utils import get_sim_time
 
 from model import dco as dco_model
 from model.fit import load
-from model.measure import cycle_frequency
+from model.measure import bandwidth as bandwidth_of, cycle_frequency, impulse_response
 from model.phase import decode, sample
 from model.quad import Quad
 
@@ -242,3 +242,28 @@ async def wait_lock(loop, limit_s):
 
 def retries(status):
     return (int(status) >> 8) & 0xF
+
+
+async def bandwidth(loop, n, steps, length, stimulus, lsbs=1):
+    """-3 dB bandwidth in Hz from steps of lsbs LSBs of N, away and back in turn.
+
+    stimulus "target": TARGET steps down from n and back (16.0 is the top of
+    its range). stimulus "dco": the same step in the DCO's own frequency, from
+    a reference edge exactly. The logic slews every TARGET change in the 1 MHz
+    gear, so only the DCO step sees the adaptive gear's bandwidth.
+    """
+    marks = []
+    for k in range(steps):
+        away = k % 2 == 0
+        if stimulus == "target":
+            loop.write(TARGET, n_to_word(n) - (lsbs if away else 0))
+            sign = -1 if away else 1
+        else:
+            loop.dco.change(loop.edge_ps * 1e-12, offset=lsbs / (64 * n) if away else 0.0)
+            sign = 1 if away else -1
+        marks.append((len(loop.records["t"]), sign))
+        await loop.cycles(length + 2)
+    _, f = loop.frequency()
+    h = impulse_response(f, marks, lsbs * loop.fit["ref_hz"] / 64, length,
+                         disturbance=stimulus == "dco")
+    return bandwidth_of(h, loop.fit["ref_hz"])

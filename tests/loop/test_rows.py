@@ -5,8 +5,8 @@ import math
 import cocotb
 import numpy as np
 
-from harness import (ADAPTIVE, FALLBACK, GUARD, TARGET, Loop, cold_start, fit_from_env,
-                     n_to_word, progress, report, wait_lock)
+from harness import (ADAPTIVE, FALLBACK, bandwidth, cold_start, fit_from_env, n_to_word,
+                     progress, report, wait_lock)
 from model import dco, measure
 from model.fit import check
 
@@ -32,33 +32,33 @@ async def row_lock_time(dut):
            flag_us=t_flag * 1e6)
 
 
-async def bandwidth_row(dut, name, mode, steps, length, wait):
+async def locked_loop(dut, name, mode, text):
     fit = fit_from_env()
-    progress(f"{name}: {steps} TARGET steps of 1/64, {length} cycles each")
+    progress(f"{name}: {text}")
     loop = await cold_start(dut, fit, N, mode=mode)
     await wait_lock(loop, LOCK_LIMIT)
-    await loop.cycles(cycles(loop, wait))
-    marks = []
-    for k in range(steps):
-        sign = 1 if k % 2 == 0 else -1
-        loop.write(TARGET, n_to_word(N) + (1 if sign > 0 else 0))
-        marks.append((len(loop.records["t"]), sign))
-        await loop.cycles(length + 2)
-    _, f = loop.frequency()
-    h = measure.impulse_response(f, marks, fit["ref_hz"] / 64, length)
-    return measure.bandwidth(h, fit["ref_hz"])
+    await loop.cycles(cycles(loop, 10e-6 if mode == ADAPTIVE else 2e-6))
+    return loop
 
 
 @cocotb.test()
 async def row_bw_adaptive(dut):
-    bw = await bandwidth_row(dut, "row_bw_adaptive", ADAPTIVE, 16, 600, 10e-6)
+    """Steps of one LSB of N in the DCO's frequency: the logic slews TARGET steps in the
+    1 MHz gear, so a TARGET step never reaches the adaptive gear."""
+    loop = await locked_loop(dut, "row_bw_adaptive", ADAPTIVE, "16 DCO steps of 1/64 of N, 600 cycles each")
+    bw = await bandwidth(loop, N, 16, 600, "dco")
     report("row_bw_adaptive", bw_adaptive_khz=bw / 1e3)
 
 
 @cocotb.test()
 async def row_bw_fallback(dut):
-    bw = await bandwidth_row(dut, "row_bw_fallback", FALLBACK, 24, 160, 2e-6)
-    report("row_bw_fallback", bw_fallback_khz=bw / 1e3)
+    """TARGET steps of 4 LSBs of N (0.4 %). A step of one LSB moves the phase by one
+    TDC step in 8 cycles, so the 1 MHz gear answers it in single quantised jumps
+    and reads 1.5 to 1.7 times its linear bandwidth; that figure is kept for review."""
+    loop = await locked_loop(dut, "row_bw_fallback", FALLBACK, "48 TARGET steps of 4/64 and 24 of 1/64 of N")
+    bw = await bandwidth(loop, N, 48, 160, "target", lsbs=4)
+    bw_one = await bandwidth(loop, N, 24, 160, "target", lsbs=1)
+    report("row_bw_fallback", bw_fallback_khz=bw / 1e3, bw_fallback_one_lsb_khz=bw_one / 1e3)
 
 
 @cocotb.test()
@@ -76,14 +76,18 @@ async def row_droop_recovery(dut):
     t_end, f = loop.frequency()
     word = n_to_word(N)
     target = (word - (word * guard + 64) // 128) / 64 * fit["ref_hz"]
-    dip = 100 * (f[t_end > t_step].min() / target - 1)
+    after = t_end > t_step
+    dip = 100 * (f[after].min() / target - 1)
+    held = np.count_nonzero(np.array(loop.records["quad_en"][:-1])[after] == 0) * loop.t_ref
     recovery = measure.recovery_time(t_end, f, target, t_step, 0.005)
-    report("row_droop_recovery", droop_recovery_us=recovery * 1e6, guard=guard, dip_pct=dip)
+    report("row_droop_recovery", droop_recovery_us=recovery * 1e6, guard=guard, dip_pct=dip,
+           outputs_held_us=held * 1e6)
 
 
 async def overshoot_row(dut, mode, guard):
     """1 us and 10 us droops of 90 mV, each after the loop has settled: highest
-    one-cycle frequency over N_target once each ends."""
+    one-cycle frequency over N_target once each ends, in the cycles that the
+    divider's outputs run (a search holds them), and in every cycle for review."""
     fit = fit_from_env()
     name = "adaptive" if mode == ADAPTIVE else f"fallback_gb{guard}"
     progress(f"row_release_overshoot_{name}: 90 mV droops of 1 us and 10 us")
@@ -96,9 +100,15 @@ async def overshoot_row(dut, mode, guard):
         loop.supply_step(t_start, -0.09, t_start + length)
         await loop.cycles(cycles(loop, length + 20e-6))
         t_end, f = loop.frequency()
-        window = t_end > t_start + length
-        figures[f"release_overshoot_pct_{length * 1e6:g}us"] = measure.overshoot_pct(
-            t_end[window], f[window], N * fit["ref_hz"], t_start + length)
+        running = np.array(loop.records["quad_en"][:-1]) == 1
+        window = (t_end > t_start + length) & running
+        name_us = f"{length * 1e6:g}us"
+        figures[f"release_overshoot_pct_{name_us}"] = measure.overshoot_pct(
+            t_end[window], f[window], N * fit["ref_hz"], t_start + length) if window.any() else 0.0
+        figures[f"release_overshoot_dco_pct_{name_us}"] = measure.overshoot_pct(
+            t_end, f, N * fit["ref_hz"], t_start + length)
+        figures[f"outputs_held_us_{name_us}"] = float(np.count_nonzero(
+            ~running & (t_end > t_start))) * loop.t_ref * 1e6
     report(f"row_release_overshoot_{name}", **figures)
 
 

@@ -100,6 +100,22 @@ class Bandwidth(unittest.TestCase):
         h = measure.impulse_response(noisy, steps, 0.625e6, 160)
         self.assertAlmostEqual(measure.bandwidth(h, F_REF) / 1e3, 851, delta=30)
 
+    def test_disturbance_step(self):
+        g = 0.125
+        offset = np.concatenate([np.zeros(200), np.tile(np.repeat([0.625e6, 0.0], 200), 4)])
+        f = lfilter([1, -1], [1, -(1 - g)], offset)
+        steps = [(200 * (i + 1), 1 if i % 2 == 0 else -1) for i in range(8)]
+        h = measure.impulse_response(f, steps, 0.625e6, 150, disturbance=True)
+        self.assertAlmostEqual(measure.bandwidth(h, F_REF) / 1e3, 851, delta=2)
+        with self.assertRaises(MeasureError):
+            measure.bandwidth(measure.impulse_response(f, steps, 0.625e6, 150), F_REF)
+        early = [(k - 1, sign) for k, sign in steps]
+        h_early = measure.impulse_response(f, early, 0.625e6, 150, disturbance=True)
+        try:
+            self.assertGreater(abs(measure.bandwidth(h_early, F_REF) / 851e3 - 1), 0.1)
+        except MeasureError:
+            pass
+
     def test_swapped_sign_fails(self):
         f, steps = first_order_steps(0.125, 0.625e6, 200, [1, -1])
         wrong = [(k, -sign) for k, sign in steps]

@@ -103,6 +103,17 @@ class Edges(unittest.TestCase):
         model.run_until(0.1e-9)
         self.assertAlmostEqual(model.edges[1], 0.4 / f0 + 0.6 / f1, delta=1e-16)
 
+    def test_frequency_offset_step(self):
+        fit = tt()
+        model = dco.Dco(fit, flat(fit), 15, 474, jitter=False)
+        model.change(100e-9, offset=0.001)
+        model.run_until(200e-9)
+        period = 1 / dco.frequency(fit, 15, 474)
+        self.assertAlmostEqual(model.edges[1] - model.edges[0], period, delta=1e-18)
+        self.assertAlmostEqual((model.edges[-1] - model.edges[-2]) * 1.001, period, delta=1e-18)
+        self.assertAlmostEqual(model.phase_at(200e-9) - model.phase_at(100e-9),
+                               100e-9 * 1.001 / period, delta=1e-4)
+
     def test_carry_sign(self):
         fit = tt()
         shift = 1e-12 * fit["carry_ps_per_ps"] * fit["codereg_skew_ps"]
