@@ -17,7 +17,8 @@ SEED = 20240607
 
 COLD_STARTS = [f"cold_start_n{n}" for n in ("8", "8p015625", "10", "12", "12p5", "16")]
 LOGIC_CASES = COLD_STARTS + [
-    "target_16_ends_at_640", "calibration_fails", "watchdog_search_after_lock",
+    "target_16_ends_at_640", "calibration_fails", "calibration_fails_out_of_reach",
+    "watchdog_search_after_lock",
     "clamp_floor_lasting_drop", "manual_to_adaptive_gain0p63", "manual_to_adaptive_gain1p37",
     "target_small_change_slewed", "target_large_change_search", "latency_d3"]
 CORNER_CASES = {

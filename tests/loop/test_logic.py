@@ -9,8 +9,8 @@ from harness import (ADAPTIVE, CTRL, FALLBACK, GUARD, MANUAL, MANUAL_CODE, TARGE
                      bandwidth, cold_start, fit_from_env, is_locked, n_to_word, progress,
                      report, retries, wait_lock)
 from model import measure
-from model.dco import code_for, frequency
-from model.fit import with_gain
+from model.dco import code_for, fine_worths, frequency
+from model.fit import check, with_gain
 
 LOCK_LIMIT = 4e-6
 HOLD = 20e-6
@@ -18,6 +18,7 @@ LOCK_TOLERANCE = 0.0025
 END_ZONE = 64                  # the watchdog's 1/16 of the fine range
 FINE_MAX = 1023
 WINDOW = 16
+K_NOMINAL = 0.036              # eighths a reference cycle for one fine LSB, the logic's nominal K
 
 # POR release voltages on a 10 us ramp (por_ramp at each corner, README results)
 POR_RELEASE_V = {"tt": 1.391, "ss_hot": 1.324, "ff_cold": 1.422}
@@ -126,12 +127,20 @@ async def target_16_ends_at_640(dut):
     assert abs(final / 640e6 - 1) <= 0.0005, f"ends at {final / 1e6:.3f} MHz"
 
 
-@cocotb.test()
-async def calibration_fails(dut):
+def in_band_gap(fit, f_hz):
+    """The fit shifted in frequency so that f_hz lies midway between two bands' fine ranges."""
+    band = max(b for b in range(31) if fit["f_fine0_hz"][b] <= f_hz)
+    offset = 0.5 * (fit["f_fine1023_hz"][band] + fit["f_fine0_hz"][band + 1]) - f_hz
+    shifted = dict(fit, f_fine0_hz=[f - offset for f in fit["f_fine0_hz"]],
+                   f_fine1023_hz=[f - offset for f in fit["f_fine1023_hz"]],
+                   made_by=fit["made_by"] + f"; shifted {-offset / 1e6:+.2f} MHz")
+    return check(shifted)
+
+
+async def calibration_fails_case(dut, name, fit):
     """A DCO whose fine code barely moves the count: cal_fail, no false lock,
     retries that stop at their bound, outputs held."""
-    fit = with_gain(fit_from_env(), 0.02)
-    progress("calibration_fails: fine worths at 0.02 of the fit, 120 us")
+    progress(f"{name}: fine worths at 0.02 of the fit, 120 us")
     loop = Loop(dut, fit, watch_status=True)
     await loop.start()
     await loop.cycles(cycles(loop, 120e-6))
@@ -140,16 +149,17 @@ async def calibration_fails(dut):
     lock = np.array(loop.records["lock"][1:])
     error = np.array([window_error(f, 16 * fit["ref_hz"], k + 1) for k in range(len(f))])
     false_locks = int(np.count_nonzero((lock == 1) & (np.abs(error) > LOCK_TOLERANCE)))
+    worst_locked = float(np.max(np.abs(error[lock == 1]))) if np.any(lock == 1) else 0.0
     cal_fail = loop.status_bit("cal_fail")
     tries = np.array([retries(s) for s in loop.records["status"]])
     late = cycles(loop, 20e-6)
     counted = np.flatnonzero(np.diff(tries)) + 1
     figures = dict(cal_fail_cycles=int(cal_fail.sum()), false_lock_cycles=false_locks,
-                   retries_final=int(tries[-1]),
+                   worst_locked_error_pct=100 * worst_locked, retries_final=int(tries[-1]),
                    last_retry_us=float(t_end[counted[-1] - 1] - loop.t_release) * 1e6 if counted.size else 0.0,
                    band_changes_last_20us=int(np.count_nonzero(np.diff(loop.records["band"][-late:]))),
                    quad_en_cycles=int(np.sum(loop.records["quad_en"])), divider_pulses=len(loop.quad.i_rises))
-    report("calibration_fails", **figures)
+    report(name, **figures)
     assert figures["cal_fail_cycles"] > 0, "cal_fail never set"
     assert false_locks == 0, f"lock asserted in {false_locks} cycles more than 0.25 % off"
     assert figures["band_changes_last_20us"] == 0 and figures["last_retry_us"] < 100, (
@@ -157,6 +167,18 @@ async def calibration_fails(dut):
         f"{figures['band_changes_last_20us']} times in the last 20 us, last retry counted at "
         f"{figures['last_retry_us']:.1f} us")
     assert figures["quad_en_cycles"] == 0 and figures["divider_pulses"] == 0, "outputs not held"
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    await calibration_fails_case(dut, "calibration_fails", with_gain(fit_from_env(), 0.02))
+
+
+@cocotb.test()
+async def calibration_fails_out_of_reach(dut):
+    """The same, with 640 MHz placed between two bands, so that no code reaches it."""
+    fit = with_gain(fit_from_env(), 0.02)
+    await calibration_fails_case(dut, "calibration_fails_out_of_reach", in_band_gap(fit, 16 * fit["ref_hz"]))
 
 
 @cocotb.test()
@@ -208,11 +230,18 @@ async def clamp_floor_lasting_drop(dut):
     report("clamp_floor_lasting_drop", back_within_0p25_us=back * 1e6)
 
 
+def gain_of_nominal(fit, gain):
+    """The fit with its fine worths scaled so that K at the 640 MHz code is gain x K_NOMINAL."""
+    band, _ = code_for(fit, 16 * fit["ref_hz"])
+    k_fit = 8 * fine_worths(fit, band)[0] / fit["ref_hz"]
+    return with_gain(fit, gain * K_NOMINAL / k_fit)
+
+
 async def manual_to_adaptive_case(dut, gain):
     """Manual, then adaptive before any calibration: calibration runs first with
     the outputs held, and the adaptive bandwidth holds at this DCO gain."""
     name = f"manual_to_adaptive_gain{gain:g}".replace(".", "p")
-    fit = with_gain(fit_from_env(), gain)
+    fit = gain_of_nominal(fit_from_env(), gain)
     band, fine = code_for(fit, 0.98 * 16 * fit["ref_hz"])
     progress(f"{name}: manual at band {band} fine {fine}, then adaptive")
     loop = Loop(dut, fit, watch_status=True)
