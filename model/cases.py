@@ -31,8 +31,8 @@ CORNER_CASES = {
 ROWS = {
     "row_lock_time": ["lock_time_us"],
     "row_bw_adaptive": ["bw_adaptive_khz"],
-    "row_bw_fallback": ["bw_fallback_khz"],
-    "row_droop_recovery": ["droop_recovery_us"],
+    "row_bw_fallback": ["bw_fallback_khz", "bw_fallback_one_lsb_khz"],
+    "row_droop_recovery": ["droop_recovery_us", "droop_guard", "droop_dip_pct", "droop_outputs_held_us"],
     "row_release_overshoot_adaptive": [],
     "row_release_overshoot_fallback_gb3": [],
     "row_release_overshoot_fallback_gb7": [],

@@ -80,8 +80,8 @@ async def row_droop_recovery(dut):
     dip = 100 * (f[after].min() / target - 1)
     held = np.count_nonzero(np.array(loop.records["quad_en"][:-1])[after] == 0) * loop.t_ref
     recovery = measure.recovery_time(t_end, f, target, t_step, 0.005)
-    report("row_droop_recovery", droop_recovery_us=recovery * 1e6, guard=guard, dip_pct=dip,
-           outputs_held_us=held * 1e6)
+    report("row_droop_recovery", droop_recovery_us=recovery * 1e6, droop_guard=guard,
+           droop_dip_pct=dip, droop_outputs_held_us=held * 1e6)
 
 
 async def overshoot_row(dut, mode, guard):
