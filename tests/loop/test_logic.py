@@ -63,7 +63,8 @@ def check_held_search(loop, start, name):
     t = np.array(loop.records["t"])
     probe = first((band != band[start]) | ((fine == 512) & (lock == 0)), start)
     assert probe is not None, f"{name}: no search seen (band stayed {band[start]})"
-    relock = first(lock == 1, probe)
+    rises = (lock == 1) & (np.concatenate([[0], lock[:-1]]) == 0)
+    relock = first(rises, probe)
     assert relock is not None, f"{name}: no lock after the search that began at cycle {probe}"
     held = quad_en[probe - 1:relock]
     assert np.all(held == 0), (f"{name}: quad_en high in {int(held.sum())} of the "
@@ -195,12 +196,14 @@ async def watchdog_search_after_lock(dut):
     loop.supply_step(loop.now() + 1e-9, +0.2)
     await loop.cycles(cycles(loop, 30e-6))
 
+    figures = dict(retries_before=tries_before, retries_after=retries(loop.records["status"][-1]),
+                   final_fine=loop.records["fine"][-1], final_band=loop.records["band"][-1])
     try:
         probe, relock = check_held_search(loop, start, "watchdog_search_after_lock")
+        figures.update(probe_after_us=(probe - start) * loop.t_ref * 1e6,
+                       held_us=(relock - probe + 1) * loop.t_ref * 1e6)
     finally:
-        report("watchdog_search_after_lock", retries_before=tries_before,
-               retries_after=retries(loop.records["status"][-1]),
-               final_fine=loop.records["fine"][-1], final_band=loop.records["band"][-1])
+        report("watchdog_search_after_lock", **figures)
     t_end, f = loop.frequency()
     error = window_error(f, 16 * fit["ref_hz"], len(f))
     assert is_locked(loop) and abs(error) <= LOCK_TOLERANCE, f"ends {100 * error:.3f} % off, lock {loop.records['lock'][-1]}"
@@ -317,7 +320,8 @@ async def target_large_change_search(dut):
     t_end, f = loop.frequency()
     relock_us = (loop.records["t"][relock] - loop.records["t"][start]) * 1e6
     error = window_error(f, 12 * fit["ref_hz"], len(f))
-    report("target_large_change_search", relock_us=relock_us, final_error_pct=100 * error)
+    report("target_large_change_search", relock_us=relock_us,
+           held_us=(relock - probe + 1) * loop.t_ref * 1e6, final_error_pct=100 * error)
     assert relock_us <= 4, f"relocked {relock_us:.2f} us after the write"
     assert abs(error) <= LOCK_TOLERANCE and is_locked(loop), f"ends {100 * error:.3f} % off"
 
