@@ -63,7 +63,11 @@ async def row_bw_fallback(dut):
 
 @cocotb.test()
 async def row_droop_recovery(dut):
-    """Fallback, gb = 15, a lasting 90 mV supply step: back within 0.5 % of N_eff."""
+    """Fallback, gb = 15, a lasting 90 mV supply step: back within 0.5 % of N_eff.
+
+    Where the step makes the logic search again, the outputs stop, so the
+    recovery counts until they run again if that is later.
+    """
     fit = fit_from_env()
     guard = 15
     progress("row_droop_recovery: fallback gb = 15, 90 mV step")
@@ -77,11 +81,13 @@ async def row_droop_recovery(dut):
     word = n_to_word(N)
     target = (word - (word * guard + 64) // 128) / 64 * fit["ref_hz"]
     after = t_end > t_step
-    dip = 100 * (f[after].min() / target - 1)
-    held = np.count_nonzero(np.array(loop.records["quad_en"][:-1])[after] == 0) * loop.t_ref
-    recovery = measure.recovery_time(t_end, f, target, t_step, 0.005)
-    report("row_droop_recovery", droop_recovery_us=recovery * 1e6, droop_guard=guard,
-           droop_dip_pct=dip, droop_outputs_held_us=held * 1e6)
+    held = after & (np.array(loop.records["quad_en"][:-1]) == 0)
+    dco_recovery = measure.recovery_time(t_end, f, target, t_step, 0.005)
+    outputs_back = t_end[held].max() - t_step if held.any() else 0.0
+    report("row_droop_recovery", droop_recovery_us=max(dco_recovery, outputs_back) * 1e6,
+           droop_dco_recovery_us=dco_recovery * 1e6, droop_guard=guard,
+           droop_dip_pct=100 * (f[after].min() / target - 1),
+           droop_outputs_held_us=np.count_nonzero(held) * loop.t_ref * 1e6)
 
 
 async def overshoot_row(dut, mode, guard):
