@@ -7,7 +7,7 @@ module lock_detect (
   input  logic        first_i,            // while not judging: start a plain sum of dPhi
   input  logic [8:0]  dphi_i,
   input  logic [10:0] n_eff_i,
-  input  logic [4:0]  lock_threshold_i,   // eighths over a window
+  input  logic [4:0]  lock_threshold_i,   // eighths over a window, 0.25 % of 128 N_eff
   input  logic [6:0]  lol_threshold_i,
   output logic        lock_o,
   output logic        lol_o,
@@ -31,7 +31,9 @@ module lock_detect (
   assign negative   = deviation[13];
   assign magnitude  = negative ? ~deviation : deviation;   // |deviation| - 1 when negative
   assign window_end = judge_i && !restart_i && count_q == 4'd15;
-  assign lock_threshold = lock_threshold_i > LockFloor ? lock_threshold_i : LockFloor;
+  // A window's sum may read one eighth off the truth, so a window is good one
+  // eighth inside the threshold, never closer than 2 eighths
+  assign lock_threshold = lock_threshold_i > LockFloor + 5'd1 ? lock_threshold_i - 5'd1 : LockFloor;
   assign good = negative ? magnitude < 14'(lock_threshold) : magnitude <= 14'(lock_threshold);
   assign bad  = negative ? magnitude >= 14'(lol_threshold_i) : magnitude > 14'(lol_threshold_i);
   assign window_o = window_end;

@@ -5,7 +5,7 @@ module loop_filter (
   input  logic       run_i,         // loop closed this cycle
   input  logic       update_i,      // integrate this cycle's error
   input  logic [9:0] center_i,      // integrator value while the loop is open
-  input  logic [5:0] error_i,       // e, whole eighths, signed
+  input  logic [4:0] error_i,       // e, whole eighths, signed
   input  logic       slow_gear_i,   // next cycle in the 100 kHz gear
   input  logic [6:0] ki_fast_i,     // {shift, mantissa}: m 2^s / 32 fine LSB per eighth
   input  logic [6:0] kp_fast_i,
@@ -38,14 +38,14 @@ module loop_filter (
   end
 
   // A cycle that does not integrate sees no error
-  logic signed [5:0] error;
+  logic signed [4:0] error;
   assign error = update_i ? error_i : '0;
 
   // Integral term: mantissa times error, shifted, in 1/32 of a fine LSB
-  logic signed [10:0] ki_prod;
+  logic signed [9:0] ki_prod;
   logic signed [17:0] ki_term;
   assign ki_prod = error * $signed({1'b0, ki_i[3:0]});
-  assign ki_term = $signed({{7{ki_prod[10]}}, ki_prod}) <<< ki_i[6:4];
+  assign ki_term = $signed({{8{ki_prod[9]}}, ki_prod}) <<< ki_i[6:4];
 
   logic [14:0]        integ_q;
   logic signed [17:0] sum;
@@ -61,7 +61,7 @@ module loop_filter (
   logic [4:0] error_size;
   logic [7:0] kp_size;
   logic       kp_down;
-  assign kp_down    = error[5];
+  assign kp_down    = error[4];
   assign error_size = kp_down ? 5'(-error) : 5'(error);
   assign kp_size    = 8'(error_size) * 8'(kp_i);
 

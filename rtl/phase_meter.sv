@@ -5,7 +5,7 @@ module phase_meter (
   input  logic [19:0] tdc_q_i,
   input  logic [10:0] n_eff_i,      // N_eff, 5.6
   output logic [8:0]  dphi_o,       // dPhi[n] in eighths, mod 512
-  output logic [5:0]  error_o,      // e[n] = 8 N_eff - dPhi[n], whole eighths, limited to -16 and +15
+  output logic [4:0]  error_o,      // e[n] = 8 N_eff - dPhi[n], whole eighths, limited to -8 and +7
   output logic        valid_o
 );
 
@@ -47,8 +47,8 @@ module phase_meter (
     end else begin
       phi_prev_q <= phi_cap;
       dphi_o     <= difference;
-      error_o    <= (error[9:4] == '0 || error[9:4] == '1) ? error[5:0] :
-                    error[9] ? -6'sd16 : 6'sd15;
+      error_o    <= (error[9:3] == '0 || error[9:3] == '1) ? error[4:0] :
+                    error[9] ? -5'sd8 : 5'sd7;
       fraction_q <= fraction_sum[2:0];
       seen_q     <= {seen_q[0], 1'b1};
     end

@@ -37,7 +37,7 @@ module serial_math #(
 
   logic [3:0]  op_q, step_q;
   logic [19:0] acc_q;
-  logic [18:0] quotient_q;
+  logic [15:0] quotient_q;
   logic        stale_q, pending_q;
 
   // Operation table: kind, multiplier bits (MSB first), multiplicand. Products
@@ -77,7 +77,7 @@ module serial_math #(
   // (non-restoring), so the remainder never needs a second path
   logic [19:0] shifted, addend, sum;
   logic        subtract, fits;
-  assign shifted  = {acc_q[18:0], divide & quotient_q[18]};
+  assign shifted  = {acc_q[18:0], divide & quotient_q[15]};
   assign subtract = divide && !acc_q[19];
   assign addend   = subtract ? ~{12'd0, span_i} :
                     divide ? {12'd0, span_i} :
@@ -103,7 +103,7 @@ module serial_math #(
   logic        last, restart;
   logic [6:0]  ki_nominal, ki_scaled;
   logic [10:0] sum_high;
-  logic [11:0] n_move;
+  logic [5:0]  n_step;
   logic        n_small;
   assign last       = step_q[2:0] == 3'd7 && (!divide || step_q[3]);
   // A new span restarts the ratio at once unless the target part is running,
@@ -115,24 +115,24 @@ module serial_math #(
   assign ki_nominal = (op_q == OpGainFast) ? KiFast : KiSlow;
   assign ki_scaled  = scale_i ? rescaled(ki_nominal, sum[10:0]) : ki_nominal;
   assign sum_high   = sum[17:7];
-  assign n_move     = {1'b0, sum_high} - {1'b0, n_eff_o};
-  assign n_small    = (n_move[11:5] == '0) || (n_move[11:5] == '1 && n_move[4:0] != '0);
+  // A move within the same half of N or into the next counts as small
+  assign n_step     = sum_high[10:5] - n_eff_o[10:5];
+  assign n_small    = n_step == 6'd0 || n_step == 6'd1 || n_step == 6'h3F;
 
   // Working registers need no reset: every operation starts by loading them.
-  // The ratio's dividend and the headroom's sit in bits 18 to 3 of the quotient.
   // The ratio stays in the low quotient bits through the two gain products, and
   // the headroom waits in the high bits through the two threshold products.
   always_ff @(posedge clk_i) begin
     if (restart) begin
       acc_q      <= '0;
-      quotient_q <= {3'b000, RatioDividend, 3'd0};
+      quotient_q <= {3'b000, RatioDividend};
     end else if (last) begin
       acc_q <= '0;
-      if (op_q == OpHeadroom) quotient_q <= {1'b0, sum_high, 7'd0};
-      else if (divide)        quotient_q <= {quotient_q[17:0], fits};
+      if (op_q == OpHeadroom) quotient_q <= {1'b0, sum_high, 4'd0};
+      else if (divide)        quotient_q <= {quotient_q[14:0], fits};
     end else begin
       acc_q <= sum;
-      if (divide) quotient_q <= {quotient_q[17:0], fits};
+      if (divide) quotient_q <= {quotient_q[14:0], fits};
     end
   end
 

@@ -104,7 +104,7 @@ module troughtrack_logic (
 
   // Phase measurement
   logic [8:0]  dphi;
-  logic [5:0]  error;
+  logic [4:0]  error;
   logic        dphi_valid;
   phase_meter u_meter (
     .clk_i     (ref_clk),
@@ -135,7 +135,7 @@ module troughtrack_logic (
     .manual_band_i  (manual_band),
     .manual_fine_i  (manual_fine),
     .sum_i          (phase_sum),
-    .slow_i         (!error[5]),
+    .slow_i         (!error[4]),
     .dphi_valid_i   (dphi_valid),
     .lock_i         (lock_flag),
     .fine_i         (fine_q),

@@ -40,24 +40,25 @@ async def lock_after_two_windows(dut):
 
 @cocotb.test()
 async def lock_threshold_both_signs(dut):
-    """Within 5 eighths is good, 6 is not, on either side and in either order."""
+    """With a threshold of 5 eighths a window within 4 is good and one 5 off is not, on
+    either side and in either order: one eighth is kept for the TDC's quantisation."""
     await setup(dut)
-    assert await window(dut, 6) == (0, 0)
-    assert await window(dut, -5) == (0, 0)
-    assert await window(dut, 5) == (1, 0)
+    assert await window(dut, 5) == (0, 0)
+    assert await window(dut, -4) == (0, 0)
+    assert await window(dut, 4) == (1, 0)
     dut.restart_i.value = 1
     await RisingEdge(dut.clk_i)
     await FallingEdge(dut.clk_i)
     dut.restart_i.value = 0
-    assert await window(dut, -6) == (0, 0)
-    assert await window(dut, 5) == (0, 0)
-    assert await window(dut, -5) == (1, 0)
+    assert await window(dut, -5) == (0, 0)
+    assert await window(dut, 4) == (0, 0)
+    assert await window(dut, -4) == (1, 0)
 
 
 @cocotb.test()
 async def lock_floor(dut):
-    """A threshold below 2 eighths is raised to 2: with 1, a deviation of 2 still locks
-    and 3 does not."""
+    """The good window is never narrower than 2 eighths: with a threshold of 1 (and of 3),
+    a deviation of 2 still locks and 3 does not."""
     await setup(dut, n_eff=512, lock_threshold=1, lol_threshold=10)
     assert await window(dut, 3, nominal=64) == (0, 0)
     assert await window(dut, -2, nominal=64) == (0, 0)

@@ -31,7 +31,7 @@ async def setup(dut, center=512, ki=KI_3, kp=0, upper=1023):
 async def step(dut, error):
     """Apply e for one cycle; returns (fine code out during the cycle, integrator after)."""
     await FallingEdge(dut.clk_i)
-    dut.error_i.value = error & 0x3F
+    dut.error_i.value = error & 0x1F
     await Timer(1, "ns")
     fine = int(dut.fine_o.value)
     await RisingEdge(dut.clk_i)
@@ -41,15 +41,15 @@ async def step(dut, error):
 
 @cocotb.test()
 async def integral_steps(dut):
-    """Ki = 3.0: e = +2 moves I and the code by +6, e = -3 by -9, the limits -16 and
-    +15 by -48 and +45; a held cycle moves nothing."""
+    """Ki = 3.0: e = +2 moves I and the code by +6, e = -3 by -9, the limits -8 and
+    +7 by -24 and +21; a held cycle moves nothing."""
     await setup(dut)
     assert await step(dut, 2) == (518, 518)
     assert await step(dut, -3) == (509, 509)
-    assert await step(dut, -16) == (461, 461)
-    assert await step(dut, 15) == (506, 506)
+    assert await step(dut, -8) == (485, 485)
+    assert await step(dut, 7) == (506, 506)
     dut.update_i.value = 0
-    assert await step(dut, 12) == (506, 506)
+    assert await step(dut, 6) == (506, 506)
 
 
 @cocotb.test()
@@ -92,7 +92,7 @@ async def proportional_term(dut):
     dut.kp_fast_i.value = 0x6A
     await step(dut, 0)
     assert await step(dut, 2) == (526, 512)
-    assert await step(dut, -16) == (400, 512)
+    assert await step(dut, -8) == (456, 512)
 
 
 @cocotb.test()
@@ -108,10 +108,10 @@ async def upper_limit(dut):
     await Timer(1, "ns")
     assert int(dut.integ_o.value) == 515
     await FallingEdge(dut.clk_i)
-    dut.error_i.value = 10
+    dut.error_i.value = 7
     await Timer(1, "ns")
     assert int(dut.limit_o.value) == 1
-    assert int(dut.fine_o.value) == 515 + 30
+    assert int(dut.fine_o.value) == 515 + 21
     await RisingEdge(dut.clk_i)
     await Timer(1, "ns")
     assert int(dut.integ_o.value) == 515
@@ -123,7 +123,7 @@ async def range_ends(dut):
     """At the bottom the integrator stops at 0 and at the top at 1023, both flagged as
     saturation; the proportional term cannot carry the code past either end."""
     await setup(dut, center=5, kp=KI_3)
-    assert await step(dut, -16) == (0, 0)
+    assert await step(dut, -8) == (0, 0)
     assert int(dut.sat_o.value) == 1
     assert await step(dut, 0) == (0, 0)
     assert int(dut.sat_o.value) == 0

@@ -25,7 +25,7 @@ async def run(dut, advances, phase=0.3):
         await Timer(500, "ps")
         if int(dut.valid_o.value):
             e = int(dut.error_o.value)
-            results.append((int(dut.dphi_o.value), e - 64 if e & 32 else e))
+            results.append((int(dut.dphi_o.value), e - 32 if e & 16 else e))
         phase += advance
         dut.tdc_q_i.value = sample(phase)
     assert len(results) >= len(advances), results
@@ -52,11 +52,11 @@ async def counter_wrap(dut):
 
 @cocotb.test()
 async def error_limits(dut):
-    """e is limited to -16 and +15 eighths: 30 cycles at N = 16 give -16, 4 cycles +15,
-    14.0 cycles exactly +16, which is limited to +15, and 18.0 exactly -16."""
+    """e is limited to -8 and +7 eighths: 30 cycles at N = 16 give -8, 4 cycles +7,
+    15.0 cycles exactly +8, which is limited to +7, 17.0 exactly -8, and 15.125 +7."""
     await setup(dut)
-    got = await run(dut, [16.0] * 3 + [30.0, 4.0, 14.0, 18.0, 14.125])
-    assert got[-5:] == [(240, -16), (32, 15), (112, 15), (144, -16), (113, 15)], got
+    got = await run(dut, [16.0] * 3 + [30.0, 4.0, 15.0, 17.0, 15.125, 16.875])
+    assert got[-6:] == [(240, -8), (32, 7), (120, 7), (136, -8), (121, 7), (135, -7)], got
 
 
 @cocotb.test()

@@ -128,10 +128,10 @@ async def headroom(dut):
 
 @cocotb.test()
 async def target_moves(dut):
-    """A change of N_eff is flagged for one cycle, small below 32/64, large from 32/64,
-    in both directions."""
+    """A change of N_eff is flagged for one cycle, small when it stays within its half
+    of N or moves into the next one, large beyond, in both directions."""
     await setup(dut)
-    for target, small in ((1000, 1), (1024, 1), (992, 0), (1023, 1), (1054, 1), (1087, 0)):
+    for target, small in ((1000, 1), (1024, 1), (960, 0), (1023, 1), (1055, 1), (1087, 1), (960, 0)):
         target = min(target, 2047)
         dut.target_i.value = target
         await pulse(dut, "config_i")
