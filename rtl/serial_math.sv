@@ -44,14 +44,15 @@ module serial_math #(
   // take 8 steps and quotients 16, dividends and fields padded with zeros.
   // N_eff = N_t (128 - gb) / 128. H N_eff in 1/1024 cycle = N_t f / 128, with f
   // 15 gb in fallback (15/16 of the guardband, so a gain measured 3 % high cannot
-  // carry the clock above N_target), never below 2 (0.1 %), and 10 in adaptive (0.49 %).
+  // carry the clock above N_target), never below 2 (0.1 %), and 3 in adaptive (0.15 %): the
+  // release overshoot after a droop is about H, and its limit is 0.25 %.
   logic        divide;
   logic [7:0]  field;
   logic [10:0] multiplicand;
   logic [7:0]  guard_factor, headroom_factor;
   logic [6:0]  lock_fraction, lol_fraction;
   assign guard_factor    = fallback_i ? 8'd128 - 8'(guard_i) : 8'd128;
-  assign headroom_factor = !fallback_i ? 8'd10 :
+  assign headroom_factor = !fallback_i ? 8'd3 :
                            (guard_i == '0) ? 8'd2 : {guard_i, 4'b0000} - 8'(guard_i);
   assign lock_fraction   = FractionBase + {lock_trim_i[5], lock_trim_i};
   assign lol_fraction    = FractionBase + {lol_trim_i[5], lol_trim_i};
@@ -149,7 +150,7 @@ module serial_math #(
       ki_slow_o        <= KiSlow;
       lock_threshold_o <= 5'd5;
       lol_threshold_o  <= 7'd20;
-      headroom_o       <= 10'd17;
+      headroom_o       <= 10'd5;
     end else begin
       target_moved_o <= 1'b0;
       if (restart) begin

@@ -149,14 +149,14 @@ async def clamp_fallback_droop(dut):
 
 @cocotb.test()
 async def clamp_adaptive_droop(dut):
-    """Adaptive at N = 16: a 5 % droop for 1 us. The integrator may rise 0.49 % above
-    I_ref; after the droop the clock runs at most that far above 640 MHz."""
+    """Adaptive at N = 16: a 5 % droop for 1 us. The integrator may rise 0.15 % above
+    I_ref; after the droop the clock stays inside the 0.25 % overshoot limit."""
     plant = Plant(dut)
     await locked(dut, plant)
     after = await droop(dut, plant, 32e6, 40)
     over = max(after) / 640e6 - 1
     dut._log.info("adaptive release overshoot %.3f %%", 100 * over)
-    assert over <= 0.0055, over
+    assert over <= 0.0025, over
 
 
 @cocotb.test()

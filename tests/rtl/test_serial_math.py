@@ -52,7 +52,7 @@ async def reset_values(dut):
     """After reset: N = 16.0, Ki 3.0 and 0.406, thresholds 5 and 20 eighths, H 17 codes."""
     await setup(dut)
     assert outputs(dut) == {"n_eff": 1024, "ki_fast": 0x3C, "ki_slow": 0x0D,
-                            "lock": 5, "lol": 20, "headroom": 17}
+                            "lock": 5, "lol": 20, "headroom": 5}
     assert int(dut.target_ready_o.value) == 1
 
 
@@ -114,11 +114,11 @@ async def calibrated_gains(dut):
 
 @cocotb.test()
 async def headroom(dut):
-    """H in fine codes = H_frac 8 N / K: adaptive 0.49 % at N = 16 is 80/1024 cycle, 17
-    codes at span 74 and 34 at span 37; fallback gb = 8 is 15/16 of it, 960/1024 cycle,
+    """H in fine codes = H_frac 8 N / K: adaptive 0.15 % at N = 16 is 24/1024 cycle, 5
+    codes at span 74 and 10 at span 37; fallback gb = 8 is 15/16 of it, 960/1024 cycle,
     207 codes; gb = 0 takes the 0.1 % floor, 16/1024 cycle, 3 codes."""
     await setup(dut)
-    for fallback, gb, span, expect in ((0, 0, 74, 17), (0, 0, 37, 34), (1, 8, 74, 207),
+    for fallback, gb, span, expect in ((0, 0, 74, 5), (0, 0, 37, 10), (1, 8, 74, 207),
                                        (1, 0, 74, 3), (1, 15, 37, 778)):
         dut.fallback_i.value, dut.guard_i.value, dut.span_i.value = fallback, gb, span
         await pulse(dut, "rescale_i")
@@ -179,11 +179,11 @@ async def rescale_while_busy(dut):
     await settle(dut)
     got = outputs(dut)
     assert (got["n_eff"], got["lock"], got["lol"], got["ki_fast"]) == (512, 2, 10, 0x4C), got
-    assert got["headroom"] == 17, got
+    assert got["headroom"] == 5, got
     dut.span_i.value = 74
     await pulse(dut, "rescale_i")
     dut.target_i.value = 1024
     await pulse(dut, "config_i")
     await settle(dut)
     got = outputs(dut)
-    assert (got["n_eff"], got["lock"], got["ki_fast"], got["headroom"]) == (1024, 5, 0x3C, 17), got
+    assert (got["n_eff"], got["lock"], got["ki_fast"], got["headroom"]) == (1024, 5, 0x3C, 5), got
