@@ -1,59 +1,118 @@
-* ref_edge: troughtrack reference buffer (refbuf), 40 MHz CMOS input with 2 ns edges
+* ref_edge: reference buffer into the TDC's ref tree, its route and the logic's clock pin
 
 *---- Include ------------------------------------------------------------------
 .include ../spice/refbuf.spice
+.include ../spice/tdc.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 *---- Options ------------------------------------------------------------------
 .options method=trap
 
 *---- Parameters ---------------------------------------------------------------
-* cload: what ref_clk drives, as assumed here: the 20 TDC sampler clock inputs
-* at ~2 fF each (40 fF), the logic's clock input (5 fF) and 150 um of wire
-* (30 fF, the top's CwREFC), lumped at the pin: 75 fF.
-* The input: 40 MHz, 2 ns 10-90 % edges (2.5 ns ramps), as from a CMOS pad.
+* The reference arrives at 40 MHz with 2 ns 10-90 % edges (2.5 ns ramps)
+* through 50 Ohm of pad and package. ref_clk runs 50 um to the TDC's tree root
+* and 100 um to the logic (30 fF at 0.2 fF/um). The logic's clock pin is the
+* root buffer of its clock tree, sky130_fd_sc_hd__clkbuf_16 from the kit's
+* netlist (A: 7.4 fF in the kit's tt_025C_1v80 Liberty), driving 60 fF of tree.
 .param vdd=1.8
-.param cload=75f
 .param tin=25n
+.param ramp=2.5n
+.param rsource=50
 
 *---- Sources ------------------------------------------------------------------
 Vdd VDD 0 {vdd}
-Vin in 0 PULSE(0 {vdd} 5n 2.5n 2.5n {tin/2-2.5n} {tin})
+Vsrc src 0 PULSE(0 {vdd} 5n {ramp} {ramp} {tin/2-ramp} {tin})
+Rsrc src in {rsource}
+Cin in 0 4f
 
 *---- DUT ----------------------------------------------------------------------
-Xdut in out VDD 0 refbuf
-Cl out 0 {cload}
+Xdut in ref_clk VDD 0 refbuf
+Croute ref_clk 0 30f
+
+* TDC: a ring snapshot on the phases (ph0..ph3 high), a count on a and b
+Xtdc ref_clk VDD VDD VDD VDD 0 0 0 0 VDD 0 VDD 0 VDD 0 0 VDD 0 VDD 0 VDD
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 VDD 0 tdc
+Cq0 q0 0 20f
+Cq1 q1 0 20f
+Cq2 q2 0 20f
+Cq3 q3 0 20f
+Cq4 q4 0 20f
+Cq5 q5 0 20f
+Cq6 q6 0 20f
+Cq7 q7 0 20f
+Cq8 q8 0 20f
+Cq9 q9 0 20f
+Cq10 q10 0 20f
+Cq11 q11 0 20f
+Cq12 q12 0 20f
+Cq13 q13 0 20f
+Cq14 q14 0 20f
+Cq15 q15 0 20f
+Cq16 q16 0 20f
+Cq17 q17 0 20f
+Cq18 q18 0 20f
+Cq19 q19 0 20f
+
+* logic clock root
+Xroot ref_clk 0 0 VDD VDD tree sky130_fd_sc_hd__clkbuf_16
+Ctree tree 0 60f
 
 *---- Measures -----------------------------------------------------------------
-* In the control block, after each of its two analyses (a .meas line would be
-* evaluated again after the second):
-* - 40 MHz transient, second period (the first follows the initial solution):
-*   rise and fall 10-90 %, the slower printed as edge_ps; supply power over two
-*   whole input periods (power_uw, for review).
-* - the input altered to a slow triangle (1 us up, 1 us down): the input levels
-*   at which out crosses VDD/2 on the way up and down give hyst_mv (for review).
+* First input period, from the operating point with the input low: 10-90 %
+* rise and fall of ref_clk, the slower printed as edge_ps. For review: both edges,
+* the delay from the input's mid-swing to ref_clk's, and the hysteresis from a
+* 1 us triangle.
+* Each measure starts from a sentinel of -1 and a figure that rests on one
+* still at -1 is printed as failed, since a failed measure keeps its value.
 
 *---- Control ------------------------------------------------------------------
 .control
-tran 5p 80n
+tran 10p 30n
 let vh = 0.5*mean(v(VDD))
 let v10 = 0.2*vh
 let v90 = 1.8*vh
-meas tran tr_out trig v(out) val=$&v10 rise=2 targ v(out) val=$&v90 rise=2
-meas tran tf_out trig v(out) val=$&v90 fall=2 targ v(out) val=$&v10 fall=2
-meas tran i_avg avg i(Vdd) from=30n to=80n
-compose edges values $&tr_out $&tf_out
-let edge_ps = 1e12*vecmax(edges)
-let power_uw = -1e6*2*vh*i_avg
-echo "edge_ps = $&edge_ps"
-echo "power_uw = $&power_uw"
+
+* edges and delay
+let rise = -1
+let fall = -1
+let in_mid = -1
+let out_mid = -1
+meas tran rise trig v(ref_clk) val=$&v10 rise=1 targ v(ref_clk) val=$&v90 rise=1
+meas tran fall trig v(ref_clk) val=$&v90 fall=1 targ v(ref_clk) val=$&v10 fall=1
+meas tran in_mid when v(in)=$&vh rise=1
+meas tran out_mid when v(ref_clk)=$&vh rise=1
+if rise < 0 or fall < 0
+  echo "edge_ps = failed"
+else
+  let rise_ps = 1e12*rise
+  let fall_ps = 1e12*fall
+  let edge_ps = 1e12*max(rise, fall)
+  echo "edge_ps = $&edge_ps"
+  echo "rise_ps = $&rise_ps"
+  echo "fall_ps = $&fall_ps"
+end
+if in_mid < 0 or out_mid < 0
+  echo "delay_ps = failed"
+else
+  let delay_ps = 1e12*(out_mid - in_mid)
+  echo "delay_ps = $&delay_ps"
+end
+
+* hysteresis on a slow triangle
 let vtop = 2*vh
 set vh = "$&vh"
-alter @Vin[pulse] = [ 0 $&vtop 0 1u 1u 1n 2.1u ]
-tran 1n 2u
-meas tran vin_up find v(in) when v(out)=$vh rise=1
-meas tran vin_dn find v(in) when v(out)=$vh fall=1
-let hyst_mv = 1000*(vin_up - vin_dn)
-echo "hyst_mv = $&hyst_mv"
+alter @Vsrc[pulse] = [ 0 $&vtop 0 1u 1u 1n 2.1u ]
+tran 5n 2u
+let up = -1
+let down = -1
+meas tran up find v(in) when v(ref_clk)=$vh rise=1
+meas tran down find v(in) when v(ref_clk)=$vh fall=1
+if up < 0 or down < 0
+  echo "hyst_mv = failed"
+else
+  let hyst_mv = 1000*(up - down)
+  echo "hyst_mv = $&hyst_mv"
+end
 quit
 .endc
 .end
