@@ -28,7 +28,7 @@ XTN clk drv 0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6
 Ctap clk 0 19f                                                         $ tap wire 15 fF + predivider clock 4 fF
 
 *---- DUT ----------------------------------------------------------------------
-Xdut clk en i q VDD 0 quad
+Xdut clk en VDD i q VDD 0 quad
 Cli i 0 {cout}
 Clq q 0 {cout}
 
