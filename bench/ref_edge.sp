@@ -3,6 +3,7 @@
 *---- Include ------------------------------------------------------------------
 .include ../spice/refbuf.spice
 .include ../spice/tdc.spice
+.include ../spice/codereg.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 *---- Options ------------------------------------------------------------------
@@ -11,17 +12,19 @@
 *---- Parameters ---------------------------------------------------------------
 * The reference arrives at 40 MHz with 2 ns 10-90 % edges (2.5 ns ramps)
 * through 50 Ohm of pad and package. ref_clk runs 50 um to the TDC's tree root
-* and 100 um to the logic (30 fF at 0.2 fF/um). The logic's clock pin is the
+* and the code register beside it, and 100 um to the logic (30 fF at
+* 0.2 fF/um). The logic's clock pin is the
 * root buffer of its clock tree, sky130_fd_sc_hd__clkbuf_16 from the kit's
 * netlist (A: 7.4 fF in the kit's tt_025C_1v80 Liberty), driving 60 fF of tree.
 .param vdd=1.8
 .param tin=25n
 .param ramp=2.5n
 .param rsource=50
+.csparam cs_vdd={vdd}
 
 *---- Sources ------------------------------------------------------------------
 Vdd VDD 0 {vdd}
-Vsrc src 0 PULSE(0 {vdd} 5n {ramp} {ramp} {tin/2-ramp} {tin})
+Vsrc src 0 PULSE(0 {vdd} 1n {ramp} {ramp} {tin/2-ramp} {tin})
 Rsrc src in {rsource}
 Cin in 0 4f
 
@@ -53,34 +56,52 @@ Cq17 q17 0 20f
 Cq18 q18 0 20f
 Cq19 q19 0 20f
 
+* code register: the code held at band 15, fine 511
+Xcode ref_clk VDD VDD VDD VDD 0 VDD VDD VDD VDD VDD VDD VDD VDD VDD 0
++ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 VDD 0 codereg
+
 * logic clock root
 Xroot ref_clk 0 0 VDD VDD tree sky130_fd_sc_hd__clkbuf_16
 Ctree tree 0 60f
 
 *---- Measures -----------------------------------------------------------------
-* First input period, from the operating point with the input low: 10-90 %
-* rise and fall of ref_clk, the slower printed as edge_ps. For review: both edges,
-* the delay from the input's mid-swing to ref_clk's, and the hysteresis from a
-* 1 us triangle.
+* One input edge a run, each from the operating point: the input rises, then
+* (source altered) falls. 10-90 % rise and fall of ref_clk, the slower printed
+* as edge_ps. For review: both edges, the delay from the input's mid-swing to
+* ref_clk's on the rise, and the hysteresis from a 1 us triangle.
 * Each measure starts from a sentinel of -1 and a figure that rests on one
 * still at -1 is printed as failed, since a failed measure keeps its value.
 
 *---- Control ------------------------------------------------------------------
 .control
-tran 10p 30n
-let vh = 0.5*mean(v(VDD))
+let vh = 0.5*cs_vdd
 let v10 = 0.2*vh
 let v90 = 1.8*vh
+let vtop = 2*vh
 
-* edges and delay
+* rising edge and delay
+tran 10p 5.5n
 let rise = -1
-let fall = -1
 let in_mid = -1
 let out_mid = -1
 meas tran rise trig v(ref_clk) val=$&v10 rise=1 targ v(ref_clk) val=$&v90 rise=1
-meas tran fall trig v(ref_clk) val=$&v90 fall=1 targ v(ref_clk) val=$&v10 fall=1
 meas tran in_mid when v(in)=$&vh rise=1
 meas tran out_mid when v(ref_clk)=$&vh rise=1
+let first = vector(3)
+let first[0] = rise
+let first[1] = in_mid
+let first[2] = out_mid
+set first = ( $&first )
+
+* falling edge
+alter @Vsrc[pulse] = [ $&vtop 0 1n 2.5n 2.5n 10n 25n ]
+tran 10p 5.5n
+let fall = -1
+meas tran fall trig v(ref_clk) val=$&v90 fall=1 targ v(ref_clk) val=$&v10 fall=1
+let rise = $first[1]
+let in_mid = $first[2]
+let out_mid = $first[3]
+
 if rise < 0 or fall < 0
   echo "edge_ps = failed"
 else
@@ -99,7 +120,6 @@ else
 end
 
 * hysteresis on a slow triangle
-let vtop = 2*vh
 set vh = "$&vh"
 alter @Vsrc[pulse] = [ 0 $&vtop 0 1u 1u 1n 2.1u ]
 tran 5n 2u
