@@ -1,23 +1,27 @@
-* troughtrack: top of the adaptive fabric clock (SKY130). Wires the six leaf
-* blocks; not a signoff cell (a listed parent would hide its children), so the
-* loop deck includes this file after the cells it calls.
+* troughtrack: top of the adaptive fabric clock
 *
-* Ports: REF_IN CLK_I CLK_Q band[4:0] fine[9:0] quad_en (in from the logic)
-*        tdc_q[19:0] ref_clk por_n (out to the logic) VDD VSS
-* The 0.5 pF fabric loads on CLK_I and CLK_Q belong to the deck, not here.
-*
-* Wire loads (no block but quad is drawn): 0.2 fF/um of planned length, at
-* least 2 fF; ph taps 15 fF, carried by the dco (architecture.md). Planned
-* floorplan: ring in the middle, tdc and prediv abutting it on the reference
-* side, quad on the P0 side, refbuf beside the tdc, the logic about 100 um away.
-.subckt troughtrack REF_IN CLK_I CLK_Q band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 quad_en
+* Wires the seven leaf blocks. It is not a signoff cell, since a listed parent
+* would hide its children: the loop deck includes it after the cells.
+* The 0.5 pF fabric loads on CLK_I and CLK_Q belong to the deck.
+* Wire loads are 0.2 fF/um of planned length, at least 2 fF. The ring's taps
+* carry their 15 fF inside spice/dco.spice and the code register its output
+* wires inside spice/codereg.spice, so the top adds none for those nets.
+* Floorplan: ring in the middle; tdc, prediv and codereg abutting it on the
+* reference side; quad on the ph0 side; refbuf beside the tdc; the logic
+* about 100 um away.
+.subckt troughtrack REF_IN CLK_I CLK_Q band_d0 band_d1 band_d2 band_d3 band_d4
++ fine_d0 fine_d1 fine_d2 fine_d3 fine_d4 fine_d5 fine_d6 fine_d7 fine_d8 fine_d9 quad_en
 + tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7 tdc_q8 tdc_q9
 + tdc_q10 tdc_q11 tdc_q12 tdc_q13 tdc_q14 tdc_q15 tdc_q16 tdc_q17 tdc_q18 tdc_q19
 + ref_clk por_n VDD VSS
 
+* blocks
 Xref REF_IN ref_clk VDD VSS refbuf
 Xpor por_n VDD VSS por
+Xcode ref_clk band_d0 band_d1 band_d2 band_d3 band_d4
++ fine_d0 fine_d1 fine_d2 fine_d3 fine_d4 fine_d5 fine_d6 fine_d7 fine_d8 fine_d9
++ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ VDD VSS codereg
 Xdco por_n band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5
 + fine6 fine7 fine8 fine9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 VDD VSS dco
 Xpre ph0 ph4 por_n a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 VDD VSS prediv
@@ -25,16 +29,14 @@ Xtdc ref_clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5
 + tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7 tdc_q8 tdc_q9
 + tdc_q10 tdc_q11 tdc_q12 tdc_q13 tdc_q14 tdc_q15 tdc_q16 tdc_q17 tdc_q18 tdc_q19
 + VDD VSS tdc
-Xquad ph0 quad_en CLK_I CLK_Q VDD VSS quad
+Xquad ph0 quad_en por_n CLK_I CLK_Q VDD VSS quad
 
-* ---- wire loads ---------------------------------------------------------
-CwREF  REF_IN  VSS 4f    $ pad-side input to refbuf, 20 um
-CwREFC ref_clk VSS 30f   $ refbuf to the tdc's ref tree root (50 um) and to the logic (100 um)
-CwPOR  por_n   VSS 30f   $ por to dco en, prediv rst_n and the logic, 150 um
-* Ring taps ph0..ph7: their 15 fF tap wire is inside spice/dco.spice (CT on
-* each tap output), so the top adds none here; ph0 and ph4 reach prediv, ph0
-* the quad, all within that tap's planned span.
-* Counter bits, prediv abutting the tdc: 15 um each, so the 2 fF floor.
+* reference and reset nets
+CwREF  REF_IN  VSS 4f    $ pad side to refbuf, 20 um
+CwREFC ref_clk VSS 30f   $ refbuf to the tdc's tree root and codereg (50 um) and to the logic (100 um)
+CwPOR  por_n   VSS 30f   $ por to dco en, prediv and quad clears and the logic, 150 um
+
+* counter bits, prediv abutting the tdc: 15 um each
 Cwa0 a0 VSS 2f
 Cwa1 a1 VSS 2f
 Cwa2 a2 VSS 2f
@@ -47,24 +49,26 @@ Cwb2 b2 VSS 2f
 Cwb3 b3 VSS 2f
 Cwb4 b4 VSS 2f
 Cwb5 b5 VSS 2f
-* Codes from the logic to the ring's enable inputs: 100 um each.
-Cwband0 band0 VSS 20f
-Cwband1 band1 VSS 20f
-Cwband2 band2 VSS 20f
-Cwband3 band3 VSS 20f
-Cwband4 band4 VSS 20f
-Cwfine0 fine0 VSS 20f
-Cwfine1 fine1 VSS 20f
-Cwfine2 fine2 VSS 20f
-Cwfine3 fine3 VSS 20f
-Cwfine4 fine4 VSS 20f
-Cwfine5 fine5 VSS 20f
-Cwfine6 fine6 VSS 20f
-Cwfine7 fine7 VSS 20f
-Cwfine8 fine8 VSS 20f
-Cwfine9 fine9 VSS 20f
-CwQEN quad_en VSS 20f      $ logic to quad, 100 um
-* Sampler outputs to the logic: 100 um each.
+
+* next code from the logic to codereg: 100 um each
+Cwband0 band_d0 VSS 20f
+Cwband1 band_d1 VSS 20f
+Cwband2 band_d2 VSS 20f
+Cwband3 band_d3 VSS 20f
+Cwband4 band_d4 VSS 20f
+Cwfine0 fine_d0 VSS 20f
+Cwfine1 fine_d1 VSS 20f
+Cwfine2 fine_d2 VSS 20f
+Cwfine3 fine_d3 VSS 20f
+Cwfine4 fine_d4 VSS 20f
+Cwfine5 fine_d5 VSS 20f
+Cwfine6 fine_d6 VSS 20f
+Cwfine7 fine_d7 VSS 20f
+Cwfine8 fine_d8 VSS 20f
+Cwfine9 fine_d9 VSS 20f
+CwQEN quad_en VSS 20f   $ logic to quad, 100 um
+
+* sampler outputs to the logic: 100 um each
 Cwq0  tdc_q0  VSS 20f
 Cwq1  tdc_q1  VSS 20f
 Cwq2  tdc_q2  VSS 20f
@@ -85,6 +89,8 @@ Cwq16 tdc_q16 VSS 20f
 Cwq17 tdc_q17 VSS 20f
 Cwq18 tdc_q18 VSS 20f
 Cwq19 tdc_q19 VSS 20f
-CwI CLK_I VSS 4f           $ quad output buffer to its pin, 20 um
+
+* outputs, quad's buffers to the pins
+CwI CLK_I VSS 4f   $ 20 um
 CwQ CLK_Q VSS 4f
 .ends troughtrack
