@@ -14,40 +14,31 @@
 + band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 VDD VSS
 
-* clock: clk -> na -> nb, then split into ckb (inverter) and ckp (a pass
-* gate held on, for about an inverter's delay). With ckb one inverter behind
-* ckp, as first drawn, s1 rose only once ckb had opened the slave gate's
-* pfet, and a falling output came 60 ps after a rising one at tt.
+* clock: clk -> na -> nb, shared; each flop splits nb into its own ckb and ckp
 XC0P na clk VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=3 mult=3   $ the pin sees 3 units
 XC0N na clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3 mult=3
-XC1P nb na VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=16 mult=16 $ 16 units: ckb's driver and the pass gate into ckp
-XC1N nb na VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16
-XC2P ckb nb VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=24 mult=24 $ 24 units into 15 flops, ~70 fF
-XC2N ckb nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=24 mult=24
-XC3N ckp VDD nb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate held on; its size sets ckp against ckb
-XC3P ckp VSS nb VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1P nb na VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=12 mult=12 $ 12 units into 15 local splits, ~60 fF
+XC1N nb na VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=12 mult=12
 Cw_clk clk VSS 2f   $ pin to the first stage, 5 um
 Cw_na na VSS 2f     $ 5 um
-Cw_nb nb VSS 4f     $ 20 um
-Cw_ckp ckp VSS 16f  $ spine along 15 flops at 5 um pitch, 80 um
-Cw_ckb ckb VSS 16f  $ spine along 15 flops at 5 um pitch, 80 um
+Cw_nb nb VSS 16f    $ spine along 15 flops at 5 um pitch, 80 um
 
 * flops, band then fine, bit 0 first
-XB0 band_d0 band0 ckp ckb VDD VSS codereg_ff
-XB1 band_d1 band1 ckp ckb VDD VSS codereg_ff
-XB2 band_d2 band2 ckp ckb VDD VSS codereg_ff
-XB3 band_d3 band3 ckp ckb VDD VSS codereg_ff
-XB4 band_d4 band4 ckp ckb VDD VSS codereg_ff
-XF0 fine_d0 fine0 ckp ckb VDD VSS codereg_ff
-XF1 fine_d1 fine1 ckp ckb VDD VSS codereg_ff
-XF2 fine_d2 fine2 ckp ckb VDD VSS codereg_ff
-XF3 fine_d3 fine3 ckp ckb VDD VSS codereg_ff
-XF4 fine_d4 fine4 ckp ckb VDD VSS codereg_ff
-XF5 fine_d5 fine5 ckp ckb VDD VSS codereg_ff
-XF6 fine_d6 fine6 ckp ckb VDD VSS codereg_ff
-XF7 fine_d7 fine7 ckp ckb VDD VSS codereg_ff
-XF8 fine_d8 fine8 ckp ckb VDD VSS codereg_ff
-XF9 fine_d9 fine9 ckp ckb VDD VSS codereg_ff
+XB0 band_d0 band0 nb VDD VSS codereg_ff
+XB1 band_d1 band1 nb VDD VSS codereg_ff
+XB2 band_d2 band2 nb VDD VSS codereg_ff
+XB3 band_d3 band3 nb VDD VSS codereg_ff
+XB4 band_d4 band4 nb VDD VSS codereg_ff
+XF0 fine_d0 fine0 nb VDD VSS codereg_ff
+XF1 fine_d1 fine1 nb VDD VSS codereg_ff
+XF2 fine_d2 fine2 nb VDD VSS codereg_ff
+XF3 fine_d3 fine3 nb VDD VSS codereg_ff
+XF4 fine_d4 fine4 nb VDD VSS codereg_ff
+XF5 fine_d5 fine5 nb VDD VSS codereg_ff
+XF6 fine_d6 fine6 nb VDD VSS codereg_ff
+XF7 fine_d7 fine7 nb VDD VSS codereg_ff
+XF8 fine_d8 fine8 nb VDD VSS codereg_ff
+XF9 fine_d9 fine9 nb VDD VSS codereg_ff
 
 * output wires to the DCO's code inputs, all one length
 Cw_b0 band0 VSS 8f  $ 40 um
@@ -70,7 +61,20 @@ Cw_f9 fine9 VSS 8f
 * Static master-slave flop, rising edge: d -> m1 (master gate, open while
 * clk is low) -> m2 = !m1 -> s1 (slave gate, open while clk is high) ->
 * q = !s1. Keepers are clocked inverters, so no gate fights one as it opens.
-.subckt codereg_ff d q ckp ckb VDD VSS
+* The flop makes its own clock phases from nb: ckb by an inverter and ckp
+* through a pass gate held on, which takes about an inverter's delay, so the
+* slave gate's two devices open together. Drawn with ckb an inverter behind
+* ckp, a falling output came 60 ps after a rising one at tt (s1 rose only once
+* ckb opened the pfet). Shared ckp and ckb spines were slowed by the slave
+* gates' charge when nine bits switched together, by up to 16 ps at ss and
+* -40 C, so each flop drives its own.
+.subckt codereg_ff d q nb VDD VSS
+XLBP ckb nb VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=2 mult=2 $ ckb, 2 units into this flop's ~5 fF
+XLBN ckb nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2
+XLTN ckp VDD nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ckp, pass gate held on; minimum, which sets its delay against ckb's
+XLTP ckp VSS nb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_ckp ckp VSS 1f  $ local, 5 um
+Cw_ckb ckb VSS 1f  $ local, 5 um
 XTM1 m1 ckb d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ master gate; minimum
 XTM2 m1 ckp d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM1P m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=2 mult=2 $ 2 units: drives s1 through the slave gate at the clock edge
