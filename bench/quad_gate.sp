@@ -12,9 +12,9 @@
 * The supply ramps from 0 in 100 ns and por_n releases 300-400 ns in. The
 * clock runs only while por_n is high, as the DCO does (its en is por_n), so
 * the divider is clocked from the instant its clear lets go.
-* At t_bo the supply falls to 0.9 V for 100 ns: por_n falls 30-40 ns later
+* At t_bo the supply falls to 0.9 V for 200 ns: por_n falls 100-130 ns later
 * and the clock stops with the divider running, in whatever state it has;
-* en falls 70 ns in, with the logic's reset. A flop the clear misses keeps that state and sends a
+* en falls 190 ns in, with the logic's reset. A flop the clear misses keeps that state and sends a
 * pulse out once por_n rises again, before any enable. The simulated ramp
 * from 0 V wakes every flop at 0, so the brown-out is the case that shows a
 * missing clear.
@@ -31,13 +31,14 @@
 .param t_ramp=100n
 .param t_en=440n
 .param t_bo=505n
-.param t_stop=1000n
+.param t_stop=1090n
 .csparam cs_ten={t_en}
 .csparam cs_tbo={t_bo}
 .csparam cs_tout={4/fclk}
 
 *---- Sources ------------------------------------------------------------------
-Vdd VDD 0 PWL(0 0 {t_ramp} {vdd} {t_bo} {vdd} {t_bo+10n} 0.9 {t_bo+110n} 0.9 {t_bo+120n} {vdd})
+Vdd VDD 0 PWL(0 0 {t_ramp} {vdd} {t_bo} {vdd} {t_bo+10n} 0.9 {t_bo+210n} 0.9 {t_bo+220n} {vdd})
+Ehalf half 0 VDD 0 0.5
 Bdrv drv 0 V = v(VDD)*(1 - 0.25*(1 + tanh(12*sin(2*pi*fclk*time)))*(1 + tanh(50*(v(por_n) - 0.5*v(VDD)))))
 Ven enl 0 PWL(0 0 {t_en} 0 {t_en+0.1n} {vdd}
 + {t_en+20.27n} {vdd} {t_en+20.37n} 0
@@ -48,7 +49,7 @@ Ven enl 0 PWL(0 0 {t_en} 0 {t_en+0.1n} {vdd}
 + {t_en+48.18n} 0 {t_en+48.28n} {vdd}
 + {t_en+55.02n} {vdd} {t_en+55.12n} 0
 + {t_en+59.65n} 0 {t_en+59.75n} {vdd}
-+ {t_bo+70n} {vdd} {t_bo+70.1n} 0)
++ {t_bo+190n} {vdd} {t_bo+190.1n} 0)
 Xenbuf enl 0 0 VDD VDD en sky130_fd_sc_hd__buf_2
 Cen en 0 20f
 
@@ -75,7 +76,7 @@ Clq q 0 {cout}
 
 *---- Control ------------------------------------------------------------------
 .control
-tran 20p 1000n 0 100p
+tran 20p 1090n 0 100p
 
 let ten = cs_ten
 let tbo = cs_tbo
@@ -87,9 +88,10 @@ let vmid = 0.5*v(VDD)[n-1]
 let t_release = -1
 let t_fall = -1
 let t_rerelease = -1
-meas tran t_release when v(por_n)=$&vmid rise=1
-meas tran t_fall when v(por_n)=0.5 fall=1 from=$&tbo
-meas tran t_rerelease when v(por_n)=$&vmid rise=1 from=$&tbo
+meas tran t_release when v(por_n)=v(half) rise=1
+meas tran t_fall when v(por_n)=v(half) fall=1 from=$&tbo
+let t_after = t_fall + 1e-9
+meas tran t_rerelease when v(por_n)=v(half) rise=1 from=$&t_after
 let valid = (t_release gt 0) and (t_release lt ten - 20e-9) and (t_fall gt 0) and (t_rerelease gt t_fall)
 
 * pulses with no enable
