@@ -38,8 +38,9 @@ Clq q 0 {cout}
 * rise of q after it gives the spacing; 10-90 % edges of both outputs, the
 * slowest printed; supply power over one output period (power_mw, for review).
 * Each measure starts from the one before, so none depends on the state the
-* pair woke in. A measure that finds nothing voids the run. The measures are
-* control-block commands, since each takes its start from the one before.
+* pair woke in. Each starts from a sentinel, since a failed measure keeps its
+* value, and the figures are printed as failed unless every time was found
+* and they come in order.
 
 *---- Control ------------------------------------------------------------------
 .control
@@ -47,30 +48,61 @@ tran 2p 25n
 let vh = 0.5*mean(v(VDD))
 let v10 = 0.2*vh
 let v90 = 1.8*vh
+
+* edge times, each from the one before
+let t_ir = -1
+let t_if = -1
+let t_ir2 = -1
+let t_qr = -1
+let t_qf = -1
+let t_qr2 = -1
 meas tran t_ir when v(i)=$&vh rise=1 from=8n
 meas tran t_if when v(i)=$&vh fall=1 from=$&t_ir
 meas tran t_ir2 when v(i)=$&vh rise=1 from=$&t_if
 meas tran t_qr when v(q)=$&vh rise=1 from=$&t_ir
 meas tran t_qf when v(q)=$&vh fall=1 from=$&t_qr
 meas tran t_qr2 when v(q)=$&vh rise=1 from=$&t_qf
+let ordered = (t_ir gt 8e-9) and (t_if gt t_ir) and (t_ir2 gt t_if) and (t_qr gt t_ir) and (t_qf gt t_qr) and (t_qr2 gt t_qf)
+
+* 10-90 % edges and supply current
 let ta = t_ir - 500p
+let tr_i = -1
+let tf_i = -1
+let tr_q = -1
+let tf_q = -1
+let i_vdd = 1
 meas tran tr_i trig v(i) val=$&v10 rise=1 td=$&ta targ v(i) val=$&v90 rise=1 td=$&ta
 meas tran tf_i trig v(i) val=$&v90 fall=1 td=$&ta targ v(i) val=$&v10 fall=1 td=$&ta
 meas tran tr_q trig v(q) val=$&v10 rise=1 td=$&ta targ v(q) val=$&v90 rise=1 td=$&ta
 meas tran tf_q trig v(q) val=$&v90 fall=1 td=$&ta targ v(q) val=$&v10 fall=1 td=$&ta
 meas tran i_vdd avg i(Vdd) from=$&t_ir to=$&t_ir2
-let tout = t_ir2 - t_ir
-let duty_i_pct = 100*(t_if - t_ir)/tout
-let duty_q_pct = 100*(t_qf - t_qr)/(t_qr2 - t_qr)
-let iq_deg = 360*(t_qr - t_ir)/tout
-compose edges values $&tr_i $&tf_i $&tr_q $&tf_q
-let edge_ps = 1e12*vecmax(edges)
-let power_mw = -1e3*i_vdd*2*vh
-echo "duty_i_pct = $&duty_i_pct"
-echo "duty_q_pct = $&duty_q_pct"
-echo "iq_deg = $&iq_deg"
-echo "edge_ps = $&edge_ps"
-echo "power_mw = $&power_mw"
+let edges_found = (tr_i gt 0) and (tf_i gt 0) and (tr_q gt 0) and (tf_q gt 0)
+
+if ordered
+  let tout = t_ir2 - t_ir
+  let duty_i_pct = 100*(t_if - t_ir)/tout
+  let duty_q_pct = 100*(t_qf - t_qr)/(t_qr2 - t_qr)
+  let iq_deg = 360*(t_qr - t_ir)/tout
+  echo "duty_i_pct = $&duty_i_pct"
+  echo "duty_q_pct = $&duty_q_pct"
+  echo "iq_deg = $&iq_deg"
+else
+  echo "duty_i_pct = failed"
+  echo "duty_q_pct = failed"
+  echo "iq_deg = failed"
+end
+if edges_found
+  let edge_ps = 1e12*max(max(tr_i, tf_i), max(tr_q, tf_q))
+  echo "edge_ps = $&edge_ps"
+else
+  echo "edge_ps = failed"
+end
+if i_vdd lt 0
+  let power_mw = -1e3*i_vdd*2*vh
+  echo "power_mw = $&power_mw"
+else
+  echo "power_mw = failed"
+end
 quit
 .endc
 .end
