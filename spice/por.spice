@@ -18,7 +18,7 @@
 .subckt por por_n VDD VSS
 
 * divider, d = 0.77 VDD (xhigh_po, 7.4 kOhm/um at tt; 1.6 MOhm, 1.1 uA at 1.89 V)
-XR1a VDD r1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=42  $ 0.31 MOhm
+XR1a VDD r1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=38  $ 0.28 MOhm
 XR1b r1m d   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9   $ 67 kOhm, shorted by MPH once tripped: k 0.77 -> 0.80, the hysteresis
 XR2  d   VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=172 $ 1.27 MOhm
 XMPH r1m s d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis switch, on once s is low
