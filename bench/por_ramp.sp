@@ -26,9 +26,9 @@ Vdd VDD 0 PWL(0 0 10u {vdd} {t_dr} {vdd} {t_dr+10n} {vdd-droop} {t_dr+1.01u} {vd
 Ehalf half 0 VDD 0 0.5
 
 *---- DUT ----------------------------------------------------------------------
-* The top's reset net: 150 um of wire and the gates it drives, about 30 fF.
+* The top's reset net: 150 um of wire (30 fF) and the gates it drives (15 fF).
 Xdut por_n VDD 0 por
-Cnet por_n 0 30f
+Cnet por_n 0 45f
 
 *---- Measures -----------------------------------------------------------------
 * release_v: the supply at the last rise of por_n through VDD/2 before the
