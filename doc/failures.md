@@ -230,7 +230,7 @@ the prediv notes, the real `dco` for the bench notes.
   the delayed crossings stay exact (a line is an exact delay whatever its
   breakpoints), and the run completes.
 
-## Quadrature divider, reference buffer, power-on reset (spice/quad.spice, spice/refbuf.spice, spice/por.spice)
+## Quadrature divider, reference buffer, power-on reset, code register (spice/quad.spice, spice/refbuf.spice, spice/por.spice, spice/codereg.spice)
 
 Short notes, one a failure met while designing these three blocks: symptom,
 cause, fix. Runs named are `signoff sim` on a private copy of the
@@ -302,59 +302,163 @@ at the corner named.
   VDD at any supply, por_n stays at 0.02 V (tt) to 0.13 V (ss_hot, VDD 0.4 V).
   The threshold moved up, so Cd was trimmed for delays of 219-297 ns.
 
+### por: release moved 0.31 V over the process skews and temperature ends
+- Symptom: `por_ramp` by hand released at 1.532 V at ss and -40 C and at
+  1.219 V at ff and 125 C, 15-17 mV inside the limits before any mismatch.
+- Cause: the detector nfet (0.42/2) tripped in weak inversion, where its Vgs
+  falls about 1.3 mV/K, and the process shift added to it.
+- Fix: the detector is 16 um long and biased just below its
+  zero-temperature-coefficient current (about 0.6 uA); the pull-up resistor's
+  negative temperature coefficient takes up the rest. Release is now
+  1.33-1.43 V over three corners at both temperature ends with 30 mismatch
+  samples (rows `por_release_temp`, `por_hold`).
+
+### por: por_n followed VDD at ff and 125 C
+- Symptom: 0.25 V at 0.32 V of supply.
+- Cause: at 125 C a short pfet at Vgs = 0 leaks 6.5 nA while a short nfet at
+  Vgs = 0.3 V conducts 3 nA (hand operating point, ff).
+- Fix: the device that must stay off in each output stage is 0.5 um long.
+  `por_n` now stays at or below 2.4 % of VDD from 0.2 V of supply up.
+
+### por: the release depended on the delay resistor's load
+- Symptom: the detector output crossed mid-supply about 0.1 V of VDD after its
+  input did, with the wrong temperature trend.
+- Cause: the detector's weak pull-up also drove the 0.6 MOhm delay resistor.
+- Fix: a separate inverter drives the delay resistor.
+
+### por: 1.583 V with low-corner resistors at ss and 125 C
+- Symptom: a crossing run (`python3 bench/crossing_blocks.py`).
+- Cause: the trip current follows the pull-up resistor, whose corner moves the
+  release as far as the process does.
+- Fix: the divider was recentred (top resistor 42 to 38 um long): 1.544 V
+  there and 1.296 V at the opposite crossing. The 6 mV left is on
+  `signoff/pending` (`crossing-por-resistors`).
+
+### refbuf: 163 ps fall at ss_hot on the real load
+- Symptom: `ref_edge` with the `tdc` cell, its route and the logic's clock
+  root (about 130 fF) in place of 75 fF.
+- Fix: the output stage went from 16/14 to 24/24 units: 128.5 ps at ss_hot.
+
+### quad: duty +0.79 % at ss_hot after junction areas
+- Cause: the added drain capacitance slowed the rise through the slave pass gate.
+- Fix: slave pass-gate pfet 1.68 to 2.52 um; nominal duty 49.49-50.49 % over
+  the five corners.
+
+### quad_gate: a missing clear was invisible on power-up
+- Symptom: a flop of the pair or of the synchroniser left out of the clear
+  still gave no early pulse.
+- Cause: the simulated ramp from 0 V wakes every flop at 0.
+- Fix: the deck adds a 200 ns brown-out to 0.9 V with the divider running and
+  `en` falling after `por_n`. The missing clear of the second synchroniser flop
+  now gives 2-4 pulses (the planted fault `quad_sync_clear_missed`).
+
+### quad_gate and ref_edge: runs over their time
+- Cause: 2-6 ms of device evaluation an iteration at every time point.
+- Fix: `quad_gate` runs one divider whose clock is held while `por_n` is low
+  (33-43 s a run); `ref_edge` simulates one 5.5 ns edge from the operating
+  point (39-45 s).
+
+### codereg: falling output 60 ps after a rising one
+- Cause: the inverted clock was one inverter behind the true clock, so the
+  slave opened late for a rising bit.
+- Fix: the true clock passes a pass gate held on, an inverter's delay.
+
+### codereg: nine bits switching together arrived 16 ps late at ss and -40 C
+- Symptom: 21.3 ps of skew in the crossing run.
+- Cause: the slave pass gates' charge loaded the shared clock spines.
+- Fix: each flop makes its own clock phases from one shared spine: 10.3 ps.
+  The case is now the row `codereg_skew_temp`.
+
+### codereg: mismatch skew 18 ps mean at tt
+- Symptom: 10 hand mismatch samples, worst 24.3 ps.
+- Fix: clock and data-path devices doubled: 10.9 ps mean, 15.6 ps worst.
+
+### ngspice
+- `>` and `<` in a control-block `let` are read as redirection: use `gt`, `lt`.
+- Vectors of one `tran` plot are not seen after a second `tran`: carry them in
+  a `set` list.
+- PULSE edges that fall on other sources' breakpoints gave "Timestep too
+  small": the delay is offset (20.13 ns).
+
 ## Reference-rate logic (rtl/, tests/rtl/, bench/logic_tests.sh)
 
-One note a failure: symptom, cause, fix. Timing figures below are hand estimates
-(Yosys synthesis of rtl/, then OpenROAD `repair_design` and `repair_timing` with
-no placement and near-zero wire RC, 40 MHz clock, 1 ns input delay on `tdc_q`),
-run on 2026-12-20; they are not a `logic_flow` result.
+Timing figures are from `bench/logic_sta.sh` (Yosys and OpenSTA, unplaced,
+sky130_fd_sc_hd__ss_100C_1v60, 25 ns, derate 1.05 late and 0.95 early) unless a
+note says otherwise; they are not a `logic_flow` result.
 
-### Half-cycle path from the falling-edge capture does not fit at the slow corner (open)
-- Symptom: the path from the `tdc_q` capture (falling edge, R8) to the integrator
-  and `fine` registers (next rising edge) needs about 26 ns in
-  sky130_fd_sc_hd__ss_100C_1v60 against 12.5 ns (slack -14.1 ns; Yosys `-booth`
-  with Kogge-Stone adders). With tt_025C_1v80 the slack is -0.9 ns. The first cut
-  needed about 40 ns at ss (ORFS synthesis, slack -37.7 ns).
-- Cause: D = 2 puts the whole update in half a reference cycle: phase decode,
+### Half-cycle path from the falling-edge capture did not fit at the slow corner
+- Symptom: with D = 2 the path from the `tdc_q` capture (falling edge) to the
+  integrator and `fine` registers needed about 26 ns at the slow library corner
+  against 12.5 ns (a hand synthesis with OpenROAD repair, no placement: slack
+  -14.1 ns; the first cut needed about 40 ns).
+- Cause: D = 2 put the whole update in half a reference cycle: phase decode,
   dPhi and e, two 13 x 12 multiply-adds, two clamps and the delta-sigma add, in
   series.
-- Fix so far: the arithmetic is rearranged without changing a result (see
-  `rtl/pi_filter.sv`): e's three fraction bits are N_eff's, so rounding becomes a
-  static term; the registered and static sums are made a whole cycle early; the
-  code word is clamp(I[n-1] + Ki*e + Kp*e), equal to clamp(I[n] + Kp*e) because
-  both terms share e's sign, so it no longer waits for the integrator's clamp;
-  the multiply-adds take a 10-bit e. This took the ss path from about 40 ns to
-  about 26 ns. It cannot reach 12.5 ns: a hand count of the shortest structure
-  is about 16 ns at ss.
-- Still open, for the lead to decide: (a) keep D = 2, drop the falling-edge
-  register and time `tdc_q` to the next rising edge over a whole cycle, with the
-  race of R8 closed by hold repair on `tdc_q` (SDC min and max input delay from
-  the measured TDC clock-to-output). Measured the same way, that path needs about
-  28 ns at ss (slack -3.1 ns) and meets timing at tt. Registered configuration
-  (N_eff, Ki + Kp, the rounding terms) and the delta-sigma add folded into the
-  code sum would recover the 3 ns. Or (b) D = 3 (register e at n + 1): g = 0.108
-  for 1 MHz and 0.0151 for 100 kHz, from T(z) = g z^-3 / (1 - z^-1 + g z^-3).
-  Either is a change to the plan (R3, R8), so it is not made here.
+- Fix: D = 3. The error is registered at n + 1 and the PI filter and the
+  delta-sigma take the whole next cycle into the code register. The gains were
+  recomputed for the added cycle (g = 0.108 for 1 MHz and 0.0151 for 100 kHz,
+  from T(z) = g z^-3 / (1 - z^-1 + g z^-3)).
+
+### Half cycle at -3.7 ns with the decode after the capture
+- Symptom: the first D = 3 logic put the decode and the subtraction in series
+  in the half cycle after the falling edge.
+- Fix: the decode is placed ahead of the falling-edge capture, where the TDC
+  word has settled 12 ns earlier, and the wrap of dPhi is taken from the
+  subtraction's own borrow. Setup slack is now +0.30 ns.
 
 ### Serial maximum in the phase decode
 - Symptom: in the first timing estimate, the decode alone took about 13 ns at ss.
-- Cause: the decode took the largest window sum by eight compares in a chain,
-  and abc kept the chain.
-- Fix: the decode uses threshold flags, W(c) >= k for k = 1..4 (each one a
-  function of four bits), picks the highest k that some window reaches, and
-  finds the first set bit. It gives the same result for all 256 patterns (the
-  test `every_pattern_matches_model`) in about 5 ns at ss.
+- Cause: the decode took the largest window sum by eight compares in a chain.
+- Fix: a table of the 256 patterns, built from the rule at elaboration
+  (143 cells down to 82), checked against every pattern by
+  `test_phase_decode.every_theta_clean`.
 
-### Cell count above the budget
-- Symptom: ORFS synthesis of this logic gives 1,995 cells (tt library) and
-  Yosys `-booth` gives 2,601. The budget for the whole logic is 2,000 cells, and
-  that includes the sequencer, band search, calibration, lock detection and
-  registers of the next issue.
-- Cause: two signed multiply-adds of e by 12-bit gains, each about 600 to 800
-  cells, make up about 60 % of the logic.
-- Fix: none yet. The options trade features for cells: Kp as a power of two
-  (a shifter), e saturated to +-64 eighths (8-bit multiplier input), or a
-  larger budget. The interface fixes 12-bit gains, so the choice is the lead's.
+### Cell count 4,156 in the first whole logic
+- Cause: generic signed multipliers, an enable multiplexer on each flop, and
+  parallel arithmetic for computations that run once a search.
+- Fix: one serial adder (`rtl/serial_math.sv`) for N_eff, the lock thresholds,
+  the calibrated Ki and the clamp headroom; the tabulated decode; gains as a
+  4-bit mantissa and a shift; e limited to -8..+7 eighths (6 % at N = 16, more
+  than a band step at every corner); Kp in whole fine LSB an eighth. Now 2,466
+  to 2,518 cells, depending on the synthesis script, against the plan's 2,500.
+
+### Sequencer decisions on the code path (-0.2 ns)
+- Cause: count, sum, compare, next state and the `fine_d` multiplexer in series.
+- Fix: the sequencer's code is registered, so it reaches the code register one
+  edge after the state changes, and every wait was recounted for it.
+
+### Gear select with fanout 14 on the loop path
+- Symptom: 1.8 ns from clock to output on the gear select.
+- Fix: the selected gains are registered.
+
+### Calibrations every 75 cycles starved the threshold computation
+- Symptom: with a DCO whose fine code barely moves the count, the serial adder
+  never finished the lock thresholds.
+- Fix: a new span waits until a running pass has finished.
+
+### Lock declared at 0.2514 % true error
+- Symptom: the model's case `calibration_fails` at ss_hot, with the fine worths
+  at 0.02 times nominal: the top of the fine range came within 0.25 % of
+  640 MHz and lock was raised.
+- Cause: a window sum may read one eighth off the truth at each end.
+- Fix: a window is judged good one eighth inside the 0.25 % threshold.
+
+### N_eff took the guardband in adaptive mode
+- Found by `test_serial_math.effective_target`; fixed.
+
+### Release overshoot 0.50 % in adaptive mode
+- Symptom: `test_loop.clamp_adaptive_droop` and the model's `release_overshoot`
+  (0.49-0.51 % at three corners) after a droop ended.
+- Cause: the upward clamp allowed 0.49 % of headroom in adaptive mode, and the
+  clock rises by that much when the droop ends. The limit is 0.25 %.
+- Fix: the headroom in adaptive mode is 0.15 % (the floor stays at 0.1 %).
+
+### Tools
+- ABC replaces `{D}` only in its default scripts, so the clock period is
+  written into the project's script.
+- Yosys `check` needs `read_liberty -lib`.
+- Icarus gives `$isunknown` false hits on a concatenation, and a reset declared
+  with an initial 0 makes no negedge event, so the reset test drives it from 1.
 
 ## Closed loop (bench/loop.py, bench/behav.py, spice/behav/, spice/troughtrack.spice)
 
@@ -500,6 +604,53 @@ One note a failure: symptom, cause, fix.
   (after `dco_tune` at tt, about 12 min in); in the CI run of 2026-12-20 it
   then took 31 min and CI 45 min (2707 s). A faster loop deck is the next
   issue's (the model takes over the long runs).
+
+## Model and closed-loop tests (model/, tests/loop/)
+
+### Every loop case after the first failed at once
+- Symptom: negative timer delays in all but the first cocotb case.
+- Cause: the harness counted edges and supply times from simulation time 0.
+- Fix: they are counted from the time each case starts.
+
+### Bandwidth: a swapped step sign passed
+- Cause: the DC-gain check read |H(0)|.
+- Fix: it checks the signed sum of the impulse response; the ends are averaged
+  over 32 cycles so that one cycle's noise does not set the DC gain.
+
+### Bandwidth: TARGET steps read a DC gain of zero
+- Cause: steps up from 16.0 were clamped to 16.0.
+- Fix: the steps go down from 16.0 and back.
+
+### Bandwidth: adaptive steps read the 1 MHz gear (369-1431 kHz)
+- Cause: the logic slews every change of N_eff in the 1 MHz gear, so a TARGET
+  step never reaches the 100 kHz gear.
+- Fix: the adaptive bandwidth comes from steps of the DCO's own frequency,
+  read as T = 1 - S.
+
+### Bandwidth: one-LSB steps read 1.5-2.3 MHz in fallback
+- Cause: one LSB of N is one TDC step in 8 cycles, so the 1 MHz gear answers
+  in single quantised jumps.
+- Fix: the row takes 4-LSB TARGET steps. A loop of g = 0.108 at D = 3 outside
+  the RTL gives 1001 kHz linear, 1528 kHz quantised at one LSB and 980-1050 kHz
+  at 2-16 LSB. The one-LSB figure is printed for review
+  (`bw_fallback_one_lsb_khz`).
+
+### Jitter: the carry part read 0 ps over 113 crossings
+- Cause: it was the difference of two runs' rms, which run-to-run scatter
+  swamped.
+- Fix: the model records each random and carry shift and sums them an output
+  period at a time.
+
+### The latency case saw no code change
+- Cause: a phase retard asks for a higher code, which the clamp's 0.1 % floor
+  held back.
+- Fix: the case uses a phase advance.
+
+### Manual to adaptive failed calibration at 0.63 times the gain
+- Cause: 0.63 of the fit's own gain was 0.47 of the logic's nominal K, because
+  the first fit's LSB was already 0.74 of nominal.
+- Fix: the cases scale the fits to 0.63 and 1.37 of the logic's nominal
+  K = 0.036 eighth an LSB.
 
 ## Sizing sweeps (sizing/)
 
