@@ -1,12 +1,16 @@
 # troughtrack: the adaptive fabric clock. Every target runs from a fresh clone:
 # the first one builds the Python environment (build/venv) from requirements.txt.
-#   make                 the closed-loop run at tt (transistors + RTL), printing its figures
-#   make test            what CI runs: RTL tests, the whole sign-off, the pending list
+#   make                 the loop bench at tt (transistors + RTL), printing its figures
+#   make test            what CI runs: unit tests, the whole sign-off (RTL tests in it), the pending list
 #   make sim BENCH=dco_tune CORNER=tt    one bench at one corner
 #   make behav           the closed loop on behavioural blocks (fast regression)
 #   make rtl-test        the cocotb tests of the logic alone
+#   make unit-test       the tests of the model and of the benches' own measures
+#   make fits            the model's fits from the blocks bench at three corners
+#   make loop-all        the whole transistor closed loop at three corners (hours)
+#   make crossing-blocks the small blocks at the crossing corners
 #   make sizing          regenerate the sizing tables (generated files, committed)
-#   make plots LABEL=".." redraw docs/plots/*.png from the last `make test` run
+#   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
 
 SHELL        := /bin/bash
 BASE_PYTHON  ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) python3)
@@ -18,7 +22,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test sizing signoff pending venv plots
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks sizing signoff pending venv plots
 
 all: venv
 	signoff sim $(CONFIG) loop --corner tt
@@ -38,16 +42,38 @@ behav: venv
 rtl-test: venv
 	bash bench/logic_tests.sh
 
+# Each suite prints its own tests as it runs.
+unit-test: venv
+	python3 -m unittest discover -s tests/model -v
+	python3 -m unittest discover -s tests/bench -t . -v
+	cd bench/tdc && python3 -m unittest -v test_sweep
+	python3 tests/decks/test_measures.py
+
+fits: venv
+	python3 bench/make_fits.py tt ss_hot ff_cold
+
+# Results go to build/loop-all/CORNER.txt; doc/loop-all.md records them.
+loop-all: venv
+	mkdir -p build/loop-all
+	for corner in tt ss_hot ff_cold; do \
+	  TROUGHTRACK_LOOP=whole signoff sim $(CONFIG) loop --corner $$corner | tee build/loop-all/$$corner.txt; \
+	done
+
+crossing-blocks: venv
+	python3 bench/crossing_blocks.py
+
 sizing: venv
 	$(MAKE) -C sizing all
 
 plots: venv
 	@[ -n "$(LABEL)" ] || { echo "make plots: give LABEL, the run the plots come from"; exit 1; }
-	python3 docs/plots/plots.py build/signoff/troughtrack/spec "$(LABEL)"
+	@[ -d build/results/spec ] || { echo "make plots: build/results/spec is missing: run make test first"; exit 1; }
+	python3 doc/plots/plots.py build/results/spec "$(LABEL)"
 
 # The sign-off's last line is its verdict; SIGNOFF FAIL or ERROR fails the target.
 signoff: venv
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.txt
+	@rm -rf build/results && cp -r build/signoff/troughtrack build/results
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off did not pass"; exit 1; }
 
 pending:
@@ -56,7 +82,7 @@ pending:
 
 test: venv
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory rtl-test && \
+	$(MAKE) --no-print-directory unit-test && \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make test: wall time $$(( $$(date +%s) - start )) s"; \

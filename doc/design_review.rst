@@ -1,0 +1,235 @@
+Design review
+=============
+
+The plan of troughtrack was reviewed by reading before design work (R1 to
+R11), and a second reading of the changed plan added six cases. The first
+landing of the whole loop on transistors was reviewed in turn (F1 to F18).
+This table holds each finding with its failing case, its severity, the fix,
+and the test or bench run that shows it answered. A finding whose run still
+fails stands on ``signoff/pending`` with its figure.
+
+Severity: *high* stops the loop from meeting a row or from running at all,
+*medium* makes a row depend on luck or hides a fault from the tests, *low* is
+a smaller fault or a gap in the evidence.
+
+A bench run named below is
+``signoff sim signoff/troughtrack.toml BENCH --corner CORNER``, or the same
+bench inside ``signoff run signoff/troughtrack.toml`` (the CI run). A cocotb
+test named ``module.test`` is in ``tests/rtl/`` (the logic alone) or
+``tests/loop/`` (the logic closed around the model), and runs in the
+``logic_tests`` bench. Figures and the run that made them are in the README's
+results table.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - TARGET in 4.6 format cannot hold 16.0, so N = 16 truncates or saturates 0.1 % low.
+     - high
+     - TARGET is 5.6 on 11 bits, clamped to 8.0-16.0 on the whole value; an out-of-range write sets STATUS bit 6.
+     - ``test_registers.target_clamp`` (7.984375, 8.0, 12.5, 15.984375, 16.0, 16.015625, all ones); ``tests/loop`` ``test_logic.target_16_ends_at_640``; ``loop`` bench at TARGET 16.0 (row ``freq_error``).
+   * - R2
+     - A lock threshold finer than one TDC step for N < 12.5 makes lock toggle forever at N = 8.
+     - high
+     - Lock and loss of lock are judged on phase over 16-cycle windows (one step is 0.098 % at N = 8), thresholds max(2 eighths, 0.25 %) and 1 %.
+     - ``test_lock_detect.*``; ``test_sequencer.cold_start_n8``, ``cold_start_n8_plus``, ``cold_start_n12_5``, ``cold_start_n16``; ``test_logic.cold_start_case`` at N = 8, 8.015625, 10, 12, 12.5, 16 at the three corners' fits (no lock or lol toggle over 20 µs).
+   * - R3
+     - The 1 MHz gear was sized without loop latency and lands at 1.4-1.9 MHz.
+     - high
+     - D = 3 (falling-edge capture, decode and one subtraction in the half cycle, code registered); g = 0.108 for 1.0 MHz from the delayed T(z).
+     - ``test_loop.latency_d3`` and ``test_logic.latency_d3`` count D = 3; ``blocks`` row ``bw_fallback`` at three corners.
+   * - R4
+     - A DCO span sized for a 1.6:1 corner spread cannot reach 640 MHz at ss_hot and 320 MHz at ff_cold.
+     - high
+     - The span was sized from a unit ring measured at each corner (``sizing/``), with margin at both ends.
+     - ``sizing/ring.py`` tables; ``dco_tune`` rows ``dco_fmax`` at ss_hot and ``dco_fmin`` at ff_cold.
+   * - R5
+     - An 8-bit fine code cannot meet step, overlap and droop headroom together.
+     - high
+     - ``fine[9:0]`` with a 10.8 code word; band search at N_eff with the probe at half the fine range.
+     - ``dco_tune`` rows ``dco_fine_step``, ``dco_overlap`` at three corners; ``test_logic.droop_then_guard_release`` (ss_hot, 90 mV step, GUARD 15 to 0).
+   * - R6
+     - A long-channel fine LSB on every ring node swamps its own step and is non-monotonic.
+     - medium
+     - Fine units are short pull-down devices only; bits 7-9 on every node, 4-6 on single nodes, bits 0-3 as width-difference pairs.
+     - ``dco_tune`` bit worths at bands 0, 8, 15, 23 and 31 and its own rows ``fine_negative_steps`` and ``fine_dnl`` (see F4).
+   * - R7
+     - The DCO power line sat below the switching floor of its nodes.
+     - medium
+     - DCO budget 4.8 mW with the node capacitance written beside the devices.
+     - ``dco_tune`` supply current at the 640 MHz code; ``loop`` row ``power`` with both outputs into 0.5 pF.
+   * - R8
+     - The TDC word and the logic's clock race on the same edge.
+     - medium
+     - The logic captures ``tdc_q`` on the falling edge of ``ref_clk``.
+     - ``test_phase_meter.capture_falling_edge``; ``tdc_sweep`` prints ``q_settle_ps``; the pre-flow static timing check ``bench/logic_sta.sh`` times the half cycle (the ``logic_flow`` bench is not built).
+   * - R9
+     - Band and gain are picked on a ramping supply, with no way back.
+     - high
+     - Settle state before the search; watchdog (fine code in an end zone for 16 cycles, or no lock 128 cycles into acquisition) re-runs search and calibration; retries in STATUS.
+     - ``test_sequencer.watchdog_after_lock``; ``test_logic.supply_ramp_10us``, ``supply_ramp_100us`` at ss_hot and ff_cold, ``forced_saturation``; ``por_ramp`` rows.
+   * - R10
+     - The clock runs above target when a droop ends.
+     - medium
+     - Upward clamp: while locked, the integrator may exceed a slow average I_ref by at most H (the guardband in fallback, 0.15 % in adaptive, never below 0.1 %).
+     - ``test_upward_clamp.*``, ``test_loop.clamp_fallback_droop``, ``clamp_adaptive_droop``; ``blocks`` row ``release_overshoot`` (1 µs and 10 µs droops, adaptive and fallback at gb = 3, 7, 15).
+   * - R11
+     - Smaller faults: the divider's enable polarity, outputs held low during the power run, the manual hand-over, the top band in the TDC sweep, sweeps as many short runs.
+     - low
+     - ``quad.en`` active high; manual mode runs the outputs and hands over with the integrator preloaded; sweeps are single long transients.
+     - ``loop`` row ``power`` with outputs running; ``test_sequencer.manual_mode``, ``leave_manual_calibrated``; ``tdc_sweep`` includes the top band; ``.ci/run`` prints its wall time.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - A watchdog search after lock would run the fabric clocks at the search's probe frequencies (about 850 MHz at tt).
+     - high
+     - ``quad_en`` falls before every search and calibration and rises only at lock.
+     - ``test_sequencer.watchdog_after_lock``; ``test_logic.watchdog_search_after_lock`` (``quad_en`` low from before the first probe to the next lock, no divider pulse).
+   * - 2
+     - At ff_cold, fallback at N = 8 and gb = 15/128 needs 282.5 MHz with the fine code outside the watchdog's end zone.
+     - medium
+     - The DCO's floor is designed for it: band 0 reaches 282.5 MHz with more than 64 fine codes to spare at ff_cold.
+     - Own row ``fallback_floor`` of ``dco_tune``; ``test_loop.fallback_n8_largest_guard``; ``test_logic.fallback_n8_guard15`` at ff_cold's fit.
+   * - 3
+     - With a guardband below the droop's sensitivity, loss of lock lifts the clamp and the clock overshoots when the droop ends.
+     - medium
+     - The clamp holds through a droop's loss of lock, and I_ref is frozen for at least 10 µs once the clamp acts.
+     - ``test_upward_clamp.freeze``; ``blocks`` row ``release_overshoot`` at gb = 3, 7, 15 with 1 µs and 10 µs droops.
+   * - 4
+     - With gb = 0 the clamp lets the frequency fall but never rise, so a lasting supply drop leaves the clock slow.
+     - medium
+     - H never falls below 0.1 %.
+     - ``test_loop.clamp_floor_lasting_drop``; ``test_logic.clamp_floor_lasting_drop`` (15 mV lasting drop, back within 0.25 %).
+   * - 5
+     - Skew between the binary fine bits at the 511 to 512 carry adds an edge shift the model cannot see.
+     - medium
+     - The code register ``codereg`` (15 matched flops beside the DCO) bounds the skew; the carry term enters the model's jitter.
+     - ``codereg_skew`` rows; ``fine_skew`` (edge shift a ps of skew); ``blocks`` row ``period_jitter`` with its carry part.
+   * - 6
+     - Leaving manual mode before any calibration would run the loop on a default gain.
+     - medium
+     - A ``gain_valid`` flag; leaving manual mode calibrates first, with the outputs held, unless it is set.
+     - ``test_sequencer.leave_manual_uncalibrated``; ``test_logic.manual_to_adaptive_case`` at 0.63 and 1.37 times the nominal gain.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The logic missed timing by a factor of two on the half-cycle path after the falling-edge capture.
+     - high
+     - D = 3, with only the decode and one subtraction in the half cycle; Ki as a 4-bit mantissa and a shift.
+     - ``test_loop.latency_d3``; ``bench/logic_sta.sh`` inside ``logic_tests`` (Yosys and OpenSTA, ss_100C_1v60, 25 ns, 5 % derate) prints the setup and hold slack as figures. The ``logic_flow`` rows stay open.
+   * - F2
+     - No reset test could see an unknown output.
+     - medium
+     - An Icarus reset test that fails on X or Z on any output during reset and for 8 edges after, and counts the release edge.
+     - ``tests/rtl/reset_tb.sv`` in ``logic_tests``, which must catch the three mutations ``tests/cases/reset_mutation_*.patch``.
+   * - F3
+     - Two tests could not fail: a tautological assert and a phase-decode test with B + 1 = A.
+     - low
+     - The tautology is gone; the decode test uses distinct A and B + 1.
+     - ``test_phase_decode.every_theta_clean``; the planted fault ``tdc_select_swapped`` must fail ``logic_tests``.
+   * - F4
+     - The fine code was non-monotonic at band 31 and every carry was about 5 LSB wide, where the loop locks.
+     - high
+     - Fine units rebuilt as short pull-downs with exact unit ratios; the low bits as width-difference pairs, trimmed.
+     - ``dco_tune`` own rows ``fine_negative_steps`` and ``fine_dnl`` from every bit's worth at bands 0, 8, 15, 23, 31, three corners.
+   * - F5
+     - Fine-step and loop figures lay below the simulation's resolution, with a fixed deck correction.
+     - medium
+     - At least 50 steps a cycle for frequency figures, no fixed correction; each bench's step shown by a convergence pair.
+     - Convergence pairs at tt in ``doc/convergence.md``.
+   * - F6
+     - Junction areas were missing on most blocks.
+     - low
+     - ``ad as pd ps`` on every device of every block.
+     - Every row rerun in the CI run named in the README.
+   * - F7
+     - ``ref_edge`` was under-loaded and driven from an ideal source.
+     - medium
+     - Loaded by the ``tdc`` cell, its route, the code register's and the logic's clock pins; driven through 50 ohm.
+     - ``ref_edge`` at three corners.
+   * - F8
+     - ``tdc_sweep`` simulated another circuit: a doubled tap load, an ideal ``ref``, no ``quad`` on ph0.
+     - medium
+     - No doubled load; ``quad`` on ph0; ``ref`` through copies of ``refbuf``'s output stages.
+     - ``tdc_sweep`` at three corners.
+   * - F9
+     - The POR threshold rested on corners cancelling, and ``por_n`` followed VDD at ff and 125 °C.
+     - medium
+     - A temperature-compensated threshold (detector near its zero-temperature-coefficient point) and long off devices for the low-supply hold.
+     - Own rows ``por_release_temp`` (30 fixed-seed mismatch samples at -40 °C and 125 °C, both skews) and ``por_hold``.
+   * - F10
+     - The DCO start was tested only where it is easiest, from an ideal enable edge.
+     - medium
+     - Start cases at bands 0, 7, 15, 23, 31 with ``en`` from a stage like the POR's output stage.
+     - ``dco_tune`` ``start_failures`` at three corners; start cases at the crossing corners by ``bench/crossing.py``.
+   * - F11
+     - The quadrature divider had no power-up clear.
+     - medium
+     - ``quad`` gains ``rst_n`` from ``por_n``, clearing the pair and both synchroniser flops.
+     - ``quad_gate`` own rows ``quad_early_pulses`` and ``quad_short_pulse``; the planted fault ``quad_sync_clear_missed``.
+   * - F12
+     - Bit skew at the major carry had no bound.
+     - medium
+     - ``codereg``, 15 matched flops beside the DCO on ``ref_clk``; the carry term in the jitter model.
+     - Own rows ``codereg_skew`` and ``codereg_skew_temp``; ``blocks`` ``period_jitter`` with its carry part.
+   * - F13
+     - The project did not stand alone and its review table was not in this file.
+     - low
+     - Facts stated in place, documents cited by title and section, ``docs/`` moved to ``doc/``.
+     - Reading.
+   * - F14
+     - The check paragraphs of the specification were missing from the copy the design was built to.
+     - low
+     - The design now follows the whole statement of work.
+     - Reading.
+   * - F15
+     - Lock could never come before the acquisition watchdog.
+     - high
+     - Lock after 2 consecutive windows; acquisition watchdog at 128 cycles.
+     - ``test_lock_detect.lock_after_two_windows``; ``test_sequencer.cold_start_*`` (``retries`` = 0); ``blocks`` ``lock_time_us``.
+   * - F16
+     - The transistor closed loop took over 30 minutes of one thread at a corner.
+     - medium
+     - In CI the ``loop`` bench runs the pair: settling on behavioural blocks fitted at that corner, and ten reference cycles on transistors started in lock, with own rows for the count and the sign of the correction. The whole transistor run is ``make loop-all``.
+     - ``loop`` at three corners (wall time printed); ``doc/loop-all.md``.
+   * - F17
+     - Leaving manual mode ran the loop on the nominal Ki.
+     - medium
+     - Calibration around the manual code, outputs held, unless ``gain_valid``.
+     - ``test_sequencer.leave_manual_uncalibrated``; ``test_logic.manual_to_adaptive_case``; ``blocks`` bandwidth rows.
+   * - F18
+     - The DCO tracked the supply up to 1.55 times the logic at ff_cold.
+     - high
+     - The DCO was redrawn: drive units with an hvt data pfet and an lvt enable pfet, plain cross-coupled inverters, short n-only fine units.
+     - ``supply_track`` at three corners (the row ``supply_tracking``); the attempts in ``doc/attempts/supply_tracking.md``.

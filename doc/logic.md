@@ -1,0 +1,86 @@
+# Reference-rate logic
+
+The logic (`rtl/`, top `troughtrack_logic`) runs on `ref_clk` at 40 MHz. It
+captures the TDC word on the falling edge of `ref_clk`, decodes it into a
+phase in eighths of a DCO cycle, and steers the DCO's band and fine code so
+that the phase advances by 128·N_eff eighths every 16 cycles, where N_eff is
+TARGET less the guardband in fallback mode. The next code goes to the code
+register `codereg` beside the DCO, which takes it on the following rising edge
+of `ref_clk`. The logic keeps a shadow copy of that code.
+
+## Registers
+
+You write the registers through `reg_we`, `reg_addr` and `reg_wdata`, and read
+them on `reg_rdata`.
+
+| addr | name | fields | reset |
+|---|---|---|---|
+| 0 | CTRL | [1:0] mode (0 adaptive, 1 fallback, 2 manual); [7:2] lock threshold trim, signed, added to 41/16384 of 128·N_eff; [13:8] loss-of-lock trim, signed, added to 41/4096 of 128·N_eff | 0x0001 |
+| 1 | TARGET | [10:0] N in 5.6 format; the whole word is clamped to 8.0–16.0 | 0x0400 (16.0) |
+| 2 | GUARD | [3:0] guardband gb in 1/128 of N, used in fallback | 0 |
+| 3 | MANUAL | [14:10] band, [9:0] fine code in manual mode | 0x4200 |
+| 4 | GAIN_FAST | 1 MHz gear: [3:0] Ki mantissa m, [6:4] Ki shift s, Ki = m·2^s/32 LSB an eighth; [11:8], [14:12] Kp the same way, whole LSB up to 7; a write sets `gain_valid` | 0x003C |
+| 5 | GAIN_SLOW | 100 kHz gear, same fields | 0x000D |
+| 6 | STATUS | read only: [0] lock, [1] loss of lock, [2] saturation, [3] clamp (I_ref frozen), [4] `cal_fail`, [5] `gain_valid`, [6] TARGET clamped, [7] `quad_en`, [11:8] retries, [15:12] sequencer state (0 settle, 1 hold, 2 search, 3 and 4 calibration, 5 acquire, 6 locked, 7 manual) | |
+| 7 | CODE | read only: band and fine code in use | |
+
+## Loop
+
+The loop is first order with a latency of D = 3 reference cycles:
+T(z) = g·z^-3 / (1 − z^-1 + g·z^-3). The 1 MHz gear uses g = 0.108 and the
+100 kHz gear g = 0.0151. The integral gain Ki is a 4-bit mantissa and a shift,
+so the half cycle after the falling-edge capture holds only the decode and one
+subtraction. Kp is 0 in both gears by default, because a proportional path
+lowers the bandwidth at a given g and peaks above about 0.5. The phase error is
+limited to −8 to +7 eighths a cycle.
+
+## Start-up
+
+After reset the sequencer passes through these states:
+
+1. Settle: two 16-cycle counts taken 8 cycles apart must agree within
+   0.244 %. The sequencer gives up waiting after 31 half windows.
+2. Band search: a binary search over the 32 bands at N_eff, with the fine code
+   at half range (4 + 4×3 cycles).
+3. Gain calibration: the fine code is set 128 codes below and above mid range
+   for 8 cycles each. The span must lie within half to twice its nominal 74;
+   otherwise the calibration is tried once more and then `cal_fail` is set
+   and the nominal Ki is kept.
+4. Acquire in the 1 MHz gear.
+5. Lock after 2 consecutive 16-cycle windows within the lock threshold
+   (max(2 eighths, about 0.25 %)); loss of lock after 8 windows in a row
+   outside about 1 %.
+6. A bumpless shift to the gear of the selected mode, the integrator kept.
+
+`quad_en` is low before every search and calibration and rises only at
+lock, so the fabric never sees a probe frequency. A watchdog re-runs search
+and calibration when the fine code stays within 1/16 of either end of its
+range for 16 cycles, or when no lock comes within 128 cycles of acquisition.
+Up to 15 retries are counted in STATUS. Leaving manual mode calibrates around
+the manual code first, with the outputs held, unless `gain_valid` is set.
+
+## Upward clamp
+
+While locked, the integrator may exceed I_ref, its own average over 32
+windows (12.8 µs), by at most H. H is 15/16 of the guardband in fallback and
+0.15 % in adaptive, and never below 0.1 %. Once the clamp acts, I_ref is
+frozen for 12.0–12.4 µs, and the clamp holds through a loss of lock during a
+droop.
+
+## Timing
+
+The logic's flow (`logic_flow`) is not built yet. Until it is, the
+`logic_tests` bench runs `bench/logic_sta.sh`: Yosys maps the RTL onto
+sky130_fd_sc_hd at ss_100C_1v60, and OpenSTA times it at 25 ns with a 5 %
+derate, 0.65 ns of input delay on `tdc_q`, 1.0 ns of output delay and 5 fF a
+net. It prints the setup and hold slack as figures, not as rows.
+
+## Open design items
+
+- The lock threshold of 5 eighths in 2048 (0.244 %) plus one TDC step admits
+  a true error of up to 0.29 %. At ss_hot, where the top of the fine range of
+  the highest band sits within 0.25 % of 640 MHz, the model case
+  `test_logic.calibration_fails` sees lock raised at 0.2514 %. Four eighths
+  would close it at the cost of a longer lock at N = 8.
+- The logic's flow, with its own setup, hold, DRC, LVS and antenna rows, is
+  not built.
