@@ -7,7 +7,7 @@ after each rise of ph0), b is register B (A captured at each rise of ph4).
 
 decode() is bit-exact with rtl/phase_decode.sv; sample() is the ideal TDC word
 of a DCO phase, its inverse on clean words. Phases are in DCO cycles; Phi is in
-eighths of a cycle, mod 512 (architecture.md, "Phase measurement").
+eighths of a cycle, mod 512 (the architecture, "Phase measurement").
 """
 import math
 

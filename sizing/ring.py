@@ -27,7 +27,7 @@ import cells
 import ngrun
 
 STEP_V = 0.090
-LIBERTY = {"tt": 1.0, "ss_hot": 0.54, "ff_cold": 1.19}   # architecture.md, from the kit's Liberty
+LIBERTY = {"tt": 1.0, "ss_hot": 0.54, "ff_cold": 1.19}   # inv_1 speed against tt, from the kit's Liberty
 
 # name, units a side, units on, cross-coupled inverter (m, L um, PMOS w um or None = wp),
 # tt period guess (s)

@@ -1,9 +1,9 @@
-"""Draw the datasheet's plots from one sign-off run: the generator of docs/plots/*.png.
+"""Draw the datasheet's plots from one sign-off run: the generator of doc/plots/*.png.
 
-    python3 docs/plots/plots.py RUN_SPEC_FOLDER LABEL
+    python3 doc/plots/plots.py RUN_SPEC_FOLDER LABEL
 
-RUN_SPEC_FOLDER is the `spec` folder of a `signoff run` (for CI:
-build/signoff/troughtrack/spec), which holds each bench's run folder a corner;
+RUN_SPEC_FOLDER is the `spec` folder of a `signoff run` (`make test` keeps a copy
+in build/results/spec), which holds each bench's run folder a corner;
 LABEL names that run on every plot (for example "CI run, commit abc1234,
 2026-12-20"). Nothing is simulated here: the plots are drawn from what the
 benches wrote.

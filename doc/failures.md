@@ -25,7 +25,7 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
   the unit current, with and without signoff's .spiceinit). The first
   functional file (landed for the TDC and loop decks) had this fault; its
   frequencies are void. Anyone who measured the DCO before the fix must
-  measure again. This belongs in tool-notes (ngspice).
+  measure again.
 
 ### 2. A subcircuit parameter named `ln`
 - Symptom: `Formula() error ... l=ln`, run aborted.
@@ -602,8 +602,8 @@ One note a failure: symptom, cause, fix.
   the bench's 58, so the CI run, which holds eight runs at once, does not
   time out. signoff starts the loop's ff_cold run only when a core frees
   (after `dco_tune` at tt, about 12 min in); in the CI run of 2026-12-20 it
-  then took 31 min and CI 45 min (2707 s). A faster loop deck is the next
-  issue's (the model takes over the long runs).
+  then took 31 min and CI 45 min (2707 s). The `loop` bench now runs a pair
+  of shorter runs in CI, and the whole transistor run is `make loop-all`.
 
 ## Model and closed-loop tests (model/, tests/loop/)
 

@@ -123,5 +123,5 @@ ring (no extraction) runs 2.28 GHz at tt; 5 of 40 gives 291 MHz, a 7.8:1 span.
 
 ## Failures met
 
-The failures met while writing these sweeps are in `docs/failures.md`,
+The failures met while writing these sweeps are in `doc/failures.md`,
 section "Sizing sweeps".
