@@ -135,7 +135,9 @@ class Loop:
                                  seed=self.seed, jitter=self.jitter, carry=self.carry,
                                  t0=self.now())
         await self.cycles(reset_cycles)
-        await Timer(self.period_ps // 2 - self.settle_ps, "ps")
+
+        # Release before the next edge's code read, also where the TDC settles sooner than that read
+        await Timer(self.period_ps // 2 - max(self.settle_ps, 2 * READ_BEFORE_PS), "ps")
         dut.rst_n.value = 1
         self.t_release = self.now()
 
