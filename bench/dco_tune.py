@@ -26,17 +26,18 @@ START_STEPS = 8          # time steps a period; the start runs judge the mode, n
 START_RELTOL = 3e-4
 
 # en comes from a copy of the power-on reset's output stage (spice/por.spice:
-# XMP3/XMN3 skewed inverter, XMP4/XMN4 unit inverter, Cw_o), whose input c
-# rises at VDD / (2 RC) with RC = 0.37 us, the por's delay node at its threshold.
+# XMP3/XMN3 skewed inverter, XMP4/XMN4 output inverter, Cw_o), whose input c
+# rises at VDD / (2 RC) with RC = 0.39 us (Rd 0.63 MOhm, Cd 0.62 pF), the
+# por's delay node at its threshold.
 POR_STAGE = [
     "XMP3 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
     "XMN3 cb c 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-    "XMP4 en cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66",
-    "XMN4 en cb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+    "XMP4 en cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.04 l=0.5 ad=0.30 as=0.30 pd=2.66 ps=2.66",
+    "XMN4 en cb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
     "Cw_o en 0 10f",
     "Croute en 0 20f",
 ]
-POR_RC = 0.37e-6
+POR_RC = 0.39e-6
 POR_LEAD = 0.008          # V: c starts this far below the stage's switching point
 POR_T0 = 1e-9             # c steps to that level here, then ramps
 

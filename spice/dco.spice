@@ -14,7 +14,7 @@ XMNE ne  e   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * ------------------------------------------------------------------ fine unit
 * Pull-down only, on a and b sides alike: one unit on one node is 16 LSB.
 .subckt dco_fine in out e VDD VSS n=1 w=0.42
-XMND out in  nf  VSS sky130_fd_pr__nfet_01v8 w={w} l=0.36 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} m={n}  $ short data device; l sets 64 units to 0.55 of the band-0 frequency
+XMND out in  nf  VSS sky130_fd_pr__nfet_01v8 w={w} l=0.36 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} m={n}  $ short data device; l sets the 64 units to 0.43-0.52 of the band-0 frequency
 XMNE nf  e   VSS VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} m={n}
 .ends dco_fine
 
@@ -192,7 +192,10 @@ XL4A a2 a3 f4 VDD VSS dco_fine           $ bit 4: a3
 * fine bits 0..3 on b1: each bit swaps one stack of minimum devices for a
 * longer one, which its complement enables (B: data and three 0.6 um
 * devices). The DC current ratios of such stacks hold within 2 % over the
-* corners, where width steps of one device moved 15 %.
+* corners, where width steps of one device moved 15 %. On fast edges the
+* stacks lose worth against a unit: bits 0-3 fall from 1.3 to 0.7-1.0 band
+* LSB a code between bands 0 and 31, so the carries into bits 4-9 spread
+* over -0.3 to 2.3 LSB at ss_hot and no static trim holds the DNL to 1 LSB.
 * bit 3: 0.50 of a unit
 XS3AD b1 b0 s3a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.36 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3A1 s3a1 f3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.12 as=0.12 pd=1.42 ps=1.42
