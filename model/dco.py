@@ -10,25 +10,46 @@ F_JITTER_HZ = 640e6           # the fit's random period jitter is given at this 
 
 
 def fine_worths(fit, band):
-    """w_k(band), Hz: bit worths interpolated linearly in band, scaled to the band's span.
+    """w_k(band), Hz: the single-bit worths f(band, 2^k) - f(band, 0), interpolated in band.
 
-    f(band, 1023) - f(band, 0) = sum_k w_k, so the band table holds at both ends.
+    Each bit's worth is interpolated as a fraction of its band's span, so the
+    band table holds at both ends of every band.
     """
     table = np.asarray(fit["bit_hz"], dtype=float)
-    worth = np.array([np.interp(band, fit["bit_bands"], table[:, k]) for k in range(FINE_BITS)])
+    spans = [fit["f_fine1023_hz"][b] - fit["f_fine0_hz"][b] for b in fit["bit_bands"]]
+    fraction = table / np.asarray(spans)[:, None]
     span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
-    return worth * span / worth.sum()
+    return span * np.array([np.interp(band, fit["bit_bands"], fraction[:, k]) for k in range(FINE_BITS)])
+
+
+def fine_curve(fit, band):
+    """Codes and offsets, Hz, of the measured points of one band's fine curve."""
+    codes = np.array([0] + [1 << k for k in range(FINE_BITS)] + [FINE_MAX], dtype=float)
+    offsets = np.concatenate(([0.0], fine_worths(fit, band),
+                              [fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]]))
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError(f"band {band}: the fine curve through the single-bit worths is not monotonic")
+    return codes, offsets
 
 
 def frequency(fit, band, fine):
-    """f(band, fine) = f(band, 0) + sum_k w_k(band) * fine_k, at the corner's vdd.
+    """f(band, fine), linear in the code between 0, each single bit alone and 1023.
 
-    Linear in the enabled fine drive, since every unit loads every ring node
-    whether enabled or not (D. M. Moore, Circuits and Techniques for Cell-based
-    Analog Design Automation in Advanced Processes (2018), section 2.1.1).
+    The fine units are replicated, so the frequency is a function of the code
+    value, and it is compressive: the single-bit worths, each measured alone from
+    code 0, add up to more than the span. Adding them would put a wrong-sign
+    step of tens of LSB at the major carry, which the DCO does not have, so the
+    curve is drawn through the measured codes instead. The DNL of the low bits
+    (within 2 LSB by dco_tune) is left out.
     """
-    bits = (int(fine) >> np.arange(FINE_BITS)) & 1
-    return fit["f_fine0_hz"][band] + float(fine_worths(fit, band) @ bits)
+    codes, offsets = fine_curve(fit, band)
+    return fit["f_fine0_hz"][band] + float(np.interp(int(fine), codes, offsets))
+
+
+def fine_gain(fit, band, fine):
+    """The local fine gain at a code, Hz a code, over 64 codes around it."""
+    low, high = max(0, int(fine) - 32), min(FINE_MAX, int(fine) + 32)
+    return (frequency(fit, band, high) - frequency(fit, band, low)) / (high - low)
 
 
 def supply_sensitivity(fit, f_hz):
@@ -59,7 +80,9 @@ def code_for(fit, f_hz):
     if best is None:
         raise ValueError(f"no band holds {f_hz / 1e6:.1f} MHz")
     band = best[1]
-    fine = min(range(1024), key=lambda c: abs(frequency(fit, band, c) - f_hz))
+    codes, offsets = fine_curve(fit, band)
+    f_all = fit["f_fine0_hz"][band] + np.interp(np.arange(FINE_MAX + 1), codes, offsets)
+    fine = int(np.argmin(np.abs(f_all - f_hz)))
     return band, fine
 
 

@@ -1,6 +1,6 @@
 // Start-up sequencer
 module sequencer #(
-  parameter logic [7:0] SpanNominal = 8'd74
+  parameter logic [7:0] SpanNominal = 8'd41
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

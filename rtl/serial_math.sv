@@ -1,8 +1,8 @@
 // Serial arithmetic for the slow loop parameters
 module serial_math #(
-  parameter logic [7:0] SpanNominal = 8'd74,     // 2048 K_nom, K_nom = 0.036 eighth per LSB
-  parameter logic [6:0] KiFast      = 7'h3C,     // 3.0 LSB per eighth at K_nom: g = 0.108
-  parameter logic [6:0] KiSlow      = 7'h0D      // 0.406 LSB per eighth at K_nom: g = 0.0146
+  parameter logic [7:0] SpanNominal = 8'd41,     // 2048 K_nom, K_nom = 0.020 eighth per LSB
+  parameter logic [6:0] KiFast      = 7'h4B,     // 5.5 LSB per eighth at K_nom: g = 0.110
+  parameter logic [6:0] KiSlow      = 7'h1C      // 0.75 LSB per eighth at K_nom: g = 0.0150
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -150,7 +150,7 @@ module serial_math #(
       ki_slow_o        <= KiSlow;
       lock_threshold_o <= 5'd5;
       lol_threshold_o  <= 7'd20;
-      headroom_o       <= 10'd5;
+      headroom_o       <= 10'd9;
     end else begin
       target_moved_o <= 1'b0;
       if (restart) begin

@@ -14,9 +14,9 @@ module troughtrack_logic (
   output logic        lol
 );
 
-  localparam logic [7:0]  SpanNominal = 8'd74;     // 2048 K_nom, K_nom = 0.036 eighth per LSB
-  localparam logic [6:0]  KiFast      = 7'h3C;     // 3.0 LSB per eighth: g = 0.108 at K_nom
-  localparam logic [6:0]  KiSlow      = 7'h0D;     // 0.406 LSB per eighth: g = 0.0146 at K_nom
+  localparam logic [7:0]  SpanNominal = 8'd41;     // 2048 K_nom, K_nom = 0.020 eighth per LSB (98 kHz)
+  localparam logic [6:0]  KiFast      = 7'h4B;     // 5.5 LSB per eighth: g = 0.110 at K_nom
+  localparam logic [6:0]  KiSlow      = 7'h1C;     // 0.75 LSB per eighth: g = 0.0150 at K_nom
 
   logic rst_ni;
   rst_sync u_rst (

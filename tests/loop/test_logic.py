@@ -9,7 +9,7 @@ from harness import (ADAPTIVE, CTRL, FALLBACK, GUARD, MANUAL, MANUAL_CODE, TARGE
                      bandwidth, cold_start, fit_from_env, is_locked, n_to_word, progress,
                      report, retries, wait_lock)
 from model import measure
-from model.dco import code_for, fine_worths, frequency
+from model.dco import code_for, fine_gain, frequency
 from model.fit import check, with_gain
 
 LOCK_LIMIT = 4e-6
@@ -18,7 +18,7 @@ LOCK_TOLERANCE = 0.0025
 END_ZONE = 64                  # the watchdog's 1/16 of the fine range
 FINE_MAX = 1023
 WINDOW = 16
-K_NOMINAL = 0.036              # eighths a reference cycle for one fine LSB, the logic's nominal K
+K_NOMINAL = 41 / 2048          # eighths a reference cycle for one fine LSB, the logic's nominal K
 
 # POR release voltages on a 10 us ramp (por_ramp at each corner, README results)
 POR_RELEASE_V = {"tt": 1.391, "ss_hot": 1.324, "ff_cold": 1.422}
@@ -235,8 +235,8 @@ async def clamp_floor_lasting_drop(dut):
 
 def gain_of_nominal(fit, gain):
     """The fit with its fine worths scaled so that K at the 640 MHz code is gain x K_NOMINAL."""
-    band, _ = code_for(fit, 16 * fit["ref_hz"])
-    k_fit = 8 * fine_worths(fit, band)[0] / fit["ref_hz"]
+    band, fine = code_for(fit, 16 * fit["ref_hz"])
+    k_fit = 8 * fine_gain(fit, band, fine) / fit["ref_hz"]
     return with_gain(fit, gain * K_NOMINAL / k_fit)
 
 
@@ -425,14 +425,20 @@ async def supply_ramp_100us(dut):
 @cocotb.test()
 async def forced_saturation(dut):
     """Search on a supply held 0.35 V low, which then steps up: the fine code
-    pins, the watchdog searches again, and the loop locks."""
+    pins, the watchdog searches again, and the loop locks.
+
+    The supply steps up once the watchdog has retried, or after 10 us. Where
+    640 MHz lies in the top band (ss_hot), the low supply picks the same band,
+    and a fixed 2 us hold ended before the fine code had pinned for long."""
     fit = fit_from_env()
-    progress("forced_saturation: supply 0.35 V low for 2 us after release")
+    progress("forced_saturation: supply 0.35 V low until a retry, 10 us at most")
     loop = Loop(dut, fit, supply=[(0.0, fit["vdd"] - 0.35)], watch_status=True)
     await loop.start()
-    t_step = loop.now() + 2e-6
+    await loop.cycles(cycles(loop, 10e-6), stop=lambda run: retries(run.records["status"][-1]) >= 1)
+    t_step = loop.now()
     vdd = fit["vdd"]
     loop.set_supply([(loop.t_base, vdd - 0.35), (t_step, vdd - 0.35), (t_step + 50e-9, vdd)])
+    progress(f"forced_saturation: supply up {(t_step - loop.t_release) * 1e6:.2f} us after release")
     await loop.cycles(cycles(loop, 30e-6))
     t_end, f = loop.frequency()
     saturated = int(loop.status_bit("saturation").sum())

@@ -174,7 +174,7 @@ def jitter_parts(loop, rises, start):
     fine = np.array(loop.records["fine"][start:], dtype=float)
     e = 8 * N - loop.dphi()[start - 1:]
     kp, kp_code, rest_code = measure.code_parts(fine, e, 2)
-    lsb = dco.fine_worths(fit, loop.records["band"][-1])[0]
+    lsb = dco.fine_gain(fit, loop.records["band"][-1], int(np.median(fine)))
     f0 = N * fit["ref_hz"]
     return dict(
         total=measure.period_rms(rises),

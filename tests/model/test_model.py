@@ -55,6 +55,16 @@ class Fit(unittest.TestCase):
             fits.load("/nonexistent/nokit.json")
 
 
+def compressive():
+    """tt with bits whose worths alone add up to 1.18 spans, the gain falling along the code."""
+    fit = copy.deepcopy(tt())
+    for row, band in zip(fit["bit_hz"], fit["bit_bands"]):
+        span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
+        row[:] = [span * x for x in (0.0012, 0.0025, 0.005, 0.0102, 0.0185, 0.0372,
+                                     0.077, 0.157, 0.303, 0.564)]
+    return fit
+
+
 class Frequency(unittest.TestCase):
     def test_band_table_ends(self):
         fit = tt()
@@ -67,6 +77,22 @@ class Frequency(unittest.TestCase):
         worths = dco.fine_worths(fit, 15)
         self.assertAlmostEqual(dco.frequency(fit, 15, 512) - dco.frequency(fit, 15, 0), worths[9])
         self.assertAlmostEqual(worths[9] / worths[0], 512, delta=1e-6)
+
+    def test_compressive_fine_curve(self):
+        fit = compressive()
+        worths = fit["bit_hz"][0]
+        for k in range(10):
+            self.assertAlmostEqual(dco.frequency(fit, 0, 1 << k) - dco.frequency(fit, 0, 0), worths[k])
+        self.assertAlmostEqual(dco.frequency(fit, 0, 1023), fit["f_fine1023_hz"][0])
+        steps = np.diff([dco.frequency(fit, 0, c) for c in range(1024)])
+        self.assertGreater(steps.min(), 0)
+        self.assertLess(dco.fine_gain(fit, 0, 900), 0.8 * dco.fine_gain(fit, 0, 100))
+
+    def test_fine_curve_not_monotonic(self):
+        fit = compressive()
+        fit["bit_hz"][0][9] = 1.01 * (fit["f_fine1023_hz"][0] - fit["f_fine0_hz"][0])
+        with self.assertRaises(ValueError):
+            dco.frequency(fit, 0, 700)
 
     def test_gain_scaled(self):
         fit = tt()

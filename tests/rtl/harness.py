@@ -7,6 +7,7 @@ from model.phase import sample
 
 T_REF_NS = 25
 F_REF = 40e6
+NOMINAL_LSB_HZ = 0.1e6    # the logic's nominal K, 0.020 eighth a cycle per fine LSB
 
 CTRL, TARGET, GUARD, MANUAL, GAIN_FAST, GAIN_SLOW, STATUS, CODE = range(8)
 MANUAL_MODE, ADAPTIVE, FALLBACK = 0, 1, 2
@@ -28,7 +29,7 @@ class Plant:
     in DCO cycles to every later TDC word.
     """
 
-    def __init__(self, dut, f0=280e6, band_hz=25e6, lsb_hz=0.18e6, phase=0.3):
+    def __init__(self, dut, f0=280e6, band_hz=25e6, lsb_hz=NOMINAL_LSB_HZ, phase=0.3):
         self.dut = dut
         self.f0, self.band_hz, self.lsb_hz = f0, band_hz, lsb_hz
         self.offset_hz = 0.0

@@ -29,7 +29,7 @@ async def latency_d3(dut):
     plant = Plant(dut)
     plant.f0 = 640e6 - band * plant.band_hz - fine * plant.lsb_hz
     await start(dut, plant)
-    await write(dut, GAIN_FAST, 0x003C)
+    await write(dut, GAIN_FAST, 0x004B)
     await write(dut, CTRL, 0)
     await write(dut, MANUAL, (band << 10) | fine)
     await cycles(dut, 8)
@@ -183,7 +183,7 @@ async def proportional_gear(dut):
     """With Kp = 1.0 written in the 1 MHz gear the loop still locks in fallback."""
     plant = Plant(dut)
     await start(dut, plant)
-    await write(dut, GAIN_FAST, (0x28 << 8) | 0x3C)
+    await write(dut, GAIN_FAST, (0x28 << 8) | 0x4B)
     await write(dut, CTRL, 2)
     await wait_state(dut, LOCKED, 400)
     await cycles(dut, 64)

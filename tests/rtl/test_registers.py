@@ -8,12 +8,12 @@ from harness import (CODE, CTRL, GAIN_FAST, GAIN_SLOW, GUARD, LOCKED, MANUAL, ST
 
 @cocotb.test()
 async def reset_values(dut):
-    """CTRL adaptive, TARGET 16.0, GUARD 0, MANUAL band 16 fine 512, Ki 3.0 and 0.406
+    """CTRL adaptive, TARGET 16.0, GUARD 0, MANUAL band 16 fine 512, Ki 5.5 and 0.75
     with Kp 0, nothing flagged, sequencer settling, code band 16 fine 512."""
     await start(dut)
     await cycles(dut, 2)
     got = [await read(dut, a) for a in (CTRL, TARGET, GUARD, MANUAL, GAIN_FAST, GAIN_SLOW, CODE)]
-    assert got == [0x0001, 1024, 0, (16 << 10) | 512, 0x003C, 0x000D, (16 << 10) | 512], [hex(x) for x in got]
+    assert got == [0x0001, 1024, 0, (16 << 10) | 512, 0x004B, 0x001C, (16 << 10) | 512], [hex(x) for x in got]
     st = await status(dut)
     assert st == {"lock": 0, "lol": 0, "sat": 0, "clamp": 0, "cal_fail": 0, "gain_valid": 0,
                   "target_clamped": 0, "quad_en": 0, "retries": 0, "state": 0}, st

@@ -3,7 +3,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
 from harness import (ACQUIRE, CAL_HIGH, CAL_LOW, CTRL, F_REF, GAIN_FAST, GAIN_SLOW, HOLD,
-                     LOCKED, MANUAL, MANUAL_STATE, SEARCH, SETTLE, TARGET, Plant, cycles,
+                     LOCKED, MANUAL, MANUAL_STATE, NOMINAL_LSB_HZ, SEARCH, SETTLE, TARGET, Plant, cycles,
                      mean_error, n_q, read, start, status, wait_state, write)
 
 LOCK_EDGES = 160          # 4 us at 40 MHz, from reset release
@@ -102,7 +102,7 @@ async def band_search(dut):
 
 async def calibrate(dut, scale):
     """Lock at N = 16 with a DCO whose fine step is `scale` times nominal; returns Ki."""
-    plant = Plant(dut, lsb_hz=0.18e6 * scale)
+    plant = Plant(dut, lsb_hz=NOMINAL_LSB_HZ * scale)
     await start(dut, plant)
     await wait_state(dut, LOCKED, 400)
     assert plant.edges - plant.release_edge <= LOCK_EDGES
@@ -115,16 +115,16 @@ async def calibrate(dut, scale):
 async def calibration_low_gain(dut):
     """A DCO at 0.63 of the nominal gain gets Ki 1/0.63 of nominal, within 12 %."""
     fast, slow = await calibrate(dut, 0.63)
-    assert abs(fast / (3.0 / 0.63) - 1) < 0.12, fast
-    assert abs(slow / (0.40625 / 0.63) - 1) < 0.12, slow
+    assert abs(fast / (5.5 / 0.63) - 1) < 0.12, fast
+    assert abs(slow / (0.75 / 0.63) - 1) < 0.12, slow
 
 
 @cocotb.test()
 async def calibration_high_gain(dut):
     """A DCO at 1.37 of the nominal gain gets Ki 1/1.37 of nominal, within 12 %."""
     fast, slow = await calibrate(dut, 1.37)
-    assert abs(fast / (3.0 / 1.37) - 1) < 0.12, fast
-    assert abs(slow / (0.40625 / 1.37) - 1) < 0.12, slow
+    assert abs(fast / (5.5 / 1.37) - 1) < 0.12, fast
+    assert abs(slow / (0.75 / 1.37) - 1) < 0.12, slow
 
 
 @cocotb.test()
@@ -140,7 +140,7 @@ async def calibration_fails_dead_fine_code(dut):
     assert seen[2:7] == [SEARCH, CAL_LOW, CAL_HIGH, CAL_LOW, CAL_HIGH], seen
     st = await status(dut)
     assert (st["cal_fail"], st["gain_valid"], st["quad_en"]) == (1, 0, 0), st
-    assert await read(dut, GAIN_FAST) == 0x003C and await read(dut, GAIN_SLOW) == 0x000D
+    assert await read(dut, GAIN_FAST) == 0x004B and await read(dut, GAIN_SLOW) == 0x001C
     for _ in range(16):
         await cycles(dut, 250)
     st = await status(dut)
@@ -154,12 +154,12 @@ async def calibration_fails_low_gain(dut):
     """A DCO at 0.4 of the nominal gain is outside 0.5 to 2: calibration fails twice and
     keeps the nominal Ki, yet the loop still locks on its windows, and only then do the
     outputs run."""
-    plant = Plant(dut, lsb_hz=0.18e6 * 0.4)
+    plant = Plant(dut, lsb_hz=NOMINAL_LSB_HZ * 0.4)
     await start(dut, plant)
     await wait_state(dut, LOCKED, 600)
     st = await status(dut)
     assert (st["cal_fail"], st["gain_valid"], st["retries"]) == (1, 0, 0), st
-    assert await read(dut, GAIN_FAST) == 0x003C
+    assert await read(dut, GAIN_FAST) == 0x004B
     locked_at = plant.states.index(LOCKED)
     assert not any(plant.quad_en[:locked_at])
     assert abs(mean_error(plant, 16 * F_REF, locked_at - 32, locked_at)) <= 0.0025
@@ -224,7 +224,7 @@ async def leave_manual_uncalibrated(dut):
     """Leaving manual mode before any calibration calibrates around the manual code with
     the outputs held, skips the search (the manual band stays), and locks; quad_en rises
     only at lock."""
-    plant = Plant(dut, lsb_hz=0.18e6 * 0.63)
+    plant = Plant(dut, lsb_hz=NOMINAL_LSB_HZ * 0.63)
     await start(dut, plant)
     await write(dut, CTRL, 0)
     band = 13
@@ -242,7 +242,7 @@ async def leave_manual_uncalibrated(dut):
     locked_at = plant.states.index(LOCKED, mark)
     assert not any(plant.quad_en[mark + 2:locked_at])
     fast = ki_value(await read(dut, GAIN_FAST) & 0x7F)
-    assert abs(fast / (3.0 / 0.63) - 1) < 0.12, fast
+    assert abs(fast / (5.5 / 0.63) - 1) < 0.12, fast
 
 
 @cocotb.test()
@@ -252,7 +252,7 @@ async def leave_manual_calibrated(dut):
     first loop code is the manual code, and the loop locks."""
     plant = Plant(dut)
     await start(dut, plant)
-    await write(dut, GAIN_FAST, 0x003C)
+    await write(dut, GAIN_FAST, 0x004B)
     await write(dut, CTRL, 0)
     fine = round(plant.fine_for(12, 0.98 * 640e6))
     await write(dut, MANUAL, (12 << 10) | fine)

@@ -10,7 +10,7 @@ async def setup(dut):
     dut.rst_ni.value = 0
     for name in ("config_i", "rescale_i", "scale_i", "fallback_i", "write_fast_i", "write_slow_i"):
         getattr(dut, name).value = 0
-    dut.span_i.value = 74
+    dut.span_i.value = 41
     dut.target_i.value = 1024
     dut.guard_i.value = 0
     dut.lock_trim_i.value = 0
@@ -49,10 +49,10 @@ def outputs(dut):
 
 @cocotb.test()
 async def reset_values(dut):
-    """After reset: N = 16.0, Ki 3.0 and 0.406, thresholds 5 and 20 eighths, H 17 codes."""
+    """After reset: N = 16.0, Ki 5.5 and 0.75, thresholds 5 and 20 eighths, H 9 codes."""
     await setup(dut)
-    assert outputs(dut) == {"n_eff": 1024, "ki_fast": 0x3C, "ki_slow": 0x0D,
-                            "lock": 5, "lol": 20, "headroom": 5}
+    assert outputs(dut) == {"n_eff": 1024, "ki_fast": 0x4B, "ki_slow": 0x1C,
+                            "lock": 5, "lol": 20, "headroom": 9}
     assert int(dut.target_ready_o.value) == 1
 
 
@@ -93,33 +93,34 @@ async def thresholds(dut):
 
 @cocotb.test()
 async def calibrated_gains(dut):
-    """Ki = nominal x 74 / span, back to a 4-bit mantissa: span 74 keeps 3.0 and 0.406;
-    37 doubles them (6.0, 0.8125); 148 halves them (1.5, and 0.219 for the slow gear,
-    whose shift cannot go below 0); 100 gives 2.25 and 0.3125 (2.22 and 0.30 asked). Without the scale
-    flag the nominal values stay."""
+    """Ki = nominal x 41 / span, back to a 4-bit mantissa: span 41 keeps 5.5 and 0.75;
+    20 gives 11.0 and 1.5 (11.3 and 1.54 asked); 82 halves them (2.75, and 0.375 with the
+    slow gear's shift at 0); 56 gives 4.0 and 0.5625 (4.03 and 0.55 asked). Without the
+    scale flag the nominal values stay."""
     await setup(dut)
     dut.scale_i.value = 1
-    for span, fast, slow in ((74, 0x3C, 0x0D), (37, 0x4C, 0x1D), (148, 0x2C, 0x07), (100, 0x39, 0x0A)):
+    for span, fast, slow in ((41, 0x4B, 0x1C), (20, 0x5B, 0x2C), (82, 0x3B, 0x0C), (56, 0x48, 0x19)):
         dut.span_i.value = span
         await pulse(dut, "rescale_i")
         await settle(dut)
         got = outputs(dut)
         assert (got["ki_fast"], got["ki_slow"]) == (fast, slow), (span, hex(got["ki_fast"]), hex(got["ki_slow"]))
     dut.scale_i.value = 0
-    dut.span_i.value = 37
+    dut.span_i.value = 20
     await pulse(dut, "rescale_i")
     await settle(dut)
-    assert (int(dut.ki_fast_o.value), int(dut.ki_slow_o.value)) == (0x3C, 0x0D)
+    assert (int(dut.ki_fast_o.value), int(dut.ki_slow_o.value)) == (0x4B, 0x1C)
 
 
 @cocotb.test()
 async def headroom(dut):
-    """H in fine codes = H_frac 8 N / K: adaptive 0.15 % at N = 16 is 24/1024 cycle, 5
-    codes at span 74 and 10 at span 37; fallback gb = 8 is 15/16 of it, 960/1024 cycle,
-    207 codes; gb = 0 takes the 0.1 % floor, 16/1024 cycle, 3 codes."""
+    """H in fine codes = H_frac 8 N / K: adaptive 0.15 % at N = 16 is 24/1024 cycle, 9
+    codes at span 41 and 19 at span 20; fallback gb = 8 is 15/16 of it, 960/1024 cycle,
+    374 codes; gb = 0 takes the 0.1 % floor, 16/1024 cycle, 6 codes; gb = 15 is
+    1800/1024 cycle, 702 codes."""
     await setup(dut)
-    for fallback, gb, span, expect in ((0, 0, 74, 5), (0, 0, 37, 10), (1, 8, 74, 207),
-                                       (1, 0, 74, 3), (1, 15, 37, 778)):
+    for fallback, gb, span, expect in ((0, 0, 41, 9), (0, 0, 20, 19), (1, 8, 41, 374),
+                                       (1, 0, 41, 6), (1, 15, 41, 702)):
         dut.fallback_i.value, dut.guard_i.value, dut.span_i.value = fallback, gb, span
         await pulse(dut, "rescale_i")
         await settle(dut)
@@ -155,7 +156,7 @@ async def gain_write(dut):
     await setup(dut)
     dut.write_ki_i.value = 0x25
     await pulse(dut, "write_fast_i")
-    assert int(dut.ki_fast_o.value) == 0x25 and int(dut.ki_slow_o.value) == 0x0D
+    assert int(dut.ki_fast_o.value) == 0x25 and int(dut.ki_slow_o.value) == 0x1C
     dut.write_ki_i.value = 0x11
     await pulse(dut, "write_slow_i")
     dut.target_i.value = 900
@@ -174,16 +175,16 @@ async def rescale_while_busy(dut):
     for _ in range(5):
         await RisingEdge(dut.clk_i)
     dut.scale_i.value = 1
-    dut.span_i.value = 37
+    dut.span_i.value = 20
     await pulse(dut, "rescale_i")
     await settle(dut)
     got = outputs(dut)
-    assert (got["n_eff"], got["lock"], got["lol"], got["ki_fast"]) == (512, 2, 10, 0x4C), got
-    assert got["headroom"] == 5, got
-    dut.span_i.value = 74
+    assert (got["n_eff"], got["lock"], got["lol"], got["ki_fast"]) == (512, 2, 10, 0x5B), got
+    assert got["headroom"] == 9, got
+    dut.span_i.value = 41
     await pulse(dut, "rescale_i")
     dut.target_i.value = 1024
     await pulse(dut, "config_i")
     await settle(dut)
     got = outputs(dut)
-    assert (got["n_eff"], got["lock"], got["ki_fast"], got["headroom"]) == (1024, 5, 0x3C, 5), got
+    assert (got["n_eff"], got["lock"], got["ki_fast"], got["headroom"]) == (1024, 5, 0x4B, 9), got
