@@ -29,7 +29,7 @@ async def latency_d3(dut):
     plant = Plant(dut)
     plant.f0 = 640e6 - band * plant.band_hz - fine * plant.lsb_hz
     await start(dut, plant)
-    await write(dut, GAIN_FAST, 0x004B)
+    await write(dut, GAIN_FAST, 0x003C)
     await write(dut, CTRL, 0)
     await write(dut, MANUAL, (band << 10) | fine)
     await cycles(dut, 8)
@@ -130,8 +130,11 @@ async def droop(dut, plant, depth_hz, cycles_long):
 async def clamp_fallback_droop(dut):
     """Fallback, gb = 8, locked at 600 MHz. A 10 % droop for 10 us: the integrator stops
     at I_ref + H, the clamp shows, lock is lost and the clamp stays on; I_ref does not
-    move; when the droop ends the clock never runs above N_target (640 MHz)."""
-    plant = Plant(dut)
+    move; when the droop ends the clock never runs above N_target (640 MHz).
+
+    The fine step is 0.18 MHz, so that the fine range holds I_ref + H (37.5 MHz)
+    and the watchdog stays out of it."""
+    plant = Plant(dut, lsb_hz=0.18e6)
     await locked(dut, plant, mode=2, guard=8)
     ref_before = int(dut.u_clamp.ref_q.value)
     plant.offset_hz = -64e6

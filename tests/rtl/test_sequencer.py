@@ -84,7 +84,7 @@ async def band_search(dut):
     """The search probes the bands of a binary search at the middle fine code and keeps
     the highest band that runs at or below 8 N eighths there: for this DCO at N = 12.5
     that is band 4 (482 MHz; band 5 runs 507 MHz)."""
-    plant = Plant(dut, f0=290e6)
+    plant = Plant(dut, f0=290e6, lsb_hz=0.18e6)
     await start(dut, plant)
     await write(dut, TARGET, n_q(12.5))
     await wait_state(dut, CAL_LOW, 200)
@@ -185,8 +185,9 @@ async def watchdog_after_lock(dut):
     hold_at = plant.states.index(HOLD, first)
     relock_at = plant.states.index(LOCKED, hold_at)
     probe_at = plant.states.index(SEARCH, hold_at)
-    zone = [k for k in range(first, hold_at) if plant.codes[k][1] < 64]
-    assert len(zone) >= 16, zone
+    # The code seen at edge k is codes[k], so the zone's 16th cycle is the hold's edge
+    zone = [k for k in range(first, hold_at + 1) if plant.codes[k][1] < 64]
+    assert zone == list(range(hold_at - 15, hold_at + 1)), (hold_at, zone)
     assert plant.quad_en[hold_at - 1] == 1 and plant.quad_en[relock_at] == 1
     assert not any(plant.quad_en[hold_at:relock_at])
     # The probe band runs from the edge after the search starts, its middle fine code
