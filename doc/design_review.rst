@@ -45,7 +45,7 @@ Review of the plan
    * - R3
      - The 1 MHz gear was sized without loop latency and lands at 1.4-1.9 MHz.
      - high
-     - D = 3 (falling-edge capture, decode and one subtraction in the half cycle, code registered); g = 0.108 for 1.0 MHz from the delayed T(z).
+     - D = 3 (falling-edge capture, decode and one subtraction in the half cycle, code registered); g = 0.110 for 1.03 MHz from the delayed T(z).
      - ``test_loop.latency_d3`` and ``test_logic.latency_d3`` count D = 3; ``blocks`` row ``bw_fallback`` at three corners.
    * - R4
      - A DCO span sized for a 1.6:1 corner spread cannot reach 640 MHz at ss_hot and 320 MHz at ff_cold.

@@ -16,6 +16,7 @@ module sequencer #(
   input  logic        lock_i,
   input  logic [9:0]  fine_i,          // fine code in the code register
   input  logic [9:0]  fine_next_i,     // fine code the code register takes at the next edge
+  input  logic        clamp_i,         // I_ref frozen after the upward clamp acted
   input  logic        gain_write_i,
   output logic [3:0]  state_o,
   output logic [4:0]  band_o,          // band in the code register
@@ -87,9 +88,13 @@ module sequencer #(
   logic too_fast;
   assign too_fast = !slow_i;
 
-  // Watchdog: fine code within 1/16 of an end for 16 cycles, or no lock in 128 cycles
+  // Watchdog: fine code within 1/16 of an end for 16 cycles, or no lock in 128 cycles.
+  // The end zone is not counted while the clamp holds I_ref frozen, because a code
+  // pinned then is a supply droop, and a search in it would fit the band to the low
+  // supply and overshoot when the droop ends. A lasting drop is searched after the
+  // freeze (12.0 to 12.4 us).
   logic in_zone, zone_fire, time_fire, retry;
-  assign in_zone   = fine_i[9:6] == 4'd0 || fine_i[9:6] == 4'd15;
+  assign in_zone   = (fine_i[9:6] == 4'd0 || fine_i[9:6] == 4'd15) && !clamp_i;
   assign zone_fire = looping && in_zone && zone_q == 4'd15;
   assign time_fire = state_q == Acquire && flush_q == '0 && !lock_i && count_q[6:0] == AcquireLast;
   assign retry     = (zone_fire || time_fire) && retries_q != MaxRetries;

@@ -122,7 +122,7 @@ module troughtrack_logic (
   logic [9:0]  fine_cmd, center;
   logic [9:0]  integ;
   logic        loop_code, run, update, restart, slow_gear, clamp_on, clamp_load;
-  logic        cal_fail, gain_valid, lock_flag, sum_first;
+  logic        cal_fail, gain_valid, lock_flag, sum_first, clamp_active;
   logic [13:0] phase_sum;
 
   sequencer #(.SpanNominal(SpanNominal)) u_sequencer (
@@ -140,6 +140,7 @@ module troughtrack_logic (
     .lock_i         (lock_flag),
     .fine_i         (fine_q),
     .fine_next_i    (fine_d),
+    .clamp_i        (clamp_active),
     .gain_write_i   (write_fast || write_slow),
     .state_o        (state),
     .band_o         (band),
@@ -185,7 +186,7 @@ module troughtrack_logic (
   // Loop filter and clamp
   logic [9:0]  upper;
   logic [9:0]  loop_fine;
-  logic        limit, sat, clamp_active;
+  logic        limit, sat;
 
   loop_filter u_filter (
     .clk_i       (ref_clk),

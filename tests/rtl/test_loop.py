@@ -151,6 +151,31 @@ async def clamp_fallback_droop(dut):
 
 
 @cocotb.test()
+async def clamp_pinned_droop(dut):
+    """Fallback, gb = 8, with I_ref + H past the top of a 102 MHz fine range: a 10 %
+    droop pins the code at 1023. The watchdog waits out the clamp's freeze, so a 10 us
+    droop brings no search and the clock stays within 0.25 % of N_target after it; a
+    lasting drop is searched 16 cycles after the freeze ends (31 windows)."""
+    plant = Plant(dut)
+    await locked(dut, plant, mode=2, guard=8)
+    assert int(dut.u_clamp.upper_o.value) == 1023
+    mark = plant.edges
+    after = await droop(dut, plant, 64e6, 400)
+    assert 1023 in [fine for _, fine in plant.codes[mark:]]
+    assert set(plant.states[mark:]) == {LOCKED}, set(plant.states[mark:])
+    assert max(after) <= 640e6 * 1.0025, max(after) / 640e6 - 1
+
+    await wait_state(dut, LOCKED, 10)
+    await cycles(dut, 600)
+    plant.offset_hz = -64e6
+    mark = plant.edges
+    await wait_state(dut, HOLD, 800)
+    waited = plant.states.index(HOLD, mark) - mark
+    assert 31 * 16 <= waited <= 32 * 16 + 24, waited
+    assert (await status(dut))["retries"] == 1
+
+
+@cocotb.test()
 async def clamp_adaptive_droop(dut):
     """Adaptive at N = 16: a 5 % droop for 1 us. The integrator may rise 0.15 % above
     I_ref; after the droop the clock stays inside the 0.25 % overshoot limit."""

@@ -460,6 +460,25 @@ note says otherwise; they are not a `logic_flow` result.
 - Icarus gives `$isunknown` false hits on a concatenation, and a reset declared
   with an initial 0 makes no negedge event, so the reset test drives it from 1.
 
+### Calibration failed at ss_hot on the settled DCO
+- Symptom: at ss_hot a cold start at N = 16 locked for good 4.28 µs after
+  release, and `clamp_floor_lasting_drop` ended 0.98 % low after 300 µs.
+- Cause: the nominal K of 0.036 eighth an LSB (a 180 kHz LSB) was the earlier
+  DCO's. The settled DCO's LSB near 640 MHz is 70 kHz at ss_hot, 0.39 of that
+  nominal and outside the calibration's window of 0.5 to 2, so the calibration
+  failed and the loop ran at 0.39 of its gain. The clamp's H in fine codes,
+  worked out from the nominal span, was short by the same factor.
+- Fix: the nominal K is 0.020 (41/2048, a 100 kHz LSB), which puts the settled
+  DCO at 0.70 (ss_hot), 1.00 (tt) and 1.20 (ff_cold) of it. Ki resets to 5.5
+  and 0.75 LSB an eighth (g = 0.110 and 0.0150).
+
+### The watchdog test counted 15 cycles in the end zone
+- Cause: the test counted the codes up to the edge before the hold, but the
+  sequencer judges at each edge the code that ran in the cycle ending there, so
+  its 16th cycle in the zone is the hold's own edge. With the plant's step at
+  the new nominal the code ran straight into the zone and the count was 15.
+- Fix: the test counts up to the hold's edge and asks for exactly 16 cycles.
+
 ## Closed loop (bench/loop.py, bench/behav.py, spice/behav/, spice/troughtrack.spice)
 
 One note a failure: symptom, cause, fix.
@@ -649,8 +668,21 @@ One note a failure: symptom, cause, fix.
 ### Manual to adaptive failed calibration at 0.63 times the gain
 - Cause: 0.63 of the fit's own gain was 0.47 of the logic's nominal K, because
   the first fit's LSB was already 0.74 of nominal.
-- Fix: the cases scale the fits to 0.63 and 1.37 of the logic's nominal
-  K = 0.036 eighth an LSB.
+- Fix: the cases scale the fits to 0.63 and 1.37 of the logic's nominal K.
+
+### The settled DCO's major carry stepped down 15-44 LSB in the model
+- Cause: the model added the fitted single-bit worths, scaled so that they sum
+  to the span. Each worth is measured alone from code 0, and the settled DCO's
+  fine code is compressive (the worths sum to 1.07-1.19 spans), so the scaled
+  bits put f(511) above f(512). `dco_tune` finds no wrong-sign step.
+- Fix: the model draws f(code) linearly through f(0), each f(2^k) and f(1023).
+  The DNL of the low bits (within 2.25 LSB in `dco_tune`) is left out.
+
+### forced_saturation saw no retry at ss_hot
+- Cause: 640 MHz lies in the top band at ss_hot, so the search on the low
+  supply picks the right band, and the supply stepped up 2 µs after release,
+  when the fine code had been pinned for only 4 cycles.
+- Fix: the supply steps up once the watchdog has retried, or after 10 µs.
 
 ## Sizing sweeps (sizing/)
 

@@ -19,16 +19,18 @@ them on `reg_rdata`.
 | 1 | TARGET | [10:0] N in 5.6 format; the whole word is clamped to 8.0–16.0 | 0x0400 (16.0) |
 | 2 | GUARD | [3:0] guardband gb in 1/128 of N, used in fallback | 0 |
 | 3 | MANUAL | [14:10] band, [9:0] fine code in manual mode | 0x4200 |
-| 4 | GAIN_FAST | 1 MHz gear: [3:0] Ki mantissa m, [6:4] Ki shift s, Ki = m·2^s/32 LSB an eighth; [11:8], [14:12] Kp the same way, whole LSB up to 7; a write sets `gain_valid` | 0x003C |
-| 5 | GAIN_SLOW | 100 kHz gear, same fields | 0x000D |
+| 4 | GAIN_FAST | 1 MHz gear: [3:0] Ki mantissa m, [6:4] Ki shift s, Ki = m·2^s/32 LSB an eighth; [11:8], [14:12] Kp the same way, whole LSB up to 7; a write sets `gain_valid` | 0x004B |
+| 5 | GAIN_SLOW | 100 kHz gear, same fields | 0x001C |
 | 6 | STATUS | read only: [0] lock, [1] loss of lock, [2] saturation, [3] clamp (I_ref frozen), [4] `cal_fail`, [5] `gain_valid`, [6] TARGET clamped, [7] `quad_en`, [11:8] retries, [15:12] sequencer state (0 settle, 1 hold, 2 search, 3 and 4 calibration, 5 acquire, 6 locked, 7 manual) | |
 | 7 | CODE | read only: band and fine code in use | |
 
 ## Loop
 
 The loop is first order with a latency of D = 3 reference cycles:
-T(z) = g·z^-3 / (1 − z^-1 + g·z^-3). The 1 MHz gear uses g = 0.108 and the
-100 kHz gear g = 0.0151. The integral gain Ki is a 4-bit mantissa and a shift,
+T(z) = g·z^-3 / (1 − z^-1 + g·z^-3). The 1 MHz gear uses g = 0.110 (1.03 MHz) and
+the 100 kHz gear g = 0.0150 (99 kHz). With the nominal DCO gain K = 0.020 eighth a
+reference cycle for one fine LSB (a 100 kHz LSB, 41/2048), the reset Ki is 5.5 and 0.75
+LSB an eighth. The integral gain Ki is a 4-bit mantissa and a shift,
 so the half cycle after the falling-edge capture holds only the decode and one
 subtraction. Kp is 0 in both gears by default, because a proportional path
 lowers the bandwidth at a given g and peaks above about 0.5. The phase error is
@@ -43,7 +45,7 @@ After reset the sequencer passes through these states:
 2. Band search: a binary search over the 32 bands at N_eff, with the fine code
    at half range (4 + 4×3 cycles).
 3. Gain calibration: the fine code is set 128 codes below and above mid range
-   for 8 cycles each. The span must lie within half to twice its nominal 74;
+   for 8 cycles each. The span must lie within half to twice its nominal 41;
    otherwise the calibration is tried once more and then `cal_fail` is set
    and the nominal Ki is kept.
 4. Acquire in the 1 MHz gear.
