@@ -140,7 +140,10 @@ def in_band_gap(fit, f_hz):
 
 async def calibration_fails_case(dut, name, fit):
     """A DCO whose fine code barely moves the count: cal_fail, no false lock,
-    retries that stop at their bound, outputs held."""
+    retries that stop at their bound, outputs held until a lock.
+
+    Where 640 MHz lies within the narrow fine range of a band (tt), the loop
+    locks on its windows and the outputs then run."""
     progress(f"{name}: fine worths at 0.02 of the fit, 120 us")
     loop = Loop(dut, fit, watch_status=True)
     await loop.start()
@@ -160,6 +163,11 @@ async def calibration_fails_case(dut, name, fit):
                    last_retry_us=float(t_end[counted[-1] - 1] - loop.t_release) * 1e6 if counted.size else 0.0,
                    band_changes_last_20us=int(np.count_nonzero(np.diff(loop.records["band"][-late:]))),
                    quad_en_cycles=int(np.sum(loop.records["quad_en"])), divider_pulses=len(loop.quad.i_rises))
+    locked = np.flatnonzero(np.array(loop.records["lock"]) == 1)
+    first_lock = int(locked[0]) if locked.size else len(loop.records["lock"])
+    t_first_lock = loop.records["t"][first_lock] if locked.size else np.inf
+    figures.update(quad_en_before_lock=int(np.sum(loop.records["quad_en"][:first_lock])),
+                   divider_pulses_before_lock=int(np.count_nonzero(np.array(loop.quad.i_rises) < t_first_lock)))
     report(name, **figures)
     assert figures["cal_fail_cycles"] > 0, "cal_fail never set"
     assert false_locks == 0, f"lock asserted in {false_locks} cycles more than 0.25 % off"
@@ -167,7 +175,7 @@ async def calibration_fails_case(dut, name, fit):
         f"still searching after {figures['retries_final']} retries: the band changed "
         f"{figures['band_changes_last_20us']} times in the last 20 us, last retry counted at "
         f"{figures['last_retry_us']:.1f} us")
-    assert figures["quad_en_cycles"] == 0 and figures["divider_pulses"] == 0, "outputs not held"
+    assert figures["quad_en_before_lock"] == 0 and figures["divider_pulses_before_lock"] == 0, "outputs not held"
 
 
 @cocotb.test()

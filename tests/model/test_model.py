@@ -55,6 +55,15 @@ class Fit(unittest.TestCase):
             fits.load("/nonexistent/nokit.json")
 
 
+def binary():
+    """tt with exactly binary bit worths, so the fine code is linear."""
+    fit = copy.deepcopy(tt())
+    for row, band in zip(fit["bit_hz"], fit["bit_bands"]):
+        lsb = (fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]) / 1023
+        row[:] = [lsb * (1 << k) for k in range(10)]
+    return fit
+
+
 def compressive():
     """tt with bits whose worths alone add up to 1.18 spans, the gain falling along the code."""
     fit = copy.deepcopy(tt())
@@ -73,8 +82,9 @@ class Frequency(unittest.TestCase):
             self.assertAlmostEqual(dco.frequency(fit, band, 1023), fit["f_fine1023_hz"][band])
 
     def test_bit_worths_add(self):
-        fit = tt()
+        fit = binary()
         worths = dco.fine_worths(fit, 15)
+        self.assertAlmostEqual(dco.frequency(fit, 15, 300) - dco.frequency(fit, 15, 0), 300 * worths[0])
         self.assertAlmostEqual(dco.frequency(fit, 15, 512) - dco.frequency(fit, 15, 0), worths[9])
         self.assertAlmostEqual(worths[9] / worths[0], 512, delta=1e-6)
 
@@ -137,8 +147,12 @@ class Edges(unittest.TestCase):
         period = 1 / dco.frequency(fit, 15, 474)
         self.assertAlmostEqual(model.edges[1] - model.edges[0], period, delta=1e-18)
         self.assertAlmostEqual((model.edges[-1] - model.edges[-2]) * 1.001, period, delta=1e-18)
-        self.assertAlmostEqual(model.phase_at(200e-9) - model.phase_at(100e-9),
-                               100e-9 * 1.001 / period, delta=1e-4)
+        # the period across the change runs its remaining phase at the new frequency
+        k = next(j for j, t in enumerate(model.edges) if t > 100e-9) - 1
+        done = (100e-9 - model.edges[k]) / period
+        self.assertAlmostEqual(model.edges[k + 1], 100e-9 + (1 - done) * period / 1.001, delta=1e-18)
+        self.assertAlmostEqual(model.phase_at(200e-9) - model.phase_at(model.edges[k + 1]),
+                               (200e-9 - model.edges[k + 1]) * 1.001 / period, delta=1e-9)
 
     def test_carry_sign(self):
         fit = tt()

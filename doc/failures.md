@@ -472,6 +472,16 @@ note says otherwise; they are not a `logic_flow` result.
   DCO at 0.70 (ss_hot), 1.00 (tt) and 1.20 (ff_cold) of it. Ki resets to 5.5
   and 0.75 LSB an eighth (g = 0.110 and 0.0150).
 
+### A droop in fallback searched again and overshot 3.8 % at ss_hot
+- Symptom: `row_release_overshoot_fallback_gb7` at ss_hot read 3.78 % after
+  the 10 µs droop, with the outputs held 4.95 µs.
+- Cause: the settled DCO's fine range at ss_hot (63-72 MHz) cannot hold
+  I_ref + H at gb = 7, so the droop pinned the code at 1023 and the watchdog
+  searched. The search fitted the band to the low supply, and the clock ran
+  9.8 % fast when the droop ended.
+- Fix: the watchdog does not count the end zone while the clamp holds I_ref
+  frozen (12.0-12.4 µs). Tested by `test_loop.clamp_pinned_droop`.
+
 ### The watchdog test counted 15 cycles in the end zone
 - Cause: the test counted the codes up to the edge before the hold, but the
   sequencer judges at each edge the code that ran in the cycle ending there, so
@@ -683,6 +693,22 @@ One note a failure: symptom, cause, fix.
   supply picks the right band, and the supply stepped up 2 µs after release,
   when the fine code had been pinned for only 4 cycles.
 - Fix: the supply steps up once the watchdog has retried, or after 10 µs.
+
+### calibration_fails ran its outputs at tt on the settled DCO
+- Cause: the case took for granted that a DCO at 0.02 of its gain cannot
+  lock, but at tt 640 MHz lies inside one band's 3 MHz fine range, and after
+  `cal_fail` the loop locked on its windows (0.028 % off), as it should.
+- Fix: the case asks that the outputs stay held until the first lock, with no
+  false lock. `calibration_fails_out_of_reach` keeps a target that no code
+  reaches.
+
+### Two model tests held only for the provisional tt fit
+- Cause: `test_bit_worths_add` asked for binary bit worths, and
+  `test_frequency_offset_step` judged the phase over the period that straddles
+  the change with a tolerance that the provisional fit's period happened to
+  meet.
+- Fix: the first test runs on a fit with binary worths; the second checks the
+  straddling edge exactly and the phase after it.
 
 ## Sizing sweeps (sizing/)
 

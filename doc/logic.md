@@ -58,6 +58,9 @@ After reset the sequencer passes through these states:
 lock, so the fabric never sees a probe frequency. A watchdog re-runs search
 and calibration when the fine code stays within 1/16 of either end of its
 range for 16 cycles, or when no lock comes within 128 cycles of acquisition.
+The end zone is not counted while the upward clamp holds I_ref frozen: a code
+pinned at the top then is a supply droop, and a search in it would fit the
+band to the low supply. A lasting drop is searched once the freeze ends.
 Up to 15 retries are counted in STATUS. Leaving manual mode calibrates around
 the manual code first, with the outputs held, unless `gain_valid` is set.
 
