@@ -14,9 +14,9 @@ module troughtrack_logic (
   output logic        lol
 );
 
-  localparam logic [7:0]  SpanNominal = 8'd74;     // 2048 K_nom, K_nom = 0.036 eighth per LSB
-  localparam logic [6:0]  KiFast      = 7'h3C;     // 3.0 LSB per eighth: g = 0.108 at K_nom
-  localparam logic [6:0]  KiSlow      = 7'h0D;     // 0.406 LSB per eighth: g = 0.0146 at K_nom
+  localparam logic [7:0]  SpanNominal = 8'd41;     // 2048 K_nom, K_nom = 0.020 eighth per LSB (98 kHz)
+  localparam logic [6:0]  KiFast      = 7'h4B;     // 5.5 LSB per eighth: g = 0.110 at K_nom
+  localparam logic [6:0]  KiSlow      = 7'h1C;     // 0.75 LSB per eighth: g = 0.0150 at K_nom
 
   logic rst_ni;
   rst_sync u_rst (
@@ -122,7 +122,7 @@ module troughtrack_logic (
   logic [9:0]  fine_cmd, center;
   logic [9:0]  integ;
   logic        loop_code, run, update, restart, slow_gear, clamp_on, clamp_load;
-  logic        cal_fail, gain_valid, lock_flag, sum_first;
+  logic        cal_fail, gain_valid, lock_flag, sum_first, clamp_active;
   logic [13:0] phase_sum;
 
   sequencer #(.SpanNominal(SpanNominal)) u_sequencer (
@@ -140,6 +140,7 @@ module troughtrack_logic (
     .lock_i         (lock_flag),
     .fine_i         (fine_q),
     .fine_next_i    (fine_d),
+    .clamp_i        (clamp_active),
     .gain_write_i   (write_fast || write_slow),
     .state_o        (state),
     .band_o         (band),
@@ -185,7 +186,7 @@ module troughtrack_logic (
   // Loop filter and clamp
   logic [9:0]  upper;
   logic [9:0]  loop_fine;
-  logic        limit, sat, clamp_active;
+  logic        limit, sat;
 
   loop_filter u_filter (
     .clk_i       (ref_clk),

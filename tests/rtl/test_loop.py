@@ -130,8 +130,11 @@ async def droop(dut, plant, depth_hz, cycles_long):
 async def clamp_fallback_droop(dut):
     """Fallback, gb = 8, locked at 600 MHz. A 10 % droop for 10 us: the integrator stops
     at I_ref + H, the clamp shows, lock is lost and the clamp stays on; I_ref does not
-    move; when the droop ends the clock never runs above N_target (640 MHz)."""
-    plant = Plant(dut)
+    move; when the droop ends the clock never runs above N_target (640 MHz).
+
+    The fine step is 0.18 MHz, so that the fine range holds I_ref + H (37.5 MHz)
+    and the watchdog stays out of it."""
+    plant = Plant(dut, lsb_hz=0.18e6)
     await locked(dut, plant, mode=2, guard=8)
     ref_before = int(dut.u_clamp.ref_q.value)
     plant.offset_hz = -64e6
@@ -145,6 +148,31 @@ async def clamp_fallback_droop(dut):
     assert max(after) <= 640e6 * 1.0025, max(after) / 640e6 - 1
     await wait_state(dut, LOCKED, 10)
     assert (await status(dut))["lock"] == 1
+
+
+@cocotb.test()
+async def clamp_pinned_droop(dut):
+    """Fallback, gb = 8, with I_ref + H past the top of a 102 MHz fine range: a 10 %
+    droop pins the code at 1023. The watchdog waits out the clamp's freeze, so a 10 us
+    droop brings no search and the clock stays within 0.25 % of N_target after it; a
+    lasting drop is searched 16 cycles after the freeze ends (31 windows)."""
+    plant = Plant(dut)
+    await locked(dut, plant, mode=2, guard=8)
+    assert int(dut.u_clamp.upper_o.value) == 1023
+    mark = plant.edges
+    after = await droop(dut, plant, 64e6, 400)
+    assert 1023 in [fine for _, fine in plant.codes[mark:]]
+    assert set(plant.states[mark:]) == {LOCKED}, set(plant.states[mark:])
+    assert max(after) <= 640e6 * 1.0025, max(after) / 640e6 - 1
+
+    await wait_state(dut, LOCKED, 10)
+    await cycles(dut, 600)
+    plant.offset_hz = -64e6
+    mark = plant.edges
+    await wait_state(dut, HOLD, 800)
+    waited = plant.states.index(HOLD, mark) - mark
+    assert 31 * 16 <= waited <= 32 * 16 + 24, waited
+    assert (await status(dut))["retries"] == 1
 
 
 @cocotb.test()
@@ -183,7 +211,7 @@ async def proportional_gear(dut):
     """With Kp = 1.0 written in the 1 MHz gear the loop still locks in fallback."""
     plant = Plant(dut)
     await start(dut, plant)
-    await write(dut, GAIN_FAST, (0x28 << 8) | 0x3C)
+    await write(dut, GAIN_FAST, (0x28 << 8) | 0x4B)
     await write(dut, CTRL, 2)
     await wait_state(dut, LOCKED, 400)
     await cycles(dut, 64)
