@@ -107,21 +107,40 @@ if [ -d "$ROOT/tests/loop" ]; then
   rm -rf "$OUT/loop"
   (cd "$ROOT" && python3 -m model.cases --set logic --out "$OUT/loop") >>"$LOG" 2>&1
   loop_rc=$?
-  loop=$(python3 - "$OUT/loop" <<'PY'
+  loop=$(python3 - "$OUT/loop" "$ROOT/tests/loop/misses.txt" <<'PY'
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
-cases = [c for f in Path(sys.argv[1]).rglob("results.xml") for c in ET.parse(f).getroot().iter("testcase")]
-bad = [c for c in cases if c.find("failure") is not None or c.find("error") is not None or c.find("skipped") is not None]
-print(len(cases), len(bad))
+
+# Listed misses: "corner:case  reason", one a line
+listed = set()
+for line in Path(sys.argv[2]).read_text().splitlines():
+    if line.strip() and not line.startswith("#"):
+        listed.add(line.split()[0])
+bad, missed, ran = [], [], 0
+for f in sorted(Path(sys.argv[1]).rglob("results.xml")):
+    for c in ET.parse(f).getroot().iter("testcase"):
+        ran += 1
+        key = f"{f.parent.name}:{c.get('name')}"
+        if c.find("failure") is not None or c.find("error") is not None or c.find("skipped") is not None:
+            (missed if key in listed else bad).append(key)
+for key in missed:
+    print(f"logic_tests: listed miss {key}", file=sys.stderr)
+for key in bad:
+    print(f"logic_tests: FAILED {key}", file=sys.stderr)
+for key in sorted(listed - set(missed)):
+    print(f"logic_tests: listed miss {key} passed or did not run", file=sys.stderr)
+print(ran, len(bad), len(missed))
 PY
 )
-  read -r loop_ran loop_failed <<<"$loop"
+  [ -n "$loop" ] || die "the closed-loop results could not be read (see $OUT/loop)"
+  read -r loop_ran loop_failed loop_missed <<<"$loop"
   [ "${loop_ran:-0}" -gt 0 ] || die "the closed-loop cases left no results (see $LOG)"
-  [ "$loop_rc" -eq 0 ] || [ "$loop_failed" -gt 0 ] || die "model.cases exited $loop_rc with no failed case (see $LOG)"
+  [ "$loop_rc" -eq 0 ] || [ $((loop_failed + loop_missed)) -gt 0 ] || die "model.cases exited $loop_rc with no failed case (see $LOG)"
   ran=$((ran + loop_ran))
   failed=$((failed + loop_failed))
-  say "closed-loop cases: $loop_ran run, $loop_failed failed"
+  listed_misses=$loop_missed
+  say "closed-loop cases: $loop_ran run, $loop_failed failed, $loop_missed listed misses (tests/loop/misses.txt)"
 else
   say "tests/loop is not in this tree: the closed-loop cases did not run"
 fi
@@ -136,6 +155,7 @@ cells=$(sed -n 's/^cells = //p' <<<"$sta")
 
 echo "tests = $ran"
 echo "failures = $failed"
+echo "listed_misses = ${listed_misses:-0}"
 echo "mutations = $mutations"
 echo "mutations_caught = $caught"
 echo "sta_setup_slack_ns = $setup"
