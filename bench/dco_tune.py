@@ -43,7 +43,7 @@ POR_T0 = 1e-9             # c steps to that level here, then ramps
 
 # Sweeps
 BAND_SETTLE, BAND_CYCLES = 1.5, 1        # cycles after a code step, cycles measured
-BAND_STEP_SHARE = 0.6     # band figures need 0.1 %, not 0.1 LSB: 30 steps a cycle
+BAND_STEP_SHARE = 0.6     # band figures need 0.1 %, not 0.1 LSB
 FINE_SETTLE, FINE_CYCLES = 1.0, 4
 C640_CYCLES = 4
 SETTLE_NS = 0.8

@@ -20,7 +20,12 @@ PH0_EXTRA_FF = 5.6
 CODE_EDGE = 50e-12
 CODE_RSRC = "4k"
 
-STEPS_PER_CYCLE = 50    # maximum time step T/50 of the fastest code in a run
+# Maximum time step T/100 of the fastest code in a run. Against T/50 it moved
+# the fine steps by up to 0.23 LSB (0.03 LSB on average) and the frequencies by
+# 0.2 to 0.6 %, both upwards, at tt; the trapezoidal error goes as the square
+# of the step, so T/100 leaves about a third of that. T/35 put 0.9 LSB between
+# two measurements of one code.
+STEPS_PER_CYCLE = 100
 RELTOL = 1e-4
 SUPPLY_RAMP = 0.5e-9    # supply steps between segments
 

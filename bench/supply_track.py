@@ -25,6 +25,7 @@ CHAIN_STAGES = 20
 CHAIN_FANOUT = 4
 CHAIN_PERIOD = 8e-9     # input period; each supply level holds three
 CHAIN_TMAX = 5e-12
+STEPS = 50              # T/100 moved the ratio by 0.004 at tt
 SC_HD = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -87,7 +88,7 @@ def search(vdd, target, steps):
         codes = [(b, fine) for b in bands for fine in (0, 1023)]
         warmup = max(4e-9, MAP_WARMUP_CYCLES / dcosim.guess(codes[0]))
         sweeps.append((tag, dcosim.plan(codes, dcosim.guess, 1.5, MAP_CYCLES, 0.8e-9, first_extra_ns=warmup),
-                       MAP_CYCLES, round(steps * MAP_STEPS / dcosim.STEPS_PER_CYCLE)))
+                       MAP_CYCLES, round(steps * MAP_STEPS / STEPS)))
     dcosim.run_sweeps("map", sweeps, vdd)
     f = {s["code"]: s["f"] for _, segs, *_ in sweeps for s in segs}
     bands = np.arange(32)
@@ -120,7 +121,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--target-mhz", type=float, default=TARGET_HZ / 1e6,
                         help="track at the code of this frequency (the row is at 640 MHz)")
-    parser.add_argument("--steps", type=int, default=dcosim.STEPS_PER_CYCLE,
+    parser.add_argument("--steps", type=int, default=STEPS,
                         help="time steps a cycle of the DCO (convergence checks)")
     args = parser.parse_args()
     started = time.time()
@@ -129,7 +130,7 @@ def main():
 
     # chain
     print(f"supply_track: chain at {vdd} V and {vdd - STEP_V:.3f} V", file=sys.stderr)
-    chain, chain_delay = chain_change(vdd, CHAIN_TMAX * dcosim.STEPS_PER_CYCLE / args.steps)
+    chain, chain_delay = chain_change(vdd, CHAIN_TMAX * STEPS / args.steps)
 
     # search the code
     print("supply_track: searching the code", file=sys.stderr)
