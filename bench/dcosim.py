@@ -20,12 +20,12 @@ PH0_EXTRA_FF = 5.6
 CODE_EDGE = 50e-12
 CODE_RSRC = "4k"
 
-# Maximum time step T/100 of the fastest code in a run. Against T/50 it moved
+# Maximum time step T/50 of the fastest code in a run. Against T/100 it moves
 # the fine steps by up to 0.23 LSB (0.03 LSB on average) and the frequencies by
-# 0.2 to 0.6 %, both upwards, at tt; the trapezoidal error goes as the square
-# of the step, so T/100 leaves about a third of that. T/35 put 0.9 LSB between
-# two measurements of one code.
-STEPS_PER_CYCLE = 100
+# 0.2 to 0.6 %, both downwards, at tt; T/35 put 0.9 LSB between two
+# measurements of one code. T/100 takes dco_tune past 30 minutes of one thread,
+# so CI runs T/50 (--steps 100 runs the finer step).
+STEPS_PER_CYCLE = 50
 RELTOL = 1e-4
 SUPPLY_RAMP = 0.5e-9    # supply steps between segments
 
