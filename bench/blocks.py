@@ -1,0 +1,298 @@
+"""blocks: the transistor blocks at one corner, the model's fit and its rows"""
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dcoruns  # noqa: E402
+import edges  # noqa: E402
+import ringnoise  # noqa: E402
+import spicerun as sr  # noqa: E402
+from dcoruns import Segment  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = Path(__file__).resolve().parent / "blocks"
+
+# Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2
+STEP_SCALE = float(os.environ.get("BLOCKS_STEP_SCALE", "1"))
+STEPS_PER_CYCLE = 50 * STEP_SCALE
+KICK_STEPS_PER_CYCLE = 200 * STEP_SCALE
+CAL_STEPS = 10
+RELTOL = 1e-4
+CAL_RELTOL = 3e-3
+TRTOL = 40              # the step stays at T/50: local-error control adds no steps at the edges
+RATIO = 1.3             # fastest over slowest code of one run
+
+BIT_BANDS = [0, 8, 15, 23, 31]
+COUNT_SMALL = 3         # cycles measured at the fine-0 reference and bits 0-4
+COUNT_LARGE = 2         # bits 5-9
+SUPPLY_DV = -0.09
+SUPPLY_TARGETS_HZ = [290e6, 465e6, 650e6]
+F_TOP = 640e6           # the code of the 640 MHz DCO (160 MHz out)
+SKEW = 100e-12          # fine bit 9 this late at the carry
+REF_HZ = 40e6
+
+# Random jitter at tt: kicks and .noise (ringnoise.ring_jitter)
+KICKS = {"kicks": 24, "repeats": 6, "charge": 2e-15, "settle": 0.4, "gap": 1.45,
+         "warmup": 6, "lead": 4, "tail": 3, "f_loop": 100e3, "f_fit": (1e3, 1e9)}
+
+# The model's rows, read from its figures.json
+ROWS = ["lock_time_us", "period_jitter_ps", "bw_adaptive_khz", "bw_fallback_khz",
+        "release_overshoot_pct", "droop_recovery_us"]
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def calibrate(corner):
+    """Period at fine 0 and 1023 of the bit bands, T/10, sizing the later runs only."""
+    name = corner["name"]
+    codes = [(b, f) for b in reversed(BIT_BANDS) for f in (1023, 0)]
+    slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
+    segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
+    fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
+    seconds = dcoruns.run("calibrate", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
+    table = {(s.band, s.fine): s.period for s in segments}
+    if max(1 / t for t in table.values()) > fastest:
+        sr.fail(f"the DCO runs above {fastest / 1e6:.0f} MHz, faster than the start-up prior allows")
+    return table, seconds
+
+
+def nearest_code(f0, f1, f_target):
+    """(band, fine) nearest F_TARGET whose fine value lies nearest mid-range, by linear fine."""
+    best = None
+    for b in range(len(f0)):
+        if f0[b] <= f_target <= f1[b]:
+            fine = int(round((f_target - f0[b]) / (f1[b] - f0[b]) * 1023))
+            if best is None or abs(fine - 512) < abs(best[1] - 512):
+                best = (b, fine)
+    if best is None:
+        sr.fail(f"no band reaches {f_target / 1e6:.0f} MHz at this corner")
+    return best
+
+
+def measure_dco(corner):
+    """The DCO's fit: band table, bit worths, supply sensitivity, the carry term."""
+    vdd = corner["vdd"]
+    table, seconds = calibrate(corner)
+    est = lambda b, f: dcoruns.interp_period(table, b, f)  # noqa: E731
+    f0_est = [1 / est(b, 0) for b in range(32)]
+    f1_est = [1 / est(b, 1023) for b in range(32)]
+
+    # fine 0 of the bit bands comes from their own blocks
+    bands = [[Segment(b, f, vdd, 0, 1, est(b, f), "band")]
+             for b in range(32) for f in (0, 1023) if not (f == 0 and b in BIT_BANDS)]
+    bits = []
+    for b in BIT_BANDS:
+        block = [Segment(b, 0, vdd, 0, COUNT_SMALL, est(b, 0), "bit")]
+        for k in range(10):
+            count = COUNT_SMALL if k < 5 else COUNT_LARGE
+            block.append(Segment(b, 1 << k, vdd, 0, count, est(b, 1 << k), "bit"))
+        bits.append(block)
+    top = nearest_code(f0_est, f1_est, F_TOP)
+    again = min(BIT_BANDS, key=lambda b: abs(b - top[0]))
+    bits[BIT_BANDS.index(again)].append(Segment(again, 0, vdd, 0, COUNT_SMALL, est(again, 0), "repeat"))
+    supply = []
+    for f_target in SUPPLY_TARGETS_HZ:
+        b, f = nearest_code(f0_est, f1_est, f_target)
+        supply.append([Segment(b, f, vdd, 0, 2, est(b, f), "supply"),
+                       Segment(b, f, vdd + SUPPLY_DV, 0, 2, est(b, f) * 1.15, "supply")])
+    # the major carry at the top code's band, without and with fine bit 9 late
+    b = top[0]
+    carry = [Segment(b, 511, vdd, 1, 3, est(b, 511), "carry"),
+             Segment(b, 512, vdd, 1, 3, est(b, 512), "carry"),
+             Segment(b, 511, vdd, 1, 3, est(b, 511), "carry"),
+             Segment(b, 512, vdd, 1, 3, est(b, 512), "carry", late9=SKEW),
+             Segment(b, 511, vdd, 1, 3, est(b, 511), "carry", late9=SKEW)]
+
+    runs = dcoruns.pack(bands + bits + supply + [carry], RATIO)
+    progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle")
+    for j, segments in enumerate(runs):
+        seconds += dcoruns.run(f"dco{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
+    with open(Path(sr.env("DIR")) / "dco_segments.txt", "w") as out:
+        out.write("run band fine vdd settle count tag f_hz scatter_ps\n")
+        for j, segments in enumerate(runs):
+            for s in segments:
+                out.write(f"{j} {s.band} {s.fine} {s.vdd:g} {s.settle} {s.count} {s.tag} "
+                          f"{1 / s.period:.6e} {s.scatter * 1e12:.4f}\n")
+
+    f_of = {(s.band, s.fine): 1 / s.period for blk in bands for s in blk}
+    for blk in bits:
+        f_of[(blk[0].band, 0)] = 1 / blk[0].period
+    fit = {"f_fine0_hz": [f_of[(b, 0)] for b in range(32)],
+           "f_fine1023_hz": [f_of[(b, 1023)] for b in range(32)],
+           "bit_bands": BIT_BANDS, "bit_hz": []}
+    review = {}
+    for b, block in zip(BIT_BANDS, bits):
+        f0 = 1 / block[0].period
+        fit["bit_hz"].append([1 / s.period - f0 for s in block[1:11]])
+        if len(block) > 11:
+            lsb = (f_of[(b, 1023)] - f_of[(b, 0)]) / 1023
+            review["repeat_lsb"] = abs(1 / block[11].period - f0) / lsb
+    fit["supply_dv"] = SUPPLY_DV
+    fit["supply_codes"] = [[p[0].band, p[0].fine] for p in supply]
+    fit["supply_dt_frac"] = [p[1].period / p[0].period - 1 for p in supply]
+    review["supply_f_hz"] = [1 / p[0].period for p in supply]
+
+    up0, down0 = dcoruns.edge_shift(carry[0], carry[1]), dcoruns.edge_shift(carry[1], carry[2])
+    up, down = dcoruns.edge_shift(carry[2], carry[3]), dcoruns.edge_shift(carry[3], carry[4])
+    review["carry_up_ps_per_ps"] = (up - up0) / SKEW
+    review["carry_down_ps_per_ps"] = (down - down0) / SKEW
+    review["carry_glitch_up_ps"] = up0 * 1e12
+    review["carry_glitch_down_ps"] = down0 * 1e12
+    review["carry_band"] = b
+    fit["carry_ps_per_ps"] = max(abs(review["carry_up_ps_per_ps"]), abs(review["carry_down_ps_per_ps"]))
+    review["top_code"] = nearest_code(fit["f_fine0_hz"], fit["f_fine1023_hz"], F_TOP)
+    return fit, review, seconds
+
+
+def tdc_settle(corner, band, fine, period):
+    """Latest crossing of any TDC output bit after each of two reference edges, in s."""
+    vdd = corner["vdd"]
+    t_ref = 3e-9
+    t_stop = t_ref + 25e-9 + 2e-9 + 1.5e-9
+    q_loads = "\n".join(f"Cwq{k} q{k} 0 22f" for k in range(20))
+    text = Template((DECKS / "tdc_settle.sp").read_text()).substitute(
+        title="tdc_settle", header=sr.env("HEADER"), netlist=sr.env("NETLIST"), vdd=f"{vdd:g}",
+        t_ref=f"{t_ref:.3e}", t_en="0.2n", t_en_edge="0.25n",
+        codes=ringnoise.code_lines(band, fine, vdd), q_loads=q_loads, tmax=f"{period / 20:.4e}",
+        tstop=f"{t_stop:.4e}", data="tdc_settle.dat",
+        q_vectors=" ".join(f"v(q{k})" for k in range(20)))
+    began = time.time()
+    sr.run("tdc_settle", text, minutes=15)
+    t, v = sr.read_wrdata(Path(sr.env("DIR")) / "tdc_settle.dat", 21)
+    try:
+        rises = edges.crossings(t, v[0], vdd / 2, True)
+        if len(rises) != 2:
+            sr.fail(f"tdc_settle: {len(rises)} reference edges, 2 planned")
+        worst = 0.0
+        for r in rises:
+            last = None
+            for q in v[1:]:
+                c = np.concatenate([edges.crossings(t, q, vdd / 2, True), edges.crossings(t, q, vdd / 2, False)])
+                c = c[(c > r) & (c < r + 10e-9)]
+                if len(c):
+                    last = max(c) if last is None else max(last, max(c))
+            if last is None:
+                sr.fail("tdc_settle: no output bit moved after a reference edge")
+            worst = max(worst, last - r)
+    except edges.EdgeError as err:
+        sr.fail(f"tdc_settle: {err}")
+    progress(f"  tdc_settle: {time.time() - began:.0f} s")
+    return worst
+
+
+def codereg_skew(corner):
+    """Worst bit-to-bit arrival skew of the code register at the 511 <-> 512 carry, or None."""
+    netlist = Path(sr.env("NETLIST")).read_text(errors="replace")
+    if not re.search(r"^\s*\.subckt\s+codereg\b", netlist, re.M | re.I):
+        progress("  codereg: not among the cells; its skew enters the fit as 0")
+        return None
+    sr.fail("codereg is among the cells but its deck is not written yet")
+
+
+def run_model(fit_path):
+    """The model's closed-loop cases on this fit; returns its figures."""
+    out = Path(sr.env("DIR")) / "model"
+    out.mkdir(exist_ok=True)
+    began = time.time()
+    log = out / "cases.log"
+    with open(log, "w") as handle:
+        done = subprocess.run([sys.executable, "-m", "model.cases", "--fit", str(fit_path),
+                               "--out", str(out), "--set", "rows"], cwd=ROOT, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=30 * 60)
+    if done.returncode != 0:
+        sr.fail(f"model.cases exited {done.returncode}; see {log}")
+    path = out / "figures.json"
+    if not path.exists():
+        sr.fail(f"model.cases wrote no {path}")
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        sr.fail(f"{path}: {err}")
+    missing = [r for r in ROWS if not isinstance(figures.get(r), (int, float))]
+    if missing:
+        sr.fail(f"{path} lacks {', '.join(missing)}")
+    progress(f"  model cases: {time.time() - began:.0f} s")
+    return figures
+
+
+def main():
+    began = time.time()
+    corner = sr.corner()
+    progress(f"blocks at {corner['name']}: {corner['vdd']} V, {corner['temp']} C")
+    fit, review, _ = measure_dco(corner)
+    band, fine = review["top_code"]
+    f0, f1 = fit["f_fine0_hz"][band], fit["f_fine1023_hz"][band]
+    f_top = f0 + (f1 - f0) * fine / 1023
+
+    settle = tdc_settle(corner, band, fine, 1 / f_top)
+    skew = codereg_skew(corner)
+    record = {"corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
+              "made_by": f"bench/blocks.py at {corner['name']}, {time.strftime('%Y-%m-%d')}"
+                         + (f", time steps / {STEP_SCALE:g}" if STEP_SCALE != 1 else "")}
+    record.update(fit)
+    record.update({"ref_hz": REF_HZ, "tdc_settle_ps": settle * 1e12,
+                   "codereg_skew_ps": 0.0 if skew is None else skew * 1e12})
+    record["carry_ps_per_ps"] = fit["carry_ps_per_ps"]
+
+    ring = None
+    if corner["name"] == "tt":
+        ring = ringnoise.ring_jitter(band, fine, corner["vdd"], 1 / f_top, KICK_STEPS_PER_CYCLE, KICKS)
+        record["jitter"] = {"dco_period_rms_ps": ring["white_rms_s"] * 1e12,
+                            "divider_rms_ps": 0.0,
+                            "made_by": f"bench/blocks.py at tt, {time.strftime('%Y-%m-%d')}: "
+                                       "impulse sensitivity from charge kicks, device noise from .noise"}
+
+    fit_path = Path(sr.env("DIR")) / "fit.json"
+    fit_path.write_text(json.dumps(record, indent=1) + "\n")
+    progress(f"  fit written to {fit_path}")
+
+    figures = run_model(fit_path)
+    for name in ROWS:
+        sr.figure(name, float(figures[name]))
+    for name, value in figures.items():
+        if name not in ROWS and isinstance(value, (int, float)):
+            sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
+
+    sr.figure("fmin_mhz", fit["f_fine0_hz"][0] / 1e6)
+    sr.figure("fmax_mhz", fit["f_fine1023_hz"][-1] / 1e6)
+    sr.figure("f_b31_f0_mhz", fit["f_fine0_hz"][31] / 1e6)
+    sr.figure("f_b0_f1023_mhz", fit["f_fine1023_hz"][0] / 1e6)
+    lsb = [(h1 - h0) / 1023 for h0, h1 in zip(fit["f_fine0_hz"], fit["f_fine1023_hz"])]
+    sr.figure("top_band", band, "{:.0f}")
+    sr.figure("top_fine", fine, "{:.0f}")
+    sr.figure("lsb_khz_top", lsb[band] / 1e3)
+    for b, worths in zip(fit["bit_bands"], fit["bit_hz"]):
+        for k, w in enumerate(worths):
+            sr.figure(f"bit_b{b}_{k}_lsb", w / lsb[b])
+    for (b, f), d in zip(fit["supply_codes"], fit["supply_dt_frac"]):
+        sr.figure(f"supply_b{b}_f{f}_pct", d * 100)
+    sr.figure("tdc_settle_ps", record["tdc_settle_ps"])
+    sr.figure("codereg_skew_ps", record["codereg_skew_ps"])
+    sr.figure("codereg_measured", 0 if skew is None else 1, "{:.0f}")
+    sr.figure("carry_ps_per_ps", fit["carry_ps_per_ps"], "{:.4f}")
+    for k in ("carry_up_ps_per_ps", "carry_down_ps_per_ps", "carry_glitch_up_ps", "carry_glitch_down_ps",
+              "repeat_lsb"):
+        sr.figure(k, review[k], "{:.4f}")
+    if ring is not None:
+        sr.figure("jitter_dco_period_rms_ps", ring["white_rms_s"] * 1e12, "{:.4f}")
+        sr.figure("jitter_dco_4_cycles_rms_ps", 2 * ring["white_rms_s"] * 1e12, "{:.4f}")
+        sr.figure("jitter_flicker_4_cycles_rms_ps", ring["flicker_4_rms_s"] * 1e12, "{:.4f}")
+        sr.figure("jitter_kick_shift_median_ps", ring["shift_median_s"] * 1e12, "{:.4f}")
+        sr.figure("jitter_kick_scatter_ps", ring["scatter_s"] * 1e12, "{:.5f}")
+        sr.figure("jitter_linearity_pct", ring["linearity"] * 100, "{:.2f}")
+        sr.figure("jitter_f_mhz", 1e-6 / ring["period_s"], "{:.2f}")
+    sr.figure("run_time_s", time.time() - began, "{:.0f}")
+
+
+if __name__ == "__main__":
+    main()
