@@ -22,6 +22,8 @@ DECKS = Path(__file__).resolve().parent / "blocks"
 
 # Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2
 STEP_SCALE = float(os.environ.get("BLOCKS_STEP_SCALE", "1"))
+# make fits (bench/make_fits.py) stops after the fit with BLOCKS_FIT_ONLY=1
+FIT_ONLY = os.environ.get("BLOCKS_FIT_ONLY") == "1"
 STEPS_PER_CYCLE = 50 * STEP_SCALE
 KICK_STEPS_PER_CYCLE = 200 * STEP_SCALE
 CAL_STEPS = 10
@@ -58,6 +60,9 @@ def calibrate(corner):
     codes = [(b, f) for b in reversed(BIT_BANDS) for f in (1023, 0)]
     slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
     segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
+    # sizing needs 2 %, which one dropped cycle gives after any step
+    for previous, segment in zip(segments[:-1], segments[1:]):
+        segment.settle = min(1, dcoruns.settle_after(previous, segment))
     fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
     seconds = dcoruns.run("calibrate", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
     table = {(s.band, s.fine): s.period for s in segments}
@@ -107,11 +112,11 @@ def measure_dco(corner):
                        Segment(b, f, vdd + SUPPLY_DV, 0, 2, est(b, f) * 1.15, "supply")])
     # the major carry at the top code's band, without and with fine bit 9 late
     b = top[0]
-    carry = [Segment(b, 511, vdd, 1, 3, est(b, 511), "carry"),
-             Segment(b, 512, vdd, 1, 3, est(b, 512), "carry"),
-             Segment(b, 511, vdd, 1, 3, est(b, 511), "carry"),
-             Segment(b, 512, vdd, 1, 3, est(b, 512), "carry", late9=SKEW),
-             Segment(b, 511, vdd, 1, 3, est(b, 511), "carry", late9=SKEW)]
+    carry = [Segment(b, 511, vdd, 2, 3, est(b, 511), "carry"),
+             Segment(b, 512, vdd, 2, 3, est(b, 512), "carry"),
+             Segment(b, 511, vdd, 2, 3, est(b, 511), "carry"),
+             Segment(b, 512, vdd, 2, 3, est(b, 512), "carry", late9=SKEW),
+             Segment(b, 511, vdd, 2, 3, est(b, 511), "carry", late9=SKEW)]
 
     runs = dcoruns.pack(bands + bits + supply + [carry], RATIO)
     progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle")
@@ -256,12 +261,13 @@ def main():
     fit_path.write_text(json.dumps(record, indent=1) + "\n")
     progress(f"  fit written to {fit_path}")
 
-    figures = run_model(fit_path)
-    for name in ROWS:
-        sr.figure(name, float(figures[name]))
-    for name, value in figures.items():
-        if name not in ROWS and isinstance(value, (int, float)):
-            sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
+    if not FIT_ONLY:
+        figures = run_model(fit_path)
+        for name in ROWS:
+            sr.figure(name, float(figures[name]))
+        for name, value in figures.items():
+            if name not in ROWS and isinstance(value, (int, float)):
+                sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
 
     sr.figure("fmin_mhz", fit["f_fine0_hz"][0] / 1e6)
     sr.figure("fmax_mhz", fit["f_fine1023_hz"][-1] / 1e6)

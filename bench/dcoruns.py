@@ -115,18 +115,21 @@ def layout(segments, warmup=WARMUP):
 def settle_after(previous, segment):
     """Whole cycles to drop after the step from PREVIOUS to SEGMENT.
 
-    A band step that flips three or more band bits, or bit 3 or 4 (which also
-    switch the cross-coupled pairs), is still 1 % off in its first whole cycle
-    and 0.05 % in its second; any other band step settles in one cycle, a
-    supply step likewise. A fine step of 32 LSB or more is dropped for one
-    cycle, a smaller one not at all.
+    Measured at ss_hot and tt: a band step that flips three or more band
+    bits, or bit 3 or 4 (which also switch the cross-coupled pairs), is up to
+    1 % off in its first whole cycle and 0.05 % in its second; any other band
+    step is up to 0.9 % off in its first and settled in its second, a supply
+    step likewise. A step of the whole fine range is 1 % off in its first
+    cycle and still 0.3 % in its second at the top bands; a step of 32 LSB or
+    more settles in one cycle, a smaller one needs none.
     """
     flipped = previous.band ^ segment.band
+    fine = abs(segment.fine - previous.fine)
+    if fine >= 512:
+        return 3
     if bin(flipped).count("1") >= 3 or flipped & 0b11000:
         return 2
-    if flipped or previous.vdd != segment.vdd:
-        return 1
-    if abs(segment.fine - previous.fine) >= 32:
+    if flipped or previous.vdd != segment.vdd or fine >= 32:
         return 1
     return 0
 
@@ -172,8 +175,9 @@ def pack(blocks, ratio):
     """Blocks of segments into runs, each run's frequencies within RATIO of its fastest.
 
     A block (a list of segments) stays whole in one run. Blocks of one segment
-    go first in their run, in band and fine order so each step is a band or
-    less; the settling of every segment then follows from its predecessor.
+    go first in their run, fine 0 before fine 1023 and each in band order, so
+    most steps are one band; the settling of every segment then follows from
+    its predecessor.
     """
     def fmax(block):
         return max(1 / s.period_est for s in block)
@@ -194,7 +198,7 @@ def pack(blocks, ratio):
             runs[j - 1]["blocks"] += runs.pop(j)["blocks"]
     out = []
     for r in runs:
-        single = sorted((b for b in r["blocks"] if len(b) == 1), key=lambda b: (b[0].band, b[0].fine))
+        single = sorted((b for b in r["blocks"] if len(b) == 1), key=lambda b: (b[0].fine, b[0].band))
         multi = [b for b in r["blocks"] if len(b) > 1]
         segments = [s for b in single + multi for s in b]
         for previous, segment in zip(segments[:-1], segments[1:]):

@@ -1,0 +1,194 @@
+"""Impulse sensitivity and noise of the quadrature divider"""
+import re
+import sys
+import time
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
+import jitter  # noqa: E402
+import ringnoise  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "blocks"
+T_CLK0 = 0.6e-9         # first falling edge of the drive, so the first rise of clk
+
+
+def quad_ports():
+    """The quad's port list from the netlist, wired to this bench's nets."""
+    netlist = Path(sr.env("NETLIST")).read_text(errors="replace")
+    m = re.search(r"^\s*\.subckt\s+quad\s+([^\n]*(?:\n\+[^\n]*)*)", netlist, re.M | re.I)
+    if not m:
+        sr.fail("quad: no .subckt quad among the cells")
+    ports = m.group(1).replace("\n+", " ").split()
+    ports = [p for p in ports if "=" not in p]
+    known = {"clk": "clk", "en": "en", "rst_n": "rst_n", "i": "i", "q": "q", "vdd": "vdd", "vss": "0"}
+    if any(p.lower() not in known for p in ports) or not {"clk", "en", "i", "q"} <= {p.lower() for p in ports}:
+        sr.fail(f"quad: ports {ports} are not the ones this bench drives")
+    return " ".join(known[p.lower()] for p in ports) + " "
+
+
+def raw_names(path):
+    """Vector names in the header of an ngspice raw file."""
+    names, inside = [], False
+    with open(path, "rb") as handle:
+        for line in handle:
+            text = line.decode("latin-1").strip()
+            if text.startswith("Variables:"):
+                inside = True
+                continue
+            if text.startswith(("Binary:", "Values:")):
+                break
+            if inside and text:
+                names.append(text.split()[1])
+    if not names:
+        sr.fail(f"{path}: no vectors in its header")
+    return names
+
+
+def deck(name, vdd, period, t_stop, kicks, output):
+    text = Template((DECKS / "quad_kicks.sp").read_text()).substitute(
+        title=name, header=sr.env("HEADER"), netlist=sr.env("NETLIST"), vdd=f"{vdd:g}",
+        t_clk=f"{T_CLK0:.4e}", half=f"{period / 2 - 30e-12:.4e}", period=f"{period:.6e}",
+        ports=quad_ports(), kicks=kicks, tmax=f"{period / 100:.4e}", tstop=f"{t_stop:.6e}",
+        output=output)
+    sr.run(name, text, minutes=15)
+
+
+def divider_jitter(vdd, period, settings):
+    """Period jitter of CLK_I from the divider's and its buffers' own white noise.
+
+    A short run finds the nodes that switch between the clock edge that
+    launches a rise of i and that rise; each is kicked at SETTINGS["instants"]
+    instants across its own transition, one kick in an output cycle, with
+    unkicked cycles between as the reference. The noise current into each
+    kicked node at the kick's instant comes from .noise with every node of the
+    divider held there. Two rises of i are independent, so the period
+    variance is twice the edge variance.
+    """
+    cfg = settings
+    began = time.time()
+    out_period = 4 * period
+    t_pre = T_CLK0 + cfg["warmup"] * out_period
+    deck("quad_pre", vdd, period, t_pre + out_period, "* none in this run", "write quad_pre.raw")
+    names = raw_names(Path(sr.env("DIR")) / "quad_pre.raw")
+    nodes = ["clk"] + [n for n in names if re.fullmatch(r"xq\.[\w.]+", n)] + ["i"]
+    vectors = [f"v({n})" for n in nodes]
+    deck("quad_nodes", vdd, period, t_pre + out_period, "* none in this run",
+         f"wrdata quad_nodes.dat {' '.join(vectors)}")
+    t, volts = sr.read_wrdata(Path(sr.env("DIR")) / "quad_nodes.dat", len(vectors))
+    try:
+        i_rise = edges.crossings(t, volts[-1], vdd / 2, True)
+        i_rise = i_rise[i_rise > t_pre - out_period]
+        clk_rise = edges.crossings(t, volts[0], vdd / 2, True)
+        launch = clk_rise[clk_rise < i_rise[0]][-1]
+        lag = i_rise[0] - launch
+        switching = []
+        for n, v in zip(nodes, volts):
+            c = np.concatenate([edges.crossings(t, v, vdd / 2, True), edges.crossings(t, v, vdd / 2, False)])
+            c = c[(c > launch - 0.05e-9) & (c <= i_rise[0] + 1e-13)]
+            if len(c):
+                span = np.ptp(v[(t > launch - period / 2) & (t < i_rise[0])]) / vdd
+                switching.append((n, float(c[0] - launch), span))
+    except edges.EdgeError as err:
+        sr.fail(f"quad: {err}")
+    if not switching or switching[-1][0] != "i":
+        sr.fail("quad: the rise of i was not found after its launching clock edge")
+
+    # kicks: around each switching node's crossing, one an output cycle, every third cycle left alone
+    kicks, plan, cycle = [], [], 0
+    offsets = np.linspace(-cfg["before"], cfg["after"], cfg["instants"])
+    for n, cross, _ in switching:
+        for u in offsets:
+            cycle += 1
+            if cycle % 3 == 0:
+                cycle += 1
+            at = launch + cycle * out_period + cross + u
+            if at - 5e-12 <= launch + cycle * out_period - period / 2:
+                continue
+            kicks.append((n, at, cfg["charge"]))
+            plan.append(cycle)
+    t_stop = launch + (cycle + 1) * out_period + period
+    by_node = {}
+    for n, at, q in kicks:
+        by_node.setdefault(n, []).append(jitter.kick_pulse(at, q))
+    sources = "\n".join(f"Ik{m} 0 {n} {jitter.pwl_text(p)}" for m, (n, p) in enumerate(sorted(by_node.items())))
+    deck("quad_kicks", vdd, period, t_stop, sources, f"wrdata quad_kicks.dat {' '.join(vectors)}")
+    t, volts = sr.read_wrdata(Path(sr.env("DIR")) / "quad_kicks.dat", len(vectors))
+    try:
+        rises = edges.crossings(t, volts[-1], vdd / 2, True)
+    except edges.EdgeError as err:
+        sr.fail(f"quad: {err}")
+    index = np.rint((rises - i_rise[0]) / out_period).astype(int)
+    kicked = set(plan)
+    ref = [(k, e) for k, e in zip(index, rises) if k >= 1 and k not in kicked and k <= cycle]
+    if len(ref) < 4:
+        sr.fail("quad: too few unkicked output cycles for the reference")
+    slope, icept = np.polyfit([k for k, _ in ref], [e for _, e in ref], 1)
+    scatter = float(np.std([e - (icept + slope * k) for k, e in ref]))
+    edge_of = dict(zip(index, rises))
+    samples = []
+    for (n, at, q), k in zip(kicks, plan):
+        if k not in edge_of:
+            sr.fail(f"quad: no rise of i in kicked output cycle {k}")
+        samples.append({"node": n, "t": at, "q": q, "dt": edge_of[k] - (icept + slope * k)})
+
+    # noise into each kicked node, the tap and every divider node held at the kick's instant
+    held = {f"n{m}": n for m, n in enumerate(nodes)}
+    held["drv"] = "drv"
+    tag_of = {n: tag for tag, n in held.items()}
+    points = []
+    for s in samples:
+        at = s["t"] - 6e-12
+        point = {tag: float(np.interp(at, t, volts[nodes.index(n)])) for tag, n in held.items() if n != "drv"}
+        point["drv"] = _drive(at, vdd, period)
+        points.append(point)
+    sense = [tag_of[s["node"]] for s in samples]
+    spectra = ringnoise.held_noise("quad_noise", _noise_circuit(vdd), held, points, sense,
+                                   f_start=cfg["f_fit"][0], f_stop=cfg["f_fit"][1], per_decade=2)
+
+    # edge variance: every node's integral of h^2 S / 2 over its instants
+    variance = 0.0
+    for n in {s["node"] for s in samples}:
+        mine = [(s["t"], s["dt"] / s["q"], spec) for s, spec in zip(samples, spectra) if s["node"] == n]
+        mine.sort(key=lambda m: m[0])
+        when = np.array([m[0] for m in mine])
+        h = np.array([m[1] for m in mine])
+        try:
+            white = np.array([jitter.fit_noise(*m[2])[1] for m in mine])
+        except jitter.JitterError as err:
+            sr.fail(f"quad noise at {n}: {err}")
+        integrand = h ** 2 * white / 2
+        variance += float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(when)))
+    print(f"  quad: {len(kicks)} kicks on {len(switching)} nodes, {time.time() - began:.0f} s",
+          file=sys.stderr, flush=True)
+    return {"period_rms_s": np.sqrt(2 * variance), "edge_rms_s": np.sqrt(variance), "scatter_s": scatter,
+            "lag_s": lag, "nodes": [n for n, _, _ in switching], "samples": samples}
+
+
+def _drive(at, vdd, period):
+    """The PULSE drive's level at AT (high, falling at T_CLK0 + k period in 30 ps)."""
+    x = (at - T_CLK0) % period
+    if at < T_CLK0:
+        return vdd
+    if x < 30e-12:
+        return vdd * (1 - x / 30e-12)
+    if x < period / 2:
+        return 0.0
+    if x < period / 2 + 30e-12:
+        return vdd * (x - period / 2) / 30e-12
+    return vdd
+
+
+def _noise_circuit(vdd):
+    """The tap inverter, the divider and its loads, for .noise at held nodes."""
+    lines = [f"Vdd vdd 0 {vdd:g}", f"Vddt vddt 0 {vdd:g}",
+             "XTP clk drv vddt vddt sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=6",
+             "XTN clk drv 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6",
+             "Ctap clk 0 20.1f", f"Ven en_src 0 {vdd:g}", "Ren en_src en 2k", "Cen en 0 20f",
+             f"Vrst rst_src 0 {vdd:g}", "Rrst rst_src rst_n 2k", "Crst rst_n 0 30f",
+             f"Xq {quad_ports()}quad", "Cli i 0 0.5p", "Clq q 0 0.5p"]
+    return "\n".join(lines)
