@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcoruns  # noqa: E402
 import edges  # noqa: E402
+import quadnoise  # noqa: E402
 import ringnoise  # noqa: E402
 import spicerun as sr  # noqa: E402
 from dcoruns import Segment  # noqa: E402
@@ -34,16 +35,24 @@ RATIO = 1.3             # fastest over slowest code of one run
 
 BIT_BANDS = [0, 8, 15, 23, 31]
 COUNT_SMALL = 3         # cycles measured at the fine-0 reference and bits 0-4
-COUNT_LARGE = 2         # bits 5-9
+COUNT_LARGE = 1         # bits 5-9, to 1 % of their worth
 SUPPLY_DV = -0.09
 SUPPLY_TARGETS_HZ = [290e6, 465e6, 650e6]
 F_TOP = 640e6           # the code of the 640 MHz DCO (160 MHz out)
 SKEW = 100e-12          # fine bit 9 this late at the carry
 REF_HZ = 40e6
+# Two reference edges 8 ns apart, not 25 ns, to shorten the run: a sampler's
+# settling after the rise does not depend on how long the reference was low.
+REF_SPACING = 8e-9
+CODEREG_SPACING = 10e-9
 
 # Random jitter at tt: kicks and .noise (ringnoise.ring_jitter)
 KICKS = {"kicks": 24, "repeats": 6, "charge": 2e-15, "settle": 0.4, "gap": 1.45,
          "warmup": 6, "lead": 4, "tail": 3, "f_loop": 100e3, "f_fit": (1e3, 1e9)}
+
+# The divider's share at tt: kicks on its switching nodes (quadnoise.divider_jitter)
+DIVIDER = {"warmup": 3, "instants": 7, "before": 150e-12, "after": 120e-12, "charge": 0.25e-15,
+           "keep": 0.02, "f_fit": (1e3, 1e9)}
 
 # The model's rows, read from its figures.json
 ROWS = ["lock_time_us", "period_jitter_ps", "bw_adaptive_khz", "bw_fallback_khz",
@@ -55,19 +64,27 @@ def progress(message):
 
 
 def calibrate(corner):
-    """Period at fine 0 and 1023 of the bit bands, T/10, sizing the later runs only."""
+    """Period at fine 0 and 1023 of the bit bands, T/10, sizing the later runs only.
+
+    Two runs, the upper and the lower bit bands, each at the step of its own
+    fastest code, since the range spans 5:1.
+    """
     name = corner["name"]
-    codes = [(b, f) for b in reversed(BIT_BANDS) for f in (1023, 0)]
-    slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
-    segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
-    # sizing needs 2 %, which one dropped cycle gives after any step
-    for previous, segment in zip(segments[:-1], segments[1:]):
-        segment.settle = min(1, dcoruns.settle_after(previous, segment))
-    fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
-    seconds = dcoruns.run("calibrate", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
-    table = {(s.band, s.fine): s.period for s in segments}
-    if max(1 / t for t in table.values()) > fastest:
-        sr.fail(f"the DCO runs above {fastest / 1e6:.0f} MHz, faster than the start-up prior allows")
+    table, seconds = {}, 0.0
+    for j, group in enumerate((BIT_BANDS[:1:-1], BIT_BANDS[1::-1])):
+        codes = [(b, f) for b in group for f in (1023, 0)]
+        slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
+        segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
+        # sizing needs 2 %, which one dropped cycle gives after any step
+        for previous, segment in zip(segments[:-1], segments[1:]):
+            segment.settle = min(1, dcoruns.settle_after(previous, segment))
+        fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
+        seconds += dcoruns.run(f"calibrate{j}", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
+        for s in segments:
+            if 1 / s.period > fastest:
+                sr.fail(f"the DCO runs above {fastest / 1e6:.0f} MHz at band {s.band}, "
+                        "faster than the start-up prior allows")
+            table[(s.band, s.fine)] = s.period
     return table, seconds
 
 
@@ -163,12 +180,13 @@ def tdc_settle(corner, band, fine, period):
     """Latest crossing of any TDC output bit after each of two reference edges, in s."""
     vdd = corner["vdd"]
     t_ref = 3e-9
-    t_stop = t_ref + 25e-9 + 2e-9 + 1.5e-9
+    t_stop = t_ref + REF_SPACING + 2e-9 + 1.5e-9
     q_loads = "\n".join(f"Cwq{k} q{k} 0 22f" for k in range(20))
     text = Template((DECKS / "tdc_settle.sp").read_text()).substitute(
         title="tdc_settle", header=sr.env("HEADER"), netlist=sr.env("NETLIST"), vdd=f"{vdd:g}",
-        t_ref=f"{t_ref:.3e}", t_en="0.2n", t_en_edge="0.25n",
-        codes=ringnoise.code_lines(band, fine, vdd), q_loads=q_loads, tmax=f"{period / 20:.4e}",
+        t_ref=f"{t_ref:.3e}", t_en="0.2n", t_en_edge="0.25n", ref_period=f"{REF_SPACING:.3e}",
+        ref_high=f"{REF_SPACING / 2 - 2e-9:.3e}",
+        codes=ringnoise.code_lines(band, fine, vdd), q_loads=q_loads, tmax=f"{period / 10:.4e}",
         tstop=f"{t_stop:.4e}", data="tdc_settle.dat",
         q_vectors=" ".join(f"v(q{k})" for k in range(20)))
     began = time.time()
@@ -179,11 +197,11 @@ def tdc_settle(corner, band, fine, period):
         if len(rises) != 2:
             sr.fail(f"tdc_settle: {len(rises)} reference edges, 2 planned")
         worst = 0.0
-        for r in rises:
+        for r, until in zip(rises, [rises[1], t[-1]]):
             last = None
             for q in v[1:]:
                 c = np.concatenate([edges.crossings(t, q, vdd / 2, True), edges.crossings(t, q, vdd / 2, False)])
-                c = c[(c > r) & (c < r + 10e-9)]
+                c = c[(c > r) & (c < until)]
                 if len(c):
                     last = max(c) if last is None else max(last, max(c))
             if last is None:
@@ -196,12 +214,55 @@ def tdc_settle(corner, band, fine, period):
 
 
 def codereg_skew(corner):
-    """Worst bit-to-bit arrival skew of the code register at the 511 <-> 512 carry, or None."""
+    """Worst bit-to-bit arrival skew of the fine bits at the 511 <-> 512 carry, and the
+    mean clock-to-output delay, in s; None when the code register is not among the cells."""
     netlist = Path(sr.env("NETLIST")).read_text(errors="replace")
     if not re.search(r"^\s*\.subckt\s+codereg\b", netlist, re.M | re.I):
         progress("  codereg: not among the cells; its skew enters the fit as 0")
         return None
-    sr.fail("codereg is among the cells but its deck is not written yet")
+    kit = os.environ.get("PDK_ROOT")
+    stdcells = Path(kit or "") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not kit or not stdcells.exists():
+        sr.fail(f"codereg: the kit's standard cells are not at {stdcells}")
+    vdd = corner["vdd"]
+    t_ref, spacing = 3e-9, CODEREG_SPACING
+    up, down = t_ref + spacing / 2, t_ref + 1.5 * spacing
+    low = f"0 {vdd:g} {up:.4e} {vdd:g} {up + 1e-10:.4e} 0 {down:.4e} 0 {down + 1e-10:.4e} {vdd:g}"
+    high = f"0 0 {up:.4e} 0 {up + 1e-10:.4e} {vdd:g} {down:.4e} {vdd:g} {down + 1e-10:.4e} 0"
+    drivers = []
+    for name, width, source in (("band", 5, lambda k: "vdd" if k < 4 else "0"),
+                                ("fine", 10, lambda k: "dhigh" if k == 9 else "dlow")):
+        for k in range(width):
+            drivers += [f"XL{name}{k} {source(k)} 0 0 vdd vdd {name}_d{k} sky130_fd_sc_hd__buf_2",
+                        f"Cw{name}{k} {name}_d{k} 0 20f"]
+    t_stop = t_ref + 2 * spacing + 2e-9 + 1.5e-9
+    text = Template((DECKS / "codereg_skew.sp").read_text()).substitute(
+        title="codereg_skew", header=sr.env("HEADER"), netlist=sr.env("NETLIST"), stdcells=stdcells,
+        vdd=f"{vdd:g}", t_ref=f"{t_ref:.3e}", ref_high=f"{spacing / 2 - 2e-9:.3e}",
+        ref_period=f"{spacing:.3e}", low=low, high=high, drivers="\n".join(drivers),
+        tmax="5e-12", tstop=f"{t_stop:.4e}", data="codereg_skew.dat")
+    began = time.time()
+    sr.run("codereg_skew", text, minutes=10)
+    t, v = sr.read_wrdata(Path(sr.env("DIR")) / "codereg_skew.dat", 11)
+    try:
+        rises = edges.crossings(t, v[0], vdd / 2, True)
+        if len(rises) != 3:
+            sr.fail(f"codereg_skew: {len(rises)} clock edges, 3 planned")
+        skew, delays = 0.0, []
+        for r in rises[1:]:
+            arrivals = []
+            for q in v[1:]:
+                c = np.concatenate([edges.crossings(t, q, vdd / 2, True), edges.crossings(t, q, vdd / 2, False)])
+                c = c[(c > r) & (c < r + 2e-9)]
+                if len(c) != 1:
+                    sr.fail("codereg_skew: a fine bit did not move once at the carry")
+                arrivals.append(c[0])
+            skew = max(skew, max(arrivals) - min(arrivals))
+            delays.append(float(np.mean(arrivals)) - r)
+    except edges.EdgeError as err:
+        sr.fail(f"codereg_skew: {err}")
+    progress(f"  codereg_skew: {time.time() - began:.0f} s")
+    return skew, float(np.mean(delays))
 
 
 def run_model(fit_path):
@@ -223,7 +284,8 @@ def run_model(fit_path):
         figures = json.loads(path.read_text())
     except json.JSONDecodeError as err:
         sr.fail(f"{path}: {err}")
-    missing = [r for r in ROWS if not isinstance(figures.get(r), (int, float))]
+    wanted = [r for r in ROWS if r != "period_jitter_ps" or "jitter" in json.loads(Path(fit_path).read_text())]
+    missing = [r for r in wanted if not isinstance(figures.get(r), (int, float))]
     if missing:
         sr.fail(f"{path} lacks {', '.join(missing)}")
     progress(f"  model cases: {time.time() - began:.0f} s")
@@ -240,20 +302,23 @@ def main():
     f_top = f0 + (f1 - f0) * fine / 1023
 
     settle = tdc_settle(corner, band, fine, 1 / f_top)
-    skew = codereg_skew(corner)
+    register = codereg_skew(corner)
     record = {"corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
               "made_by": f"bench/blocks.py at {corner['name']}, {time.strftime('%Y-%m-%d')}"
                          + (f", time steps / {STEP_SCALE:g}" if STEP_SCALE != 1 else "")}
     record.update(fit)
     record.update({"ref_hz": REF_HZ, "tdc_settle_ps": settle * 1e12,
-                   "codereg_skew_ps": 0.0 if skew is None else skew * 1e12})
+                   "codereg_skew_ps": 0.0 if register is None else register[0] * 1e12})
+    if register is not None:
+        record["codereg_delay_ps"] = register[1] * 1e12
     record["carry_ps_per_ps"] = fit["carry_ps_per_ps"]
 
-    ring = None
+    ring = divider = None
     if corner["name"] == "tt":
         ring = ringnoise.ring_jitter(band, fine, corner["vdd"], 1 / f_top, KICK_STEPS_PER_CYCLE, KICKS)
+        divider = quadnoise.divider_jitter(corner["vdd"], ring["period_s"], DIVIDER)
         record["jitter"] = {"dco_period_rms_ps": ring["white_rms_s"] * 1e12,
-                            "divider_rms_ps": 0.0,
+                            "divider_rms_ps": divider["period_rms_s"] * 1e12,
                             "made_by": f"bench/blocks.py at tt, {time.strftime('%Y-%m-%d')}: "
                                        "impulse sensitivity from charge kicks, device noise from .noise"}
 
@@ -264,7 +329,8 @@ def main():
     if not FIT_ONLY:
         figures = run_model(fit_path)
         for name in ROWS:
-            sr.figure(name, float(figures[name]))
+            if name in figures:
+                sr.figure(name, float(figures[name]))
         for name, value in figures.items():
             if name not in ROWS and isinstance(value, (int, float)):
                 sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
@@ -284,7 +350,9 @@ def main():
         sr.figure(f"supply_b{b}_f{f}_pct", d * 100)
     sr.figure("tdc_settle_ps", record["tdc_settle_ps"])
     sr.figure("codereg_skew_ps", record["codereg_skew_ps"])
-    sr.figure("codereg_measured", 0 if skew is None else 1, "{:.0f}")
+    sr.figure("codereg_measured", 0 if register is None else 1, "{:.0f}")
+    if register is not None:
+        sr.figure("codereg_delay_ps", record["codereg_delay_ps"])
     sr.figure("carry_ps_per_ps", fit["carry_ps_per_ps"], "{:.4f}")
     for k in ("carry_up_ps_per_ps", "carry_down_ps_per_ps", "carry_glitch_up_ps", "carry_glitch_down_ps",
               "repeat_lsb"):
@@ -297,6 +365,11 @@ def main():
         sr.figure("jitter_kick_scatter_ps", ring["scatter_s"] * 1e12, "{:.5f}")
         sr.figure("jitter_linearity_pct", ring["linearity"] * 100, "{:.2f}")
         sr.figure("jitter_f_mhz", 1e-6 / ring["period_s"], "{:.2f}")
+        sr.figure("jitter_divider_period_rms_ps", divider["period_rms_s"] * 1e12, "{:.4f}")
+        sr.figure("jitter_divider_scatter_ps", divider["scatter_s"] * 1e12, "{:.5f}")
+        sr.figure("jitter_divider_end_fraction", divider["end_fraction"], "{:.3f}")
+        for n, part in divider["parts"].items():
+            sr.figure(f"jitter_divider_{re.sub(r'[^A-Za-z0-9]', '_', n)}_ps", np.sqrt(part) * 1e12, "{:.4f}")
     sr.figure("run_time_s", time.time() - began, "{:.0f}")
 
 

@@ -19,8 +19,8 @@ D_IN = 0.3e-9           # a code change reaches the ring within this
 MARGIN = 0.04           # window over its estimated length
 BAND_STRETCH = 0.3      # the cycle across a large band step runs up to this much long (15 -> 16: 25 %)
 MIN_RUN = 6             # codes; a smaller run joins the faster run before it
-WARMUP = 2              # cycles after en before the first window, a band-table code
-WARMUP_FINE = 5         # the same where a run starts on a finer measurement
+WARMUP = 4              # cycles after en before the first window, a band-table code (ss_hot: 0.9 % off after 2)
+WARMUP_FINE = 6         # the same where a run starts on a finer measurement
 
 # Start-up windows are sized from this prior: f(band, fine) at tt in MHz and
 # each corner's speed against tt (architecture, DCO range). A corner off the

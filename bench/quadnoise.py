@@ -15,6 +15,7 @@ import spicerun as sr  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "blocks"
 T_CLK0 = 0.6e-9         # first falling edge of the drive, so the first rise of clk
+STEPS = 200             # time steps a clock cycle
 
 
 def quad_ports():
@@ -43,7 +44,10 @@ def raw_names(path):
             if text.startswith(("Binary:", "Values:")):
                 break
             if inside and text:
-                names.append(text.split()[1])
+                name = text.split()[1]
+                m = re.fullmatch(r"v\((.+)\)", name)
+                if m and "#" not in name:
+                    names.append(m.group(1))
     if not names:
         sr.fail(f"{path}: no vectors in its header")
     return names
@@ -53,21 +57,22 @@ def deck(name, vdd, period, t_stop, kicks, output):
     text = Template((DECKS / "quad_kicks.sp").read_text()).substitute(
         title=name, header=sr.env("HEADER"), netlist=sr.env("NETLIST"), vdd=f"{vdd:g}",
         t_clk=f"{T_CLK0:.4e}", half=f"{period / 2 - 30e-12:.4e}", period=f"{period:.6e}",
-        ports=quad_ports(), kicks=kicks, tmax=f"{period / 100:.4e}", tstop=f"{t_stop:.6e}",
+        ports=quad_ports(), kicks=kicks, tmax=f"{period / STEPS:.4e}", tstop=f"{t_stop:.6e}",
         output=output)
     sr.run(name, text, minutes=15)
 
 
 def divider_jitter(vdd, period, settings):
-    """Period jitter of CLK_I from the divider's and its buffers' own white noise.
+    """Period jitter of CLK_I from the divider's, its buffers' and the tap's own white noise.
 
     A short run finds the nodes that switch between the clock edge that
-    launches a rise of i and that rise; each is kicked at SETTINGS["instants"]
-    instants across its own transition, one kick in an output cycle, with
-    unkicked cycles between as the reference. The noise current into each
-    kicked node at the kick's instant comes from .noise with every node of the
-    divider held there. Two rises of i are independent, so the period
-    variance is twice the edge variance.
+    launches a rise of i and that rise, and the noise current into each at
+    its crossing; those carrying at least SETTINGS["keep"] of the largest are
+    kicked at SETTINGS["instants"] instants across their transition, one kick
+    an output cycle, every third cycle left unkicked as the reference. The
+    noise current into each kicked node at the kick's instant comes from
+    .noise with the tap and every divider node held there. Two rises of i are
+    independent, so the period variance is twice the edge variance.
     """
     cfg = settings
     began = time.time()
@@ -85,36 +90,49 @@ def divider_jitter(vdd, period, settings):
         i_rise = i_rise[i_rise > t_pre - out_period]
         clk_rise = edges.crossings(t, volts[0], vdd / 2, True)
         launch = clk_rise[clk_rise < i_rise[0]][-1]
-        lag = i_rise[0] - launch
-        switching = []
+        switching = {}
         for n, v in zip(nodes, volts):
             c = np.concatenate([edges.crossings(t, v, vdd / 2, True), edges.crossings(t, v, vdd / 2, False)])
             c = c[(c > launch - 0.05e-9) & (c <= i_rise[0] + 1e-13)]
             if len(c):
-                span = np.ptp(v[(t > launch - period / 2) & (t < i_rise[0])]) / vdd
-                switching.append((n, float(c[0] - launch), span))
-    except edges.EdgeError as err:
-        sr.fail(f"quad: {err}")
-    if not switching or switching[-1][0] != "i":
+                switching[n] = float(min(c))
+    except (edges.EdgeError, IndexError) as err:
+        sr.fail(f"quad: the launching clock edge and the rise of i were not found ({err})")
+    if "i" not in switching or "clk" not in switching:
         sr.fail("quad: the rise of i was not found after its launching clock edge")
 
-    # kicks: around each switching node's crossing, one an output cycle, every third cycle left alone
-    kicks, plan, cycle = [], [], 0
-    offsets = np.linspace(-cfg["before"], cfg["after"], cfg["instants"])
-    for n, cross, _ in switching:
-        for u in offsets:
-            cycle += 1
-            if cycle % 3 == 0:
-                cycle += 1
-            at = launch + cycle * out_period + cross + u
-            if at - 5e-12 <= launch + cycle * out_period - period / 2:
-                continue
-            kicks.append((n, at, cfg["charge"]))
-            plan.append(cycle)
+    held = {f"n{m}": n for m, n in enumerate(nodes)}
+    held["drv"] = "drv"
+    tag_of = {n: tag for tag, n in held.items()}
+
+    def bias(at, trace_t, trace_v):
+        point = {tag: float(np.interp(at, trace_t, trace_v[nodes.index(n)]))
+                 for tag, n in held.items() if n != "drv"}
+        point["drv"] = _drive(at, vdd, period)
+        return point
+
+    # screen: noise into each switching node at its own crossing
+    order = sorted(switching, key=switching.get)
+    spectra = ringnoise.held_noise("quad_screen", _noise_circuit(vdd), held,
+                                   [bias(switching[n], t, volts) for n in order], [tag_of[n] for n in order],
+                                   f_start=cfg["f_fit"][0], f_stop=cfg["f_fit"][1], per_decade=2)
+    try:
+        level = {n: jitter.fit_noise(*spec)[1] for n, spec in zip(order, spectra)}
+    except jitter.JitterError as err:
+        sr.fail(f"quad noise screen: {err}")
+    kicked_nodes = [n for n in order if level[n] >= cfg["keep"] * max(level.values())]
+
+    # kicks: one an output cycle across each kept node's transition, every third cycle left alone
+    kicks, cycle = [], 0
+    for n in kicked_nodes:
+        for u in np.linspace(-cfg["before"], cfg["after"], cfg["instants"]):
+            cycle += 1 + (cycle % 3 == 2)
+            kicks.append({"node": n, "cycle": cycle, "u": float(u), "q": cfg["charge"],
+                          "t": launch + cycle * out_period + switching[n] - launch + u})
     t_stop = launch + (cycle + 1) * out_period + period
     by_node = {}
-    for n, at, q in kicks:
-        by_node.setdefault(n, []).append(jitter.kick_pulse(at, q))
+    for k in kicks:
+        by_node.setdefault(k["node"], []).append(jitter.kick_pulse(k["t"], k["q"]))
     sources = "\n".join(f"Ik{m} 0 {n} {jitter.pwl_text(p)}" for m, (n, p) in enumerate(sorted(by_node.items())))
     deck("quad_kicks", vdd, period, t_stop, sources, f"wrdata quad_kicks.dat {' '.join(vectors)}")
     t, volts = sr.read_wrdata(Path(sr.env("DIR")) / "quad_kicks.dat", len(vectors))
@@ -123,50 +141,42 @@ def divider_jitter(vdd, period, settings):
     except edges.EdgeError as err:
         sr.fail(f"quad: {err}")
     index = np.rint((rises - i_rise[0]) / out_period).astype(int)
-    kicked = set(plan)
-    ref = [(k, e) for k, e in zip(index, rises) if k >= 1 and k not in kicked and k <= cycle]
+    kicked = {k["cycle"] for k in kicks}
+    ref = [(k, e) for k, e in zip(index, rises) if 1 <= k <= cycle and k not in kicked]
     if len(ref) < 4:
         sr.fail("quad: too few unkicked output cycles for the reference")
     slope, icept = np.polyfit([k for k, _ in ref], [e for _, e in ref], 1)
     scatter = float(np.std([e - (icept + slope * k) for k, e in ref]))
     edge_of = dict(zip(index, rises))
-    samples = []
-    for (n, at, q), k in zip(kicks, plan):
-        if k not in edge_of:
-            sr.fail(f"quad: no rise of i in kicked output cycle {k}")
-        samples.append({"node": n, "t": at, "q": q, "dt": edge_of[k] - (icept + slope * k)})
+    for k in kicks:
+        if k["cycle"] not in edge_of:
+            sr.fail(f"quad: no rise of i in kicked output cycle {k['cycle']}")
+        k["dt"] = edge_of[k["cycle"]] - (icept + slope * k["cycle"])
 
-    # noise into each kicked node, the tap and every divider node held at the kick's instant
-    held = {f"n{m}": n for m, n in enumerate(nodes)}
-    held["drv"] = "drv"
-    tag_of = {n: tag for tag, n in held.items()}
-    points = []
-    for s in samples:
-        at = s["t"] - 6e-12
-        point = {tag: float(np.interp(at, t, volts[nodes.index(n)])) for tag, n in held.items() if n != "drv"}
-        point["drv"] = _drive(at, vdd, period)
-        points.append(point)
-    sense = [tag_of[s["node"]] for s in samples]
-    spectra = ringnoise.held_noise("quad_noise", _noise_circuit(vdd), held, points, sense,
+    # noise into each kicked node at its kick's instant
+    spectra = ringnoise.held_noise("quad_noise", _noise_circuit(vdd), held,
+                                   [bias(k["t"] - 6e-12, t, volts) for k in kicks],
+                                   [tag_of[k["node"]] for k in kicks],
                                    f_start=cfg["f_fit"][0], f_stop=cfg["f_fit"][1], per_decade=2)
 
-    # edge variance: every node's integral of h^2 S / 2 over its instants
-    variance = 0.0
-    for n in {s["node"] for s in samples}:
-        mine = [(s["t"], s["dt"] / s["q"], spec) for s, spec in zip(samples, spectra) if s["node"] == n]
-        mine.sort(key=lambda m: m[0])
-        when = np.array([m[0] for m in mine])
+    # edge variance: every node's integral of h^2 S / 2 across its transition
+    variance, parts, ends = 0.0, {}, 0.0
+    for n in kicked_nodes:
+        mine = sorted((k["u"], k["dt"] / k["q"], spec) for k, spec in zip(kicks, spectra) if k["node"] == n)
+        u = np.array([m[0] for m in mine])
         h = np.array([m[1] for m in mine])
         try:
             white = np.array([jitter.fit_noise(*m[2])[1] for m in mine])
         except jitter.JitterError as err:
             sr.fail(f"quad noise at {n}: {err}")
         integrand = h ** 2 * white / 2
-        variance += float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(when)))
-    print(f"  quad: {len(kicks)} kicks on {len(switching)} nodes, {time.time() - began:.0f} s",
-          file=sys.stderr, flush=True)
+        parts[n] = float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(u)))
+        variance += parts[n]
+        ends = max(ends, integrand[0] / max(integrand), integrand[-1] / max(integrand))
+    print(f"  quad: {len(kicks)} kicks on {len(kicked_nodes)} of {len(switching)} switching nodes, "
+          f"{time.time() - began:.0f} s", file=sys.stderr, flush=True)
     return {"period_rms_s": np.sqrt(2 * variance), "edge_rms_s": np.sqrt(variance), "scatter_s": scatter,
-            "lag_s": lag, "nodes": [n for n, _, _ in switching], "samples": samples}
+            "end_fraction": ends, "nodes": kicked_nodes, "parts": parts, "kicks": kicks}
 
 
 def _drive(at, vdd, period):

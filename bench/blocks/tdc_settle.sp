@@ -4,8 +4,8 @@
 
 Vdd vdd 0 ${vdd}
 
-* reference: a 40 MHz CMOS input with 2 ns edges, 50 ohm source, through the reference buffer
-Vref ref_src 0 PULSE(0 ${vdd} ${t_ref} 2n 2n 10.5n 25n)
+* reference: a CMOS input with 2 ns edges, 50 ohm source, through the reference buffer
+Vref ref_src 0 PULSE(0 ${vdd} ${t_ref} 2n 2n ${ref_high} ${ref_period})
 Rref ref_src ref_in 50
 Cwref_in ref_in 0 4f
 Xref ref_in ref_clk vdd 0 refbuf
