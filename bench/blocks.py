@@ -312,6 +312,7 @@ def main():
     if register is not None:
         record["codereg_delay_ps"] = register[1] * 1e12
     record["carry_ps_per_ps"] = fit["carry_ps_per_ps"]
+    record["carry_glitch_ps"] = [review["carry_glitch_up_ps"], review["carry_glitch_down_ps"]]
 
     ring = divider = None
     if corner["name"] == "tt":
