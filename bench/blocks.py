@@ -47,12 +47,12 @@ REF_SPACING = 8e-9
 CODEREG_SPACING = 10e-9
 
 # Random jitter at tt: kicks and .noise (ringnoise.ring_jitter)
-KICKS = {"kicks": 24, "repeats": 6, "charge": 2e-15, "settle": 0.4, "gap": 1.45,
+KICKS = {"kicks": 20, "repeats": 4, "charge": 2e-15, "settle": 0.4, "gap": 1.45,
          "warmup": 6, "lead": 4, "tail": 3, "f_loop": 100e3, "f_fit": (1e3, 1e9)}
 
 # The divider's share at tt: kicks on its switching nodes (quadnoise.divider_jitter)
-DIVIDER = {"warmup": 3, "instants": 7, "before": 150e-12, "after": 120e-12, "charge": 0.25e-15,
-           "keep": 0.02, "f_fit": (1e3, 1e9)}
+DIVIDER = {"warmup": 3, "instants": 6, "before": 150e-12, "after": 120e-12, "charge": 0.25e-15,
+           "keep": 0.02, "f_fit": (1e3, 1e9), "steps": 200 * STEP_SCALE}
 
 # The model's rows, read from its figures.json
 ROWS = ["lock_time_us", "period_jitter_ps", "bw_adaptive_khz", "bw_fallback_khz",

@@ -15,7 +15,6 @@ import spicerun as sr  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "blocks"
 T_CLK0 = 0.6e-9         # first falling edge of the drive, so the first rise of clk
-STEPS = 200             # time steps a clock cycle
 
 
 def quad_ports():
@@ -53,11 +52,11 @@ def raw_names(path):
     return names
 
 
-def deck(name, vdd, period, t_stop, kicks, output):
+def deck(name, vdd, period, t_stop, kicks, output, steps):
     text = Template((DECKS / "quad_kicks.sp").read_text()).substitute(
         title=name, header=sr.env("HEADER"), netlist=sr.env("NETLIST"), vdd=f"{vdd:g}",
         t_clk=f"{T_CLK0:.4e}", half=f"{period / 2 - 30e-12:.4e}", period=f"{period:.6e}",
-        ports=quad_ports(), kicks=kicks, tmax=f"{period / STEPS:.4e}", tstop=f"{t_stop:.6e}",
+        ports=quad_ports(), kicks=kicks, tmax=f"{period / steps:.4e}", tstop=f"{t_stop:.6e}",
         output=output)
     sr.run(name, text, minutes=15)
 
@@ -78,12 +77,12 @@ def divider_jitter(vdd, period, settings):
     began = time.time()
     out_period = 4 * period
     t_pre = T_CLK0 + cfg["warmup"] * out_period
-    deck("quad_pre", vdd, period, t_pre + out_period, "* none in this run", "write quad_pre.raw")
+    deck("quad_pre", vdd, period, t_pre + out_period, "* none in this run", "write quad_pre.raw", cfg["steps"])
     names = raw_names(Path(sr.env("DIR")) / "quad_pre.raw")
     nodes = ["clk"] + [n for n in names if re.fullmatch(r"xq\.[\w.]+", n)] + ["i"]
     vectors = [f"v({n})" for n in nodes]
     deck("quad_nodes", vdd, period, t_pre + out_period, "* none in this run",
-         f"wrdata quad_nodes.dat {' '.join(vectors)}")
+         f"wrdata quad_nodes.dat {' '.join(vectors)}", cfg["steps"])
     t, volts = sr.read_wrdata(Path(sr.env("DIR")) / "quad_nodes.dat", len(vectors))
     try:
         i_rise = edges.crossings(t, volts[-1], vdd / 2, True)
@@ -134,7 +133,7 @@ def divider_jitter(vdd, period, settings):
     for k in kicks:
         by_node.setdefault(k["node"], []).append(jitter.kick_pulse(k["t"], k["q"]))
     sources = "\n".join(f"Ik{m} 0 {n} {jitter.pwl_text(p)}" for m, (n, p) in enumerate(sorted(by_node.items())))
-    deck("quad_kicks", vdd, period, t_stop, sources, f"wrdata quad_kicks.dat {' '.join(vectors)}")
+    deck("quad_kicks", vdd, period, t_stop, sources, f"wrdata quad_kicks.dat {' '.join(vectors)}", cfg["steps"])
     t, volts = sr.read_wrdata(Path(sr.env("DIR")) / "quad_kicks.dat", len(vectors))
     try:
         rises = edges.crossings(t, volts[-1], vdd / 2, True)

@@ -95,14 +95,14 @@ PLAN_OFFSET = {"a0": 0, "a1": 5, "a2": 2, "a3": 7, "b0": 4, "b1": 1, "b2": 6, "b
 
 
 def kick_plan(t_first, period, count, repeats, charge, gap):
-    """Kicks [(node, t, charge)] at COUNT spread phases, every node in turn.
+    """Kicks [(node, t, charge)] at COUNT phases spread evenly in a0's frame, every node in turn.
 
     Each kick comes at least GAP cycles after the one before, the next phase
     taken greedily as the one that can come soonest. REPEATS of them, spread
     over the list, are followed at once by a kick of twice the charge at the
     same node and phase, the linearity check.
     """
-    pending = [(RING[m % 8], (m + 0.5) / count) for m in range(count)]
+    pending = [(RING[m % 8], ((m + 0.5) / count + PLAN_OFFSET[RING[m % 8]] / 8) % 1.0) for m in range(count)]
     stride = count // repeats + 1 if repeats else 0
     doubled = {pending[(m * stride) % count] for m in range(repeats)}
     kicks, last = [], None

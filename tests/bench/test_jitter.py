@@ -113,6 +113,21 @@ class Shifts(unittest.TestCase):
 
 
 class Kicks(unittest.TestCase):
+    def test_plan_covers_the_cycle_evenly_in_a0s_frame(self):
+        import ringnoise
+        plan = ringnoise.kick_plan(0.0, 1.0, 20, 4, 1e-15, 1.45)
+        base = [(n, t) for n, t, q in plan if q == 1e-15]
+        turned = np.sort([(t % 1 - ringnoise.PLAN_OFFSET[n] / 8) % 1 for n, t in base])
+        self.assertTrue(np.allclose(np.diff(turned), 1 / 20))
+        times = [t for _, t, _ in plan]
+        self.assertGreaterEqual(min(np.diff(times)), 1.45 - 1e-9)
+        doubled = [j for j, (_, _, q) in enumerate(plan) if q == 2e-15]
+        self.assertEqual(len(doubled), 4)
+        for j in doubled:
+            self.assertEqual(plan[j][0], plan[j - 1][0])
+            self.assertAlmostEqual(plan[j][1] % 1, plan[j - 1][1] % 1, places=9)
+
+
     def test_pulse_area_is_the_charge(self):
         pts = np.array(jitter.kick_pulse(1e-9, 2e-15))
         self.assertAlmostEqual(np.trapezoid(pts[:, 1], pts[:, 0]) / 2e-15, 1.0, places=9)
