@@ -35,7 +35,7 @@ RATIO = 1.3             # fastest over slowest code of one run
 
 BIT_BANDS = [0, 8, 15, 23, 31]
 COUNT_SMALL = 3         # cycles measured at the fine-0 reference and bits 0-4
-COUNT_LARGE = 1         # bits 5-9, to 1 % of their worth
+COUNT_LARGE = 2         # bits 5-9
 SUPPLY_DV = -0.09
 SUPPLY_TARGETS_HZ = [290e6, 465e6, 650e6]
 F_TOP = 640e6           # the code of the 640 MHz DCO (160 MHz out)
@@ -44,7 +44,7 @@ REF_HZ = 40e6
 # Two reference edges 8 ns apart, not 25 ns, to shorten the run: a sampler's
 # settling after the rise does not depend on how long the reference was low.
 REF_SPACING = 8e-9
-CODEREG_SPACING = 10e-9
+CODEREG_SPACING = 6e-9
 
 # Random jitter at tt: kicks and .noise (ringnoise.ring_jitter)
 KICKS = {"kicks": 20, "repeats": 4, "charge": 2e-15, "settle": 0.4, "gap": 1.45,
@@ -186,7 +186,7 @@ def tdc_settle(corner, band, fine, period):
         title="tdc_settle", header=sr.env("HEADER"), netlist=sr.env("NETLIST"), vdd=f"{vdd:g}",
         t_ref=f"{t_ref:.3e}", t_en="0.2n", t_en_edge="0.25n", ref_period=f"{REF_SPACING:.3e}",
         ref_high=f"{REF_SPACING / 2 - 2e-9:.3e}",
-        codes=ringnoise.code_lines(band, fine, vdd), q_loads=q_loads, tmax=f"{period / 10:.4e}",
+        codes=ringnoise.code_lines(band, fine, vdd), q_loads=q_loads, tmax=f"{period / (10 * STEP_SCALE):.4e}",
         tstop=f"{t_stop:.4e}", data="tdc_settle.dat",
         q_vectors=" ".join(f"v(q{k})" for k in range(20)))
     began = time.time()
@@ -240,7 +240,7 @@ def codereg_skew(corner):
         title="codereg_skew", header=sr.env("HEADER"), netlist=sr.env("NETLIST"), stdcells=stdcells,
         vdd=f"{vdd:g}", t_ref=f"{t_ref:.3e}", ref_high=f"{spacing / 2 - 2e-9:.3e}",
         ref_period=f"{spacing:.3e}", low=low, high=high, drivers="\n".join(drivers),
-        tmax="5e-12", tstop=f"{t_stop:.4e}", data="codereg_skew.dat")
+        tmax=f"{20e-12 / STEP_SCALE:.4e}", tstop=f"{t_stop:.4e}", data="codereg_skew.dat")
     began = time.time()
     sr.run("codereg_skew", text, minutes=10)
     t, v = sr.read_wrdata(Path(sr.env("DIR")) / "codereg_skew.dat", 11)

@@ -3,18 +3,20 @@ import json
 import sys
 
 # Resolution of each fitted figure: how far it may move when the time step is
-# halved. Frequencies: a tenth of the smallest band step (2.3 % at the top band).
-# Bit worths: a tenth of an LSB (the fine DNL the loop sees) or 1 % of the worth
-# (the gain calibration resolves 3 %). Supply sensitivity: 2 % of its 9-12 %.
-# Carry term: 4 % of 0.126 ps a ps. Settling: 10 ps of a 12.5 ns margin.
-# Jitter parts: 5 % of the part.
-F_REL = 0.002
-BIT_LSB = 0.1
-BIT_REL = 0.01
+# halved, set by what the model's rows need of it. Frequencies: 0.5 %, a fifth
+# of the smallest band step, so the band the loop locks in is kept. Bit worths:
+# 0.3 LSB or 2 % of the worth, whichever is larger; the gain calibration
+# resolves 3 %, and 0.3 LSB moves the dither part of the period jitter (0.15 ps
+# at tt) by under a third. Supply sensitivity: 0.002 of its 0.10-0.12. Carry
+# term: 0.005 ps a ps of 0.13. TDC settling: 100 ps of the 12.5 ns it must fit
+# in. Register skew: 2 ps, 0.3 ps of carry shift. Jitter parts: 5 % of the part.
+F_REL = 0.005
+BIT_LSB = 0.3
+BIT_REL = 0.02
 SUPPLY_ABS = 0.002
 CARRY_ABS = 0.005
-SETTLE_PS = 10.0
-SKEW_PS = 1.0
+SETTLE_PS = 100.0
+SKEW_PS = 2.0
 JITTER_REL = 0.05
 
 

@@ -15,12 +15,15 @@ def main(corners):
     OUT.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         print(f"make_fits: blocks at {corner}", file=sys.stderr, flush=True)
+        # signoff sim reports the model's rows as missing, since the bench stops at the fit
         env = dict(os.environ, BLOCKS_FIT_ONLY="1")
-        done = subprocess.run(["signoff", "sim", "signoff/troughtrack.toml", "blocks", "--corner", corner],
-                              cwd=ROOT, env=env)
+        subprocess.run(["signoff", "sim", "signoff/troughtrack.toml", "blocks", "--corner", corner],
+                       cwd=ROOT, env=env)
         made = RUNS / corner / "fit.json"
-        if done.returncode != 0 or not made.exists():
-            print(f"make_fits: the blocks bench at {corner} failed or wrote no fit", file=sys.stderr)
+        log = RUNS / corner / "command.log"
+        text = log.read_text(errors="replace") if log.exists() else "bench failed: no command.log"
+        if "bench failed" in text or not made.exists():
+            print(f"make_fits: the blocks bench at {corner} failed or wrote no fit; see {log}", file=sys.stderr)
             return 1
         fit = json.loads(made.read_text())
         fit["made_by"] = f"make fits (bench/make_fits.py): {fit['made_by']}"

@@ -171,11 +171,11 @@ def divider_jitter(vdd, period, settings):
         integrand = h ** 2 * white / 2
         parts[n] = float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(u)))
         variance += parts[n]
-        ends = max(ends, integrand[0] / max(integrand), integrand[-1] / max(integrand))
+        ends += (integrand[0] * (u[1] - u[0]) + integrand[-1] * (u[-1] - u[-2])) / 2
     print(f"  quad: {len(kicks)} kicks on {len(kicked_nodes)} of {len(switching)} switching nodes, "
           f"{time.time() - began:.0f} s", file=sys.stderr, flush=True)
     return {"period_rms_s": np.sqrt(2 * variance), "edge_rms_s": np.sqrt(variance), "scatter_s": scatter,
-            "end_fraction": ends, "nodes": kicked_nodes, "parts": parts, "kicks": kicks}
+            "end_fraction": ends / variance, "nodes": kicked_nodes, "parts": parts, "kicks": kicks}
 
 
 def _drive(at, vdd, period):
