@@ -135,7 +135,10 @@ def measure_dco(corner):
              Segment(b, 512, vdd, 2, 3, est(b, 512), "carry", late9=SKEW),
              Segment(b, 511, vdd, 2, 3, est(b, 511), "carry", late9=SKEW)]
 
-    runs = dcoruns.pack(bands + bits + supply + [carry], RATIO)
+    # the top code itself, so the kicks can be timed to its own period
+    top_segment = Segment(top[0], top[1], vdd, 0, COUNT_SMALL, est(*top), "top")
+
+    runs = dcoruns.pack(bands + bits + supply + [carry, [top_segment]], RATIO)
     progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle")
     for j, segments in enumerate(runs):
         seconds += dcoruns.run(f"dco{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
@@ -172,7 +175,8 @@ def measure_dco(corner):
     review["carry_glitch_down_ps"] = down0 * 1e12
     review["carry_band"] = b
     fit["carry_ps_per_ps"] = max(abs(review["carry_up_ps_per_ps"]), abs(review["carry_down_ps_per_ps"]))
-    review["top_code"] = nearest_code(fit["f_fine0_hz"], fit["f_fine1023_hz"], F_TOP)
+    review["top_code"] = top
+    review["top_period"] = top_segment.period
     return fit, review, seconds
 
 
@@ -298,8 +302,7 @@ def main():
     progress(f"blocks at {corner['name']}: {corner['vdd']} V, {corner['temp']} C")
     fit, review, _ = measure_dco(corner)
     band, fine = review["top_code"]
-    f0, f1 = fit["f_fine0_hz"][band], fit["f_fine1023_hz"][band]
-    f_top = f0 + (f1 - f0) * fine / 1023
+    f_top = 1 / review["top_period"]
 
     settle = tdc_settle(corner, band, fine, 1 / f_top)
     register = codereg_skew(corner)
@@ -343,6 +346,7 @@ def main():
     lsb = [(h1 - h0) / 1023 for h0, h1 in zip(fit["f_fine0_hz"], fit["f_fine1023_hz"])]
     sr.figure("top_band", band, "{:.0f}")
     sr.figure("top_fine", fine, "{:.0f}")
+    sr.figure("f_top_mhz", f_top / 1e6)
     sr.figure("lsb_khz_top", lsb[band] / 1e3)
     for b, worths in zip(fit["bit_bands"], fit["bit_hz"]):
         for k, w in enumerate(worths):
