@@ -1,6 +1,4 @@
-"""loop_filter: the integral and proportional terms in their mantissa-and-shift form,
-the clamps, the delta-sigma dither and the open-loop preload, each against a value
-worked out by hand."""
+"""Tests of the loop filter."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -15,8 +13,11 @@ async def setup(dut, center=512, ki=KI_3, kp=0, upper=1023):
     dut.update_i.value = 0
     dut.center_i.value = center
     dut.error_i.value = 0
-    dut.ki_i.value = ki
-    dut.kp_i.value = kp
+    dut.slow_gear_i.value = 0
+    dut.ki_fast_i.value = ki
+    dut.kp_fast_i.value = kp
+    dut.ki_slow_i.value = 0
+    dut.kp_slow_i.value = 0
     dut.upper_i.value = upper
     cocotb.start_soon(Clock(dut.clk_i, 25, units="ns").start())
     await Timer(30, "ns")
@@ -30,7 +31,7 @@ async def setup(dut, center=512, ki=KI_3, kp=0, upper=1023):
 async def step(dut, error):
     """Apply e for one cycle; returns (fine code out during the cycle, integrator after)."""
     await FallingEdge(dut.clk_i)
-    dut.error_i.value = error & 0x7F
+    dut.error_i.value = error & 0x1F
     await Timer(1, "ns")
     fine = int(dut.fine_o.value)
     await RisingEdge(dut.clk_i)
@@ -40,12 +41,15 @@ async def step(dut, error):
 
 @cocotb.test()
 async def integral_steps(dut):
-    """Ki = 3.0: e = +2 moves I and the code by +6, e = -3 by -9; a held cycle moves nothing."""
+    """Ki = 3.0: e = +2 moves I and the code by +6, e = -3 by -9, the limits -8 and
+    +7 by -24 and +21; a held cycle moves nothing."""
     await setup(dut)
     assert await step(dut, 2) == (518, 518)
     assert await step(dut, -3) == (509, 509)
+    assert await step(dut, -8) == (485, 485)
+    assert await step(dut, 7) == (506, 506)
     dut.update_i.value = 0
-    assert await step(dut, 20) == (509, 509)
+    assert await step(dut, 6) == (506, 506)
 
 
 @cocotb.test()
@@ -67,28 +71,34 @@ async def shift_and_mantissa(dut):
     moves I by 16 and by 4."""
     await setup(dut, ki=0x71)
     assert (await step(dut, 4))[1] == 528
-    dut.ki_i.value = 0x28
+    dut.ki_fast_i.value = 0x28
+    await step(dut, 0)
     assert (await step(dut, 4))[1] == 532
 
 
 @cocotb.test()
 async def proportional_term(dut):
-    """Kp = 3.0 with Ki = 0: the code moves by Kp e in the cycle of e and returns; the
-    integrator stays. Kp = 0.25 with e = +1 adds nothing (rounded down) and with e = -1
-    subtracts one code."""
+    """Kp = 3 with Ki = 0: the code moves by Kp e in the cycle of e and returns; the
+    integrator stays. Kp is taken in whole LSB per eighth: 0.25 adds nothing either
+    way, and 20 (m 10, s 6) is held at 7."""
     await setup(dut, ki=0, kp=KI_3)
     assert await step(dut, 5) == (527, 512)
     assert await step(dut, 0) == (512, 512)
     assert await step(dut, -5) == (497, 512)
-    dut.kp_i.value = 0x08
+    dut.kp_fast_i.value = 0x08
+    await step(dut, 0)
     assert await step(dut, 1) == (512, 512)
-    assert await step(dut, -1) == (511, 512)
+    assert await step(dut, -1) == (512, 512)
+    dut.kp_fast_i.value = 0x6A
+    await step(dut, 0)
+    assert await step(dut, 2) == (526, 512)
+    assert await step(dut, -8) == (456, 512)
 
 
 @cocotb.test()
 async def upper_limit(dut):
-    """With the limit at 515 the integrator stops there, the limit is flagged, and the
-    proportional term is dropped while it holds; below the limit nothing is flagged."""
+    """With the limit at 515 the integrator stops there and the limit is flagged; the
+    proportional term still adds on top; below the limit nothing is flagged."""
     await setup(dut, kp=KI_3, upper=515)
     await FallingEdge(dut.clk_i)
     dut.error_i.value = 1
@@ -98,10 +108,10 @@ async def upper_limit(dut):
     await Timer(1, "ns")
     assert int(dut.integ_o.value) == 515
     await FallingEdge(dut.clk_i)
-    dut.error_i.value = 10
+    dut.error_i.value = 7
     await Timer(1, "ns")
     assert int(dut.limit_o.value) == 1
-    assert int(dut.fine_o.value) == 515
+    assert int(dut.fine_o.value) == 515 + 21
     await RisingEdge(dut.clk_i)
     await Timer(1, "ns")
     assert int(dut.integ_o.value) == 515
@@ -113,7 +123,7 @@ async def range_ends(dut):
     """At the bottom the integrator stops at 0 and at the top at 1023, both flagged as
     saturation; the proportional term cannot carry the code past either end."""
     await setup(dut, center=5, kp=KI_3)
-    assert await step(dut, -20) == (0, 0)
+    assert await step(dut, -8) == (0, 0)
     assert int(dut.sat_o.value) == 1
     assert await step(dut, 0) == (0, 0)
     assert int(dut.sat_o.value) == 0
@@ -124,6 +134,19 @@ async def range_ends(dut):
     fine, integ = await step(dut, 3)
     assert (fine, integ) == (1023, 1023), (fine, integ)
     assert int(dut.sat_o.value) == 1
+
+
+@cocotb.test()
+async def gear_select(dut):
+    """The gear's gains are taken one edge after the select changes: Ki 3.0 in the
+    1 MHz gear, 13/32 in the 100 kHz gear."""
+    await setup(dut)
+    dut.ki_slow_i.value = KI_SLOW
+    assert (await step(dut, 8))[1] == 536
+    dut.slow_gear_i.value = 1
+    await step(dut, 0)
+    await step(dut, 8)
+    assert int(dut.integ_q.value) == 536 * 32 + 8 * 13
 
 
 @cocotb.test()

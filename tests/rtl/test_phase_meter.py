@@ -1,5 +1,4 @@
-"""phase_meter: falling-edge capture, dPhi and the error e = 8 N_eff - dPhi with its
-wrap, fraction carry and limits."""
+"""Tests of the phase meter."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -26,7 +25,7 @@ async def run(dut, advances, phase=0.3):
         await Timer(500, "ps")
         if int(dut.valid_o.value):
             e = int(dut.error_o.value)
-            results.append((int(dut.dphi_o.value), e - 128 if e & 64 else e))
+            results.append((int(dut.dphi_o.value), e - 32 if e & 16 else e))
         phase += advance
         dut.tdc_q_i.value = sample(phase)
     assert len(results) >= len(advances), results
@@ -53,11 +52,11 @@ async def counter_wrap(dut):
 
 @cocotb.test()
 async def error_limits(dut):
-    """e is limited to -32 and +31 eighths: 30 cycles at N = 16 give -32, 4 cycles +31,
-    and 12.0 cycles exactly +32, which is limited to +31."""
+    """e is limited to -8 and +7 eighths: 30 cycles at N = 16 give -8, 4 cycles +7,
+    15.0 cycles exactly +8, which is limited to +7, 17.0 exactly -8, and 15.125 +7."""
     await setup(dut)
-    got = await run(dut, [16.0] * 3 + [30.0, 4.0, 12.0, 12.125])
-    assert got[-4:] == [(240, -32), (32, 31), (96, 31), (97, 31)], got
+    got = await run(dut, [16.0] * 3 + [30.0, 4.0, 15.0, 17.0, 15.125, 16.875])
+    assert got[-6:] == [(240, -8), (32, 7), (120, 7), (136, -8), (121, 7), (135, -7)], got
 
 
 @cocotb.test()
