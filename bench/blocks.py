@@ -75,7 +75,7 @@ def calibrate(corner):
         codes = [(b, f) for b in group for f in (1023, 0)]
         slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
         segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
-        # sizing needs 2 %, which one dropped cycle gives after any step
+        # drop one cycle after any step: sizing needs 2 %
         for previous, segment in zip(segments[:-1], segments[1:]):
             segment.settle = min(1, dcoruns.settle_after(previous, segment))
         fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
@@ -109,7 +109,7 @@ def measure_dco(corner):
     f0_est = [1 / est(b, 0) for b in range(32)]
     f1_est = [1 / est(b, 1023) for b in range(32)]
 
-    # fine 0 of the bit bands comes from their own blocks
+    # take fine 0 of the bit bands from their own blocks
     bands = [[Segment(b, f, vdd, 0, 1, est(b, f), "band")]
              for b in range(32) for f in (0, 1023) if not (f == 0 and b in BIT_BANDS)]
     bits = []
@@ -127,7 +127,7 @@ def measure_dco(corner):
         b, f = nearest_code(f0_est, f1_est, f_target)
         supply.append([Segment(b, f, vdd, 0, 2, est(b, f), "supply"),
                        Segment(b, f, vdd + SUPPLY_DV, 0, 2, est(b, f) * 1.15, "supply")])
-    # the major carry at the top code's band, without and with fine bit 9 late
+    # step the major carry at the top code's band, without and with fine bit 9 late
     b = top[0]
     carry = [Segment(b, 511, vdd, 2, 3, est(b, 511), "carry"),
              Segment(b, 512, vdd, 2, 3, est(b, 512), "carry"),
@@ -135,7 +135,7 @@ def measure_dco(corner):
              Segment(b, 512, vdd, 2, 3, est(b, 512), "carry", late9=SKEW),
              Segment(b, 511, vdd, 2, 3, est(b, 511), "carry", late9=SKEW)]
 
-    # the top code itself, so the kicks can be timed to its own period
+    # measure the top code itself, so the kicks can be timed to its own period
     top_segment = Segment(top[0], top[1], vdd, 0, COUNT_SMALL, est(*top), "top")
 
     runs = dcoruns.pack(bands + bits + supply + [carry, [top_segment]], RATIO)

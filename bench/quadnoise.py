@@ -110,7 +110,7 @@ def divider_jitter(vdd, period, settings):
         point["drv"] = _drive(at, vdd, period)
         return point
 
-    # screen: noise into each switching node at its own crossing
+    # screen the switching nodes by their noise at their own crossing
     order = sorted(switching, key=switching.get)
     spectra = ringnoise.held_noise("quad_screen", _noise_circuit(vdd), held,
                                    [bias(switching[n], t, volts) for n in order], [tag_of[n] for n in order],
@@ -121,7 +121,7 @@ def divider_jitter(vdd, period, settings):
         sr.fail(f"quad noise screen: {err}")
     kicked_nodes = [n for n in order if level[n] >= cfg["keep"] * max(level.values())]
 
-    # kicks: one an output cycle across each kept node's transition, every third cycle left alone
+    # kick each kept node across its transition, one kick an output cycle, every third cycle left alone
     kicks, cycle = [], 0
     for n in kicked_nodes:
         for u in np.linspace(-cfg["before"], cfg["after"], cfg["instants"]):
@@ -152,13 +152,13 @@ def divider_jitter(vdd, period, settings):
             sr.fail(f"quad: no rise of i in kicked output cycle {k['cycle']}")
         k["dt"] = edge_of[k["cycle"]] - (icept + slope * k["cycle"])
 
-    # noise into each kicked node at its kick's instant
+    # read the noise into each kicked node at its kick's instant
     spectra = ringnoise.held_noise("quad_noise", _noise_circuit(vdd), held,
                                    [bias(k["t"] - 6e-12, t, volts) for k in kicks],
                                    [tag_of[k["node"]] for k in kicks],
                                    f_start=cfg["f_fit"][0], f_stop=cfg["f_fit"][1], per_decade=2)
 
-    # edge variance: every node's integral of h^2 S / 2 across its transition
+    # sum every node's integral of h^2 S / 2 across its transition
     variance, parts, ends = 0.0, {}, 0.0
     for n in kicked_nodes:
         mine = sorted((k["u"], k["dt"] / k["q"], spec) for k, spec in zip(kicks, spectra) if k["node"] == n)

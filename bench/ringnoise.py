@@ -207,7 +207,7 @@ def ring_jitter(band, fine, vdd, period_est, steps, settings):
     except (edges.EdgeError, jitter.JitterError) as err:
         sr.fail(f"kicks: {err}")
 
-    # ring phase at each kick, and in a0's frame
+    # place each kick on the ring's phase, and in a0's frame
     samples = []
     for (node, tk, q), dt in zip(plan, shifts):
         before = a0_rises[a0_rises < tk]
@@ -217,7 +217,7 @@ def ring_jitter(band, fine, vdd, period_est, steps, settings):
                         "x": x, "xr": (x - offsets[k] / 8) % 1.0})
     base = [s for s in samples if s["q"] == cfg["charge"]]
 
-    # linearity: the repeated kicks at twice the charge
+    # check linearity on the kicks repeated at twice the charge
     worst, pairs = 0.0, []
     for first, second in zip(samples[:-1], samples[1:]):
         if second["q"] == 2 * first["q"]:
@@ -227,7 +227,7 @@ def ring_jitter(band, fine, vdd, period_est, steps, settings):
     if len(pairs) != cfg["repeats"]:
         sr.fail(f"kicks: {len(pairs)} linearity pairs found, {cfg['repeats']} planned")
 
-    # noise current at each kick's bias point, into the kicked node
+    # read the noise current into the kicked node at each kick's bias point
     points = []
     for s in base:
         at = s["t"] - 6e-12
