@@ -25,6 +25,9 @@ def main(corners):
         if "bench failed" in text or not made.exists():
             print(f"make_fits: the blocks bench at {corner} failed or wrote no fit; see {log}", file=sys.stderr)
             return 1
+        keep = ROOT / "build" / "fits"
+        keep.mkdir(parents=True, exist_ok=True)
+        (keep / f"{corner}.log").write_text(text)
         fit = json.loads(made.read_text())
         fit["made_by"] = f"make fits (bench/make_fits.py): {fit['made_by']}"
         (OUT / f"{corner}.json").write_text(json.dumps(fit, indent=1) + "\n")
