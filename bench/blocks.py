@@ -75,9 +75,9 @@ def calibrate(corner):
         codes = [(b, f) for b in group for f in (1023, 0)]
         slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
         segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
-        # drop one cycle after any step: sizing needs 2 %
+        # drop the cycles a step needs to settle
         for previous, segment in zip(segments[:-1], segments[1:]):
-            segment.settle = min(1, dcoruns.settle_after(previous, segment))
+            segment.settle = dcoruns.settle_after(previous, segment)
         fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
         seconds += dcoruns.run(f"calibrate{j}", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
         for s in segments:
@@ -138,16 +138,20 @@ def measure_dco(corner):
     # measure the top code itself, so the kicks can be timed to its own period
     top_segment = Segment(top[0], top[1], vdd, 0, COUNT_SMALL, est(*top), "top")
 
+    review = {}
     runs = dcoruns.pack(bands + bits + supply + [carry, [top_segment]], RATIO)
     progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle")
     for j, segments in enumerate(runs):
         seconds += dcoruns.run(f"dco{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
     with open(Path(sr.env("DIR")) / "dco_segments.txt", "w") as out:
-        out.write("run band fine vdd settle count tag f_hz scatter_ps\n")
+        out.write("run band fine vdd settle count tag f_hz scatter_ps last_dropped_pct\n")
         for j, segments in enumerate(runs):
             for s in segments:
                 out.write(f"{j} {s.band} {s.fine} {s.vdd:g} {s.settle} {s.count} {s.tag} "
-                          f"{1 / s.period:.6e} {s.scatter * 1e12:.4f}\n")
+                          f"{1 / s.period:.6e} {s.scatter * 1e12:.4f} {s.last_dropped * 100:.4f}\n")
+    # the last cycle dropped after the large steps shows that they had settled
+    dropped = [abs(s.last_dropped) for segments in runs for s in segments if s.settle >= 2]
+    review["settle_last_dropped_pct"] = 100 * max(dropped)
 
     f_of = {(s.band, s.fine): 1 / s.period for blk in bands for s in blk}
     for blk in bits:
@@ -155,7 +159,6 @@ def measure_dco(corner):
     fit = {"f_fine0_hz": [f_of[(b, 0)] for b in range(32)],
            "f_fine1023_hz": [f_of[(b, 1023)] for b in range(32)],
            "bit_bands": BIT_BANDS, "bit_hz": []}
-    review = {}
     for b, block in zip(BIT_BANDS, bits):
         f0 = 1 / block[0].period
         fit["bit_hz"].append([1 / s.period - f0 for s in block[1:11]])
@@ -360,7 +363,7 @@ def main():
         sr.figure("codereg_delay_ps", record["codereg_delay_ps"])
     sr.figure("carry_ps_per_ps", fit["carry_ps_per_ps"], "{:.4f}")
     for k in ("carry_up_ps_per_ps", "carry_down_ps_per_ps", "carry_glitch_up_ps", "carry_glitch_down_ps",
-              "repeat_lsb"):
+              "repeat_lsb", "settle_last_dropped_pct"):
         sr.figure(k, review[k], "{:.4f}")
     if ring is not None:
         sr.figure("jitter_dco_period_rms_ps", ring["white_rms_s"] * 1e12, "{:.4f}")

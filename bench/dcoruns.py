@@ -45,6 +45,7 @@ class Segment:
     used: object = None
     t_change: float = 0.0
     scatter: float = float("nan")
+    last_dropped: float = float("nan")
 
 
 def prior_hz(band, fine, corner_name):
@@ -115,19 +116,22 @@ def layout(segments, warmup=WARMUP):
 def settle_after(previous, segment):
     """Whole cycles to drop after the step from PREVIOUS to SEGMENT.
 
-    Measured at ss_hot and tt: a band step that flips three or more band
-    bits, or bit 3 or 4 (which also switch the cross-coupled pairs), is up to
-    1 % off in its first whole cycle and 0.05 % in its second; any other band
-    step is up to 0.9 % off in its first and settled in its second, a supply
-    step likewise. A step of the whole fine range is 1 % off in its first
-    cycle and still 0.3 % in its second at the top bands; a step of 32 LSB or
-    more settles in one cycle, a smaller one needs none.
+    A band step that turns band bit 4 off runs fast for three cycles at tt
+    (23/1023 -> 15/1023: +42 %, +39 %, +17 %, then 0.5 % in the fourth), since
+    the enables of the bit's 144 units fall slowly; turning bit 3 off is 0.3 %
+    off in its second cycle. Any other step that flips three or more band bits
+    is up to 1 % off in its first cycle and 0.05 % in its second, and a single
+    band bit, a supply step or a fine step of 32 LSB or more settles in one
+    cycle. A step of the whole fine range settled in its first cycle at tt
+    (band 15) and keeps three for margin.
     """
     flipped = previous.band ^ segment.band
     fine = abs(segment.fine - previous.fine)
+    if flipped & 0b11000:
+        return 5
     if fine >= 512:
         return 3
-    if bin(flipped).count("1") >= 3 or flipped & 0b11000:
+    if bin(flipped).count("1") >= 3:
         return 2
     if flipped or previous.vdd != segment.vdd or fine >= 32:
         return 1
@@ -162,6 +166,8 @@ def run(name, segments, steps_per_cycle, reltol, warmup=None, tmax=None, trtol=7
             inside = np.nonzero((rises > t0) & (rises < t1))[0]
             s.first = int(inside[s.settle])
             s.used = rises[s.first:s.first + s.count + 1]
+            if s.settle:
+                s.last_dropped = (rises[s.first] - rises[s.first - 1]) / s.period - 1
             s.t_change = starts[j]
         except edges.EdgeError as err:
             sr.fail(f"{name}: band {s.band} fine {s.fine} at {s.vdd:g} V: {err} "

@@ -17,7 +17,9 @@ def segment(band, fine, f_hz=500e6, vdd=1.8, **kw):
 
 class Settling(unittest.TestCase):
     def test_steps_by_kind(self):
-        self.assertEqual(dcoruns.settle_after(segment(15, 0), segment(16, 0)), 2)
+        self.assertEqual(dcoruns.settle_after(segment(15, 0), segment(16, 0)), 5)
+        self.assertEqual(dcoruns.settle_after(segment(23, 1023), segment(15, 1023)), 5)
+        self.assertEqual(dcoruns.settle_after(segment(31, 0), segment(23, 0)), 5)
         self.assertEqual(dcoruns.settle_after(segment(3, 0), segment(4, 0)), 2)
         self.assertEqual(dcoruns.settle_after(segment(4, 0), segment(5, 0)), 1)
         self.assertEqual(dcoruns.settle_after(segment(9, 0), segment(9, 1023)), 3)
