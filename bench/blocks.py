@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -23,8 +24,6 @@ DECKS = Path(__file__).resolve().parent / "blocks"
 
 # Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2
 STEP_SCALE = float(os.environ.get("BLOCKS_STEP_SCALE", "1"))
-# make fits (bench/make_fits.py) stops after the fit with BLOCKS_FIT_ONLY=1
-FIT_ONLY = os.environ.get("BLOCKS_FIT_ONLY") == "1"
 STEPS_PER_CYCLE = 50 * STEP_SCALE
 KICK_STEPS_PER_CYCLE = 200 * STEP_SCALE
 CAL_STEPS = 10
@@ -274,6 +273,9 @@ def codereg_skew(corner):
 
 def run_model(fit_path):
     """The model's closed-loop cases on this fit; returns its figures."""
+    if shutil.which("cocotb-config") is None:
+        sr.fail("cocotb-config is not on PATH: run the bench through make (make sim BENCH=blocks), "
+                "which puts build/venv first")
     out = Path(sr.env("DIR")) / "model"
     out.mkdir(exist_ok=True)
     began = time.time()
@@ -333,14 +335,13 @@ def main():
     fit_path.write_text(json.dumps(record, indent=1) + "\n")
     progress(f"  fit written to {fit_path}")
 
-    if not FIT_ONLY:
-        figures = run_model(fit_path)
-        for name in ROWS:
-            if name in figures:
-                sr.figure(name, float(figures[name]))
-        for name, value in figures.items():
-            if name not in ROWS and isinstance(value, (int, float)):
-                sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
+    figures = run_model(fit_path)
+    for name in ROWS:
+        if name in figures:
+            sr.figure(name, float(figures[name]))
+    for name, value in figures.items():
+        if name not in ROWS and isinstance(value, (int, float)):
+            sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
 
     sr.figure("fmin_mhz", fit["f_fine0_hz"][0] / 1e6)
     sr.figure("fmax_mhz", fit["f_fine1023_hz"][-1] / 1e6)

@@ -1,6 +1,7 @@
 """Committed model fits, made by the blocks bench at each corner"""
+import argparse
 import json
-import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,31 +10,48 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ff_cold")
 OUT = ROOT / "tests" / "cases" / "fits"
 RUNS = ROOT / "build" / "signoff" / "troughtrack.sim.blocks" / "spec" / "blocks"
+KEEP = ROOT / "build" / "fits"
 
 
-def main(corners):
+def take(corner, run):
+    """Copy the fit of a finished blocks run at CORNER into the committed fits."""
+    made, log = run / "fit.json", run / "command.log"
+    text = log.read_text(errors="replace") if log.exists() else "bench failed: no command.log"
+    if "bench failed" in text or not made.exists():
+        print(f"make_fits: the blocks bench at {corner} failed or wrote no fit; see {log}", file=sys.stderr)
+        return False
+    fit = json.loads(made.read_text())
+    if fit.get("corner") != corner:
+        print(f"make_fits: {made} is a fit at {fit.get('corner')}, not {corner}", file=sys.stderr)
+        return False
+    KEEP.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(log, KEEP / f"{corner}.log")
+    fit["made_by"] = f"make fits (bench/make_fits.py): {fit['made_by']}"
     OUT.mkdir(parents=True, exist_ok=True)
-    for corner in corners:
-        print(f"make_fits: blocks at {corner}", file=sys.stderr, flush=True)
-        # signoff sim reports the model's rows as missing, since the bench stops at the fit
-        env = dict(os.environ, BLOCKS_FIT_ONLY="1")
-        subprocess.run(["signoff", "sim", "signoff/troughtrack.toml", "blocks", "--corner", corner],
-                       cwd=ROOT, env=env)
-        made = RUNS / corner / "fit.json"
-        log = RUNS / corner / "command.log"
-        text = log.read_text(errors="replace") if log.exists() else "bench failed: no command.log"
-        if "bench failed" in text or not made.exists():
-            print(f"make_fits: the blocks bench at {corner} failed or wrote no fit; see {log}", file=sys.stderr)
+    (OUT / f"{corner}.json").write_text(json.dumps(fit, indent=1) + "\n")
+    print(f"make_fits: wrote {OUT / f'{corner}.json'}", file=sys.stderr, flush=True)
+    return True
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--from", dest="runs", type=Path,
+                        help="take the fits from finished blocks runs under this folder (one folder a corner)")
+    args = parser.parse_args(argv)
+
+    for corner in args.corners:
+        if args.runs is None:
+            # run the whole bench; the model's rows in its log show what the fit gives
+            print(f"make_fits: blocks at {corner}", file=sys.stderr, flush=True)
+            subprocess.run(["signoff", "sim", "signoff/troughtrack.toml", "blocks", "--corner", corner], cwd=ROOT)
+            run = RUNS / corner
+        else:
+            run = args.runs / corner
+        if not take(corner, run):
             return 1
-        keep = ROOT / "build" / "fits"
-        keep.mkdir(parents=True, exist_ok=True)
-        (keep / f"{corner}.log").write_text(text)
-        fit = json.loads(made.read_text())
-        fit["made_by"] = f"make fits (bench/make_fits.py): {fit['made_by']}"
-        (OUT / f"{corner}.json").write_text(json.dumps(fit, indent=1) + "\n")
-        print(f"make_fits: wrote {OUT / f'{corner}.json'}", file=sys.stderr, flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:] or CORNERS))
+    sys.exit(main(sys.argv[1:]))
