@@ -17,9 +17,14 @@ def take(corner, run):
     """Copy the fit of a finished blocks run at CORNER into the committed fits."""
     made, log = run / "fit.json", run / "command.log"
     text = log.read_text(errors="replace") if log.exists() else "bench failed: no command.log"
-    if "bench failed" in text or not made.exists():
-        print(f"make_fits: the blocks bench at {corner} failed or wrote no fit; see {log}", file=sys.stderr)
+    # the fit is written before the model's cases run, so a later failure leaves it whole
+    before_fit = text.split("fit written to")[0]
+    if "fit written to" not in text or "bench failed" in before_fit or not made.exists():
+        print(f"make_fits: the blocks bench at {corner} failed before its fit; see {log}", file=sys.stderr)
         return False
+    if "bench failed" in text:
+        print(f"make_fits: the blocks bench at {corner} failed after its fit, in the model's cases; "
+              f"the fit is taken, see {log}", file=sys.stderr)
     fit = json.loads(made.read_text())
     if fit.get("corner") != corner:
         print(f"make_fits: {made} is a fit at {fit.get('corner')}, not {corner}", file=sys.stderr)

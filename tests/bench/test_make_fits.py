@@ -22,7 +22,7 @@ class Take(unittest.TestCase):
             self.addCleanup(p.stop)
         self.addCleanup(self.scratch.cleanup)
 
-    def write(self, corner, log="fmin_mhz = 182.5\nrun_time_s = 1400\n"):
+    def write(self, corner, log="  fit written to fit.json\nfmin_mhz = 182.5\nrun_time_s = 1400\n"):
         (self.run / "fit.json").write_text(json.dumps({"corner": corner, "made_by": f"bench/blocks.py at {corner}"}))
         (self.run / "command.log").write_text(log)
 
@@ -33,13 +33,17 @@ class Take(unittest.TestCase):
         self.assertEqual(fit["made_by"], "make fits (bench/make_fits.py): bench/blocks.py at ss_hot")
         self.assertTrue((self.keep / "ss_hot.log").exists())
 
-    def test_refuses_a_failed_run(self):
+    def test_refuses_a_run_that_failed_before_its_fit(self):
         self.write("tt", log="bench failed: dco0: window holds 2 edges\n")
         self.assertFalse(make_fits.take("tt", self.run))
         self.assertFalse((self.out / "tt.json").exists())
 
+    def test_takes_the_fit_when_only_the_model_failed(self):
+        self.write("ff_cold", log="  fit written to fit.json\nbench failed: model.cases exited 1\n")
+        self.assertTrue(make_fits.take("ff_cold", self.run))
+
     def test_refuses_a_missing_fit(self):
-        (self.run / "command.log").write_text("run_time_s = 10\n")
+        (self.run / "command.log").write_text("  fit written to fit.json\nrun_time_s = 10\n")
         self.assertFalse(make_fits.take("tt", self.run))
 
     def test_refuses_a_fit_of_another_corner(self):
