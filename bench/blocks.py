@@ -335,14 +335,7 @@ def main():
     fit_path.write_text(json.dumps(record, indent=1) + "\n")
     progress(f"  fit written to {fit_path}")
 
-    figures = run_model(fit_path)
-    for name in ROWS:
-        if name in figures:
-            sr.figure(name, float(figures[name]))
-    for name, value in figures.items():
-        if name not in ROWS and isinstance(value, (int, float)):
-            sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
-
+    # print the fit before the model runs, so that a failed case still leaves it for review
     sr.figure("fmin_mhz", fit["f_fine0_hz"][0] / 1e6)
     sr.figure("fmax_mhz", fit["f_fine1023_hz"][-1] / 1e6)
     sr.figure("f_b31_f0_mhz", fit["f_fine0_hz"][31] / 1e6)
@@ -379,6 +372,15 @@ def main():
         sr.figure("jitter_divider_end_fraction", divider["end_fraction"], "{:.3f}")
         for n, part in divider["parts"].items():
             sr.figure(f"jitter_divider_{re.sub(r'[^A-Za-z0-9]', '_', n)}_ps", np.sqrt(part) * 1e12, "{:.4f}")
+
+    figures = run_model(fit_path)
+    for name in ROWS:
+        if name in figures:
+            sr.figure(name, float(figures[name]))
+    for name, value in figures.items():
+        if name not in ROWS and isinstance(value, (int, float)):
+            sr.figure(f"model_{re.sub(r'[^A-Za-z0-9_]', '_', name)}", float(value))
+
     sr.figure("run_time_s", time.time() - began, "{:.0f}")
 
 
