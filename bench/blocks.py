@@ -111,12 +111,14 @@ def measure_dco(corner):
     # take fine 0 of the bit bands from their own blocks
     bands = [[Segment(b, f, vdd, 0, 1, est(b, f), "band")]
              for b in range(32) for f in (0, 1023) if not (f == 0 and b in BIT_BANDS)]
+    # a bit alone may be worth nothing, or less than nothing, on a faulty fine bank: its window
+    # holds enough cycles at fine 0's period, and a tenth more
     bits = []
     for b in BIT_BANDS:
         block = [Segment(b, 0, vdd, 0, COUNT_SMALL, est(b, 0), "bit")]
         for k in range(10):
             count = COUNT_SMALL if k < 5 else COUNT_LARGE
-            block.append(Segment(b, 1 << k, vdd, 0, count, est(b, 1 << k), "bit"))
+            block.append(Segment(b, 1 << k, vdd, 0, count, est(b, 1 << k), "bit", period_max=1.1 * est(b, 0)))
         bits.append(block)
     top = nearest_code(f0_est, f1_est, F_TOP)
     again = min(BIT_BANDS, key=lambda b: abs(b - top[0]))

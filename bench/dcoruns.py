@@ -38,6 +38,7 @@ class Segment:
     settle: int = 0
     count: int = 1
     period_est: float = 0.0
+    period_max: float = 0.0     # the longest period the code may have, for its window
     tag: str = ""
     late9: float = 0.0
     period: float = float("nan")
@@ -109,7 +110,8 @@ def layout(segments, warmup=WARMUP):
             partial = max(s.period_est, segments[j - 1].period_est)
             if settle_after(segments[j - 1], s) >= 2:
                 partial *= 1 + BAND_STRETCH
-        t += D_IN + (partial + (s.settle + s.count) * s.period_est) * (1 + MARGIN)
+        longest = max(s.period_est, s.period_max)
+        t += D_IN + (partial + (s.settle + s.count) * longest) * (1 + MARGIN)
     return starts, t
 
 
