@@ -38,9 +38,9 @@ class Segment:
     settle: int = 0
     count: int = 1
     period_est: float = 0.0
-    period_max: float = 0.0     # the longest period the code may have, for its window
     tag: str = ""
     late9: float = 0.0
+    period_max: float = 0.0     # the longest period the code may have, for its window
     period: float = float("nan")
     first: int = -1
     used: object = None

@@ -48,6 +48,15 @@ class Packing(unittest.TestCase):
 
 
 class Sources(unittest.TestCase):
+    def test_window_of_a_code_holds_its_longest_period(self):
+        plain = [segment(8, 0, 380e6, tag="bit"), segment(8, 256, 420e6, tag="bit")]
+        padded = [segment(8, 0, 380e6, tag="bit"), segment(8, 256, 420e6, tag="bit", period_max=1.1 / 380e6)]
+        _, end_plain = dcoruns.layout(plain, 6)
+        _, end_padded = dcoruns.layout(padded, 6)
+        self.assertAlmostEqual((end_padded - end_plain) * (1 / (1 + dcoruns.MARGIN)),
+                               1.1 / 380e6 - 1 / 420e6, delta=1e-15)
+        self.assertEqual(padded[1].tag, "bit")
+
     def test_late_bit_nine_moves_only_its_own_edge(self):
         segments = [segment(15, 511), segment(15, 512, late9=100e-12)]
         _, _, codes = dcoruns.sources(segments, [0.0, 10e-9])
