@@ -25,6 +25,9 @@ DECKS = Path(__file__).resolve().parent / "blocks"
 # Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2
 STEP_SCALE = float(os.environ.get("BLOCKS_STEP_SCALE", "1"))
 STEPS_PER_CYCLE = 50 * STEP_SCALE
+# The carry term is a difference of two edge shifts of about 10 ps: at tt, band 17, it read
+# 0.081, 0.092 and 0.095 ps a ps at 50, 100 and 200 steps a cycle, so its run takes 100.
+CARRY_STEPS_PER_CYCLE = 100 * STEP_SCALE
 KICK_STEPS_PER_CYCLE = 200 * STEP_SCALE
 CAL_STEPS = 10
 RELTOL = 1e-4
@@ -140,10 +143,13 @@ def measure_dco(corner):
     top_segment = Segment(top[0], top[1], vdd, 0, COUNT_SMALL, est(*top), "top")
 
     review = {}
-    runs = dcoruns.pack(bands + bits + supply + [carry, [top_segment]], RATIO)
-    progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle")
+    runs = dcoruns.pack(bands + bits + supply + [[top_segment]], RATIO)
+    progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle, the carry at "
+             f"{CARRY_STEPS_PER_CYCLE:g}")
     for j, segments in enumerate(runs):
         seconds += dcoruns.run(f"dco{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
+    seconds += dcoruns.run("carry", carry, CARRY_STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
+    runs.append(carry)
     with open(Path(sr.env("DIR")) / "dco_segments.txt", "w") as out:
         out.write("run band fine vdd settle count tag f_hz scatter_ps last_dropped_pct\n")
         for j, segments in enumerate(runs):

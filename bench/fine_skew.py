@@ -28,7 +28,7 @@ def main():
              Segment(band, 511, vdd, 2, 3, est(band, 511), "carry"),
              Segment(band, 512, vdd, 2, 3, est(band, 512), "carry", late9=blocks.SKEW),
              Segment(band, 511, vdd, 2, 3, est(band, 511), "carry", late9=blocks.SKEW)]
-    dcoruns.run("carry", carry, blocks.STEPS_PER_CYCLE, blocks.RELTOL, trtol=blocks.TRTOL)
+    dcoruns.run("carry", carry, blocks.CARRY_STEPS_PER_CYCLE, blocks.RELTOL, trtol=blocks.TRTOL)
 
     # compare the shifts with and without the late bit
     up0, down0 = dcoruns.edge_shift(carry[0], carry[1]), dcoruns.edge_shift(carry[1], carry[2])
