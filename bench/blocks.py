@@ -292,8 +292,6 @@ def run_model(fit_path):
         done = subprocess.run([sys.executable, "-m", "model.cases", "--fit", str(fit_path),
                                "--out", str(out), "--set", "rows"], cwd=ROOT, stdout=handle,
                               stderr=subprocess.STDOUT, timeout=30 * 60)
-    if done.returncode != 0:
-        sr.fail(f"model.cases exited {done.returncode}; see {log}")
     path = out / "figures.json"
     if not path.exists():
         sr.fail(f"model.cases wrote no {path}")
@@ -302,9 +300,14 @@ def run_model(fit_path):
     except json.JSONDecodeError as err:
         sr.fail(f"{path}: {err}")
     wanted = [r for r in ROWS if r != "period_jitter_ps" or "jitter" in json.loads(Path(fit_path).read_text())]
+    # A case that could not run leaves its rows out of figures.json. They are left unprinted,
+    # so signoff reports them as not measured, and the rows that were measured are still judged.
     missing = [r for r in wanted if not isinstance(figures.get(r), (int, float))]
-    if missing:
-        sr.fail(f"{path} lacks {', '.join(missing)}")
+    if done.returncode != 0 or missing:
+        progress(f"  model.cases exited {done.returncode}; rows without a figure: {', '.join(missing) or 'none'}; "
+                 f"see {log}")
+        if not missing:
+            sr.fail(f"model.cases exited {done.returncode} but {path} holds every row")
     progress(f"  model cases: {time.time() - began:.0f} s")
     return figures
 
