@@ -45,7 +45,7 @@ rtl-test: venv
 # Each suite prints its own tests as it runs.
 unit-test: venv
 	python3 -m unittest discover -s tests/model -v
-	python3 -m unittest discover -s tests/bench -t . -v
+	python3 -m unittest discover -s tests/bench -v
 	cd bench/tdc && python3 -m unittest -v test_sweep
 	python3 tests/decks/test_measures.py
 
