@@ -73,7 +73,7 @@ async def count_wrap(dut):
 
 @cocotb.test()
 async def ab_boundary(dut):
-    """A changes just after ph0 rises, B just after ph4 rises (architecture.md).
+    """A changes just after ph0 rises, B just after ph4 rises (the architecture, "Phase measurement").
 
     At theta = 3/4 (ph4 rising, ph0 falling) A is settled and B may be old or new;
     at theta = 7/0 (ph0 rising, ph4 falling) B is settled and A may be old or new.
