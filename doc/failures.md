@@ -127,6 +127,58 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
   steps settle 2 cycles (>= 2 ns) and are measured over 3. Final runs: 638 s
   (tt), 695 s (ss_hot), 709 s (ff_cold), load average 3-5.
 
+### 11. Supply tracking 1.45 times the logic at ff_cold
+- Symptom: `supply_track` on the first DCO gave a ratio of 1.19 (tt), 1.04
+  (ss_hot) and 1.45 (ff_cold) at the 640 MHz code. At ff_cold it climbed from
+  1.26 at fine 0 to 1.65 at fine 1023.
+- Cause: the ring's devices were not the logic's. The data pfets were regular
+  devices at l 0.27, where sky130_fd_sc_hd__inv_1 has an hvt pfet at 0.15. The
+  cross-coupled tristate pairs fought every edge, and the fine units'
+  0.42/7.2 µm current devices follow the square law, so the ratio rose with the
+  fine code.
+- Fix: coarse units with an hvt data pfet (l 0.15) behind an lvt enable pfet,
+  cross-coupled pairs made of plain inverters, and pull-down-only fine units
+  with a short data nfet at the node and the enable at the rail. The ratio is
+  now 0.93 to 1.12 at three corners, at the 640 and 320 MHz codes and at fine 0
+  and 1023 (`doc/attempts/supply_tracking.md`).
+
+### 12. Shared enables with regular pfets
+- Symptom: plain inverters stacked on one shared enable device a stage group
+  tracked at 1.26 (tt) and 1.59 (ff_cold), and band 0 ran at 440 MHz at
+  ff_cold, above the 282.5 MHz floor.
+- Cause: the pfets were still regular devices, so the shared enable only moved
+  the problem.
+- Fix: dropped in favour of the units of note 11.
+
+### 13. Sub-unit fine bits lose worth at the top bands
+- Symptom: `dco_tune` gives a fine DNL of 1.48 (tt), 2.25 (ss_hot) and
+  1.88 LSB (ff_cold) at T/50, with no negative step. At ss_hot bit 0 is worth
+  1.28 LSB at band 0 but 0.73 at band 31.
+- Cause: bits 0 to 3 are swapped stacks of minimum and long devices on one
+  node. Their DC current ratios hold within 2 %, but on fast edges their worth
+  against a whole unit falls as the band rises.
+- Fix: none within the node budget. A per-bit trim fitted to the measured
+  worths leaves 1.29 LSB at best, so the row `fine_dnl` stays open
+  (`doc/attempts/fine_dnl.md`).
+
+### 14. dco_tune time step and run time
+- Symptom: at tt, halving the step from T/50 to T/100 moved fine steps by up
+  to 0.23 LSB and raised every band frequency by 0.13 to 0.57 %. At T/35 one
+  code measured twice differed by 0.91 LSB.
+- Cause: trapezoidal integration lags the ring's phase by an error that grows
+  with the square of the step.
+- Fix: none that fits the time limit. At T/100 the bench takes 1993 to 2307 s
+  of one thread, over the 30 minutes allowed a bench at a corner, so CI runs
+  T/50 (1367 to 1524 s of CPU). The T/100 figures are in
+  `doc/convergence.md`.
+
+### 15. Slow band enables
+- Symptom: when band bit 4 turns off, the ring runs fast for three cycles
+  (917, 894 and 755 MHz, then 641 MHz against a settled 644.5 MHz).
+- Cause: a NAND and an inv_1 drive about 0.5 pF of unit enable gates.
+- Fix: the benches drop five cycles after any flip of band bit 3 or 4. The
+  logic's band search waits whole reference cycles, so it is not affected.
+
 ## Predivider, TDC and their bench (spice/prediv.spice, spice/tdc.spice, bench/tdc_sweep.py)
 
 Each note: symptom, cause, fix. Hand runs in a scratch folder at tt unless
@@ -229,6 +281,36 @@ the prediv notes, the real `dco` for the bench notes.
 - Fix: `rel=10 abs=10` on each line: breakpoints only at large slope changes;
   the delayed crossings stay exact (a line is an exact delay whatever its
   breakpoints), and the run completes.
+
+### bench: probes calibrated on a lightly loaded ring landed late
+- Symptom: probes aimed 5 ps before each phase's rise landed from 0.5 ps
+  before it to 9 ps after it (tt, top band, fine 1023).
+- Cause: the calibration ring had lumped tap loads, so it ran 2 % fast and
+  placed its phases differently from the ring that carries the TDC,
+  predivider and quad.
+- Fix: the calibration run carries the long run's own DUT and loads.
+
+### bench: boundary placement does not repeat from run to run
+- Symptom: `tdc_sweep` stopped on a misplaced boundary edge at tt (+10.10 ps
+  for +5 planned) and at ss_hot (+4.45 ps for -5 planned).
+- Cause: an edge's place against its phase's crossing repeats between the
+  sweep run and the boundary run only to about 6 ps, as the ring's crossings
+  move with the time steps and the samplers kick the taps back.
+- Fix: boundary edges are judged by where they land against the run's own
+  crossings, and the boundary run is a make target, not part of CI.
+
+### bench: 80 ps steps broke the edge generator
+- Symptom: with the step at 80 ps the run was 1.8 times faster but gave none
+  of the 24 sweep edges.
+- Cause: the generator's state nodes settle with 40 ps time constants.
+- Fix: the step stays at 40 ps.
+
+### bench: the tristate DCO's fine step settles over three cycles
+- Symptom: the calibration failed with "fewer than three cycles of ph0" on the
+  settled DCO, and the earlier bench fell behind its plan at tt.
+- Cause: a step from fine 0 to fine 1023 settles in about three cycles.
+- Fix: the search waits 4 ns of a 10 ns dwell, the calibration uses the second
+  half of 6 cycles, and the long runs wait 3 cycles after each step.
 
 ## Quadrature divider, reference buffer, power-on reset, code register (spice/quad.spice, spice/refbuf.spice, spice/por.spice, spice/codereg.spice)
 
@@ -633,6 +715,46 @@ One note a failure: symptom, cause, fix.
   (after `dco_tune` at tt, about 12 min in); in the CI run of 2026-12-20 it
   then took 31 min and CI 45 min (2707 s). The `loop` bench now runs a pair
   of shorter runs in CI, and the whole transistor run is `make loop-all`.
+
+## Blocks bench and fits (bench/blocks.py, bench/make_fits.py)
+
+### Calibration took band 15, fine 1023 as 891 MHz
+- Symptom: the DCO fit failed with "window holds 2 edges, 3 needed" at a code
+  that runs at 644 MHz.
+- Cause: a band step that turns band bit 4 off runs fast for three cycles
+  (DCO note 15), and the calibration dropped only one.
+- Fix: five cycles are dropped after any flip of band bit 3 or 4, and the last
+  dropped cycle of every large step is printed (0.016 % at tt).
+
+### A bit worth nothing failed the bench
+- Symptom: with bit 8 on bit 7's enable (the planted fault), band 0 at fine 256
+  ran at 182 MHz against an estimate of 203 MHz, so its window was short.
+- Fix: every bit window holds 1.1 times fine 0's period.
+
+### Carry term off by 15 % at 50 steps a cycle
+- Symptom: the convergence pair moved it from 0.096 to 0.081 ps a ps.
+- Cause: it is a difference of two edge shifts of about 10 ps. Alone at band
+  17 it read 0.081, 0.092 and 0.095 at 50, 100 and 200 steps a cycle.
+- Fix: the carry runs on its own at 100 steps a cycle.
+
+### One case that could not run voided every row
+- Cause: the bench exited non-zero whenever a model case failed to run.
+- Fix: rows with a figure are printed and judged, and rows without one are
+  left unprinted, so signoff reports them as not measured.
+
+### Model cases stopped at ff_cold
+- Symptom: every model case failed to start with the ff_cold fit.
+- Cause: the harness released reset `tdc_settle_ps` before a rising edge and
+  then waited `tdc_settle_ps` less 200 ps, a negative time when the TDC settles
+  in 181.7 ps.
+- Fix: reset is released before the next code read in every case.
+
+### Bench near its time limit
+- Symptom: 27.5 minutes at tt, 18 to 19 minutes at ss_hot and ff_cold.
+- Cause: the settled DCO costs about 30 ms a time step, and the fit needs
+  about 600 DCO cycles at 50 steps or more a cycle. Looser reltol or other
+  solver options saved less than 15 %.
+- Fix: none yet. The bench prints `run_time_s`.
 
 ## Model and closed-loop tests (model/, tests/loop/)
 
