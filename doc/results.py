@@ -1,0 +1,88 @@
+"""Results table of the README, from one sign-off run.
+
+    python3 doc/results.py RUN_FOLDER LABEL > build/results.md
+
+RUN_FOLDER is a `signoff run` folder (`make test` keeps a copy in
+build/results); LABEL names the run. The table is generated: paste it into the
+README between its markers, never edit it there.
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+
+# What each bench's figures rest on
+SOURCE = {
+    "dco_tune": "schematic",
+    "supply_track": "schematic",
+    "tdc_sweep": "schematic",
+    "quad_mc": "schematic, 30 mismatch samples",
+    "quad_gate": "schematic",
+    "codereg_skew": "schematic",
+    "ref_edge": "schematic",
+    "por_ramp": "schematic",
+    "blocks": "model fitted to schematic runs",
+    "loop": "schematic and RTL",
+    "logic_tests": "RTL and model",
+}
+LOOP_SOURCE = {
+    "freq_error": "behavioural blocks fitted at the corner, RTL (run 1)",
+    "model_agreement": "model against run 1",
+    "power": "schematic and RTL (run 2)",
+}
+
+
+def rows():
+    limits = tomllib.loads((ROOT / "signoff/troughtrack.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff/troughtrack.toml").read_text())
+    return limits.get("spec", []) + config.get("spec", [])
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']}–{row['max']}"
+    elif "min" in row:
+        text = f"≥ {row['min']}"
+    elif "max" in row:
+        text = f"≤ {row['max']}"
+    else:
+        text = "figure only"
+    return f"{text} {unit}".strip()
+
+
+def main():
+    folder, label = Path(sys.argv[1]), sys.argv[2]
+    values = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for item in csv.DictReader(handle):
+            values.setdefault(item["row"], []).append(item)
+
+    print(f"Run: {label}.\n")
+    print("| row | limit | tt | ss_hot | ff_cold | other | source |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows():
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        found = values.get(name, [])
+        by_corner = {}
+        for item in found:
+            by_corner.setdefault(item["where"], []).append(float(item["value"]))
+        cells = []
+        for corner in CORNERS:
+            got = by_corner.pop(corner, [])
+            cells.append("–" if not got else
+                         f"{min(got):.4g}" if len(got) == 1 else f"{min(got):.4g}…{max(got):.4g}")
+        other = "; ".join(f"{where} {min(v):.4g}" + (f"…{max(v):.4g}" if len(v) > 1 else "")
+                          for where, v in sorted(by_corner.items()))
+        source = LOOP_SOURCE.get(name, SOURCE.get(bench, bench))
+        stretch = " (stretch)" if row.get("stretch") else ""
+        print(f"| `{name}`{stretch} | {limit(row)} | " + " | ".join(cells) +
+              f" | {other or ''} | {source} |")
+
+
+if __name__ == "__main__":
+    main()
