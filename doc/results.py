@@ -62,8 +62,8 @@ def main():
             values.setdefault(item["row"], []).append(item)
 
     print(f"Run: {label}.\n")
-    print("| row | limit | tt | ss_hot | ff_cold | other | source |")
-    print("|---|---|---|---|---|---|---|")
+    print("| row | limit | tt | ss_hot | ff_cold | other | source | status |")
+    print("|---|---|---|---|---|---|---|---|")
     for row in rows():
         name = row["name"]
         bench = row["figure"].split(".")[0]
@@ -79,9 +79,16 @@ def main():
         other = "; ".join(f"{where} {min(v):.4g}" + (f"…{max(v):.4g}" if len(v) > 1 else "")
                           for where, v in sorted(by_corner.items()))
         source = LOOP_SOURCE.get(name, SOURCE.get(bench, bench))
+        numbers = [float(item["value"]) for item in found]
+        if not numbers:
+            status = "not measured"
+        elif all(row.get("min", -float("inf")) <= v <= row.get("max", float("inf")) for v in numbers):
+            status = "met"
+        else:
+            status = "missed"
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| `{name}`{stretch} | {limit(row)} | " + " | ".join(cells) +
-              f" | {other or ''} | {source} |")
+              f" | {other or ''} | {source} | {status} |")
 
 
 if __name__ == "__main__":
