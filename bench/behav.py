@@ -1,13 +1,13 @@
-"""behav: the closed-loop run on behavioural blocks, the fast regression (`make behav`).
+"""behav: the closed-loop run on behavioural blocks (make behav)
 
-The same sequence and figures as bench/loop.py (see bench/loop/closedloop.py),
-on spice/behav/*.spice, or on a partly swapped deck: --transistor dco,tdc runs
-those blocks from spice/<block>.spice on the kit's models at the chosen corner
-(the `.lib` call of the combined library). Runs outside signoff, in
-build/behav/<deck>/ with its own .spiceinit (one ngspice thread).
+The settling run of bench/loop.py, on spice/behav/*.spice or a partly swapped
+deck (--transistor dco,tdc takes those cells from spice/), outside signoff, in
+build/behav/DECK_CORNER/. The logic's pins are kit cells, so every deck reads
+the corner's models. The behavioural blocks draw no real supply current, so no
+power is printed here.
 
-    python3 bench/behav.py                       all behavioural, tt, < 2 min
-    python3 bench/behav.py --transistor refbuf,por
+    python3 bench/behav.py
+    python3 bench/behav.py --transistor refbuf,por --corner ss_hot
 """
 import argparse
 import os
@@ -22,23 +22,18 @@ sys.path.insert(0, str(BENCH / "loop"))
 import spicerun                      # noqa: E402
 import closedloop as cl              # noqa: E402
 
-BLOCKS = ["dco", "prediv", "tdc", "quad", "refbuf", "por"]
+BLOCKS = ["dco", "prediv", "tdc", "quad", "refbuf", "por", "codereg"]
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.71, 125), "ff_cold": ("ff", 1.89, -40)}
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+# The architecture's first-cut code map, for the behavioural DCO
+PLAN_MAP = ".param behav_f0_ghz=0.25 behav_dband_ghz=0.032 behav_lsb_ghz=0.00018"
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--transistor", default="", help="blocks to run as transistors, e.g. dco,tdc")
-    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    ap.add_argument("--rtl", nargs="+", default=None, help="logic sources (default rtl/*.sv)")
-    ap.add_argument("--tmax", type=float, default=None, help="time-step limit, s")
-    args = ap.parse_args()
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--transistor", default="", help="blocks to run as transistors, e.g. dco,tdc")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--rtl", nargs="+", default=None, help="logic sources (default rtl/*.sv)")
+    args = parser.parse_args()
 
     swap = [b for b in args.transistor.split(",") if b]
     unknown = sorted(set(swap) - set(BLOCKS))
@@ -48,46 +43,55 @@ def main():
     label = "behav" if not swap else "tr-" + "-".join(b for b in BLOCKS if b in swap)
     folder = spicerun.ROOT / "build" / "behav" / f"{label}_{args.corner}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    # spicerun works in $SIGNOFF_DIR; outside signoff this regression names its own folder.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     os.environ["SIGNOFF_DIR"] = str(folder)
 
-    lines = []
-    if swap:
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines += [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
-                  f".temp {temp}"]
+    # Cells and models
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    models = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}", f".temp {temp}"]
     cells = {b: spicerun.ROOT / "spice" / (f"{b}.spice" if b in swap else f"behav/{b}.spice")
              for b in BLOCKS}
-    for b, path in cells.items():
+    for path in cells.values():
         if not path.exists():
             spicerun.fail(f"{path} is missing")
-    dco_inc = (lines if "dco" in swap else []) + [f".include {cells['dco']}"]
-    loop_inc = lines + [f".include {p}" for p in cells.values()]
-    loop_inc.append(f".include {spicerun.ROOT / 'spice' / 'troughtrack.spice'}")
-
-    # Transistor blocks: bench/loop.py's step limits; all behavioural: 20 ps.
-    tmax_dco = args.tmax or (cl.TMAX_DCO if swap else 20e-12)
-    tmax = args.tmax or (cl.TMAX_LOOP if swap else 20e-12)
+    dco_includes = models + [PLAN_MAP, f".include {cells['dco']}"]
+    loop_includes = models + [PLAN_MAP] + [f".include {p}" for p in cells.values()]
+    loop_includes += [f".include {spicerun.ROOT / 'spice' / 'troughtrack.spice'}",
+                      f".include {cl.std_cells()}"]
     start = time.time()
 
     def run(name, deck):
-        return spicerun.run(name, deck, minutes=30)
+        cl.say(f"{label} at {args.corner}: {name} ({time.time() - start:.0f} s in)")
+        return spicerun.run(name, deck, minutes=60)
 
-    # the whole-deck step bias applies to a transistor ring only
-    dco = cl.dco_measure(run, "\n".join(dco_inc), vdd, tmax_dco,
-                         bias=cl.DECK_BIAS if "dco" in swap else 0.0)
+    # DCO, then the settling run from 2 % below target
+    dco = cl.dco_measure(run, "\n".join(dco_includes), vdd)
     gain = cl.gains(dco["lsb_hz"])
-    cl.compile_logic(folder, dco["band"], dco["fine"], gain["ki_code"], gain["kp_code"],
-                     rtl=args.rtl)
-    t_loop = time.time()
-    cl.closed_loop(run, "\n".join(loop_inc), vdd, tmax, name=f"loop_{args.corner}")
-    fig = cl.analyse(folder, vdd)
-    cl.print_figures(dco, gain, fig)
-    print(f"deck: {label} at {args.corner}; DCO measurement {t_loop - start:.0f} s, "
-          f"closed loop {time.time() - t_loop:.0f} s; folder {folder}", file=sys.stderr)
-    print("one-cycle error, %: " + " ".join(f"{x:.3f}" for x in fig["err_cycle"]),
-          file=sys.stderr)
+    cl.compile_logic(folder, rtl=args.rtl)
+    fine = dco["fine"][cl.START_OFFSET]
+    cl.write_sequence(folder, dco["band"], fine, gain["word"], cl.LOOP_CYCLES)
+    ring = []
+    if "dco" in swap:
+        ring = [".ic " + " ".join(f"v(xtop.xdco.{node})={level * vdd:g}"
+                                  for node, level in cl.RING_PRESET.items())]
+    cl.closed_loop(run, "settling", "\n".join(loop_includes), args.corner, vdd, cl.LOOP_CYCLES,
+                   ics=ring)
+    out = cl.settling_figures(folder, vdd, power=False)
+
+    for name, value, fmt in [
+            ("freq_error_pct", out["freq_error_pct"], "{:.4f}"),
+            ("settle_cycles", out["settle_cycles"], "{:.3f}"),
+            ("start_error_pct", out["start_error_pct"], "{:.4f}"),
+            ("count_errors", out["count_errors"], "{:d}"),
+            ("wrong_sign_cycles", out["wrong_sign"], "{:d}"),
+            ("band", dco["band"], "{:d}"),
+            ("fine_start", fine, "{:d}"),
+            ("lsb_khz", dco["lsb_hz"] / 1e3, "{:.2f}"),
+            ("ki_fast", gain["ki"], "{:.4g}"),
+            ("run_time_s", time.time() - start, "{:.0f}")]:
+        spicerun.figure(name, value, fmt)
+    cl.say("one-cycle error from the switch, %: "
+           + " ".join(f"{100 * (f / cl.F_TARGET - 1):.3f}" for f in out["f"]))
 
 
 if __name__ == "__main__":

@@ -1,23 +1,7 @@
-"""The closed-loop run of troughtrack, shared by bench/loop.py (transistors,
-under signoff) and bench/behav.py (behavioural or partly swapped, by hand).
-
-architecture.md, "Closed-loop run": manual mode at the band and fine code
-giving 2 % below the target, outputs running, then fallback mode with gb = 0
-(the 1 MHz gear) for 48 reference cycles; error from the DCO edges, not the
-TDC; power over the last 16 cycles.
-
-Steps, one function each:
-  dco_measure    DCO alone, codes stepped by PWL: band, fine code f_start,
-                 fine LSB over +-64 codes, so K = 8 LSB / f_ref (eighths a code)
-  gains          Ki = g / K with g = 0.125 (1 MHz at D = 2), Kp as the logic asks
-  compile_logic  iverilog of the RTL and the d_cosim wrapper with this run's -D
-  closed_loop    the whole deck, one long transient
-  analyse        figures from the ph0 edges between reference edges
-
-Every deck runs through `run(name, deck)`, which is spicerun.run: ngspice in
-the run folder, output in NAME.log, any error or failed measure ends the bench.
-"""
+"""Closed-loop runs of troughtrack"""
+import json
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -26,73 +10,94 @@ import spicerun
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
-F_REF = 40e6             # reference, Hz (the deck's PULSE period is 25 ns)
+from model import measure                   # noqa: E402
+from model.phase import decode              # noqa: E402
+
+# Loop under test
+F_REF = 40e6
 T_REF = 1 / F_REF
-N_TARGET = 16.0          # DCO cycles a reference cycle: 640 MHz, CLK_I at 160 MHz
+N_TARGET = 16.0
 F_TARGET = N_TARGET * F_REF
-F_START = 0.98 * F_TARGET  # the run starts 2 % below target: 627.2 MHz
-# The same code runs the ring faster in the whole deck than in the DCO deck that
-# finds it: the other blocks' edges cut the time step below 50 ps there (a tenth
-# of the steps at 22-25 ps at ff_cold). Aimed at 627.2 MHz, the loop runs of
-# 2026-12-20 started at -1.73 % (tt) and -1.56 % (ff_cold); aimed this much
-# lower, at -2.47 % (tt), -2.30 % (ss_hot), -2.29 % (ff_cold): the code found
-# here scatters by 0.2-0.4 % with the alignment of the 50 ps steps to the
-# ring's edges (docs/failures.md, "Closed loop"). start_error_pct prints where
-# each run did start, from its own edges.
-DECK_BIAS = 0.0035
-G_FAST = 0.125           # loop gain of the 1 MHz gear with D = 2 (architecture.md, "Loop (R3)")
-KP_FAST = 0.0            # no proportional path: sound with D = 2, g = 0.125 (architecture.md)
-LOOP_START = 8           # the loop takes over at this reference edge (from t = 0) or
-MANUAL_MIN = 5           # this many edges after por release, whichever is later: 2 for
-                         # the logic's reset synchroniser, then 3 at the manual code
-LATE_MAX = 16            # tstop lets the switch come up to this many edges after
-                         # LOOP_START (por release up to ~500 ns); the deck stops itself
-                         # at loop_done, so the bound costs nothing
-LOOP_CYCLES = 48         # reference cycles of the closed-loop run
-LAST = 16                # cycles averaged for the frequency error
-SETTLE_BAND = 0.5        # % band whose last crossing is the settling time
-REF_DELAY = 10e-9        # VREF's first rising edge begins here
-REF_EDGE = 2e-9          # ... and takes this long
+START_OFFSET = -0.02        # the settling runs start 2 % below target
+PAIR_OFFSET = -0.005        # the ten transistor cycles start 0.5 % below target
+LOOP_CYCLES = 48
+LAST = 16
+PAIR_CYCLES = 10
+SIGN_FROM = 4               # at D = 3 the correction shows from this cycle on
+G_FAST = 0.108              # loop gain of the 1 MHz gear, the logic's nominal
+KP_FAST = 0                 # the logic's nominal proportional gain of that gear
+COUNT_SLACK = 1.25          # eighths: a right count differs by under one step
+SETTLED_LSB = 0.25          # a code read to a quarter LSB, under the rounding of the code
 
-# Step limits. The simulated ring's frequency depends on the time step (at tt,
-# -0.5 % from 25 ps to 50 ps), so the code found 2 % below target must be
-# found at the step the whole deck runs at. With the decks' chgtol both run
-# mostly at their 50 ps limit; the whole deck still cuts a tenth of its steps
-# to 22-25 ps at the other blocks' edges (DECK_BIAS above). (Before it, the whole deck's other
-# blocks cut its steps, and the DCO deck needed 45 ps to match: docs/failures.md,
-# section "Closed loop".) The loop's error is measured on the same simulated
-# edges that the
-# loop locks, so it does not rest on that bias. 50 ps is 31 points a cycle at
-# 640 MHz.
-TMAX_DCO = 50e-12
-TMAX_LOOP = 50e-12
+# Register map of the logic
+CTRL, TARGET, GUARD, MANUAL, GAIN_FAST = 0, 1, 2, 3, 4
+END = 8                     # the wrapper's end marker, not a register
+MODE_MANUAL, MODE_FALLBACK = 0, 2
+SWITCH_EDGE = 3             # reference edge that takes CTRL = fallback
+PRESET_FROM = 2             # first edge after which the DCO runs the preset code
 
+# Time steps. The ring's simulated frequency falls with a coarser step (tt,
+# band 15: -0.69 % at 50 ps, -0.17 % at 25 ps, -0.04 % at 12.5 ps against
+# the next finer step), so frequencies are read at TMAX_FREQUENCY, where
+# halving the step moves them by under one fine code. Bands are ranked and
+# codes located at TMAX_RANK, and the loops run at TMAX_LOOP, 50 steps a
+# cycle at 640 MHz; each run prints where it started.
+TMAX_RANK = 25e-12
+TMAX_FREQUENCY = 6.25e-12
+TMAX_LOOP = 31.25e-12
+
+# Output delay of the logic: sky130_fd_sc_hd__dfxtp_1 clock to Q into a
+# sky130_fd_sc_hd__buf_2 input, from the kit's Liberty at the nearest corner
+# (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
+LOGIC_DELAY = {"tt": 300e-12, "ss_hot": 630e-12, "ff_cold": 190e-12}
+
+# Stop state of the ring (spice/dco.spice): consistent but at the twist, so
+# the ring runs from t = 0 when these nodes are released
+RING_PRESET = {"a0": 0, "a2": 0, "b1": 0, "b3": 0, "b0": 1, "b2": 1, "a1": 1, "a3": 1}
+
+STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(10)]
 
 
+def say(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
 def fill(template, **values):
-    """Fill @NAME@ placeholders of a deck template; an unfilled one is an error."""
+    """Fill the @NAME@ placeholders of a deck template; one left unfilled fails."""
     text = (HERE / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line.split("$")[0] for line in text.splitlines() if not line.startswith("*")):
+    live = "".join(line.split("$")[0] for line in text.splitlines() if not line.startswith("*"))
+    if "@" in live:
         spicerun.fail(f"{template}: a placeholder was left unfilled")
     return text
 
 
-# ---- DCO measurement ---------------------------------------------------------
+def std_cells():
+    """The kit's standard-cell netlist, for the logic's pins."""
+    import os
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STD_CELLS
+    if not path.exists():
+        spicerun.fail(f"{path} is missing")
+    return path
+
+
+# DCO measurement
 
 def code_sources(steps, t0, dwell, vdd, edge=50e-12):
-    """PWL voltage sources for the 15 code bits: step i holds (band, fine) from t0 + i*dwell."""
+    """PWL sources for the 15 code bits: step i holds (band, fine) from t0 + i dwell."""
     lines = []
     for name in CODE_BITS:
         bit = int(name[-1])
-        points = ["0 0"]
-        level_prev = 0.0
-        for i, (band, fine) in enumerate(steps):
-            word = band if name.startswith("band") else fine
-            level = vdd if (word >> bit) & 1 else 0.0
+        levels = [vdd if ((band if name.startswith("band") else fine) >> bit) & 1 else 0.0
+                  for band, fine in steps]
+        level_prev = levels[0] if t0 == 0 else 0.0
+        points = [f"0 {level_prev:g}"]
+        for i, level in enumerate(levels):
             t = t0 + i * dwell
             if level != level_prev:
                 points.append(f"{t:.6e} {level_prev:g} {t + edge:.6e} {level:g}")
@@ -101,239 +106,420 @@ def code_sources(steps, t0, dwell, vdd, edge=50e-12):
     return "\n".join(lines)
 
 
-def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_only=False):
-    """One long transient of the DCO through STEPS; the frequency at each, Hz.
+def window_frequency(edges, lo, hi):
+    """Frequency from the rising edges in [lo, hi), and from each half of them."""
+    e = edges[(edges >= lo) & (edges < hi)]
+    if len(e) < 2:
+        return np.nan, np.nan, np.nan
+    whole = (len(e) - 1) / (e[-1] - e[0])
+    if len(e) < 5:
+        return whole, np.nan, np.nan
+    m = len(e) // 2
+    return whole, m / (e[m] - e[0]), (len(e) - 1 - m) / (e[-1] - e[m])
 
-    A code with fewer than two ph0 edges in its window fails the bench, except
-    in a ranking sweep (RANK_ONLY), where it is a band too slow to matter
-    (under 2 / window) and gets NaN; whether the ring starts at every band is
-    dco_tune's row, and the chosen band is measured again with longer dwells.
+
+def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_only=False,
+                    t0=5e-9):
+    """One transient of the DCO through STEPS: each code's frequency, Hz, and its halves.
+
+    A code with fewer than two ph0 edges fails the bench, except in a ranking
+    (RANK_ONLY), where it is a band too slow to matter and gets NaN.
     """
-    t0 = 5e-9
     tstop = t0 + len(steps) * dwell
-    deck = fill("dco_steps.sp", TITLE=name, INCLUDES=includes, OPTIONS="", VDD=vdd,
+    deck = fill("dco_steps.sp", TITLE=name, WAVE=f"{name}_wave.txt", INCLUDES=includes, VDD=vdd,
                 DWELL=f"{dwell * 1e9:g} ns", SETTLE=f"{settle * 1e9:g} ns",
                 CODE_SOURCES=code_sources(steps, t0, dwell, vdd),
-                TSTEP=f"{tmax:.3g}", TSTOP=f"{tstop:.6e}", TMAX=f"{tmax:.3g}")
+                TSTEP=f"{tmax:.4g}", TSTOP=f"{tstop:.6e}", TMAX=f"{tmax:.4g}")
     run(name, deck)
-    t, (ph0,) = spicerun.read_wrdata(Path(spicerun.env("DIR")) / "dco_wave.txt", 1)
+    t, (ph0,) = spicerun.read_wrdata(Path(spicerun.env("DIR")) / f"{name}_wave.txt", 1)
     edges = spicerun.crossings(t, ph0, vdd / 2)
-    freqs = []
+    out = []
     for i, code in enumerate(steps):
         lo, hi = t0 + i * dwell + settle, t0 + (i + 1) * dwell
-        e = edges[(edges >= lo) & (edges < hi)]
-        if len(e) >= 2:
-            freqs.append((len(e) - 1) / (e[-1] - e[0]))
-        elif rank_only:
-            freqs.append(np.nan)
-        else:
-            spicerun.fail(f"{name}: band {code[0]} fine {code[1]} gave {len(e)} ph0 edges in "
-                          f"{(hi - lo) * 1e9:.1f} ns: the ring does not run")
-    return np.array(freqs)
+        f = window_frequency(edges, lo, hi)
+        if np.isnan(f[0]) and not rank_only:
+            spicerun.fail(f"{name}: band {code[0]} fine {code[1]}: under two ph0 edges in "
+                          f"{(hi - lo) * 1e9:.1f} ns, the ring does not run")
+        out.append(f)
+    return np.array(out)
 
 
-def dco_measure(run, includes, vdd, tmax, bias=DECK_BIAS):
-    """Band and fine code for F_AIM = F_START (1 - bias), aimed so that the whole
-    transistor deck starts near F_START (it lands 0.3-0.5 % beyond it in the
-    runs of 2026-12-20; each run prints where it started), and the fine LSB
-    there (Hz a code). The behavioural deck has no such bias (bench/behav.py
-    passes 0).
+def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET)):
+    """Band, start codes and fine LSB of the DCO alone at this corner.
 
-    1. every band at fine 512 (8 ns each: ranking needs no more): the band whose mid code is nearest 640 MHz has
-       its 640 MHz code nearest mid-range (preferred: headroom both ways);
-    2. that band at fine 256..768 in steps of 64: the code for F_AIM by
-       linear interpolation;
-    3. that code and +-64 codes: LSB = (f(c+64) - f(c-64)) / 128, and the code
-       corrected by the measured error at c.
+    The band whose fine range holds 2 % below target nearest its middle is
+    interpolated from five bands and the code c located on three codes of it.
+    Then c and c + 64 are read at TMAX_FREQUENCY for the LSB, and each aim's
+    code is c moved by its error over the LSB. The halves of each code's
+    window must agree within SETTLED_LSB.
     """
-    F_AIM = F_START * (1 - bias)
-    mid = 512
-    bands = [(b, mid) for b in range(32)]
-    f_bands = dco_frequencies(run, includes, vdd, bands, 8e-9, 2e-9, "dco_bands", tmax,
-                              rank_only=True)
-    if np.all(np.isnan(f_bands)):
-        spicerun.fail("dco_bands: no band ran at two edges in 6 ns")
-    band = int(np.nanargmin(np.abs(f_bands - F_TARGET)))
+    probe = [0, 8, 16, 24, 31]
+    f_probe = dco_frequencies(run, includes, vdd, [(b, 512) for b in probe], 8e-9, 2e-9,
+                              "dco_bands", TMAX_RANK, rank_only=True)[:, 0]
+    ok = np.isfinite(f_probe)
+    if ok.sum() < 2 or np.any(np.diff(f_probe[ok]) <= 0):
+        spicerun.fail("dco_bands: the bands do not rise with the band code: "
+                      + ", ".join(f"{b}:{f / 1e6:.1f}" for b, f in zip(probe, f_probe)))
+    middle = F_TARGET * (1 + START_OFFSET / 2)
+    f_band = np.interp(np.arange(32), np.array(probe)[ok], f_probe[ok])
+    band = int(np.argmin(np.abs(f_band - middle)))
+    say("bands at fine 512: " + ", ".join(f"{b}:{f / 1e6:.1f} MHz" for b, f in zip(probe, f_probe))
+        + f"; band {band} chosen")
 
-    codes = list(range(256, 769, 64))
-    f_codes = dco_frequencies(run, includes, vdd, [(band, c) for c in codes], 12e-9, 3e-9,
-                              "dco_fine", tmax)
+    codes = [256, 512, 768]
+    f_codes = dco_frequencies(run, includes, vdd, [(band, c) for c in codes], 10e-9, 3e-9,
+                              "dco_fine", TMAX_RANK)[:, 0]
     if np.any(np.diff(f_codes) <= 0):
-        spicerun.fail(f"dco_fine: band {band} is not monotonic in the fine code: "
+        spicerun.fail(f"dco_fine: band {band} does not rise with the fine code: "
                       + ", ".join(f"{c}:{f / 1e6:.2f}" for c, f in zip(codes, f_codes)))
-    c_est = float(np.interp(F_AIM, f_codes, codes, left=np.nan, right=np.nan))
-    if not np.isfinite(c_est):
-        spicerun.fail(f"dco_fine: {F_AIM / 1e6:.1f} MHz is outside band {band}'s fine codes "
+    f_start = F_TARGET * (1 + START_OFFSET)
+    c = float(np.interp(f_start, f_codes, codes, left=np.nan, right=np.nan))
+    if not np.isfinite(c):
+        spicerun.fail(f"dco_fine: {f_start / 1e6:.1f} MHz lies outside band {band}'s fine codes "
                       f"256..768 ({f_codes[0] / 1e6:.1f}..{f_codes[-1] / 1e6:.1f} MHz)")
-    c = int(round(c_est))
-    f3 = dco_frequencies(run, includes, vdd, [(band, c - 64), (band, c), (band, c + 64)],
-                         25e-9, 5e-9, "dco_lsb", tmax)
-    lsb = (f3[2] - f3[0]) / 128
-    if lsb <= 0:
-        spicerun.fail(f"dco_lsb: fine LSB {lsb:.4g} Hz at band {band} code {c} is not positive")
-    fine = int(round(c + (F_AIM - f3[1]) / lsb))
-    if not 64 <= fine <= 1023 - 64:
-        spicerun.fail(f"dco_lsb: the start code {fine} is not well inside the fine range")
-    return {"band": band, "fine": fine, "lsb_hz": lsb, "f_band_mid": f_bands[band],
-            "f_at_c": f3[1], "c": c, "f_start_est": f3[1] + (fine - c) * lsb}
+    c = int(round(c))
+
+    # The first window only warms the ring up: it settles for over 10 ns from en
+    f2 = dco_frequencies(run, includes, vdd, [(band, c), (band, c), (band, c + 64)], 12e-9, 2e-9,
+                         "dco_lsb", TMAX_FREQUENCY, t0=0.0)[1:]
+    lsb = (f2[1, 0] - f2[0, 0]) / 64
+    if not lsb > 0:
+        spicerun.fail(f"dco_lsb: the fine LSB at band {band}, code {c} is not positive")
+    unsettled = np.abs(f2[:, 2] - f2[:, 1]) / lsb
+    if not np.all(unsettled < SETTLED_LSB):
+        spicerun.fail(f"dco_lsb: the frequency still moves by {np.nanmax(unsettled):.2f} LSB "
+                      f"between the halves of a code's window")
+    fines = {}
+    for aim in aims:
+        fine = int(round(c + (F_TARGET * (1 + aim) - f2[0, 0]) / lsb))
+        if not 64 <= fine <= 1023 - 64:
+            spicerun.fail(f"dco_lsb: the code for {100 * aim:+.1f} % ({fine}) is not well "
+                          f"inside the fine range")
+        fines[aim] = fine
+    dband = float(np.polyfit(np.array(probe)[ok], f_probe[ok], 1)[0])
+    say(f"band {band}: {f2[0, 0] / 1e6:.3f} MHz at fine {c}, LSB {lsb / 1e3:.1f} kHz; "
+        + ", ".join(f"{100 * a:+.1f} % at fine {f}" for a, f in fines.items()))
+    return {"band": band, "c": c, "f_at_c": float(f2[0, 0]), "lsb_hz": float(lsb),
+            "fine": fines, "dband_hz": dband, "f_band_hz": f_band.tolist()}
+
+
+def dco_fit(dco):
+    """f(band, fine) of the measured DCO, linear about the measured code."""
+    f0 = dco["f_at_c"] - dco["c"] * dco["lsb_hz"]
+    return {"f0_hz": f0 - dco["band"] * dco["dband_hz"], "dband_hz": dco["dband_hz"],
+            "lsb_hz": dco["lsb_hz"]}
 
 
 def gains(lsb_hz):
-    """K = 8 LSB / f_ref eighths a code; Ki = g / K and Kp in the logic's 4.8 format."""
+    """GAIN_FAST word: Ki = g / K (K = 8 LSB / f_ref eighths a code) as m 2^s / 32, Kp nominal."""
     k = 8 * lsb_hz / F_REF
     ki = G_FAST / k
-    ki_code = int(round(ki * 256))
-    if not 1 <= ki_code <= 4095:
-        spicerun.fail(f"Ki = {ki:.4g} does not fit the logic's 4.8 format (K = {k:.4g})")
-    return {"k": k, "ki": ki_code / 256, "ki_code": ki_code, "kp": KP_FAST,
-            "kp_code": int(round(KP_FAST * 256))}
+    best = min(((m, s) for m in range(16) for s in range(8)),
+               key=lambda ms: (abs(ms[0] * 2 ** ms[1] / 32 - ki), -ms[0]))
+    m, s = best
+    if m == 0 or abs(m * 2 ** s / 32 / ki - 1) > 0.07:
+        spicerun.fail(f"Ki = {ki:.4g} LSB an eighth (K = {k:.4g}) has no near mantissa and shift")
+    word = (KP_FAST << 8) | (s << 4) | m
+    return {"k": k, "ki": m * 2 ** s / 32, "ki_ideal": ki, "word": word}
 
 
-# ---- The logic in d_cosim ----------------------------------------------------
+# The logic in d_cosim
 
-def compile_logic(folder, band, fine, ki_code, kp_code, rtl=None):
-    """iverilog the logic and the wrapper into FOLDER/logic.vvp with this run's settings.
-
-    RTL: the files of rtl/ (default) or the given list. The wrapper comes first:
-    its `timescale (1 ps, which d_cosim's Icarus shim reads as its tick) then
-    holds for the logic's files, which name none.
-    """
+def compile_logic(folder, rtl=None):
+    """iverilog the wrapper and the logic into FOLDER/logic.vvp."""
     files = [Path(f) for f in rtl] if rtl else sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(f.name == "troughtrack_logic.sv" for f in files) and not rtl:
-        spicerun.fail(f"{ROOT / 'rtl' / 'troughtrack_logic.sv'} is missing: the loop has no logic to run")
+    if not rtl and not (ROOT / "rtl" / "troughtrack_logic.sv").exists():
+        spicerun.fail("rtl/troughtrack_logic.sv is missing: the loop has no logic to run")
     for f in files:
         if not f.exists():
             spicerun.fail(f"{f} is missing")
-    defines = {"LOOP_BAND": band, "LOOP_FINE": fine, "LOOP_KI": ki_code, "LOOP_KP": kp_code,
-               "LOOP_KI_SLOW": 0, "LOOP_KP_SLOW": 0,
-               "LOOP_TARGET": int(round(N_TARGET * 64)),   # TARGET is 5.6: 16.0 -> 1024
-               "LOOP_START": LOOP_START, "LOOP_MANUAL_MIN": MANUAL_MIN,
-               "LOOP_CYCLES": LOOP_CYCLES}
-    cmd = ["iverilog", "-g2012", "-o", "logic.vvp", "-s", "cosim_top"]
-    cmd += [f"-D{k}={v}" for k, v in defines.items()]
-    cmd += [str(HERE / "cosim_top.sv")] + [str(f) for f in files]
+    cmd = ["iverilog", "-g2012", "-o", "logic.vvp", "-s", "cosim_top",
+           str(HERE / "cosim_top.sv")] + [str(f) for f in files]
     log = Path(folder) / "iverilog.log"
-    done = subprocess.run(cmd, cwd=folder, stdout=open(log, "w"), stderr=subprocess.STDOUT)
+    with open(log, "w") as handle:
+        done = subprocess.run(cmd, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (Path(folder) / "logic.vvp").exists():
         spicerun.fail(f"iverilog failed ({done.returncode}); see {log}")
-    return defines
 
 
-# ---- The closed loop ---------------------------------------------------------
+def write_sequence(folder, band, fine, gain_word, cycles):
+    """The wrapper's register writes: manual at (band, fine) and the gains before the
+    first reference edge, then fallback at SWITCH_EDGE for CYCLES cycles."""
+    rows = [(0, MANUAL, band << 10 | fine), (0, CTRL, MODE_MANUAL), (0, GAIN_FAST, gain_word),
+            (SWITCH_EDGE, CTRL, MODE_FALLBACK), (SWITCH_EDGE + cycles, END, 0)]
+    (Path(folder) / "loop_writes.txt").write_text("".join(f"{e} {a} {d}\n" for e, a, d in rows))
+    return rows
 
-def ref_edge_time(n):
-    """Mid-rise time of VREF's n-th rising edge (n = 1 is the first)."""
-    return REF_DELAY + REF_EDGE / 2 + (n - 1) * T_REF
 
+# The closed loop
 
-def closed_loop(run, includes, vdd, tmax, name="loop", options=""):
-    """Run the whole deck until two reference cycles past the end of the loop run."""
-    tstop = ref_edge_time(LOOP_START + LATE_MAX + LOOP_CYCLES) + 2e-9
-    deck = fill("closed_loop.sp", TITLE=name, INCLUDES=includes, OPTIONS=options, VDD=vdd,
-                VHALF=f"{vdd / 2:g}", TSTEP=f"{tmax:.3g}", TSTOP=f"{tstop:.6e}", TMAX=f"{tmax:.3g}")
+def closed_loop(run, name, includes, corner, vdd, cycles, tmax=TMAX_LOOP, ics=(), params=""):
+    """One closed-loop transient from preset voltages, until the wrapper's end edge."""
+    if corner not in LOGIC_DELAY:
+        spicerun.fail(f"no logic output delay for corner {corner}")
+    tstop = 2e-9 + (SWITCH_EDGE + cycles + 1) * T_REF
+    deck = fill("closed_loop.sp", TITLE=name, INCLUDES=includes, VDD=vdd, VHALF=f"{vdd / 2:g}",
+                PARAMS=params, IC="\n".join(ics), LOGIC_DELAY=f"{LOGIC_DELAY[corner]:.4g}",
+                TSTOP=f"{tstop:.6e}", TMAX=f"{tmax:.4g}")
     return run(name, deck)
 
 
-def analyse(folder, vdd):
-    """Figures of the closed-loop run from loop_wave.txt and loop_codes.txt in FOLDER."""
-    folder = Path(folder)
-    t, (ref, loop_on, ph0, i_vdd) = spicerun.read_wrdata(folder / "loop_wave.txt", 4)
-    r = spicerun.crossings(t, ref, vdd / 2)
-    on = spicerun.crossings(t, loop_on, vdd / 2)
-    if len(on) == 0:
-        spicerun.fail("the loop never took over: no switch marker (loop_on) in the run")
-    before = np.nonzero(r < on[0])[0]
-    if len(before) == 0:
-        spicerun.fail("switch marker before the first reference edge")
-    s = before[-1]
-    if on[0] - r[s] > 5e-9:
-        spicerun.fail(f"switch marker {on[0] - r[s]:.3g} s after its reference edge")
-    if s + LOOP_CYCLES >= len(r):
-        spicerun.fail(f"the run ends {len(r) - 1 - s} reference cycles after the switch "
-                      f"(needs {LOOP_CYCLES}): the window is not covered")
-    e = spicerun.crossings(t, ph0, vdd / 2)
-    if len(e) < 2 or e[0] > r[s] or e[-1] < r[s + LOOP_CYCLES]:
-        spicerun.fail("the ph0 edges do not cover the loop run")
-
-    def phase(x):
-        """DCO phase in cycles at times X, interpolated between ph0 rises."""
-        i = np.searchsorted(e, x, side="right") - 1
-        return i + (x - e[i]) / (e[i + 1] - e[i])
-
-    edges = r[s:s + LOOP_CYCLES + 1]
-    cycles = np.diff(phase(edges))
-    f_cycle = cycles / np.diff(edges)
-    err_cycle = (f_cycle / F_TARGET - 1) * 100
-    a, b = edges[LOOP_CYCLES - LAST], edges[LOOP_CYCLES]
-    f_avg = (phase(b) - phase(a)) / (b - a)
-    freq_error = (f_avg / F_TARGET - 1) * 100
-
-    # Settling: last crossing of +-0.5 % by the one-cycle error, cycle k ending
-    # k reference cycles after the switch; interpolated between k and k + 1.
-    out = np.nonzero(np.abs(err_cycle) > SETTLE_BAND)[0]
-    if len(out) == 0:
-        settle = 0.0
-    elif out[-1] == LOOP_CYCLES - 1:
-        settle = float("inf")
-    else:
-        k = out[-1]
-        x0, x1 = abs(err_cycle[k]), abs(err_cycle[k + 1])
-        settle = (k + 1) + (x0 - SETTLE_BAND) / (x0 - x1)
-
-    # Power: supply current averaged (trapezoid on the simulator's own points).
-    m = (t >= a) & (t <= b)
-    tw = np.concatenate(([a], t[m], [b]))
-    iw = np.interp(tw, t, i_vdd)
-    power = -vdd * float(np.sum(np.diff(tw) * (iw[1:] + iw[:-1]) / 2)) / (b - a)
-
-    codes = read_codes(folder / "loop_codes.txt", edges)
-    return {"freq_error_pct": freq_error, "power_mw": power * 1e3,
-            "settle_cycles": settle, "start_error_pct": err_cycle[0],
-            "fine_mean_last16": codes["fine_mean"], "err_cycle": err_cycle,
-            "band_run": codes["band"], "sat_cycles": codes["sat"], "t_switch": r[s]}
-
-
-def read_codes(path, edges):
-    """The codes the logic held in the last 16 cycles: rows logged at their closing edges."""
+def read_edges(path):
+    """Rows the wrapper logged at each rising edge of the logic's clock."""
     path = Path(path)
     if not path.exists():
         spicerun.fail(f"{path} was not written by the logic wrapper")
-    # Rows before the logic's reset hold x: they are before the run and skipped.
+    names = ("time_ps edge we addr data band fine quad_en lock lol status tdc_q").split()
     rows = []
     for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
         fields = line.split()
-        if len(fields) != 6:
-            spicerun.fail(f"{path}: a row of {len(fields)} fields, 6 expected: {line!r}")
-        if all(f.lstrip("-").isdigit() for f in fields):
-            rows.append([float(f) for f in fields])
+        if len(fields) != len(names):
+            spicerun.fail(f"{path}: a row of {len(fields)} fields, {len(names)} expected: {line!r}")
+        if all(f.isdigit() for f in fields):
+            rows.append([int(f) for f in fields])
+        elif not fields[1].isdigit() or int(fields[1]) > 0:
+            spicerun.fail(f"{path}: an unknown value after reset release: {line!r}")
     if not rows:
-        spicerun.fail(f"{path}: the logic never held a defined code")
-    rows = np.array(rows)
-    t = rows[:, 0] * 1e-12
-    window = []
-    for x in edges[LOOP_CYCLES - LAST + 1:]:
-        j = np.argmin(np.abs(t - x))
-        if abs(t[j] - x) > 2e-9:
-            spicerun.fail(f"{path}: no logged row at the reference edge at {x:.4e} s")
-        window.append(rows[j])
-    window = np.array(window)
-    if len(set(window[:, 3])) != 1:
-        spicerun.fail("the band changed inside the last 16 cycles of fallback mode")
-    return {"fine_mean": float(window[:, 4].mean()), "band": int(window[0, 3]),
-            "sat": int(window[:, 5].sum())}
+        spicerun.fail(f"{path}: no defined row")
+    table = np.array(rows)
+    return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def print_figures(dco, gain, fig):
-    """The bench's figures, name = value, in the order signoff and review read them."""
-    spicerun.figure("freq_error_pct", fig["freq_error_pct"], "{:.4f}")
-    spicerun.figure("power_mw", fig["power_mw"], "{:.4f}")
-    spicerun.figure("band", dco["band"], "{:d}")
-    spicerun.figure("fine_manual", dco["fine"], "{:d}")
-    spicerun.figure("ki_fast", gain["ki"], "{:.6g}")
-    spicerun.figure("kp_fast", gain["kp"], "{:.6g}")
-    spicerun.figure("lsb_mhz", dco["lsb_hz"] / 1e6, "{:.5f}")
-    settle = fig["settle_cycles"]
-    # Never settled inside the run is a figure too: the whole run's length.
-    spicerun.figure("settle_cycles", settle if np.isfinite(settle) else float(LOOP_CYCLES), "{:.3f}")
-    spicerun.figure("fine_mean_last16", fig["fine_mean_last16"], "{:.3f}")
-    spicerun.figure("start_error_pct", fig["start_error_pct"], "{:.4f}")
+def dco_phase(edges):
+    """phase(x): DCO cycles at times x, linear between ph0 rises."""
+    def phase(x):
+        x = np.atleast_1d(x)
+        if np.any(x < edges[0]) or np.any(x >= edges[-1]):
+            spicerun.fail("the ph0 edges do not cover the reference edges asked for")
+        i = np.searchsorted(edges, x, side="right") - 1
+        return i + (x - edges[i]) / (edges[i + 1] - edges[i])
+    return phase
+
+
+def run_record(folder, vdd):
+    """Reference edges, released edge numbers, DCO phase and logged rows of one run."""
+    folder = Path(folder)
+    t, (ref, mark, ph0, clk_i, i_vdd) = spicerun.read_wrdata(folder / "loop_wave.txt", 5)
+    log = read_edges(folder / "loop_edges.txt")
+    ref_edges = spicerun.crossings(t, ref, vdd / 2)
+    dco_edges = spicerun.crossings(t, ph0, vdd / 2)
+    if len(dco_edges) < 2:
+        spicerun.fail("the ring never ran (no ph0 edges)")
+
+    # Match each logged row to its reference edge
+    times = log["time_ps"] * 1e-12
+    index = np.array([int(np.argmin(np.abs(ref_edges - x))) for x in times])
+    if np.any(np.abs(ref_edges[index] - times) > 2e-9):
+        spicerun.fail("a logged row has no reference edge within 2 ns")
+    switch_rows = np.flatnonzero((log["we"] == 1) & (log["addr"] == CTRL)
+                                 & (log["data"] == MODE_FALLBACK))
+    if len(switch_rows) != 1:
+        spicerun.fail(f"{len(switch_rows)} edges took the fallback write, one expected")
+    marks = spicerun.crossings(t, mark, vdd / 2)
+    row = switch_rows[0]
+    if len(marks) != 1 or not 0 < marks[0] - times[row] < 3e-9:
+        spicerun.fail("the switch marker does not follow the edge that took the fallback write")
+    return {"t": t, "i_vdd": i_vdd, "clk_i": spicerun.crossings(t, clk_i, vdd / 2),
+            "ref": ref_edges, "dco": dco_edges, "log": log, "ref_index": index,
+            "switch": int(index[row]), "switch_row": int(row)}
+
+
+def cycle_figures(rec, cycles):
+    """Per-cycle frequency from the switch, the settling time and the last-16 error."""
+    s = rec["switch"]
+    if s + cycles >= len(rec["ref"]):
+        spicerun.fail(f"the run ends {len(rec['ref']) - 1 - s} reference cycles after the "
+                      f"switch, {cycles} needed")
+    edges = rec["ref"][s:s + cycles + 1]
+    phase = dco_phase(rec["dco"])(edges)
+    f = measure.cycle_frequency(edges, phase)
+    out = {"f": f, "edges": edges, "phase": phase,
+           "start_error_pct": 100 * (f[0] / F_TARGET - 1)}
+    try:
+        out["settle_cycles"] = measure.settling_cycles(f, F_TARGET)
+    except measure.MeasureError:
+        out["settle_cycles"] = float("inf")
+    if cycles >= LAST:
+        a, b = edges[cycles - LAST], edges[cycles]
+        out["freq_error_pct"] = 100 * ((phase[cycles] - phase[cycles - LAST]) / (b - a) / F_TARGET - 1)
+    return out
+
+
+def average_power(t, i_vdd, vdd, a, b):
+    """VDD times the average supply current over [a, b] (trapezoid on the simulator's points)."""
+    if not t[0] <= a < b <= t[-1]:
+        spicerun.fail("the power window lies outside the run")
+    m = (t > a) & (t < b)
+    tw = np.concatenate(([a], t[m], [b]))
+    iw = np.interp(tw, t, i_vdd)
+    return -vdd * float(np.sum(np.diff(tw) * (iw[1:] + iw[:-1]) / 2)) / (b - a)
+
+
+def outputs_running(clk_i, dco_edges, a, b):
+    """CLK_I runs at a quarter of the DCO over [a, b] (within one edge)."""
+    n_out = np.count_nonzero((clk_i >= a) & (clk_i < b))
+    n_dco = np.count_nonzero((dco_edges >= a) & (dco_edges < b))
+    return abs(4 * n_out - n_dco) <= 4 and n_out > 0
+
+
+def count_errors(rec):
+    """Cycles whose decoded TDC count differs from the DCO's own edges by a step or more.
+
+    The row logged at edge n holds the word the logic took at the falling edge
+    before it, the sample of edge n - 1. dPhi of the TDC (eighths, mod 512)
+    is set against 8 times the DCO phase between the same two edges; a fixed
+    sampling delay cancels in the difference.
+    """
+    log, index = rec["log"], rec["ref_index"]
+    valid = log["edge"] >= 1
+    words = log["tdc_q"][valid]
+    sample_index = index[valid] - 1
+    ok = sample_index >= 0
+    words, sample_index = words[ok], sample_index[ok]
+    first_dco = rec["dco"][0]
+    ok = rec["ref"][sample_index] > first_dco + 2 / F_TARGET
+    words, sample_index = words[ok], sample_index[ok]
+    if len(words) < 3:
+        spicerun.fail("fewer than three TDC samples with the ring running")
+    phi = np.array([decode(int(w))[2] for w in words])
+    consecutive = np.diff(sample_index) == 1
+    d_tdc = (np.diff(phi) % 512)[consecutive]
+    phase = dco_phase(rec["dco"])(rec["ref"][sample_index])
+    d_dco = (8 * np.diff(phase))[consecutive]
+    diff = (d_tdc - d_dco + 256) % 512 - 256
+    return int(np.count_nonzero(np.abs(diff) >= COUNT_SLACK)), diff
+
+
+def wrong_sign(f, f_start, first=SIGN_FROM, last=PAIR_CYCLES):
+    """Cycles first..last after the switch whose frequency has not moved toward the target.
+
+    f[k - 1] is cycle k after the switch; f_start is the frequency at the
+    preset code before any correction.
+    """
+    toward = np.sign(F_TARGET - f_start)
+    if toward == 0:
+        spicerun.fail("the run started exactly on target: no correction to judge")
+    moved = (np.asarray(f[first - 1:last]) - f_start) * toward
+    if len(moved) != last - first + 1:
+        spicerun.fail(f"cycles {first}..{last} after the switch are not all in the run")
+    return int(np.count_nonzero(moved <= 0))
+
+
+# Figures of a run
+
+def netlist_without(path, names, out):
+    """Copy the cell netlist with the named top-level subcircuits left out."""
+    keep, skipping = [], None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1] in names:
+            skipping = words[1]
+        if skipping is None:
+            keep.append(line)
+        if head == ".ends" and skipping is not None:
+            skipping = None
+    Path(out).write_text("\n".join(keep) + "\n")
+    return out
+
+
+def keep(folder, name):
+    """Keep a run's written vectors and log under the run's name."""
+    for stem in ("loop_wave.txt", "loop_edges.txt", "loop_writes.txt"):
+        path = folder / stem
+        if path.exists():
+            path.replace(folder / f"{name}_{stem}")
+
+
+def settling_figures(folder, vdd, power=True):
+    """Figures of a 48-cycle run: error, settling, checks, and the power of its last 16 cycles."""
+    rec = run_record(folder, vdd)
+    out = cycle_figures(rec, LOOP_CYCLES)
+    out["count_errors"], _ = count_errors(rec)
+    out["wrong_sign"] = wrong_sign(out["f"], preset_frequency(rec))
+    a, b = rec["ref"][rec["switch"] + LOOP_CYCLES - LAST], rec["ref"][rec["switch"] + LOOP_CYCLES]
+    if not outputs_running(rec["clk_i"], rec["dco"], a, b):
+        spicerun.fail("CLK_I does not run at a quarter of the DCO over the last 16 cycles")
+    if power:
+        out["power_mw"] = 1e3 * average_power(rec["t"], rec["i_vdd"], vdd, a, b)
+        out["power_dco_hz"] = F_TARGET * (1 + out["freq_error_pct"] / 100)
+    return out
+
+
+def pair_figures(folder, vdd):
+    """Figures of the ten transistor cycles: counts, correction, start, power."""
+    rec = run_record(folder, vdd)
+    out = cycle_figures(rec, PAIR_CYCLES)
+    out["count_errors"], diff = count_errors(rec)
+    say("TDC count less DCO edges, eighths: " + " ".join(f"{d:.2f}" for d in diff))
+    f_start = preset_frequency(rec)
+    out["start_error_pct"] = 100 * (f_start / F_TARGET - 1)
+    out["wrong_sign"] = wrong_sign(out["f"], f_start)
+    s = rec["switch"]
+    a, b = rec["ref"][s], rec["ref"][s + PAIR_CYCLES]
+    if not outputs_running(rec["clk_i"], rec["dco"], a, b):
+        spicerun.fail("CLK_I does not run at a quarter of the DCO over the ten cycles")
+    out["power_mw"] = 1e3 * average_power(rec["t"], rec["i_vdd"], vdd, a, b)
+    phase = dco_phase(rec["dco"])(np.array([a, b]))
+    out["power_dco_hz"] = (phase[1] - phase[0]) / (b - a)
+    return out
+
+
+def preset_frequency(rec):
+    """DCO frequency at the preset code, before any correction."""
+    log, index = rec["log"], rec["ref_index"]
+    first = index[log["edge"] == PRESET_FROM]
+    last = index[log["edge"] == SWITCH_EDGE + 2]
+    if len(first) != 1 or len(last) != 1:
+        spicerun.fail(f"the run has no edges {PRESET_FROM} and {SWITCH_EDGE + 2}")
+    a, b = rec["ref"][first[0]], rec["ref"][last[0]]
+    phase = dco_phase(rec["dco"])(np.array([a, b]))
+    return (phase[1] - phase[0]) / (b - a)
+
+
+# Model comparison
+
+def write_fit(path, corner, vdd, temp, dco, made_by):
+    """A model fit of this corner from the loop bench's own DCO measurement.
+
+    Only the measured band is fitted in its fine code (linear, binary bit
+    worths of the measured LSB); the other bands hold the five-band ranking.
+    The supply sensitivity is not measured here and is set to 0: the settling
+    run holds the supply constant.
+    """
+    lsb, band = dco["lsb_hz"], dco["band"]
+    f0 = [f - 512 * lsb for f in dco["f_band_hz"]]
+    f0[band] = dco["f_at_c"] - dco["c"] * lsb
+    if min(f0) <= 0:
+        spicerun.fail("the fitted band table has a band at or below 0 Hz")
+    bit_bands = [0, 8, 15, 23, 31]
+    fit = {"corner": corner, "vdd": vdd, "temp": temp, "made_by": made_by,
+           "f_fine0_hz": f0, "f_fine1023_hz": [f + 1023 * lsb for f in f0],
+           "bit_bands": bit_bands, "bit_hz": [[lsb * 2 ** k for k in range(10)] for _ in bit_bands],
+           "supply_dv": -0.09, "supply_codes": [[band, dco["c"]]], "supply_dt_frac": [0.0],
+           "ref_hz": F_REF, "tdc_settle_ps": 500.0, "codereg_skew_ps": 0.0,
+           "carry_ps_per_ps": 0.0}
+    Path(path).write_text(json.dumps(fit, indent=1) + "\n")
+    return fit
+
+
+def model_settling(fit_path, band, fine, gain_word, out):
+    """Settling time of the model started at (band, fine) with GAIN_FAST = gain_word."""
+    from model.fit import FitError
+    from model.settle import settle
+    try:
+        result = settle(fit_path, N_TARGET, gain_word, band=band, fine=fine,
+                        cycles=LOOP_CYCLES, out=out)
+    except (FitError, RuntimeError, OSError, ValueError) as error:
+        spicerun.fail(f"model settling run: {error}")
+    return result
+
+
+def mismatch_pct(model_cycles, run_cycles):
+    """|model - run| / run of two settling times, in %."""
+    if not (np.isfinite(run_cycles) and run_cycles > 0 and np.isfinite(model_cycles)):
+        spicerun.fail(f"settling times {model_cycles} (model) and {run_cycles} (run) "
+                      f"cannot be compared")
+    return 100 * abs(model_cycles - run_cycles) / run_cycles

@@ -1,87 +1,153 @@
-// cosim_top: bench wrapper that runs troughtrack_logic inside ngspice's
-// d_cosim (Icarus, simulation="ivlng"). Bench code, not product RTL.
+// Loop bench wrapper for d_cosim
 //
-// d_cosim maps its node lists onto one input and one output vector, first node
-// to the most significant bit, so the deck lists nodes in the order below.
-//   din  = {RST_N, por_n, ref_clk, tdc_q[19:0]}                    23 bits
-//   dout = {loop_done, loop_on, sat, quad_en, band[4:0], fine[9:0]} 19 bits
-//
-// Sequence (architecture.md, "Closed-loop run"): rst_n = por_n & RST_N; manual
-// mode at LOOP_BAND / LOOP_FINE with the outputs running; at reference edge
-// LOOP_START (counted from t = 0), once reset has been released for
-// LOOP_MANUAL_MIN edges, fallback mode with gb = 0 in the 1 MHz gear
-// (seq_gear_slow = 0). loop_on rises on that edge: the script finds the switch
-// by it. loop_done rises on the falling edge after the LOOP_CYCLES-th edge
-// from the switch, half a reference cycle after the run's last edge: the deck
-// stops there. Settings come from -D defines that bench/loop.py (or
-// bench/behav.py) passes to iverilog per run; a missing one stops the compile.
-//
-// Each reference edge appends "time_ps loop_on mode band fine sat" (the code
-// held over the cycle that edge closes) to loop_codes.txt
-// in the run folder, so the script can average the fine code it simulated.
+// d_cosim (Icarus, simulation="ivlng") maps the deck's node lists onto one
+// input and one output vector, first node to the most significant bit:
+//   din  = {por_n, ref_clk, tdc_q[19:0]}
+//   dout = {done, mark, quad_en, lock, lol, band_d[4:0], fine_d[9:0]}
+// loop_writes.txt in the run folder holds the register writes, one
+// "edge addr data" line each. Edge 0 writes are made before the first
+// reference edge: the wrapper resets the logic and clocks it through them on
+// a 2 ps clock of its own, which leaves it in the state those writes and a
+// settled serial unit give. Writes at edge n > 0 are taken by the n-th rising
+// edge of ref_clk; addr 8 marks the edge after which the run ends. Every
+// rising edge appends one row to loop_edges.txt.
 `timescale 1ps/1ps
 module cosim_top (
-  input  logic [22:0] din,
-  output logic [18:0] dout
+  input  logic [21:0] din,
+  output logic [19:0] dout
 );
-  localparam logic [1:0] ModeManual = 2'd0, ModeFallback = 2'd2;
+  localparam int MaxWrites = 64;
+  localparam int SettleClocks = 160;
+  localparam logic [2:0] AddrCtrl = 3'd0, AddrStatus = 3'd6;
 
-  logic        ref_clk, rst_n;
+  logic        por_n, ref_clk;
   logic [19:0] tdc_q;
+  assign por_n   = din[21];
   assign ref_clk = din[20];
-  assign rst_n   = din[22] & din[21];
   assign tdc_q   = din[19:0];
 
-  logic [1:0]  cfg_mode;
-  logic        loop_on, loop_done;
-  logic [4:0]  band;
-  logic [9:0]  fine;
-  logic        quad_en, sat, target_clamped;
+  // Before the run the logic runs on the wrapper's own clock and reset
+  logic        early, early_clk, early_rst_n;
+  logic        clk, rst_n;
+  assign clk   = early ? early_clk : ref_clk;
+  assign rst_n = por_n & early_rst_n;
+
+  logic        reg_we;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic [4:0]  band_d;
+  logic [9:0]  fine_d;
+  logic        quad_en, lock, lol;
 
   troughtrack_logic u_logic (
-    .ref_clk       (ref_clk),
-    .rst_n         (rst_n),
-    .tdc_q         (tdc_q),
-    .cfg_mode      (cfg_mode),
-    .cfg_target    (11'(`LOOP_TARGET)),
-    .cfg_guard     (4'd0),
-    .cfg_band      (5'(`LOOP_BAND)),
-    .cfg_fine      (10'(`LOOP_FINE)),
-    .cfg_ki_fast   (12'(`LOOP_KI)),
-    .cfg_kp_fast   (12'(`LOOP_KP)),
-    .cfg_ki_slow   (12'(`LOOP_KI_SLOW)),
-    .cfg_kp_slow   (12'(`LOOP_KP_SLOW)),
-    .seq_gear_slow (1'b0),
-    .band          (band),
-    .fine          (fine),
-    .quad_en       (quad_en),
-    .sat           (sat),
-    .target_clamped(target_clamped)
+    .ref_clk   (clk),
+    .rst_n     (rst_n),
+    .tdc_q     (tdc_q),
+    .reg_we    (reg_we),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_rdata (reg_rdata),
+    .band_d    (band_d),
+    .fine_d    (fine_d),
+    .quad_en   (quad_en),
+    .lock      (lock),
+    .lol       (lol)
   );
 
-  // Reference edges from t = 0, and edges since reset release.
-  int unsigned edges, edges_released, edges_loop;
-  integer codes;
-  initial begin
-    edges = 0; edges_released = 0; edges_loop = 0;
-    cfg_mode = ModeManual; loop_on = 1'b0; loop_done = 1'b0;
-    codes = $fopen("loop_codes.txt", "w");
-  end
+  int unsigned write_edge [MaxWrites];
+  int unsigned write_addr [MaxWrites];
+  int unsigned write_data [MaxWrites];
+  int unsigned writes, end_edge, released;
+  logic        done, mark;
+  logic [19:0] q_fall;
+  integer      edge_file;
 
-  always @(posedge ref_clk) begin
-    edges = edges + 1;
-    edges_released = rst_n ? edges_released + 1 : 0;
-    if (loop_on) edges_loop = edges_loop + 1;
-    if (!loop_on && edges >= `LOOP_START && edges_released >= `LOOP_MANUAL_MIN) begin
-      cfg_mode <= ModeFallback;
-      loop_on  <= 1'b1;
+  // Read the write sequence
+  task automatic read_sequence();
+    int unsigned e, a, d;
+    int          fields;
+    integer      sequence_file;
+    sequence_file = $fopen("loop_writes.txt", "r");
+    if (sequence_file == 0) $fatal(1, "cosim_top: loop_writes.txt not found");
+    while (!$feof(sequence_file)) begin
+      fields = $fscanf(sequence_file, "%d %d %d\n", e, a, d);
+      if (fields == 3 && a == 8) end_edge = e;
+      else if (fields == 3 && writes < MaxWrites) begin
+        write_edge[writes] = e;
+        write_addr[writes] = a;
+        write_data[writes] = d;
+        writes++;
+      end else if (fields != -1)
+        $fatal(1, "cosim_top: loop_writes.txt has a line that is not \"edge addr data\"");
     end
-    $fdisplay(codes, "%0t %0d %0d %0d %0d %0d", $time, loop_on, cfg_mode, band, fine, sat);
-    $fflush(codes);
+    $fclose(sequence_file);
+    if (end_edge == 0) $fatal(1, "cosim_top: loop_writes.txt names no end edge");
+  endtask
+
+  task automatic early_cycle();
+    #1 early_clk = 1'b1;
+    #1 early_clk = 1'b0;
+  endtask
+
+  // Reset, then the edge 0 writes, on the wrapper's clock
+  initial begin
+    writes = 0;
+    end_edge = 0;
+    released = 0;
+    done = 1'b0;
+    mark = 1'b0;
+    q_fall = '0;
+    reg_we = 1'b0;
+    reg_addr = AddrStatus;
+    reg_wdata = '0;
+    early = 1'b1;
+    early_clk = 1'b0;
+    early_rst_n = 1'b0;
+    read_sequence();
+    edge_file = $fopen("loop_edges.txt", "w");
+    $fdisplay(edge_file, "# time_ps edge we addr data band_d fine_d quad_en lock lol status tdc_q");
+
+    #10 early_rst_n = 1'b1;
+    repeat (4) early_cycle();
+    for (int k = 0; k < writes; k++)
+      if (write_edge[k] == 0) begin
+        reg_we = 1'b1;
+        reg_addr = 3'(write_addr[k]);
+        reg_wdata = 16'(write_data[k]);
+        early_cycle();
+      end
+    reg_we = 1'b0;
+    reg_addr = AddrStatus;
+    repeat (SettleClocks) early_cycle();
+    if (!por_n) $fatal(1, "cosim_top: por_n was low while the logic was set up");
+    if (ref_clk) $fatal(1, "cosim_top: ref_clk rose while the logic was set up");
+    early = 1'b0;
   end
 
-  always @(negedge ref_clk)
-    if (edges_loop >= `LOOP_CYCLES) loop_done <= 1'b1;
+  // Count edges since release, log the code the register takes here
+  always @(posedge ref_clk) if (!early) begin
+    released = rst_n ? released + 1 : 0;
+    if (reg_we && reg_addr == AddrCtrl && (reg_wdata[1:0] == 2'd1 || reg_wdata[1:0] == 2'd2))
+      mark <= 1'b1;
+    $fdisplay(edge_file, "%0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, released,
+              reg_we, reg_addr, reg_wdata, band_d, fine_d, quad_en, lock, lol, reg_rdata, q_fall);
+    $fflush(edge_file);
+  end
 
-  assign dout = {loop_done, loop_on, sat, quad_en, band, fine};
+  // Set up the next edge's write, half a cycle ahead
+  always @(negedge ref_clk) if (!early) begin
+    q_fall    <= tdc_q;
+    reg_we    <= 1'b0;
+    reg_addr  <= AddrStatus;
+    reg_wdata <= '0;
+    for (int k = 0; k < writes; k++)
+      if (rst_n && write_edge[k] != 0 && write_edge[k] == released + 1) begin
+        reg_we    <= 1'b1;
+        reg_addr  <= 3'(write_addr[k]);
+        reg_wdata <= 16'(write_data[k]);
+      end
+    if (rst_n && released >= end_edge) done <= 1'b1;
+  end
+
+  assign dout = {done, mark, quad_en, lock, lol, band_d, fine_d};
 endmodule

@@ -12,7 +12,7 @@
 * held the step at 20-30 ps and rejected one step in four at ff_cold; the ring
 * nodes (about 0.45 pC) keep their charge-relative test. 43 % less time at
 * tt and ff_cold (80 ns slices of the whole deck).
-.options method=trap chgtol=1e-13 @OPTIONS@
+.options method=trap chgtol=1e-13
 
 * ---- Parameters -------------------------------------------------------------
 .param loop_vdd=@VDD@
@@ -45,12 +45,11 @@ Cph7 ph7 0 5.1f
 
 * ---- Control ----------------------------------------------------------------
 .control
-* ngspice cuts the truncation tolerance trtol from 7 to 1 wherever XSPICE
-* devices are present (here only in the behavioural DCO, which places its
-* edges itself); the transistor ring needs no more than the default 7.
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present (only in
+* the behavioural DCO, which places its own edges)
 set xtrtol=7
 save v(ph0)
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-wrdata dco_wave.txt v(ph0)
+wrdata @WAVE@ v(ph0)
 .endc
 .end

@@ -1,18 +1,17 @@
-* dco (behavioural): ring DCO as its ports say, for the fast regression.
-*   f = f0 + band*dband + fine*lsb, ph[k] rising k*T/8 after ph[0], 50 % duty.
-* Numbers: the tt-like first-cut code map of architecture.md ("DCO range",
-* "Code map"): f0 = 250 MHz at band 0, fine 0; dband = 32 MHz; lsb = 0.18 MHz.
-* These are the plan's numbers, not a fit to the transistor DCO.
-* en low holds the ring (the oscillator's floor: cntl 0 V -> 1 kHz of ring
-* frequency, then 1 GHz a volt). Output levels follow the global parameter
-* behav_vdd, which the behavioural deck sets to the corner's supply.
+* dco (behavioural): ring DCO as its ports say, linear in the code
+*   f = behav_f0_ghz + band*behav_dband_ghz + fine*behav_lsb_ghz (GHz),
+* ph[k] rising k*T/8 after ph[0], 50 % duty. The three global parameters come
+* from the deck: bench/loop.py fits them to the corner's transistor DCO (the
+* band, the start code and the fine LSB there); bench/behav.py uses the
+* architecture's first-cut code map (250 MHz at band 0, fine 0; 32 MHz a band;
+* 0.18 MHz a fine code). en low holds the ring (the oscillator's floor: 0 V of
+* control gives 1 kHz, then 1 GHz a volt). Output levels follow behav_vdd.
 .subckt dco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4
 + fine5 fine6 fine7 fine8 fine9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 VDD VSS
-.param f0_ghz=0.25 dband_ghz=0.032 lsb_ghz=0.00018
 * Code to frequency in GHz (1 V = 1 GHz); bits read as fractions of the supply.
-Bf fghz VSS V = {(f0_ghz
-+ + dband_ghz*(v(band0,VSS) + 2*v(band1,VSS) + 4*v(band2,VSS) + 8*v(band3,VSS) + 16*v(band4,VSS))/max(v(VDD,VSS),0.1)
-+ + lsb_ghz*(v(fine0,VSS) + 2*v(fine1,VSS) + 4*v(fine2,VSS) + 8*v(fine3,VSS) + 16*v(fine4,VSS)
+Bf fghz VSS V = {(behav_f0_ghz
++ + behav_dband_ghz*(v(band0,VSS) + 2*v(band1,VSS) + 4*v(band2,VSS) + 8*v(band3,VSS) + 16*v(band4,VSS))/max(v(VDD,VSS),0.1)
++ + behav_lsb_ghz*(v(fine0,VSS) + 2*v(fine1,VSS) + 4*v(fine2,VSS) + 8*v(fine3,VSS) + 16*v(fine4,VSS)
 + + 32*v(fine5,VSS) + 64*v(fine6,VSS) + 128*v(fine7,VSS) + 256*v(fine8,VSS) + 512*v(fine9,VSS))/max(v(VDD,VSS),0.1))
 + * min(max(v(en,VSS)/max(v(VDD,VSS),0.1),0),1)}
 * One oscillator at 8 f clocks a four-flop Johnson counter: its eight states

@@ -1,7 +1,9 @@
-* por (behavioural): power-on reset. por_n is held low for 250 ns from t = 0
-* (the supply is up at t = 0 in the loop deck), then follows the supply.
-* 250 ns sits in the plan's 200-300 ns release window.
+* por (behavioural): power-on reset. por_n follows the supply once an RC of
+* 150 ns from VDD has passed 80 % of it (about 240 ns after a power-up step).
+* With the supply up in the operating point the RC starts charged and por_n
+* starts high, as the transistor cell's does.
 .subckt por por_n VDD VSS
-Vrel rel VSS PWL(0 0 250n 0 251n 1)
-Bpor por_n VSS V = {v(rel,VSS)*v(VDD,VSS)}
+Rdly VDD dly 150k
+Cdly dly VSS 1p
+Bpor por_n VSS V = {v(VDD,VSS) * (v(dly,VSS) > 0.8 * v(VDD,VSS) ? 1 : 0)}
 .ends por

@@ -1,0 +1,239 @@
+"""Known answers for the loop bench's measurements (bench/loop/closedloop.py)"""
+import json
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "bench"), str(ROOT / "bench" / "loop")]
+
+import closedloop as cl            # noqa: E402
+from model.dco import frequency    # noqa: E402
+from model.fit import load         # noqa: E402
+from model.phase import sample     # noqa: E402
+
+T_REF = cl.T_REF
+
+
+def dco_edges(f_of_cycle, cycles, t0=0.0, per_ref=None):
+    """Rising edges of a DCO whose frequency is f_of_cycle[n] over reference cycle n."""
+    edges, t, phase = [], t0, 0.0
+    for n in range(cycles):
+        f = f_of_cycle[n]
+        end = t0 + (n + 1) * T_REF
+        nxt = np.ceil(phase + 1e-12)
+        while True:
+            te = t + (nxt - phase) / f
+            if te >= end:
+                break
+            edges.append(te)
+            nxt += 1
+        phase += f * (end - t)
+        t = end
+    return np.array(edges)
+
+
+def record(f_of_cycle, cycles, tamper=None):
+    """A run record as run_record makes it: ref edges, DCO edges, logged TDC words."""
+    ref = np.arange(1, cycles + 1) * T_REF + 0.3e-9
+    dco = dco_edges(f_of_cycle, cycles + 2, t0=0.0)
+    phase = cl.dco_phase(dco)(ref)
+    words = [sample(p) for p in phase]
+    if tamper:
+        tamper(words)
+    # The row at edge n holds the sample of edge n - 1
+    log = {"edge": np.arange(1, cycles), "tdc_q": np.array(words[:-1])}
+    return {"ref": ref, "dco": dco, "log": log, "ref_index": np.arange(1, cycles)}
+
+
+class CountCheck(unittest.TestCase):
+    def setUp(self):
+        # Unequal cycles, so a sample taken against the wrong edge shows
+        self.f = 640e6 * (1 + 0.03 * np.sin(np.arange(40)))
+
+    def test_clean_counts(self):
+        errors, diff = cl.count_errors(record(self.f, 30))
+        self.assertEqual(errors, 0)
+        self.assertLess(np.max(np.abs(diff)), 1.0)
+
+    def test_one_count_off(self):
+        def bump(words):
+            words[12] = words[12] ^ (1 << 8) ^ (1 << 14)     # A's and B's LSB
+        errors, diff = cl.count_errors(record(self.f, 30, bump))
+        self.assertGreaterEqual(errors, 1)
+        self.assertGreaterEqual(np.max(np.abs(diff)), 7)
+
+    def test_wrong_edge(self):
+        rec = record(self.f, 30)
+        rec["ref_index"] = rec["ref_index"] + 1
+        rec["ref"] = np.append(rec["ref"], rec["ref"][-1] + T_REF)
+        errors, _ = cl.count_errors(rec)
+        self.assertGreater(errors, 5)
+
+
+class Correction(unittest.TestCase):
+    def test_toward_target_from_below(self):
+        f = 636.8e6 + np.arange(10) * 0.3e6
+        self.assertEqual(cl.wrong_sign(f, 636.8e6), 0)
+        late = np.concatenate([np.full(6, 636.8e6), 637e6 + np.arange(4) * 0.3e6])
+        self.assertEqual(cl.wrong_sign(late, 636.8e6), 3)    # cycles 4, 5 and 6 unmoved
+
+    def test_away_from_target(self):
+        f = 636.8e6 - np.arange(1, 11) * 0.3e6
+        self.assertEqual(cl.wrong_sign(f, 636.8e6), 7)
+
+    def test_from_above(self):
+        f = 643.2e6 - np.arange(1, 11) * 0.3e6
+        self.assertEqual(cl.wrong_sign(f, 643.2e6), 0)
+        self.assertEqual(cl.wrong_sign(f[::-1] + 6e6, 643.2e6), 7)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(SystemExit):
+            cl.wrong_sign(np.full(6, 641e6), 636.8e6)
+
+
+class CycleFigures(unittest.TestCase):
+    def rec(self, f, switch=3):
+        cycles = len(f)
+        ref = np.arange(cycles + 1) * T_REF + 1e-9
+        dco = dco_edges(np.concatenate([f[:1], f, f[-1:]]), cycles + 2, t0=ref[0] - T_REF)
+        return {"ref": np.concatenate([ref[0] - T_REF * np.arange(switch, 0, -1), ref]),
+                "dco": dco, "switch": switch}
+
+    def test_offset(self):
+        f = np.full(48, 640e6 * 1.002)
+        out = cl.cycle_figures(self.rec(f, 0), 48)
+        self.assertAlmostEqual(out["freq_error_pct"], 0.2, places=4)
+        self.assertAlmostEqual(out["start_error_pct"], 0.2, places=4)
+        self.assertEqual(out["settle_cycles"], 0.0)
+
+    def test_settling_known(self):
+        # Error -2 %, -0.8 %, -0.32 %, ...: the 0.5 % band is crossed 0.625
+        # into cycle 3. Phase is linear between ph0 edges, so the cycles' own
+        # figures are good to about 0.05 %.
+        err = -0.02 * 0.4 ** np.arange(48)
+        out = cl.cycle_figures(self.rec(640e6 * (1 + err), 0), 48)
+        self.assertAlmostEqual(out["settle_cycles"], 2.625, delta=0.1)
+        self.assertAlmostEqual(out["start_error_pct"], -2.0, delta=0.05)
+        self.assertLess(abs(out["freq_error_pct"]), 1e-6)
+
+    def test_never_settles(self):
+        f = np.full(48, 640e6 * 0.99)
+        out = cl.cycle_figures(self.rec(f, 0), 48)
+        self.assertEqual(out["settle_cycles"], float("inf"))
+        with self.assertRaises(SystemExit):
+            cl.mismatch_pct(10.0, out["settle_cycles"])
+
+    def test_short_run_fails(self):
+        with self.assertRaises(SystemExit):
+            cl.cycle_figures(self.rec(np.full(20, 640e6), 0), 48)
+
+
+class Power(unittest.TestCase):
+    def test_constant_and_ramp(self):
+        t = np.linspace(0, 100e-9, 1001)
+        self.assertAlmostEqual(cl.average_power(t, np.full_like(t, -3e-3), 1.8, 10e-9, 90e-9),
+                               5.4e-3, places=9)
+        ramp = -1e-3 * t / 100e-9
+        # Mean of 0.2..0.8 mA over [20, 80] ns is 0.5 mA
+        self.assertAlmostEqual(cl.average_power(t, ramp, 2.0, 20e-9, 80e-9), 1e-3, places=9)
+
+    def test_window_outside_fails(self):
+        t = np.linspace(0, 100e-9, 11)
+        with self.assertRaises(SystemExit):
+            cl.average_power(t, -np.ones_like(t), 1.8, 50e-9, 120e-9)
+
+    def test_outputs_running(self):
+        dco = np.arange(0, 250e-9, 1 / 640e6)
+        self.assertTrue(cl.outputs_running(dco[::4], dco, 0, 200e-9))
+        self.assertFalse(cl.outputs_running(dco[::8], dco, 0, 200e-9))
+        self.assertFalse(cl.outputs_running(np.array([]), dco, 0, 200e-9))
+
+
+class Gains(unittest.TestCase):
+    def test_nominal(self):
+        # K = 0.036 eighth a code gives the logic's nominal Ki of 3.0 (mantissa 12, shift 3)
+        gain = cl.gains(0.036 * cl.F_REF / 8)
+        self.assertEqual(gain["word"], 0x3C)
+        self.assertAlmostEqual(gain["ki"], 3.0)
+
+    def test_double_gain_halves_ki(self):
+        self.assertAlmostEqual(cl.gains(2 * 0.036 * cl.F_REF / 8)["ki"], 1.5)
+
+
+class Mismatch(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertAlmostEqual(cl.mismatch_pct(11.0, 10.0), 10.0)
+        self.assertAlmostEqual(cl.mismatch_pct(9.0, 10.0), 10.0)
+        self.assertAlmostEqual(cl.mismatch_pct(10.0, 8.0), 25.0)
+
+
+class Window(unittest.TestCase):
+    def test_known_frequency(self):
+        edges = np.arange(0, 40e-9, 1 / 633.3e6)
+        whole, first, second = cl.window_frequency(edges, 2e-9, 38e-9)
+        for f in (whole, first, second):
+            self.assertAlmostEqual(f / 633.3e6, 1, places=9)
+
+    def test_too_few_edges(self):
+        self.assertTrue(np.isnan(cl.window_frequency(np.array([1e-9]), 0, 2e-9)[0]))
+
+
+class Files(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def write(self, text):
+        path = self.folder / "loop_edges.txt"
+        path.write_text(text)
+        return path
+
+    def test_rows(self):
+        path = self.write("# header\n1000 0 0 6 0 16 512 0 0 0 0 0\n26000 1 1 3 14848 14 512 1 0 0 9 7\n")
+        log = cl.read_edges(path)
+        self.assertEqual(list(log["edge"]), [0, 1])
+        self.assertEqual(log["data"][1], 14848)
+
+    def test_unknown_before_release_skipped(self):
+        log = cl.read_edges(self.write("1000 0 0 6 0 x x 0 0 0 x 0\n26000 1 0 6 0 14 512 1 0 0 9 7\n"))
+        self.assertEqual(list(log["edge"]), [1])
+
+    def test_unknown_after_release_fails(self):
+        with self.assertRaises(SystemExit):
+            cl.read_edges(self.write("26000 1 0 6 0 14 x 1 0 0 9 7\n"))
+
+    def test_short_row_fails(self):
+        with self.assertRaises(SystemExit):
+            cl.read_edges(self.write("26000 1 0 6 0 14 512\n"))
+
+    def test_missing_fails(self):
+        with self.assertRaises(SystemExit):
+            cl.read_edges(self.folder / "none.txt")
+
+    def test_fit_is_read_by_the_model(self):
+        dco = {"band": 14, "c": 520, "f_at_c": 627.0e6, "lsb_hz": 0.17e6,
+               "f_band_hz": list(250e6 + 27e6 * np.arange(32))}
+        path = self.folder / "fit.json"
+        cl.write_fit(path, "tt", 1.8, 27, dco, "test")
+        fit = load(path)
+        self.assertAlmostEqual(frequency(fit, 14, 520), 627.0e6, delta=1)
+        self.assertAlmostEqual(frequency(fit, 14, 584) - frequency(fit, 14, 520), 64 * 0.17e6,
+                               delta=1)
+        self.assertEqual(json.loads(path.read_text())["made_by"], "test")
+
+    def test_netlist_without(self):
+        src = self.folder / "cells.spice"
+        src.write_text(".subckt dco_inv a y\nM1\n.ends dco_inv\n.subckt dco en\nX1\n.ends dco\n"
+                       ".subckt tdc ref\nX2\n.ends tdc\n")
+        out = cl.netlist_without(src, ("dco",), self.folder / "out.spice")
+        text = Path(out).read_text()
+        self.assertIn(".subckt dco_inv", text)
+        self.assertIn(".subckt tdc", text)
+        self.assertNotIn(".subckt dco en", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
