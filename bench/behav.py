@@ -65,7 +65,8 @@ def main():
         return spicerun.run(name, deck, minutes=60)
 
     # DCO, then the settling run from 2 % below target
-    dco = cl.dco_measure(run, "\n".join(dco_includes), vdd)
+    dco = cl.dco_measure(run, "\n".join(dco_includes), vdd,
+                         loads=cl.TAP_LOADS if "dco" in swap else "")
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder, rtl=args.rtl)
     fine = dco["fine"][cl.START_OFFSET]

@@ -5,9 +5,13 @@ so CI runs the specification's pair in its place, closed around the same RTL
 in d_cosim, after the DCO alone is measured at this corner (band, the codes
 2 % and 0.5 % below 640 MHz, fine LSB):
 
-  run 1  settling run: behavioural oscillator and dividers (spice/behav/dco,
-         prediv, quad) fitted to that measurement, the other cells as
-         transistors; 48 reference cycles from 2 % below target
+  run 1  settling run: behavioural oscillator, dividers and TDC
+         (spice/behav/dco, prediv, quad, tdc), the oscillator fitted to that
+         measurement, the other cells as transistors; 48 reference cycles
+         from 2 % below target. The TDC is behavioural too: a transistor
+         TDC needs all eight taps as analog nodes, whose edges hold the time
+         step near 20 ps and double the run; its count is checked on
+         transistors in run 2.
   run 2  ten reference cycles on transistors alone (every cell, the top with
          codereg), started in lock 0.5 % below target from preset codes and
          voltages, both outputs into 0.5 pF
@@ -26,9 +30,14 @@ in d_cosim, after the DCO alone is measured at this corner (band, the codes
 |                        |       | has not moved toward the target                   |
 | *_run                  |       | the run each of the figures above comes from      |
 
-Review figures name their run in their prefix (settle_, pair_, model_).
+For review: settle_* come from run 1 (3), pair_* from run 2, model_* from
+the model started at the settling run's code with its gains, power_dco_mhz
+is the DCO frequency over the power window, cpu_time_s the CPU time of this
+bench and its simulations.
 """
+import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -112,36 +121,48 @@ def main():
     mismatch = cl.mismatch_pct(model["settle_cycles"], settling["settle_cycles"])
 
     # Figures
+    checks = PAIR if kind == SETTLING else WHOLE
     figures = [
         ("freq_error_pct", settling["freq_error_pct"], "{:.4f}"),
         ("freq_error_run", kind, "{:d}"),
         ("settling_mismatch_pct", mismatch, "{:.2f}"),
         ("settling_mismatch_run", kind, "{:d}"),
         ("power_mw", pair["power_mw"], "{:.4f}"),
-        ("power_run", PAIR if kind == SETTLING else WHOLE, "{:d}"),
+        ("power_run", checks, "{:d}"),
         ("count_errors", pair["count_errors"], "{:d}"),
         ("wrong_sign_cycles", pair["wrong_sign"], "{:d}"),
-        ("check_run", PAIR if kind == SETTLING else WHOLE, "{:d}"),
+        ("checks_run", checks, "{:d}"),
         ("settle_cycles", settling["settle_cycles"], "{:.3f}"),
         ("settle_start_error_pct", settling["start_error_pct"], "{:.4f}"),
         ("settle_count_errors", settling["count_errors"], "{:d}"),
         ("model_settle_cycles", model["settle_cycles"], "{:.3f}"),
         ("model_start_error_pct", model["start_error_pct"], "{:.4f}"),
-        ("pair_start_error_pct", pair["start_error_pct"], "{:.4f}"),
-        ("pair_power_dco_mhz", pair["power_dco_hz"] / 1e6, "{:.2f}"),
+        ("power_dco_mhz", pair["power_dco_hz"] / 1e6, "{:.2f}"),
         ("band", dco["band"], "{:d}"),
         ("fine_start", fine_start, "{:d}"),
-        ("fine_pair", dco["fine"][cl.PAIR_OFFSET], "{:d}"),
         ("lsb_khz", dco["lsb_hz"] / 1e3, "{:.2f}"),
         ("ki_fast", gain["ki"], "{:.4g}"),
         ("gain_fast_word", gain["word"], "{:d}"),
-        ("run_time_s", time.time() - start, "{:.0f}"),
     ]
+    if kind == SETTLING:
+        figures += [("pair_start_error_pct", pair["start_error_pct"], "{:.4f}"),
+                    ("pair_fine", dco["fine"][cl.PAIR_OFFSET], "{:d}")]
+    figures += [("run_time_s", time.time() - start, "{:.0f}"),
+                ("cpu_time_s", cpu_seconds(), "{:.0f}")]
     for name, value, fmt in figures:
         spicerun.figure(name, value, fmt)
+    (folder / "loop_figures.json").write_text(json.dumps(
+        {name: float(value) for name, value, _ in figures}, indent=1) + "\n")
     cl.say("one-cycle error from the switch, %: "
            + " ".join(f"{100 * (f / cl.F_TARGET - 1):.3f}" for f in settling["f"]))
 
+
+
+def cpu_seconds():
+    """User and system time of this bench and every process it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":

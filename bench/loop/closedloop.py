@@ -58,6 +58,12 @@ LOGIC_DELAY = {"tt": 300e-12, "ss_hot": 630e-12, "ff_cold": 190e-12}
 # the ring runs from t = 0 when these nodes are released
 RING_PRESET = {"a0": 0, "a2": 0, "b1": 0, "b3": 0, "b0": 1, "b2": 1, "a1": 1, "a3": 1}
 
+# What each tap of the transistor DCO drives in the top besides its own 15 fF
+# wire (inside spice/dco.spice): a sampler and a prediv clock input or its
+# dummy, 5.1 fF a phase, and on ph0 the quad's clock input, 5.6 fF (charge at
+# tt, from spice/tdc.spice and spice/quad.spice)
+TAP_LOADS = "\n".join(f"Cph{k} ph{k} 0 {10.7 if k == 0 else 5.1}f" for k in range(8))
+
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(10)]
 
@@ -112,14 +118,14 @@ def window_frequency(edges, lo, hi):
     if len(e) < 2:
         return np.nan, np.nan, np.nan
     whole = (len(e) - 1) / (e[-1] - e[0])
-    if len(e) < 5:
+    if len(e) < 4:
         return whole, np.nan, np.nan
     m = len(e) // 2
     return whole, m / (e[m] - e[0]), (len(e) - 1 - m) / (e[-1] - e[m])
 
 
 def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_only=False,
-                    t0=5e-9):
+                    t0=5e-9, loads=TAP_LOADS):
     """One transient of the DCO through STEPS: each code's frequency, Hz, and its halves.
 
     A code with fewer than two ph0 edges fails the bench, except in a ranking
@@ -127,6 +133,7 @@ def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_o
     """
     tstop = t0 + len(steps) * dwell
     deck = fill("dco_steps.sp", TITLE=name, WAVE=f"{name}_wave.txt", INCLUDES=includes, VDD=vdd,
+                LOADS=loads,
                 DWELL=f"{dwell * 1e9:g} ns", SETTLE=f"{settle * 1e9:g} ns",
                 CODE_SOURCES=code_sources(steps, t0, dwell, vdd),
                 TSTEP=f"{tmax:.4g}", TSTOP=f"{tstop:.6e}", TMAX=f"{tmax:.4g}")
@@ -144,7 +151,7 @@ def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_o
     return np.array(out)
 
 
-def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET)):
+def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET), loads=TAP_LOADS):
     """Band, start codes and fine LSB of the DCO alone at this corner.
 
     The band whose fine range holds 2 % below target nearest its middle is
@@ -155,7 +162,7 @@ def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET)):
     """
     probe = [0, 8, 16, 24, 31]
     f_probe = dco_frequencies(run, includes, vdd, [(b, 512) for b in probe], 8e-9, 2e-9,
-                              "dco_bands", TMAX_RANK, rank_only=True)[:, 0]
+                              "dco_bands", TMAX_RANK, rank_only=True, loads=loads)[:, 0]
     ok = np.isfinite(f_probe)
     if ok.sum() < 2 or np.any(np.diff(f_probe[ok]) <= 0):
         spicerun.fail("dco_bands: the bands do not rise with the band code: "
@@ -168,7 +175,7 @@ def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET)):
 
     codes = [256, 512, 768]
     f_codes = dco_frequencies(run, includes, vdd, [(band, c) for c in codes], 10e-9, 3e-9,
-                              "dco_fine", TMAX_RANK)[:, 0]
+                              "dco_fine", TMAX_RANK, loads=loads)[:, 0]
     if np.any(np.diff(f_codes) <= 0):
         spicerun.fail(f"dco_fine: band {band} does not rise with the fine code: "
                       + ", ".join(f"{c}:{f / 1e6:.2f}" for c, f in zip(codes, f_codes)))
@@ -179,9 +186,9 @@ def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET)):
                       f"256..768 ({f_codes[0] / 1e6:.1f}..{f_codes[-1] / 1e6:.1f} MHz)")
     c = int(round(c))
 
-    # The first window only warms the ring up: it settles for over 10 ns from en
-    f2 = dco_frequencies(run, includes, vdd, [(band, c), (band, c), (band, c + 64)], 12e-9, 2e-9,
-                         "dco_lsb", TMAX_FREQUENCY, t0=0.0)[1:]
+    # The first window only warms the ring up: it settles for several ns from en
+    f2 = dco_frequencies(run, includes, vdd, [(band, c), (band, c), (band, c + 64)], 9e-9, 2e-9,
+                         "dco_lsb", TMAX_FREQUENCY, t0=0.0, loads=loads)[1:]
     lsb = (f2[1, 0] - f2[0, 0]) / 64
     if not lsb > 0:
         spicerun.fail(f"dco_lsb: the fine LSB at band {band}, code {c} is not positive")

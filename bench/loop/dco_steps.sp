@@ -27,18 +27,7 @@ Ven en 0 PWL(0 0 1n 0 1.1n {loop_vdd})
 * ---- DUT --------------------------------------------------------------------
 Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + fine7 fine8 fine9 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 VDD VSS dco
-* What each tap drives in the top besides its own 15 fF wire (inside the dco):
-* one sampler and one prediv clock input or its dummy, 5.1 fF a phase
-* (spice/tdc.spice, by charge at tt), and on ph0 the quad's clock input,
-* 5.6 fF (spice/quad.spice).
-Cph0 ph0 0 10.7f
-Cph1 ph1 0 5.1f
-Cph2 ph2 0 5.1f
-Cph3 ph3 0 5.1f
-Cph4 ph4 0 5.1f
-Cph5 ph5 0 5.1f
-Cph6 ph6 0 5.1f
-Cph7 ph7 0 5.1f
+@LOADS@
 
 * ---- Measures ---------------------------------------------------------------
 * Frequencies come from the written ph0 edges, one a held code.

@@ -5,17 +5,18 @@
 * (within one time step, which the deck's step limit bounds).
 .subckt tdc ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 VDD VSS
-Ain [ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5]
-+ [dref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19] tin
+* ph1..ph7 are digital nodes of the behavioural dco
+Ain [ref ph0 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5]
++ [dref d0 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19] tin
 .model tin adc_bridge in_low={behav_vdd/2} in_high={behav_vdd/2} rise_delay=1e-12 fall_delay=1e-12
 Aq0  d0  dref NULL NULL dq0  NULL tff
-Aq1  d1  dref NULL NULL dq1  NULL tff
-Aq2  d2  dref NULL NULL dq2  NULL tff
-Aq3  d3  dref NULL NULL dq3  NULL tff
-Aq4  d4  dref NULL NULL dq4  NULL tff
-Aq5  d5  dref NULL NULL dq5  NULL tff
-Aq6  d6  dref NULL NULL dq6  NULL tff
-Aq7  d7  dref NULL NULL dq7  NULL tff
+Aq1  ph1 dref NULL NULL dq1  NULL tff
+Aq2  ph2 dref NULL NULL dq2  NULL tff
+Aq3  ph3 dref NULL NULL dq3  NULL tff
+Aq4  ph4 dref NULL NULL dq4  NULL tff
+Aq5  ph5 dref NULL NULL dq5  NULL tff
+Aq6  ph6 dref NULL NULL dq6  NULL tff
+Aq7  ph7 dref NULL NULL dq7  NULL tff
 Aq8  d8  dref NULL NULL dq8  NULL tff
 Aq9  d9  dref NULL NULL dq9  NULL tff
 Aq10 d10 dref NULL NULL dq10 NULL tff
