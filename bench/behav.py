@@ -1,13 +1,14 @@
 """behav: the closed-loop run on behavioural blocks (make behav)
 
 The settling run of bench/loop.py, on spice/behav/*.spice or a partly swapped
-deck (--transistor dco,tdc takes those cells from spice/), outside signoff, in
-build/behav/DECK_CORNER/. The logic's pins are kit cells, so every deck reads
-the corner's models. The behavioural blocks draw no real supply current, so no
-power is printed here.
+deck, outside signoff, in build/behav/DECK_CORNER/. --transistor takes cells
+from spice/ and reads the corner's models: refbuf, por and codereg one by one,
+and "core" for dco, prediv, tdc and quad together, whose behavioural forms
+pass seven of the ring's taps as digital nodes. The behavioural blocks draw no
+real supply current, so no power is printed here.
 
     python3 bench/behav.py
-    python3 bench/behav.py --transistor refbuf,por --corner ss_hot
+    python3 bench/behav.py --transistor refbuf,codereg --corner ss_hot
 """
 import argparse
 import os
@@ -23,6 +24,8 @@ import spicerun                      # noqa: E402
 import closedloop as cl              # noqa: E402
 
 BLOCKS = ["dco", "prediv", "tdc", "quad", "refbuf", "por", "codereg"]
+GROUPS = {"core": ["dco", "prediv", "tdc", "quad"], "refbuf": ["refbuf"], "por": ["por"],
+          "codereg": ["codereg"]}
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.71, 125), "ff_cold": ("ff", 1.89, -40)}
 # The architecture's first-cut code map, for the behavioural DCO
 PLAN_MAP = ".param behav_f0_ghz=0.25 behav_dband_ghz=0.032 behav_lsb_ghz=0.00018"
@@ -30,17 +33,19 @@ PLAN_MAP = ".param behav_f0_ghz=0.25 behav_dband_ghz=0.032 behav_lsb_ghz=0.00018
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--transistor", default="", help="blocks to run as transistors, e.g. dco,tdc")
+    parser.add_argument("--transistor", default="",
+                        help="cells to run as transistors: core, refbuf, por, codereg")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--rtl", nargs="+", default=None, help="logic sources (default rtl/*.sv)")
     args = parser.parse_args()
 
-    swap = [b for b in args.transistor.split(",") if b]
-    unknown = sorted(set(swap) - set(BLOCKS))
+    groups = [g for g in args.transistor.split(",") if g]
+    unknown = sorted(set(groups) - set(GROUPS))
     if unknown:
-        spicerun.fail(f"unknown block(s) {unknown}; blocks are {BLOCKS}")
+        spicerun.fail(f"unknown cells {unknown}; choose from {sorted(GROUPS)}")
+    swap = [b for g in groups for b in GROUPS[g]]
     process, vdd, temp = CORNERS[args.corner]
-    label = "behav" if not swap else "tr-" + "-".join(b for b in BLOCKS if b in swap)
+    label = "behav" if not swap else "tr-" + "-".join(g for g in GROUPS if g in groups)
     folder = spicerun.ROOT / "build" / "behav" / f"{label}_{args.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -48,7 +53,10 @@ def main():
 
     # Cells and models
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    models = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}", f".temp {temp}"]
+    models = []
+    if swap:
+        models = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+                  f".temp {temp}"]
     cells = {b: spicerun.ROOT / "spice" / (f"{b}.spice" if b in swap else f"behav/{b}.spice")
              for b in BLOCKS}
     for path in cells.values():
@@ -56,8 +64,7 @@ def main():
             spicerun.fail(f"{path} is missing")
     dco_includes = models + [PLAN_MAP, f".include {cells['dco']}"]
     loop_includes = models + [PLAN_MAP] + [f".include {p}" for p in cells.values()]
-    loop_includes += [f".include {spicerun.ROOT / 'spice' / 'troughtrack.spice'}",
-                      f".include {cl.std_cells()}"]
+    loop_includes.append(f".include {spicerun.ROOT / 'spice' / 'troughtrack.spice'}")
     start = time.time()
 
     def run(name, deck):
@@ -70,13 +77,12 @@ def main():
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder, rtl=args.rtl)
     fine = dco["fine"][cl.START_OFFSET]
-    cl.write_sequence(folder, dco["band"], fine, gain["word"], cl.LOOP_CYCLES)
-    ring = []
-    if "dco" in swap:
-        ring = [".ic " + " ".join(f"v(xtop.xdco.{node})={level * vdd:g}"
-                                  for node, level in cl.RING_PRESET.items())]
+    # The behavioural code register starts at code 0: close the loop an edge later
+    cl.write_sequence(folder, dco["band"], fine, gain["word"], cl.LOOP_CYCLES,
+                      switch=cl.SWITCH_EDGE + (0 if "codereg" in swap else 1))
+    ics = cl.preset(vdd, dco["band"], fine, por="por" in swap) if "codereg" in swap else []
     cl.closed_loop(run, "settling", "\n".join(loop_includes), args.corner, vdd, cl.LOOP_CYCLES,
-                   ics=ring)
+                   ics=ics)
     out = cl.settling_figures(folder, vdd, power=False)
 
     for name, value, fmt in [

@@ -5,18 +5,20 @@ so CI runs the specification's pair in its place, closed around the same RTL
 in d_cosim, after the DCO alone is measured at this corner (band, the codes
 2 % and 0.5 % below 640 MHz, fine LSB):
 
-  run 1  settling run: behavioural oscillator, dividers and TDC
-         (spice/behav/dco, prediv, quad, tdc), the oscillator fitted to that
-         measurement, the other cells as transistors; 48 reference cycles
-         from 2 % below target. The TDC is behavioural too: a transistor
-         TDC needs all eight taps as analog nodes, whose edges hold the time
-         step near 20 ps and double the run; its count is checked on
-         transistors in run 2.
+  run 1  settling run: every block behavioural (spice/behav/), the
+         oscillator fitted to that measurement; 48 reference cycles from 2 %
+         below target. A transistor TDC, code register or reference buffer
+         in this run costs 10 minutes or more a corner; run 2 shows them on
+         transistors. The behavioural code register starts at code 0, so this
+         run closes the loop one edge later than the others.
   run 2  ten reference cycles on transistors alone (every cell, the top with
          codereg), started in lock 0.5 % below target from preset codes and
          voltages, both outputs into 0.5 pF
   run 3  the whole transistor loop, 48 cycles from 2 % below target; only
          with TROUGHTRACK_LOOP=whole (make loop-all), in place of runs 1 and 2
+
+TROUGHTRACK_LOOP=convergence reads the start code's frequency again at half
+the measurement's time step (convergence_*), and runs no loop.
 
 | figure                 | run   | what                                              |
 |------------------------|-------|---------------------------------------------------|
@@ -49,7 +51,7 @@ import spicerun                      # noqa: E402
 import closedloop as cl              # noqa: E402
 
 SETTLING, PAIR, WHOLE = 1, 2, 3
-BEHAVIOURAL = ("dco", "prediv", "quad", "tdc")
+BEHAVIOURAL = ("dco", "prediv", "tdc", "quad", "refbuf", "por", "codereg")
 
 
 
@@ -58,12 +60,11 @@ def main():
     corner = spicerun.corner()
     folder, vdd = corner["dir"], corner["vdd"]
     mode = os.environ.get("TROUGHTRACK_LOOP", "pair")
-    if mode not in ("pair", "whole"):
-        spicerun.fail(f"TROUGHTRACK_LOOP={mode}: pair or whole")
+    if mode not in ("pair", "whole", "convergence"):
+        spicerun.fail(f"TROUGHTRACK_LOOP={mode}: pair, whole or convergence")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     header, netlist = spicerun.env("HEADER"), spicerun.env("NETLIST")
     top = spicerun.ROOT / "spice" / "troughtrack.spice"
-    std = cl.std_cells()
 
     def run(name, deck):
         cl.say(f"{corner['name']}: {name} ({time.time() - start:.0f} s in)")
@@ -71,34 +72,33 @@ def main():
 
     # DCO alone
     dco = cl.dco_measure(run, f".include {header}\n.include {netlist}", vdd)
+    if mode == "convergence":
+        convergence(run, f".include {header}\n.include {netlist}", vdd, dco, start)
+        return
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder)
     fine_start = dco["fine"][cl.START_OFFSET]
 
-    transistors = [f".include {header}", f".include {netlist}", f".include {top}",
-                   f".include {std}"]
-    ring = [".ic " + " ".join(f"v(xtop.xdco.{node})={level * vdd:g}"
-                              for node, level in cl.RING_PRESET.items())]
+    transistors = [f".include {header}", f".include {netlist}", f".include {top}"]
     if mode == "pair":
         # Run 2: ten cycles on transistors
-        cl.write_sequence(folder, dco["band"], dco["fine"][cl.PAIR_OFFSET], gain["word"],
-                          cl.PAIR_CYCLES)
+        fine_pair = dco["fine"][cl.PAIR_OFFSET]
+        cl.write_sequence(folder, dco["band"], fine_pair, gain["word"], cl.PAIR_CYCLES)
         cl.closed_loop(run, "pair", "\n".join(transistors), corner["name"], vdd,
-                       cl.PAIR_CYCLES, ics=ring)
+                       cl.PAIR_CYCLES, ics=cl.preset(vdd, dco["band"], fine_pair))
         pair = cl.pair_figures(folder, vdd)
         cl.keep(folder, "pair")
 
-        # Run 1: behavioural oscillator, dividers and TDC
+        # Run 1: behavioural blocks, the oscillator fitted to this corner
         fit = cl.dco_fit(dco)
-        cells = cl.netlist_without(netlist, BEHAVIOURAL, folder / "cells_settling.spice")
-        behav = [spicerun.ROOT / "spice" / "behav" / f"{b}.spice" for b in BEHAVIOURAL]
         params = (f".param behav_f0_ghz={fit['f0_hz'] / 1e9:.9g} "
                   f"behav_dband_ghz={fit['dband_hz'] / 1e9:.9g} "
                   f"behav_lsb_ghz={fit['lsb_hz'] / 1e9:.9g}")
-        cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES)
+        behav = [spicerun.ROOT / "spice" / "behav" / f"{b}.spice" for b in BEHAVIOURAL]
+        cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES,
+                          switch=cl.SWITCH_EDGE + 1)
         cl.closed_loop(run, "settling", "\n".join(
-            [f".include {header}", f".include {cells}"] + [f".include {p}" for p in behav]
-            + [f".include {top}", f".include {std}"]),
+            [f".include {p}" for p in behav] + [f".include {top}"]),
             corner["name"], vdd, cl.LOOP_CYCLES, params=params)
         settling = cl.settling_figures(folder, vdd, power=False)
         cl.keep(folder, "settling")
@@ -107,7 +107,7 @@ def main():
         # Run 3: the whole transistor loop
         cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES)
         cl.closed_loop(run, "whole", "\n".join(transistors), corner["name"], vdd,
-                       cl.LOOP_CYCLES, ics=ring)
+                       cl.LOOP_CYCLES, ics=cl.preset(vdd, dco["band"], fine_start))
         settling = cl.settling_figures(folder, vdd)
         pair = settling
         cl.keep(folder, "whole")
@@ -156,6 +156,23 @@ def main():
     cl.say("one-cycle error from the switch, %: "
            + " ".join(f"{100 * (f / cl.F_TARGET - 1):.3f}" for f in settling["f"]))
 
+
+
+def convergence(run, includes, vdd, dco, start):
+    """The code the measurement read, again at half its time step."""
+    step = cl.TMAX_FREQUENCY / 2
+    f = cl.dco_frequencies(run, includes, vdd, [(dco["band"], dco["c"])] * 2, 9e-9, 2e-9,
+                           "dco_half_step", step, t0=0.0)[1, 0]
+    for name, value, fmt in [
+            ("convergence_band", dco["band"], "{:d}"),
+            ("convergence_fine", dco["c"], "{:d}"),
+            ("convergence_step_ps", 1e12 * cl.TMAX_FREQUENCY, "{:.3f}"),
+            ("convergence_f_mhz", dco["f_at_c"] / 1e6, "{:.4f}"),
+            ("convergence_f_half_step_mhz", f / 1e6, "{:.4f}"),
+            ("convergence_shift_lsb", (f - dco["f_at_c"]) / dco["lsb_hz"], "{:.3f}"),
+            ("run_time_s", time.time() - start, "{:.0f}"),
+            ("cpu_time_s", cpu_seconds(), "{:.0f}")]:
+        spicerun.figure(name, value, fmt)
 
 
 def cpu_seconds():

@@ -20,14 +20,15 @@
 @PARAMS@
 
 * ---- Sources ----------------------------------------------------------------
-* Supply up in the operating point, so the por has released and the preset
-* ring nodes start the ring at t = 0
+* Supply up in the operating point. The bench presets the code register's
+* outputs and holds por_n low at t = 0 (.ic below), so the por releases at
+* once and the ring starts from its enable at the preset code.
 VDD VDD 0 {loop_vdd}
 VSS VSS 0 0
-* Logic supply, kept apart so the power figure holds the analog blocks alone
-VDDL VDDL 0 {loop_vdd}
-* 40 MHz CMOS reference, 2 ns 10-90 % edges, through 50 Ohm of pad and package
-VREF ref_src 0 PULSE(0 {loop_vdd} 0.5n 2.5n 2.5n 10n 25n)
+* 40 MHz CMOS reference, 2 ns 10-90 % edges, through 50 Ohm of pad and package.
+* Its first edge comes about 10 ns in: the ring's first cycle from its preset
+* state takes about 4 ns, and the first sample must see it running.
+VREF ref_src 0 PULSE(0 {loop_vdd} 8n 2.5n 2.5n 10n 25n)
 RREF ref_src REF_IN 50
 
 * ---- DUT --------------------------------------------------------------------
@@ -41,40 +42,40 @@ CLQ CLK_Q 0 0.5p
 @IC@
 
 * ---- Logic ------------------------------------------------------------------
-* Clock pin: the root buffer of the logic's clock tree (kit cell) into 60 fF
-Xclk ref_clk VSS VSS VDDL VDDL logic_clk sky130_fd_sc_hd__clkbuf_16
-Cclk logic_clk 0 60f
+* Clock pin: the input of the logic's clock root (sky130_fd_sc_hd__clkbuf_16, 7.4 fF)
+Cclk ref_clk 0 7.4f
 
 * Inputs are read at mid-supply. The logic takes tdc_q on the falling edge of
 * ref_clk, 12 ns after the samplers settle, so the bridges' one-step
 * uncertainty does not reach it.
-Alin [por_n logic_clk q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
+Alin [por_n ref_clk q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [dpor dref dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] lin
 .model lin adc_bridge in_low={loop_vdd/2} in_high={loop_vdd/2} rise_delay=1e-12 fall_delay=1e-12
 Alogic [dpor dref dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + [ddone dmark dqen dlock dlol db4 db3 db2 db1 db0 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0] logic
-* Output delay: the kit's sky130_fd_sc_hd__dfxtp_1 clock to Q at this corner
+* Delay from ref_clk to an output pin: clock root, sky130_fd_sc_hd__dfxtp_1
+* and sky130_fd_sc_hd__buf_2 at this corner (kit Liberty)
 .model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=@LOGIC_DELAY@
 Aout [ddone dmark dqen dlock dlol db4 db3 db2 db1 db0 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0]
 + [done mark qen_l lock lol b4_l b3_l b2_l b1_l b0_l f9_l f8_l f7_l f6_l f5_l f4_l f3_l f2_l f1_l f0_l] lout
 .model lout dac_bridge out_low=0 out_high={loop_vdd} t_rise=20p t_fall=20p
-* Output pins: kit sky130_fd_sc_hd__buf_2 cells into the top's code and enable wires
-Xoqen qen_l VSS VSS VDDL VDDL quad_en sky130_fd_sc_hd__buf_2
-Xob0 b0_l VSS VSS VDDL VDDL band_d0 sky130_fd_sc_hd__buf_2
-Xob1 b1_l VSS VSS VDDL VDDL band_d1 sky130_fd_sc_hd__buf_2
-Xob2 b2_l VSS VSS VDDL VDDL band_d2 sky130_fd_sc_hd__buf_2
-Xob3 b3_l VSS VSS VDDL VDDL band_d3 sky130_fd_sc_hd__buf_2
-Xob4 b4_l VSS VSS VDDL VDDL band_d4 sky130_fd_sc_hd__buf_2
-Xof0 f0_l VSS VSS VDDL VDDL fine_d0 sky130_fd_sc_hd__buf_2
-Xof1 f1_l VSS VSS VDDL VDDL fine_d1 sky130_fd_sc_hd__buf_2
-Xof2 f2_l VSS VSS VDDL VDDL fine_d2 sky130_fd_sc_hd__buf_2
-Xof3 f3_l VSS VSS VDDL VDDL fine_d3 sky130_fd_sc_hd__buf_2
-Xof4 f4_l VSS VSS VDDL VDDL fine_d4 sky130_fd_sc_hd__buf_2
-Xof5 f5_l VSS VSS VDDL VDDL fine_d5 sky130_fd_sc_hd__buf_2
-Xof6 f6_l VSS VSS VDDL VDDL fine_d6 sky130_fd_sc_hd__buf_2
-Xof7 f7_l VSS VSS VDDL VDDL fine_d7 sky130_fd_sc_hd__buf_2
-Xof8 f8_l VSS VSS VDDL VDDL fine_d8 sky130_fd_sc_hd__buf_2
-Xof9 f9_l VSS VSS VDDL VDDL fine_d9 sky130_fd_sc_hd__buf_2
+* Output pins: the drive of a sky130_fd_sc_hd__buf_2 into its wire
+Roqen qen_l quad_en @ROUT@
+Rob0 b0_l band_d0 @ROUT@
+Rob1 b1_l band_d1 @ROUT@
+Rob2 b2_l band_d2 @ROUT@
+Rob3 b3_l band_d3 @ROUT@
+Rob4 b4_l band_d4 @ROUT@
+Rof0 f0_l fine_d0 @ROUT@
+Rof1 f1_l fine_d1 @ROUT@
+Rof2 f2_l fine_d2 @ROUT@
+Rof3 f3_l fine_d3 @ROUT@
+Rof4 f4_l fine_d4 @ROUT@
+Rof5 f5_l fine_d5 @ROUT@
+Rof6 f6_l fine_d6 @ROUT@
+Rof7 f7_l fine_d7 @ROUT@
+Rof8 f8_l fine_d8 @ROUT@
+Rof9 f9_l fine_d9 @ROUT@
 
 * ---- Control ----------------------------------------------------------------
 .control

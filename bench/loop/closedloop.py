@@ -36,8 +36,7 @@ SETTLED_LSB = 0.25          # a code read to a quarter LSB, under the rounding o
 CTRL, TARGET, GUARD, MANUAL, GAIN_FAST = 0, 1, 2, 3, 4
 END = 8                     # the wrapper's end marker, not a register
 MODE_MANUAL, MODE_FALLBACK = 0, 2
-SWITCH_EDGE = 3             # reference edge that takes CTRL = fallback
-PRESET_FROM = 2             # first edge after which the DCO runs the preset code
+SWITCH_EDGE = 2             # reference edge that takes CTRL = fallback
 
 # Time steps. The ring's simulated frequency falls with a coarser step (tt,
 # band 15: -0.69 % at 50 ps, -0.17 % at 25 ps, -0.04 % at 12.5 ps against
@@ -49,14 +48,13 @@ TMAX_RANK = 25e-12
 TMAX_FREQUENCY = 6.25e-12
 TMAX_LOOP = 31.25e-12
 
-# Output delay of the logic: sky130_fd_sc_hd__dfxtp_1 clock to Q into a
-# sky130_fd_sc_hd__buf_2 input, from the kit's Liberty at the nearest corner
-# (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
-LOGIC_DELAY = {"tt": 300e-12, "ss_hot": 630e-12, "ff_cold": 190e-12}
-
-# Stop state of the ring (spice/dco.spice): consistent but at the twist, so
-# the ring runs from t = 0 when these nodes are released
-RING_PRESET = {"a0": 0, "a2": 0, "b1": 0, "b3": 0, "b0": 1, "b2": 1, "a1": 1, "a3": 1}
+# The logic's output pins, from the kit's Liberty at the nearest corner
+# (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95): delay from ref_clk through the
+# clock root (sky130_fd_sc_hd__clkbuf_16 into 60 fF), sky130_fd_sc_hd__dfxtp_1
+# and sky130_fd_sc_hd__buf_2, and the buf_2's drive as a resistance giving its
+# 10-90 % transition into 25 fF (2.2 R C)
+LOGIC_DELAY = {"tt": 540e-12, "ss_hot": 1060e-12, "ff_cold": 360e-12}
+LOGIC_DRIVE = {"tt": 2.3e3, "ss_hot": 3.8e3, "ff_cold": 1.8e3}
 
 # What each tap of the transistor DCO drives in the top besides its own 15 fF
 # wire (inside spice/dco.spice): a sampler and a prediv clock input or its
@@ -64,7 +62,6 @@ RING_PRESET = {"a0": 0, "a2": 0, "b1": 0, "b3": 0, "b0": 1, "b2": 1, "a1": 1, "a
 # tt, from spice/tdc.spice and spice/quad.spice)
 TAP_LOADS = "\n".join(f"Cph{k} ph{k} 0 {10.7 if k == 0 else 5.1}f" for k in range(8))
 
-STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(10)]
 
 
@@ -81,15 +78,6 @@ def fill(template, **values):
     if "@" in live:
         spicerun.fail(f"{template}: a placeholder was left unfilled")
     return text
-
-
-def std_cells():
-    """The kit's standard-cell netlist, for the logic's pins."""
-    import os
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STD_CELLS
-    if not path.exists():
-        spicerun.fail(f"{path} is missing")
-    return path
 
 
 # DCO measurement
@@ -211,10 +199,11 @@ def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET), loads=TAP_
 
 
 def dco_fit(dco):
-    """f(band, fine) of the measured DCO, linear about the measured code."""
-    f0 = dco["f_at_c"] - dco["c"] * dco["lsb_hz"]
-    return {"f0_hz": f0 - dco["band"] * dco["dband_hz"], "dband_hz": dco["dband_hz"],
-            "lsb_hz": dco["lsb_hz"]}
+    """f = f0 + band dband + fine lsb: the measured DCO, exact in the measured band."""
+    f0 = dco["f_at_c"] - dco["c"] * dco["lsb_hz"] - dco["band"] * dco["dband_hz"]
+    if f0 <= 0:
+        spicerun.fail(f"the behavioural oscillator's map gives {f0 / 1e6:.1f} MHz at code 0")
+    return {"f0_hz": f0, "dband_hz": dco["dband_hz"], "lsb_hz": dco["lsb_hz"]}
 
 
 def gains(lsb_hz):
@@ -249,26 +238,43 @@ def compile_logic(folder, rtl=None):
         spicerun.fail(f"iverilog failed ({done.returncode}); see {log}")
 
 
-def write_sequence(folder, band, fine, gain_word, cycles):
+def write_sequence(folder, band, fine, gain_word, cycles, switch=SWITCH_EDGE):
     """The wrapper's register writes: manual at (band, fine) and the gains before the
-    first reference edge, then fallback at SWITCH_EDGE for CYCLES cycles."""
+    first reference edge, then fallback at edge SWITCH for CYCLES cycles."""
     rows = [(0, MANUAL, band << 10 | fine), (0, CTRL, MODE_MANUAL), (0, GAIN_FAST, gain_word),
-            (SWITCH_EDGE, CTRL, MODE_FALLBACK), (SWITCH_EDGE + cycles, END, 0)]
+            (switch, CTRL, MODE_FALLBACK), (switch + cycles, END, 0)]
     (Path(folder) / "loop_writes.txt").write_text("".join(f"{e} {a} {d}\n" for e, a, d in rows))
     return rows
 
 
 # The closed loop
 
-def closed_loop(run, name, includes, corner, vdd, cycles, tmax=TMAX_LOOP, ics=(), params=""):
+def preset(vdd, band, fine, por=True):
+    """.ic lines: the code register's outputs at (band, fine), and por_n low at t = 0.
+
+    With the supply up in the operating point the por has released and its
+    delay capacitor is charged, so por_n, held low here, rises within about
+    2 ns: the ring then starts from its own enable, as at power-up.
+    """
+    levels = {f"band{k}": (band >> k) & 1 for k in range(5)}
+    levels.update({f"fine{k}": (fine >> k) & 1 for k in range(10)})
+    line = ".ic " + " ".join(f"v(xtop.{node})={bit * vdd:g}" for node, bit in levels.items())
+    return [line + (" v(por_n)=0" if por else "")]
+
+
+def closed_loop(run, name, includes, corner, vdd, cycles, ics=(), params=""):
     """One closed-loop transient from preset voltages, until the wrapper's end edge."""
     if corner not in LOGIC_DELAY:
-        spicerun.fail(f"no logic output delay for corner {corner}")
-    tstop = 2e-9 + (SWITCH_EDGE + cycles + 1) * T_REF
+        spicerun.fail(f"no logic pin timing for corner {corner}")
+    tstop = 10e-9 + (SWITCH_EDGE + cycles + 2) * T_REF
     deck = fill("closed_loop.sp", TITLE=name, INCLUDES=includes, VDD=vdd, VHALF=f"{vdd / 2:g}",
                 PARAMS=params, IC="\n".join(ics), LOGIC_DELAY=f"{LOGIC_DELAY[corner]:.4g}",
-                TSTOP=f"{tstop:.6e}", TMAX=f"{tmax:.4g}")
-    return run(name, deck)
+                ROUT=f"{LOGIC_DRIVE[corner]:.4g}",
+                TSTOP=f"{tstop:.6e}", TMAX=f"{TMAX_LOOP:.4g}")
+    text, values = run(name, deck)
+    if "IC on non-existent node" in text:
+        spicerun.fail(f"{name}: a preset node does not exist in the top; see {name}.log")
+    return text, values
 
 
 def read_edges(path):
@@ -416,22 +422,6 @@ def wrong_sign(f, f_start, first=SIGN_FROM, last=PAIR_CYCLES):
 
 # Figures of a run
 
-def netlist_without(path, names, out):
-    """Copy the cell netlist with the named top-level subcircuits left out."""
-    keep, skipping = [], None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1] in names:
-            skipping = words[1]
-        if skipping is None:
-            keep.append(line)
-        if head == ".ends" and skipping is not None:
-            skipping = None
-    Path(out).write_text("\n".join(keep) + "\n")
-    return out
-
-
 def keep(folder, name):
     """Keep a run's written vectors and log under the run's name."""
     for stem in ("loop_wave.txt", "loop_edges.txt", "loop_writes.txt"):
@@ -475,12 +465,13 @@ def pair_figures(folder, vdd):
 
 
 def preset_frequency(rec):
-    """DCO frequency at the preset code, before any correction."""
+    """DCO frequency at the preset code: from the edge before the switch to the first correction."""
     log, index = rec["log"], rec["ref_index"]
-    first = index[log["edge"] == PRESET_FROM]
-    last = index[log["edge"] == SWITCH_EDGE + 2]
-    if len(first) != 1 or len(last) != 1:
-        spicerun.fail(f"the run has no edges {PRESET_FROM} and {SWITCH_EDGE + 2}")
+    switch = log["edge"][rec["switch_row"]]
+    first = index[log["edge"] == switch - 1]
+    last = index[log["edge"] == switch + 2]
+    if switch < 2 or len(first) != 1 or len(last) != 1:
+        spicerun.fail(f"the run has no edges {switch - 1} and {switch + 2} around its switch")
     a, b = rec["ref"][first[0]], rec["ref"][last[0]]
     phase = dco_phase(rec["dco"])(np.array([a, b]))
     return (phase[1] - phase[0]) / (b - a)

@@ -7,8 +7,8 @@
 // loop_writes.txt in the run folder holds the register writes, one
 // "edge addr data" line each. Edge 0 writes are made before the first
 // reference edge: the wrapper resets the logic and clocks it through them on
-// a 2 ps clock of its own, which leaves it in the state those writes and a
-// settled serial unit give. Writes at edge n > 0 are taken by the n-th rising
+// a 2 ps clock of its own once por_n is high, which leaves it in the state
+// those writes and a settled serial unit give. Writes at edge n > 0 are taken by the n-th rising
 // edge of ref_clk; addr 8 marks the edge after which the run ends. Every
 // rising edge appends one row to loop_edges.txt.
 `timescale 1ps/1ps
@@ -107,6 +107,8 @@ module cosim_top (
     edge_file = $fopen("loop_edges.txt", "w");
     $fdisplay(edge_file, "# time_ps edge we addr data band_d fine_d quad_en lock lol status tdc_q");
 
+    // The por releases just after t = 0 in a preset run
+    wait (por_n === 1'b1);
     #10 early_rst_n = 1'b1;
     repeat (4) early_cycle();
     for (int k = 0; k < writes; k++)

@@ -132,6 +132,27 @@ class CycleFigures(unittest.TestCase):
             cl.cycle_figures(self.rec(np.full(20, 640e6), 0), 48)
 
 
+class Preset(unittest.TestCase):
+    def test_frequency_between_edges(self):
+        # Switch at edge 3: the preset code runs from edge 2 to edge 5
+        f = np.concatenate([np.full(4, 636.8e6), np.full(4, 700e6)])
+        rec = CycleFigures().rec(f, 0)
+        rec["log"] = {"edge": np.arange(1, 9), "we": np.zeros(8)}
+        rec["ref_index"] = np.arange(0, 8)
+        rec["switch_row"] = 2
+        self.assertAlmostEqual(cl.preset_frequency(rec) / 636.8e6, 1, delta=1e-3)
+        rec["switch_row"] = 3
+        self.assertGreater(cl.preset_frequency(rec), 640e6)
+
+    def test_fit_exact_in_its_band(self):
+        dco = {"band": 14, "c": 520, "f_at_c": 628.6e6, "lsb_hz": 158.5e3, "dband_hz": 25e6}
+        fit = cl.dco_fit(dco)
+        self.assertAlmostEqual(fit["f0_hz"] + 14 * 25e6 + 511 * 158.5e3, 628.6e6 - 9 * 158.5e3)
+        dco["dband_hz"] = 60e6
+        with self.assertRaises(SystemExit):
+            cl.dco_fit(dco)
+
+
 class Power(unittest.TestCase):
     def test_constant_and_ramp(self):
         t = np.linspace(0, 100e-9, 1001)
@@ -223,16 +244,6 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(frequency(fit, 14, 584) - frequency(fit, 14, 520), 64 * 0.17e6,
                                delta=1)
         self.assertEqual(json.loads(path.read_text())["made_by"], "test")
-
-    def test_netlist_without(self):
-        src = self.folder / "cells.spice"
-        src.write_text(".subckt dco_inv a y\nM1\n.ends dco_inv\n.subckt dco en\nX1\n.ends dco\n"
-                       ".subckt tdc ref\nX2\n.ends tdc\n")
-        out = cl.netlist_without(src, ("dco",), self.folder / "out.spice")
-        text = Path(out).read_text()
-        self.assertIn(".subckt dco_inv", text)
-        self.assertIn(".subckt tdc", text)
-        self.assertNotIn(".subckt dco en", text)
 
 
 if __name__ == "__main__":
