@@ -77,12 +77,9 @@ def main():
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder, rtl=args.rtl)
     fine = dco["fine"][cl.START_OFFSET]
-    # The behavioural code register starts at code 0: close the loop an edge later
-    cl.write_sequence(folder, dco["band"], fine, gain["word"], cl.LOOP_CYCLES,
-                      switch=cl.SWITCH_EDGE + (0 if "codereg" in swap else 1))
-    ics = cl.preset(vdd, dco["band"], fine, por="por" in swap) if "codereg" in swap else []
+    cl.write_sequence(folder, dco["band"], fine, gain["word"], cl.LOOP_CYCLES)
     cl.closed_loop(run, "settling", "\n".join(loop_includes), args.corner, vdd, cl.LOOP_CYCLES,
-                   ics=ics)
+                   ics=cl.por_start() if "por" in swap else [])
     out = cl.settling_figures(folder, vdd, power=False)
 
     for name, value, fmt in [

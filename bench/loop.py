@@ -9,16 +9,15 @@ in d_cosim, after the DCO alone is measured at this corner (band, the codes
          oscillator fitted to that measurement; 48 reference cycles from 2 %
          below target. A transistor TDC, code register or reference buffer
          in this run costs 10 minutes or more a corner; run 2 shows them on
-         transistors. The behavioural code register starts at code 0, so this
-         run closes the loop one edge later than the others.
+         transistors.
   run 2  ten reference cycles on transistors alone (every cell, the top with
          codereg), started in lock 0.5 % below target from preset codes and
          voltages, both outputs into 0.5 pF
   run 3  the whole transistor loop, 48 cycles from 2 % below target; only
          with TROUGHTRACK_LOOP=whole (make loop-all), in place of runs 1 and 2
 
-TROUGHTRACK_LOOP=convergence reads the start code's frequency again at half
-the measurement's time step (convergence_*), and runs no loop.
+Run 3 also reads the start code's frequency again at half the measurement's
+time step, the convergence pair (convergence_*).
 
 | figure                 | run   | what                                              |
 |------------------------|-------|---------------------------------------------------|
@@ -60,8 +59,8 @@ def main():
     corner = spicerun.corner()
     folder, vdd = corner["dir"], corner["vdd"]
     mode = os.environ.get("TROUGHTRACK_LOOP", "pair")
-    if mode not in ("pair", "whole", "convergence"):
-        spicerun.fail(f"TROUGHTRACK_LOOP={mode}: pair, whole or convergence")
+    if mode not in ("pair", "whole"):
+        spicerun.fail(f"TROUGHTRACK_LOOP={mode}: pair or whole")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     header, netlist = spicerun.env("HEADER"), spicerun.env("NETLIST")
     top = spicerun.ROOT / "spice" / "troughtrack.spice"
@@ -72,9 +71,6 @@ def main():
 
     # DCO alone
     dco = cl.dco_measure(run, f".include {header}\n.include {netlist}", vdd)
-    if mode == "convergence":
-        convergence(run, f".include {header}\n.include {netlist}", vdd, dco, start)
-        return
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder)
     fine_start = dco["fine"][cl.START_OFFSET]
@@ -85,7 +81,7 @@ def main():
         fine_pair = dco["fine"][cl.PAIR_OFFSET]
         cl.write_sequence(folder, dco["band"], fine_pair, gain["word"], cl.PAIR_CYCLES)
         cl.closed_loop(run, "pair", "\n".join(transistors), corner["name"], vdd,
-                       cl.PAIR_CYCLES, ics=cl.preset(vdd, dco["band"], fine_pair))
+                       cl.PAIR_CYCLES, ics=cl.por_start())
         pair = cl.pair_figures(folder, vdd)
         cl.keep(folder, "pair")
 
@@ -95,8 +91,7 @@ def main():
                   f"behav_dband_ghz={fit['dband_hz'] / 1e9:.9g} "
                   f"behav_lsb_ghz={fit['lsb_hz'] / 1e9:.9g}")
         behav = [spicerun.ROOT / "spice" / "behav" / f"{b}.spice" for b in BEHAVIOURAL]
-        cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES,
-                          switch=cl.SWITCH_EDGE + 1)
+        cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES)
         cl.closed_loop(run, "settling", "\n".join(
             [f".include {p}" for p in behav] + [f".include {top}"]),
             corner["name"], vdd, cl.LOOP_CYCLES, params=params)
@@ -104,10 +99,11 @@ def main():
         cl.keep(folder, "settling")
         kind = SETTLING
     else:
-        # Run 3: the whole transistor loop
+        # Run 3: the whole transistor loop, and the convergence pair
+        convergence_figures = convergence(run, f".include {header}\n.include {netlist}", vdd, dco)
         cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES)
         cl.closed_loop(run, "whole", "\n".join(transistors), corner["name"], vdd,
-                       cl.LOOP_CYCLES, ics=cl.preset(vdd, dco["band"], fine_start))
+                       cl.LOOP_CYCLES, ics=cl.por_start())
         settling = cl.settling_figures(folder, vdd)
         pair = settling
         cl.keep(folder, "whole")
@@ -147,6 +143,8 @@ def main():
     if kind == SETTLING:
         figures += [("pair_start_error_pct", pair["start_error_pct"], "{:.4f}"),
                     ("pair_fine", dco["fine"][cl.PAIR_OFFSET], "{:d}")]
+    else:
+        figures += convergence_figures
     figures += [("run_time_s", time.time() - start, "{:.0f}"),
                 ("cpu_time_s", cpu_seconds(), "{:.0f}")]
     for name, value, fmt in figures:
@@ -158,21 +156,16 @@ def main():
 
 
 
-def convergence(run, includes, vdd, dco, start):
-    """The code the measurement read, again at half its time step."""
-    step = cl.TMAX_FREQUENCY / 2
+def convergence(run, includes, vdd, dco):
+    """The measured code's frequency again at half the measurement's time step."""
     f = cl.dco_frequencies(run, includes, vdd, [(dco["band"], dco["c"])] * 2, 9e-9, 2e-9,
-                           "dco_half_step", step, t0=0.0)[1, 0]
-    for name, value, fmt in [
-            ("convergence_band", dco["band"], "{:d}"),
+                           "dco_half_step", cl.TMAX_FREQUENCY / 2, t0=0.0)[1, 0]
+    return [("convergence_band", dco["band"], "{:d}"),
             ("convergence_fine", dco["c"], "{:d}"),
             ("convergence_step_ps", 1e12 * cl.TMAX_FREQUENCY, "{:.3f}"),
             ("convergence_f_mhz", dco["f_at_c"] / 1e6, "{:.4f}"),
             ("convergence_f_half_step_mhz", f / 1e6, "{:.4f}"),
-            ("convergence_shift_lsb", (f - dco["f_at_c"]) / dco["lsb_hz"], "{:.3f}"),
-            ("run_time_s", time.time() - start, "{:.0f}"),
-            ("cpu_time_s", cpu_seconds(), "{:.0f}")]:
-        spicerun.figure(name, value, fmt)
+            ("convergence_shift_lsb", (f - dco["f_at_c"]) / dco["lsb_hz"], "{:.3f}")]
 
 
 def cpu_seconds():

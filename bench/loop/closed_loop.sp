@@ -20,14 +20,14 @@
 @PARAMS@
 
 * ---- Sources ----------------------------------------------------------------
-* Supply up in the operating point. The bench presets the code register's
-* outputs and holds por_n low at t = 0 (.ic below), so the por releases at
-* once and the ring starts from its enable at the preset code.
+* Supply up in the operating point. With a transistor por the bench holds
+* por_n low at t = 0 (.ic below): the por releases at once and the ring
+* starts from its enable.
 VDD VDD 0 {loop_vdd}
 VSS VSS 0 0
 * 40 MHz CMOS reference, 2 ns 10-90 % edges, through 50 Ohm of pad and package.
-* Its first edge comes about 10 ns in: the ring's first cycle from its preset
-* state takes about 4 ns, and the first sample must see it running.
+* Its first edge, about 10 ns in, sets the code register to the logic's preset
+* code; the ring has run from its enable since about 2 ns.
 VREF ref_src 0 PULSE(0 {loop_vdd} 8n 2.5n 2.5n 10n 25n)
 RREF ref_src REF_IN 50
 

@@ -31,12 +31,13 @@ G_FAST = 0.108              # loop gain of the 1 MHz gear, the logic's nominal
 KP_FAST = 0                 # the logic's nominal proportional gain of that gear
 COUNT_SLACK = 1.25          # eighths: a right count differs by under one step
 SETTLED_LSB = 0.25          # a code read to a quarter LSB, under the rounding of the code
+RING_STEADY = 0.02          # ring periods before the first sample within 2 % of its period
 
 # Register map of the logic
 CTRL, TARGET, GUARD, MANUAL, GAIN_FAST = 0, 1, 2, 3, 4
 END = 8                     # the wrapper's end marker, not a register
 MODE_MANUAL, MODE_FALLBACK = 0, 2
-SWITCH_EDGE = 2             # reference edge that takes CTRL = fallback
+SWITCH_EDGE = 3             # reference edge that takes CTRL = fallback
 
 # Time steps. The ring's simulated frequency falls with a coarser step (tt,
 # band 15: -0.69 % at 50 ps, -0.17 % at 25 ps, -0.04 % at 12.5 ps against
@@ -238,35 +239,33 @@ def compile_logic(folder, rtl=None):
         spicerun.fail(f"iverilog failed ({done.returncode}); see {log}")
 
 
-def write_sequence(folder, band, fine, gain_word, cycles, switch=SWITCH_EDGE):
+def write_sequence(folder, band, fine, gain_word, cycles):
     """The wrapper's register writes: manual at (band, fine) and the gains before the
-    first reference edge, then fallback at edge SWITCH for CYCLES cycles."""
+    first reference edge, then fallback at SWITCH_EDGE for CYCLES cycles."""
     rows = [(0, MANUAL, band << 10 | fine), (0, CTRL, MODE_MANUAL), (0, GAIN_FAST, gain_word),
-            (switch, CTRL, MODE_FALLBACK), (switch + cycles, END, 0)]
+            (SWITCH_EDGE, CTRL, MODE_FALLBACK), (SWITCH_EDGE + cycles, END, 0)]
     (Path(folder) / "loop_writes.txt").write_text("".join(f"{e} {a} {d}\n" for e, a, d in rows))
     return rows
 
 
 # The closed loop
 
-def preset(vdd, band, fine, por=True):
-    """.ic lines: the code register's outputs at (band, fine), and por_n low at t = 0.
+def por_start():
+    """.ic that holds por_n low at t = 0.
 
     With the supply up in the operating point the por has released and its
-    delay capacitor is charged, so por_n, held low here, rises within about
-    2 ns: the ring then starts from its own enable, as at power-up.
+    delay capacitor is charged, so por_n rises within about 2 ns and the ring
+    starts from its own enable, as at power-up. The code register holds its
+    operating-point code until the first reference edge takes the logic's.
     """
-    levels = {f"band{k}": (band >> k) & 1 for k in range(5)}
-    levels.update({f"fine{k}": (fine >> k) & 1 for k in range(10)})
-    line = ".ic " + " ".join(f"v(xtop.{node})={bit * vdd:g}" for node, bit in levels.items())
-    return [line + (" v(por_n)=0" if por else "")]
+    return [".ic v(por_n)=0"]
 
 
 def closed_loop(run, name, includes, corner, vdd, cycles, ics=(), params=""):
     """One closed-loop transient from preset voltages, until the wrapper's end edge."""
     if corner not in LOGIC_DELAY:
         spicerun.fail(f"no logic pin timing for corner {corner}")
-    tstop = 10e-9 + (SWITCH_EDGE + cycles + 2) * T_REF
+    tstop = 12e-9 + (SWITCH_EDGE + cycles + 1) * T_REF
     deck = fill("closed_loop.sp", TITLE=name, INCLUDES=includes, VDD=vdd, VHALF=f"{vdd / 2:g}",
                 PARAMS=params, IC="\n".join(ics), LOGIC_DELAY=f"{LOGIC_DELAY[corner]:.4g}",
                 ROUT=f"{LOGIC_DRIVE[corner]:.4g}",
@@ -321,6 +320,9 @@ def run_record(folder, vdd):
     if len(dco_edges) < 2:
         spicerun.fail("the ring never ran (no ph0 edges)")
 
+    if len(ref_edges) < 2 or not ring_steady(dco_edges, ref_edges[1]):
+        spicerun.fail("the ring does not run at its period before the second reference edge")
+
     # Match each logged row to its reference edge
     times = log["time_ps"] * 1e-12
     index = np.array([int(np.argmin(np.abs(ref_edges - x))) for x in times])
@@ -337,6 +339,15 @@ def run_record(folder, vdd):
     return {"t": t, "i_vdd": i_vdd, "clk_i": spicerun.crossings(t, clk_i, vdd / 2),
             "ref": ref_edges, "dco": dco_edges, "log": log, "ref_index": index,
             "switch": int(index[row]), "switch_row": int(row)}
+
+
+def ring_steady(dco_edges, first):
+    """The ring's periods over the 5 ns before FIRST lie within RING_STEADY of its period after."""
+    before = np.diff(dco_edges[(dco_edges > first - 5e-9) & (dco_edges <= first)])
+    after = np.diff(dco_edges[(dco_edges > first) & (dco_edges <= first + T_REF)])
+    if len(before) < 2 or len(after) < 2:
+        return False
+    return bool(np.max(np.abs(before / np.median(after) - 1)) <= RING_STEADY)
 
 
 def cycle_figures(rec, cycles):
@@ -381,7 +392,8 @@ def count_errors(rec):
     """Cycles whose decoded TDC count differs from the DCO's own edges by a step or more.
 
     The row logged at edge n holds the word the logic took at the falling edge
-    before it, the sample of edge n - 1. dPhi of the TDC (eighths, mod 512)
+    before it, the sample of edge n - 1. Samples are taken from the second
+    reference edge on. dPhi of the TDC (eighths, mod 512)
     is set against 8 times the DCO phase between the same two edges; a fixed
     sampling delay cancels in the difference.
     """
@@ -391,8 +403,8 @@ def count_errors(rec):
     sample_index = index[valid] - 1
     ok = sample_index >= 0
     words, sample_index = words[ok], sample_index[ok]
-    first_dco = rec["dco"][0]
-    ok = rec["ref"][sample_index] > first_dco + 2 / F_TARGET
+    # From the second edge on: the code register takes the preset code at the first
+    ok = sample_index >= 1
     words, sample_index = words[ok], sample_index[ok]
     if len(words) < 3:
         spicerun.fail("fewer than three TDC samples with the ring running")

@@ -153,6 +153,16 @@ class Preset(unittest.TestCase):
             cl.dco_fit(dco)
 
 
+class RingStart(unittest.TestCase):
+    def test_steady_and_starting(self):
+        steady = np.arange(0, 60e-9, 1 / 636e6)
+        self.assertTrue(cl.ring_steady(steady, 20e-9))
+        slow = np.concatenate([[2.8e-9, 8.1e-9, 12.1e-9], 12.1e-9 + np.arange(1, 70) / 636e6])
+        self.assertFalse(cl.ring_steady(slow, 15e-9))
+        self.assertTrue(cl.ring_steady(slow, 30e-9))
+        self.assertFalse(cl.ring_steady(np.array([1e-9, 2e-9]), 20e-9))
+
+
 class Power(unittest.TestCase):
     def test_constant_and_ramp(self):
         t = np.linspace(0, 100e-9, 1001)
