@@ -1,68 +1,9 @@
-"""tdc_sweep: count errors of the embedded TDC (dco + prediv + tdc) at one corner.
-
-Command bench (signoff entry `tdc_sweep`, cells dco, prediv, tdc). Runs in
-$SIGNOFF_DIR, one ngspice thread a run, and prints `name = value` figures only.
-
-1. search: one DCO-only transient over bands SEARCH_BANDS at fine 1023 and 0,
-   a code step every SEARCH_DWELL_NS. Frequencies between the measured bands
-   are interpolated; for each target f_t of TARGETS_MHZ the bench takes the
-   band whose fine-0 frequency is nearest f_t and the band whose fine-1023
-   frequency is nearest f_t; then the top band (31) at fine 0 and 1023.
-2. one long transient of dco + prediv + tdc over the eight configurations in
-   turn (the code stepped between them; the predivider counts on from one
-   reset release, which bench/tdc/refgen.spice times to a rise of ph2, a
-   quarter cycle from the rises of ph0 and ph4). Each configuration gets
-   EDGES ref edges from the generator in bench/tdc/refgen.spice, which places
-   every edge on the ring's own phase crossings in the run itself (no
-   prediction of the ring's phase); ref follows the selected phase's own
-   rising edge, shifted in time:
-     32 sweep edges, at the centre of the first (T/32 later) and of the
-        second (3T/32 later) sixteenth of the cycle after each of the eight
-        phase boundaries, each twice, the second pass skipping one cycle:
-        sixteen positions a cycle over two cycles. The shift is a matched
-        lossless line, an exact delay (T from the search);
-     16 boundary edges, 5 ps before and 5 ps after each phase boundary:
-        shifted by an RC of 5 ps (late) or by its linear extrapolation
-        2 s - RC(s) (early).
-   ref's edge is therefore the tap's own, not a set ramp: 114-369 ps 10-90 %
-   (median 210 ps) at tt in the CI run of 2026-12-20, about the ref_edge
-   row's 150 ps limit but not held at it (signoff/pending: tdc-ref-slope).
-   Each edge is held high TH after it reaches 80 %, then low TCLR at least;
-   the generator arms the next one while its phase and the phase's shifted
-   copy are both low, and fires only on a rise that began after it had armed. The time step is at most T/10 of
-   the fastest configuration and TMAX, reltol RELTOL: the bench judges
-   counts, which come from the run's own crossings, not frequencies.
-   After the 640 MHz fine-1023 configuration one edge is held HOLD_NS high
-   and HOLD_NS low: the word must hold for the logic's falling-edge capture,
-   and the supplies of prediv and tdc are averaged over that 40 MHz period.
-3. judging, from the long run alone: each word is read just before the next
-   ref rise. The samplers hold it from their settling through ref low, so
-   it is the word the logic's falling-edge capture gets 12.5 ns after the
-   rise (the hold edge checks the hold over a whole 40 MHz period). It is
-   decoded by model/phase.py (bit-exact with rtl/phase_decode.sv). The true
-   phase: n = rises of ph0 since rst_n rose, x = fraction of the current ph0
-   cycle at ref's VDD/2 crossing, Phi_true = 8 n + 8 x; the ideal TDC reads
-   floor(Phi_true) mod 512. The bench fails (no figure) if the reset release
-   came within T/8 of a rise of ph0 or ph4, a window got other than its
-   planned number of edges, a boundary edge landed more than
-   BOUNDARY_TOL_PS from its mark, or a configuration's sweep left an eighth
-   of its two cycles without an edge or a stretch wider than SWEEP_GAP
-   sixteenths (the generator aims at one edge a sixteenth).
-
-Figures:
-  count_errors      edges whose decoded Phi is more than one TDC step (an
-                    eighth of a cycle) from floor(Phi_true), mod 512
-  q_settle_ps       latest VDD/2 crossing of any q bit after a ref rise,
-                    up to the read before the next rise
-  edges_tested      edges decoded
-  tdc_power_uw, prediv_power_uw   at the 640 MHz fine-1023 code, over the
-                    40 MHz reference period of the hold edge (tdc: its own
-                    supply; the ref tree's charge is the refbuf's)
-  for review: the boundary edges' offsets from their crossings, counter A's
-  latest settling after ph0 (fraction of T), each configuration's frequency.
-"""
+"""tdc_sweep: count errors of troughtrack's embedded TDC at one corner."""
 import math
+import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -73,32 +14,58 @@ sys.path.insert(0, str(BENCH.parent / "model"))
 import spicerun as sr  # noqa: E402
 from phase import decode  # noqa: E402
 
+# Configurations
 TARGETS_MHZ = (320, 480, 640)
 FINE_FULL = 1023
 TOP_BAND = 31
+HOLD_AFTER = ("f640", FINE_FULL)
+
+# DCO-only search
 SEARCH_BANDS = (0, 8, 16, 24, 31)
-SEARCH_DWELL_NS = 9.0       # a code, DCO-only search run
-SEARCH_SETTLE_NS = 2.0      # after a code step, before measuring
+SEARCH_DWELL = 7e-9
+SEARCH_SETTLE = 1.5e-9
 SEARCH_TMAX = 40e-12
-EDGE = 50e-12               # code, enable, window edges; ref fall
-TH = 0.1e-9                 # ref high after it reaches 80 %
-TCLR = 0.2e-9               # ref low before the next edge may arm
-ARM_LEAD = 0.12e-9          # the generator arms this long before the phase rises
-SHIFT = 5e-12               # boundary edges: RC of the shift
-HOLD = 12.5e-9              # the hold edge: a 40 MHz reference
-SETTLE_CYCLES = 2           # after reset release and after the code step
-STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE ...
-TMAX = 80e-12               # ... and at most this (the generator's latches)
-HOLD_AFTER = "f640"         # the hold edge follows this target's fine-1023 configuration
-GROUPS = (("f320", "f480", "f640", "top"),)  # the long runs, each at its own time step
-RUN_MINUTES = 30            # a long run's time-out (the entry allows 40)
-RELTOL = 3e-3               # the long run (KLU): counts, not frequencies, are judged
-EDGES = 48                  # a configuration: 32 sweep + 16 boundary
-EDGE_80 = 100e-12           # a tap's rise from VDD/2 to 80 %, at most (plan's margin)
-WINDOW_MARGIN = 1.02        # a configuration's window over its planned length
-BOUNDARY_TOL_PS = 3.0       # a boundary edge within 5 +- this of its crossing
-SWEEP_GAP = 3.0             # sweep: widest untested stretch, sixteenths of a cycle
-TAP_LOAD = "6f"             # search: a sampler plus prediv's input or its dummy
+TAP_LOAD = "5.1f"           # a sampler plus prediv's clock input or its dummy
+QUAD_LOAD = "5.6f"          # quad's clock input, on ph0 only
+REF_LOAD = "125f"           # the tdc's ref input and tree, its route and the logic's clock pin
+
+# Edge generator (bench/tdc/refgen.spice)
+EDGE = 50e-12               # code, enable and window edges
+PULSE = 0.8                 # refin pulse width at least, in driver delays, so ref swings fully
+STEP_START = 0.04e-9        # a pulse's fall to the next train starting to be selected
+STEP_END = 0.12e-9          # ... and fully selected, after the pulse is past 30 %
+QUIET = 0.04e-9             # margin around every step of the register
+MAX_STEPS = 6               # register steps from one fire to the next, at most
+MIN_SPACING = 0.6e-9        # ref rise to rise: the word must settle before it is read
+HOLD = 12.5e-9              # hold edge: one 40 MHz reference period
+SHIFT = 5e-12               # boundary edges, either side of the crossing
+MIN_DELAY = 10e-12          # shortest line delay of a boundary edge
+
+# Runs
+SETTLE_CYCLES = 2           # after reset release and after each code step
+SETTLE_EXTRA = 0.3e-9
+STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most TMAX
+TMAX = 40e-12
+RELTOL = 3e-3
+OPTIONS = "bypass=1"
+RUN_MINUTES = 15
+WINDOW_EXTRA = 0.5e-9       # a window's length past its first cycle and planned edges
+
+# Judging
+READ_BEFORE = 5e-12         # a word is read this long before the next ref rise
+BOUNDARY_TOL = 3e-12        # a boundary edge lands within SHIFT +- this of its crossing
+SWEEP_GAP = 3.0             # widest stretch of two cycles left without an edge, sixteenths
+SETTLE_GUARD = 100e-12      # the word must settle this long before it is read
+
+# Wire loads of the top (spice/troughtrack.spice) and the logic's inputs
+REF_WIRE = "30f"            # refbuf to the tdc's tree root and to the logic
+LOGIC_CLOCK_PIN = "5f"
+COUNT_WIRE = "2f"
+Q_WIRE = "20f"
+LOGIC_PIN = "2f"
+QUAD_EN_WIRE = "20f"
+QUAD_OUT_WIRE = "4f"
+FABRIC_LOAD = "0.5p"
 
 PORTS_DCO = (["en"] + [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(10)]
              + [f"ph{k}" for k in range(8)])
@@ -108,11 +75,15 @@ B = [f"b{k}" for k in range(6)]
 Q = [f"q{k}" for k in range(20)]
 
 
+def note(text):
+    print(f"tdc_sweep: {text}", file=sys.stderr, flush=True)
+
+
 # ---------------------------------------------------------------- deck parts
-def pwl(name, node, pts):
-    """A PWL voltage source; PTS [(t, v)] sorted, repeated times dropped."""
+def pwl(name, node, points):
+    """A PWL voltage source; repeated times are nudged forward by a femtosecond."""
     out, last = [], -1.0
-    for t, v in pts:
+    for t, v in points:
         if t <= last:
             t = last + 1e-15
         out.append(f"{t:.6e} {v:.6g}")
@@ -120,309 +91,611 @@ def pwl(name, node, pts):
     return f"V{name} {node} 0 PWL(" + " ".join(out) + ")"
 
 
-def code_lines(segments, vdd):
-    """PWL band/fine sources: code of segment i from its start time, EDGE steps."""
+def code_sources(segments, vdd):
+    """PWL band and fine inputs: the code of segment i holds from its start time."""
     lines = []
     for name, width, pick in (("band", 5, 0), ("fine", 10, 1)):
         for k in range(width):
             state = (segments[0][1][pick] >> k) & 1
-            pts = [(0.0, vdd * state)]
+            points = [(0.0, vdd * state)]
             for t, code in segments[1:]:
                 bit = (code[pick] >> k) & 1
                 if bit != state:
-                    pts += [(t, vdd * state), (t + EDGE, vdd * bit)]
+                    points += [(t, vdd * state), (t + EDGE, vdd * bit)]
                     state = bit
-            lines.append(pwl(f"{name}{k}", f"{name}{k}", pts))
+            lines.append(pwl(f"{name}{k}", f"{name}{k}", points))
     return lines
+
+
+def subckt_ports(netlist, name):
+    """Port list of subcircuit NAME in the listed cells."""
+    text = Path(netlist).read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [w for w in words[2:] if "=" not in w]
+    sr.fail(f"subcircuit {name} is not in {netlist}")
+
+
+def quad_instance(netlist):
+    """quad on ph0 with its outputs loaded, with or without its rst_n port."""
+    nets = {"clk": "ph0", "en": "quad_en", "rst_n": "rst_n", "i": "clk_i", "q": "clk_q",
+            "VDD": "vdd_quad", "VSS": "0"}
+    ports = subckt_ports(netlist, "quad")
+    if set(ports) - set(nets):
+        sr.fail(f"quad has ports {ports}; this bench knows {sorted(nets)}")
+    return ["Xquad " + " ".join(nets[p] for p in ports) + " quad",
+            f"Cl_i clk_i 0 {FABRIC_LOAD}", f"Cl_q clk_q 0 {FABRIC_LOAD}",
+            f"Cw_i clk_i 0 {QUAD_OUT_WIRE}", f"Cw_q clk_q 0 {QUAD_OUT_WIRE}",
+            f"Cw_qen quad_en 0 {QUAD_EN_WIRE}"]
 
 
 def top_loads():
-    """Wire loads of the top (spice/troughtrack.spice) on the nets between the cells."""
-    lines = [f"Cwph{k} ph{k} 0 15f" for k in range(8)]
-    lines += [f"Cw{n} {n} 0 2f" for n in A + B]
-    lines += [f"Cw{n} {n} 0 20f" for n in Q]
-    lines += [f"Cin{n} {n} 0 2f" for n in Q]          # the logic's capture flop
+    lines = [f"Cw_{n} {n} 0 {COUNT_WIRE}" for n in A + B]
+    lines += [f"Cw_{n} {n} 0 {Q_WIRE}" for n in Q]
+    lines += [f"Cp_{n} {n} 0 {LOGIC_PIN}" for n in Q]
+    lines += [f"Cw_ref ref 0 {REF_WIRE}", f"Cp_ref ref 0 {LOGIC_CLOCK_PIN}",
+              "Cw_rst rst_n 0 30f"]
     return lines
 
 
+def crossings(t, v, level, rising=True):
+    """Times at which V crosses LEVEL, from the cubic through the four time
+    points round each crossing: a tap's or ref's edge spans only a few time
+    steps, and a straight line between two of them misplaces it by picoseconds."""
+    s = np.sign(v - level)
+    found = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+    out = np.empty(len(found))
+    for n, i in enumerate(found):
+        lo, hi = max(i - 1, 0), min(i + 3, len(t))
+        coef = np.polyfit(t[lo:hi] - t[i], v[lo:hi] - level, hi - lo - 1)
+        a, b = 0.0, t[i + 1] - t[i]
+        below = np.polyval(coef, a) < 0
+        for _ in range(40):
+            mid = (a + b) / 2
+            if (np.polyval(coef, mid) < 0) == below:
+                a = mid
+            else:
+                b = mid
+        out[n] = t[i] + (a + b) / 2
+    return out
+
+
 def rising(t, v, vdd):
-    return sr.crossings(t, v, vdd / 2, rising=True)
+    return crossings(t, v, vdd / 2)
 
 
-# ---------------------------------------------------------------- 1. search
+def edge_spans(t, v, vdd, start, end):
+    """Median times of the rising edges of V in (START, END) from 2 % to VDD/2 and
+    from VDD/2 to 98 %."""
+    mids = rising(t, v, vdd)
+    mids = mids[(mids > start) & (mids < end)]
+    low = sr.crossings(t, v, 0.02 * vdd, rising=True)
+    high = sr.crossings(t, v, 0.98 * vdd, rising=True)
+    rise, top = [], []
+    for x in mids:
+        before, after = low[low <= x], high[high >= x]
+        if len(before) and len(after):
+            rise.append(x - before[-1])
+            top.append(after[0] - x)
+    if not rise:
+        sr.fail("a tap's rising edge could not be measured")
+    return float(np.median(rise)), float(np.median(top))
+
+
+def write_spiceinit():
+    """Start-up file of the run folder: one thread, and the HSPICE-compatible
+    parser, which loads the kit's models about four times faster."""
+    Path(sr.env("DIR"), ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
+# ---------------------------------------------------------------- search
 def search(vdd):
+    """Frequency of the DCO alone at SEARCH_BANDS x fine 0 and full, and the
+    reference driver's delay from a tap's edge at each of them."""
     codes = [(b, f) for b in reversed(SEARCH_BANDS) for f in (FINE_FULL, 0)]
     t_en, t0 = 0.1e-9, 0.4e-9
-    dwell = SEARCH_DWELL_NS * 1e-9
-    segments = [(0.0 if j == 0 else t0 + j * dwell, c) for j, c in enumerate(codes)]
-    t_end = t0 + len(codes) * dwell
-    lines = [sr.deck_head("tdc_sweep search: DCO codes at this corner"),
+    segments = [(0.0 if j == 0 else t0 + j * SEARCH_DWELL, c) for j, c in enumerate(codes)]
+    t_end = t0 + len(codes) * SEARCH_DWELL
+    lines = [sr.deck_head("tdc_sweep search: DCO codes at this corner",
+                          [BENCH / "tdc" / "refdrive.spice"]),
              "*---- Sources", f"Vdd vdd 0 {vdd}",
              pwl("en", "en", [(0, 0), (t_en, 0), (t_en + EDGE, vdd)])]
-    lines += code_lines(segments, vdd)
+    lines += code_sources(segments, vdd)
     lines += ["*---- DUT", "Xdco " + " ".join(PORTS_DCO) + " vdd 0 dco"]
-    lines += [f"Cwph{k} ph{k} 0 15f" for k in range(8)]
-    lines += [f"Cs{k} ph{k} 0 {TAP_LOAD}" for k in range(8)]
-    lines += ["*---- Control", ".control", "set num_threads=1",
+    lines += [f"Cs{k} ph{k} 0 {TAP_LOAD}" for k in range(8)] + [f"Cquad ph0 0 {QUAD_LOAD}"]
+    lines += ["*---- Reference driver, following ph0 (its input inverts, as the Schmitt does)",
+              f"Bx x 0 V = {{{vdd} - v(ph0)}}", "Xdrv x ref vdd 0 tdc_refdrive",
+              f"Cref ref 0 {REF_LOAD}"]
+    lines += ["*---- Control", ".control",
               f"tran {SEARCH_TMAX:.3e} {t_end:.6e} 0 {SEARCH_TMAX:.3e}",
-              "wrdata search.dat v(ph0)", ".endc"]
-    sr.run("search", "\n".join(lines) + "\n", minutes=6)
-    t, (ph0,) = sr.read_wrdata(Path(sr.env("DIR")) / "search.dat", 1)
-    rises = rising(t, ph0, vdd)
-    f = {}
+              "wrdata search.dat " + " ".join(f"v({p})" for p in PH + ["ref"]), ".endc"]
+    sr.run("search", "\n".join(lines) + "\n", minutes=5)
+    t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "search.dat", 9)
+    rises = np.sort(np.concatenate([rising(t, v, vdd) for v in waves[:8]]))
+    r0, ref = rising(t, waves[0], vdd), rising(t, waves[8], vdd)
+    f, driver, spans = {}, [], []
     for j, code in enumerate(codes):
-        a = t0 + j * dwell + SEARCH_SETTLE_NS * 1e-9
-        e = rises[(rises > a) & (rises < t0 + (j + 1) * dwell)]
-        f[code] = (len(e) - 1) / (e[-1] - e[0]) if len(e) >= 2 else 0.0
-    return f
+        start, end = t0 + j * SEARCH_DWELL + SEARCH_SETTLE, t0 + (j + 1) * SEARCH_DWELL
+        e = rises[(rises > start) & (rises < end)]
+        if len(e) > 8:
+            e = e[:len(e) - (len(e) - 1) % 8]
+        f[code] = (len(e) - 1) / (8 * (e[-1] - e[0])) if len(e) >= 4 else 0.0
+        if f[code] > 0:
+            spans.append((f[code],) + edge_spans(t, waves[0], vdd, start, end))
+        for r in r0[(r0 > start) & (r0 < end)]:
+            after = ref[ref > r]
+            if len(after) and after[0] - r < 0.5e-9:
+                driver.append(after[0] - r)
+    if not driver:
+        sr.fail("search: the reference driver never followed ph0")
+    return f, float(np.median(driver)), sorted(spans)
 
 
-def band_for(f, fine, ft):
-    """Band whose frequency at FINE is nearest ft, by interpolation between measured bands."""
-    pts = [(b, f[(b, fine)]) for b in SEARCH_BANDS if f[(b, fine)] > 0]
-    if len(pts) < 2:
+def spans_at(spans, freq):
+    """A tap's edge spans at FREQ, from the nearest measured codes, the slower of two."""
+    below = [s for s in spans if s[0] <= freq] or spans[:1]
+    above = [s for s in spans if s[0] >= freq] or spans[-1:]
+    return max(below[-1][1], above[0][1]), max(below[-1][2], above[0][2])
+
+
+def band_for(f, fine, target):
+    """Band whose frequency at FINE is nearest TARGET, interpolated between measured bands."""
+    points = [(b, f[(b, fine)]) for b in SEARCH_BANDS if f[(b, fine)] > 0]
+    if len(points) < 2:
         sr.fail(f"search: the ring ran at fewer than two measured bands at fine {fine}")
-    bands, vals = np.array([p[0] for p in pts], float), np.array([p[1] for p in pts])
-    est = lambda b: float(np.interp(b, bands, vals))
-    b = min(range(int(bands[0]), 32), key=lambda b: abs(est(b) - ft))
-    return b, est(b)
+    bands = np.array([p[0] for p in points], float)
+    freqs = np.array([p[1] for p in points])
+    estimate = lambda b: float(np.interp(b, bands, freqs))
+    b = min(range(int(bands[0]), 32), key=lambda b: abs(estimate(b) - target))
+    return b, estimate(b)
 
 
-def pick_runs(f):
-    runs = []
-    for ft in TARGETS_MHZ:
-        cfg = []
+def pick_configs(f):
+    configs = []
+    for target in TARGETS_MHZ:
         for fine in (0, FINE_FULL):
-            b, fr = band_for(f, fine, ft * 1e6)
-            cfg.append(((b, fine), fr))
-        runs.append((f"f{ft}", cfg))
-    top = [((TOP_BAND, fi), f[(TOP_BAND, fi)]) for fi in (0, FINE_FULL)]
-    if min(fr for _, fr in top) <= 0:
-        sr.fail("search: no frequency at the top band")
-    runs.append(("top", top))
-    return runs
+            b, fr = band_for(f, fine, target * 1e6)
+            configs.append((f"f{target}", (b, fine), fr))
+    for fine in (0, FINE_FULL):
+        if f[(TOP_BAND, fine)] <= 0:
+            sr.fail("search: no frequency at the top band")
+        configs.append(("top", (TOP_BAND, fine), f[(TOP_BAND, fine)]))
+    return configs
 
 
-# ---------------------------------------------------------------- 2. runs
-def plan(T):
-    """Edge schedule of one configuration at period T.
-
-    Sweep edges follow the selected phase delayed by TD1 = T/32 (S1, the
-    centre of the even sixteenth after the phase) or TD2 = 3T/32 (S2, the
-    centre of the odd one); boundary edges by 5 ps. An edge of kind X frees
-    the generator TD_X + EDGE_80 + th + tclr (+ latch delays) after its phase
-    crossing; the generator must then arm (ARM_LEAD), with both the new phase
-    and its shifted copy low (TD_X more, while the line still carries the
-    last phase), before the next phase rises, so each kind advances the
-    phase by its own `step` eighths, odd so that eight edges visit all eight
-    phases. Returns the steps (S1, S2, B),
-    the two delays and a generous length of the configuration (the skip of
-    the second pass is one cycle).
-    """
-    td1, td2 = T / 32, 3 * T / 32
-    steps = []
-    for o in (td1, td2, SHIFT):
-        st = math.ceil((2 * o + EDGE_80 + TH + TCLR + 0.12e-9 + ARM_LEAD + T / 32) / (T / 8))
-        steps.append(st + 1 - st % 2)
-    length = 16 * sum(steps) * T / 8 + 4 * T
-    return tuple(steps), td1, td2, length
+# ---------------------------------------------------------------- edge plans
+def successors(T, spans, pulse, trains, state):
+    """Pulses the program can take after a pulse STATE = (train, P, time): the
+    next pulse of the same train, or the first pulse of another train that
+    starts after the register has stepped and whose previous pulse ended
+    before it began to step. SPANS are a tap's rise from 2 % to VDD/2 and on
+    to 98 %."""
+    rise, top = spans
+    name, P, at = state
+    earliest = at + pulse + STEP_END + top / 2 + rise + QUIET
+    out = []
+    if at + T >= earliest:
+        out.append((name, P + 8, at + T))
+    for other, (p, delay) in trains.items():
+        if other == name:
+            continue
+        j = math.ceil((earliest - delay) / T - p / 8 - 1e-9)
+        when = j * T + p * T / 8 + delay
+        if when <= at + T - top + STEP_START - QUIET:
+            out.append((other, 8 * j + p, when))
+    return out
 
 
-def phase_select(pairs, kind_expr):
-    """B-source expressions sel_k: 1 when the counter selects phase k, for each
-    (kind, step) in use (weighted by its window selector)."""
-    terms = {k: [] for k in range(8)}
-    for kind, st in pairs:
-        for c in range(8):
-            sel = "*".join(f"v(cb{j})" if (c >> j) & 1 else f"(1-v(cb{j}))" for j in range(3))
-            terms[(c * st) % 8].append(f"v(w{kind}s{st})*{kind_expr[kind]}*{sel}")
-    return [f"Bsel{k} sel{k} 0 V = {{{' + '.join(terms[k]) or '0'}}}" for k in range(8)]
+def pulse_width(spans, driver):
+    """Pulse of refin: long enough for the driver to swing ref fully, and its
+    cut-off copy must still be at its rail when the tap crosses VDD/2, so that
+    refin crosses with the tap."""
+    return max(PULSE * driver, spans[0] + 2 * QUIET + 0.04e-9)
 
 
-def long_run(run, configs, vdd):
-    """One transient over every configuration [(name, code, f_est)], the hold edge
-    after the one named HOLD_AFTER. Returns (t, vectors, windows); a window is
-    (start, end, T, step, name, code) or, for the hold edge, kind 'hold'."""
-    t_en = 0.1e-9
+def program(T, spans, pulse, trains, groups):
+    """States of one window: a wait on the first train, then for each group
+    (tag, count, residue) COUNT fires, each the earliest pulse reachable in at
+    most MAX_STEPS steps whose residue(train, P) is new for the group and which
+    comes MIN_SPACING after the last fire. residue gives None for a train that
+    may only wait."""
+    tag, _, residue = groups[0]
+    first = next(n for n in trains if residue(n, trains[n][0]) is not None)
+    p, delay = trains[first]
+    states = [{"train": first, "P": p - 8, "time": delay + (p - 8) * T / 8, "fire": False}]
+    last_fire = -math.inf
+    for tag, count, residue in groups:
+        used = set()
+        for _ in range(count):
+            s0 = states[-1]
+            frontier = {(s0["train"], s0["P"]): [(s0["train"], s0["P"], s0["time"])]}
+            best = None
+            for _depth in range(MAX_STEPS):
+                grown = {}
+                for path in frontier.values():
+                    for nxt in successors(T, spans, pulse, trains, path[-1]):
+                        if (nxt[0], nxt[1]) not in grown:
+                            grown[(nxt[0], nxt[1])] = path + [nxt]
+                for path in grown.values():
+                    name, P, at = path[-1]
+                    key = residue(name, P)
+                    if key is None or key in used or at - last_fire < MIN_SPACING:
+                        continue
+                    if best is None or at < best[-1][2]:
+                        best = path
+                if best is not None:
+                    break
+                frontier = grown
+            for name, P, at in best[1:-1]:
+                states.append({"train": name, "P": P, "time": at, "fire": False})
+            name, P, at = best[-1]
+            states.append({"train": name, "P": P, "time": at, "fire": True, "tag": tag})
+            used.add(residue(name, P))
+            last_fire = at
+    return states
+
+
+def lead(T, delay):
+    """Eighths m by which a source phase leads its target, so that a line of
+    m T/8 + DELAY is at least MIN_DELAY."""
+    m = 0
+    while m * T / 8 + delay < MIN_DELAY:
+        m += 1
+    return m
+
+
+def finish(kind, T, pulse, trains, states, m, edge_of):
+    edges = [dict(edge_of(s), time=s["time"]) for s in states if s["fire"]]
+    return {"kind": kind, "trains": trains, "states": states, "edges": edges, "m": m, "pulse": pulse,
+            "length": states[-1]["time"] - states[0]["time"] + T + pulse + WINDOW_EXTRA}
+
+
+def sweep_plan(T, spans, ref_delay):
+    """16 edges at the centre of every eighth of two cycles, then a probe just
+    before the rise of each phase. An edge on phase k follows phase k - m
+    through a line of m T/8 + T/16 (a probe: m T/8 - SHIFT) less the reference
+    driver's delay as the search estimated it. Trains half an eighth later
+    serve only as waits, so that the program can step by odd eighths when a
+    cycle is short."""
+    m = lead(T, T / 16 - ref_delay)
+    delay = m * T / 8 + T / 16 - ref_delay
+    trains = {f"p{p}": (p, delay) for p in range(8)}
+    trains.update({f"w{p}": (p, delay + T / 16) for p in range(8)})
+    m_probe = max(1, lead(T, -ref_delay - SHIFT))
+    probe = m_probe * T / 8 - ref_delay - SHIFT
+    trains.update({f"k{k}": ((k - m_probe) % 8, probe) for k in range(8)})
+    pulse = pulse_width(spans, ref_delay)
+    groups = [("c", 16, lambda name, P: (P + m) % 16 if name[0] == "p" else None),
+              ("b", 8, lambda name, P: int(name[1]) if name[0] == "k" else None)]
+    states = program(T, spans, pulse, trains, groups)
+
+    def edge_of(s):
+        if s["tag"] == "b":
+            k = int(s["train"][1])
+            return {"phase": k, "source": (k - m_probe) % 8, "line": s["train"], "sign": -1,
+                    "delay": probe, "probe": True}
+        p = s["P"] % 8
+        return {"phase": (p + m) % 8, "source": p, "line": s["train"], "sign": 0, "delay": delay,
+                "probe": False}
+    return finish("sweep", T, pulse, trains, states, m, edge_of)
+
+
+def boundary_plan(T, spans, probes, trains_a, pulse):
+    """16 edges, SHIFT before (e) and after (l) the rise of each phase. Each
+    follows the line of its phase's probe in the sweep run, corrected by where
+    that probe landed, so that ref itself lands there."""
+    trains = {}
+    for k in range(8):
+        p, delay = trains_a[f"k{k}"]
+        for tag, sign in (("e", -1), ("l", 1)):
+            trains[f"k{k}{tag}"] = (p, delay + sign * SHIFT - probes[k])
+    if min(d for _, d in trains.values()) <= 0:
+        sr.fail(f"boundary plan: a line delay of {min(d for _, d in trains.values()) * 1e12:.1f} ps")
+    wait = float(np.median([d for _, d in trains.values()])) + T / 16
+    trains.update({f"w{p}": (p, wait) for p in range(8)})
+    groups = [(tag, 8, lambda name, P, tag=tag: int(name[1]) if name[0] == "k" and name[2] == tag else None)
+              for tag in ("e", "l")]
+    states = program(T, spans, pulse, trains, groups)
+
+    def edge_of(s):
+        k = int(s["train"][1])
+        return {"phase": k, "source": trains[s["train"]][0], "line": s["train"],
+                "sign": -1 if s["train"][2] == "e" else 1, "delay": trains[s["train"]][1], "probe": False}
+    return finish("boundary", T, pulse, trains, states, None, edge_of)
+
+
+def hold_plan(plan):
+    """The hold edge: PLAN up to its first fire, held HOLD high."""
+    first = next(j for j, s in enumerate(plan["states"]) if s["fire"])
+    states = [dict(s) for s in plan["states"][:first + 1]]
+    edges = [dict(plan["edges"][0])]
+    T = plan["T"]
+    return dict(plan, kind="hold", states=states, edges=edges,
+                length=states[-1]["time"] - states[0]["time"] + T + plan["pulse"] + WINDOW_EXTRA)
+
+
+# ---------------------------------------------------------------- one long run
+def schedule(configs, plans, hold):
+    """Windows of one run: each configuration after its settling, and the hold
+    edge after the configuration HOLD_AFTER when HOLD is set."""
     T0 = 1 / configs[0][2]
-    t_rst = 3e-9 + 2 * T0                    # the reset generator arms here
+    t_rst = 3e-9 + 2 * T0
     t_free = t_rst + (SETTLE_CYCLES + 1) * T0
-    windows, codes = [], []
-    for name, code, fr in configs:
-        T = 1 / fr
-        step, td1, td2, length = plan(T)
+    windows, segments = [], []
+    for index, ((name, code, freq), plan) in enumerate(zip(configs, plans)):
+        T = 1 / freq
         if windows:
-            codes.append((t_free, code))
-            a = t_free + SETTLE_CYCLES * T + 0.5e-9
+            segments.append((t_free, code))
+            start = t_free + SETTLE_CYCLES * T + SETTLE_EXTRA
         else:
-            codes.append((0.0, code))
-            a = t_free
-        windows.append({"a": a, "b": a + length * WINDOW_MARGIN, "T": T, "step": step,
-                        "td": (td1, td2), "line": len(windows), "name": name, "code": code,
-                        "kind": "cfg"})
-        t_free = windows[-1]["b"] + 0.2e-9
-        if name == HOLD_AFTER and code[1] == FINE_FULL:
-            # one edge held HOLD high and HOLD low: its window closes while it is high
-            a = windows[-1]["b"] + 1e-9
-            windows.append({"a": a, "b": a + 2 * T + 3e-9, "T": T, "step": step,
-                            "td": (td1, td2), "line": windows[-1]["line"], "name": name,
-                            "code": code, "kind": "hold"})
-            t_free = a + 2 * T + 2 * HOLD + 1e-9
-    t = t_free
-    t_end = t
-    tmax = min(min(w["T"] for w in windows) / STEPS_PER_CYCLE, TMAX)
+            segments.append((0.0, code))
+            start = t_free
+        w = dict(plan, a=start, b=start + plan["length"], T=T, name=name, code=code, config=index)
+        windows.append(w)
+        t_free = w["b"] + 0.2e-9
+        if hold and (name, code[1]) == HOLD_AFTER:
+            held = hold_plan(w)
+            start = w["b"] + 1e-9
+            held.update(a=start, b=start + held["length"], release=start + held["length"] + HOLD)
+            windows.append(held)
+            t_free = held["release"] + HOLD + 1e-9
+    return windows, segments, t_rst, t_free
 
-    lines = [sr.deck_head(f"tdc_sweep {run}: dco + prediv + tdc",
-                          [BENCH / "tdc" / "refgen.spice"]),
-             "*---- Options", f".options method=trap reltol={RELTOL:g} klu",
+
+def generator_lines(windows, vdd):
+    """Lines, pulse trains, the one-hot register and the selection of every
+    window's trains, which make refin."""
+    lines = [f"Bc{p} c{p} 0 V = {{v(ph{p})}}" for p in range(8)]
+
+    def per_window(value, default=0.0):
+        points = [(0, default)]
+        for w in windows:
+            t = w["a"] - 0.5e-9
+            points += [(t, points[-1][1]), (t + EDGE, value(w))]
+        return points
+
+    # pulse trains: a tap delayed by a matched lossless line (an exact delay),
+    # cut off by the same tap a pulse width later
+    made = {}
+    for w in windows:
+        nodes = {}
+        for name, (p, delay) in w["trains"].items():
+            key = (w["config"], "sweep" if w["kind"] == "hold" else w["kind"], name)
+            if key not in made:
+                n = len(made)
+                made[key] = f"t{n}"
+                lines += [f"Tl{n} c{p} 0 l{n} 0 Z0=50 TD={delay:.6e} rel=10 abs=10", f"Rl{n} l{n} 0 50",
+                          f"Tm{n} c{p} 0 m{n} 0 Z0=50 TD={delay + w['pulse']:.6e} rel=10 abs=10",
+                          f"Rm{n} m{n} 0 50",
+                          f"Bt{n} t{n} 0 V = {{min(max(v(l{n})/{vdd},0),1)*(1-min(max(v(m{n})/{vdd},0),1))}}"]
+            nodes[name] = made[key]
+        w["train_nodes"] = nodes
+
+    # window selectors and the register's clear between windows
+    clear = [(0, 1)]
+    for i, w in enumerate(windows):
+        lines.append(pwl(f"lw{i}", f"lw{i}", per_window(lambda w2, w=w: 1.0 if w2 is w else 0.0)))
+        clear += [(w["a"] - 0.3e-9, 1), (w["a"] - 0.3e-9 + EDGE, 0),
+                  (w["b"] + 0.1e-9, 0), (w["b"] + 0.1e-9 + EDGE, 1)]
+    lines.append(pwl("crst", "crst", clear))
+
+    # one-hot register, one stage a state and a last, idle one. It leaves its
+    # clear only while the first train is low, so that it never steps on part
+    # of a pulse.
+    first = " + ".join(f"v(lw{i})*v({w['train_nodes'][w['states'][0]['train']]})"
+                       for i, w in enumerate(windows))
+    lines += [f"Bfirst first 0 V = {{{first}}}",
+              "Bready_set ready_set 0 V = {rg_sg(0.5-v(crst))*rg_sg(0.1-v(first))}",
+              f"Xready one ready_set crst ready 0 tdc_latch vdd=1", "Vone one 0 1",
+              "Bstop stop 0 V = {1-v(ready)}"]
+    count = max(len(w["states"]) for w in windows) + 1
+    for k in range(count):
+        prev = f"s{k - 1}" if k else "0"
+        set_first = "stop" if k == 0 else "0"
+        lines += [f"Xsh{k} clkm clks stop {set_first} {prev} s{k} 0 tdc_shift",
+                  f"Be{k} e{k} 0 V = {{rg_sg(v(s{k})-0.8)}}"]
+    steps, fires = [], []
+    for i, w in enumerate(windows):
+        for k, state in enumerate(w["states"]):
+            term = f"v(lw{i})*v(e{k})*v({w['train_nodes'][state['train']]})"
+            steps.append(term)
+            if state["fire"]:
+                fires.append(term)
+    lines += ["Bclkn clkn 0 V = {" + " + ".join(steps) + "}",
+              "Bclkm clkm 0 V = {rg_sg(v(clkn)-0.7)}",
+              "Bclks clks 0 V = {rg_sg(0.3-v(clkn))}",
+              "Bfire fire 0 V = {" + " + ".join(fires) + "}"]
+
+    # hold edge: a latch keeps refin high until the window's release time
+    release = [(0, 0)]
+    for w in windows:
+        if w["kind"] == "hold":
+            release += [(w["a"] - 0.5e-9, 0), (w["a"] - 0.5e-9 + EDGE, 1),
+                        (w["release"], 1), (w["release"] + EDGE, 0)]
+    lines += [pwl("hold_en", "hold_en", release),
+              "Bhold_rst hold_rst 0 V = {1-v(hold_en)}",
+              f"Xhold hold_en refin hold_rst held 0 tdc_latch vdd={vdd}",
+              f"Brefin refin 0 V = {{{vdd}*max(v(fire), v(held)*v(hold_en))}}"]
+    return lines
+
+
+def long_run(run, configs, plans, vdd, hold):
+    """One transient over every configuration; returns (t, waveforms, windows)."""
+    windows, segments, t_rst, t_end = schedule(configs, plans, hold)
+    tmax = min(min(w["T"] for w in windows) / STEPS_PER_CYCLE, TMAX)
+    netlist = sr.env("NETLIST")
+    lines = [sr.deck_head(f"tdc_sweep {run}: dco, prediv, tdc and quad",
+                          [BENCH / "tdc" / "refgen.spice", BENCH / "tdc" / "refdrive.spice"]),
+             "*---- Options", f".options method=trap reltol={RELTOL:g} klu {OPTIONS}",
              "*---- Sources",
              f"Vdco vdd_dco 0 {vdd}", f"Vpre vdd_pre 0 {vdd}", f"Vtdc vdd_tdc 0 {vdd}",
-             pwl("en", "en", [(0, 0), (t_en, 0), (t_en + EDGE, vdd)]),
+             f"Vquad vdd_quad 0 {vdd}", f"Vref vdd_ref 0 {vdd}",
+             pwl("en", "en", [(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)]),
+             pwl("qen", "quad_en", [(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)]),
              pwl("ini", "ini", [(0, 1), (0.3e-9, 1), (0.35e-9, 0)]),
              pwl("rst_en", "rst_en", [(0, 0), (t_rst, 0), (t_rst + EDGE, 1)])]
-    lines += code_lines(codes, vdd)
-    # generator controls, piecewise constant over each window (0..1 logic, ns)
-    def per_window(value, default=0.0):
-        pts = [(0, default)]
-        for w in windows:
-            a = w["a"] - 0.5e-9
-            pts += [(a, pts[-1][1]), (a + EDGE, value(w))]
-        return pts
-    en, crst = [(0, 0)], [(0, 1)]
-    for w in windows:
-        en += [(w["a"], 0), (w["a"] + EDGE, 1), (w["b"], 1), (w["b"] + EDGE, 0)]
-        crst += [(w["a"] - 0.3e-9, 1), (w["a"] - 0.3e-9 + EDGE, 0),
-                 (w["b"] + 0.1e-9, 0), (w["b"] + 0.1e-9 + EDGE, 1)]
-    lines += [pwl("gen_en", "gen_en", en), pwl("crst", "crst", crst),
-              pwl("th", "th", per_window(lambda w: (HOLD if w["kind"] == "hold" else TH) * 1e9, TH * 1e9)),
-              pwl("tclr", "tclr", per_window(lambda w: (HOLD if w["kind"] == "hold" else TCLR) * 1e9,
-                                             TCLR * 1e9))]
-    # kind selectors: counter 0-31 sweep (bit 3: S1 or S2), 32-47 boundary
-    kind_expr = {0: "(1-v(cb5))*(1-v(cb3))", 1: "(1-v(cb5))*v(cb3)", 2: "v(cb5)"}
-    pairs = sorted({(kind, w["step"][kind]) for w in windows for kind in range(3)})
-    for kind, st in pairs:
-        lines.append(pwl(f"w{kind}s{st}", f"w{kind}s{st}",
-                         per_window(lambda w, kind=kind, st=st: 1.0 if w["step"][kind] == st else 0.0)))
-    lines += phase_select(pairs, kind_expr)
-    # edge counter, stepped at the rise of the clear
-    lines += ["Bcc cc 0 V = {rg_sg(v(cl)-0.85)}",
-              "Xcnt cc crst " + " ".join(f"cb{j}" for j in range(6)) + " 0 tdc_cnt6"]
-    # phase selection and edge kinds: counter 0-31 sweep (S1 if bit 3 is 0,
-    # else S2), 32-39 boundary -5 ps, 40-47 boundary +5 ps, 48 stop; phase
-    # k = step * (count mod 8); the first edge of the second sweep pass
-    # (count 16) skips one rise of its phase
-    first16 = "*".join(["(1-v(cb0))", "(1-v(cb1))", "(1-v(cb2))", "(1-v(cb3))", "v(cb4)", "(1-v(cb5))"])
-    lines += ["Bs0 s0 0 V = {" + " + ".join(f"v(sel{k})*v(ph{k})" for k in range(8)) + "}",
-              f"Rd5 s0 d5 {SHIFT / 1e-15:.0f}", "Cd5 d5 0 1f"]
-    # sweep shifts: a matched lossless line a configuration and kind (output =
-    # input delayed by TD exactly), chosen by the window selectors lw<i>
-    sweep = []
-    for w in windows:
-        if w["kind"] != "cfg":
-            continue
-        i = w["line"]
-        for j, td in enumerate(w["td"]):
-            lines += [f"Tl{i}k{j} s0 0 l{i}k{j} 0 Z0=50 TD={td:.6e} rel=10 abs=10", f"Rl{i}k{j} l{i}k{j} 0 50"]
-        lines.append(pwl(f"lw{i}", f"lw{i}", per_window(lambda w2, i=i: 1.0 if w2["line"] == i else 0.0)))
-        sweep.append(f"v(lw{i})*((1-v(cb3))*v(l{i}k0) + v(cb3)*v(l{i}k1))")
-    lines += ["Bsw sw 0 V = {" + " + ".join(sweep) + "}",
-              "Bsb sb 0 V = {(1-v(cb5))*v(sw) + v(cb5)*(1-v(cb4))*(v(cb3)*v(d5) + (1-v(cb3))*(2*v(s0)-v(d5)))}",
-              f"Bskip skip 0 V = {{{first16}}}",
-              f"Xgen s0 sb ini gen_en skip th tclr ref cl 0 tdc_refgen vdd={vdd}",
-              f"Xrst ph1 ph2 ini rst_en rst_n 0 tdc_rstgen vdd={vdd}"]
+    lines += code_sources(segments, vdd)
+    lines += ["*---- Edge generator"] + generator_lines(windows, vdd)
+    # refbuf's Schmitt stage inverts, so its driver stages take refin inverted
+    lines += [f"Xrst ph1 ph2 ini rst_en rst_n 0 tdc_rstgen vdd={vdd}",
+              f"Bx x 0 V = {{{vdd} - v(refin)}}", "Xdrv x ref vdd_ref 0 tdc_refdrive"]
     lines += ["*---- DUT",
               "Xdco " + " ".join(PORTS_DCO) + " vdd_dco 0 dco",
               "Xpre ph0 ph4 rst_n " + " ".join(A + B) + " vdd_pre 0 prediv",
               "Xtdc ref " + " ".join(PH + A + B + Q) + " vdd_tdc 0 tdc"]
-    lines += top_loads()
-    vecs = [f"v({p})" for p in PH] + ["v(ref)", "v(rst_n)"] + [f"v({n})" for n in A + Q] \
-        + ["i(Vpre)", "i(Vtdc)"]
-    lines += ["*---- Control", ".control", "set num_threads=1",
+    lines += quad_instance(netlist) + top_loads()
+    names = PH + ["ref", "refin", "rst_n"] + A + Q
+    vectors = [f"v({n})" for n in names] + ["i(Vpre)", "i(Vtdc)"]
+    lines += ["*---- Control", ".control",
               f"tran {tmax:.3e} {t_end:.6e} 0 {tmax:.3e}",
-              f"wrdata {run}.dat " + " ".join(vecs), ".endc"]
+              f"wrdata {run}.dat " + " ".join(vectors), "rusage all", ".endc"]
+    note(f"{run}: {len(windows)} windows, {t_end * 1e9:.0f} ns simulated, step at most "
+         f"{tmax * 1e12:.0f} ps")
+    started = time.time()
     sr.run(run, "\n".join(lines) + "\n", minutes=RUN_MINUTES)
-    t, v = sr.read_wrdata(Path(sr.env("DIR")) / f"{run}.dat", len(vecs))
-    return t, dict(zip(PH + ["ref", "rst_n"] + A + Q + ["ipre", "itdc"], v)), windows
+    note(f"{run}: ngspice took {time.time() - started:.0f} s")
+    t, v = sr.read_wrdata(Path(sr.env("DIR")) / f"{run}.dat", len(vectors))
+    return t, dict(zip(names + ["ipre", "itdc"], v)), windows
 
 
-# ---------------------------------------------------------------- 3. judge
-def judge(t, d, windows, vdd):
-    h = vdd / 2
-    rel = rising(t, d["rst_n"], vdd)
-    if len(rel) != 1:
-        sr.fail(f"rst_n rose {len(rel)} times")
-    t_rel = rel[0]
-    r0_all = rising(t, d["ph0"], vdd)
-    r4 = rising(t, d["ph4"], vdd)
-    gap = min(np.min(np.abs(r0_all - t_rel)), np.min(np.abs(r4 - t_rel)))
-    if gap < float(np.median(np.diff(r0_all[:8]))) / 8:
+# ---------------------------------------------------------------- judging
+def reset_release(t, d, vdd):
+    """Time rst_n rose; it must rise once, at least T/8 from any rise of ph0 or ph4."""
+    release = rising(t, d["rst_n"], vdd)
+    if len(release) != 1:
+        sr.fail(f"rst_n rose {len(release)} times")
+    r0, r4 = rising(t, d["ph0"], vdd), rising(t, d["ph4"], vdd)
+    if len(r0) < 3 or not len(r4):
+        sr.fail("the ring did not run before the reset release")
+    gap = min(np.min(np.abs(r0 - release[0])), np.min(np.abs(r4 - release[0])))
+    if gap < float(np.median(np.diff(r0[:8]))) / 8:
         sr.fail(f"rst_n rose {gap * 1e12:.0f} ps from a rise of ph0 or ph4 (less than T/8)")
-    r0 = r0_all[r0_all > t_rel]
+    return release[0]
+
+
+def phi_true(r0, t):
+    """8 n + 8 x: n rises of ph0 since the reset release before T, x the fraction
+    of the current ph0 cycle at T."""
+    n = np.searchsorted(r0, t, side="right")
+    if n == 0 or n >= len(r0):
+        sr.fail(f"the ref edge at {t * 1e9:.3f} ns lies outside the counted cycles")
+    return 8 * n + 8 * (t - r0[n - 1]) / (r0[n] - r0[n - 1])
+
+
+def word_at(t, d, at, vdd):
+    return sum(1 << k for k, n in enumerate(Q) if np.interp(at, t, d[n]) > vdd / 2)
+
+
+def phase_error(word, true):
+    """Decoded Phi less floor(Phi_true), wrapped to -256..255 (eighths, mod 512)."""
+    return (decode(word)[2] - math.floor(true) % 512 + 256) % 512 - 256
+
+
+def edge_10_90(t, v, at, vdd):
+    """10-90 % time of the rising edge of V that crosses VDD/2 at AT."""
+    m = (t > at - 0.5e-9) & (t < at + 0.5e-9)
+    tt, vv = t[m], v[m]
+    lo = sr.crossings(tt, vv, 0.1 * vdd, rising=True)
+    hi = sr.crossings(tt, vv, 0.9 * vdd, rising=True)
+    lo, hi = lo[lo <= at], hi[hi >= at]
+    if not len(lo) or not len(hi):
+        sr.fail(f"the ref edge at {at * 1e9:.3f} ns has no whole 10-90 % rise")
+    return hi[0] - lo[-1]
+
+
+def judge(t, d, windows, vdd):
+    """Decode every edge of the run and check that it went where it was planned."""
+    half = vdd / 2
+    release = reset_release(t, d, vdd)
+    r0 = rising(t, d["ph0"], vdd)
+    r0 = r0[r0 > release]
     rises = rising(t, d["ref"], vdd)
-    falls = sr.crossings(t, d["ref"], h, rising=False)
-    qx = np.sort(np.concatenate([sr.crossings(t, d[n], h, r) for n in Q for r in (True, False)]))
+    falls = crossings(t, d["ref"], half, rising=False)
+    q_cross = np.sort(np.concatenate([sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]))
     cross = {k: rising(t, d[f"ph{k}"], vdd) for k in range(8)}
-    res = {"edges": 0, "errors": 0, "settle": 0.0, "bnd": [], "bad": [], "t_rel": t_rel}
+    result = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "bad": [],
+              "boundary": [], "gap": 0.0, "edge_ps": [], "ref_delay": {}, "centre": [],
+              "spans": {}, "probe": {},
+              "period": {}, "release": release}
     for w in windows:
-        er = rises[(rises > w["a"]) & (rises < w["b"] + 1e-9)]
-        want = 1 if w["kind"] == "hold" else EDGES
-        if len(er) != want:
-            sr.fail(f"{w['name']} code {w['code']}: {len(er)} ref edges in its window, {want} "
-                    "planned (the generator fell behind its plan)")
-        pos16 = []
-        for j, tr in enumerate(er):
-            fl = falls[falls > tr]
-            if not len(fl):
-                sr.fail(f"the ref edge at {tr * 1e9:.3f} ns never falls")
-            nxt = rises[rises > tr]
-            t_read = (nxt[0] if len(nxt) else t[-1]) - 5e-12
-            word = sum(1 << k for k, n in enumerate(Q) if np.interp(t_read, t, d[n]) > h)
-            _, _, phi = decode(word)
-            n = np.searchsorted(r0, tr, side="right")
-            if n == 0 or n >= len(r0):
-                sr.fail(f"the ref edge at {tr * 1e9:.3f} ns lies outside the counted cycles")
-            phi_true = 8 * n + 8 * (tr - r0[n - 1]) / (r0[n] - r0[n - 1])
-            err = (phi - math.floor(phi_true) % 512 + 256) % 512 - 256
-            res["edges"] += 1
-            if abs(err) > 1:
-                res["errors"] += 1
-                res["bad"].append((w["name"], w["code"], tr, phi, phi_true))
-            c = qx[(qx > tr) & (qx < t_read)]
-            if len(c):
-                res["settle"] = max(res["settle"], c[-1] - tr)
+        found = rises[(rises > w["a"]) & (rises < w["b"] + 1e-9)]
+        if len(found) != len(w["edges"]):
+            sr.fail(f"{w['name']} code {w['code']}: {len(found)} ref edges in its {w['kind']} window, "
+                    f"{len(w['edges'])} planned")
+        positions = []
+        for edge, at in zip(w["edges"], found):
+            if not len(falls[falls > at]):
+                sr.fail(f"the ref edge at {at * 1e9:.3f} ns never falls")
+            after = rises[rises > at]
+            read = (after[0] if len(after) else t[-1]) - READ_BEFORE
+            reads = [read]
             if w["kind"] == "hold":
-                w["t_hold"] = tr
-            elif j < 32:
-                pos16.append(phi_true % 16 * 2)
-            else:
-                k = (j * w["step"][2]) % 8
-                sgn = -1 if j < 40 else 1
-                off = tr - cross[k][np.argmin(np.abs(cross[k] - tr))]
-                res["bnd"].append(off * 1e12)
-                if abs(off * 1e12 - sgn * SHIFT * 1e12) > BOUNDARY_TOL_PS:
-                    sr.fail(f"a boundary edge landed {off * 1e12:+.2f} ps from ph{k}'s crossing, "
-                            f"{sgn * SHIFT * 1e12:+.0f} ps planned")
-        if w["kind"] == "cfg":
-            # the sweep: every eighth of both cycles holds an edge, and no
-            # stretch of the two cycles wider than SWEEP_GAP sixteenths is left
-            pos = np.sort(np.array(pos16))
+                reads.append(falls[falls > at][0] - READ_BEFORE)
+            true = phi_true(r0, at)
+            result["edges"] += 1
+            if any(abs(phase_error(word_at(t, d, r, vdd), true)) > 1 for r in reads):
+                result["errors"] += 1
+                result["bad"].append((w["name"], w["code"], at, word_at(t, d, read, vdd), true))
+            late = q_cross[(q_cross > at) & (q_cross < read)]
+            if len(late):
+                result["settle"] = max(result["settle"], late[-1] - at)
+                result["settle_margin"] = min(result["settle_margin"], read - late[-1])
+            if w["kind"] == "sweep" and edge["probe"]:
+                k = edge["phase"]
+                offset = at - cross[k][np.argmin(np.abs(cross[k] - at))]
+                if abs(offset) > w["T"] / 16:
+                    sr.fail(f"{w['name']} code {w['code']}: the probe of ph{k} landed "
+                            f"{offset * 1e12:+.1f} ps from its rise")
+                result["probe"][(w["config"], k)] = offset
+            elif w["kind"] == "sweep":
+                source = cross[edge["source"]]
+                source = source[source <= at - edge["delay"]]
+                if not len(source):
+                    sr.fail(f"the ref edge at {at * 1e9:.3f} ns has no rise of its source phase")
+                key = (w["config"], edge["source"])
+                result["ref_delay"].setdefault(key, []).append(at - source[-1] - edge["delay"])
+                result["edge_ps"].append(edge_10_90(t, d["ref"], at, vdd) * 1e12)
+            if w["kind"] == "sweep" and not edge["probe"]:
+                positions.append(true % 16 * 2)
+                result["centre"].append((true % 1 - 0.5) * w["T"] / 8)
+            elif w["kind"] == "boundary":
+                k = edge["phase"]
+                offset = at - cross[k][np.argmin(np.abs(cross[k] - at))]
+                result["boundary"].append((edge["sign"], offset))
+                if abs(offset - edge["sign"] * SHIFT) > BOUNDARY_TOL:
+                    sr.fail(f"{w['name']} code {w['code']}: a boundary edge landed "
+                            f"{offset * 1e12:+.2f} ps from ph{k}'s rise, {edge['sign'] * SHIFT * 1e12:+.0f} "
+                            "ps planned")
+        if w["kind"] == "sweep":
+            pos = np.sort(np.array(positions))
             gap = float(np.max(np.diff(np.concatenate([pos, [pos[0] + 32]]))))
             eighths = len({int(p // 2) for p in pos})
-            res["gap"] = max(res.get("gap", 0.0), gap)
+            result["gap"] = max(result["gap"], gap)
             if eighths < 16 or gap > SWEEP_GAP:
                 sr.fail(f"{w['name']} code {w['code']}: the sweep hit {eighths} of the 16 eighths "
                         f"of two cycles, widest gap {gap:.2f} sixteenths")
-            e = r0[(r0 > w["a"]) & (r0 < w["b"])]
-            w["f"] = (len(e) - 1) / (e[-1] - e[0])
-    return res
+        if w["kind"] != "hold":
+            cycles = r0[(r0 > w["a"]) & (r0 < w["b"])]
+            if len(cycles) < 3:
+                sr.fail(f"{w['name']} code {w['code']}: fewer than three ph0 cycles in its window")
+            period = (cycles[-1] - cycles[0]) / (len(cycles) - 1)
+            result["period"][w["config"]] = period
+            measured = [edge_spans(t, d[f"ph{k}"], vdd, w["a"], w["b"]) for k in range(8)]
+            result["spans"][w["config"]] = tuple(max(x[j] for x in measured) for j in (0, 1))
+        else:
+            w["t_hold"] = found[0]
+    return result
 
 
 def a_settle(t, d, vdd, t_from):
-    """Latest VDD/2 crossing of any A bit after a rise of ph0, as a fraction of that cycle."""
-    h = vdd / 2
+    """Latest crossing of any A bit after a rise of ph0, as a fraction of that cycle."""
+    half = vdd / 2
     r0 = rising(t, d["ph0"], vdd)
     r0 = r0[r0 > t_from]
-    cr = np.sort(np.concatenate([sr.crossings(t, d[n], h, r) for n in A for r in (True, False)]))
+    cr = np.sort(np.concatenate([sr.crossings(t, d[n], half, r) for n in A for r in (True, False)]))
     worst = 0.0
     for a, b in zip(r0[:-1], r0[1:]):
         c = cr[(cr > a) & (cr < b)]
@@ -431,47 +704,95 @@ def a_settle(t, d, vdd, t_from):
     return worst
 
 
+def merge(total, result):
+    for key in ("edges", "errors"):
+        total[key] += result[key]
+    total["settle"] = max(total["settle"], result["settle"])
+    total["settle_margin"] = min(total["settle_margin"], result["settle_margin"])
+    total["gap"] = max(total["gap"], result["gap"])
+    total["boundary"] += result["boundary"]
+    total["edge_ps"] += result["edge_ps"]
+    for name, code, at, word, true in result["bad"][:8]:
+        note(f"{name} code {code}: edge at {at * 1e9:.3f} ns decoded {decode(word)[2]}, "
+             f"true {true:.2f}")
+
+
 def main():
+    started = time.time()
     c = sr.corner()
     vdd = c["vdd"]
-    runs = dict(pick_runs(search(vdd)))
-    total = {"edges": 0, "errors": 0, "settle": 0.0, "bnd": []}
-    a_frac, power, freqs = 0.0, None, []
-    for gi, group in enumerate(GROUPS):
-        configs = [(name, code, fr) for name in group for code, fr in runs[name]]
-        t, d, windows = long_run(f"sweep{gi + 1}", configs, vdd)
-        res = judge(t, d, windows, vdd)
-        for k in ("edges", "errors", "bnd"):
-            total[k] += res[k]
-        total["gap"] = max(total.get("gap", 0.0), res["gap"])
-        total["settle"] = max(total["settle"], res["settle"])
-        a_frac = max(a_frac, a_settle(t, d, vdd, res["t_rel"]))
-        for name, code, tr, phi, ptrue in res["bad"][:8]:
-            print(f"bench note: {name} code {code}: edge at {tr * 1e9:.3f} ns decoded {phi}, "
-                  f"true {ptrue:.2f}", file=sys.stderr)
-        freqs += [w for w in windows if w["kind"] == "cfg"]
-        for w in windows:
-            if w["kind"] == "hold":
-                m = (t >= w["t_hold"] - 0.2e-9) & (t <= w["t_hold"] + 2 * HOLD - 0.2e-9)
-                span = t[m][-1] - t[m][0]
-                power = [-np.trapezoid(d[s][m], t[m]) * vdd / span for s in ("itdc", "ipre")]
-    if power is None:
-        sr.fail("no hold edge was run")
+    write_spiceinit()
+
+    # search the codes
+    note(f"corner {c['name']}: searching the DCO codes")
+    freqs, driver, spans = search(vdd)
+    configs = pick_configs(freqs)
+    for name, code, freq in configs:
+        note(f"{name}: band {code[0]} fine {code[1]}, about {freq * 1e-6:.0f} MHz")
+    note(f"reference driver: about {driver * 1e12:.0f} ps from a tap's edge")
+
+    # sweep edges and the hold edge
+    plans = [sweep_plan(1 / freq, spans_at(spans, freq), driver) for _, _, freq in configs]
+    t, d, windows = long_run("sweep", configs, plans, vdd, hold=True)
+    sweep = judge(t, d, windows, vdd)
+    a_frac = a_settle(t, d, vdd, sweep["release"])
+    hold = next(w for w in windows if w["kind"] == "hold")
+    m = (t >= hold["t_hold"] - 0.2e-9) & (t <= hold["t_hold"] + 2 * HOLD - 0.2e-9)
+    span = t[m][-1] - t[m][0]
+    power = {s: -np.trapezoid(d[s][m], t[m]) * vdd / span for s in ("itdc", "ipre")}
+    note(f"sweep: {sweep['edges']} edges, {sweep['errors']} count errors")
+
+    # boundary edges, placed from where the sweep run's probes landed
+    plans_b, measured = [], []
+    for index, plan in enumerate(plans):
+        probes = {k: sweep["probe"][(index, k)] for k in range(8) if (index, k) in sweep["probe"]}
+        if len(probes) < 8:
+            sr.fail(f"configuration {index}: a phase has no probe")
+        T = sweep["period"][index]
+        plans_b.append(boundary_plan(T, sweep["spans"][index], probes, plan["trains"], plan["pulse"]))
+        measured.append((configs[index][0], configs[index][1], 1 / T))
+    t, d, windows_b = long_run("boundary", measured, plans_b, vdd, hold=False)
+    boundary = judge(t, d, windows_b, vdd)
+    note(f"boundary: {boundary['edges']} edges, {boundary['errors']} count errors")
+
+    total = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "gap": 0.0,
+             "boundary": [], "edge_ps": []}
+    merge(total, sweep)
+    merge(total, boundary)
+    if total["settle_margin"] < SETTLE_GUARD:
+        sr.fail(f"a word settled {total['settle_margin'] * 1e12:.0f} ps before it was read, "
+                f"less than {SETTLE_GUARD * 1e12:.0f} ps: the edges are too close")
+    shift = max(abs(boundary["period"][i] / sweep["period"][i] - 1) for i in boundary["period"])
+    delays = [x for v in sweep["ref_delay"].values() for x in v]
+    early = [o * 1e12 for s, o in total["boundary"] if s < 0]
+    late = [o * 1e12 for s, o in total["boundary"] if s > 0]
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+
     sr.figure("count_errors", total["errors"], "{:.0f}")
     sr.figure("q_settle_ps", total["settle"] * 1e12, "{:.1f}")
     sr.figure("edges_tested", total["edges"], "{:.0f}")
-    sr.figure("tdc_power_uw", power[0] * 1e6, "{:.1f}")
-    sr.figure("prediv_power_uw", power[1] * 1e6, "{:.1f}")
-    early = [o for o in total["bnd"] if o < 0]
-    late = [o for o in total["bnd"] if o > 0]
+    sr.figure("run_time_s", time.time() - started, "{:.0f}")
+    sr.figure("cpu_time_s", cpu, "{:.0f}")
+    sr.figure("tdc_power_uw", power["itdc"] * 1e6, "{:.1f}")
+    sr.figure("prediv_power_uw", power["ipre"] * 1e6, "{:.1f}")
+    sr.figure("ref_edge_ps_median", float(np.median(total["edge_ps"])), "{:.1f}")
+    sr.figure("ref_edge_ps_max", max(total["edge_ps"]), "{:.1f}")
+    sr.figure("ref_delay_ps_min", min(delays) * 1e12, "{:.1f}")
+    sr.figure("ref_delay_ps_max", max(delays) * 1e12, "{:.1f}")
     sr.figure("boundary_early_ps_min", min(early), "{:.2f}")
     sr.figure("boundary_early_ps_max", max(early), "{:.2f}")
     sr.figure("boundary_late_ps_min", min(late), "{:.2f}")
     sr.figure("boundary_late_ps_max", max(late), "{:.2f}")
+    sr.figure("boundary_period_shift_pct", shift * 100, "{:.3f}")
+    sr.figure("q_read_margin_ps_min", total["settle_margin"] * 1e12, "{:.0f}")
     sr.figure("a_settle_frac_max", a_frac, "{:.3f}")
     sr.figure("sweep_gap_16ths_max", total["gap"], "{:.2f}")
-    for w in freqs:
-        sr.figure(f"fmhz_{w['name']}_b{w['code'][0]}_f{w['code'][1]}", w["f"] * 1e-6, "{:.1f}")
+    sr.figure("sweep_off_centre_ps_min", min(sweep["centre"]) * 1e12, "{:.1f}")
+    sr.figure("sweep_off_centre_ps_max", max(sweep["centre"]) * 1e12, "{:.1f}")
+    for index, (name, code, _) in enumerate(configs):
+        sr.figure(f"fmhz_{name}_b{code[0]}_f{code[1]}", 1e-6 / sweep["period"][index], "{:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,265 @@
+"""Tests of the tdc_sweep bench's judging, on waveforms with known answers."""
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+BENCH = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(BENCH.parent / "model"))
+import tdc_sweep as ts  # noqa: E402
+from phase import sample  # noqa: E402
+
+VDD = 1.8
+T = 1.6e-9
+STEP = 2e-12
+EDGE = 40e-12
+START = 2e-9
+RELEASE = START + 2 * T + T / 4
+DRIVER = 90e-12
+SETTLE = 200e-12
+
+
+def ramp(t, rises, falls):
+    """0..VDD square wave with linear EDGE-long edges centred on the given times."""
+    v = np.zeros_like(t)
+    for r, f in zip(rises, falls):
+        up = np.clip((t - r) / EDGE + 0.5, 0, 1)
+        down = np.clip((t - f) / EDGE + 0.5, 0, 1)
+        v = np.maximum(v, np.minimum(up, 1 - down))
+    return VDD * v
+
+
+def bit_wave(t, times, values):
+    """A bit that takes VALUES[i] at TIMES[i] (first value from t = 0)."""
+    v = np.full_like(t, VDD * values[0])
+    for at, value in zip(times[1:], values[1:]):
+        v = np.where(t >= at, VDD * value, v)
+    return v
+
+
+class Run:
+    """A ring at period T, a counter and an ideal TDC word after every ref edge."""
+
+    def __init__(self, cycles=110):
+        self.t = np.arange(0, START + cycles * T, STEP)
+        self.r0 = START + T * np.arange(cycles)
+        self.edges = []
+
+    def rise(self, k, n):
+        return START + n * T + k * T / 8
+
+    def add(self, at, word=None, settle=SETTLE):
+        self.edges.append((at, word, settle))
+
+    def waves(self):
+        t, d = self.t, {}
+        n = np.arange(len(self.r0))
+        for k in range(8):
+            r = START + n * T + k * T / 8
+            d[f"ph{k}"] = ramp(t, r, r + T / 2)
+        d["rst_n"] = bit_wave(t, [0, RELEASE], [0, 1])
+        after = self.r0[self.r0 > RELEASE]
+        counts = [((i + 1) % 64) for i in range(len(after))]
+        for b in range(6):
+            d[f"a{b}"] = bit_wave(t, [0] + list(after + 0.3 * T), [0] + [(c >> b) & 1 for c in counts])
+        rises = [at for at, _, _ in self.edges]
+        d["ref"] = ramp(t, rises, [x + 0.3e-9 for x in rises])
+        d["refin"] = ramp(t, [x - DRIVER for x in rises], [x + 0.3e-9 - DRIVER for x in rises])
+        words, times = [0], [0.0]
+        for at, word, settle in self.edges:
+            if word is None:
+                m = np.searchsorted(after, at)
+                word = sample(m + (at - after[m - 1]) / T)
+            words.append(word)
+            times.append(at + settle)
+        for b in range(20):
+            d[f"q{b}"] = bit_wave(t, times, [(w >> b) & 1 for w in words])
+        return t, d
+
+
+def sweep_at(run, first_cycle, j, position):
+    """An edge POSITION sixteenths into a pair of cycles, the pair j pairs on."""
+    return run.rise(0, first_cycle + 2 * j) + position * T / 16
+
+
+def sweep_window(run, first_cycle, config=0):
+    """32 edges at the centres of the sixteenths of two cycles, one every two cycles."""
+    edges = []
+    for j in range(32):
+        at = sweep_at(run, first_cycle, j, j + 0.5)
+        run.add(at)
+        k = (j // 2) % 8
+        source = run.rise(k, first_cycle + 2 * j + j // 16)
+        edges.append({"phase": k, "source": k, "sign": 0, "delay": at - source - DRIVER, "probe": False})
+    a = run.rise(0, first_cycle) - 0.2e-9
+    return {"kind": "sweep", "edges": edges, "a": a, "b": a + 64 * T, "T": T, "name": "f625",
+            "code": (8, 0), "config": config}
+
+
+def boundary_window(run, first_cycle, config=0, miss=0.0):
+    """16 edges, 5 ps either side of each phase's rise, one every two cycles."""
+    edges = []
+    for j in range(16):
+        k, sign = j % 8, (-1 if j < 8 else 1)
+        run.add(run.rise(k, first_cycle + 2 * j) + sign * ts.SHIFT + (miss if j == 3 else 0.0))
+        edges.append({"phase": k, "source": k, "sign": sign})
+    a = run.rise(0, first_cycle) - 0.2e-9
+    return {"kind": "boundary", "edges": edges, "a": a, "b": a + 32 * T, "T": T, "name": "f625",
+            "code": (8, 0), "config": config}
+
+
+def judge(run, windows):
+    t, d = run.waves()
+    return ts.judge(t, d, windows, VDD)
+
+
+class JudgeTest(unittest.TestCase):
+    def test_ideal_words_have_no_errors(self):
+        run = Run()
+        windows = [sweep_window(run, 4), boundary_window(run, 72)]
+        result = judge(run, windows)
+        self.assertEqual(result["edges"], 48)
+        self.assertEqual(result["errors"], 0)
+        self.assertAlmostEqual(result["settle"], SETTLE, delta=STEP)
+        self.assertAlmostEqual(result["period"][0], T, delta=1e-15)
+        self.assertAlmostEqual(result["gap"], 1.0, places=6)
+
+    def test_driver_delay_and_boundary_offsets(self):
+        run = Run()
+        result = judge(run, [sweep_window(run, 4), boundary_window(run, 72)])
+        delays = [x for v in result["ref_delay"].values() for x in v]
+        self.assertAlmostEqual(min(delays), DRIVER, delta=1e-14)
+        self.assertAlmostEqual(max(delays), DRIVER, delta=1e-14)
+        for sign, offset in result["boundary"]:
+            self.assertAlmostEqual(offset, sign * ts.SHIFT, delta=1e-14)
+
+    def test_a_word_two_steps_off_counts(self):
+        for shift, errors in ((1, 0), (2, 1), (-2, 1), (8, 1), (64 * 8 - 1, 0)):
+            run = Run()
+            window = sweep_window(run, 4)
+            at = run.edges[5][0]
+            m = np.searchsorted(run.r0[run.r0 > RELEASE], at)
+            phase = m + (at - run.r0[run.r0 > RELEASE][m - 1]) / T + shift / 8
+            run.edges[5] = (at, sample(phase), SETTLE)
+            with self.subTest(shift=shift):
+                self.assertEqual(judge(run, [window])["errors"], errors)
+
+    def test_counter_select_swapped_counts(self):
+        # B + 1 read where A belongs: wrong by a whole cycle for theta >= 4
+        run = Run()
+        window = sweep_window(run, 4)
+        for j, (at, _, settle) in enumerate(run.edges):
+            after = run.r0[run.r0 > RELEASE]
+            m = np.searchsorted(after, at)
+            word = sample(m + (at - after[m - 1]) / T)
+            a, b = (word >> 8) & 63, (word >> 14) & 63
+            run.edges[j] = (at, (word & 0xFF) | (b << 8) | (a << 14), settle)
+        self.assertGreater(judge(run, [window])["errors"], 8)
+
+    def test_latest_settling_is_taken_in_either_order(self):
+        for first, second in ((150e-12, 300e-12), (300e-12, 150e-12)):
+            run = Run()
+            window = sweep_window(run, 4)
+            run.edges[3] = (run.edges[3][0], None, first)
+            run.edges[9] = (run.edges[9][0], None, second)
+            run.edges = [(at, w, s if j in (3, 9) else 100e-12) for j, (at, w, s) in enumerate(run.edges)]
+            with self.subTest(first=first):
+                self.assertAlmostEqual(judge(run, [window])["settle"], 300e-12, delta=STEP)
+
+    def test_missing_edge_fails(self):
+        run = Run()
+        window = sweep_window(run, 4)
+        del run.edges[7]
+        with self.assertRaises(SystemExit):
+            judge(run, [window])
+
+    def test_boundary_edge_off_its_mark_fails(self):
+        run = Run()
+        window = boundary_window(run, 8, miss=4e-12)
+        with self.assertRaises(SystemExit):
+            judge(run, [window])
+
+    def test_sweep_leaving_an_eighth_fails(self):
+        run = Run()
+        window = sweep_window(run, 4)
+        run.edges[20] = (sweep_at(run, 4, 20, 18.2), None, SETTLE)
+        run.edges[21] = (sweep_at(run, 4, 21, 19.8), None, SETTLE)
+        with self.assertRaises(SystemExit):
+            judge(run, [window])
+
+    def test_second_reset_release_fails(self):
+        run = Run()
+        window = sweep_window(run, 4)
+        t, d = run.waves()
+        d["rst_n"] = np.where((t > 30e-9) & (t < 31e-9), 0.0, d["rst_n"])
+        with self.assertRaises(SystemExit):
+            ts.judge(t, d, [window], VDD)
+
+    def test_missing_waveform_fails(self):
+        run = Run()
+        window = sweep_window(run, 4)
+        t, d = run.waves()
+        del d["q7"]
+        with self.assertRaises((SystemExit, KeyError)):
+            ts.judge(t, d, [window], VDD)
+
+
+class PartsTest(unittest.TestCase):
+    def test_phi_true(self):
+        r0 = np.array([0.0, 1.0, 2.0, 3.5])
+        self.assertAlmostEqual(ts.phi_true(r0, 1.25), 8 * 2 + 2.0)
+        self.assertAlmostEqual(ts.phi_true(r0, 2.75), 8 * 3 + 4.0)
+        with self.assertRaises(SystemExit):
+            ts.phi_true(r0, 4.0)
+
+    def test_phase_error_wraps(self):
+        self.assertEqual(ts.phase_error(sample(0.0), 511.5), 1)
+        self.assertEqual(ts.phase_error(sample(63 + 7.5 / 8), 0.2), -1)
+        self.assertEqual(ts.phase_error(sample(1.0), 8.9), 0)
+
+    def test_edge_10_90(self):
+        t = np.arange(0, 2e-9, 1e-12)
+        v = VDD * np.clip((t - 1e-9) / 100e-12, 0, 1)
+        self.assertAlmostEqual(ts.edge_10_90(t, v, 1.05e-9, VDD), 80e-12, delta=1e-13)
+
+    def test_programs_reach_every_position(self):
+        for f in (320e6, 480e6, 640e6, 1.1e9, 1.5e9):
+            period = 1 / f
+            spans = (0.09 * period, 0.14 * period)
+            sweep = ts.sweep_plan(period, spans, DRIVER)
+            probes = {k: (k - 3.5) * 1e-12 for k in range(8)}
+            boundary = ts.boundary_plan(period, spans, probes, sweep["trains"], sweep["pulse"])
+            with self.subTest(f=f):
+                fires = [st for st in sweep["states"] if st["fire"] and st["tag"] == "c"]
+                self.assertEqual({(st["P"] + sweep["m"]) % 16 for st in fires}, set(range(16)))
+                self.assertEqual(sorted(e["phase"] for e in sweep["edges"] if e["probe"]), list(range(8)))
+                for sign in (-1, 1):
+                    self.assertEqual(sorted(e["phase"] for e in boundary["edges"] if e["sign"] == sign),
+                                     list(range(8)))
+                for plan in (sweep, boundary):
+                    times = [e["time"] for e in plan["edges"]]
+                    self.assertGreaterEqual(min(np.diff(times)), ts.MIN_SPACING - 1e-15)
+                    for a, b in zip(plan["states"], plan["states"][1:]):
+                        reachable = ts.successors(period, spans, plan["pulse"], plan["trains"],
+                                                  (a["train"], a["P"], a["time"]))
+                        self.assertIn((b["train"], b["P"]), [(n, P) for n, P, _ in reachable])
+
+    def test_boundary_lines_correct_their_probe(self):
+        period = 1 / 640e6
+        sweep = ts.sweep_plan(period, (100e-12, 130e-12), DRIVER)
+        probes = {k: (2.0 - k) * 1e-12 for k in range(8)}
+        plan = ts.boundary_plan(period, (100e-12, 130e-12), probes, sweep["trains"], sweep["pulse"])
+        for k in range(8):
+            p, probe = sweep["trains"][f"k{k}"]
+            for tag, sign in (("e", -1), ("l", 1)):
+                source, delay = plan["trains"][f"k{k}{tag}"]
+                self.assertEqual(source, p)
+                # the probe landed probes[k] from the crossing: move by the difference
+                self.assertAlmostEqual(delay - probe, sign * ts.SHIFT - probes[k], delta=1e-16)
+
+
+if __name__ == "__main__":
+    unittest.main()
