@@ -72,8 +72,11 @@ def main():
         return spicerun.run(name, deck, minutes=60)
 
     # DCO, then the settling run from 2 % below target
-    dco = cl.dco_measure(run, "\n".join(dco_includes), vdd,
-                         loads=cl.TAP_LOADS if "dco" in swap else "")
+    loads = ""
+    if "dco" in swap:
+        loads, _ = cl.tap_loads(run, "\n".join(models + [f".include {cells[b]}"
+                                                          for b in ("tdc", "prediv", "quad")]), vdd)
+    dco = cl.dco_measure(run, "\n".join(dco_includes), vdd, loads)
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder, rtl=args.rtl)
     fine = dco["fine"][cl.START_OFFSET]

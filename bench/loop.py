@@ -53,7 +53,6 @@ SETTLING, PAIR, WHOLE = 1, 2, 3
 BEHAVIOURAL = ("dco", "prediv", "tdc", "quad", "refbuf", "por", "codereg")
 
 
-
 def main():
     start = time.time()
     corner = spicerun.corner()
@@ -69,8 +68,10 @@ def main():
         cl.say(f"{corner['name']}: {name} ({time.time() - start:.0f} s in)")
         return spicerun.run(name, deck, minutes=85)
 
-    # DCO alone
-    dco = cl.dco_measure(run, f".include {header}\n.include {netlist}", vdd)
+    # DCO alone, its taps loaded as the top loads them
+    cells = f".include {header}\n.include {netlist}"
+    loads, tap_farads = cl.tap_loads(run, cells, vdd)
+    dco = cl.dco_measure(run, cells, vdd, loads)
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder)
     fine_start = dco["fine"][cl.START_OFFSET]
@@ -100,7 +101,7 @@ def main():
         kind = SETTLING
     else:
         # Run 3: the whole transistor loop, and the convergence pair
-        convergence_figures = convergence(run, f".include {header}\n.include {netlist}", vdd, dco)
+        convergence_figures = convergence(run, cells, vdd, dco, loads)
         cl.write_sequence(folder, dco["band"], fine_start, gain["word"], cl.LOOP_CYCLES)
         cl.closed_loop(run, "whole", "\n".join(transistors), corner["name"], vdd,
                        cl.LOOP_CYCLES, ics=cl.por_start())
@@ -137,6 +138,8 @@ def main():
         ("band", dco["band"], "{:d}"),
         ("fine_start", fine_start, "{:d}"),
         ("lsb_khz", dco["lsb_hz"] / 1e3, "{:.2f}"),
+        ("tap_load_ph0_ff", tap_farads[0] * 1e15, "{:.2f}"),
+        ("tap_load_ph1_ff", tap_farads[1] * 1e15, "{:.2f}"),
         ("ki_fast", gain["ki"], "{:.4g}"),
         ("gain_fast_word", gain["word"], "{:d}"),
     ]
@@ -156,10 +159,10 @@ def main():
 
 
 
-def convergence(run, includes, vdd, dco):
+def convergence(run, includes, vdd, dco, loads):
     """The measured code's frequency again at half the measurement's time step."""
     f = cl.dco_frequencies(run, includes, vdd, [(dco["band"], dco["c"])] * 2, 9e-9, 2e-9,
-                           "dco_half_step", cl.TMAX_FREQUENCY / 2, t0=0.0)[1, 0]
+                           "dco_half_step", cl.TMAX_FREQUENCY / 2, t0=0.0, loads=loads)[1, 0]
     return [("convergence_band", dco["band"], "{:d}"),
             ("convergence_fine", dco["c"], "{:d}"),
             ("convergence_step_ps", 1e12 * cl.TMAX_FREQUENCY, "{:.3f}"),

@@ -57,12 +57,6 @@ TMAX_LOOP = 31.25e-12
 LOGIC_DELAY = {"tt": 540e-12, "ss_hot": 1060e-12, "ff_cold": 360e-12}
 LOGIC_DRIVE = {"tt": 2.3e3, "ss_hot": 3.8e3, "ff_cold": 1.8e3}
 
-# What each tap of the transistor DCO drives in the top besides its own 15 fF
-# wire (inside spice/dco.spice): a sampler and a prediv clock input or its
-# dummy, 5.1 fF a phase, and on ph0 the quad's clock input, 5.6 fF (charge at
-# tt, from spice/tdc.spice and spice/quad.spice)
-TAP_LOADS = "\n".join(f"Cph{k} ph{k} 0 {10.7 if k == 0 else 5.1}f" for k in range(8))
-
 CODE_BITS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(10)]
 
 
@@ -82,6 +76,28 @@ def fill(template, **values):
 
 
 # DCO measurement
+
+def tap_loads(run, includes, vdd):
+    """Capacitors standing in for what each ring tap drives in the top, from the
+    charge the top's next stages draw over a tap edge at this corner."""
+    taps, measures = [], []
+    for k in range(8):
+        taps.append(f"Vp{k} p{k} 0 PWL(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0)")
+        taps.append(f"Vs{k} p{k} ph{k} 0")
+        measures.append(f".meas tran qr{k} integ i(Vs{k}) from=1.9n to=3.9n")
+        measures.append(f".meas tran qf{k} integ i(Vs{k}) from=5.9n to=7.9n")
+    deck = fill("tap_loads.sp", TITLE="tap_loads", INCLUDES=includes, VDD=vdd,
+                TAPS="\n".join(taps), MEASURES="\n".join(measures))
+    _, values = run("tap_loads", deck)
+    missing = [f"q{e}{k}" for e in "rf" for k in range(8) if f"q{e}{k}" not in values]
+    if missing:
+        spicerun.fail(f"tap_loads: no value for {', '.join(missing)}")
+    loads = [(values[f"qr{k}"] - values[f"qf{k}"]) / 2 / vdd for k in range(8)]
+    if not all(1e-15 < c < 100e-15 for c in loads):
+        spicerun.fail("tap_loads: a tap load outside 1-100 fF: "
+                      + ", ".join(f"{c * 1e15:.2f}" for c in loads))
+    return "\n".join(f"Cph{k} ph{k} 0 {c * 1e15:.2f}f" for k, c in enumerate(loads)), loads
+
 
 def code_sources(steps, t0, dwell, vdd, edge=50e-12):
     """PWL sources for the 15 code bits: step i holds (band, fine) from t0 + i dwell."""
@@ -114,7 +130,7 @@ def window_frequency(edges, lo, hi):
 
 
 def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_only=False,
-                    t0=5e-9, loads=TAP_LOADS):
+                    t0=5e-9, loads=""):
     """One transient of the DCO through STEPS: each code's frequency, Hz, and its halves.
 
     A code with fewer than two ph0 edges fails the bench, except in a ranking
@@ -140,7 +156,7 @@ def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_o
     return np.array(out)
 
 
-def dco_measure(run, includes, vdd, aims=(START_OFFSET, PAIR_OFFSET), loads=TAP_LOADS):
+def dco_measure(run, includes, vdd, loads, aims=(START_OFFSET, PAIR_OFFSET)):
     """Band, start codes and fine LSB of the DCO alone at this corner.
 
     The band whose fine range holds 2 % below target nearest its middle is
