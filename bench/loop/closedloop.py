@@ -159,8 +159,9 @@ def dco_frequencies(run, includes, vdd, steps, dwell, settle, name, tmax, rank_o
 def dco_measure(run, includes, vdd, loads, aims=(START_OFFSET, PAIR_OFFSET)):
     """Band, start codes and fine LSB of the DCO alone at this corner.
 
-    The band whose fine range holds 2 % below target nearest its middle is
-    interpolated from five bands and the code c located on three codes of it.
+    The band whose middle code lies nearest 1 % below target (between the
+    start and the target) is interpolated from five bands, and the code c for
+    2 % below target located on three codes of it.
     Then c and c + 64 are read at TMAX_FREQUENCY for the LSB, and each aim's
     code is c moved by its error over the LSB. The halves of each code's
     window must agree within SETTLED_LSB.
