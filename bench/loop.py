@@ -17,7 +17,8 @@ in d_cosim, after the DCO alone is measured at this corner (band, the codes
          with TROUGHTRACK_LOOP=whole (make loop-all), in place of runs 1 and 2
 
 Run 3 also reads the start code's frequency again at half the measurement's
-time step, the convergence pair (convergence_*).
+time step, the convergence pair (convergence_*). TROUGHTRACK_LOOP=convergence
+makes the DCO measurement and that pair alone, and prints only their figures.
 
 | figure                 | run   | what                                              |
 |------------------------|-------|---------------------------------------------------|
@@ -58,8 +59,8 @@ def main():
     corner = spicerun.corner()
     folder, vdd = corner["dir"], corner["vdd"]
     mode = os.environ.get("TROUGHTRACK_LOOP", "pair")
-    if mode not in ("pair", "whole"):
-        spicerun.fail(f"TROUGHTRACK_LOOP={mode}: pair or whole")
+    if mode not in ("pair", "whole", "convergence"):
+        spicerun.fail(f"TROUGHTRACK_LOOP={mode}: pair, whole or convergence")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     header, netlist = spicerun.env("HEADER"), spicerun.env("NETLIST")
     top = spicerun.ROOT / "spice" / "troughtrack.spice"
@@ -72,6 +73,14 @@ def main():
     cells = f".include {header}\n.include {netlist}"
     loads, tap_farads = cl.tap_loads(run, cells, vdd)
     dco = cl.dco_measure(run, cells, vdd, loads)
+    if mode == "convergence":
+        figures = convergence(run, cells, vdd, dco, loads) + [
+            ("lsb_khz", dco["lsb_hz"] / 1e3, "{:.2f}"),
+            ("run_time_s", time.time() - start, "{:.0f}"),
+            ("cpu_time_s", cpu_seconds(), "{:.0f}")]
+        for name, value, fmt in figures:
+            spicerun.figure(name, value, fmt)
+        return
     gain = cl.gains(dco["lsb_hz"])
     cl.compile_logic(folder)
     fine_start = dco["fine"][cl.START_OFFSET]
