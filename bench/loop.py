@@ -170,8 +170,10 @@ def main():
 
 def convergence(run, includes, vdd, dco, loads):
     """The measured code's frequency again at half the measurement's time step."""
-    f = cl.dco_frequencies(run, includes, vdd, [(dco["band"], dco["c"])] * 2, 9e-9, 2e-9,
-                           "dco_half_step", cl.TMAX_FREQUENCY / 2, t0=0.0, loads=loads)[1, 0]
+    code = (dco["band"], dco["c"])
+    f = cl.dco_frequencies(run, includes, vdd, [code] * (cl.WARM_WINDOWS + 1), 9e-9, 2e-9,
+                           "dco_half_step", cl.TMAX_FREQUENCY / 2, t0=0.0,
+                           loads=loads)[cl.WARM_WINDOWS, 0]
     return [("convergence_band", dco["band"], "{:d}"),
             ("convergence_fine", dco["c"], "{:d}"),
             ("convergence_step_ps", 1e12 * cl.TMAX_FREQUENCY, "{:.3f}"),

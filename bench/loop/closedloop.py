@@ -31,6 +31,7 @@ G_FAST = 0.108              # loop gain of the 1 MHz gear, the logic's nominal
 KP_FAST = 0                 # the logic's nominal proportional gain of that gear
 COUNT_SLACK = 1.25          # eighths: a right count differs by under one step
 SETTLED_LSB = 0.25          # a code read to a quarter LSB, under the rounding of the code
+WARM_WINDOWS = 2            # 9 ns windows before a frequency is read from en
 RING_STEADY = 0.02          # ring periods before the first sample within 2 % of its period
 
 # Register map of the logic
@@ -192,9 +193,10 @@ def dco_measure(run, includes, vdd, loads, aims=(START_OFFSET, PAIR_OFFSET)):
                       f"256..768 ({f_codes[0] / 1e6:.1f}..{f_codes[-1] / 1e6:.1f} MHz)")
     c = int(round(c))
 
-    # The first window only warms the ring up: it settles for several ns from en
-    f2 = dco_frequencies(run, includes, vdd, [(band, c), (band, c), (band, c + 64)], 9e-9, 2e-9,
-                         "dco_lsb", TMAX_FREQUENCY, t0=0.0, loads=loads)[1:]
+    # Warm the ring up first: its period creeps for over 15 ns after en
+    warm = [(band, c)] * WARM_WINDOWS
+    f2 = dco_frequencies(run, includes, vdd, warm + [(band, c), (band, c + 64)], 9e-9, 2e-9,
+                         "dco_lsb", TMAX_FREQUENCY, t0=0.0, loads=loads)[WARM_WINDOWS:]
     lsb = (f2[1, 0] - f2[0, 0]) / 64
     if not lsb > 0:
         spicerun.fail(f"dco_lsb: the fine LSB at band {band}, code {c} is not positive")
