@@ -10,12 +10,15 @@ reference cycle, so it runs outside CI:
 
     make loop-all
 
-The target runs the `loop` bench at tt, ss_hot and ff_cold with
-`TROUGHTRACK_LOOP=whole`, one thread a corner. Each run writes its figures to
-`loop_figures.json` in its run folder (`build/signoff/troughtrack.sim.loop/`)
-and prints them as the CI run does, with `*_run = 3`. It also reads the start
-code's frequency again at half the DCO measurement's time step (the
-`convergence_*` figures, see `doc/convergence.md`).
+The target runs `bench/loop/loop_all.sh`, which starts the `loop` bench with
+`TROUGHTRACK_LOOP=whole` at tt, ss_hot and ff_cold at once, one thread a
+corner, each in its own copy of the committed tree under `build/loop-all/`
+(signoff empties a bench's run folder when it starts). Each run prints its
+figures as the CI run does, with `*_run = 3`, and also reads the start code's
+frequency again at half the DCO measurement's time step (the `convergence_*`
+figures, see `doc/convergence.md`). The script gathers every corner's figures
+and rows into `build/loop-all/results.txt` and exits non-zero if a corner
+failed. Set `CORNERS` to run fewer corners.
 
 ## Results
 
