@@ -34,6 +34,8 @@ one fine LSB.
 
 | DCO | corner, code | step | frequency | shift | run |
 |---|---|---|---|---|---|
+| current DCO (commit d750700) | tt, band 17, fine 323 | 6.25 ps | 629.084 MHz | | `TROUGHTRACK_LOOP=convergence`, commit 04b34ce, 260 s |
+| | | 3.125 ps | 629.134 MHz | +0.008 %, 0.49 LSB (LSB 103.3 kHz) | |
 | earlier DCO (before its tristate units) | tt, band 15, fine 400 | 50 ps | 627.760 MHz | | hand deck, DCO alone, 80 ns |
 | | | 25 ps | 632.074 MHz | | |
 | | | 12.5 ps | 633.117 MHz | | |
@@ -45,7 +47,7 @@ one fine LSB.
 The hand deck took 45, 77, 153, 255 and 456 s of CPU from 50 ps down to
 3.125 ps for 80 ns of the ring.
 
-To repeat a pair on the current DCO, run the bench's convergence mode, which
-makes the DCO measurement and the pair alone:
+The earlier rows are kept for the step sweep. To repeat a pair, run the
+bench's convergence mode, which makes the DCO measurement and the pair alone:
 
     TROUGHTRACK_LOOP=convergence signoff sim signoff/troughtrack.toml loop --corner tt
