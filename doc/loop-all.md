@@ -22,12 +22,39 @@ failed. Set `CORNERS` to run fewer corners.
 
 ## Results
 
-No 48-cycle whole run has been made on the current DCO. The table holds the
-one whole run made so far, a functional run of the path shortened to 18
-reference cycles, on the DCO before its tristate units (the DCO of commit
-595b2b0, bench as of 29862cd with `LOOP_CYCLES = 18`). Its frequency error is
-not the row's figure, because 18 cycles leave only two cycles of lock before
-the last 16.
+The whole run was made at tt on the settled DCO (commit d750700) with the
+bench of commit 9bffba6 (`CORNERS=tt bash bench/loop/loop_all.sh`). It ran
+beside two other loop benches on a machine loaded to 6-10. The ss_hot and
+ff_cold whole runs were not made: they need two more cores for 45 minutes
+each, which were not free.
+
+| figure | tt | limit |
+|---|---|---|
+| frequency error, last 16 of 48 cycles | -0.0120 % | +-0.25 % |
+| start error (from the run's own edges) | -2.249 % | |
+| settling to +-0.5 % | 13.06 cycles | |
+| model settling from the same code and gains | 11.55 cycles (start -1.996 %) | |
+| settling mismatch | 11.5 % | 20 % |
+| power, last 16 cycles, both outputs into 0.5 pF | 5.155 mW at 639.9 MHz | 7 mW |
+| count errors | 0 | 0 |
+| wrong-sign cycles | 0 | 0 |
+| band, start code, LSB | 17, 305, 103.34 kHz | |
+| convergence pair, band 17 fine 323 | 629.084 MHz at 6.25 ps, 629.135 MHz at 3.125 ps (0.49 LSB) | 1 LSB |
+| run time | 2742 s (2343 s CPU) | |
+
+The settling mismatch is larger here than in the CI pair (0.14 % at tt)
+because the transistor loop runs at the 31.25 ps loop step, which slows the
+ring by about 0.25 %: the same code starts at -2.25 % in the run and at
+-2.00 % in the model, which is started from the code and not from the
+frequency.
+
+### Earlier DCO
+
+One whole run was made on the DCO before its tristate units (the DCO of
+commit 595b2b0, bench as of 29862cd with `LOOP_CYCLES = 18`), as a functional
+run of the path shortened to 18 reference cycles. Its frequency error is not
+the row's figure, because 18 cycles leave only two cycles of lock before the
+last 16.
 
 | figure | tt, 18 cycles, earlier DCO |
 |---|---|
@@ -39,9 +66,7 @@ the last 16.
 | count errors | 0 |
 | wrong-sign cycles | 0 |
 | band, start code, LSB | 14, 511, 158.45 kHz |
-| run time | 1324 s (1260 s CPU), load average about 7 |
+| run time | 1324 s (1260 s CPU) |
 
-The run shows the path end to end: por start, register writes, switch at
-reference edge 3, the TDC's count against the DCO's own edges on every cycle,
-and the model comparison. At 50 s a cycle a 48-cycle run needs about 45
-minutes a corner, over the 30-minute budget of a CI bench.
+At about 50 s of one thread a reference cycle, the whole run at 48 cycles
+is over the 30-minute budget of a CI bench at every corner.
