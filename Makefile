@@ -7,7 +7,7 @@
 #   make rtl-test        the cocotb tests of the logic alone
 #   make unit-test       the tests of the model and of the benches' own measures
 #   make fits            the model's fits from the blocks bench at three corners
-#   make loop-all        the whole transistor closed loop at three corners (hours)
+#   make loop-all        the whole transistor closed loop at three corners (about an hour on 3 cores)
 #   make crossing-blocks the small blocks at the crossing corners
 #   make sizing          regenerate the sizing tables (generated files, committed)
 #   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
@@ -52,12 +52,9 @@ unit-test: venv
 fits: venv
 	python3 bench/make_fits.py tt ss_hot ff_cold
 
-# Results go to build/loop-all/CORNER.txt; doc/loop-all.md records them.
+# Each corner runs in its own copy under build/loop-all; doc/loop-all.md records the results.
 loop-all: venv
-	mkdir -p build/loop-all
-	for corner in tt ss_hot ff_cold; do \
-	  TROUGHTRACK_LOOP=whole signoff sim $(CONFIG) loop --corner $$corner | tee build/loop-all/$$corner.txt; \
-	done
+	bash bench/loop/loop_all.sh
 
 crossing-blocks: venv
 	python3 bench/crossing_blocks.py

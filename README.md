@@ -98,7 +98,7 @@ make behav                            # the closed loop on behavioural blocks (u
 make rtl-test                         # the logic's cocotb tests, reset test and timing (about 5 min)
 make unit-test                        # tests of the model and of the benches' measures (under a minute)
 make fits                             # the model's fits from the blocks bench, three corners
-make loop-all                         # the whole transistor closed loop at three corners (hours)
+make loop-all                         # the whole transistor closed loop at three corners (about an hour on 3 cores)
 make crossing-blocks                  # the small blocks at the crossing corners
 make sizing                           # regenerate the sizing tables
 make plots LABEL="..."                # redraw doc/plots/*.png from the last make test
