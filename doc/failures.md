@@ -716,6 +716,54 @@ One note a failure: symptom, cause, fix.
   then took 31 min and CI 45 min (2707 s). The `loop` bench now runs a pair
   of shorter runs in CI, and the whole transistor run is `make loop-all`.
 
+### DCO measurement: start code read before the ring had settled
+- Symptom: the loop bench's own check failed in `dco_lsb`: the frequency
+  moved 1.2 LSB between the halves of a code's 10 ns window (tt, band 14).
+- Cause: after `en` rises the ring's period creeps for over 10 ns (1599.9 ps
+  at 4 ns, 1590.9 ps at 16 ns), while a 64-code step settles within one period.
+- Fix: a warm-up window at the same code before the code is read; the halves
+  of every window read for the LSB must agree within 0.25 LSB.
+
+### DCO measurement: the settled DCO crept past its warm-up at ss_hot
+- Symptom: `loop` at ss_hot failed in `dco_lsb` (the halves differed by
+  1.37 LSB), while tt passed.
+- Cause: the ring's period still fell 0.5 ps from 11 to 18 ns after `en`
+  (band 30), and the LSB there is 70 kHz against 103 kHz at tt.
+- Fix: two 9 ns warm-up windows before the code is read, also in the
+  convergence pair, about 25 s more a corner.
+
+### Loop deck: SPARSE 1.3 solver
+- Symptom: the whole deck took 110 s for a 40 ns slice at tt.
+- Cause: this ngspice build solves with SPARSE 1.3 unless told otherwise.
+- Fix: `.options klu` in the loop decks, after which the slice took 60 s.
+
+### Behavioural settling run held at an 18 ps step
+- Symptom: the behavioural settling run took 360-408 s at tt.
+- Cause: the behavioural DCO passed its taps to the TDC and predivider through
+  analog bridges, whose edges cut the step to 18 ps.
+- Fix: ph1 to ph7 stay digital nodes inside the behavioural core, and the code
+  register, refbuf and por are behavioural in that run too, so it takes 17 s.
+  The ten transistor cycles check the transistor forms.
+
+### Code register preset did not hold
+- Symptom: the ring started at the code register's operating-point code, and
+  the first TDC sample was taken while the ring was still starting (one count
+  error at tt).
+- Cause: the `.ic` preset on the register's storage nodes did not hold through
+  the start of the run.
+- Fix: the loop takes the preset code at the first reference edge and switches
+  to fallback at edge 3, and the bench counts TDC samples from the second edge
+  after checking that the ring's periods have settled within 2 %.
+
+### Start code corrected by a fixed offset
+- Symptom: the start code came from the DCO deck at 50 ps, with a fixed 0.35 %
+  offset for the whole deck's finer steps.
+- Cause: the ring's simulated frequency depends on the step (tt: -0.69 % at
+  50 ps, -0.17 % at 25 ps, -0.04 % at 12.5 ps against the next finer step).
+- Fix: the offset is gone. Codes are read at 6.25 ps, where halving the step
+  moves the frequency by 0.35-0.49 LSB (`doc/convergence.md`), and each run
+  prints its start error from its own edges.
+
 ## Blocks bench and fits (bench/blocks.py, bench/make_fits.py)
 
 ### Calibration took band 15, fine 1023 as 891 MHz
