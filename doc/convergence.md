@@ -1,4 +1,10 @@
-# Time step of the loop bench
+# Time steps and convergence pairs
+
+Every frequency figure comes from a transient whose time step is shown by a
+convergence pair: the same run at the bench's step and at half of it, at tt.
+A figure holds where the pair moves it by less than its resolution.
+
+## Loop bench
 
 The simulated frequency of the ring falls as the transient's time step grows,
 because the trapezoidal rule lags each stage's edge by a part of the step.
@@ -26,7 +32,7 @@ the ring's edges: 1.6 ps rms at tt in the CI run of 2026-12-20 (commit
 a194412, a step of a 31st of the cycle). No jitter figure is read from these
 runs.
 
-## Convergence pairs
+### Pairs of the loop bench
 
 A pair is the same code read at the measurement's step and at half of it, in
 one deck with the taps loaded as the top loads them. The shift must stay under
@@ -51,3 +57,57 @@ The earlier rows are kept for the step sweep. To repeat a pair, run the
 bench's convergence mode, which makes the DCO measurement and the pair alone:
 
     TROUGHTRACK_LOOP=convergence signoff sim signoff/troughtrack.toml loop --corner tt
+
+## DCO benches
+
+`dco_tune` runs every sweep at T/50 of the fastest code in the run (band sweeps
+at T/30) and `supply_track` at T/50, with its inverter chain at 5 ps. The pairs
+were run at tt on the settled DCO (commit d750700) with `python3
+bench/crossing.py --name NAME --process tt --temp 27 --vdd 1.8 -- python3
+bench/dco_tune.py --steps 100` and the same with `bench/supply_track.py
+--steps 100`.
+
+| figure | T/50 | T/100 | shift | resolution | holds |
+|---|---|---|---|---|---|
+| largest shift of a fine step (band 0, 511 to 512) | 1.112 LSB | 0.881 LSB | 0.23 LSB (0.03 on average) | 0.1 LSB | no |
+| bit 9 worth at band 0 | 583.1 LSB | 583.9 LSB | 0.12 % | 0.1 LSB | no |
+| band frequencies (bands at T/30 and T/60) | | | +0.13 to +0.57 % | 0.1 % | no |
+| frequency at the 640 MHz code | | | +0.20 % | 0.1 % | no |
+| `fine_dnl_lsb` | 1.48 | 1.43 | 0.05 LSB | 0.1 LSB | yes |
+| `supply_track` ratio | 0.979 | 0.983 | 0.004 | 0.01 | yes |
+
+A run at T/35 failed the bench's own repeat check (one code measured twice
+differed by 0.91 LSB), so no coarser step holds. At T/100 `dco_tune` took 1993
+to 2307 s of one thread (`signoff sim` at the three corners, commit 317faa5),
+over the 30 minutes that a bench may take at a corner, so CI runs T/50 and the
+fine steps' pair stays open. Those T/100 runs gave the same verdicts as T/50:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `fmin_mhz` | 182.96 | 120.39 | 269.50 |
+| `fmax_mhz` | 1004.14 | 676.47 | 1464.33 |
+| `overlap_pct` | 8.32 | 9.23 | 7.65 |
+| `fine_step_pct` | 0.0633 | 0.0739 | 0.0598 |
+| `start_failures` | 0 | 0 | 0 |
+| `floor_codes_below` | 1024 | 1024 | 90 |
+| `fine_negative_steps` | 0 | 0 | 0 |
+| `fine_dnl_lsb` | 1.43 | 2.26 | 1.39 |
+
+## Blocks bench
+
+The blocks bench fits the model from code-stepped DCO runs at T/50 and reads
+the carry term in a run of its own at T/100. The pair at tt (T/50 against
+T/100, the DCO runs read back from the same bench) moved 115 of its 118 fitted
+DCO figures by less than their resolution. The three that did not:
+
+| figure | T/50 | T/100 | resolution |
+|---|---|---|---|
+| bit 0 worth at band 8 | | shift 0.36 LSB | 0.3 LSB |
+| bit 2 worth at band 31 | | shift 0.33 LSB | 0.3 LSB |
+| carry term | 0.0957 ps/ps | 0.0812 ps/ps | 0.005 ps/ps |
+
+The carry term alone at band 17 read 0.0805, 0.0924 and 0.0947 ps/ps at 50,
+100 and 200 steps a cycle, so it now runs at T/100. The other parts held at
+half step by hand: TDC settling 222.6 to 215.9 ps, code register skew 5.05 to
+4.69 ps, DCO white jitter 0.1232 to 0.1241 ps a cycle, divider 0.2098 to
+0.2095 ps.
