@@ -1,6 +1,5 @@
 """tdc_sweep: count errors of troughtrack's embedded TDC at one corner."""
 import math
-import os
 import resource
 import sys
 import time
@@ -31,7 +30,7 @@ REF_LOAD = "125f"           # the tdc's ref input and tree, its route and the lo
 
 # Edge generator (bench/tdc/refgen.spice)
 EDGE = 50e-12               # code, enable and window edges
-PULSE = 0.8                 # refin pulse width at least, in driver delays, so ref swings fully
+PULSE = 1.05                # refin pulse width at least, in driver delays, so ref swings fully
 STEP_START = 0.04e-9        # a pulse's fall to the next train starting to be selected
 STEP_END = 0.12e-9          # ... and fully selected, after the pulse is past 30 %
 QUIET = 0.04e-9             # margin around every step of the register
@@ -42,13 +41,13 @@ SHIFT = 5e-12               # boundary edges, either side of the crossing
 MIN_DELAY = 10e-12          # shortest line delay of a boundary edge
 
 # Runs
-SETTLE_CYCLES = 2           # after reset release and after each code step
+SETTLE_CYCLES = {"sweep": 1, "boundary": 2}  # after each code step; the sweep run's probes come last
 SETTLE_EXTRA = 0.3e-9
 STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most TMAX
 TMAX = 40e-12
 RELTOL = 3e-3
 OPTIONS = "bypass=1"
-RUN_MINUTES = 15
+RUN_MINUTES = 30
 WINDOW_EXTRA = 0.5e-9       # a window's length past its first cycle and planned edges
 
 # Judging
@@ -418,18 +417,18 @@ def hold_plan(plan):
 
 
 # ---------------------------------------------------------------- one long run
-def schedule(configs, plans, hold):
+def schedule(configs, plans, hold, settle):
     """Windows of one run: each configuration after its settling, and the hold
     edge after the configuration HOLD_AFTER when HOLD is set."""
     T0 = 1 / configs[0][2]
     t_rst = 3e-9 + 2 * T0
-    t_free = t_rst + (SETTLE_CYCLES + 1) * T0
+    t_free = t_rst + (settle + 1) * T0
     windows, segments = [], []
     for index, ((name, code, freq), plan) in enumerate(zip(configs, plans)):
         T = 1 / freq
         if windows:
             segments.append((t_free, code))
-            start = t_free + SETTLE_CYCLES * T + SETTLE_EXTRA
+            start = t_free + settle * T + SETTLE_EXTRA
         else:
             segments.append((0.0, code))
             start = t_free
@@ -442,7 +441,8 @@ def schedule(configs, plans, hold):
             held.update(a=start, b=start + held["length"], release=start + held["length"] + HOLD)
             windows.append(held)
             t_free = held["release"] + HOLD + 1e-9
-    return windows, segments, t_rst, t_free
+    # one more cycle, so that the last edge lies between two rises of ph0
+    return windows, segments, t_rst, t_free + windows[-1]["T"] + 0.5e-9
 
 
 def generator_lines(windows, vdd):
@@ -497,13 +497,15 @@ def generator_lines(windows, vdd):
         set_first = "stop" if k == 0 else "0"
         lines += [f"Xsh{k} clkm clks stop {set_first} {prev} s{k} 0 tdc_shift",
                   f"Be{k} e{k} 0 V = {{rg_sg(v(s{k})-0.8)}}"]
-    steps, fires = [], []
+    # each window's own sums first, so that no source depends on every train
     for i, w in enumerate(windows):
-        for k, state in enumerate(w["states"]):
-            term = f"v(lw{i})*v(e{k})*v({w['train_nodes'][state['train']]})"
-            steps.append(term)
-            if state["fire"]:
-                fires.append(term)
+        steps = [f"v(e{k})*v({w['train_nodes'][st['train']]})" for k, st in enumerate(w["states"])]
+        fires = [f"v(e{k})*v({w['train_nodes'][st['train']]})" for k, st in enumerate(w["states"])
+                 if st["fire"]]
+        lines += [f"Bck{i} ck{i} 0 V = {{{' + '.join(steps)}}}",
+                  f"Bfi{i} fi{i} 0 V = {{{' + '.join(fires)}}}"]
+    steps = [f"v(lw{i})*v(ck{i})" for i in range(len(windows))]
+    fires = [f"v(lw{i})*v(fi{i})" for i in range(len(windows))]
     lines += ["Bclkn clkn 0 V = {" + " + ".join(steps) + "}",
               "Bclkm clkm 0 V = {rg_sg(v(clkn)-0.7)}",
               "Bclks clks 0 V = {rg_sg(0.3-v(clkn))}",
@@ -524,7 +526,7 @@ def generator_lines(windows, vdd):
 
 def long_run(run, configs, plans, vdd, hold):
     """One transient over every configuration; returns (t, waveforms, windows)."""
-    windows, segments, t_rst, t_end = schedule(configs, plans, hold)
+    windows, segments, t_rst, t_end = schedule(configs, plans, hold, SETTLE_CYCLES[run])
     tmax = min(min(w["T"] for w in windows) / STEPS_PER_CYCLE, TMAX)
     netlist = sr.env("NETLIST")
     lines = [sr.deck_head(f"tdc_sweep {run}: dco, prediv, tdc and quad",
@@ -786,6 +788,8 @@ def main():
     sr.figure("boundary_late_ps_min", min(late), "{:.2f}")
     sr.figure("boundary_late_ps_max", max(late), "{:.2f}")
     sr.figure("boundary_period_shift_pct", shift * 100, "{:.3f}")
+    sr.figure("probe_offset_ps_min", min(sweep["probe"].values()) * 1e12, "{:.1f}")
+    sr.figure("probe_offset_ps_max", max(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("q_read_margin_ps_min", total["settle_margin"] * 1e12, "{:.0f}")
     sr.figure("a_settle_frac_max", a_frac, "{:.3f}")
     sr.figure("sweep_gap_16ths_max", total["gap"], "{:.2f}")
