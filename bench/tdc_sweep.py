@@ -17,16 +17,18 @@ from phase import decode  # noqa: E402
 TARGETS_MHZ = (320, 480, 640)
 FINE_FULL = 1023
 TOP_BAND = 31
-HOLD_AFTER = ("f640", FINE_FULL)
+HOLD_AFTER = ("top", FINE_FULL)   # the fastest ring, and nothing left to wait for
 
 # DCO-only search
 SEARCH_BANDS = (0, 8, 16, 24, 31)
 SEARCH_DWELL = 7e-9
 SEARCH_SETTLE = 1.5e-9
 SEARCH_TMAX = 40e-12
+CAL_CYCLES = 4.5            # calibration: cycles a configuration ...
+CAL_SETTLE = 0.3            # ... the first part of them left to settle
 TAP_LOAD = "5.1f"           # a sampler plus prediv's clock input or its dummy
 QUAD_LOAD = "5.6f"          # quad's clock input, on ph0 only
-REF_LOAD = "125f"           # the tdc's ref input and tree, its route and the logic's clock pin
+REF_LOAD = "142f"           # the tdc's ref input and tree, its route, codereg's and the logic's clock pins
 
 # Edge generator (bench/tdc/refgen.spice)
 EDGE = 50e-12               # code, enable and window edges
@@ -37,11 +39,12 @@ QUIET = 0.04e-9             # margin around every step of the register
 MAX_STEPS = 6               # register steps from one fire to the next, at most
 MIN_SPACING = 0.6e-9        # ref rise to rise: the word must settle before it is read
 HOLD = 12.5e-9              # hold edge: one 40 MHz reference period
-SHIFT = 5e-12               # boundary edges, either side of the crossing
-MIN_DELAY = 10e-12          # shortest line delay of a boundary edge
+SHIFT = 2.5e-12             # boundary edges aim this far either side of the crossing
+MIN_DELAY = 10e-12          # shortest line delay
+PROBE_ROOM = 60e-12         # a probe's line, so that its correction leaves it positive
 
 # Runs
-SETTLE_CYCLES = {"sweep": 1, "boundary": 2}  # after each code step; the sweep run's probes come last
+SETTLE_CYCLES = {"sweep": 1, "boundary": 1}  # after each code step; the sweep run's probes come last
 SETTLE_EXTRA = 0.3e-9
 STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most TMAX
 TMAX = 40e-12
@@ -52,13 +55,14 @@ WINDOW_EXTRA = 0.5e-9       # a window's length past its first cycle and planned
 
 # Judging
 READ_BEFORE = 5e-12         # a word is read this long before the next ref rise
-BOUNDARY_TOL = 3e-12        # a boundary edge lands within SHIFT +- this of its crossing
+BOUNDARY_MAX = 5e-12        # ... and must land on their own side, at most this far
 SWEEP_GAP = 3.0             # widest stretch of two cycles left without an edge, sixteenths
 SETTLE_GUARD = 100e-12      # the word must settle this long before it is read
 
 # Wire loads of the top (spice/troughtrack.spice) and the logic's inputs
-REF_WIRE = "30f"            # refbuf to the tdc's tree root and to the logic
-LOGIC_CLOCK_PIN = "5f"
+REF_WIRE = "30f"            # refbuf to the tdc's tree root and codereg, and to the logic
+CODEREG_CLOCK_PIN = "15f"   # its 6-unit clock inverter and 5 um of pin wire (spice/codereg.spice)
+LOGIC_CLOCK_PIN = "7.4f"    # sky130_fd_sc_hd__clkbuf_16 A, the root of the logic's clock tree
 COUNT_WIRE = "2f"
 Q_WIRE = "20f"
 LOGIC_PIN = "2f"
@@ -134,7 +138,8 @@ def top_loads():
     lines = [f"Cw_{n} {n} 0 {COUNT_WIRE}" for n in A + B]
     lines += [f"Cw_{n} {n} 0 {Q_WIRE}" for n in Q]
     lines += [f"Cp_{n} {n} 0 {LOGIC_PIN}" for n in Q]
-    lines += [f"Cw_ref ref 0 {REF_WIRE}", f"Cp_ref ref 0 {LOGIC_CLOCK_PIN}",
+    lines += [f"Cw_ref ref 0 {REF_WIRE}", f"Cp_code ref 0 {CODEREG_CLOCK_PIN}",
+              f"Cp_logic ref 0 {LOGIC_CLOCK_PIN}",
               "Cw_rst rst_n 0 30f"]
     return lines
 
@@ -231,6 +236,68 @@ def search(vdd):
     if not driver:
         sr.fail("search: the reference driver never followed ph0")
     return f, float(np.median(driver)), sorted(spans)
+
+
+def calibrate(vdd, configs):
+    """The DUT at each configuration's code, ref driven from ph0 as in the long
+    run, and a copy of the driver on every tap into the lumped ref load: the
+    period, each phase's rise within the cycle and each driver's delay, the
+    copies' delays moved by the real driver's own difference, so that the
+    sweep run's probes land near their crossings."""
+    t0 = 0.4e-9
+    dwells = [CAL_CYCLES / freq for _, _, freq in configs]
+    starts = [t0 + sum(dwells[:j]) for j in range(len(configs))]
+    segments = [(0.0 if j == 0 else starts[j], code) for j, (_, code, _) in enumerate(configs)]
+    t_end = starts[-1] + dwells[-1]
+    lines = [sr.deck_head("tdc_sweep calibration: the configurations' codes",
+                          [BENCH / "tdc" / "refdrive.spice"]),
+             "*---- Options", f".options method=trap reltol={RELTOL:g} klu {OPTIONS}",
+             "*---- Sources", f"Vdd vdd 0 {vdd}", f"Vquad vdd_quad 0 {vdd}", f"Vrst rst_n 0 {vdd}",
+             pwl("en", "en", [(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)]),
+             pwl("qen", "quad_en", [(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)])]
+    lines += code_sources(segments, vdd)
+    lines += ["*---- DUT", "Xdco " + " ".join(PORTS_DCO) + " vdd 0 dco",
+              "Xpre ph0 ph4 rst_n " + " ".join(A + B) + " vdd 0 prediv",
+              "Xtdc ref " + " ".join(PH + A + B + Q) + " vdd 0 tdc"]
+    lines += quad_instance(sr.env("NETLIST")) + top_loads()
+    lines += ["*---- ref from ph0 (its input inverts, as the Schmitt does)",
+              f"Bx x 0 V = {{{vdd} - v(ph0)}}", "Xdrv x ref vdd 0 tdc_refdrive"]
+    lines += ["*---- A copy of the driver on every tap, into the lumped load"]
+    for k in range(8):
+        lines += [f"Bx{k} x{k} 0 V = {{{vdd} - v(ph{k})}}", f"Xdrv{k} x{k} r{k} vdd 0 tdc_refdrive",
+                  f"Cref{k} r{k} 0 {REF_LOAD}"]
+    lines += ["*---- Control", ".control",
+              f"tran {TMAX:.3e} {t_end:.6e} 0 {TMAX:.3e}",
+              "wrdata calibrate.dat v(ref) " + " ".join(f"v(ph{k}) v(r{k})" for k in range(8)), ".endc"]
+    sr.run("calibrate", "\n".join(lines) + "\n", minutes=10)
+    t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "calibrate.dat", 17)
+    ref = rising(t, waves[0], vdd)
+    taps = [rising(t, waves[2 * k + 1], vdd) for k in range(8)]
+    copies = [rising(t, waves[2 * k + 2], vdd) for k in range(8)]
+
+    def follow(x, y):
+        after = [y[y > a][0] - a for a in x if len(y[y > a])]
+        return float(np.median(after)) if after else math.nan
+
+    out = []
+    for start, dwell in zip(starts, dwells):
+        a, b = start + dwell * CAL_SETTLE, start + dwell
+        r0 = taps[0][(taps[0] > a) & (taps[0] < b)]
+        if len(r0) < 3:
+            sr.fail("calibration: fewer than three cycles of ph0 at a configuration")
+        T = (r0[-1] - r0[0]) / (len(r0) - 1)
+        offset, delay = {}, {}
+        for k in range(8):
+            c = taps[k][(taps[k] >= r0[0]) & (taps[k] < r0[-1])]
+            n = np.searchsorted(r0, c, side="right") - 1
+            offset[k] = float(np.mean((c - r0[n]) / T)) % 1 if len(c) else math.nan
+            delay[k] = follow(c, copies[k])
+        real = follow(r0[:-1], ref) - delay[0]
+        if any(math.isnan(v) for v in list(offset.values()) + list(delay.values()) + [real]):
+            sr.fail("calibration: a tap or a driver did not switch")
+        out.append({"T": T, "offset": offset, "delay": {k: v + real for k, v in delay.items()},
+                    "load": real})
+    return out
 
 
 def spans_at(spans, freq):
@@ -352,20 +419,22 @@ def finish(kind, T, pulse, trains, states, m, edge_of):
             "length": states[-1]["time"] - states[0]["time"] + T + pulse + WINDOW_EXTRA}
 
 
-def sweep_plan(T, spans, ref_delay):
+def sweep_plan(T, spans, ref_delay, cal):
     """16 edges at the centre of every eighth of two cycles, then a probe just
     before the rise of each phase. An edge on phase k follows phase k - m
-    through a line of m T/8 + T/16 (a probe: m T/8 - SHIFT) less the reference
-    driver's delay as the search estimated it. Trains half an eighth later
-    serve only as waits, so that the program can step by odd eighths when a
-    cycle is short."""
+    through a line of m T/8 + T/16 less the reference driver's delay as the
+    search estimated it; a probe through one of the calibrated spacing less the
+    calibrated delay and SHIFT. Trains half an eighth later serve only as
+    waits, so that the program can step by odd eighths when a cycle is short."""
     m = lead(T, T / 16 - ref_delay)
     delay = m * T / 8 + T / 16 - ref_delay
     trains = {f"p{p}": (p, delay) for p in range(8)}
     trains.update({f"w{p}": (p, delay + T / 16) for p in range(8)})
-    m_probe = max(1, lead(T, -ref_delay - SHIFT))
-    probe = m_probe * T / 8 - ref_delay - SHIFT
-    trains.update({f"k{k}": ((k - m_probe) % 8, probe) for k in range(8)})
+    m_probe = max(1, lead(T, -max(cal["delay"].values()) - SHIFT - PROBE_ROOM))
+    for k in range(8):
+        p = (k - m_probe) % 8
+        spacing = ((cal["offset"][k] - cal["offset"][p]) % 1) * T
+        trains[f"k{k}"] = (p, spacing - cal["delay"][p] - SHIFT)
     pulse = pulse_width(spans, ref_delay)
     groups = [("c", 16, lambda name, P: (P + m) % 16 if name[0] == "p" else None),
               ("b", 8, lambda name, P: int(name[1]) if name[0] == "k" else None)]
@@ -375,7 +444,7 @@ def sweep_plan(T, spans, ref_delay):
         if s["tag"] == "b":
             k = int(s["train"][1])
             return {"phase": k, "source": (k - m_probe) % 8, "line": s["train"], "sign": -1,
-                    "delay": probe, "probe": True}
+                    "delay": trains[s["train"]][1], "probe": True}
         p = s["P"] % 8
         return {"phase": (p + m) % 8, "source": p, "line": s["train"], "sign": 0, "delay": delay,
                 "probe": False}
@@ -667,9 +736,9 @@ def judge(t, d, windows, vdd):
                 k = edge["phase"]
                 offset = at - cross[k][np.argmin(np.abs(cross[k] - at))]
                 result["boundary"].append((edge["sign"], offset))
-                if abs(offset - edge["sign"] * SHIFT) > BOUNDARY_TOL:
+                if not 0 < edge["sign"] * offset <= BOUNDARY_MAX:
                     sr.fail(f"{w['name']} code {w['code']}: a boundary edge landed "
-                            f"{offset * 1e12:+.2f} ps from ph{k}'s rise, {edge['sign'] * SHIFT * 1e12:+.0f} "
+                            f"{offset * 1e12:+.2f} ps from ph{k}'s rise, {edge['sign'] * SHIFT * 1e12:+.1f} "
                             "ps planned")
         if w["kind"] == "sweep":
             pos = np.sort(np.array(positions))
@@ -734,7 +803,10 @@ def main():
     note(f"reference driver: about {driver * 1e12:.0f} ps from a tap's edge")
 
     # sweep edges and the hold edge
-    plans = [sweep_plan(1 / freq, spans_at(spans, freq), driver) for _, _, freq in configs]
+    cal = calibrate(vdd, configs)
+    note("calibration: the real ref load adds " + ", ".join(f"{c['load'] * 1e12:+.1f}" for c in cal)
+         + " ps to the driver's delay")
+    plans = [sweep_plan(1 / freq, spans_at(spans, freq), driver, c) for (_, _, freq), c in zip(configs, cal)]
     t, d, windows = long_run("sweep", configs, plans, vdd, hold=True)
     sweep = judge(t, d, windows, vdd)
     a_frac = a_settle(t, d, vdd, sweep["release"])

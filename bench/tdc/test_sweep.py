@@ -111,6 +111,10 @@ def boundary_window(run, first_cycle, config=0, miss=0.0):
             "code": (8, 0), "config": config}
 
 
+def ideal_cal(period):
+    return {"T": period, "offset": {k: k / 8 for k in range(8)}, "delay": {k: DRIVER for k in range(8)}}
+
+
 def judge(run, windows):
     t, d = run.waves()
     return ts.judge(t, d, windows, VDD)
@@ -177,10 +181,16 @@ class JudgeTest(unittest.TestCase):
             judge(run, [window])
 
     def test_boundary_edge_off_its_mark_fails(self):
+        for miss in (-3e-12, 3e-12):
+            run = Run()
+            window = boundary_window(run, 8, miss=miss)
+            with self.subTest(miss=miss), self.assertRaises(SystemExit):
+                judge(run, [window])
+
+    def test_boundary_edge_nearer_its_crossing_passes(self):
         run = Run()
-        window = boundary_window(run, 8, miss=4e-12)
-        with self.assertRaises(SystemExit):
-            judge(run, [window])
+        window = boundary_window(run, 8, miss=1.5e-12)
+        self.assertEqual(judge(run, [window])["errors"], 0)
 
     def test_sweep_leaving_an_eighth_fails(self):
         run = Run()
@@ -229,7 +239,7 @@ class PartsTest(unittest.TestCase):
         for f in (320e6, 480e6, 640e6, 1.1e9, 1.5e9):
             period = 1 / f
             spans = (0.09 * period, 0.14 * period)
-            sweep = ts.sweep_plan(period, spans, DRIVER)
+            sweep = ts.sweep_plan(period, spans, DRIVER, ideal_cal(period))
             probes = {k: (k - 3.5) * 1e-12 for k in range(8)}
             boundary = ts.boundary_plan(period, spans, probes, sweep["trains"], sweep["pulse"])
             with self.subTest(f=f):
@@ -249,7 +259,7 @@ class PartsTest(unittest.TestCase):
 
     def test_boundary_lines_correct_their_probe(self):
         period = 1 / 640e6
-        sweep = ts.sweep_plan(period, (100e-12, 130e-12), DRIVER)
+        sweep = ts.sweep_plan(period, (100e-12, 130e-12), DRIVER, ideal_cal(period))
         probes = {k: (2.0 - k) * 1e-12 for k in range(8)}
         plan = ts.boundary_plan(period, (100e-12, 130e-12), probes, sweep["trains"], sweep["pulse"])
         for k in range(8):
