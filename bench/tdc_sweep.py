@@ -21,11 +21,11 @@ HOLD_AFTER = ("top", FINE_FULL)   # the fastest ring, and nothing left to wait f
 
 # DCO-only search
 SEARCH_BANDS = (0, 8, 16, 24, 31)
-SEARCH_DWELL = 7e-9
-SEARCH_SETTLE = 1.5e-9
+SEARCH_DWELL = 10e-9
+SEARCH_SETTLE = 4e-9        # a fine-code step from 0 to full takes about three cycles
 SEARCH_TMAX = 40e-12
-CAL_CYCLES = 4.5            # calibration: cycles a configuration ...
-CAL_SETTLE = 0.3            # ... the first part of them left to settle
+CAL_CYCLES = 6              # calibration: cycles a configuration ...
+CAL_SETTLE = 0.5            # ... the first part of them left to settle
 TAP_LOAD = "5.1f"           # a sampler plus prediv's clock input or its dummy
 QUAD_LOAD = "5.6f"          # quad's clock input, on ph0 only
 REF_LOAD = "142f"           # the tdc's ref input and tree, its route, codereg's and the logic's clock pins
@@ -39,12 +39,12 @@ QUIET = 0.04e-9             # margin around every step of the register
 MAX_STEPS = 6               # register steps from one fire to the next, at most
 MIN_SPACING = 0.6e-9        # ref rise to rise: the word must settle before it is read
 HOLD = 12.5e-9              # hold edge: one 40 MHz reference period
-SHIFT = 2.5e-12             # boundary edges aim this far either side of the crossing
+SHIFT = 5e-12               # boundary edges aim this far either side of the crossing
 MIN_DELAY = 10e-12          # shortest line delay
 PROBE_ROOM = 60e-12         # a probe's line, so that its correction leaves it positive
 
 # Runs
-SETTLE_CYCLES = {"sweep": 1, "boundary": 1}  # after each code step; the sweep run's probes come last
+SETTLE_CYCLES = {"sweep": 3, "boundary": 3}  # after each code step; the sweep run's probes come last
 SETTLE_EXTRA = 0.3e-9
 STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most TMAX
 TMAX = 40e-12
@@ -55,7 +55,8 @@ WINDOW_EXTRA = 0.5e-9       # a window's length past its first cycle and planned
 
 # Judging
 READ_BEFORE = 5e-12         # a word is read this long before the next ref rise
-BOUNDARY_MAX = 5e-12        # ... and must land on their own side, at most this far
+BOUNDARY_MAX = 10e-12       # ... and must land on their own side, at most this far
+                            # (a run repeats a placement only to about 4 ps)
 SWEEP_GAP = 3.0             # widest stretch of two cycles left without an edge, sixteenths
 SETTLE_GUARD = 100e-12      # the word must settle this long before it is read
 

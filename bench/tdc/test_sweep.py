@@ -181,7 +181,7 @@ class JudgeTest(unittest.TestCase):
             judge(run, [window])
 
     def test_boundary_edge_off_its_mark_fails(self):
-        for miss in (-3e-12, 3e-12):
+        for miss in (-5.5e-12, 5.5e-12):
             run = Run()
             window = boundary_window(run, 8, miss=miss)
             with self.subTest(miss=miss), self.assertRaises(SystemExit):
@@ -189,7 +189,7 @@ class JudgeTest(unittest.TestCase):
 
     def test_boundary_edge_nearer_its_crossing_passes(self):
         run = Run()
-        window = boundary_window(run, 8, miss=1.5e-12)
+        window = boundary_window(run, 8, miss=4e-12)
         self.assertEqual(judge(run, [window])["errors"], 0)
 
     def test_sweep_leaving_an_eighth_fails(self):
