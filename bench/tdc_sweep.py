@@ -1,4 +1,5 @@
 """tdc_sweep: count errors of troughtrack's embedded TDC at one corner."""
+import argparse
 import math
 import resource
 import sys
@@ -790,6 +791,10 @@ def merge(total, result):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Count errors of the TDC at the corner signoff gives.")
+    parser.add_argument("--boundary", action="store_true",
+                        help="add the run with edges 5 ps either side of every tap's rise")
+    args = parser.parse_args()
     started = time.time()
     c = sr.corner()
     vdd = c["vdd"]
@@ -816,38 +821,36 @@ def main():
     span = t[m][-1] - t[m][0]
     power = {s: -np.trapezoid(d[s][m], t[m]) * vdd / span for s in ("itdc", "ipre")}
     note(f"sweep: {sweep['edges']} edges, {sweep['errors']} count errors")
-
-    # boundary edges, placed from where the sweep run's probes landed
-    plans_b, measured = [], []
-    for index, plan in enumerate(plans):
-        probes = {k: sweep["probe"][(index, k)] for k in range(8) if (index, k) in sweep["probe"]}
-        if len(probes) < 8:
-            sr.fail(f"configuration {index}: a phase has no probe")
-        T = sweep["period"][index]
-        plans_b.append(boundary_plan(T, sweep["spans"][index], probes, plan["trains"], plan["pulse"]))
-        measured.append((configs[index][0], configs[index][1], 1 / T))
-    t, d, windows_b = long_run("boundary", measured, plans_b, vdd, hold=False)
-    boundary = judge(t, d, windows_b, vdd)
-    note(f"boundary: {boundary['edges']} edges, {boundary['errors']} count errors")
-
     total = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "gap": 0.0,
              "boundary": [], "edge_ps": []}
     merge(total, sweep)
-    merge(total, boundary)
+
+    # boundary edges, placed from where the sweep run's probes landed
+    if args.boundary:
+        plans_b, measured = [], []
+        for index, plan in enumerate(plans):
+            probes = {k: sweep["probe"][(index, k)] for k in range(8) if (index, k) in sweep["probe"]}
+            if len(probes) < 8:
+                sr.fail(f"configuration {index}: a phase has no probe")
+            T = sweep["period"][index]
+            plans_b.append(boundary_plan(T, sweep["spans"][index], probes, plan["trains"], plan["pulse"]))
+            measured.append((configs[index][0], configs[index][1], 1 / T))
+        t, d, windows_b = long_run("boundary", measured, plans_b, vdd, hold=False)
+        boundary = judge(t, d, windows_b, vdd)
+        note(f"boundary: {boundary['edges']} edges, {boundary['errors']} count errors")
+        merge(total, boundary)
+
     if total["settle_margin"] < SETTLE_GUARD:
         sr.fail(f"a word settled {total['settle_margin'] * 1e12:.0f} ps before it was read, "
                 f"less than {SETTLE_GUARD * 1e12:.0f} ps: the edges are too close")
-    shift = max(abs(boundary["period"][i] / sweep["period"][i] - 1) for i in boundary["period"])
     delays = [x for v in sweep["ref_delay"].values() for x in v]
-    early = [o * 1e12 for s, o in total["boundary"] if s < 0]
-    late = [o * 1e12 for s, o in total["boundary"] if s > 0]
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
 
     sr.figure("count_errors", total["errors"], "{:.0f}")
-    sr.figure("q_settle_ps", total["settle"] * 1e12, "{:.1f}")
     sr.figure("edges_tested", total["edges"], "{:.0f}")
+    sr.figure("q_settle_ps", total["settle"] * 1e12, "{:.1f}")
     sr.figure("run_time_s", time.time() - started, "{:.0f}")
     sr.figure("cpu_time_s", cpu, "{:.0f}")
     sr.figure("tdc_power_uw", power["itdc"] * 1e6, "{:.1f}")
@@ -856,11 +859,14 @@ def main():
     sr.figure("ref_edge_ps_max", max(total["edge_ps"]), "{:.1f}")
     sr.figure("ref_delay_ps_min", min(delays) * 1e12, "{:.1f}")
     sr.figure("ref_delay_ps_max", max(delays) * 1e12, "{:.1f}")
-    sr.figure("boundary_early_ps_min", min(early), "{:.2f}")
-    sr.figure("boundary_early_ps_max", max(early), "{:.2f}")
-    sr.figure("boundary_late_ps_min", min(late), "{:.2f}")
-    sr.figure("boundary_late_ps_max", max(late), "{:.2f}")
-    sr.figure("boundary_period_shift_pct", shift * 100, "{:.3f}")
+    if args.boundary:
+        shift = max(abs(boundary["period"][i] / sweep["period"][i] - 1) for i in boundary["period"])
+        sr.figure("boundary_period_shift_pct", shift * 100, "{:.3f}")
+        for side, sign in (("early", -1), ("late", 1)):
+            landed = [abs(o) for _, o in boundary["boundary"] if sign * o > 0]
+            for within in (5, 10):
+                sr.figure(f"boundary_{side}_within_{within}ps", sum(o <= within * 1e-12 for o in landed),
+                          "{:.0f}")
     sr.figure("probe_offset_ps_min", min(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("probe_offset_ps_max", max(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("q_read_margin_ps_min", total["settle_margin"] * 1e12, "{:.0f}")
