@@ -180,17 +180,36 @@ class JudgeTest(unittest.TestCase):
         with self.assertRaises(SystemExit):
             judge(run, [window])
 
-    def test_boundary_edge_off_its_mark_fails(self):
-        for miss in (-5.5e-12, 5.5e-12):
+    def test_boundary_edge_judged_where_it_landed(self):
+        # an edge aimed 5 ps before ph3's rise lands on either side of it, its word read there
+        for miss in (-5.5e-12, 5.5e-12, 10.5e-12):
             run = Run()
             window = boundary_window(run, 8, miss=miss)
-            with self.subTest(miss=miss), self.assertRaises(SystemExit):
-                judge(run, [window])
+            result = judge(run, [window])
+            with self.subTest(miss=miss):
+                self.assertEqual(result["errors"], 0)
+                self.assertEqual(len(result["boundary"]), 16)
 
-    def test_boundary_edge_nearer_its_crossing_passes(self):
+    def test_boundary_word_two_eighths_off_counts_on_either_side(self):
+        for index in (3, 11):
+            for shift, errors in ((1, 0), (-1, 0), (2, 1), (-2, 1), (8, 1)):
+                run = Run()
+                window = boundary_window(run, 8)
+                at = run.edges[index][0]
+                after = run.r0[run.r0 > RELEASE]
+                m = np.searchsorted(after, at)
+                truth = math.floor(8 * (m + (at - after[m - 1]) / T) + 1e-9)
+                run.edges[index] = (at, sample((truth + shift + 0.5) / 8), SETTLE)
+                with self.subTest(index=index, shift=shift):
+                    self.assertEqual(judge(run, [window])["errors"], errors)
+
+    def test_boundary_tap_that_never_rises_fails(self):
         run = Run()
-        window = boundary_window(run, 8, miss=4e-12)
-        self.assertEqual(judge(run, [window])["errors"], 0)
+        window = boundary_window(run, 8)
+        t, d = run.waves()
+        d["ph5"] = np.zeros_like(t)
+        with self.assertRaises(SystemExit):
+            ts.judge(t, d, [window], VDD)
 
     def test_sweep_leaving_an_eighth_fails(self):
         run = Run()
@@ -224,6 +243,25 @@ class PartsTest(unittest.TestCase):
         self.assertAlmostEqual(ts.phi_true(r0, 2.75), 8 * 3 + 4.0)
         with self.assertRaises(SystemExit):
             ts.phi_true(r0, 4.0)
+
+    def test_phi_taps_follows_the_taps_either_side(self):
+        r0 = np.array([0.0, 1.0, 2.0, 3.0])
+        # ph2 rises late, at 0.3 of each cycle
+        cross = {k: np.arange(4) + (0.3 if k == 2 else k / 8) for k in range(8)}
+        self.assertEqual(ts.phi_taps(cross, r0, 1.295), 8 * 2 + 1)
+        self.assertEqual(ts.phi_taps(cross, r0, 1.305), 8 * 2 + 2)
+        self.assertEqual(ts.phi_taps(cross, r0, 1.995), 8 * 2 + 7)
+        self.assertEqual(ts.phi_taps(cross, r0, 2.005), 8 * 3 + 0)
+        with self.assertRaises(SystemExit):
+            ts.phi_taps(cross, r0, 3.5)
+
+    def test_planner_without_a_path_fails(self):
+        period = 1 / 640e6
+        sweep = ts.sweep_plan(period, (100e-12, 130e-12), DRIVER, ideal_cal(period))
+        # a second fire wants a new residue that no train gives
+        groups = [("c", 2, lambda name, P: 0 if name == "p0" else None)]
+        with self.assertRaises(SystemExit):
+            ts.program(period, (100e-12, 130e-12), sweep["pulse"], sweep["trains"], groups)
 
     def test_phase_error_wraps(self):
         self.assertEqual(ts.phase_error(sample(0.0), 511.5), 1)
