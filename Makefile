@@ -9,6 +9,7 @@
 #   make fits            the model's fits from the blocks bench at three corners
 #   make loop-all        the whole transistor closed loop at three corners (about an hour on 3 cores)
 #   make crossing-blocks the small blocks at the crossing corners
+#   make tdc-boundary    the TDC's boundary edges at three corners (outside CI)
 #   make sizing          regenerate the sizing tables (generated files, committed)
 #   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
 
@@ -22,7 +23,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks sizing signoff pending venv plots
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots
 
 all: venv
 	signoff sim $(CONFIG) loop --corner tt
@@ -58,6 +59,12 @@ loop-all: venv
 
 crossing-blocks: venv
 	python3 bench/crossing_blocks.py
+
+# The TDC's boundary run, outside CI: edges 5 ps either side of every tap's rise.
+tdc-boundary: venv
+	python3 bench/crossing.py --process tt --temp 27 --vdd 1.8 --cells dco,prediv,tdc,quad --name tdc_boundary_tt -- python3 bench/tdc_sweep.py --boundary
+	python3 bench/crossing.py --process ss --temp 125 --vdd 1.71 --cells dco,prediv,tdc,quad --name tdc_boundary_ss_hot -- python3 bench/tdc_sweep.py --boundary
+	python3 bench/crossing.py --process ff --temp -40 --vdd 1.89 --cells dco,prediv,tdc,quad --name tdc_boundary_ff_cold -- python3 bench/tdc_sweep.py --boundary
 
 sizing: venv
 	$(MAKE) -C sizing all

@@ -100,6 +100,7 @@ make unit-test                        # tests of the model and of the benches' m
 make fits                             # the model's fits from the blocks bench, three corners
 make loop-all                         # the whole transistor closed loop at three corners (about an hour on 3 cores)
 make crossing-blocks                  # the small blocks at the crossing corners
+make tdc-boundary                     # the TDC's edges 5 ps either side of every tap's rise (outside CI)
 make sizing                           # regenerate the sizing tables
 make plots LABEL="..."                # redraw doc/plots/*.png from the last make test
 ```
