@@ -84,10 +84,13 @@ pending:
 	@echo "== signoff/pending: rows not met yet, and parts of the specification not built yet =="
 	@cat signoff/pending
 
+# The unit tests run beside the sign-off on one core; their log is printed after it.
 test: venv
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory unit-test && \
+	@start=$$(date +%s); mkdir -p build; \
+	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1; echo $$? > build/unit-test.rc ) & \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait; echo "== unit tests (make unit-test) =="; cat build/unit-test.log; \
+	[ "$$(cat build/unit-test.rc)" = 0 ] || { echo "make test: unit tests failed"; status=1; }; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make test: wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
