@@ -124,7 +124,7 @@ Second review of the plan
      - Skew between the binary fine bits at the 511 to 512 carry adds an edge shift the model cannot see.
      - medium
      - The code register ``codereg`` (15 matched flops beside the DCO) bounds the skew; the carry term enters the model's jitter.
-     - ``codereg_skew`` rows; ``fine_skew`` (edge shift a ps of skew); ``blocks`` row ``period_jitter`` with its carry part.
+     - ``codereg_skew`` rows; ``fine_skew`` (edge shift a ps of skew); ``blocks`` row ``period_jitter`` with its carry part, also printed with the lock code placed on the carry (``model_period_jitter_carry_on_carry_ps``).
    * - 6
      - Leaving manual mode before any calibration would run the loop on a default gain.
      - medium
