@@ -41,7 +41,7 @@ Review of the plan
      - A lock threshold finer than one TDC step for N < 12.5 makes lock toggle forever at N = 8.
      - high
      - Lock and loss of lock are judged on phase over 16-cycle windows (one step is 0.098 % at N = 8), thresholds max(2 eighths, 0.25 %) and 1 %.
-     - ``test_lock_detect.*``; ``test_sequencer.cold_start_n8``, ``cold_start_n8_plus``, ``cold_start_n12_5``, ``cold_start_n16``; ``test_logic.cold_start_case`` at N = 8, 8.015625, 10, 12, 12.5, 16 at the three corners' fits (no lock or lol toggle over 20 µs).
+     - ``test_lock_detect.*``; ``test_sequencer.cold_start_n8``, ``cold_start_n8_plus``, ``cold_start_n12_5``, ``cold_start_n16``; ``test_logic.cold_start_n8`` to ``cold_start_n16`` (N = 8, 8.015625, 10, 12, 12.5, 16) at the three corners' fits, with no lock or lol toggle over 20 µs.
    * - R3
      - The 1 MHz gear was sized without loop latency and lands at 1.4-1.9 MHz.
      - high
@@ -81,7 +81,7 @@ Review of the plan
      - The clock runs above target when a droop ends.
      - medium
      - Upward clamp: while locked, the integrator may exceed a slow average I_ref by at most H (the guardband in fallback, 0.15 % in adaptive, never below 0.1 %).
-     - ``test_upward_clamp.*``, ``test_loop.clamp_fallback_droop``, ``clamp_adaptive_droop``; ``blocks`` row ``release_overshoot`` (1 µs and 10 µs droops, adaptive and fallback at gb = 3, 7, 15).
+     - ``test_upward_clamp.*``, ``test_loop.clamp_fallback_droop``, ``clamp_adaptive_droop``, ``clamp_pinned_droop``; ``blocks`` row ``release_overshoot`` (1 µs and 10 µs droops, adaptive and fallback at gb = 3, 7, 15).
    * - R11
      - Smaller faults: the divider's enable polarity, outputs held low during the power run, the manual hand-over, the top band in the TDC sweep, sweeps as many short runs.
      - low
@@ -129,7 +129,7 @@ Second review of the plan
      - Leaving manual mode before any calibration would run the loop on a default gain.
      - medium
      - A ``gain_valid`` flag; leaving manual mode calibrates first, with the outputs held, unless it is set.
-     - ``test_sequencer.leave_manual_uncalibrated``; ``test_logic.manual_to_adaptive_case`` at 0.63 and 1.37 times the nominal gain.
+     - ``test_sequencer.leave_manual_uncalibrated``; ``test_logic.manual_to_adaptive_gain0p63`` and ``manual_to_adaptive_gain1p37`` (0.63 and 1.37 times the nominal gain).
 
 Review of the first landing
 ---------------------------
@@ -227,7 +227,7 @@ Review of the first landing
      - Leaving manual mode ran the loop on the nominal Ki.
      - medium
      - Calibration around the manual code, outputs held, unless ``gain_valid``.
-     - ``test_sequencer.leave_manual_uncalibrated``; ``test_logic.manual_to_adaptive_case``; ``blocks`` bandwidth rows.
+     - ``test_sequencer.leave_manual_uncalibrated``; ``test_logic.manual_to_adaptive_gain0p63`` and ``manual_to_adaptive_gain1p37``; ``blocks`` bandwidth rows.
    * - F18
      - The DCO tracked the supply up to 1.55 times the logic at ff_cold.
      - high

@@ -82,10 +82,14 @@ net. It prints the setup and hold slack as figures, not as rows.
 
 ## Open design items
 
-- The lock threshold of 5 eighths in 2048 (0.244 %) plus one TDC step admits
-  a true error of up to 0.29 %. At ss_hot, where the top of the fine range of
-  the highest band sits within 0.25 % of 640 MHz, the model case
-  `test_logic.calibration_fails` sees lock raised at 0.2514 %. Four eighths
-  would close it at the cost of a longer lock at N = 8.
+- A lasting 90 mV drop in fallback waits out the clamp's 12 µs freeze before
+  the watchdog searches again, so that a 10 µs droop ends without overshoot.
+  The stretch row `droop_recovery` (2 µs) therefore reads 3.4 to 15.5 µs
+  (blocks bench). Meeting both needs a fine range that holds I_ref plus a
+  9.8 % drop, which is a question for the DCO's range, not the logic.
+- At ss_hot the DCO's top code on a supply 90 mV low runs 615.7 MHz, so the
+  model case `droop_then_guard_release` cannot end at 640 MHz. It stays in as
+  a listed miss (`tests/loop/misses.txt`), and the logic holds its outputs and
+  bounds its retries there.
 - The logic's flow, with its own setup, hold, DRC, LVS and antenna rows, is
-  not built.
+  not built. The cell count (2497) sits just under the 2500 planned.
