@@ -1,5 +1,6 @@
 """Closed-loop cases of the logic around the model."""
 import argparse
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -46,7 +47,7 @@ def say(text):
     print(f"model.cases: {text}", file=sys.stderr, flush=True)
 
 
-def run_cocotb(module, tests, fit_path, corner, out):
+def run_cocotb(module, tests, fit_path, corner, out, build=None):
     """One cocotb run of tests in module at one fit; returns {test: passed}.
 
     Raises RuntimeError when the run produced no result for a test it was given.
@@ -60,7 +61,7 @@ def run_cocotb(module, tests, fit_path, corner, out):
                        TROUGHTRACK_CORNER=corner, RANDOM_SEED=str(SEED),
                        COCOTB_RESULTS_FILE=str(results), TESTCASE=",".join(tests))
     command = ["make", "-s", "-C", str(LOOP_TESTS), f"MODULE={module}",
-               f"BUILD={out.parent / 'sim_build'}"]
+               f"BUILD={build or out.parent / 'sim_build'}"]
     log = out / "cocotb.log"
     with open(log, "w") as handle:
         process = subprocess.Popen(command, env=environment, stdout=subprocess.PIPE,
@@ -116,20 +117,33 @@ def rows(fit_path, out):
 
 
 def logic(out):
-    """The logic's closed-loop list at every committed fit; writes out/logic.json."""
+    """The logic's closed-loop list at every committed fit; writes out/logic.json.
+
+    The corners run at once, each in its own build folder.
+    """
     summary, status = {}, 0
+    plans = {}
     for corner, extra in CORNER_CASES.items():
         fit_path = FITS / f"{corner}.json"
         load(fit_path)
-        tests = LOGIC_CASES + extra
-        say(f"logic at {corner}: {len(tests)} cases")
+        plans[corner] = (fit_path, LOGIC_CASES + extra)
+        say(f"logic at {corner}: {len(plans[corner][1])} cases")
+
+    def one(corner):
+        fit_path, tests = plans[corner]
+        return run_cocotb("test_logic", tests, fit_path, corner, out / corner,
+                          build=out / corner / "sim_build")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        running = {corner: pool.submit(one, corner) for corner in plans}
+    for corner, future in running.items():
         try:
-            outcome = run_cocotb("test_logic", tests, fit_path, corner, out / corner)
+            outcome = future.result()
         except RuntimeError as error:
             say(str(error))
             status = 1
             outcome = {}
-        for test in tests:
+        for test in plans[corner][1]:
             summary[f"{corner}:{test}"] = outcome.get(test)
     failed = [k for k, v in summary.items() if v is False]
     (out / "logic.json").write_text(json.dumps(summary, indent=1) + "\n")
