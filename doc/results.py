@@ -19,7 +19,7 @@ SOURCE = {
     "dco_tune": "schematic",
     "supply_track": "schematic",
     "tdc_sweep": "schematic",
-    "quad_mc": "schematic, 30 mismatch samples",
+    "quad_mc": "schematic",
     "quad_gate": "schematic",
     "codereg_skew": "schematic",
     "ref_edge": "schematic",
@@ -68,9 +68,13 @@ def main():
         name = row["name"]
         bench = row["figure"].split(".")[0]
         found = values.get(name, [])
-        by_corner = {}
+        by_corner, qualifiers = {}, set()
         for item in found:
-            by_corner.setdefault(item["where"], []).append(float(item["value"]))
+            corner, _, rest = item["where"].replace(",", " ").partition(" ")
+            by_corner.setdefault(corner, []).append(float(item["value"]))
+            if rest:
+                qualifiers.add(" ".join(w for w in rest.split() if not w.isdigit() and w != "sample")
+                               if "sample" in rest and "3sigma" not in rest else rest.strip())
         cells = []
         for corner in CORNERS:
             got = by_corner.pop(corner, [])
@@ -79,6 +83,10 @@ def main():
         other = "; ".join(f"{where} {min(v):.4g}" + (f"…{max(v):.4g}" if len(v) > 1 else "")
                           for where, v in sorted(by_corner.items()))
         source = LOOP_SOURCE.get(name, SOURCE.get(bench, bench))
+        if row.get("samples"):
+            source += f", {row['samples']} fixed-seed mismatch samples"
+        if qualifiers:
+            source += "; " + ", ".join(sorted(qualifiers))
         numbers = [float(item["value"]) for item in found]
         if not numbers:
             status = "not measured"
