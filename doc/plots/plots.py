@@ -10,7 +10,8 @@ benches wrote.
 
   dco_tuning.png      every band's frequency at fine 0 and fine 1023
                       (dco_tune's fmhz_b<band>_f0/f1023 figures), three corners
-  lock_transient.png  the closed-loop run (loop): the DCO's frequency error in
+  lock_transient.png  the loop bench's settling run (run 1: RTL and behavioural
+                      blocks fitted at the corner): the DCO's frequency error in
                       each reference cycle from the switch to the 1 MHz gear, and
                       the fine code the logic held, three corners
 
@@ -18,6 +19,7 @@ The PNG files are generated: do not edit them; run this script again.
 """
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -66,27 +68,35 @@ def dco_tuning(spec, label, out):
     plt.close(fig)
 
 
+def settling_record(folder, vdd):
+    """The loop bench's settling run (run 1), read through the bench's own reader."""
+    work = Path(tempfile.mkdtemp(prefix="plots_"))
+    for name in ("loop_wave.txt", "loop_edges.txt"):
+        (work / name).symlink_to((folder / f"settling_{name}").resolve())
+    rec = cl.run_record(work, vdd)
+    return rec, cl.cycle_figures(rec, cl.LOOP_CYCLES)
+
+
 def lock_transient(spec, label, out):
     fig, (ax, bx) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
     for corner, vdd in CORNERS.items():
         folder = spec / "loop" / corner
-        r = cl.analyse(folder, vdd)
-        err = r["err_cycle"]
+        rec, r = settling_record(folder, vdd)
+        err = 100 * (r["f"] / cl.F_TARGET - 1)
         k = np.arange(1, len(err) + 1)
         ax.plot(k, err, ".-", color=COLOURS[corner], ms=3, lw=1,
                 label=f"{corner}: last 16 cycles {r['freq_error_pct']:+.4f} %")
-        rows = np.array([[float(x) for x in line.split()]
-                         for line in (folder / "loop_codes.txt").read_text().splitlines()
-                         if all(x.lstrip("-").isdigit() for x in line.split())])
-        t = rows[:, 0] * 1e-12
-        m = t >= r["t_switch"] - 1e-9
-        bx.step((t[m] - r["t_switch"]) / cl.T_REF, rows[m, 4], where="post",
-                color=COLOURS[corner], lw=1, label=f"{corner}, band {r['band_run']}")
+        log = rec["log"]
+        t = log["time_ps"] * 1e-12
+        t_switch = rec["ref"][rec["switch"]]
+        m = t >= t_switch - 1e-9
+        bx.step((t[m] - t_switch) / cl.T_REF, log["fine"][m], where="post",
+                color=COLOURS[corner], lw=1, label=f"{corner}, band {int(log['band'][-1])}")
     for y in (-0.5, 0.5):
         ax.axhline(y, color="0.5", lw=0.6, ls=":")
     ax.axhline(0, color="0.3", lw=0.6)
     ax.set_ylabel("one-cycle frequency error, %")
-    ax.set_title("Closed loop, 1 MHz gear, transistors + RTL (loop)", fontsize=10)
+    ax.set_title("Closed loop, 1 MHz gear, RTL and behavioural blocks fitted at each corner (loop, run 1)", fontsize=9)
     ax.text(0.01, 0.04, label, transform=ax.transAxes, fontsize=7)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
