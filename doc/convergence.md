@@ -111,3 +111,22 @@ The carry term alone at band 17 read 0.0805, 0.0924 and 0.0947 ps/ps at 50,
 half step by hand: TDC settling 222.6 to 215.9 ps, code register skew 5.05 to
 4.69 ps, DCO white jitter 0.1232 to 0.1241 ps a cycle, divider 0.2098 to
 0.2095 ps.
+
+## Quadrature divider (`quad_mc`)
+
+The deck runs at a 5 ps step, 312 steps of the 640 MHz input clock. The pair
+at tt on nominal devices (`signoff sim signoff/troughtrack.toml quad_mc
+--corner tt --samples 0` on commit 5d550a9, with the deck's step at 5 ps and
+at 2.5 ps):
+
+| figure | 5 ps | 2.5 ps | shift | resolution | holds |
+|---|---|---|---|---|---|
+| `duty_i_pct` | 50.072 | 50.0727 | 0.001 % | 0.01 % | yes |
+| `duty_q_pct` | 50.128 | 50.1287 | 0.001 % | 0.01 % | yes |
+| `iq_deg` | 89.933 | 89.9322 | 0.001 deg | 0.01 deg | yes |
+| `edge_ps` | 154.19 | 154.05 | 0.14 ps | 1 ps | yes |
+| `power_mw` (review) | 0.866 | 0.870 | 0.5 % | | |
+
+The deck ran at 2 ps before (the same figures to within 0.002 %); at 5 ps a
+sample takes about half the time, which takes about 2,000 s of one thread out
+of the 155 samples that CI runs.
