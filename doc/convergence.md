@@ -127,6 +127,6 @@ at 2.5 ps):
 | `edge_ps` | 154.19 | 154.05 | 0.14 ps | 1 ps | yes |
 | `power_mw` (review) | 0.866 | 0.870 | 0.5 % | | |
 
-The deck ran at 2 ps before (the same figures to within 0.002 %); at 5 ps a
-sample takes about half the time, which takes about 2,000 s of one thread out
-of the 155 samples that CI runs.
+The deck ran at 2 ps before (the same figures to within 0.002 %). On the same
+loaded machine one nominal run took 38.8 s of ngspice at 2 ps and 20.4 s at
+5 ps, and CI runs 155 of them (31 at each of five corners).
