@@ -89,7 +89,8 @@ test: venv
 	@start=$$(date +%s); mkdir -p build; \
 	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1; echo $$? > build/unit-test.rc ) & \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait; echo "== unit tests (make unit-test) =="; cat build/unit-test.log; \
+	wait; python3 bench/times.py build/results/spec || status=1; \
+	echo "== unit tests (make unit-test) =="; cat build/unit-test.log; \
 	[ "$$(cat build/unit-test.rc)" = 0 ] || { echo "make test: unit tests failed"; status=1; }; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make test: wall time $$(( $$(date +%s) - start )) s"; \
