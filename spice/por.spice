@@ -1,15 +1,16 @@
 * por: power-on reset
 *
-* The release threshold is set by MND, a long nfet whose gate sees d = 0.79 VDD
+* The release threshold is set by MND, a long nfet whose gate sees d = 0.81 VDD
 * and whose drain current is compared with the current of the poly pull-up
 * RPU. MND is biased just below its zero-temperature-coefficient point (about
 * 0.6 uA in W/L = 0.42/16), where its falling threshold voltage and falling
 * mobility cancel; RPU's negative temperature coefficient raises the trip
-* current at heat and takes up the rest. Release moves 1.34-1.41 V over the
-* process skews at -40 and 125 C, where an nfet in weak inversion moved
-* 1.22-1.53 V. The trip current follows RPU, so the resistor corner moves the
-* release as far as the process does: ss with low-corner resistors at 125 C
-* releases at 1.54 V, ff with high-corner ones at -40 C at 1.30 V.
+* current at heat and takes up the rest. Release lies at 1.28-1.40 V over
+* the process skews at -40 and 125 C with 30 mismatch samples, where an nfet
+* in weak inversion moved 1.22-1.53 V. The trip current follows RPU, so the
+* resistor corner moves the release as far as the process does: ss with
+* low-corner resistors at 125 C releases at 1.48 V, ff with high-corner ones
+* at -40 C at 1.27 V, and the divider is centred between the two.
 * Below about 1 V of supply no logic works, so each stage of the output chain
 * has its "off" device long (l = 0.5, Vth 0.58 V n, 0.90 V p against 0.62 V
 * for a short pfet, sizing/tables/fet_vth.csv) and its "on" device short: at
@@ -19,9 +20,9 @@
 * diffusion a side.
 .subckt por por_n VDD VSS
 
-* divider, d = 0.79 VDD (xhigh_po, 7.4 kOhm/um at tt; 1.6 MOhm, 1.2 uA at 1.89 V)
-XR1a VDD r1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=38  $ 0.28 MOhm
-XR1b r1m d   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9   $ 67 kOhm, shorted by MPH once tripped: k 0.79 -> 0.82, the hysteresis
+* divider, d = 0.81 VDD (xhigh_po, 7.4 kOhm/um at tt; 1.6 MOhm, 1.2 uA at 1.89 V)
+XR1a VDD r1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=32  $ 0.24 MOhm
+XR1b r1m d   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9   $ 67 kOhm, shorted by MPH once tripped: k 0.81 -> 0.84, the hysteresis
 XR2  d   VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=172 $ 1.27 MOhm
 XMPH r1m s d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis switch, on once s is low
 

@@ -416,6 +416,18 @@ at the corner named.
   there and 1.296 V at the opposite crossing. The 6 mV left is on
   `signoff/pending` (`crossing-por-resistors`).
 
+### por: 1.544 V at the resistor crossing, with 6-10 mV of mismatch sigma
+- Symptom: the crossing run left 6 mV to 1.55 V at ss, 125 C with low-corner
+  resistors, and mismatch put samples over it.
+- Cause: the divider sat 45 mV above the middle of the two crossings (1.544
+  and 1.296 V).
+- Fix: top resistor 38 to 32 um (d = 0.81 VDD): 1.485 and 1.267 V on nominal
+  devices, 1.463-1.512 and 1.259-1.281 V over 30 samples, kept as the row
+  `por_release_rc` at two corners of its own (`signoff sim ... por_ramp`,
+  2026-12-21). Crossing temperature and passives at once still fails: ff at
+  125 C and 1.89 V with high-corner resistors releases at 1.165-1.281 V (on
+  `signoff/pending`, `crossing-por-double`).
+
 ### refbuf: 163 ps fall at ss_hot on the real load
 - Symptom: `ref_edge` with the `tdc` cell, its route and the logic's clock
   root (about 130 fF) in place of 75 fF.
