@@ -202,7 +202,7 @@ Review of the first landing
      - Bit skew at the major carry had no bound.
      - medium
      - ``codereg``, 15 matched flops beside the DCO on ``ref_clk``; the carry term in the jitter model.
-     - Own rows ``codereg_skew`` and ``codereg_skew_temp``; ``blocks`` ``period_jitter`` with its carry part.
+     - Own rows ``codereg_skew`` and ``codereg_skew_temp``; ``blocks`` ``period_jitter`` with its carry part; the planted fault ``codereg_bit9_wire`` (bit 9's wire the long way round) fails ``codereg_skew``.
    * - F13
      - The project did not stand alone and its review table was not in this file.
      - low
