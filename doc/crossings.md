@@ -1,0 +1,76 @@
+# Crossing corners
+
+The sign-off corners pair slow devices with heat and the low supply, and fast
+devices with cold and the high supply, each with the resistor and capacitor
+corner that slows or speeds it the same way (ss_hot high, ff_cold low). The
+specification's ranges also allow the crossings, where one effect works
+against another. Each block's shortest bench runs once at these, outside CI:
+
+| case | devices | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 125 C | low |
+| ss_hot_rc_low | ss | 1.71 V | 125 C | low |
+| ff_cold_rc_high | ff | 1.89 V | -40 C | high |
+
+The small blocks run through `make crossing-blocks` (`bench/crossing_blocks.py`,
+the benches' own decks on nominal devices). The DCO's and the TDC's command
+benches run through `bench/crossing.py`, which gives a bench the case's model
+section as signoff would:
+
+    python3 bench/crossing.py --process ss --temp -40 --vdd 1.71 --res high --cap high \
+        --cells dco --name dco_ss_cold -- python3 bench/supply_track.py
+
+## Results
+
+The runs were made on 2026-12-21, on nominal devices unless a row says
+otherwise: the small blocks and the DCO on commit a24e9c9 (or a later one
+with the same circuits), the TDC on 5d550a9, whose DCO, predivider, TDC and
+divider are the same. A limit is the sign-off row's, where one exists.
+
+| bench, figure | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high | limit |
+|---|---|---|---|---|---|
+| `por_ramp` release | 1.381 V | 1.289 V | 1.485 V | 1.267 V | 1.2-1.55 V |
+| `por_ramp` release, 30 mismatch samples | | | 1.463-1.512 V | 1.259-1.281 V | 1.2-1.55 V |
+| `por_ramp` supply at `por_n`'s fall, brown-out to 1.0 V | 1.031 V | 1.179 V | 1.378 V | 1.000 V | |
+| `por_ramp` resets on a 90 mV droop | 0 | 0 | 0 | 0 | 0 |
+| `por_ramp` highest `por_n` below 1 V | 1.40 % | 1.63 % | 1.79 % | 1.38 % | 10 % |
+| `quad_mc` duty of I, Q | 50.03, 50.10 % | 50.07, 50.13 % | 50.49, 50.59 % | 49.82, 49.85 % | 48.5-51.5 % |
+| `quad_mc` I/Q spacing | 89.94 deg | 89.92 deg | 89.86 deg | 89.97 deg | 88-92 deg |
+| `quad_mc` slowest edge | 201.3 ps | 144.5 ps | 206.2 ps | 137.7 ps | 300 ps |
+| `quad_gate` early pulses | 0 | 0 | 0 | 0 | 0 |
+| `quad_gate` shortest pulse | 0.489 | 0.495 | 0.489 | 0.488 | 0.45 of a period |
+| `ref_edge` slowest edge | 119.7 ps | 102.8 ps | 129.3 ps | 88.6 ps | 150 ps |
+| `codereg_skew` skew | 10.28 ps | 10.79 ps | 12.44 ps | 1.27 ps | 20 ps |
+| `supply_track` ratio | 0.927 | 1.092 | | | 0.8-1.25 |
+| `tdc_sweep` count errors | timed out | 0 of 193, void | | | 0 |
+
+The released `por_ramp` rows with mismatch come from `signoff sim
+signoff/troughtrack.toml por_ramp --corner ss_hot_rc_low` (and
+`ff_cold_rc_high`), the two corners of the own row `por_release_rc`. The
+`supply_track` runs take the 640 MHz code of the case (band 27, fine 413 at
+ss_cold; band 16, fine 496 at ff_hot_low) and took 334 and 461 s.
+
+## What the crossings found
+
+The power-on reset's trip current follows its poly pull-up, so the resistor
+corner moves the release as far as the process does. The first crossing run
+released at 1.544 V with low-corner resistors at ss and 125 C, 6 mV inside
+the limit, with 6-10 mV of mismatch sigma. The divider was recentred between
+the two resistor crossings (top resistor 38 to 32 um), and those crossings
+are now the row `por_release_rc`, run by CI at two corners of their own.
+Crossing temperature and passives at once is still out of reach: ff at
+125 C and 1.89 V with high-corner resistors releases at 1.165-1.281 V over
+30 samples. No row asks for that case, and it is listed in
+`signoff/pending` (`crossing-por-double`).
+
+An earlier code register gave 21.3 ps of skew at ss and -40 C, where nine
+bits switching together slowed the shared clock phases. Each flop now makes
+its own phases (10.3 ps), and the case is the row `codereg_skew_temp`.
+
+The TDC sweep is not settled at the crossings. At ff_hot_low the sweep gave
+193 edges and 0 count errors, but one output word changed 50 ps before the
+bench's next reference edge, inside the bench's 100 ps guard, so the bench
+voids the run (1520 s). At ss_cold the sweep's ngspice run passed the bench's
+30-minute time-out on a machine loaded to 8 (308 ns simulated). Both stay on
+`signoff/pending` (`tdc-crossing`).
