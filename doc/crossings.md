@@ -72,9 +72,10 @@ The TDC sweep is not settled at the crossings. At ff_hot_low the sweep gave
 193 edges and 0 count errors, but one output word changed 50 ps before the
 bench's next reference edge, inside the bench's 100 ps guard, so the bench
 voids the run (1520 s). The late bit was q14, the sample of counter B's
-lowest bit, 640 ps after its reference edge against a median of 217 ps: a
-counter bit caught as it changed, which the phase decode does not read at
-that phase, resolving slowly. The logic captures the word half a reference
-cycle later, but the bench cannot judge its edges so close. At ss_cold the sweep's ngspice run passed the bench's
+lowest bit, which moved 640 ps after its reference edge against a median of
+217 ps over the run, as a sample taken close to the counter's change
+resolves slowly (the counter's own bits are not in the run's data). The
+logic captures the word half a reference cycle later, but the bench cannot
+judge edges placed this close. At ss_cold the sweep's ngspice run passed the bench's
 30-minute time-out on a machine loaded to 8 (308 ns simulated). Both stay on
 `signoff/pending` (`tdc-crossing`).
