@@ -49,7 +49,7 @@ every block on VDD (the fabric's supply) and VSS
 | `model/` | edge-by-edge model of the loop in Python, driven against the RTL by cocotb |
 | `bench/` | benches and their measures |
 | `signoff/` | sign-off configuration, the locked limits, and `pending` |
-| `doc/` | logic description, design review table, failure notes, attempts, convergence pairs, plots |
+| `doc/` | logic description, design review table, failure notes, attempts, convergence pairs, crossing corners, plots |
 
 ## Using the clock
 
@@ -149,8 +149,9 @@ total is 0.588 ps, of which the carry term is 0.169 ps.
 The convergence pairs behind each bench's time step are in
 `doc/convergence.md`. The design review findings and the test or run that
 answers each one are in `doc/design_review.rst`, the design failures met so
-far with their causes and fixes in `doc/failures.md`, and the records of rows
-still unmet after three attempts in `doc/attempts/`.
+far with their causes and fixes in `doc/failures.md`, the runs at the
+crossing corners in `doc/crossings.md`, and the records of rows still unmet
+after three attempts in `doc/attempts/`.
 
 ## Commands
 
