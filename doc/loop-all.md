@@ -23,30 +23,30 @@ failed. Set `CORNERS` to run fewer corners.
 ## Results
 
 The whole run was made at tt on the settled DCO (commit d750700) with the
-bench of commit 9bffba6 (`CORNERS=tt bash bench/loop/loop_all.sh`). It ran
-beside two other loop benches on a machine loaded to 6-10. The ss_hot and
-ff_cold whole runs were not made: they need two more cores for 45 minutes
-each, which were not free.
+bench of commit 9bffba6 (`CORNERS=tt bash bench/loop/loop_all.sh`), and at
+ss_hot and ff_cold on commit 5d550a9, whose DCO, blocks and bench are the
+same (`CORNERS="ss_hot ff_cold" make loop-all`, 2026-12-21). Each corner ran
+beside other benches on a machine loaded to 6-10, so the run times are long.
 
-| figure | tt | limit |
-|---|---|---|
-| frequency error, last 16 of 48 cycles | -0.0120 % | +-0.25 % |
-| start error (from the run's own edges) | -2.249 % | |
-| settling to +-0.5 % | 13.06 cycles | |
-| model settling from the same code and gains | 11.55 cycles (start -1.996 %) | |
-| settling mismatch | 11.5 % | 20 % |
-| power, last 16 cycles, both outputs into 0.5 pF | 5.155 mW at 639.9 MHz | 7 mW |
-| count errors | 0 | 0 |
-| wrong-sign cycles | 0 | 0 |
-| band, start code, LSB | 17, 305, 103.34 kHz | |
-| convergence pair, band 17 fine 323 | 629.084 MHz at 6.25 ps, 629.135 MHz at 3.125 ps (0.49 LSB) | 1 LSB |
-| run time | 2742 s (2343 s CPU) | |
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| frequency error, last 16 of 48 cycles | -0.0120 % | -0.0101 % | -0.0076 % | +-0.25 % |
+| start error (from the run's own edges) | -2.249 % | -2.230 % | -2.291 % | |
+| settling to +-0.5 % | 13.06 cycles | 12.24 cycles | 13.14 cycles | |
+| model settling from the same code and gains | 11.55 cycles (start -1.996 %) | 11.22 cycles (start -1.999 %) | 11.37 cycles (start -2.003 %) | |
+| settling mismatch | 11.5 % | 8.3 % | 13.5 % | 20 % |
+| power, last 16 cycles, both outputs into 0.5 pF | 5.155 mW at 639.9 MHz | 4.690 mW at 639.9 MHz | 5.732 mW at 640.0 MHz | 7 mW |
+| count errors | 0 | 0 | 0 | 0 |
+| wrong-sign cycles | 0 | 0 | 0 | 0 |
+| band, start code, LSB | 17, 305, 103.34 kHz | 30, 435, 70.26 kHz | 8, 467, 131.02 kHz | |
+| convergence pair at 6.25 and 3.125 ps | band 17 fine 323: 629.084, 629.135 MHz (0.49 LSB) | band 30 fine 457: 628.754, 628.799 MHz (0.64 LSB) | band 8 fine 476: 628.363, 628.420 MHz (0.44 LSB) | 1 LSB |
+| run time | 2742 s (2343 s CPU) | 3481 s (2575 s CPU) | 4465 s (3293 s CPU) | |
 
-The settling mismatch is larger here than in the CI pair (0.14 % at tt)
-because the transistor loop runs at the 31.25 ps loop step, which slows the
-ring by about 0.25 %: the same code starts at -2.25 % in the run and at
--2.00 % in the model, which is started from the code and not from the
-frequency.
+At tt and ff_cold the settling mismatch is larger here than in the CI pair
+(0.05 and 0.15 %; at ss_hot both give about 8 %) because the transistor loop runs at the 31.25 ps loop step,
+which slows the ring by about 0.25 %: the same code starts about 0.25 % lower
+in the run than in the model, which is started from the code and not from
+the frequency.
 
 ### Earlier DCO
 
