@@ -187,7 +187,7 @@ Review of the first landing
      - The POR threshold rested on corners cancelling, and ``por_n`` followed VDD at ff and 125 °C.
      - medium
      - A temperature-compensated threshold (detector near its zero-temperature-coefficient point) and long off devices for the low-supply hold.
-     - Own rows ``por_release_temp`` (30 fixed-seed mismatch samples at -40 °C and 125 °C, both skews) and ``por_hold``.
+     - Own rows ``por_release_temp`` (30 fixed-seed mismatch samples at -40 °C and 125 °C, both skews), ``por_hold``, and ``por_release_rc`` (the resistor corner against the process, 30 samples); the crossing runs in ``doc/crossings.md``.
    * - F10
      - The DCO start was tested only where it is easiest, from an ideal enable edge.
      - medium
