@@ -192,7 +192,7 @@ Review of the first landing
      - The DCO start was tested only where it is easiest, from an ideal enable edge.
      - medium
      - Start cases at bands 0, 7, 15, 23, 31 with ``en`` from a stage like the POR's output stage.
-     - ``dco_tune`` ``start_failures`` at three corners; start cases at the crossing corners by ``bench/crossing.py``.
+     - ``dco_tune`` ``start_failures`` at three corners; the start cases at the crossing corners in ``doc/crossings.md``.
    * - F11
      - The quadrature divider had no power-up clear.
      - medium
