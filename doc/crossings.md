@@ -57,8 +57,9 @@ power-on reset's output stage (`bench/dco_tune.py --starts-only` at
 ff_hot_low, 356 s; at ss_cold the whole bench ran, its start cases passed and
 its sweeps then stopped on the bench's repeat check, one code measured twice
 0.123 LSB apart against 0.1, so the fine steps are not resolved there at
-T/50). The TDC runs use the typical resistor corner, since the TDC and the
-DCO have no kit resistor or capacitor.
+T/50). Of the blocks only the power-on reset holds kit resistors, so the
+resistor corner does not bear on the DCO and TDC runs (the first TDC runs
+were made at the typical one).
 
 ## What the crossings found
 
