@@ -89,9 +89,11 @@ def main():
     if mode == "pair":
         # Run 2: ten cycles on transistors
         fine_pair = dco["fine"][cl.PAIR_OFFSET]
-        cl.write_sequence(folder, dco["band"], fine_pair, gain["word"], cl.PAIR_CYCLES)
+        cl.write_sequence(folder, dco["band"], fine_pair, gain["word"], cl.PAIR_CYCLES,
+                          switch=cl.PAIR_SWITCH_EDGE)
         cl.closed_loop(run, "pair", "\n".join(transistors), corner["name"], vdd,
-                       cl.PAIR_CYCLES, ics=cl.por_start())
+                       cl.PAIR_CYCLES, ics=cl.por_start() + cl.code_preset(dco["band"], fine_pair, vdd),
+                       switch=cl.PAIR_SWITCH_EDGE, ref_delay=cl.PAIR_REF_DELAY)
         pair = cl.pair_figures(folder, vdd)
         cl.keep(folder, "pair")
 

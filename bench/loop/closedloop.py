@@ -39,6 +39,15 @@ CTRL, TARGET, GUARD, MANUAL, GAIN_FAST = 0, 1, 2, 3, 4
 END = 8                     # the wrapper's end marker, not a register
 MODE_MANUAL, MODE_FALLBACK = 0, 2
 SWITCH_EDGE = 3             # reference edge that takes CTRL = fallback
+REF_DELAY = 8e-9            # the reference source's first rise starts here
+# The ten transistor cycles start with the code register preset to the
+# logic's code, so no reference cycle is spent loading it: the switch comes
+# at the second edge. The first edge comes late enough that the ring, running
+# from its enable since about 2 to 4 ns, has stopped creeping (within 0.03 LSB
+# 17 ns after en at ss_hot, dco_lsb of the CI runs) before it opens the
+# preset window.
+PAIR_SWITCH_EDGE = 2
+PAIR_REF_DELAY = 20e-9
 
 # Time steps. The ring's simulated frequency falls with a coarser step (tt,
 # band 15: -0.69 % at 50 ps, -0.17 % at 25 ps, -0.04 % at 12.5 ps against
@@ -258,11 +267,11 @@ def compile_logic(folder, rtl=None):
         spicerun.fail(f"iverilog failed ({done.returncode}); see {log}")
 
 
-def write_sequence(folder, band, fine, gain_word, cycles):
+def write_sequence(folder, band, fine, gain_word, cycles, switch=SWITCH_EDGE):
     """The wrapper's register writes: manual at (band, fine) and the gains before the
-    first reference edge, then fallback at SWITCH_EDGE for CYCLES cycles."""
+    first reference edge, then fallback at edge SWITCH for CYCLES cycles."""
     rows = [(0, MANUAL, band << 10 | fine), (0, CTRL, MODE_MANUAL), (0, GAIN_FAST, gain_word),
-            (SWITCH_EDGE, CTRL, MODE_FALLBACK), (SWITCH_EDGE + cycles, END, 0)]
+            (switch, CTRL, MODE_FALLBACK), (switch + cycles, END, 0)]
     (Path(folder) / "loop_writes.txt").write_text("".join(f"{e} {a} {d}\n" for e, a, d in rows))
     return rows
 
@@ -280,13 +289,31 @@ def por_start():
     return [".ic v(por_n)=0"]
 
 
-def closed_loop(run, name, includes, corner, vdd, cycles, ics=(), params=""):
+def code_preset(band, fine, vdd):
+    """.ic that holds (band, fine) in the code register's slave latches at t = 0.
+
+    The reference is low in the operating point, so each slave latch is
+    closed and its keeper holds the preset until the first edge reloads the
+    same code from the logic.
+    """
+    lines = []
+    for name in CODE_BITS:
+        bit = (band if name.startswith("band") else fine) >> int(name[-1]) & 1
+        flop = f"xtop.xcode.x{name[0]}{name[-1]}"
+        high, low = (vdd, 0.0) if bit else (0.0, vdd)
+        lines.append(f".ic v({flop}.s1)={low:g} v({flop}.sl)={high:g} v(xtop.{name})={high:g}")
+    return lines
+
+
+def closed_loop(run, name, includes, corner, vdd, cycles, ics=(), params="",
+                switch=SWITCH_EDGE, ref_delay=REF_DELAY):
     """One closed-loop transient from preset voltages, until the wrapper's end edge."""
     if corner not in LOGIC_DELAY:
         spicerun.fail(f"no logic pin timing for corner {corner}")
-    tstop = 12e-9 + (SWITCH_EDGE + cycles + 1) * T_REF
+    tstop = ref_delay + 4e-9 + (switch + cycles + 1) * T_REF
     deck = fill("closed_loop.sp", TITLE=name, INCLUDES=includes, VDD=vdd, VHALF=f"{vdd / 2:g}",
                 PARAMS=params, IC="\n".join(ics), LOGIC_DELAY=f"{LOGIC_DELAY[corner]:.4g}",
+                REF_DELAY=f"{ref_delay * 1e9:g}n",
                 ROUT=f"{LOGIC_DRIVE[corner]:.4g}",
                 TSTOP=f"{tstop:.6e}", TMAX=f"{TMAX_LOOP:.4g}")
     text, values = run(name, deck)
@@ -338,9 +365,8 @@ def run_record(folder, vdd):
     dco_edges = spicerun.crossings(t, ph0, vdd / 2)
     if len(dco_edges) < 2:
         spicerun.fail("the ring never ran (no ph0 edges)")
-
-    if len(ref_edges) < 2 or not ring_steady(dco_edges, ref_edges[1]):
-        spicerun.fail("the ring does not run at its period before the second reference edge")
+    if len(ref_edges) < 2:
+        spicerun.fail("the reference has under two edges")
 
     # Match each logged row to its reference edge
     times = log["time_ps"] * 1e-12
@@ -351,10 +377,14 @@ def run_record(folder, vdd):
                                  & (log["data"] == MODE_FALLBACK))
     if len(switch_rows) != 1:
         spicerun.fail(f"{len(switch_rows)} edges took the fallback write, one expected")
-    marks = spicerun.crossings(t, mark, vdd / 2)
     row = switch_rows[0]
+    marks = spicerun.crossings(t, mark, vdd / 2)
     if len(marks) != 1 or not 0 < marks[0] - times[row] < 3e-9:
         spicerun.fail("the switch marker does not follow the edge that took the fallback write")
+
+    # Steady ring before the preset window opens, one edge ahead of the switch
+    if index[row] < 1 or not ring_steady(dco_edges, ref_edges[index[row] - 1]):
+        spicerun.fail("the ring does not run at its period before the edge ahead of the switch")
     return {"t": t, "i_vdd": i_vdd, "clk_i": spicerun.crossings(t, clk_i, vdd / 2),
             "ref": ref_edges, "dco": dco_edges, "log": log, "ref_index": index,
             "switch": int(index[row]), "switch_row": int(row)}
@@ -407,12 +437,12 @@ def outputs_running(clk_i, dco_edges, a, b):
     return abs(4 * n_out - n_dco) <= 4 and n_out > 0
 
 
-def count_errors(rec):
+def count_errors(rec, first=1):
     """Cycles whose decoded TDC count differs from the DCO's own edges by a step or more.
 
     The row logged at edge n holds the word the logic took at the falling edge
-    before it, the sample of edge n - 1. Samples are taken from the second
-    reference edge on. dPhi of the TDC (eighths, mod 512)
+    before it, the sample of edge n - 1. Samples are taken from reference edge
+    FIRST (counted from 0) on. dPhi of the TDC (eighths, mod 512)
     is set against 8 times the DCO phase between the same two edges; a fixed
     sampling delay cancels in the difference.
     """
@@ -422,8 +452,8 @@ def count_errors(rec):
     sample_index = index[valid] - 1
     ok = sample_index >= 0
     words, sample_index = words[ok], sample_index[ok]
-    # From the second edge on: the code register takes the preset code at the first
-    ok = sample_index >= 1
+    # From the edge ahead of the switch, where the preset code has settled
+    ok = sample_index >= first
     words, sample_index = words[ok], sample_index[ok]
     if len(words) < 3:
         spicerun.fail("fewer than three TDC samples with the ring running")
@@ -465,7 +495,7 @@ def settling_figures(folder, vdd, power=True):
     """Figures of a 48-cycle run: error, settling, checks, and the power of its last 16 cycles."""
     rec = run_record(folder, vdd)
     out = cycle_figures(rec, LOOP_CYCLES)
-    out["count_errors"], _ = count_errors(rec)
+    out["count_errors"], _ = count_errors(rec, rec["switch"] - 1)
     out["wrong_sign"] = wrong_sign(out["f"], preset_frequency(rec))
     a, b = rec["ref"][rec["switch"] + LOOP_CYCLES - LAST], rec["ref"][rec["switch"] + LOOP_CYCLES]
     if not outputs_running(rec["clk_i"], rec["dco"], a, b):
@@ -480,7 +510,7 @@ def pair_figures(folder, vdd):
     """Figures of the ten transistor cycles: counts, correction, start, power."""
     rec = run_record(folder, vdd)
     out = cycle_figures(rec, PAIR_CYCLES)
-    out["count_errors"], diff = count_errors(rec)
+    out["count_errors"], diff = count_errors(rec, rec["switch"] - 1)
     say("TDC count less DCO edges, eighths: " + " ".join(f"{d:.2f}" for d in diff))
     f_start = preset_frequency(rec)
     out["start_error_pct"] = 100 * (f_start / F_TARGET - 1)

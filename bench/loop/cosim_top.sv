@@ -10,7 +10,7 @@
 // a 2 ps clock of its own once por_n is high, which leaves it in the state
 // those writes and a settled serial unit give. Writes at edge n > 0 are taken by the n-th rising
 // edge of ref_clk; addr 8 marks the edge after which the run ends. Every
-// rising edge appends one row to loop_edges.txt.
+// rising edge appends one row to loop_edges.txt, and done rises at the end edge.
 `timescale 1ps/1ps
 module cosim_top (
   input  logic [21:0] din,
@@ -134,6 +134,7 @@ module cosim_top (
     $fdisplay(edge_file, "%0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, released,
               reg_we, reg_addr, reg_wdata, band_d, fine_d, quad_en, lock, lol, reg_rdata, q_fall);
     $fflush(edge_file);
+    if (rst_n && released >= end_edge) done <= 1'b1;
   end
 
   // Set up the next edge's write, half a cycle ahead
@@ -148,7 +149,6 @@ module cosim_top (
         reg_addr  <= 3'(write_addr[k]);
         reg_wdata <= 16'(write_data[k]);
       end
-    if (rst_n && released >= end_edge) done <= 1'b1;
   end
 
   assign dout = {done, mark, quad_en, lock, lol, band_d, fine_d};

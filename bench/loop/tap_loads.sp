@@ -31,6 +31,6 @@ Xquad ph0 en rst_n i q VDD VSS quad
 
 * ---- Control ----------------------------------------------------------------
 .control
-tran 1p 10n 0 5p
+tran 1p 8n 0 5p
 .endc
 .end
