@@ -12,7 +12,8 @@ in d_cosim, after the DCO alone is measured at this corner (band, the codes
          transistors.
   run 2  ten reference cycles on transistors alone (every cell, the top with
          codereg), started in lock 0.5 % below target from preset codes and
-         voltages, both outputs into 0.5 pF
+         voltages, both outputs into 0.5 pF. The code register starts at the
+         preset code, so the switch comes at the second reference edge.
   run 3  the whole transistor loop, 48 cycles from 2 % below target; only
          with TROUGHTRACK_LOOP=whole (make loop-all), in place of runs 1 and 2
 

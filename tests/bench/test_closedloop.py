@@ -66,6 +66,17 @@ class CountCheck(unittest.TestCase):
         self.assertGreaterEqual(errors, 1)
         self.assertGreaterEqual(np.max(np.abs(diff)), 7)
 
+    def test_first_sample(self):
+        def bump(words):
+            words[0] = words[0] ^ (1 << 8) ^ (1 << 14)
+        rec = record(self.f, 30, bump)
+        errors, diff = cl.count_errors(rec, first=0)
+        self.assertGreaterEqual(errors, 1)
+        self.assertEqual(len(diff), 28)
+        errors, diff = cl.count_errors(rec, first=1)
+        self.assertEqual(errors, 0)
+        self.assertEqual(len(diff), 27)
+
     def test_wrong_edge(self):
         rec = record(self.f, 30)
         rec["ref_index"] = rec["ref_index"] + 1
@@ -151,6 +162,23 @@ class Preset(unittest.TestCase):
         dco["dband_hz"] = 60e6
         with self.assertRaises(SystemExit):
             cl.dco_fit(dco)
+
+
+class CodePreset(unittest.TestCase):
+    def test_band_and_fine_bits(self):
+        lines = cl.code_preset(17, 398, 1.8)
+        self.assertEqual(len(lines), 15)
+        held = {}
+        for line in lines:
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                held[node] = float(value)
+        band = sum(1 << k for k in range(5) if held[f"v(xtop.band{k})"] == 1.8)
+        fine = sum(1 << k for k in range(10) if held[f"v(xtop.fine{k})"] == 1.8)
+        self.assertEqual((band, fine), (17, 398))
+        self.assertEqual(held["v(xtop.xcode.xb0.s1)"], 0.0)
+        self.assertEqual(held["v(xtop.xcode.xb1.s1)"], 1.8)
+        self.assertEqual(held["v(xtop.xcode.xf9.sl)"], 0.0)
 
 
 class RingStart(unittest.TestCase):

@@ -749,11 +749,16 @@ One note a failure: symptom, cause, fix.
 - Symptom: the ring started at the code register's operating-point code, and
   the first TDC sample was taken while the ring was still starting (one count
   error at tt).
-- Cause: the `.ic` preset on the register's storage nodes did not hold through
-  the start of the run.
-- Fix: the loop takes the preset code at the first reference edge and switches
-  to fallback at edge 3, and the bench counts TDC samples from the second edge
-  after checking that the ring's periods have settled within 2 %.
+- Cause: the `.ic` preset was set on the register's outputs alone. Each slave
+  latch kept its own operating-point state and drove its output back.
+- Fix: the loop took the preset code at the first reference edge and switched
+  to fallback at edge 3, and the bench counted TDC samples from the second edge
+  after checking that the ring's periods had settled within 2 %. That cost a
+  reference cycle of the ten-cycle transistor run (about 60 s at tt). The
+  preset now sets each slave latch (`s1`, `sl`) with the output, and it holds:
+  the ten-cycle run starts at its code, the first edge reloads the same code,
+  and the switch comes at edge 2. The ring check and the TDC count start at
+  the edge ahead of the switch.
 
 ### Start code corrected by a fixed offset
 - Symptom: the start code came from the DCO deck at 50 ps, with a fixed 0.35 %
