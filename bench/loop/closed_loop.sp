@@ -26,9 +26,9 @@
 VDD VDD 0 {loop_vdd}
 VSS VSS 0 0
 * 40 MHz CMOS reference, 2 ns 10-90 % edges, through 50 Ohm of pad and package.
-* Its first edge, about 2.5 ns after the rise starts, loads the logic's preset
-* code into the code register; the ring has run from its enable since about
-* 2 ns.
+* Its first edge, about 2.6 ns after the source's delay, loads the logic's
+* preset code into the code register (or reloads it where the register starts
+* preset). The ring runs from its enable, from about 2 ns.
 VREF ref_src 0 PULSE(0 {loop_vdd} @REF_DELAY@ 2.5n 2.5n 10n 25n)
 RREF ref_src REF_IN 50
 
@@ -60,8 +60,8 @@ Alogic [dpor dref dq19 dq18 dq17 dq16 dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 
 Aout [dmark dqen dlock dlol db4 db3 db2 db1 db0 df9 df8 df7 df6 df5 df4 df3 df2 df1 df0]
 + [mark qen_l lock lol b4_l b3_l b2_l b1_l b0_l f9_l f8_l f7_l f6_l f5_l f4_l f3_l f2_l f1_l f0_l] lout
 .model lout dac_bridge out_low=0 out_high={loop_vdd} t_rise=20p t_fall=20p
-* done rises with the end edge and reaches mid-supply 3 ns later: the last
-* cycle's phase needs the ph0 edges just after that edge, and nothing later
+* done rises at the end edge and reaches mid-supply 3 ns later, which covers
+* the ph0 edges that the last cycle's phase needs
 Adone [ddone] [done] ldone
 .model ldone dac_bridge out_low=0 out_high={loop_vdd} t_rise=6n t_fall=20p
 * Output pins: the drive of a sky130_fd_sc_hd__buf_2 into its wire

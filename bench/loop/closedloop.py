@@ -40,12 +40,11 @@ END = 8                     # the wrapper's end marker, not a register
 MODE_MANUAL, MODE_FALLBACK = 0, 2
 SWITCH_EDGE = 3             # reference edge that takes CTRL = fallback
 REF_DELAY = 8e-9            # the reference source's first rise starts here
-# The ten transistor cycles start with the code register preset to the
-# logic's code, so no reference cycle is spent loading it: the switch comes
-# at the second edge. The first edge comes late enough that the ring, running
-# from its enable since about 2 to 4 ns, has stopped creeping (within 0.03 LSB
-# 17 ns after en at ss_hot, dco_lsb of the CI runs) before it opens the
-# preset window.
+# The ten transistor cycles start with the code register preset, so no
+# reference cycle is spent loading it and the switch comes at the second edge.
+# The first edge comes late because the ring's period creeps after its enable
+# (within 0.03 LSB only 17 ns after en at ss_hot, dco_lsb of the CI run of
+# commit 611c12f), and that edge opens the preset window.
 PAIR_SWITCH_EDGE = 2
 PAIR_REF_DELAY = 20e-9
 

@@ -769,6 +769,14 @@ One note a failure: symptom, cause, fix.
   moves the frequency by 0.35-0.49 LSB (`doc/convergence.md`), and each run
   prints its start error from its own edges.
 
+### Tap loads at a 10 ps step
+- Symptom: `tap_loads` at a 10 ps step (tt) gave 13.03 fF on ph0 and 5.13 fF
+  on the other taps, against 12.97 and 5.10 fF at 5 ps.
+- Cause: the charge that the TDC samplers and the predivider draw over a tap
+  edge is integrated on the step, and 10 ps is too coarse for it.
+- Fix: the 5 ps step stays (`doc/convergence.md`, "Windows of
+  the loop bench"), and the run ends at 8 ns, after its last measure.
+
 ## Blocks bench and fits (bench/blocks.py, bench/make_fits.py)
 
 ### Calibration took band 15, fine 1023 as 891 MHz
