@@ -38,20 +38,20 @@ The ring's period creeps for some nanoseconds after its enable rises. In the
 `dco_lsb` runs of the CI run of commit 611c12f, the start code's frequency
 came within 0.1 LSB of its final value 11 ns after en at tt, 3 ns at ff_cold
 and 17 ns at ss_hot. `dco_lsb` therefore keeps its two 9 ns warm-up windows.
-With one, the start code would be read 0.75 LSB low at ss_hot, and the
-bench's check of the window halves would fail.
+With one, the same waveforms put the start code 0.75 LSB low at ss_hot, and
+the bench's check of the window halves would fail.
 
 The ten-cycle transistor run starts with the code register preset to its
-code, so the ring runs at that code from the por's release (about 3 ns). Its
-reference starts rising at 20 ns, so the ring has run for at least 18 ns when
-the preset window (the first reference edge to the fourth) opens. Every
-closed-loop run ends 3 ns after its last reference edge, which still covers
-the ph0 edges that the last cycle needs.
+code, so the ring runs at that code from the por's release (3.0 ns at tt,
+3.8 ns at ss_hot). Its reference starts rising at 20 ns, so the ring has run
+for at least 19 ns when the preset window (the first reference edge to the
+fourth) opens. Every closed-loop run ends 3 ns after its last reference edge,
+which still covers the ph0 edges that the last cycle needs.
 
 | ten-cycle run | first edge | switch | last edge | end | time points |
 |---|---|---|---|---|---|
-| commit 611c12f (tt) | 10.6 ns | 60.6 ns | 310.6 ns | 324.3 ns | 10580 |
-| this bench (tt) | 22.6 ns | 47.6 ns | 297.6 ns | 301.2 ns | 9822 |
+| register loaded at the first edge (commit 611c12f, tt) | 10.6 ns | 60.6 ns | 310.6 ns | 324.3 ns | 10580 |
+| register preset (tt) | 22.6 ns | 47.6 ns | 297.6 ns | 301.2 ns | 9822 |
 
 `tap_loads` runs at a 5 ps step. Its pair at 10 ps against 5 ps (tt, 8 ns)
 moved the tap loads by 0.03 to 0.06 fF, more than the 0.01 fF to which they
