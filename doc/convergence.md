@@ -53,6 +53,12 @@ which still covers the ph0 edges that the last cycle needs.
 | register loaded at the first edge (commit 611c12f, tt) | 10.6 ns | 60.6 ns | 310.6 ns | 324.3 ns | 10580 |
 | register preset (tt) | 22.6 ns | 47.6 ns | 297.6 ns | 301.2 ns | 9822 |
 
+The preset start moves the reference's phase against the ring, so the TDC's
+rounding puts some of the ten corrections one cycle earlier or later. The
+power of the ten cycles scatters with that phase. With the reference 1 ns
+later the ten-cycle run gave 5.1436 mW against 5.1350 mW at tt and 5.7112 mW
+against 5.7172 mW at ff_cold, and its start error moved by under 0.05 LSB.
+
 `tap_loads` runs at a 5 ps step. Its pair at 10 ps against 5 ps (tt, 8 ns)
 moved the tap loads by 0.03 to 0.06 fF, more than the 0.01 fF to which they
 are written into the DCO decks, so the 5 ps step stays. At 20 ps they moved by
