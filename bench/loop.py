@@ -12,7 +12,8 @@ in d_cosim, after the DCO alone is measured at this corner (band, the codes
          transistors.
   run 2  ten reference cycles on transistors alone (every cell, the top with
          codereg), started in lock 0.5 % below target from preset codes and
-         voltages, both outputs into 0.5 pF
+         voltages, both outputs into 0.5 pF. The code register starts at the
+         preset code, so the switch comes at the second reference edge.
   run 3  the whole transistor loop, 48 cycles from 2 % below target; only
          with TROUGHTRACK_LOOP=whole (make loop-all), in place of runs 1 and 2
 
@@ -89,9 +90,11 @@ def main():
     if mode == "pair":
         # Run 2: ten cycles on transistors
         fine_pair = dco["fine"][cl.PAIR_OFFSET]
-        cl.write_sequence(folder, dco["band"], fine_pair, gain["word"], cl.PAIR_CYCLES)
+        cl.write_sequence(folder, dco["band"], fine_pair, gain["word"], cl.PAIR_CYCLES,
+                          switch=cl.PAIR_SWITCH_EDGE)
         cl.closed_loop(run, "pair", "\n".join(transistors), corner["name"], vdd,
-                       cl.PAIR_CYCLES, ics=cl.por_start())
+                       cl.PAIR_CYCLES, ics=cl.por_start() + cl.code_preset(dco["band"], fine_pair, vdd),
+                       switch=cl.PAIR_SWITCH_EDGE, ref_delay=cl.PAIR_REF_DELAY)
         pair = cl.pair_figures(folder, vdd)
         cl.keep(folder, "pair")
 
