@@ -514,7 +514,11 @@ def schedule(configs, plans, hold, settle):
             windows.append(held)
             t_free = held["release"] + HOLD + 1e-9
     # one more cycle, so that the last edge lies between two rises of ph0
-    return windows, segments, t_rst, t_free + windows[-1]["T"] + 0.5e-9
+    end = t_free + windows[-1]["T"] + 0.5e-9
+    if windows[-1]["kind"] == "hold":
+        # stop once the power window is past: the hold edge lands before b
+        end = windows[-1]["b"] + 2 * HOLD + 0.5e-9
+    return windows, segments, t_rst, end
 
 
 def generator_lines(windows, vdd):
@@ -531,10 +535,15 @@ def generator_lines(windows, vdd):
 
     # pulse trains: a tap delayed by a matched lossless line (an exact delay),
     # cut off by the same tap a pulse width later
+    # Only the trains that a window's program visits get lines: every line
+    # adds five equations and is evaluated at every time point of the run.
     made = {}
     for w in windows:
         nodes = {}
+        visited = {st["train"] for st in w["states"]}
         for name, (p, delay) in w["trains"].items():
+            if name not in visited:
+                continue
             key = (w["config"], "sweep" if w["kind"] == "hold" else w["kind"], name)
             if key not in made:
                 n = len(made)
