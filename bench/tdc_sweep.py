@@ -170,10 +170,10 @@ def rising(t, v, vdd):
     return crossings(t, v, vdd / 2)
 
 
-def edge_spans(t, v, vdd, start, end):
+def edge_spans(t, v, vdd, start, end, mids=None):
     """Median times of the rising edges of V in (START, END) from 2 % to VDD/2 and
-    from VDD/2 to 98 %."""
-    mids = rising(t, v, vdd)
+    from VDD/2 to 98 %. MIDS, V's rising crossings of VDD/2, if already found."""
+    mids = rising(t, v, vdd) if mids is None else mids
     mids = mids[(mids > start) & (mids < end)]
     low = sr.crossings(t, v, 0.02 * vdd, rising=True)
     high = sr.crossings(t, v, 0.98 * vdd, rising=True)
@@ -218,8 +218,9 @@ def search(vdd):
               "wrdata search.dat " + " ".join(f"v({p})" for p in PH + ["ref"]), ".endc"]
     sr.run("search", "\n".join(lines) + "\n", minutes=5)
     t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "search.dat", 9)
-    rises = np.sort(np.concatenate([rising(t, v, vdd) for v in waves[:8]]))
-    r0, ref = rising(t, waves[0], vdd), rising(t, waves[8], vdd)
+    taps = [rising(t, v, vdd) for v in waves[:8]]
+    rises = np.sort(np.concatenate(taps))
+    r0, ref = taps[0], rising(t, waves[8], vdd)
     f, driver, spans = {}, [], []
     for j, code in enumerate(codes):
         start, end = t0 + j * SEARCH_DWELL + SEARCH_SETTLE, t0 + (j + 1) * SEARCH_DWELL
@@ -228,7 +229,7 @@ def search(vdd):
             e = e[:len(e) - (len(e) - 1) % 8]
         f[code] = (len(e) - 1) / (8 * (e[-1] - e[0])) if len(e) >= 4 else 0.0
         if f[code] > 0:
-            spans.append((f[code],) + edge_spans(t, waves[0], vdd, start, end))
+            spans.append((f[code],) + edge_spans(t, waves[0], vdd, start, end, r0))
         for r in r0[(r0 > start) & (r0 < end)]:
             after = ref[ref > r]
             if len(after) and after[0] - r < 0.5e-9:
@@ -708,12 +709,11 @@ def judge(t, d, windows, vdd):
     """Decode every edge of the run and check that it went where it was planned."""
     half = vdd / 2
     release = reset_release(t, d, vdd)
-    r0 = rising(t, d["ph0"], vdd)
-    r0 = r0[r0 > release]
+    cross = {k: rising(t, d[f"ph{k}"], vdd) for k in range(8)}
+    r0 = cross[0][cross[0] > release]
     rises = rising(t, d["ref"], vdd)
     falls = crossings(t, d["ref"], half, rising=False)
     q_cross = np.sort(np.concatenate([sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]))
-    cross = {k: rising(t, d[f"ph{k}"], vdd) for k in range(8)}
     result = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "bad": [],
               "boundary": [], "gap": 0.0, "edge_ps": [], "ref_delay": {}, "centre": [],
               "spans": {}, "probe": {},
@@ -778,7 +778,7 @@ def judge(t, d, windows, vdd):
                 sr.fail(f"{w['name']} code {w['code']}: fewer than three ph0 cycles in its window")
             period = (cycles[-1] - cycles[0]) / (len(cycles) - 1)
             result["period"][w["config"]] = period
-            measured = [edge_spans(t, d[f"ph{k}"], vdd, w["a"], w["b"]) for k in range(8)]
+            measured = [edge_spans(t, d[f"ph{k}"], vdd, w["a"], w["b"], cross[k]) for k in range(8)]
             result["spans"][w["config"]] = tuple(max(x[j] for x in measured) for j in (0, 1))
         else:
             w["t_hold"] = found[0]

@@ -295,6 +295,35 @@ class PartsTest(unittest.TestCase):
                                                   (a["train"], a["P"], a["time"]))
                         self.assertIn((b["train"], b["P"]), [(n, P) for n, P, _ in reachable])
 
+    def test_lines_only_for_visited_trains(self):
+        period = 1 / 640e6
+        spans = (100e-12, 130e-12)
+        plan = ts.sweep_plan(period, spans, DRIVER, ideal_cal(period))
+        window = dict(plan, a=10e-9, b=10e-9 + plan["length"], T=period, name="f640", code=(8, 0), config=0)
+        lines = ts.generator_lines([window], VDD)
+        visited = {st["train"] for st in plan["states"]}
+        self.assertLess(len(visited), len(plan["trains"]))
+        self.assertEqual(sum(line.startswith("Tl") for line in lines), len(visited))
+        self.assertEqual(sum(line.startswith("Tm") for line in lines), len(visited))
+        self.assertEqual(set(window["train_nodes"]), visited)
+        for name, node in window["train_nodes"].items():
+            p, delay = plan["trains"][name]
+            line = next(x for x in lines if x.startswith(f"Tl{node[1:]} "))
+            self.assertIn(f"c{p} 0 l{node[1:]} 0", line)
+            self.assertIn(f"TD={delay:.6e}", line)
+
+    def test_edge_spans_with_known_crossings(self):
+        t = np.arange(0, 20e-9, 1e-12)
+        rises = 1e-9 + 3e-9 * np.arange(6)
+        v = ramp(t, rises, rises + 1.5e-9)
+        mids = ts.rising(t, v, VDD)
+        own = ts.edge_spans(t, v, VDD, 2e-9, 17e-9)
+        given = ts.edge_spans(t, v, VDD, 2e-9, 17e-9, mids)
+        self.assertEqual(own, given)
+        # a linear 40 ps edge: 2 % to 50 % is 0.48 of it, 50 % to 98 % the same
+        self.assertAlmostEqual(own[0], 0.48 * EDGE, delta=2e-12)
+        self.assertAlmostEqual(own[1], 0.48 * EDGE, delta=2e-12)
+
     def test_boundary_lines_correct_their_probe(self):
         period = 1 / 640e6
         sweep = ts.sweep_plan(period, (100e-12, 130e-12), DRIVER, ideal_cal(period))
