@@ -216,7 +216,9 @@ def search(vdd):
     lines += ["*---- Control", ".control",
               f"tran {SEARCH_TMAX:.3e} {t_end:.6e} 0 {SEARCH_TMAX:.3e}",
               "wrdata search.dat " + " ".join(f"v({p})" for p in PH + ["ref"]), ".endc"]
+    started = time.time()
     sr.run("search", "\n".join(lines) + "\n", minutes=5)
+    note(f"search: ngspice took {time.time() - started:.0f} s")
     t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "search.dat", 9)
     taps = [rising(t, v, vdd) for v in waves[:8]]
     rises = np.sort(np.concatenate(taps))
@@ -270,7 +272,9 @@ def calibrate(vdd, configs):
     lines += ["*---- Control", ".control",
               f"tran {TMAX:.3e} {t_end:.6e} 0 {TMAX:.3e}",
               "wrdata calibrate.dat v(ref) " + " ".join(f"v(ph{k}) v(r{k})" for k in range(8)), ".endc"]
+    started = time.time()
     sr.run("calibrate", "\n".join(lines) + "\n", minutes=10)
+    note(f"calibrate: ngspice took {time.time() - started:.0f} s")
     t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "calibrate.dat", 17)
     ref = rising(t, waves[0], vdd)
     taps = [rising(t, waves[2 * k + 1], vdd) for k in range(8)]

@@ -130,3 +130,19 @@ at 2.5 ps):
 The deck ran at 2 ps before (the same figures to within 0.002 %). On the same
 loaded machine one nominal run took 38.8 s of ngspice at 2 ps and 20.4 s at
 5 ps, and CI runs 155 of them (31 at each of five corners).
+
+## TDC bench (`tdc_sweep`)
+
+The search, the calibration and the sweep run all step at most 40 ps, which
+at every corner is below a tenth of the fastest configuration's cycle. The
+limit comes from the edge generator's 40 ps state nodes (see
+`doc/failures.md`, "80 ps steps broke the edge generator"), and the ring's
+period moves with the step, so it stays as it is.
+
+Since commit c9b8c48 the sweep deck carries lines only for the trains that
+its edge program visits, and the run ends once the hold edge's power window
+is past. No step and no wait changed. Against the CI run of commit 611c12f,
+the saved time points and waveforms were the same row for row up to the
+shorter run's last point, and every figure came out unchanged, at tt,
+ss_hot and ff_cold (`signoff sim` on commit c9b8c48 at tt and dc6ab0d at
+ss_hot and ff_cold). No new pair was therefore run.

@@ -312,6 +312,33 @@ the prediv notes, the real `dco` for the bench notes.
 - Fix: the search waits 4 ns of a 10 ns dwell, the calibration uses the second
   half of 6 cycles, and the long runs wait 3 cycles after each step.
 
+### bench: idle lines slowed the sweep run
+- Symptom: the sweep run carried 384 lossless lines (two a train, 24 trains
+  a configuration), although only one window's trains are selected at a
+  time. The first 30 ns of the tt deck of the CI run of commit 611c12f took
+  60.4 s of analysis with the lines and 49.1 s with them removed (4001
+  against 3676 Newton iterations).
+- Cause: each line adds five equations and is evaluated at every time point,
+  busy or not. Gating the tap copies of idle windows to a flat 0 saved
+  nothing (first 46 ns: 6656 against 6604 iterations), so the cost lies in
+  the lines themselves, not in their breakpoints.
+- Fix: lines only for the trains that a window's program visits. The wait
+  trains half an eighth late were never visited in the plans of that CI run
+  (128 of 192 trains used at tt and ss_hot, 140 at ff_cold). The tt run with
+  the pruned deck printed every figure of the CI run unchanged.
+
+### bench: band steps settle no faster than fine steps
+- Symptom: a shorter wait after band-only steps looked attractive, with the
+  configurations ordered so that the fine code changes once. A hand run of
+  the calibration deck at tt (codes of the CI run, nine cycles each, fine 0
+  from slow to fast, then fine 1023 from fast to slow) did not support it.
+- Cause: band steps settle slowly, most of all those that slow the ring.
+  After 31/1023 to 15/1023 the period came within 0.4 % of its final value
+  in the fifth cycle and within 0.1 % in the sixth; after 12/0 to 19/0
+  within 0.1 % in the fourth. The fine-only step 31/0 to 31/1023 was within
+  0.1 % in the second cycle.
+- Fix: none. The waits after each code step stay at three cycles.
+
 ## Quadrature divider, reference buffer, power-on reset, code register (spice/quad.spice, spice/refbuf.spice, spice/por.spice, spice/codereg.spice)
 
 Short notes, one a failure met while designing these three blocks: symptom,
