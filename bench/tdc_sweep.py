@@ -539,9 +539,9 @@ def generator_lines(windows, vdd):
         return points
 
     # pulse trains: a tap delayed by a matched lossless line (an exact delay),
-    # cut off by the same tap a pulse width later
-    # Only the trains that a window's program visits get lines: every line
-    # adds five equations and is evaluated at every time point of the run.
+    # cut off by the same tap a pulse width later. Only the trains that a
+    # window's program visits get lines, because every line adds five
+    # equations and is evaluated at every time point of the run.
     made = {}
     for w in windows:
         nodes = {}

@@ -324,8 +324,10 @@ the prediv notes, the real `dco` for the bench notes.
   the lines themselves, not in their breakpoints.
 - Fix: lines only for the trains that a window's program visits. The wait
   trains half an eighth late were never visited in the plans of that CI run
-  (128 of 192 trains used at tt and ss_hot, 140 at ff_cold). The tt run with
-  the pruned deck printed every figure of the CI run unchanged.
+  (128 of 192 trains used at tt and ss_hot, 140 at ff_cold). With the pruned
+  deck every figure of the CI run came out unchanged at all three corners,
+  and the sweep run took 816 s against 875 s for the old deck at tt, the
+  two run side by side on the same loaded machine.
 
 ### bench: band steps settle no faster than fine steps
 - Symptom: a shorter wait after band-only steps looked attractive, with the
