@@ -170,10 +170,10 @@ def rising(t, v, vdd):
     return crossings(t, v, vdd / 2)
 
 
-def edge_spans(t, v, vdd, start, end):
+def edge_spans(t, v, vdd, start, end, mids=None):
     """Median times of the rising edges of V in (START, END) from 2 % to VDD/2 and
-    from VDD/2 to 98 %."""
-    mids = rising(t, v, vdd)
+    from VDD/2 to 98 %. MIDS, V's rising crossings of VDD/2, if already found."""
+    mids = rising(t, v, vdd) if mids is None else mids
     mids = mids[(mids > start) & (mids < end)]
     low = sr.crossings(t, v, 0.02 * vdd, rising=True)
     high = sr.crossings(t, v, 0.98 * vdd, rising=True)
@@ -216,10 +216,13 @@ def search(vdd):
     lines += ["*---- Control", ".control",
               f"tran {SEARCH_TMAX:.3e} {t_end:.6e} 0 {SEARCH_TMAX:.3e}",
               "wrdata search.dat " + " ".join(f"v({p})" for p in PH + ["ref"]), ".endc"]
+    started = time.time()
     sr.run("search", "\n".join(lines) + "\n", minutes=5)
+    note(f"search: ngspice took {time.time() - started:.0f} s")
     t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "search.dat", 9)
-    rises = np.sort(np.concatenate([rising(t, v, vdd) for v in waves[:8]]))
-    r0, ref = rising(t, waves[0], vdd), rising(t, waves[8], vdd)
+    taps = [rising(t, v, vdd) for v in waves[:8]]
+    rises = np.sort(np.concatenate(taps))
+    r0, ref = taps[0], rising(t, waves[8], vdd)
     f, driver, spans = {}, [], []
     for j, code in enumerate(codes):
         start, end = t0 + j * SEARCH_DWELL + SEARCH_SETTLE, t0 + (j + 1) * SEARCH_DWELL
@@ -228,7 +231,7 @@ def search(vdd):
             e = e[:len(e) - (len(e) - 1) % 8]
         f[code] = (len(e) - 1) / (8 * (e[-1] - e[0])) if len(e) >= 4 else 0.0
         if f[code] > 0:
-            spans.append((f[code],) + edge_spans(t, waves[0], vdd, start, end))
+            spans.append((f[code],) + edge_spans(t, waves[0], vdd, start, end, r0))
         for r in r0[(r0 > start) & (r0 < end)]:
             after = ref[ref > r]
             if len(after) and after[0] - r < 0.5e-9:
@@ -269,7 +272,9 @@ def calibrate(vdd, configs):
     lines += ["*---- Control", ".control",
               f"tran {TMAX:.3e} {t_end:.6e} 0 {TMAX:.3e}",
               "wrdata calibrate.dat v(ref) " + " ".join(f"v(ph{k}) v(r{k})" for k in range(8)), ".endc"]
+    started = time.time()
     sr.run("calibrate", "\n".join(lines) + "\n", minutes=10)
+    note(f"calibrate: ngspice took {time.time() - started:.0f} s")
     t, waves = sr.read_wrdata(Path(sr.env("DIR")) / "calibrate.dat", 17)
     ref = rising(t, waves[0], vdd)
     taps = [rising(t, waves[2 * k + 1], vdd) for k in range(8)]
@@ -514,7 +519,11 @@ def schedule(configs, plans, hold, settle):
             windows.append(held)
             t_free = held["release"] + HOLD + 1e-9
     # one more cycle, so that the last edge lies between two rises of ph0
-    return windows, segments, t_rst, t_free + windows[-1]["T"] + 0.5e-9
+    end = t_free + windows[-1]["T"] + 0.5e-9
+    if windows[-1]["kind"] == "hold":
+        # stop once the power window is past: the hold edge lands before b
+        end = windows[-1]["b"] + 2 * HOLD + 0.5e-9
+    return windows, segments, t_rst, end
 
 
 def generator_lines(windows, vdd):
@@ -530,11 +539,16 @@ def generator_lines(windows, vdd):
         return points
 
     # pulse trains: a tap delayed by a matched lossless line (an exact delay),
-    # cut off by the same tap a pulse width later
+    # cut off by the same tap a pulse width later. Only the trains that a
+    # window's program visits get lines, because every line adds five
+    # equations and is evaluated at every time point of the run.
     made = {}
     for w in windows:
         nodes = {}
+        visited = {st["train"] for st in w["states"]}
         for name, (p, delay) in w["trains"].items():
+            if name not in visited:
+                continue
             key = (w["config"], "sweep" if w["kind"] == "hold" else w["kind"], name)
             if key not in made:
                 n = len(made)
@@ -699,12 +713,11 @@ def judge(t, d, windows, vdd):
     """Decode every edge of the run and check that it went where it was planned."""
     half = vdd / 2
     release = reset_release(t, d, vdd)
-    r0 = rising(t, d["ph0"], vdd)
-    r0 = r0[r0 > release]
+    cross = {k: rising(t, d[f"ph{k}"], vdd) for k in range(8)}
+    r0 = cross[0][cross[0] > release]
     rises = rising(t, d["ref"], vdd)
     falls = crossings(t, d["ref"], half, rising=False)
     q_cross = np.sort(np.concatenate([sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]))
-    cross = {k: rising(t, d[f"ph{k}"], vdd) for k in range(8)}
     result = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "bad": [],
               "boundary": [], "gap": 0.0, "edge_ps": [], "ref_delay": {}, "centre": [],
               "spans": {}, "probe": {},
@@ -769,7 +782,7 @@ def judge(t, d, windows, vdd):
                 sr.fail(f"{w['name']} code {w['code']}: fewer than three ph0 cycles in its window")
             period = (cycles[-1] - cycles[0]) / (len(cycles) - 1)
             result["period"][w["config"]] = period
-            measured = [edge_spans(t, d[f"ph{k}"], vdd, w["a"], w["b"]) for k in range(8)]
+            measured = [edge_spans(t, d[f"ph{k}"], vdd, w["a"], w["b"], cross[k]) for k in range(8)]
             result["spans"][w["config"]] = tuple(max(x[j] for x in measured) for j in (0, 1))
         else:
             w["t_hold"] = found[0]
