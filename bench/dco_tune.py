@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import dcoruns  # noqa: E402
 import dcosim  # noqa: E402
 import spicerun as sr  # noqa: E402
 
@@ -22,10 +21,11 @@ STATES = {
     "common_mode": {"a0": 1, "b0": 1, "a1": 0, "b1": 0, "a2": 1, "b2": 1, "a3": 0, "b3": 0},
 }
 START_WINDOW_NS = 20.0    # the row: a start within 20 ns of en crossing VDD/2
-# First, a window of two periods and 4 ns (a pass there is a start within 20 ns). In the CI
-# run of 611c12f every case was judged a start from two periods and 1.6 to 3.6 ns after en
-# crossed VDD/2; three periods alone were too short at bands 23 and 31, which then reran 20 ns.
-START_SHORT_PERIODS = 2
+START_SHORT_PERIODS = 3   # first, a window of this many periods (a pass there is a start within 20 ns)
+# Later states, sized from the first state's frequency: two periods and 4 ns. In the CI run
+# of 611c12f every case was judged a start from two periods and 1.6 to 3.6 ns after en
+# crossed VDD/2, and three periods alone sent bands 23 and 31 to a second, 20 ns run.
+START_NEXT_PERIODS = 2
 START_LEAD_NS = 4.0
 START_STEPS = 8          # time steps a period; the start runs judge the mode, not the frequency
 START_RELTOL = 3e-4
@@ -52,12 +52,8 @@ BAND_STEP_SHARE = 0.6     # band figures need 0.1 %, not 0.1 LSB
 FINE_SETTLE, FINE_CYCLES = 1.0, 4
 C640_CYCLES = 4
 SETTLE_NS = 0.8
-# Warm-up after en. At band 31 the ring is within 10 ppm after 8 cycles (ss_hot: 12 ns), at
-# bands 0 to 15 after 3 cycles or fewer; band figures need 0.1 % only.
 WARMUP_NS = 6.0
-WARMUP_MAX_NS = 16.0
-WARMUP_CYCLES = 10
-BAND_WARMUP_CYCLES = 4
+WARMUP_CYCLES = 10       # the ring settles to 0.01 % in about 8 cycles after en
 FINE_BANDS = (0, 8, 15, 23, 31)
 FINE_CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512, 1023]
 RESOLUTION_LSB = 0.1      # the same code measured twice must agree within this
@@ -155,20 +151,22 @@ def judge(t, ph, vdd, t_end):
     return True, 1.0 / period
 
 
-def plan(codes, estimate, settle, cycles=BAND_CYCLES, warmup_cycles=WARMUP_CYCLES):
+def plan(codes, estimate, settle, cycles=BAND_CYCLES):
     """Segments of one sweep; the first code also waits for the ring to start."""
-    warmup = max(WARMUP_NS * 1e-9, min(WARMUP_MAX_NS * 1e-9, warmup_cycles / estimate(codes[0])))
+    warmup = max(WARMUP_NS * 1e-9, WARMUP_CYCLES / estimate(codes[0]))
     return dcosim.plan(codes, estimate, settle, cycles, SETTLE_NS * 1e-9, first_extra_ns=warmup)
 
 
-def start_period(code, f_at):
-    """Period that sizes a start window: 1.1 times the measured one, else the prior's longest."""
+def start_window(code, f_at):
+    """First window of a start case in ns.
+
+    The first state's frequencies size the sweeps and pick the 640 MHz code,
+    so its windows stay three periods of the guess.
+    """
     if code in f_at:
-        return 1.1 / f_at[code]
-    name = sr.corner()["name"]
-    if name in dcoruns.PRIOR_SPEED:
-        return dcoruns.SPREAD / dcoruns.prior_hz(*code, name)
-    return 1.0 / dcosim.guess(code)
+        return min(START_WINDOW_NS, START_NEXT_PERIODS * 1.1 / f_at[code] * 1e9 + START_LEAD_NS)
+    period = 1.0 / (dcosim.guess(code) / 1.1) * 1.1
+    return min(START_WINDOW_NS, START_SHORT_PERIODS * period * 1e9)
 
 
 def cpu_seconds():
@@ -193,9 +191,8 @@ def main():
     for state in STATES:
         print(f"dco_tune: starts from {state}", file=sys.stderr)
 
-        # size windows from the prior's lower bound at first, then from the first state's frequency
-        short = [(b, fi, min(START_WINDOW_NS, START_SHORT_PERIODS * start_period((b, fi), f_at) * 1e9
-                             + START_LEAD_NS)) for b, fi in codes]
+        # windows of a few periods: of the guess at first, then of the first state's frequency
+        short = [(b, fi, start_window((b, fi), f_at)) for b, fi in codes]
         res = start_runs(f"start_{state}", short, state, vdd, por)
         again = [(b, fi, START_WINDOW_NS) for (b, fi, w), (ok, _) in zip(short, res)
                  if not ok and w < START_WINDOW_NS]
@@ -238,8 +235,8 @@ def main():
     sweeps = []
     for group in range(4):
         codes = [(b, fi) for b in range(8 * group, 8 * group + 8) for fi in (0, 1023)]
-        sweeps.append((f"bands{group}", plan(codes, estimate, BAND_SETTLE, warmup_cycles=BAND_WARMUP_CYCLES),
-                       BAND_CYCLES, round(args.steps * BAND_STEP_SHARE)))
+        sweeps.append((f"bands{group}", plan(codes, estimate, BAND_SETTLE), BAND_CYCLES,
+                       round(args.steps * BAND_STEP_SHARE)))
     for band in FINE_BANDS:
         codes = [(band, c) for c in FINE_CODES] + [(band, FINE_CODES[0])]
         sweeps.append((f"fine_b{band}", plan(codes, estimate, FINE_SETTLE, FINE_CYCLES), FINE_CYCLES, args.steps))

@@ -93,6 +93,27 @@ fine steps' pair stays open. Those T/100 runs gave the same verdicts as T/50:
 | `fine_negative_steps` | 0 | 0 | 0 |
 | `fine_dnl_lsb` | 1.43 | 2.26 | 1.39 |
 
+### Start windows
+
+The start cases judge the mode, not the frequency, at 8 steps a period, and a
+case passes when the last two whole periods before its window ends are in the
+fundamental differential mode. In the CI run of 611c12f every case at the
+three corners was judged a start from two periods and 1.6 to 3.6 ns after `en`
+crossed VDD/2, and stayed so to 20 ns. The states after the first therefore
+open with a window of two measured periods (times 1.1) and 4 ns, so no case
+runs twice. The first state keeps three periods of the guess, because its
+frequencies size every sweep and pick the 640 MHz code. Against the CI run's
+own waveforms the new windows leave this margin past the time each case was
+decided:
+
+| corner | least margin | at |
+|---|---|---|
+| tt | 1.8 ns | band 23, fine 0, from all_high |
+| ss_hot | 0.8 ns | band 31, fine 0, from all_high |
+| ff_cold | 2.4 ns | band 23, fine 0, from all_high |
+
+A case that still fails its first window runs again with 20 ns, as before.
+
 ## Blocks bench
 
 The blocks bench fits the model from code-stepped DCO runs at T/50 and reads

@@ -179,6 +179,32 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
 - Fix: the benches drop five cycles after any flip of band bit 3 or 4. The
   logic's band search waits whole reference cycles, so it is not affected.
 
+### 16. Start cases ran twice at the top bands
+- Symptom: in the CI run of 611c12f the start cases at bands 23 and 31 failed
+  their first window from all_high and common_mode at every corner (and from
+  all_low at ss_hot) and ran again with 20 ns windows: 188 s of 1514 at tt,
+  267 s of 1644 at ff_cold.
+- Cause: the judge needs two whole periods in the fundamental mode, and the
+  ring reaches it two periods and 1.6 to 3.6 ns after `en` crosses VDD/2.
+  Three periods of about 1 ns end before that.
+- Fix: the states after the first open with two measured periods and 4 ns
+  (0.8 ns least margin, ss_hot), so no case runs twice. The first state keeps
+  three periods of the guess, because its frequencies size the sweeps and pick
+  the 640 MHz code.
+
+### 17. Shorter warm-ups and first windows moved the sweep figures
+- Symptom: with the first state's windows also at two periods and 4 ns (sized
+  from the prior), the band sweeps' warm-up at 4 cycles and the fine sweeps'
+  at 16 ns or less, dco_tune took 20 % less CPU, but at ss_hot the 640 MHz
+  code moved from fine 501 to 584 (641.9 to 647.6 MHz), and at tt seven fine
+  figures moved by 0.10 to 0.17 LSB.
+- Cause: the start frequencies, read at the end of a shorter window, moved by
+  up to 0.9 % at band 31 (ss_hot). They pick the 640 MHz code and size every
+  sweep window, so every sweep measured other cycles. A fresh run of the same
+  fine_b31 transient repeats the CI figures to 0.000 LSB, so the moves are not
+  scatter.
+- Fix: dropped; only the later states' windows changed.
+
 ## Predivider, TDC and their bench (spice/prediv.spice, spice/tdc.spice, bench/tdc_sweep.py)
 
 Each note: symptom, cause, fix. Hand runs in a scratch folder at tt unless
@@ -803,6 +829,35 @@ One note a failure: symptom, cause, fix.
   about 600 DCO cycles at 50 steps or more a cycle. Looser reltol or other
   solver options saved less than 15 %.
 - Fix: none yet. The bench prints `run_time_s`.
+
+### Shorter settling moved the bit references
+- Symptom: with one cycle dropped after a fine step of 512 LSB or more (was
+  three) and three after a flip of band bit 3 alone (was five), the DCO runs
+  took 4 % fewer steps at tt, but the bit worths at band 31 rose by 0.07 to
+  0.56 LSB and seven bit figures moved by more than 0.3 LSB.
+- Cause: the second cycle after a full fine step is within 0.015 % of the
+  settled period at all three corners (CI run of 611c12f), but 0.015 % is
+  1.5 LSB at band 31.
+- Fix: dropped; the settle counts stay.
+
+### Transients in one ngspice run are not repeats
+- Symptom: the seven DCO runs and the carry in one ngspice process (each
+  later transient from altered PWL sources) saved about 8.5 s of circuit setup
+  a run, but moved the carry term by 0.007 to 0.011 ps a ps. The dco6
+  transient alone, run second after dco5 in one process, moved band-0 bit
+  worths by up to 0.37 LSB against its own run.
+- Cause: the edges of the two runs agree within 1 fs for 76 ns, then part
+  after a code step by up to 3 ps, so the step control took another path.
+- Fix: dropped; every DCO run keeps its own process.
+
+### Kicks at 100 steps a cycle
+- Symptom: at T/100 the ring kicks took 5536 time steps against 10605 and the
+  divider kicks 38602 against 64918, but the divider's period jitter rose from
+  0.2098 to 0.2692 ps, its reference scatter from 1.3 to 42 fs, the flicker
+  part fell by 6 % and the doubled kicks' linearity went from 5.4 to 30 %
+  (that run also had the shorter settling above, so its top code was fine
+  586, not 595).
+- Fix: dropped; kicks stay at T/200.
 
 ## Model and closed-loop tests (model/, tests/loop/)
 
