@@ -113,6 +113,9 @@ decided:
 | ff_cold | 2.4 ns | band 23, fine 0, from all_high |
 
 A case that still fails its first window runs again with 20 ns, as before.
+With these windows every figure of the bench at tt, ss_hot and ff_cold equals
+that of the CI run of 611c12f, because the sweeps are unchanged, and the start
+runs take 9150, 8547 and 11442 time steps against 14686, 12644 and 18668.
 
 ## Blocks bench
 
