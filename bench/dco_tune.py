@@ -22,6 +22,11 @@ STATES = {
 }
 START_WINDOW_NS = 20.0    # the row: a start within 20 ns of en crossing VDD/2
 START_SHORT_PERIODS = 3   # first, a window of this many periods (a pass there is a start within 20 ns)
+# Later states, sized from the first state's frequency: two periods and 4 ns. In the CI run
+# of 611c12f every case was judged a start from two periods and 1.6 to 3.6 ns after en
+# crossed VDD/2, and three periods alone sent bands 23 and 31 to a second, 20 ns run.
+START_NEXT_PERIODS = 2
+START_LEAD_NS = 4.0
 START_STEPS = 8          # time steps a period; the start runs judge the mode, not the frequency
 START_RELTOL = 3e-4
 
@@ -152,6 +157,18 @@ def plan(codes, estimate, settle, cycles=BAND_CYCLES):
     return dcosim.plan(codes, estimate, settle, cycles, SETTLE_NS * 1e-9, first_extra_ns=warmup)
 
 
+def start_window(code, f_at):
+    """First window of a start case in ns.
+
+    The first state's frequencies size the sweeps and pick the 640 MHz code,
+    so its windows stay three periods of the guess.
+    """
+    if code in f_at:
+        return min(START_WINDOW_NS, START_NEXT_PERIODS * 1.1 / f_at[code] * 1e9 + START_LEAD_NS)
+    period = 1.0 / (dcosim.guess(code) / 1.1) * 1.1
+    return min(START_WINDOW_NS, START_SHORT_PERIODS * period * 1e9)
+
+
 def cpu_seconds():
     use = resource.getrusage(resource.RUSAGE_CHILDREN)
     return use.ru_utime + use.ru_stime
@@ -175,8 +192,7 @@ def main():
         print(f"dco_tune: starts from {state}", file=sys.stderr)
 
         # windows of a few periods: of the guess at first, then of the first state's frequency
-        period = lambda code: 1.0 / f_at.get(code, dcosim.guess(code) / 1.1) * 1.1
-        short = [(b, fi, min(START_WINDOW_NS, START_SHORT_PERIODS * period((b, fi)) * 1e9)) for b, fi in codes]
+        short = [(b, fi, start_window((b, fi), f_at)) for b, fi in codes]
         res = start_runs(f"start_{state}", short, state, vdd, por)
         again = [(b, fi, START_WINDOW_NS) for (b, fi, w), (ok, _) in zip(short, res)
                  if not ok and w < START_WINDOW_NS]
