@@ -87,5 +87,7 @@ lowest bit, which moved 640 ps after its reference edge against a median of
 resolves slowly (the counter's own bits are not in the run's data). The
 logic captures the word half a reference cycle later, but the bench cannot
 judge edges placed this close. At ss_cold the sweep's ngspice run passed the bench's
-30-minute time-out on a machine loaded to 8 (308 ns simulated). Both stay on
+30-minute time-out twice on a machine loaded to 8 or 9: it had reached 250
+of 308 ns (commit 5d550a9) and 253 of 306 ns (commit 12b41ac, with the
+pruned lines), so the bench needs about 37 minutes of one thread there. Both stay on
 `signoff/pending` (`tdc-crossing`).
