@@ -77,7 +77,7 @@ plots: venv
 # The sign-off's last line is its verdict; SIGNOFF FAIL or ERROR fails the target.
 signoff: venv
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.txt
-	@rm -rf build/results && cp -r build/signoff/troughtrack build/results
+	@rm -rf build/results && cp -a build/signoff/troughtrack build/results
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off did not pass"; exit 1; }
 
 pending:

@@ -2,9 +2,10 @@
 
 Records of three attempts at a row that analysis shows out of reach, as the
 project's rules ask before such a row may stand unmet with its best figure
-(the owner of the limits then adds `out_of_reach` to the locked file).
+(a row of the project's own configuration names its three records in
+`out_of_reach`; for a row of the locked limits file its owner does).
 
 | Record | Row | State |
 |---|---|---|
-| [fine_dnl.md](fine_dnl.md) | `fine_dnl` | unmet at tt, ss_hot and ff_cold (1.48, 2.25 and 1.88 LSB against 1 LSB) |
+| [fine_dnl.md](fine_dnl.md), with [1](fine_dnl_1.md), [2](fine_dnl_2.md), [3](fine_dnl_3.md) | `fine_dnl` | unmet at tt, ss_hot and ff_cold (1.48, 2.25 and 1.88 LSB against 1 LSB) |
 | [supply_tracking.md](supply_tracking.md) | `supply_tracking` | met by the fourth design, the earlier designs kept for their causes |

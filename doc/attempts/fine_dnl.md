@@ -7,44 +7,17 @@ sign of every step (`fine_monotonic`, 0 at three corners) but not the DNL.
 
 Fine bits 4 to 9 are whole fine units, one unit a node at most, so their ratios
 are exact by replication. A unit on one node is worth 16 LSB, so bits 0 to 3
-must be fractions of a unit, and every design below failed on those fractions.
+must be fractions of a unit, and each of the three attempts failed on those fractions.
 Their worth moves with the band against that of a whole unit, so the carry into
 bit 4 and every carry above it spreads with the band.
 
-## Design 1: short units with long data and enable devices
+## Attempts
 
-Bits 0 and 1 were the fine unit with one current device and longer data and
-enable devices (l = 1.7 and 0.55 um), trimmed at ss_hot band 0. Bit 0 was +1 LSB
-at band 0 and about -2 LSB at band 31, a wrong-sign step, because the long
-devices' channel charge is switched onto the ring node when the unit is enabled
-and at the top band that load outweighs the unit's current
-(`signoff sim signoff/troughtrack.toml dco_tune --corner ss_hot`, DCO of the
-first round).
-
-## Design 2: width steps of one device
-
-Each of bits 0 to 3 swapped a wider fine unit (w = 0.44 to 0.635 um) in for a
-minimum one on one node, so the load stayed and only the width difference
-counted, about 0.026 um a LSB. The worth of such a width step moved by 15 %
-over the corners against a whole unit, which is 2 LSB on bit 3 alone, so the
-design was replaced. The figures of its `dco_tune` runs were not kept.
-
-## Design 3: swapped stacks (the settled DCO)
-
-Each of bits 0 to 3 enables a stack of minimum devices on node b1 and disables a
-longer stack there (data device and three 0.6 um devices, enabled by the bit's
-complement). The DC current ratios of such stacks hold within 2 % over the
-corners, and no step has the wrong sign. On the ring's edges the stacks lose
-worth against a unit as the band rises.
-
-| Corner | worst DNL | worst step | bit 0 at band 0 | bit 0 at band 31 |
-|---|---|---|---|---|
-| tt | 1.48 LSB | 2.48 LSB (63 -> 64, band 31) | 1.43 LSB | 0.95 LSB |
-| ss_hot | 2.25 LSB | 3.25 LSB (63 -> 64, band 31) | 1.28 LSB | 0.73 LSB |
-| ff_cold | 1.88 LSB | 2.88 LSB (255 -> 256, band 15) | 1.40 LSB | 1.00 LSB |
-
-Command: `signoff sim signoff/troughtrack.toml dco_tune --corner C` at
-commit d750700, run time 1624 s (tt), 1586 s (ss_hot) and 1737 s (ff_cold).
+| Record | Design | Result |
+|---|---|---|
+| [fine_dnl_1.md](fine_dnl_1.md) | short units with long data and enable devices | a wrong-sign step at band 31 (bit 0 about -2 LSB) |
+| [fine_dnl_2.md](fine_dnl_2.md) | width steps of one device | worth moved 15 % over the corners against a unit |
+| [fine_dnl_3.md](fine_dnl_3.md) | swapped stacks (the settled DCO) | 1.48, 2.25 and 1.88 LSB at tt, ss_hot and ff_cold |
 
 ## Why a trim does not reach the row
 
