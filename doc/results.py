@@ -72,7 +72,7 @@ def main():
         for item in found:
             corner, _, rest = item["where"].replace(",", " ").partition(" ")
             by_corner.setdefault(corner, []).append(float(item["value"]))
-            if rest:
+            if rest.replace("sample", "").strip(" 0123456789"):
                 qualifiers.add(" ".join(w for w in rest.split() if not w.isdigit() and w != "sample")
                                if "sample" in rest and "3sigma" not in rest else rest.strip())
         cells = []
