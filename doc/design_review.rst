@@ -182,7 +182,7 @@ Review of the first landing
      - ``tdc_sweep`` simulated another circuit: a doubled tap load, an ideal ``ref``, no ``quad`` on ph0.
      - medium
      - No doubled load; ``quad`` on ph0 with its reset and 0.5 pF outputs; ``ref`` through copies of ``refbuf``'s output stages into the real ``tdc`` and its clock loads.
-     - ``tdc_sweep`` at three corners (row ``tdc_count``, sweep edges over two DCO cycles); the edges 5 ps either side of each tap's rise run outside CI (``make tdc-boundary``: 321 edges and 0 count errors at tt and at ss_hot; ff_cold listed open as ``tdc-boundary``).
+     - ``tdc_sweep`` at three corners (row ``tdc_count``, sweep edges over two DCO cycles); the edges 5 ps either side of each tap's rise run outside CI (``make tdc-boundary``: 321 edges and 0 count errors at tt and at ss_hot; at ff_cold the boundary planner finds no path at the top band, listed open as ``tdc-boundary``); the crossing runs in ``doc/crossings.md``.
    * - F9
      - The POR threshold rested on corners cancelling, and ``por_n`` followed VDD at ff and 125 °C.
      - medium
@@ -222,7 +222,7 @@ Review of the first landing
      - The transistor closed loop took over 30 minutes of one thread at a corner.
      - medium
      - In CI the ``loop`` bench runs the pair: settling on behavioural blocks fitted at that corner, and ten reference cycles on transistors started in lock, with own rows for the count and the sign of the correction. The whole transistor run is ``make loop-all``.
-     - ``loop`` at three corners (wall time printed); ``doc/loop-all.md``.
+     - ``loop`` at three corners (wall time printed); ``make test`` prints every bench's time a corner and the longest (``bench/times.py``); the whole transistor loop at three corners in ``doc/loop-all.md``.
    * - F17
      - Leaving manual mode ran the loop on the nominal Ki.
      - medium
