@@ -10,6 +10,9 @@
 #   make loop-all        the whole transistor closed loop at three corners (about an hour on 3 cores)
 #   make crossing-blocks the small blocks at the crossing corners
 #   make tdc-boundary    the TDC's boundary edges at three corners (outside CI)
+#   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
+#   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
+#   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
 #   make sizing          regenerate the sizing tables (generated files, committed)
 #   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
 
@@ -23,9 +26,9 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review
 
-all: venv
+all: layout
 	signoff sim $(CONFIG) loop --corner tt
 
 venv: $(VENV)/.installed
@@ -34,7 +37,7 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-sim: venv
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 behav: venv
@@ -47,6 +50,7 @@ rtl-test: venv
 unit-test: venv
 	python3 -m unittest discover -s tests/model -v
 	python3 -m unittest discover -s tests/bench -v
+	python3 -m unittest discover -s tests/layout -v
 	cd bench/tdc && python3 -m unittest -v test_sweep
 	python3 tests/decks/test_measures.py
 
@@ -54,17 +58,35 @@ fits: venv
 	python3 bench/make_fits.py tt ss_hot ff_cold
 
 # Each corner runs in its own copy under build/loop-all; doc/loop-all.md records the results.
-loop-all: venv
+loop-all: layout
 	bash bench/loop/loop_all.sh
 
-crossing-blocks: venv
+crossing-blocks: layout
 	python3 bench/crossing_blocks.py
 
 # The TDC's boundary run, outside CI: edges 5 ps either side of every tap's rise.
-tdc-boundary: venv
+tdc-boundary: layout
 	python3 bench/crossing.py --process tt --temp 27 --vdd 1.8 --cells dco,prediv,tdc,quad --name tdc_boundary_tt -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ss --temp 125 --vdd 1.71 --cells dco,prediv,tdc,quad --name tdc_boundary_ss_hot -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ff --temp -40 --vdd 1.89 --cells dco,prediv,tdc,quad --name tdc_boundary_ff_cold -- python3 bench/tdc_sweep.py --boundary
+
+# The GDS alone, which a planted layout fault rebuilds; then Magic's extraction
+# (signoff extract, with its LVS match) with the parallel fingers merged, which
+# troughtrack.toml simulates in place of the schematic.
+gds: venv
+	mkdir -p build/layout
+	python3 layout/quad.py build/layout/quad.gds
+
+layout: gds
+	signoff extract signoff/quad.toml quad
+	python3 layout/fingers.py build/extracted/quad.spice build/layout/quad.ext.spice
+
+# Wiring capacitance and the change from schematic to extracted at tt (about a minute)
+layout-review: layout
+	python3 layout/review.py build/extracted/quad.spice
+
+layout-plot: gds
+	python3 layout/plot.py build/layout/quad.gds doc/plots/quad_layout.png
 
 sizing: venv
 	$(MAKE) -C sizing all
@@ -75,10 +97,15 @@ plots: venv
 	python3 doc/plots/plots.py build/results/spec "$(LABEL)"
 
 # The sign-off's last line is its verdict; SIGNOFF FAIL or ERROR fails the target.
-signoff: venv
-	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.txt
-	@rm -rf build/results && cp -a build/signoff/troughtrack build/results
-	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off did not pass"; exit 1; }
+# Both configurations run, quad's first; SIGNOFF FAIL or ERROR in either fails the target.
+signoff: layout
+	@status=0; set -o pipefail; \
+	signoff run signoff/quad.toml | tee build/signoff-quad.txt; \
+	tail -n 1 build/signoff-quad.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off of quad did not pass"; status=1; }; \
+	signoff run $(CONFIG) | tee build/signoff.txt; \
+	rm -rf build/results && cp -a build/signoff/troughtrack build/results; \
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off did not pass"; status=1; }; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending: rows not met yet, and parts of the specification not built yet =="
@@ -90,6 +117,8 @@ test: venv
 	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1; echo $$? > build/unit-test.rc ) & \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait; python3 bench/times.py build/results/spec || status=1; \
+	echo "== drawn quad against its schematic (make layout-review) =="; \
+	python3 layout/review.py build/extracted/quad.spice || status=1; \
 	echo "== unit tests (make unit-test) =="; cat build/unit-test.log; \
 	[ "$$(cat build/unit-test.rc)" = 0 ] || { echo "make test: unit tests failed"; status=1; }; \
 	$(MAKE) --no-print-directory pending; \

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+DRAWN = {"quad": "build/layout/quad.ext.spice"}
 
 
 def model_section(process, res, cap):
@@ -31,6 +32,16 @@ def model_section(process, res, cap):
             line = f".include {lib.parent / name}"
         lines.append(line)
     return lines
+
+
+def cell_netlist(cell):
+    """A cell's netlist: the drawn quad's extraction (make layout), else the schematic."""
+    if cell in DRAWN:
+        path = ROOT / DRAWN[cell]
+        if not path.exists():
+            sys.exit(f"crossing: {path} is missing; run make layout first")
+        return path
+    return ROOT / "spice" / f"{cell}.spice"
 
 
 def main():
@@ -62,7 +73,7 @@ def main():
     if args.netlist:
         netlist.write_text(Path(args.netlist).read_text())
     else:
-        netlist.write_text("".join((ROOT / "spice" / f"{c}.spice").read_text() + "\n"
+        netlist.write_text("".join(cell_netlist(c).read_text() + "\n"
                                    for c in args.cells.split(",")))
 
     # run the bench as signoff would

@@ -14,24 +14,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 
-# What each bench's figures rest on
+# What each bench's figures rest on: quad is drawn and simulated as extracted,
+# every other block as its schematic with wire loads
 SOURCE = {
     "dco_tune": "schematic",
     "supply_track": "schematic",
-    "tdc_sweep": "schematic",
-    "quad_mc": "schematic",
-    "quad_gate": "schematic",
+    "tdc_sweep": "schematic, quad extracted",
+    "quad_mc": "extracted",
+    "quad_gate": "extracted quad, schematic POR",
     "codereg_skew": "schematic",
     "ref_edge": "schematic",
     "por_ramp": "schematic",
-    "blocks": "model fitted to schematic runs",
-    "loop": "schematic and RTL",
+    "blocks": "model fitted to schematic runs, quad extracted",
+    "loop": "schematic, quad extracted, and RTL",
     "logic_tests": "RTL and model",
 }
 LOOP_SOURCE = {
     "freq_error": "behavioural blocks fitted at the corner, RTL (run 1)",
     "model_agreement": "model against run 1",
-    "power": "schematic and RTL (run 2)",
+    "power": "schematic, quad extracted, and RTL (run 2)",
 }
 
 

@@ -21,24 +21,16 @@
 * clock split, ckb then ckp, shared by the four flops
 XCK1P ckb clk VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=3 mult=3 $ 3 units: 5.6 fF on the DCO tap
 XCK1N ckb clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3 mult=3
-XCK2P ckp ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=4 mult=4 $ 4 units, FO ~4 from ckb
-XCK2N ckp ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4
-Cw_clk clk VSS 2f   $ wire, 5 um
-Cw_ckb ckb VSS 8f   $ spine along the four flops, 40 um
-Cw_ckp ckp VSS 8f   $ spine along the four flops, 40 um
+XCK2P ckp ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=6 mult=6 $ 6 units for the drawn spines (37 fF each), so ckp follows ckb closely
+XCK2N ckp ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6 mult=6
 
 * clear: rst for the slave gates; rst_n goes to the master gates directly
 XRSP rst rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=2 mult=2
 XRSN rst rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2
-Cw_rstn rst_n VSS 8f $ along the four flops, 40 um
-Cw_rst  rst   VSS 8f $ along the four flops, 40 um
 
 * en synchroniser
 XS1 en  sq1 en1  ckp ckb rst_n rst VDD VSS quad_ff mo=1 $ first flop; its buffered output is unused
 XS2 en1 sq2 en_s ckp ckb rst_n rst VDD VSS quad_ff mo=1 $ en_s, settled a clk period before it is used
-Cw_en  en   VSS 2f  $ wire, 10 um
-Cw_en1 en1  VSS 2f  $ wire, 10 um
-Cw_ens en_s VSS 2f  $ wire, 10 um
 
 * Johnson pair
 XF1 d1 o1 l1 ckp ckb rst_n rst VDD VSS quad_ff mo=3 $ CLK_I side; l1 = q1 for the logic
@@ -53,18 +45,10 @@ XNB1 d1  l2 nbp VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.6
 XNB2 nbp na  VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=2 mult=2
 XNB3 d1  l2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNB4 d1  na  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cw_l1 l1 VSS 4f   $ wire to NA and flop 2, 20 um
-Cw_l2 l2 VSS 2f   $ wire, 10 um
-Cw_na na VSS 2f   $ wire, 5 um
-Cw_d1 d1 VSS 2f   $ wire, 10 um
 
 * output buffers
 XBI o1 i VDD VSS quad_obuf $ CLK_I
 XBQ o2 q VDD VSS quad_obuf $ CLK_Q
-Cw_o1 o1 VSS 3f   $ flop to buffer A, 15 um
-Cw_o2 o2 VSS 3f   $ flop to buffer A, 15 um
-Cw_i  i  VSS 4f   $ buffer B to the pin, 20 um
-Cw_q  q  VSS 4f   $ buffer B to the pin, 20 um
 .ends quad
 
 * Static master-slave flop, rising edge, with a clear
@@ -104,5 +88,4 @@ XAP b a VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps
 XAN b a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=11 mult=11
 XBP y b VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=44 mult=44 $ buffer B, FO ~6 into 0.5 pF
 XBN y b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=44 mult=44
-Cw_b b VSS 3f $ A to B, 15 um
 .ends quad_obuf

@@ -13,6 +13,7 @@ mkdir -p "$out"
 for corner in $corners; do
   mkdir -p "$out/$corner/tree"
   git -C "$root" archive HEAD | tar -x -C "$out/$corner/tree"
+  mkdir -p "$out/$corner/tree/build" && cp -a "$root/build/layout" "$out/$corner/tree/build/"
   echo "loop-all: $corner started $(date -u +%H:%M:%S)" >&2
   (
     cd "$out/$corner/tree" &&

@@ -150,6 +150,33 @@ part over four DCO cycles (0.249 ps estimated, flicker bounded at 0.123 ps) and
 the divider and buffers (0.210 ps). With the lock code placed on the carry the
 total is 0.588 ps, of which the carry term is 0.169 ps.
 
+## Layout
+
+The quadrature divider with its output buffers is the drawn block
+(`layout/quad.py`, a gdstk script; `make layout` writes `build/layout/quad.gds`).
+It is one row: the nfets below a wiring channel on VSS, the pfets above it on
+VDD, each device one diffusion strip whose fingers join in a poly bar on the
+channel side. Every source, drain and gate that is not a supply takes a met1
+column into the channel, where each net has its own met2 track. The right
+half (flop 2 of the Johnson pair and CLK_Q's chain) is the left half
+reflected, with the same tracks, so the two flops and the two chains carry
+equal wires, and the synchroniser, clock split, clear and next-state logic sit
+between them. The clock spines run alone, with an empty track either side.
+
+![The drawn quad: the whole row above, CLK_I's chain and flop 1 below](doc/plots/quad_layout.png)
+
+`signoff run signoff/quad.toml` checks the drawing: DRC in the PDK's KLayout
+deck and Magic's full rules, LVS against `spice/quad.spice` in Netgen, the
+extraction (capacitance only), the output-edge row on the extracted cell at
+the five corners, and a planted slip (the cross-connect of the Johnson pair
+left without its via at flop 2), which LVS must catch. Every bench of
+`signoff/troughtrack.toml` that holds `quad` (`quad_mc`, `quad_gate`,
+`tdc_sweep`, `blocks`, `loop`) simulates Magic's extraction of this drawing,
+with its parallel fingers merged into single devices (`layout/fingers.py`,
+the same figures in a third of the time), so the schematic's wire loads are
+gone. `make layout-review` prints the wiring and the change from schematic
+to extracted at tt.
+
 The convergence pairs behind each bench's time step are in
 `doc/convergence.md`. The design review findings and the test or run that
 answers each one are in `doc/design_review.rst`, the design failures met so
@@ -178,6 +205,9 @@ make fits                             # the model's fits from the blocks bench, 
 make loop-all                         # the whole transistor closed loop at three corners (about an hour on 3 cores)
 make crossing-blocks                  # the small blocks at the crossing corners
 make tdc-boundary                     # the TDC's edges 5 ps either side of every tap's rise (outside CI)
+make layout                           # draw quad, extract it in Magic, merge its fingers (build/layout/)
+make layout-review                    # the drawn quad's wiring and its figures against the schematic at tt
+make layout-plot                      # redraw doc/plots/quad_layout.png
 make sizing                           # regenerate the sizing tables
 make plots LABEL="..."                # redraw doc/plots/*.png from the last make test
 ```
@@ -188,17 +218,18 @@ make plots LABEL="..."                # redraw doc/plots/*.png from the last mak
 
 - **signoff** (`signoff help`), the project's sign-off command, on PATH. It is
   not part of this repository. `make test` runs `signoff run
-  signoff/troughtrack.toml`, whose last line is the verdict: only a last line
+  signoff/quad.toml` and `signoff run signoff/troughtrack.toml`, and the last
+  line of each is its verdict: only a last line
   of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure
   stands on `signoff/pending`. CI accepts it and prints that list, but it is
   not a sign-off.
 - ngspice 45 with XSPICE and `d_cosim` (Icarus back end `ivlng.so`), Icarus
-  Verilog 13, Yosys with OpenSTA, the SKY130 PDK at `$PDK_ROOT/sky130A`, and
-  Python 3.11 (packages pinned in `requirements.txt`).
+  Verilog 13, Yosys with OpenSTA, Magic, Netgen and KLayout (which signoff
+  calls for the drawn quad), the SKY130 PDK at `$PDK_ROOT/sky130A`, and
+  Python 3.11 (packages pinned in `requirements.txt`, gdstk among them).
 
 ## What is not done
 
 Everything unmet or not yet built stands in `signoff/pending`, which CI
 prints. The largest open parts are the logic's place-and-route flow with its
-timing, DRC, LVS and antenna rows, the drawn quadrature divider with its
-layout fault, the fine code's DNL, and the datasheet's extracted figures.
+timing, DRC, LVS and antenna rows, the fine code's DNL, and the datasheet.
