@@ -233,3 +233,41 @@ Review of the first landing
      - high
      - The DCO was redrawn: drive units with an hvt data pfet and an lvt enable pfet, plain cross-coupled inverters, short n-only fine units.
      - ``supply_track`` at three corners (the row ``supply_tracking``); the attempts in ``doc/attempts/supply_tracking.md``.
+
+Review of the drawn quadrature divider
+--------------------------------------
+
+The first extraction of the drawn ``quad`` was read against its schematic
+(L1 to L4). ``make layout-review`` prints the wiring at each net and the
+change from schematic to extracted at tt, and ``make test`` prints it after
+the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The clock spines carried 37-40 fF against the schematic's 8 fF estimate, so ckp rose late after ckb fell; duty_i fell to 48.79 % at sf_cold, nominal.
+     - high
+     - Each spine keeps an empty track either side; the clock split's second inverter has 6 units in place of 4.
+     - ``quad_mc`` rows ``duty_i``, ``duty_q`` and ``iq_spacing`` at five corners with 30 samples, on the extracted cell (``signoff run signoff/troughtrack.toml``).
+   * - L2
+     - The flop's output wire ran back over buffer B to buffer A (16 fF), and the duty cycle's mismatch sigma doubled; duty_i's 3σ reached 48.40 % at sf_cold.
+     - high
+     - The chain is drawn from the pin inwards and the flop from its output end, so the nets on the output edge's path are the shortest.
+     - The same ``quad_mc`` rows; ``make layout-review`` prints o1 and b.
+   * - L3
+     - Duty cycle and I/Q spacing rest on the two flops and the two chains being alike, which a schematic cannot show.
+     - medium
+     - The right half is the left half reflected, and each net of one half shares its track with its mirror.
+     - ``make layout-review`` prints the largest difference between a net of CLK_I's half and its mirror; ``iq_spacing`` at five corners.
+   * - L4
+     - A slip in the drawing, such as a missing via, would reach the loop benches unseen.
+     - medium
+     - ``signoff/quad.toml`` checks DRC, LVS and the extraction of the drawing; every bench that holds ``quad`` simulates that extraction.
+     - The planted fault ``quad_cross_via_missing`` (the Johnson pair's cross-connect without its via at flop 2) must fail ``lvs``; ``quad_sync_clear_missed`` is drawn and extracted before ``quad_early_pulses`` judges it.

@@ -16,6 +16,8 @@
 * Unit inv_u (sizing/tables/unit_cells.csv): nfet 0.42/0.15, pfet 1.04/0.15.
 * Multi-unit devices carry m=N mult=N, since the kit scales mismatch by mult.
 * Junction geometry: ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
+* The block is drawn (layout/quad.py), so this schematic carries no wire
+* loads: the benches simulate Magic's extraction of the drawing.
 .subckt quad clk en rst_n i q VDD VSS
 
 * clock split, ckb then ckp, shared by the four flops

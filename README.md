@@ -6,7 +6,9 @@ whose ring DCO (320–640 MHz) runs from the fabric's own supply, so its period
 stretches with the fabric's logic on a supply droop. An embedded TDC measures
 the DCO against a 40 MHz reference, reference-rate logic in SystemVerilog
 closes the loop in two gears (100 kHz adaptive, 1 MHz fallback), and a Johnson
-÷4 gives the fabric 0° and 90° clocks at 80–160 MHz.
+÷4 gives the fabric 0° and 90° clocks at 80–160 MHz. The divider and its
+output buffers are drawn (see Layout below) and every bench simulates their
+extraction; the other blocks are schematics with estimated wire loads.
 
 The ring is built from drive units like the logic's own gates (an hvt data
 pfet, as in sky130_fd_sc_hd__inv_1, behind an lvt enable pfet), so a 90 mV step

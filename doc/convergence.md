@@ -187,6 +187,25 @@ The deck ran at 2 ps before (the same figures to within 0.002 %). On the same
 loaded machine one nominal run took 38.8 s of ngspice at 2 ps and 20.4 s at
 5 ps, and CI runs 155 of them (31 at each of five corners).
 
+The drawn quad is simulated as Magic's extraction with its parallel fingers
+merged (`layout/fingers.py`: 378 fingers into 110 devices of m = mult = N,
+the junctions kept). The pair at tt, nominal devices, on commit d5ade65:
+`signoff sim signoff/quad.toml quad_mc --corner tt` on Magic's netlist
+against `signoff sim signoff/troughtrack.toml quad_mc --corner tt --samples 0`
+on the merged one:
+
+| figure | Magic's fingers | merged | shift |
+|---|---|---|---|
+| `duty_i_pct` | 49.846 | 49.846 | 0 |
+| `duty_q_pct` | 49.920 | 49.919 | 0.001 % |
+| `iq_deg` | 90.034 | 90.034 | 0 |
+| `edge_ps` | 156.6 | 156.6 | 0 |
+| `power_mw` | 1.1077 | 1.1077 | 0 |
+
+The two runs took 42 and 14 s of wall time on a loaded machine. The pair
+woke in different states (first rise of CLK_I at 8.87 and 12.00 ns), which
+the deck's measures do not depend on.
+
 ## TDC bench (`tdc_sweep`)
 
 The search, the calibration and the sweep run all step at most 40 ps, which

@@ -529,6 +529,51 @@ at the corner named.
 - PULSE edges that fall on other sources' breakpoints gave "Timestep too
   small": the delay is offset (20.13 ns).
 
+## Drawn quadrature divider (layout/quad.py, signoff/quad.toml)
+
+Runs are `signoff sim signoff/troughtrack.toml quad_mc` on the extracted quad
+(all five corners, 30 samples each unless a note says nominal), or hand runs
+of its decks with the extracted netlist edited, 2026-12-21.
+
+### Clock spines five times their wire-load estimate
+- Symptom: the first extraction gave duty_i 48.79 % at sf_cold and 49.52 % at
+  tt, nominal (the schematic with wire loads: 50.07 % at tt). ckp carried
+  39.8 fF and ckb 37.8 fF of wiring against the schematic's 8 fF each.
+- Cause: the spines run the row's length past four flops, about 100 um of met2
+  and 16 gate columns each, and the next track ran beside them all the way
+  (ckp to rst 7.0 fF). ckp then rises later after ckb falls, so the slave
+  gate's nfet (on ckp) opens late and the falling s1 that makes the output's
+  rising edge comes late. With the two nets' capacitors taken out of the
+  extracted deck, duty_i at sf_cold went from 48.79 to 50.42 %.
+- Fix: each spine keeps an empty track either side (36-37 fF; duty_i 49.15 %
+  at sf_cold, nominal), and the clock split's second inverter (ckb to ckp)
+  went from 4 to 6 units. At 8 units duty_q reached 51.47 % at ss_hot (3σ).
+
+### Mismatch spread doubled after extraction
+- Symptom: with 30 samples the duty cycle's sigma was 0.30 % at ss_hot and
+  0.22 % at sf_cold, against 0.16 and 0.11 % on the schematic in the CI run of
+  604116d; duty_i's 3σ reached 48.40 % at sf_cold, under its 48.5 %.
+- Cause: the output chain was drawn buffer A first, at the row's end, so the
+  flop's output wire o1 ran back over buffer B (16.2 fF against 3 fF
+  estimated), and A's output b carried 18.8 fF. Slow edges at those nodes
+  turn each inverter's threshold mismatch into more time.
+- Fix: the chain is drawn from the pin inwards (B, then A beside the flop) and
+  the flop's slots from its output end, the slave node's four slots together
+  and the master node's four next: o1 6.0 fF, b 15.4 fF, sigma 0.20 % at
+  ss_hot and 0.15 % at sf_cold. With the 6-unit clock split above, every quad
+  row holds at its five corners: duty 48.79-51.04 %, I/Q spacing
+  88.93-91.06 deg, output edge at most 209.3 ps.
+
+### The planted synchroniser fault shorted VDD to VSS
+- Symptom: with the second synchroniser flop's clear tied to the supplies in
+  the drawing too, lvs reported the ports VDD and VSS shorted.
+- Cause: the step that starts a tie column inside its rail was applied to
+  every terminal on a supply net, so a pfet gate tied to VSS took a column
+  down from the VDD rail.
+- Fix: only the tie columns beyond the row's ends start in the rails; the
+  patched drawing then matches the patched schematic and quad_gate counts
+  4 early pulses at tt.
+
 ## Reference-rate logic (rtl/, tests/rtl/, bench/logic_tests.sh)
 
 Timing figures are from `bench/logic_sta.sh` (Yosys and OpenSTA, unplaced,
