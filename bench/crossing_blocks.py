@@ -21,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
 OUT = ROOT / "build/crossing"
+DRAWN = {"quad": "build/layout/quad.ext.spice"}
 
 DECKS = ["por_ramp", "quad_mc", "quad_gate", "ref_edge", "codereg_skew"]
 
@@ -53,6 +54,16 @@ def model_section(process, res, cap):
     return "\n".join(lines) + "\n"
 
 
+def cell_netlist(cell):
+    """A cell's netlist: the drawn quad's extraction (make layout), else the schematic."""
+    if cell in DRAWN:
+        path = ROOT / DRAWN[cell]
+        if not path.exists():
+            raise SystemExit(f"crossing: {path} is missing; run make layout first")
+        return path
+    return ROOT / "spice" / f"{cell}.spice"
+
+
 def deck_text(deck, case):
     """The deck with its own cells inlined and the case's models, supply and temperature."""
     process, vdd, temp, res, cap = CASES[case]
@@ -61,7 +72,7 @@ def deck_text(deck, case):
     for line in body:
         include = re.match(r"\.include \.\./spice/(\w+)\.spice", line)
         if include:
-            lines.append((ROOT / "spice" / f"{include.group(1)}.spice").read_text())
+            lines.append(cell_netlist(include.group(1)).read_text())
         elif re.match(r"\.param vdd=", line):
             lines.append(f".param vdd={vdd}")
         else:

@@ -238,7 +238,7 @@ Review of the drawn quadrature divider
 --------------------------------------
 
 The first extraction of the drawn ``quad`` was read against its schematic
-(L1 to L4). ``make layout-review`` prints the wiring at each net and the
+(L1 to L5). ``make layout-review`` prints the wiring at each net and the
 change from schematic to extracted at tt, and ``make test`` prints it after
 the sign-off.
 
@@ -267,6 +267,11 @@ the sign-off.
      - The right half is the left half reflected, and each net of one half shares its track with its mirror.
      - ``make layout-review`` prints the largest difference between a net of CLK_I's half and its mirror; ``iq_spacing`` at five corners.
    * - L4
+     - The cross-connect l1 crossed the block (29 fF) on a one-unit pull-down, and at ss_hot flop 2's master could close before it fell; one sample of a trial drawing divided by 5.
+     - high
+     - The slave NOR's pull-down has 2 units; l1 falls to 10 % in 541 ps in place of 1257 ps.
+     - ``quad_mc`` at five corners with 30 samples (a dropped cycle reads as a duty of 40 %); the crossing runs in ``doc/crossings.md``. A glitch on CLK_I in the supply ramp at ff, 125 °C, 1.71 V stays open (``crossing-quad-powerup``).
+   * - L5
      - A slip in the drawing, such as a missing via, would reach the loop benches unseen.
      - medium
      - ``signoff/quad.toml`` checks DRC, LVS and the extraction of the drawing; every bench that holds ``quad`` simulates that extraction.

@@ -85,7 +85,7 @@ def flop(p, d, qo, ql, ckp, ckb, rst_n, rst, mo):
          Device(N, 0.42, mo, s1, "VSS", qo)),
         # slave NOR: S1P / S1N
         (Device(P, 1.04, 2, s1, ql, sy),
-         Device(N, 0.42, 1, s1, ql, "VSS", gate_col=3)),
+         Device(N, 0.42, 2, s1, ql, "VSS")),
         # slave keeper: KS2 / KS3
         (Device(P, 0.42, 1, ckp, ks1, s1, start=1),
          Device(N, 0.42, 1, ckb, ks2, s1, start=1, gate_col=0)),

@@ -26,7 +26,9 @@ section as signoff would:
 The runs were made on 2026-12-21, on nominal devices unless a row says
 otherwise: the small blocks and the DCO on commit a24e9c9 (or a later one
 with the same circuits), the TDC on 5d550a9, whose DCO, predivider, TDC and
-divider are the same. A limit is the sign-off row's, where one exists.
+divider are the same. The rows marked extracted ran on the drawn divider's
+extraction (`make crossing-blocks` on a copy of the tree with the drawing of
+this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
 
 | bench, figure | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high | limit |
 |---|---|---|---|---|---|
@@ -35,11 +37,11 @@ divider are the same. A limit is the sign-off row's, where one exists.
 | `por_ramp` supply at `por_n`'s fall, brown-out to 1.0 V | 1.031 V | 1.179 V | 1.378 V | 1.000 V | |
 | `por_ramp` resets on a 90 mV droop | 0 | 0 | 0 | 0 | 0 |
 | `por_ramp` highest `por_n` below 1 V | 1.40 % | 1.63 % | 1.79 % | 1.38 % | 10 % |
-| `quad_mc` duty of I, Q | 50.03, 50.10 % | 50.07, 50.13 % | 50.49, 50.59 % | 49.82, 49.85 % | 48.5-51.5 % |
-| `quad_mc` I/Q spacing | 89.94 deg | 89.92 deg | 89.86 deg | 89.97 deg | 88-92 deg |
-| `quad_mc` slowest edge | 201.3 ps | 144.5 ps | 206.2 ps | 137.7 ps | 300 ps |
-| `quad_gate` early pulses | 0 | 0 | 0 | 0 | 0 |
-| `quad_gate` shortest pulse | 0.489 | 0.495 | 0.489 | 0.488 | 0.45 of a period |
+| `quad_mc` duty of I, Q (extracted) | 49.82, 49.93 % | 49.89, 49.99 % | 50.19, 50.33 % | 49.79, 49.87 % | 48.5-51.5 % |
+| `quad_mc` I/Q spacing (extracted) | 90.24 deg | 89.97 deg | 90.00 deg | 89.99 deg | 88-92 deg |
+| `quad_mc` slowest edge (extracted) | 203.3 ps | 148.0 ps | 209.4 ps | 139.6 ps | 300 ps |
+| `quad_gate` early pulses (extracted) | 0 | 1 | 0 | 0 | 0 |
+| `quad_gate` shortest pulse (extracted) | 0.457 | 0.492 | 0.494 | 0.488 | 0.45 of a period |
 | `ref_edge` slowest edge | 119.7 ps | 102.8 ps | 129.3 ps | 88.6 ps | 150 ps |
 | `codereg_skew` skew | 10.28 ps | 10.79 ps | 12.44 ps | 1.27 ps | 20 ps |
 | `supply_track` ratio | 0.927 | 1.092 | | | 0.8-1.25 |
@@ -73,6 +75,17 @@ Crossing temperature and passives at once is still out of reach: ff at
 125 C and 1.89 V with high-corner resistors releases at 1.165-1.281 V over
 30 samples. No row asks for that case, and it is listed in
 `signoff/pending` (`crossing-por-double`).
+
+The drawn divider sends one glitch out at ff_hot_low as the supply ramps:
+CLK_I rises to 0.62 of VDD at 44 ns, with VDD at 0.75 V and por_n holding
+the clear. Its slave node s1, pulled up through the keeper's minimum pfets
+against 11 fF of drawn wire, lags VDD, and in weak inversion the output chain
+passes that on. The trials that removed it moved other rows
+(`doc/failures.md`, "A glitch on CLK_I in the supply ramp"), so the case
+stands in `signoff/pending` (`crossing-quad-powerup`). The shortest pulse at
+ss_cold, 0.457 of a period, is the closest to its 0.45: the instants at which
+en toggles fall differently against a drawn clock, and two trial drawings gave
+0.436 and 0.439 there.
 
 An earlier code register gave 21.3 ps of skew at ss and -40 C, where nine
 bits switching together slowed the shared clock phases. Each flop now makes

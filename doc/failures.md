@@ -561,8 +561,42 @@ of its decks with the extracted netlist edited, 2026-12-21.
   the flop's slots from its output end, the slave node's four slots together
   and the master node's four next: o1 6.0 fF, b 15.4 fF, sigma 0.20 % at
   ss_hot and 0.15 % at sf_cold. With the 6-unit clock split above, every quad
-  row holds at its five corners: duty 48.79-51.04 %, I/Q spacing
-  88.93-91.06 deg, output edge at most 209.3 ps.
+  row held at its five corners (duty 48.79-51.04 %, I/Q spacing
+  88.93-91.06 deg, output edge at most 209.3 ps).
+
+### The cross-connect's slow fall dropped a clock cycle
+- Symptom: in a trial drawing with one more device on s1, one of 30 samples
+  at ss_hot divided by 5 (duty 40.4 %, I/Q spacing 72 deg). It repeats in
+  ngspice only with signoff's .spiceinit.
+- Cause: l1, flop 1's latch output and flop 2's data input, crosses the
+  block past the synchroniser and the clock split (29 fF drawn against 4 fF
+  estimated), and only the slave NOR's one-unit nfet pulls it down. At ss_hot
+  it reached 10 % of its swing 1257 ps after the clock's rise, 305 ps before
+  the next one, and in that sample flop 2's master closed before m1 had
+  flipped.
+- Fix: the slave NOR's pull-down nfet has 2 units (its gate adds 0.6 fF to
+  s1). l1 now reaches 10 % in 541 ps, and flop 2's master settles 546 ps
+  before the next rise (416 before). The slowest path left is l1's rise
+  through the NOR's series pfets, 340 ps before the next rise at ss_hot,
+  nominal. With it every quad row holds at its five corners: duty
+  48.75-51.39 %, I/Q spacing 88.85-91.09 deg, output edge at most 209.4 ps
+  (`signoff sim signoff/troughtrack.toml quad_mc` at the five corners, on a
+  copy of the tree with this drawing, 2026-12-21).
+
+### A glitch on CLK_I in the supply ramp at ff, 125 C, 1.71 V
+- Symptom: `make crossing-blocks` (quad_gate at ff_hot_low) counts one early
+  pulse: CLK_I rises to 0.52 of VDD at 43 ns into the ramp, with VDD at
+  0.73 V, while por_n holds the clear (0.62 of VDD with the 2-unit NOR
+  pull-down above). The schematic stayed under half of VDD there.
+- Cause: with the clock held low, only the slave keeper's two minimum pfets
+  in series pull s1 up through the ramp, now against 11 fF of drawn wire; s1
+  lags VDD, and in weak inversion the output chain passes that to the pin.
+- Tried: the keeper's pfets at 2 units (glitch 0.34 of VDD) moved
+  quad_gate's shortest pulse at ss_cold to 0.436 of a period; 2 units in the
+  Johnson pair's flops only put duty_q's 3σ at 51.64 % at ss_hot; a clear
+  pull-up on s1 gave one sample at ss_hot that divided by 5 (the note
+  above). None is kept, and the case stands in `signoff/pending`
+  (crossing-quad-powerup).
 
 ### The planted synchroniser fault shorted VDD to VSS
 - Symptom: with the second synchroniser flop's clear tied to the supplies in
