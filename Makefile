@@ -72,14 +72,20 @@ tdc-boundary: layout
 
 # The GDS alone, which a planted layout fault rebuilds; then Magic's extraction
 # (signoff extract, with its LVS match) with the parallel fingers merged, which
-# troughtrack.toml simulates in place of the schematic.
-gds: venv
-	mkdir -p build/layout
-	python3 layout/quad.py build/layout/quad.gds
+# troughtrack.toml simulates in place of the schematic. Both are file targets,
+# so that jobs started together find them built.
+GDS := build/layout/quad.gds
+EXTRACTED := build/layout/quad.ext.spice
 
-layout: gds
+gds: $(GDS)
+$(GDS): layout/quad.py $(VENV)/.installed
+	mkdir -p build/layout
+	python3 layout/quad.py $@
+
+layout: $(EXTRACTED)
+$(EXTRACTED): $(GDS) layout/fingers.py spice/quad.spice signoff/quad.toml
 	signoff extract signoff/quad.toml quad
-	python3 layout/fingers.py build/extracted/quad.spice build/layout/quad.ext.spice
+	python3 layout/fingers.py build/extracted/quad.spice $@
 
 # Wiring capacitance and the change from schematic to extracted at tt (about a minute)
 layout-review: layout
@@ -111,14 +117,16 @@ pending:
 	@echo "== signoff/pending: rows not met yet, and parts of the specification not built yet =="
 	@cat signoff/pending
 
-# The unit tests run beside the sign-off on one core; their log is printed after it.
+# The unit tests and the drawn quad's review run beside the sign-off; their logs are printed after it.
 test: venv
 	@start=$$(date +%s); mkdir -p build; \
+	$(MAKE) --no-print-directory layout || exit 1; \
 	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1; echo $$? > build/unit-test.rc ) & \
+	( $(MAKE) --no-print-directory layout-review > build/layout-review.log 2>&1; echo $$? > build/layout-review.rc ) & \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait; python3 bench/times.py build/results/spec || status=1; \
-	echo "== drawn quad against its schematic (make layout-review) =="; \
-	python3 layout/review.py build/extracted/quad.spice || status=1; \
+	echo "== drawn quad against its schematic (make layout-review) =="; cat build/layout-review.log; \
+	[ "$$(cat build/layout-review.rc)" = 0 ] || { echo "make test: layout review failed"; status=1; }; \
 	echo "== unit tests (make unit-test) =="; cat build/unit-test.log; \
 	[ "$$(cat build/unit-test.rc)" = 0 ] || { echo "make test: unit tests failed"; status=1; }; \
 	$(MAKE) --no-print-directory pending; \

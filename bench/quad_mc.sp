@@ -44,11 +44,11 @@ Clq q 0 {cout}
 
 *---- Control ------------------------------------------------------------------
 .control
-* Step 5 ps, 312 steps of the 640 MHz clock. Its pair at tt (5 ps against
-* 2.5 ps, nominal devices) moved duty 0.001 %, spacing 0.001 deg and the
-* edge 0.14 ps, each under its resolution (0.01 %, 0.01 deg, 1 ps); the
-* run takes half the time of one at 2 ps.
-tran 5p 25n
+* Step 10 ps, 156 steps of the 640 MHz clock. Its pair against 5 ps on the
+* drawn divider (nominal devices, tt, ss_hot, sf_cold) moved duty by at most
+* 0.002 %, spacing 0.0002 deg and the edge 0.36 ps, each under its resolution
+* (0.01 %, 0.01 deg, 1 ps), in 0.6 of the time.
+tran 10p 25n
 let vh = 0.5*mean(v(VDD))
 let v10 = 0.2*vh
 let v90 = 1.8*vh

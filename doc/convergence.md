@@ -170,8 +170,29 @@ half step by hand: TDC settling 222.6 to 215.9 ps, code register skew 5.05 to
 
 ## Quadrature divider (`quad_mc`)
 
-The deck runs at a 5 ps step, 312 steps of the 640 MHz input clock. The pair
-at tt on nominal devices (`signoff sim signoff/troughtrack.toml quad_mc
+The deck runs at a 10 ps step, 156 steps of the 640 MHz input clock, on the
+drawn divider's extraction. Its pair against 5 ps on nominal devices, from
+the run folders of the CI run of commit 26b404c (`ngspice` on each `run.sp`
+with signoff's `.spiceinit`, the step edited):
+
+| corner | figure | 10 ps | 5 ps | shift | resolution | holds |
+|---|---|---|---|---|---|---|
+| tt | `duty_i_pct` | 49.9382 | 49.9400 | 0.002 % | 0.01 % | yes |
+| tt | `duty_q_pct` | 50.0464 | 50.0485 | 0.002 % | 0.01 % | yes |
+| tt | `iq_deg` | 89.9904 | 89.9902 | 0.0002 deg | 0.01 deg | yes |
+| tt | `edge_ps` | 157.016 | 156.655 | 0.36 ps | 1 ps | yes |
+| ss_hot | `duty_i_pct` | 50.1920 | 50.1936 | 0.002 % | 0.01 % | yes |
+| ss_hot | `iq_deg` | 89.9965 | 89.9965 | 0 | 0.01 deg | yes |
+| ss_hot | `edge_ps` | 209.574 | 209.357 | 0.22 ps | 1 ps | yes |
+| sf_cold | `duty_i_pct` | 49.4025 | 49.4046 | 0.002 % | 0.01 % | yes |
+| sf_cold | `iq_deg` | 90.1407 | 90.1407 | 0 | 0.01 deg | yes |
+| sf_cold | `edge_ps` | 206.076 | 205.931 | 0.15 ps | 1 ps | yes |
+
+A run took 8.8-9.6 s at 10 ps against 13.9-15.0 s at 5 ps, six at once. The
+CI run of 26b404c spent 2189 s of one thread on the 155 runs at 5 ps.
+
+Before the divider was drawn, the deck ran at 5 ps on the schematic. That
+pair at tt on nominal devices (`signoff sim signoff/troughtrack.toml quad_mc
 --corner tt --samples 0` on commit 5d550a9, with the deck's step at 5 ps and
 at 2.5 ps):
 
