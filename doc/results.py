@@ -28,6 +28,7 @@ SOURCE = {
     "blocks": "model fitted to schematic runs, quad extracted",
     "loop": "schematic, quad extracted, and RTL",
     "logic_tests": "RTL and model",
+    "quad": "drawn layout, bounding box",
 }
 LOOP_SOURCE = {
     "freq_error": "behavioural blocks fitted at the corner, RTL (run 1)",
@@ -71,6 +72,9 @@ def main():
         found = values.get(name, [])
         by_corner, qualifiers = {}, set()
         for item in found:
+            if item["where"].startswith("the bounding box"):
+                by_corner.setdefault("drawn", []).append(float(item["value"]))
+                continue
             corner, _, rest = item["where"].replace(",", " ").partition(" ")
             by_corner.setdefault(corner, []).append(float(item["value"]))
             if rest.replace("sample", "").strip(" 0123456789"):
@@ -91,6 +95,8 @@ def main():
         numbers = [float(item["value"]) for item in found]
         if not numbers:
             status = "not measured"
+        elif "min" not in row and "max" not in row:
+            status = "reported"
         elif all(row.get("min", -float("inf")) <= v <= row.get("max", float("inf")) for v in numbers):
             status = "met"
         else:
