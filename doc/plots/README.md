@@ -1,7 +1,7 @@
 # Plots (generated)
 
 `dco_tuning.png` and `lock_transient.png` are generated files: `plots.py` drew
-them from the `spec` folder of the CI run of commit 611c12f (2026-12-21,
+them from the `spec` folder of the CI run of commit 82b4ed2 (2026-12-21,
 `.ci/run` on a clean clone, `signoff run signoff/troughtrack.toml`, verdict
 SIGNOFF OPEN). Do not edit them. After a new `make test`, redraw them with
 `make plots LABEL="CI run of commit ..., date"`.
