@@ -2,7 +2,7 @@
 # the first one builds the Python environment (build/venv) from requirements.txt.
 #   make                 the loop bench at tt (transistors + RTL), printing its figures
 #   make test            what CI runs: unit tests, the whole sign-off (RTL tests in it), the pending list
-#   make sim BENCH=dco_tune CORNER=tt    one bench at one corner
+#   make sim BENCH=blocks CORNER=tt      one bench at one corner
 #   make behav           the closed loop on behavioural blocks (fast regression)
 #   make rtl-test        the cocotb tests of the logic alone
 #   make unit-test       the tests of the model and of the benches' own measures

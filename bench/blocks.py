@@ -1,4 +1,5 @@
-"""blocks: the transistor blocks at one corner, the model's fit and its rows"""
+"""blocks: the transistor blocks at one corner, the DCO's rows, the model's fit and its rows"""
+import argparse
 import json
 import os
 import re
@@ -13,6 +14,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcoruns  # noqa: E402
+import dcosim  # noqa: E402
+import dcotune  # noqa: E402
 import edges  # noqa: E402
 import quadnoise  # noqa: E402
 import ringnoise  # noqa: E402
@@ -22,25 +25,22 @@ from dcoruns import Segment  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "blocks"
 
-# Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2
+# Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2.
+# The tuning sweeps run at T/50 of each sweep's fastest code (bands at T/30)
+# and the supply steps at T/50.
 STEP_SCALE = float(os.environ.get("BLOCKS_STEP_SCALE", "1"))
 STEPS_PER_CYCLE = 50 * STEP_SCALE
 # The carry term is a difference of two edge shifts of about 10 ps: at tt, band 17, it read
 # 0.081, 0.092 and 0.095 ps a ps at 50, 100 and 200 steps a cycle, so its run takes 100.
 CARRY_STEPS_PER_CYCLE = 100 * STEP_SCALE
 KICK_STEPS_PER_CYCLE = 200 * STEP_SCALE
-CAL_STEPS = 10
 RELTOL = 1e-4
-CAL_RELTOL = 3e-3
 TRTOL = 40              # the step stays at T/50: local-error control adds no steps at the edges
 RATIO = 1.3             # fastest over slowest code of one run
 
-BIT_BANDS = [0, 8, 15, 23, 31]
-COUNT_SMALL = 3         # cycles measured at the fine-0 reference and bits 0-4
-COUNT_LARGE = 2         # bits 5-9
+CARRY_CODES = [(1 << k) - 1 for k in range(2, 10)]   # 3 ... 511, each below its carry
 SUPPLY_DV = -0.09
 SUPPLY_TARGETS_HZ = [290e6, 465e6, 650e6]
-F_TOP = 640e6           # the code of the 640 MHz DCO (160 MHz out)
 SKEW = 100e-12          # fine bit 9 this late at the carry
 REF_HZ = 40e6
 # Two reference edges 8 ns apart, not 25 ns, to shorten the run: a sampler's
@@ -65,31 +65,6 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def calibrate(corner):
-    """Period at fine 0 and 1023 of the bit bands, T/10, sizing the later runs only.
-
-    Two runs, the upper and the lower bit bands, each at the step of its own
-    fastest code, since the range spans 5:1.
-    """
-    name = corner["name"]
-    table, seconds = {}, 0.0
-    for j, group in enumerate((BIT_BANDS[:1:-1], BIT_BANDS[1::-1])):
-        codes = [(b, f) for b in group for f in (1023, 0)]
-        slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
-        segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
-        # drop the cycles a step needs to settle
-        for previous, segment in zip(segments[:-1], segments[1:]):
-            segment.settle = dcoruns.settle_after(previous, segment)
-        fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
-        seconds += dcoruns.run(f"calibrate{j}", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
-        for s in segments:
-            if 1 / s.period > fastest:
-                sr.fail(f"the DCO runs above {fastest / 1e6:.0f} MHz at band {s.band}, "
-                        "faster than the start-up prior allows")
-            table[(s.band, s.fine)] = s.period
-    return table, seconds
-
-
 def nearest_code(f0, f1, f_target):
     """(band, fine) nearest F_TARGET whose fine value lies nearest mid-range, by linear fine."""
     best = None
@@ -104,51 +79,43 @@ def nearest_code(f0, f1, f_target):
 
 
 def measure_dco(corner):
-    """The DCO's fit: band table, bit worths, supply sensitivity, the carry term."""
-    vdd = corner["vdd"]
-    table, seconds = calibrate(corner)
-    est = lambda b, f: dcoruns.interp_period(table, b, f)  # noqa: E731
-    f0_est = [1 / est(b, 0) for b in range(32)]
-    f1_est = [1 / est(b, 1023) for b in range(32)]
+    """The DCO at this corner: start cases, tuning sweeps, supply sensitivity, the carry term.
 
-    # take fine 0 of the bit bands from their own blocks
-    bands = [[Segment(b, f, vdd, 0, 1, est(b, f), "band")]
-             for b in range(32) for f in (0, 1023) if not (f == 0 and b in BIT_BANDS)]
-    # a bit alone may be worth nothing, or less than nothing, on a faulty fine bank: its window
-    # holds enough cycles at fine 0's period, and a tenth more
-    bits = []
-    for b in BIT_BANDS:
-        block = [Segment(b, 0, vdd, 0, COUNT_SMALL, est(b, 0), "bit")]
-        for k in range(10):
-            count = COUNT_SMALL if k < 5 else COUNT_LARGE
-            block.append(Segment(b, 1 << k, vdd, 0, count, est(b, 1 << k), "bit", period_max=1.1 * est(b, 0)))
-        bits.append(block)
-    top = nearest_code(f0_est, f1_est, F_TOP)
-    again = min(BIT_BANDS, key=lambda b: abs(b - top[0]))
-    bits[BIT_BANDS.index(again)].append(Segment(again, 0, vdd, 0, COUNT_SMALL, est(again, 0), "repeat"))
+    Returns (tune, fit, review): the sweeps' results for the DCO's own rows, the
+    model's fit of the DCO, and figures for review.
+    """
+    vdd = corner["vdd"]
+    failures, f_at = dcotune.starts(vdd)
+    sr.figure("start_failures", failures, "{:.0f}")
+    if failures:
+        sr.fail("the ring did not start at every start code; no sweep can be sized")
+    tune = dcotune.sweeps(vdd, f_at, round(dcosim.STEPS_PER_CYCLE * STEP_SCALE))
+    f0, f1 = tune["bands"]
+    table = {}
+    for b in range(32):
+        table[(b, 0)], table[(b, 1023)] = 1 / f0[b], 1 / f1[b]
+    est = lambda b, f: dcoruns.interp_period(table, b, f)  # noqa: E731
+
+    # supply steps at three codes, and the major carry at the 640 MHz code's band,
+    # without and with fine bit 9 late
     supply = []
     for f_target in SUPPLY_TARGETS_HZ:
-        b, f = nearest_code(f0_est, f1_est, f_target)
+        b, f = nearest_code(f0, f1, f_target)
         supply.append([Segment(b, f, vdd, 0, 2, est(b, f), "supply"),
                        Segment(b, f, vdd + SUPPLY_DV, 0, 2, est(b, f) * 1.15, "supply")])
-    # step the major carry at the top code's band, without and with fine bit 9 late
+    top = tune["codes640"][0]
     b = top[0]
     carry = [Segment(b, 511, vdd, 2, 3, est(b, 511), "carry"),
              Segment(b, 512, vdd, 2, 3, est(b, 512), "carry"),
              Segment(b, 511, vdd, 2, 3, est(b, 511), "carry"),
              Segment(b, 512, vdd, 2, 3, est(b, 512), "carry", late9=SKEW),
              Segment(b, 511, vdd, 2, 3, est(b, 511), "carry", late9=SKEW)]
-
-    # measure the top code itself, so the kicks can be timed to its own period
-    top_segment = Segment(top[0], top[1], vdd, 0, COUNT_SMALL, est(*top), "top")
-
-    review = {}
-    runs = dcoruns.pack(bands + bits + supply + [[top_segment]], RATIO)
-    progress(f"blocks: {len(runs)} DCO runs at {STEPS_PER_CYCLE:g} steps a cycle, the carry at "
+    runs = dcoruns.pack(supply, RATIO)
+    progress(f"blocks: {len(runs)} supply runs at {STEPS_PER_CYCLE:g} steps a cycle, the carry at "
              f"{CARRY_STEPS_PER_CYCLE:g}")
     for j, segments in enumerate(runs):
-        seconds += dcoruns.run(f"dco{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
-    seconds += dcoruns.run("carry", carry, CARRY_STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
+        dcoruns.run(f"supply{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
+    dcoruns.run("carry", carry, CARRY_STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
     runs.append(carry)
     with open(Path(sr.env("DIR")) / "dco_segments.txt", "w") as out:
         out.write("run band fine vdd settle count tag f_hz scatter_ps last_dropped_pct\n")
@@ -156,22 +123,22 @@ def measure_dco(corner):
             for s in segments:
                 out.write(f"{j} {s.band} {s.fine} {s.vdd:g} {s.settle} {s.count} {s.tag} "
                           f"{1 / s.period:.6e} {s.scatter * 1e12:.4f} {s.last_dropped * 100:.4f}\n")
+    review = {}
     # the last cycle dropped after the large steps shows that they had settled
     dropped = [abs(s.last_dropped) for segments in runs for s in segments if s.settle >= 2]
     review["settle_last_dropped_pct"] = 100 * max(dropped)
 
-    f_of = {(s.band, s.fine): 1 / s.period for blk in bands for s in blk}
-    for blk in bits:
-        f_of[(blk[0].band, 0)] = 1 / blk[0].period
-    fit = {"f_fine0_hz": [f_of[(b, 0)] for b in range(32)],
-           "f_fine1023_hz": [f_of[(b, 1023)] for b in range(32)],
-           "bit_bands": BIT_BANDS, "bit_hz": []}
-    for b, block in zip(BIT_BANDS, bits):
-        f0 = 1 / block[0].period
-        fit["bit_hz"].append([1 / s.period - f0 for s in block[1:11]])
-        if len(block) > 11:
-            lsb = (f_of[(b, 1023)] - f_of[(b, 0)]) / 1023
-            review["repeat_lsb"] = abs(1 / block[11].period - f0) / lsb
+    # Each bit's and carry's worth is the fine sweep's share of its own span times
+    # the band sweep's span, since the band sweeps run at a coarser step and their
+    # frequencies lie up to 0.6 % lower.
+    fit = {"f_fine0_hz": [float(f) for f in f0], "f_fine1023_hz": [float(f) for f in f1],
+           "bit_bands": list(dcotune.FINE_BANDS), "bit_hz": [],
+           "carry_codes": CARRY_CODES, "carry_hz": []}
+    for band in dcotune.FINE_BANDS:
+        fr, _ = tune["fine"][band]
+        scale = (f1[band] - f0[band]) / (fr[1023] - fr[0])
+        fit["bit_hz"].append([float((fr[1 << k] - fr[0]) * scale) for k in range(10)])
+        fit["carry_hz"].append([float((fr[c] - fr[0]) * scale) for c in CARRY_CODES])
     fit["supply_dv"] = SUPPLY_DV
     fit["supply_codes"] = [[p[0].band, p[0].fine] for p in supply]
     fit["supply_dt_frac"] = [p[1].period / p[0].period - 1 for p in supply]
@@ -186,8 +153,51 @@ def measure_dco(corner):
     review["carry_band"] = b
     fit["carry_ps_per_ps"] = max(abs(review["carry_up_ps_per_ps"]), abs(review["carry_down_ps_per_ps"]))
     review["top_code"] = top
-    review["top_period"] = top_segment.period
-    return fit, review, seconds
+    review["top_period"] = 1 / tune["c640"][0]["f"]
+    return tune, fit, review
+
+
+def print_tuning(tune, vdd):
+    """The DCO's own rows, and its tuning figures for review."""
+    f0, f1 = tune["bands"]
+    fine = tune["fine"]
+    steps = np.diff(f0)
+    overlap = (f1[:-1] - f0[1:]) / f0[1:] * 100
+    worst_dnl, negative, largest_pct, step_lsb, bit_lsb = dcotune.fine_steps(fine)
+    sr.figure("fmin_mhz", f0[0] / 1e6)
+    sr.figure("fmax_mhz", f1[-1] / 1e6)
+    sr.figure("overlap_pct", overlap.min())
+    sr.figure("fine_step_pct", largest_pct)
+    sr.figure("fine_negative_steps", negative, "{:.0f}")
+    sr.figure("fine_dnl_lsb", worst_dnl)
+    sr.figure("floor_codes_below", dcotune.floor_codes(fine), "{:.0f}")
+    sr.figure("band_step_mhz_min", steps.min() / 1e6)
+    sr.figure("band_step_mhz_max", steps.max() / 1e6)
+    sr.figure("band_step_pct_min", (steps / f0[:-1]).min() * 100)
+    sr.figure("overlap_band_least", float(np.argmin(overlap)), "{:.0f}")
+    sr.figure("resolution_lsb", tune["resolution"])
+    for band, (fr, lsb) in fine.items():
+        sr.figure(f"fine_lsb_mhz_b{band}", lsb / 1e6)
+        for k in range(10):
+            sr.figure(f"fine_bit_lsb_b{band}_{k}", bit_lsb[(band, k)], "{:.3f}")
+            sr.figure(f"fine_step_lsb_b{band}_{1 << k}", step_lsb[(band, 1 << k)], "{:.3f}")
+        sr.figure(f"fine_step_lsb_b{band}_3", step_lsb[(band, 3)], "{:.3f}")
+
+    # the code nearest 640 MHz: supply current, node capacitance, fine LSB there
+    segs = tune["c640"]
+    (b640, fi640), (_, lo_c), (_, hi_c) = tune["codes640"]
+    f640, i640 = segs[0]["f"], segs[0]["idd"]
+    sr.figure("band_640", b640, "{:.0f}")
+    sr.figure("fine_640", fi640, "{:.0f}")
+    sr.figure("f_640_mhz", f640 / 1e6)
+    sr.figure("fine_lsb_mhz_640", (segs[2]["f"] - segs[1]["f"]) / (hi_c - lo_c) / 1e6)
+    sr.figure("idd_ma_640", i640 * 1e3)
+    sr.figure("power_mw_640", i640 * vdd * 1e3)
+    sr.figure("node_cap_ff", i640 / f640 / vdd / 8 * 1e15)
+    sr.figure("tap_spacing_error_pct", segs[0]["tap_error"] * 100)
+    for band in range(32):
+        sr.figure(f"fmhz_b{band}_f0", f0[band] / 1e6, "{:.2f}")
+        sr.figure(f"fmhz_b{band}_f1023", f1[band] / 1e6, "{:.2f}")
 
 
 def tdc_settle(corner, band, fine, period):
@@ -313,10 +323,20 @@ def run_model(fit_path):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--starts-only", action="store_true",
+                        help="run the DCO's start cases alone (crossing corners)")
+    args = parser.parse_args()
     began = time.time()
     corner = sr.corner()
     progress(f"blocks at {corner['name']}: {corner['vdd']} V, {corner['temp']} C")
-    fit, review, _ = measure_dco(corner)
+    if args.starts_only:
+        failures, _ = dcotune.starts(corner["vdd"])
+        sr.figure("start_failures", failures, "{:.0f}")
+        sr.figure("run_time_s", time.time() - began, "{:.0f}")
+        return
+    tune, fit, review = measure_dco(corner)
+    print_tuning(tune, corner["vdd"])
     band, fine = review["top_code"]
     f_top = 1 / review["top_period"]
 
@@ -347,8 +367,6 @@ def main():
     progress(f"  fit written to {fit_path}")
 
     # print the fit before the model runs, so that a failed case still leaves it for review
-    sr.figure("fmin_mhz", fit["f_fine0_hz"][0] / 1e6)
-    sr.figure("fmax_mhz", fit["f_fine1023_hz"][-1] / 1e6)
     sr.figure("f_b31_f0_mhz", fit["f_fine0_hz"][31] / 1e6)
     sr.figure("f_b0_f1023_mhz", fit["f_fine1023_hz"][0] / 1e6)
     lsb = [(h1 - h0) / 1023 for h0, h1 in zip(fit["f_fine0_hz"], fit["f_fine1023_hz"])]
@@ -356,9 +374,6 @@ def main():
     sr.figure("top_fine", fine, "{:.0f}")
     sr.figure("f_top_mhz", f_top / 1e6)
     sr.figure("lsb_khz_top", lsb[band] / 1e3)
-    for b, worths in zip(fit["bit_bands"], fit["bit_hz"]):
-        for k, w in enumerate(worths):
-            sr.figure(f"bit_b{b}_{k}_lsb", w / lsb[b])
     for (b, f), d in zip(fit["supply_codes"], fit["supply_dt_frac"]):
         sr.figure(f"supply_b{b}_f{f}_pct", d * 100)
     sr.figure("tdc_settle_ps", record["tdc_settle_ps"])
@@ -368,7 +383,7 @@ def main():
         sr.figure("codereg_delay_ps", record["codereg_delay_ps"])
     sr.figure("carry_ps_per_ps", fit["carry_ps_per_ps"], "{:.4f}")
     for k in ("carry_up_ps_per_ps", "carry_down_ps_per_ps", "carry_glitch_up_ps", "carry_glitch_down_ps",
-              "repeat_lsb", "settle_last_dropped_pct"):
+              "settle_last_dropped_pct"):
         sr.figure(k, review[k], "{:.4f}")
     if ring is not None:
         sr.figure("jitter_dco_period_rms_ps", ring["white_rms_s"] * 1e12, "{:.4f}")

@@ -1,4 +1,4 @@
-"""DCO deck parts shared by dco_tune and supply_track."""
+"""DCO deck parts shared by the blocks and supply_track benches."""
 import sys
 from pathlib import Path
 
@@ -23,7 +23,7 @@ CODE_RSRC = "4k"
 # Maximum time step T/50 of the fastest code in a run. Against T/100 it moves
 # the fine steps by up to 0.23 LSB (0.03 LSB on average) and the frequencies by
 # 0.2 to 0.6 %, both downwards, at tt; T/35 put 0.9 LSB between two
-# measurements of one code. T/100 takes dco_tune past 30 minutes of one thread,
+# measurements of one code. T/100 takes the DCO sweeps past 30 minutes of one thread,
 # so CI runs T/50 (--steps 100 runs the finer step).
 STEPS_PER_CYCLE = 50
 RELTOL = 1e-4

@@ -9,7 +9,7 @@ LABEL names that run on every plot (for example "CI run, commit abc1234,
 benches wrote.
 
   dco_tuning.png      every band's frequency at fine 0 and fine 1023
-                      (dco_tune's fmhz_b<band>_f0/f1023 figures), three corners
+                      (the blocks bench's fmhz_b<band>_f0/f1023 figures), three corners
   lock_transient.png  the loop bench's settling run (run 1: RTL and behavioural
                       blocks fitted at the corner): the DCO's frequency error in
                       each reference cycle from the switch to the 1 MHz gear, and
@@ -46,20 +46,20 @@ def figures(path):
 def dco_tuning(spec, label, out):
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for corner in CORNERS:
-        f = figures(spec / "dco_tune" / corner / "command.log")
+        f = figures(spec / "blocks" / corner / "command.log")
         bands = np.arange(32)
         try:
             lo = np.array([f[f"fmhz_b{b}_f0"] for b in bands])
             hi = np.array([f[f"fmhz_b{b}_f1023"] for b in bands])
         except KeyError as missing:
-            sys.exit(f"plots: dco_tune at {corner} printed no {missing}")
+            sys.exit(f"plots: blocks at {corner} printed no {missing}")
         ax.fill_between(bands, lo, hi, color=COLOURS[corner], alpha=0.25, lw=0)
         ax.plot(bands, lo, color=COLOURS[corner], lw=1, label=f"{corner}: fine 0 and 1023")
         ax.plot(bands, hi, color=COLOURS[corner], lw=1)
     ax.axhspan(320, 640, color="0.85", zorder=0, label="specified range 320-640 MHz")
     ax.set_xlabel("band")
     ax.set_ylabel("DCO frequency, MHz")
-    ax.set_title("DCO tuning (dco_tune, schematic)", fontsize=10)
+    ax.set_title("DCO tuning (blocks, schematic)", fontsize=10)
     ax.text(0.01, 0.98, label, transform=ax.transAxes, va="top", fontsize=7)
     ax.legend(fontsize=7, loc="lower right")
     ax.grid(alpha=0.3)

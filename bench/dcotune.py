@@ -1,8 +1,5 @@
-"""dco_tune: tuning curves, fine steps, start-up and power of the ring DCO."""
-import argparse
-import resource
+"""Ring DCO start-up and tuning sweeps"""
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -69,7 +66,7 @@ def por_stage(vdd):
     Returns (c0, t_cross): the level c starts from, and when en then crosses VDD/2.
     """
     slope = vdd / (2 * POR_RC)
-    deck = sr.deck_head("dco_tune: por output stage")
+    deck = sr.deck_head("blocks: por output stage")
     deck += "\n".join([f"Vdd vdd 0 {vdd}", "Vc c 0 0"] + POR_STAGE + [
         ".control", "set num_threads=1", f"dc Vc 0 {vdd} 1m",
         f"meas dc csw find v(c) when v(en)={vdd / 2} rise=1", f"let c0 = csw - {POR_LEAD}",
@@ -105,7 +102,7 @@ def start_runs(tag, cases, state, vdd, por):
         lines += [f"alter vfine{k} dc={vdd * ((fine >> k) & 1):g}" for k in range(10)]
         lines += [f"tran {tmax:.4e} {t_end:.6e} 0 {tmax:.4e}", f"wrdata {tag}_{j}.dat {vectors}", "destroy all"]
     lines.append(".endc")
-    sr.run(tag, sr.deck_head(f"dco_tune start from {state}") + "\n".join(lines) + "\n", minutes=15)
+    sr.run(tag, sr.deck_head(f"blocks: DCO start from {state}") + "\n".join(lines) + "\n", minutes=15)
     out = []
     for j, (band, fine, window_ns) in enumerate(cases):
         t, vectors = sr.read_wrdata(Path(sr.env("DIR")) / f"{tag}_{j}.dat", 9)
@@ -169,27 +166,16 @@ def start_window(code, f_at):
     return min(START_WINDOW_NS, START_SHORT_PERIODS * period * 1e9)
 
 
-def cpu_seconds():
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
+def starts(vdd):
+    """Every start case from every start state; returns (failures, {code: f_Hz}).
 
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--steps", type=int, default=dcosim.STEPS_PER_CYCLE,
-                        help="time steps a cycle of the fastest code in each sweep (convergence checks)")
-    parser.add_argument("--starts-only", action="store_true",
-                        help="run the start cases alone (crossing corners)")
-    args = parser.parse_args()
-    started = time.time()
-    vdd = sr.corner()["vdd"]
-
-    # start cases, which also give this corner's frequency at their codes
+    The frequencies come from the passing cases and size the sweeps.
+    """
     por = por_stage(vdd)
     codes = [(b, fi) for b in START_BANDS for fi in START_FINES]
     failures, f_at = 0, {}
     for state in STATES:
-        print(f"dco_tune: starts from {state}", file=sys.stderr)
+        print(f"blocks: DCO starts from {state}", file=sys.stderr, flush=True)
 
         # windows of a few periods: of the guess at first, then of the first state's frequency
         short = [(b, fi, start_window((b, fi), f_at)) for b, fi in codes]
@@ -205,53 +191,58 @@ def main():
                 f_at.setdefault((band, fine), f)
             else:
                 failures += 1
-                print(f"dco_tune: no start at band {band} fine {fine} from {state}", file=sys.stderr)
-    if args.starts_only:
-        sr.figure("start_failures", failures, "{:.0f}")
-        sr.figure("run_time_s", time.time() - started, "{:.0f}")
-        return
-    if len(f_at) < len(codes):
-        sr.figure("start_failures", failures, "{:.0f}")
-        sr.fail("the ring did not start at every start code; no sweep can be sized")
+                print(f"blocks: no DCO start at band {band} fine {fine} from {state}", file=sys.stderr)
+    return failures, f_at
 
-    def estimate(code, v=None):
-        band, fine = code
-        lo = np.interp(band, START_BANDS, [f_at[(b, 0)] for b in START_BANDS])
-        hi = np.interp(band, START_BANDS, [f_at[(b, 1023)] for b in START_BANDS])
-        return lo + (hi - lo) * fine / 1023
 
-    # the code nearest 640 MHz, from the start cases' frequencies
+def code_640(f_at):
+    """(band, fine) nearest 640 MHz and nearest mid-range, from the start cases' frequencies."""
     f_lo = np.interp(range(32), START_BANDS, [f_at[(b, 0)] for b in START_BANDS])
     f_hi = np.interp(range(32), START_BANDS, [f_at[(b, 1023)] for b in START_BANDS])
     cands = [(abs(fi - 512), b, fi) for b in range(32) if f_lo[b] <= 640e6 <= f_hi[b]
              for fi in [int(round((640e6 - f_lo[b]) / (f_hi[b] - f_lo[b]) * 1023))]]
     if not cands:
         sr.fail("no band reaches 640 MHz at this corner")
-    _, b640, fi640 = min(cands)
-    lo_c, hi_c = max(0, fi640 - 128), min(1023, fi640 + 128)
+    _, band, fine = min(cands)
+    return band, fine
 
-    # bands (fine 0 and 1023 of each, in four transients) and fine codes of five
-    # bands (every bit alone, every carry 2^k - 1 -> 2^k, code 0 again), one run
-    sweeps = []
+
+def sweeps(vdd, f_at, steps):
+    """Bands, fine codes of five bands and the 640 MHz code, in one ngspice run.
+
+    Bands run at fine 0 and 1023 in four transients; each fine band runs every
+    bit alone, every carry 2^k - 1 -> 2^k and code 0 again. Returns
+    {"bands": (f0, f1), "fine": {band: ({code: f}, lsb)}, "c640": segments, "codes640": codes,
+    "resolution": LSB}.
+    """
+    def estimate(code, v=None):
+        band, fine = code
+        lo = np.interp(band, START_BANDS, [f_at[(b, 0)] for b in START_BANDS])
+        hi = np.interp(band, START_BANDS, [f_at[(b, 1023)] for b in START_BANDS])
+        return lo + (hi - lo) * fine / 1023
+
+    b640, fi640 = code_640(f_at)
+    lo_c, hi_c = max(0, fi640 - 128), min(1023, fi640 + 128)
+    runs = []
     for group in range(4):
         codes = [(b, fi) for b in range(8 * group, 8 * group + 8) for fi in (0, 1023)]
-        sweeps.append((f"bands{group}", plan(codes, estimate, BAND_SETTLE), BAND_CYCLES,
-                       round(args.steps * BAND_STEP_SHARE)))
+        runs.append((f"bands{group}", plan(codes, estimate, BAND_SETTLE), BAND_CYCLES,
+                     round(steps * BAND_STEP_SHARE)))
     for band in FINE_BANDS:
         codes = [(band, c) for c in FINE_CODES] + [(band, FINE_CODES[0])]
-        sweeps.append((f"fine_b{band}", plan(codes, estimate, FINE_SETTLE, FINE_CYCLES), FINE_CYCLES, args.steps))
-    codes = [(b640, fi640), (b640, lo_c), (b640, hi_c)]
-    sweeps.append(("c640", plan(codes, estimate, FINE_SETTLE, C640_CYCLES), C640_CYCLES, args.steps))
-    print(f"dco_tune: band, fine and 640 MHz sweeps, {sum(len(s[1]) for s in sweeps)} codes", file=sys.stderr)
-    dcosim.run_sweeps("sweeps", sweeps, vdd, minutes=40)
+        runs.append((f"fine_b{band}", plan(codes, estimate, FINE_SETTLE, FINE_CYCLES), FINE_CYCLES, steps))
+    codes640 = [(b640, fi640), (b640, lo_c), (b640, hi_c)]
+    runs.append(("c640", plan(codes640, estimate, FINE_SETTLE, C640_CYCLES), C640_CYCLES, steps))
+    print(f"blocks: DCO band, fine and 640 MHz sweeps, {sum(len(r[1]) for r in runs)} codes",
+          file=sys.stderr, flush=True)
+    dcosim.run_sweeps("sweeps", runs, vdd, minutes=40)
+
     f0, f1 = np.zeros(32), np.zeros(32)
-    for _, segs, *_ in sweeps[:4]:
+    for _, segs, *_ in runs[:4]:
         for seg in segs:
             (f0 if seg["code"][1] == 0 else f1)[seg["code"][0]] = seg["f"]
-    steps = np.diff(f0)
-    overlap = (f1[:-1] - f0[1:]) / f0[1:] * 100
     fine, resolution = {}, 0.0
-    for band, (_, segs, *_) in zip(FINE_BANDS, sweeps[4:9]):
+    for band, (_, segs, *_) in zip(FINE_BANDS, runs[4:9]):
         fr = {seg["code"][1]: seg["f"] for seg in segs[:-1]}
         lsb = (fr[1023] - fr[0]) / 1023
         resolution = max(resolution, abs(segs[-1]["f"] - segs[0]["f"]) / lsb)
@@ -259,8 +250,16 @@ def main():
     if resolution > RESOLUTION_LSB:
         sr.fail(f"one code measured twice differs by {resolution:.3f} LSB (> {RESOLUTION_LSB}): "
                 "the fine steps cannot be resolved")
+    return {"bands": (f0, f1), "fine": fine, "c640": runs[9][1], "codes640": codes640,
+            "resolution": resolution}
 
-    # steps and bit worths in LSB of their band
+
+def fine_steps(fine):
+    """Steps at every bit alone and every carry of the fine bands, in LSB of their band.
+
+    Returns (worst DNL, wrong-sign steps, largest step in % of the frequency,
+    {(band, code): step}, {(band, bit): worth}).
+    """
     worst_dnl, negative, largest_pct, step_lsb, bit_lsb = 0.0, 0, 0.0, {}, {}
     for band, (fr, lsb) in fine.items():
         for lo, hi in zip(FINE_CODES[:-1], FINE_CODES[1:]):
@@ -273,51 +272,11 @@ def main():
             largest_pct = max(largest_pct, abs(step) / fr[lo] * 100)
         for k in range(10):
             bit_lsb[(band, k)] = (fr[1 << k] - fr[0]) / lsb
+    return worst_dnl, negative, largest_pct, step_lsb, bit_lsb
 
-    # the code nearest 640 MHz: supply current, node capacitance, fine LSB there
-    segs = sweeps[9][1]
-    f640, i640 = segs[0]["f"], segs[0]["idd"]
-    lsb640 = (segs[2]["f"] - segs[1]["f"]) / (hi_c - lo_c)
 
-    # fine codes of band 0 below 282.5 MHz, from its measured fine curve
+def floor_codes(fine):
+    """Fine codes of band 0 below F_FALLBACK_LOW, on its measured fine curve."""
     fr0, _ = fine[0]
-    codes = np.arange(1024)
-    curve = np.interp(codes, FINE_CODES, [fr0[c] for c in FINE_CODES])
-    floor_codes = int(np.count_nonzero(curve < F_FALLBACK_LOW))
-
-    sr.figure("fmin_mhz", f0[0] / 1e6)
-    sr.figure("fmax_mhz", f1[-1] / 1e6)
-    sr.figure("overlap_pct", overlap.min())
-    sr.figure("fine_step_pct", largest_pct)
-    sr.figure("start_failures", failures, "{:.0f}")
-    sr.figure("fine_negative_steps", negative, "{:.0f}")
-    sr.figure("fine_dnl_lsb", worst_dnl)
-    sr.figure("floor_codes_below", floor_codes, "{:.0f}")
-    sr.figure("band_step_mhz_min", steps.min() / 1e6)
-    sr.figure("band_step_mhz_max", steps.max() / 1e6)
-    sr.figure("band_step_pct_min", (steps / f0[:-1]).min() * 100)
-    sr.figure("overlap_band_least", float(np.argmin(overlap)), "{:.0f}")
-    sr.figure("resolution_lsb", resolution)
-    for band, (fr, lsb) in fine.items():
-        sr.figure(f"fine_lsb_mhz_b{band}", lsb / 1e6)
-        for k in range(10):
-            sr.figure(f"fine_bit_lsb_b{band}_{k}", bit_lsb[(band, k)], "{:.3f}")
-            sr.figure(f"fine_step_lsb_b{band}_{1 << k}", step_lsb[(band, 1 << k)], "{:.3f}")
-        sr.figure(f"fine_step_lsb_b{band}_3", step_lsb[(band, 3)], "{:.3f}")
-    sr.figure("band_640", b640, "{:.0f}")
-    sr.figure("fine_640", fi640, "{:.0f}")
-    sr.figure("f_640_mhz", f640 / 1e6)
-    sr.figure("fine_lsb_mhz_640", lsb640 / 1e6)
-    sr.figure("idd_ma_640", i640 * 1e3)
-    sr.figure("power_mw_640", i640 * vdd * 1e3)
-    sr.figure("node_cap_ff", i640 / f640 / vdd / 8 * 1e15)
-    sr.figure("tap_spacing_error_pct", segs[0]["tap_error"] * 100)
-    for band in range(32):
-        sr.figure(f"fmhz_b{band}_f0", f0[band] / 1e6, "{:.2f}")
-        sr.figure(f"fmhz_b{band}_f1023", f1[band] / 1e6, "{:.2f}")
-    sr.figure("run_time_s", time.time() - started, "{:.0f}")
-    sr.figure("cpu_time_s", cpu_seconds(), "{:.0f}")
-
-
-if __name__ == "__main__":
-    main()
+    curve = np.interp(np.arange(1024), FINE_CODES, [fr0[c] for c in FINE_CODES])
+    return int(np.count_nonzero(curve < F_FALLBACK_LOW))
