@@ -51,6 +51,7 @@ unit-test: venv
 	python3 -m unittest discover -s tests/model -v
 	python3 -m unittest discover -s tests/bench -v
 	python3 -m unittest discover -s tests/layout -v
+	python3 -m unittest discover -s tests/doc -v
 	cd bench/tdc && python3 -m unittest -v test_sweep
 	python3 tests/decks/test_measures.py
 

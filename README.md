@@ -145,18 +145,6 @@ which holds no divider, ran 37 % longer) and with `quad_mc` at a 5 ps step,
 gave the same verdicts in 3352 s.
 <!-- end of results -->
 
-Random jitter is an estimate: ngspice has no periodic noise analysis and its
-devices are silent in transient, so the blocks bench takes the ring's and the
-divider's noise from `.noise` at their bias points and an impulse-sensitivity
-transient, and adds dither, TDC quantisation through Kp and the carry term of
-the code register's skew. The jitter of a noiseless run is never given as
-random jitter. In the CI run above, the 0.511 ps at tt is made of the model's
-edges with dither and TDC quantisation (0.466 ps: dither 0.391, TDC through Kp
-0.023, carry 0 with the lock code off the 511/512 carry), the ring's random
-part over four DCO cycles (0.249 ps estimated, flicker bounded at 0.123 ps) and
-the divider and buffers (0.210 ps). With the lock code placed on the carry the
-total is 0.588 ps, of which the carry term is 0.169 ps.
-
 ## Layout
 
 The quadrature divider with its output buffers is the drawn block
@@ -221,7 +209,7 @@ and, while designing:
 make sim BENCH=dco_tune CORNER=tt     # one bench at one corner (signoff sim)
 make behav                            # the closed loop on behavioural blocks (under a minute)
 make rtl-test                         # the logic's cocotb tests, reset test, model cases and timing (about 3 min)
-make unit-test                        # tests of the model and of the benches' measures (about 3 min)
+make unit-test                        # tests of the model, the benches' measures and the results generator (about 3 min)
 make fits                             # the model's fits from the blocks bench, three corners
 make loop-all                         # the whole transistor closed loop at three corners (about an hour on 3 cores)
 make crossing-blocks                  # the small blocks at the crossing corners
