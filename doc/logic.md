@@ -15,14 +15,14 @@ them on `reg_rdata`.
 
 | addr | name | fields | reset |
 |---|---|---|---|
-| 0 | CTRL | [1:0] mode (0 adaptive, 1 fallback, 2 manual); [7:2] lock threshold trim, signed, added to 41/16384 of 128·N_eff; [13:8] loss-of-lock trim, signed, added to 41/4096 of 128·N_eff | 0x0001 |
+| 0 | CTRL | [1:0] mode (0 manual, 1 adaptive, 2 fallback, 3 manual as 0); [7:2] lock threshold trim t, signed: the threshold is (41 + t)/16384 of 128·N_eff; [13:8] loss-of-lock trim t, signed: (41 + t)/4096 of 128·N_eff | 0x0001 (adaptive) |
 | 1 | TARGET | [10:0] N in 5.6 format; the whole word is clamped to 8.0–16.0 | 0x0400 (16.0) |
 | 2 | GUARD | [3:0] guardband gb in 1/128 of N, used in fallback | 0 |
 | 3 | MANUAL | [14:10] band, [9:0] fine code in manual mode | 0x4200 |
-| 4 | GAIN_FAST | 1 MHz gear: [3:0] Ki mantissa m, [6:4] Ki shift s, Ki = m·2^s/32 LSB an eighth; [11:8], [14:12] Kp the same way, whole LSB up to 7; a write sets `gain_valid` | 0x004B |
+| 4 | GAIN_FAST | 1 MHz gear: [3:0] Ki mantissa m, [6:4] Ki shift s, Ki = m·2^s/32 LSB an eighth; [11:8], [14:12] Kp the same way, taken in whole LSB up to 7. Reads back the Ki in use. A write sets `gain_valid`, and every calibration replaces Ki with the reset value scaled by the measured span | 0x004B |
 | 5 | GAIN_SLOW | 100 kHz gear, same fields | 0x001C |
 | 6 | STATUS | read only: [0] lock, [1] loss of lock, [2] saturation, [3] clamp (I_ref frozen), [4] `cal_fail`, [5] `gain_valid`, [6] TARGET clamped, [7] `quad_en`, [11:8] retries, [15:12] sequencer state (0 settle, 1 hold, 2 search, 3 and 4 calibration, 5 acquire, 6 locked, 7 manual) | |
-| 7 | CODE | read only: band and fine code in use | |
+| 7 | CODE | read only: [14:10] band, [9:0] fine code, as the code register holds them | |
 
 ## Loop
 
@@ -41,28 +41,44 @@ limited to −8 to +7 eighths a cycle.
 After reset the sequencer passes through these states:
 
 1. Settle: two 16-cycle counts taken 8 cycles apart must agree within
-   0.244 %. The sequencer gives up waiting after 31 half windows.
+   0.244 %, and N_eff must have been computed from the registers. Counts are
+   compared from the third half window on, and after 32 half windows
+   (256 cycles) the sequencer goes on without agreement.
 2. Band search: a binary search over the 32 bands at N_eff, with the fine code
    at half range (4 + 4×3 cycles).
 3. Gain calibration: the fine code is set 128 codes below and above mid range
-   for 8 cycles each. The span must lie within half to twice its nominal 41;
-   otherwise the calibration is tried once more and then `cal_fail` is set
-   and the nominal Ki is kept.
+   for 11 cycles each, and the phase of the last 8 is summed. The span must
+   lie within half to twice its nominal 41 eighths (20 to 82). Otherwise the
+   calibration is tried once more, and then `cal_fail` is set and the reset
+   Ki values are used.
 4. Acquire in the 1 MHz gear.
-5. Lock after 2 consecutive 16-cycle windows within the lock threshold
-   (max(2 eighths, about 0.25 %)); loss of lock after 8 windows in a row
-   outside about 1 %.
+5. Lock after 2 consecutive good 16-cycle windows. A window is good when its
+   phase lies within the lock threshold less one eighth, or within 2 eighths
+   where that is larger, because a window's sum can read one eighth off.
+   Loss of lock comes after 8 windows in a row outside the loss threshold.
 6. A bumpless shift to the gear of the selected mode, the integrator kept.
 
-`quad_en` is low before every search and calibration and rises only at
-lock, so the fabric never sees a probe frequency. A watchdog re-runs search
-and calibration when the fine code stays within 1/16 of either end of its
-range for 16 cycles, or when no lock comes within 128 cycles of acquisition.
-The end zone is not counted while the upward clamp holds I_ref frozen: a code
-pinned at the top then is a supply droop, and a search in it would fit the
-band to the low supply. A lasting drop is searched once the freeze ends.
-Up to 15 retries are counted in STATUS. Leaving manual mode calibrates around
-the manual code first, with the outputs held, unless `gain_valid` is set.
+`quad_en` is low from reset and before every search and calibration, and
+rises at lock, so the fabric never sees a probe frequency. In manual mode the
+outputs run at once at the MANUAL code. A write to CTRL, TARGET or GUARD that
+leaves N_eff in its step of 0.5 or moves it into a neighbouring step (every
+move under 0.5, and some under 1.0) is slewed in the 1 MHz gear with the
+outputs running. A larger move holds the outputs and runs the search and
+calibration again.
+
+A watchdog re-runs search and calibration when the fine code stays within
+1/16 of either end of its range for 16 cycles, or when no lock comes within
+128 cycles of acquisition. The end zone is not counted while the upward clamp
+holds I_ref frozen: a code pinned at the top then is a supply droop, and a
+search in it would fit the band to the low supply. A lasting drop is searched
+once the freeze ends. STATUS counts the retries, and after the 15th the
+watchdog no longer acts until the next reset.
+
+Leaving manual mode keeps the manual band and calibrates around the manual
+fine code with the outputs held. A manual fine code within 128 codes of
+either end cannot be calibrated around, so `cal_fail` is set at once and the
+reset Ki values are used. If `gain_valid` is set, the loop instead acquires
+from the manual code at once with the outputs running.
 
 ## Upward clamp
 
