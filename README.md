@@ -24,15 +24,16 @@ predivider the same work, section 4.1.
 ## Block diagram
 
 ```
-REF_IN ─► refbuf ─► ref_clk ──────────────┬────────────────► logic (40 MHz, rtl/)
-                     │                    │                    │ next band, fine code, quad_en
-                     └─► codereg (15 flops beside the DCO) ◄───┘
-                              │ band[4:0] fine[9:0]
-        ┌──────────── dco (4 pseudo-differential stages) ◄┘
-        │  ph[7:0] ─────────────────► tdc: 20 TSPC samplers ─► tdc_q[19:0] ─► logic (falling edge)
-        │  ph0, ph4 ─► prediv ÷64 (A on ph0, B = A retimed on ph4) ─┘
+REF_IN ─► refbuf ─► ref_clk ─┬───────────────────────────────────► logic (40 MHz, rtl/)
+                             │                                       │ band_d[4:0] fine_d[9:0]
+                             └─► codereg (15 flops beside the DCO) ◄─┘
+                                                           │ band[4:0] fine[9:0]
+        ┌──────────── dco (4 pseudo-differential stages) ◄─┘
+        │  ph[7:0] ─────► tdc: 20 TSPC samplers on ref_clk ─► tdc_q[19:0] ─► logic (falling edge)
+        │  ph0, ph4 ─► prediv ÷64 (A on ph0, B = A retimed on ph4) ─► a[5:0], b[5:0] to tdc
         │  ph0 ─► quad: Johnson ÷4 + output buffers ─► CLK_I, CLK_Q (0.5 pF each)
-por ─► por_n ─► logic reset, dco en, prediv and quad clear
+        │          ▲ en: quad_en from the logic
+por ─► por_n ─► dco en, prediv and quad clear, the logic's rst_n
 every block on VDD (the fabric's supply) and VSS
 ```
 
