@@ -4,6 +4,14 @@ Every frequency figure comes from a transient whose time step is shown by a
 convergence pair: the same run at the bench's step and at half of it, at tt.
 A figure holds where the pair moves it by less than its resolution.
 
+Each figure below names the run that made it, by commit and bench or
+command. Where the history names no run, the figure is marked unlabelled,
+with the commit before which it was made. The divider has been drawn, and its
+extraction simulated in every bench that holds it, since commit d5ade65. Of
+the commits named here only d5ade65, 26b404c and 82b4ed2 are that recent, so
+every `loop`, `tdc_sweep` and `blocks` figure below was simulated on the
+divider's schematic.
+
 ## Loop bench
 
 The simulated frequency of the ring falls as the transient's time step grows,
@@ -23,8 +31,9 @@ simulated edges that the loop locks.
 Each closed-loop run prints its start error from its own edges
 (`settle_start_error_pct`, `pair_start_error_pct`), so you can see where the
 coarser loop step has placed the start. On transistors the loop step slows
-the ring by about 0.25 % against the DCO measurement (tt, DCO of commit
-98dc908: the ten-cycle run aimed at -0.5 % starts at -0.76 %).
+the ring by about 0.25 % against the DCO measurement. The loop bench's
+ten-cycle run at tt on the DCO of commit 98dc908, aimed at -0.5 %, started at
+-0.76 % (unlabelled in the history, from before commit 5f7baab).
 
 Note that the noiseless transistor loop still scatters the DCO period inside
 reference cycles of constant code, from the alignment of the time steps to
@@ -53,16 +62,22 @@ which still covers the ph0 edges that the last cycle needs.
 | register loaded at the first edge (commit 611c12f, tt) | 10.6 ns | 60.6 ns | 310.6 ns | 324.3 ns | 10580 |
 | register preset (tt) | 22.6 ns | 47.6 ns | 297.6 ns | 301.2 ns | 9822 |
 
+The preset run's figures (the por's release times above and the table's
+second row) are unlabelled in the history, from before commit f32daaf.
+
 The preset start moves the reference's phase against the ring, so the TDC's
 rounding puts some of the ten corrections one cycle earlier or later. The
 power of the ten cycles scatters with that phase. With the reference 1 ns
 later the ten-cycle run gave 5.1436 mW against 5.1350 mW at tt and 5.7112 mW
 against 5.7172 mW at ff_cold, and its start error moved by under 0.05 LSB.
+These runs are unlabelled in the history, from before commit bf292ba. The CI
+run of 82b4ed2, on the drawn divider, gives 5.383 mW at tt.
 
 `tap_loads` runs at a 5 ps step. Its pair at 10 ps against 5 ps (tt, 8 ns)
 moved the tap loads by 0.03 to 0.06 fF, more than the 0.01 fF to which they
 are written into the DCO decks, so the 5 ps step stays. At 20 ps they moved by
-up to 0.08 fF.
+up to 0.08 fF. These runs are unlabelled in the history, from before commit
+cbb2f29.
 
 ### Pairs of the loop bench
 
@@ -74,12 +89,12 @@ one fine LSB.
 |---|---|---|---|---|---|
 | current DCO (commit d750700) | tt, band 17, fine 323 | 6.25 ps | 629.084 MHz | | `TROUGHTRACK_LOOP=convergence`, commit 04b34ce, 260 s |
 | | | 3.125 ps | 629.134 MHz | +0.008 %, 0.49 LSB (LSB 103.3 kHz) | |
-| earlier DCO (before its tristate units) | tt, band 15, fine 400 | 50 ps | 627.760 MHz | | hand deck, DCO alone, 80 ns |
+| earlier DCO (before its tristate units) | tt, band 15, fine 400 | 50 ps | 627.760 MHz | | hand deck, DCO alone, 80 ns, unlabelled, before commit 5f7baab |
 | | | 25 ps | 632.074 MHz | | |
 | | | 12.5 ps | 633.117 MHz | | |
 | | | 6.25 ps | 633.379 MHz | | |
 | | | 3.125 ps | 633.442 MHz | +0.010 %, 0.35 LSB | |
-| earlier DCO | tt, band 14, fine 520 | 6.25 ps | 628.57 MHz | | `TROUGHTRACK_LOOP=whole`, 18-cycle run of `doc/loop-all.md` |
+| earlier DCO | tt, band 14, fine 520 | 6.25 ps | 628.57 MHz | | `TROUGHTRACK_LOOP=whole`, 18-cycle run on the DCO of commit 595b2b0 (`doc/loop-all.md`) |
 | | | 3.125 ps | 628.63 MHz | +0.41 LSB | |
 
 The hand deck took 45, 77, 153, 255 and 456 s of CPU from 50 ps down to
@@ -147,14 +162,22 @@ decided:
 A case that still fails its first window runs again with 20 ns, as before.
 With these windows every figure of the bench at tt, ss_hot and ff_cold equals
 that of the CI run of 611c12f, because the sweeps are unchanged, and the start
-runs take 9150, 8547 and 11442 time steps against 14686, 12644 and 18668.
+runs take 9150, 8547 and 11442 time steps against 14686, 12644 and 18668. The
+`dco_tune` runs with these windows are unlabelled in the history, from before
+commit 42569d0.
 
 ## Blocks bench
 
 The blocks bench fits the model from code-stepped DCO runs at T/50 and reads
-the carry term in a run of its own at T/100. The pair at tt (T/50 against
-T/100, the DCO runs read back from the same bench) moved 115 of its 118 fitted
-DCO figures by less than their resolution. The three that did not:
+the carry term in a run of its own at T/100. The figures of this section are
+unlabelled in the history. They were made before commit 1e405e1, on the
+divider's schematic, so they need not be the bench's figures today, which every
+CI run prints (`tdc_settle_ps`, `codereg_skew_ps`, `carry_ps_per_ps`,
+`jitter_dco_period_rms_ps`, `jitter_divider_period_rms_ps`).
+
+The pair at tt (T/50 against T/100, the DCO runs read back from the same
+bench) moved 115 of its 118 fitted DCO figures by less than their resolution.
+The three that did not:
 
 | figure | T/50 | T/100 | resolution |
 |---|---|---|---|
@@ -206,7 +229,8 @@ at 2.5 ps):
 
 The deck ran at 2 ps before (the same figures to within 0.002 %). On the same
 loaded machine one nominal run took 38.8 s of ngspice at 2 ps and 20.4 s at
-5 ps, and CI runs 155 of them (31 at each of five corners).
+5 ps, and CI ran 155 of them (31 at each of five corners). These 2 ps figures
+are unlabelled in the history, from before commit ed40ccb.
 
 The drawn quad is simulated as Magic's extraction with its parallel fingers
 merged (`layout/fingers.py`: 378 fingers into 110 devices of m = mult = N,
