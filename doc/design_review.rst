@@ -222,7 +222,7 @@ Review of the first landing
      - The transistor closed loop took over 30 minutes of one thread at a corner.
      - medium
      - In CI the ``loop`` bench runs the pair: settling on behavioural blocks fitted at that corner, and ten reference cycles on transistors started in lock, with own rows for the count and the sign of the correction. The whole transistor run is ``make loop-all``.
-     - ``loop`` at three corners (wall time printed); ``make test`` prints every bench's time a corner and the longest (``bench/times.py``); the whole transistor loop at three corners in ``doc/loop-all.md``.
+     - ``loop`` at three corners (wall time printed); ``make test`` prints every bench's time a corner and the longest (``bench/times.py``); the whole transistor loop at three corners in ``doc/loop-all.md``, run before the divider was drawn.
    * - F17
      - Leaving manual mode ran the loop on the nominal Ki.
      - medium

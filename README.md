@@ -126,8 +126,8 @@ transistor runs at the same corner. The loop's `freq_error` and
 `model_agreement` come from its settling run on behavioural blocks fitted at
 the corner, and `power` and the count and sign rows from ten cycles of the
 whole transistor loop started in lock. The whole transistor loop at the three
-corners is in `doc/loop-all.md`, and the runs at the crossing corners in
-`doc/crossings.md`.
+corners, run before the divider was drawn, is in `doc/loop-all.md`, and the
+runs at the crossing corners in `doc/crossings.md`.
 
 ![DCO tuning: every band at fine 0 and 1023, three corners](doc/plots/dco_tuning.png)
 

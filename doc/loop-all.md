@@ -5,8 +5,8 @@ fit the 30-minute budget of one thread: the 48-cycle settling run on
 behavioural blocks fitted to the corner's own DCO measurement, and ten
 reference cycles on transistors started in lock. The whole transistor loop
 (every block on transistors with the code register, the RTL in d_cosim, 48
-reference cycles from 2 % below target) takes about 50 s of one thread a
-reference cycle, so it runs outside CI:
+reference cycles from 2 % below target) took about 50 s of one thread a
+reference cycle in the runs below, so it runs outside CI:
 
     make loop-all
 
@@ -21,6 +21,11 @@ and rows into `build/loop-all/results.txt` and exits non-zero if a corner
 failed. Set `CORNERS` to run fewer corners.
 
 ## Results
+
+Every run recorded here predates the drawn divider. The divider was drawn,
+and its extraction simulated in every bench that holds it, from commit
+d5ade65 on, and these runs simulated its schematic with estimated wire loads.
+No whole run on the drawn divider is recorded.
 
 The whole run was made at tt on the settled DCO (commit d750700) with the
 bench of commit 9bffba6 (`CORNERS=tt bash bench/loop/loop_all.sh`), and at
@@ -42,11 +47,14 @@ beside other benches on a machine loaded to 6-10, so the run times are long.
 | convergence pair at 6.25 and 3.125 ps | band 17 fine 323: 629.084, 629.135 MHz (0.49 LSB) | band 30 fine 457: 628.754, 628.799 MHz (0.64 LSB) | band 8 fine 476: 628.363, 628.420 MHz (0.44 LSB) | 1 LSB |
 | run time | 2742 s (2343 s CPU) | 3481 s (2575 s CPU) | 4465 s (3293 s CPU) | |
 
-At tt and ff_cold the settling mismatch is larger here than in the CI pair
-(0.05 and 0.15 %; at ss_hot both give about 8 %) because the transistor loop runs at the 31.25 ps loop step,
-which slows the ring by about 0.25 %: the same code starts about 0.25 % lower
-in the run than in the model, which is started from the code and not from
-the frequency.
+At tt and ff_cold the settling mismatch was larger here than in the CI pair
+of the same time (the CI run of 611c12f, also on the divider's schematic:
+0.05 % at tt, 8 % at ss_hot, 0.15 % at ff_cold), because the transistor loop
+runs at the 31.25 ps loop step, which slows the ring by about 0.25 %. The same
+code starts about 0.25 % lower in the run than in the model, which is started
+from the code and not from the frequency. The CI run of 82b4ed2, on the drawn
+divider, gives the pair's mismatch as 0.05 % at tt, 8.02 % at ss_hot and
+8.78 % at ff_cold.
 
 ### Earlier DCO
 
@@ -68,5 +76,5 @@ last 16.
 | band, start code, LSB | 14, 511, 158.45 kHz |
 | run time | 1324 s (1260 s CPU) |
 
-At about 50 s of one thread a reference cycle, the whole run at 48 cycles
-is over the 30-minute budget of a CI bench at every corner.
+At about 50 s of one thread a reference cycle (the runs above), the whole run
+at 48 cycles is over the 30-minute budget of a CI bench at every corner.
