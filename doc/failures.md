@@ -5,10 +5,20 @@ Each section keeps the notes of one block in the order they were met; the runs
 named are `signoff sim signoff/troughtrack.toml BENCH --corner CORNER` or hand
 runs of the same decks in a scratch folder, at tt unless a note says otherwise.
 
+A note's figures come from the run that it names. Where a note names no
+commit, the history names none either, so its figures are unlabelled, and
+each section says before which commit its notes were written. The divider
+was drawn, and its extraction simulated in every bench that holds it, from
+commit d5ade65 on. Every note outside the section on the drawn divider was
+written before that commit, so the TDC, loop and blocks figures in them come
+from the divider's schematic.
+
 ## DCO (spice/dco.spice, bench/dco_tune.py)
 
 Each note: symptom, cause, fix. Runs are hand runs in /tmp/dco at tt unless
 said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
+Notes 1 to 10 are from before commit f1c0dba, the first in the history, notes
+11 to 15 from before f07e582 and notes 16 and 17 from before e62f818.
 
 ### 1. Instance `m` on an own subcircuit was ignored
 - Symptom: the first functional dco.spice (with `XA ... dco_tri m=7` and
@@ -138,9 +148,10 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
   fine code.
 - Fix: coarse units with an hvt data pfet (l 0.15) behind an lvt enable pfet,
   cross-coupled pairs made of plain inverters, and pull-down-only fine units
-  with a short data nfet at the node and the enable at the rail. The ratio is
-  now 0.93 to 1.12 at three corners, at the 640 and 320 MHz codes and at fine 0
-  and 1023 (`doc/attempts/supply_tracking.md`).
+  with a short data nfet at the node and the enable at the rail. The ratio was
+  then 0.93 to 1.12 at three corners, at the 640 and 320 MHz codes and at fine
+  0 and 1023 (`supply_track` at commit d750700,
+  `doc/attempts/supply_tracking.md`).
 
 ### 12. Shared enables with regular pfets
 - Symptom: plain inverters stacked on one shared enable device a stage group
@@ -151,9 +162,10 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
 - Fix: dropped in favour of the units of note 11.
 
 ### 13. Sub-unit fine bits lose worth at the top bands
-- Symptom: `dco_tune` gives a fine DNL of 1.48 (tt), 2.25 (ss_hot) and
-  1.88 LSB (ff_cold) at T/50, with no negative step. At ss_hot bit 0 is worth
-  1.28 LSB at band 0 but 0.73 at band 31.
+- Symptom: `dco_tune` gave a fine DNL of 1.48 (tt), 2.25 (ss_hot) and
+  1.88 LSB (ff_cold) at T/50, with no negative step (the CI run of 82b4ed2
+  gives the same). At ss_hot bit 0 is worth 1.28 LSB at band 0 but 0.73 at
+  band 31.
 - Cause: bits 0 to 3 are swapped stacks of minimum and long devices on one
   node. Their DC current ratios hold within 2 %, but on fast edges their worth
   against a whole unit falls as the band rises.
@@ -167,9 +179,9 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
   code measured twice differed by 0.91 LSB.
 - Cause: trapezoidal integration lags the ring's phase by an error that grows
   with the square of the step.
-- Fix: none that fits the time limit. At T/100 the bench takes 1993 to 2307 s
-  of one thread, over the 30 minutes allowed a bench at a corner, so CI runs
-  T/50 (1367 to 1524 s of CPU). The T/100 figures are in
+- Fix: none that fits the time limit. At T/100 the bench took 1993 to 2307 s
+  of one thread (commit 317faa5), over the 30 minutes allowed a bench at a
+  corner, so CI runs T/50 (1367 to 1524 s of CPU). The T/100 figures are in
   `doc/convergence.md`.
 
 ### 15. Slow band enables
@@ -209,7 +221,10 @@ said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
 
 Each note: symptom, cause, fix. Hand runs in a scratch folder at tt unless
 said; ideal 8-phase taps (pulse sources through tap-like inverters, 15 fF) for
-the prediv notes, the real `dco` for the bench notes.
+the prediv notes, the real `dco` for the bench notes. The first six notes are
+from before commit f1c0dba, the notes on bunched sweep edges and lossless
+lines from before 9dff14d, the next four from before f07e582 and the last two
+from before c7276dc (the pruned deck's times from before eadfe8b).
 
 ### prediv: counter A settled too late (first cut)
 - Symptom: the last A bit settled 0.48 T after ph0 at 1.25 GHz tt and 0.47 T at
@@ -292,11 +307,12 @@ the prediv notes, the real `dco` for the bench notes.
   RC; the second pass skips one rise of its phase by two latches, not by a
   timed cycle. A top-band check at ss_hot put every edge within 0.13 of a
   sixteenth of its mark (widest gap 1.30 sixteenths, 96 edges, no count
-  error; hand run of the bench's own functions, 2026-12-20). What it costs:
-  ref now rises with the tap's own edge, 114-369 ps 10-90 % at tt (CI run
-  of 2026-12-20), where the timed ramp was set at the ref_edge limit's
-  150 ps; a sweep at that set edge rate stands on `signoff/pending`
-  (`tdc-ref-slope`).
+  error; hand run of the bench's own functions, 2026-12-20). What it cost:
+  ref then rose with the tap's own edge, 114-369 ps 10-90 % at tt (CI run
+  of a194412, 2026-12-20), where the timed ramp was set at the ref_edge
+  limit's 150 ps. A sweep at that set edge rate stood on `signoff/pending`
+  (`tdc-ref-slope`) until commit c0f3cfb, after commit 4866bfd had passed ref
+  through the reference buffer's stages.
 
 ### bench: lossless lines stopped the run ("timestep too small")
 - Symptom: with the lines in, ngspice aborted at 10 ns, "Timestep too small
@@ -372,7 +388,9 @@ the prediv notes, the real `dco` for the bench notes.
 Short notes, one a failure met while designing these three blocks: symptom,
 cause, fix. Runs named are `signoff sim` on a private copy of the
 configuration with the three [[bench]] entries, or hand runs of the same decks
-at the corner named.
+at the corner named. The first eight notes are from before commit f1c0dba,
+the note on the resistor crossing's mismatch from before a24e9c9 and the
+others from before a711066. The quad's notes are on its schematic.
 
 ### refbuf: hysteresis 0.52 V, not 0.15 V
 - Symptom: slow triangle on `in`, tt: thresholds 1.10 V up, 0.59 V down.
@@ -446,16 +464,17 @@ at the corner named.
   falls about 1.3 mV/K, and the process shift added to it.
 - Fix: the detector is 16 um long and biased just below its
   zero-temperature-coefficient current (about 0.6 uA); the pull-up resistor's
-  negative temperature coefficient takes up the rest. Release is now
+  negative temperature coefficient takes up the rest. Release was then
   1.33-1.43 V over three corners at both temperature ends with 30 mismatch
-  samples (rows `por_release_temp`, `por_hold`).
+  samples (rows `por_release_temp`, `por_hold`), before the divider was
+  recentred in the notes below.
 
 ### por: por_n followed VDD at ff and 125 C
 - Symptom: 0.25 V at 0.32 V of supply.
 - Cause: at 125 C a short pfet at Vgs = 0 leaks 6.5 nA while a short nfet at
   Vgs = 0.3 V conducts 3 nA (hand operating point, ff).
 - Fix: the device that must stay off in each output stage is 0.5 um long.
-  `por_n` now stays at or below 2.4 % of VDD from 0.2 V of supply up.
+  `por_n` then stayed at or below 2.4 % of VDD from 0.2 V of supply up.
 
 ### por: the release depended on the delay resistor's load
 - Symptom: the detector output crossed mid-supply about 0.1 V of VDD after its
@@ -468,8 +487,8 @@ at the corner named.
 - Cause: the trip current follows the pull-up resistor, whose corner moves the
   release as far as the process does.
 - Fix: the divider was recentred (top resistor 42 to 38 um long): 1.544 V
-  there and 1.296 V at the opposite crossing. The 6 mV left is on
-  `signoff/pending` (`crossing-por-resistors`).
+  there and 1.296 V at the opposite crossing. The 6 mV left stood on
+  `signoff/pending` (`crossing-por-resistors`) until the next note's fix.
 
 ### por: 1.544 V at the resistor crossing, with 6-10 mV of mismatch sigma
 - Symptom: the crossing run left 6 mV to 1.55 V at ss, 125 C with low-corner
@@ -490,8 +509,8 @@ at the corner named.
 
 ### quad: duty +0.79 % at ss_hot after junction areas
 - Cause: the added drain capacitance slowed the rise through the slave pass gate.
-- Fix: slave pass-gate pfet 1.68 to 2.52 um; nominal duty 49.49-50.49 % over
-  the five corners.
+- Fix: slave pass-gate pfet 1.68 to 2.52 um; nominal duty was then
+  49.49-50.49 % over the five corners.
 
 ### quad_gate: a missing clear was invisible on power-up
 - Symptom: a flop of the pair or of the synchroniser left out of the clear
@@ -499,7 +518,7 @@ at the corner named.
 - Cause: the simulated ramp from 0 V wakes every flop at 0.
 - Fix: the deck adds a 200 ns brown-out to 0.9 V with the divider running and
   `en` falling after `por_n`. The missing clear of the second synchroniser flop
-  now gives 2-4 pulses (the planted fault `quad_sync_clear_missed`).
+  then gave 2-4 pulses (the planted fault `quad_sync_clear_missed`).
 
 ### quad_gate and ref_edge: runs over their time
 - Cause: 2-6 ms of device evaluation an iteration at every time point.
@@ -533,7 +552,9 @@ at the corner named.
 
 Runs are `signoff sim signoff/troughtrack.toml quad_mc` on the extracted quad
 (all five corners, 30 samples each unless a note says nominal), or hand runs
-of its decks with the extracted netlist edited, 2026-12-21.
+of its decks with the extracted netlist edited, 2026-12-21, on the drawing as
+it stood before commit af2fbb4 (the notes on the clock spines, the mismatch
+spread and the planted fault) or 26b404c (the other two).
 
 ### Clock spines five times their wire-load estimate
 - Symptom: the first extraction gave duty_i 48.79 % at sf_cold and 49.52 % at
@@ -612,7 +633,9 @@ of its decks with the extracted netlist edited, 2026-12-21.
 
 Timing figures are from `bench/logic_sta.sh` (Yosys and OpenSTA, unplaced,
 sky130_fd_sc_hd__ss_100C_1v60, 25 ns, derate 1.05 late and 0.95 early) unless a
-note says otherwise; they are not a `logic_flow` result.
+note says otherwise; they are not a `logic_flow` result. The notes are from
+before commit a711066, the note on the serial maximum from before f1c0dba, and
+the last three from before e57a8ad or e41bd35.
 
 ### Half-cycle path from the falling-edge capture did not fit at the slow corner
 - Symptom: with D = 2 the path from the `tdc_q` capture (falling edge) to the
@@ -632,7 +655,7 @@ note says otherwise; they are not a `logic_flow` result.
   in the half cycle after the falling edge.
 - Fix: the decode is placed ahead of the falling-edge capture, where the TDC
   word has settled 12 ns earlier, and the wrap of dPhi is taken from the
-  subtraction's own borrow. Setup slack is now +0.30 ns.
+  subtraction's own borrow. Setup slack was then +0.30 ns.
 
 ### Serial maximum in the phase decode
 - Symptom: in the first timing estimate, the decode alone took about 13 ns at ss.
@@ -647,8 +670,9 @@ note says otherwise; they are not a `logic_flow` result.
 - Fix: one serial adder (`rtl/serial_math.sv`) for N_eff, the lock thresholds,
   the calibrated Ki and the clamp headroom; the tabulated decode; gains as a
   4-bit mantissa and a shift; e limited to -8..+7 eighths (6 % at N = 16, more
-  than a band step at every corner); Kp in whole fine LSB an eighth. Now 2,466
-  to 2,518 cells, depending on the synthesis script, against the plan's 2,500.
+  than a band step at every corner); Kp in whole fine LSB an eighth. That gave
+  2,466 to 2,518 cells, depending on the synthesis script, against the plan's
+  2,500.
 
 ### Sequencer decisions on the code path (-0.2 ns)
 - Cause: count, sum, compare, next state and the `fine_d` multiplexer in series.
@@ -719,7 +743,10 @@ note says otherwise; they are not a `logic_flow` result.
 
 ## Closed loop (bench/loop.py, bench/behav.py, spice/behav/, spice/troughtrack.spice)
 
-One note a failure: symptom, cause, fix.
+One note a failure: symptom, cause, fix. The first ten notes are from before
+commit f1c0dba, the next two from before 070f195, the note on the tap loads
+from before cbb2f29 and the others from before 8dcee34 (the preset's last
+form from before 4770469), all on the divider's schematic.
 
 ### Behavioural DCO: eight phase oscillators lost their offsets
 - Symptom: in the first behavioural closed loop the logic's dPhi jumped by
@@ -855,12 +882,13 @@ One note a failure: symptom, cause, fix.
   load); reltol 2e-3 or 3e-3, trtol 10 and itl4 20 each changed a 400 ns
   slice by under 5 % (hand runs, four at once, 2026-12-20), and a larger step
   limit would move the ring's simulated frequency (0.5 % from 25 to 50 ps).
-- Fix: none in the deck yet; the closed loop's ngspice limit is 52 min and
-  the bench's 58, so the CI run, which holds eight runs at once, does not
-  time out. signoff starts the loop's ff_cold run only when a core frees
-  (after `dco_tune` at tt, about 12 min in); in the CI run of 2026-12-20 it
-  then took 31 min and CI 45 min (2707 s). The `loop` bench now runs a pair
-  of shorter runs in CI, and the whole transistor run is `make loop-all`.
+- Fix: none in the deck then; the closed loop's ngspice limit was raised to
+  52 min and the bench's to 58, so that the CI run, which holds eight runs at
+  once, did not time out. signoff starts the loop's ff_cold run only when a
+  core frees (after `dco_tune` at tt, about 12 min in); in the CI run of
+  a194412 (2026-12-20) it then took 31 min and CI 45 min (2707 s). The `loop`
+  bench now runs a pair of shorter runs in CI, and the whole transistor run is
+  `make loop-all`.
 
 ### DCO measurement: start code read before the ring had settled
 - Symptom: the loop bench's own check failed in `dco_lsb`: the frequency
@@ -924,6 +952,9 @@ One note a failure: symptom, cause, fix.
   the loop bench"), and the run ends at 8 ns, after its last measure.
 
 ## Blocks bench and fits (bench/blocks.py, bench/make_fits.py)
+
+The first six notes are from before commit f07e582 and the last three from
+before e62f818, all on the divider's schematic.
 
 ### Calibration took band 15, fine 1023 as 891 MHz
 - Symptom: the DCO fit failed with "window holds 2 edges, 3 needed" at a code
@@ -993,6 +1024,9 @@ One note a failure: symptom, cause, fix.
 - Fix: dropped; kicks stay at T/200.
 
 ## Model and closed-loop tests (model/, tests/loop/)
+
+The notes are from before commit a711066, and the last four from before
+e57a8ad or e41bd35.
 
 ### Every loop case after the first failed at once
 - Symptom: negative timer delays in all but the first cocotb case.
@@ -1069,6 +1103,8 @@ One note a failure: symptom, cause, fix.
   straddling edge exactly and the phase after it.
 
 ## Sizing sweeps (sizing/)
+
+These notes are from before commit f1c0dba, the first in the history.
 
 - Unit ring with a cross-coupled inverter of L = 1 µm (to make it ≈ 0.25 of the
   unit's drive): 277 MHz at tt, its ≈ 12 fF gate outweighing the 10 fF wire.
