@@ -15,7 +15,7 @@ them on `reg_rdata`.
 
 | addr | name | fields | reset |
 |---|---|---|---|
-| 0 | CTRL | [1:0] mode (0 manual, 1 adaptive, 2 fallback, 3 manual as 0); [7:2] lock threshold trim t, signed: the threshold is (41 + t)/16384 of 128·N_eff; [13:8] loss-of-lock trim t, signed: (41 + t)/4096 of 128·N_eff | 0x0001 (adaptive) |
+| 0 | CTRL | [1:0] mode (0 manual, 1 adaptive, 2 fallback, 3 manual like 0); [7:2] lock threshold trim t, signed: the threshold is (41 + t)/16384 of 128·N_eff; [13:8] loss-of-lock trim t, signed: (41 + t)/4096 of 128·N_eff | 0x0001 (adaptive) |
 | 1 | TARGET | [10:0] N in 5.6 format; the whole word is clamped to 8.0–16.0 | 0x0400 (16.0) |
 | 2 | GUARD | [3:0] guardband gb in 1/128 of N, used in fallback | 0 |
 | 3 | MANUAL | [14:10] band, [9:0] fine code in manual mode | 0x4200 |
