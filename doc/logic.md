@@ -100,8 +100,8 @@ net. It prints the setup and hold slack as figures, not as rows.
 
 - A lasting 90 mV drop in fallback waits out the clamp's 12 µs freeze before
   the watchdog searches again, so that a 10 µs droop ends without overshoot.
-  The stretch row `droop_recovery` (2 µs) therefore reads 3.4 to 15.5 µs
-  (blocks bench). Meeting both needs a fine range that holds I_ref plus a
+  The stretch row `droop_recovery` (2 µs) therefore read 3.4 to 15.5 µs
+  (blocks bench in the CI run of 82b4ed2). Meeting both needs a fine range that holds I_ref plus a
   9.8 % drop, which is a question for the DCO's range, not the logic.
 - At ss_hot the DCO's top code on a supply 90 mV low runs 615.7 MHz, so the
   model case `droop_then_guard_release` cannot end at 640 MHz. It stays in as
