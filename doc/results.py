@@ -107,7 +107,7 @@ def table(folder, label, values):
         bench, _, quantity = row["figure"].rpartition(".")
         found = values.get(name, [])
 
-        # The row's bench is the configuration's: the run's tables do not name it
+        # Take the row's bench from the configuration, since the run's tables do not name it
         measured = [item for item in found if not item["where"].startswith("the bounding box")]
         if measured and not (folder / "spec" / bench).is_dir():
             raise ResultsError(f"row {name} has figures, but the run holds no folder of its bench {bench}: "
@@ -187,7 +187,7 @@ def jitter_paragraph(folder, values):
     model = get("model_period_jitter_model_ps")
     divider = get("model_period_jitter_divider_ps")
 
-    # The paragraph states the row's sum, so check that the run made it that way
+    # Check that the run made the row as the paragraph states it
     row = [float(item["value"]) for item in values.get(JITTER_ROW, [])
            if item["where"].replace(",", " ").partition(" ")[0] == JITTER_CORNER]
     if len(row) != 1 or not math.isclose(row[0], total, rel_tol=1e-6):
