@@ -24,15 +24,16 @@ predivider the same work, section 4.1.
 ## Block diagram
 
 ```
-REF_IN ─► refbuf ─► ref_clk ──────────────┬────────────────► logic (40 MHz, rtl/)
-                     │                    │                    │ next band, fine code, quad_en
-                     └─► codereg (15 flops beside the DCO) ◄───┘
-                              │ band[4:0] fine[9:0]
-        ┌──────────── dco (4 pseudo-differential stages) ◄┘
-        │  ph[7:0] ─────────────────► tdc: 20 TSPC samplers ─► tdc_q[19:0] ─► logic (falling edge)
-        │  ph0, ph4 ─► prediv ÷64 (A on ph0, B = A retimed on ph4) ─┘
+REF_IN ─► refbuf ─► ref_clk ─┬───────────────────────────────────► logic (40 MHz, rtl/)
+                             │                                       │ band_d[4:0] fine_d[9:0]
+                             └─► codereg (15 flops beside the DCO) ◄─┘
+                                                           │ band[4:0] fine[9:0]
+        ┌──────────── dco (4 pseudo-differential stages) ◄─┘
+        │  ph[7:0] ─────► tdc: 20 TSPC samplers on ref_clk ─► tdc_q[19:0] ─► logic (falling edge)
+        │  ph0, ph4 ─► prediv ÷64 (A on ph0, B = A retimed on ph4) ─► a[5:0], b[5:0] to tdc
         │  ph0 ─► quad: Johnson ÷4 + output buffers ─► CLK_I, CLK_Q (0.5 pF each)
-por ─► por_n ─► logic reset, dco en, prediv and quad clear
+        │          ▲ en: quad_en from the logic
+por ─► por_n ─► dco en, prediv and quad clear, the logic's rst_n
 every block on VDD (the fabric's supply) and VSS
 ```
 
@@ -125,8 +126,8 @@ transistor runs at the same corner. The loop's `freq_error` and
 `model_agreement` come from its settling run on behavioural blocks fitted at
 the corner, and `power` and the count and sign rows from ten cycles of the
 whole transistor loop started in lock. The whole transistor loop at the three
-corners is in `doc/loop-all.md`, and the runs at the crossing corners in
-`doc/crossings.md`.
+corners, run before the divider was drawn, is in `doc/loop-all.md`, and the
+runs at the crossing corners in `doc/crossings.md`.
 
 ![DCO tuning: every band at fine 0 and 1023, three corners](doc/plots/dco_tuning.png)
 
@@ -144,18 +145,6 @@ printed. The run of 26b404c before it, on a slower machine (its `dco_tune`,
 which holds no divider, ran 37 % longer) and with `quad_mc` at a 5 ps step,
 gave the same verdicts in 3352 s.
 <!-- end of results -->
-
-Random jitter is an estimate: ngspice has no periodic noise analysis and its
-devices are silent in transient, so the blocks bench takes the ring's and the
-divider's noise from `.noise` at their bias points and an impulse-sensitivity
-transient, and adds dither, TDC quantisation through Kp and the carry term of
-the code register's skew. The jitter of a noiseless run is never given as
-random jitter. In the CI run above, the 0.511 ps at tt is made of the model's
-edges with dither and TDC quantisation (0.466 ps: dither 0.391, TDC through Kp
-0.023, carry 0 with the lock code off the 511/512 carry), the ring's random
-part over four DCO cycles (0.249 ps estimated, flicker bounded at 0.123 ps) and
-the divider and buffers (0.210 ps). With the lock code placed on the carry the
-total is 0.588 ps, of which the carry term is 0.169 ps.
 
 ## Layout
 
@@ -221,7 +210,7 @@ and, while designing:
 make sim BENCH=dco_tune CORNER=tt     # one bench at one corner (signoff sim)
 make behav                            # the closed loop on behavioural blocks (under a minute)
 make rtl-test                         # the logic's cocotb tests, reset test, model cases and timing (about 3 min)
-make unit-test                        # tests of the model and of the benches' measures (about 3 min)
+make unit-test                        # tests of the model, the benches' measures and the results generator (about 3 min)
 make fits                             # the model's fits from the blocks bench, three corners
 make loop-all                         # the whole transistor closed loop at three corners (about an hour on 3 cores)
 make crossing-blocks                  # the small blocks at the crossing corners
