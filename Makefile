@@ -107,7 +107,9 @@ plots: venv
 # Both configurations run, quad's first; SIGNOFF FAIL or ERROR in either fails the target.
 signoff: layout
 	@status=0; set -o pipefail; \
+	began=$$(date +%s); \
 	signoff run signoff/quad.toml | tee build/signoff-quad.txt; \
+	echo "quad_signoff $$(( $$(date +%s) - began ))" >> build/ci-phases.txt; \
 	tail -n 1 build/signoff-quad.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make: sign-off of quad did not pass"; status=1; }; \
 	signoff run $(CONFIG) | tee build/signoff.txt; \
 	rm -rf build/results && cp -a build/signoff/troughtrack build/results; \
@@ -119,13 +121,20 @@ pending:
 	@cat signoff/pending
 
 # The unit tests and the drawn quad's review run beside the sign-off; their logs are printed after it.
+# Each phase's wall time goes to build/ci-phases.txt, from which bench/times.py estimates CI on 2 cores.
 test: venv
 	@start=$$(date +%s); mkdir -p build; \
+	: > build/ci-phases.txt; \
+	[ -z "$$CI_SETUP_SECONDS" ] || echo "setup $$CI_SETUP_SECONDS" >> build/ci-phases.txt; \
 	$(MAKE) --no-print-directory layout || exit 1; \
-	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1; echo $$? > build/unit-test.rc ) & \
-	( $(MAKE) --no-print-directory layout-review > build/layout-review.log 2>&1; echo $$? > build/layout-review.rc ) & \
+	echo "layout $$(( $$(date +%s) - start ))" >> build/ci-phases.txt; \
+	( began=$$(date +%s); $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1; echo $$? > build/unit-test.rc; \
+	  echo "unit_tests $$(( $$(date +%s) - began ))" > build/unit-test.time ) & \
+	( began=$$(date +%s); $(MAKE) --no-print-directory layout-review > build/layout-review.log 2>&1; echo $$? > build/layout-review.rc; \
+	  echo "layout_review $$(( $$(date +%s) - began ))" > build/layout-review.time ) & \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
-	wait; python3 bench/times.py build/results/spec || status=1; \
+	wait; cat build/unit-test.time build/layout-review.time >> build/ci-phases.txt; \
+	python3 bench/times.py build/results build/ci-phases.txt || status=1; \
 	echo "== drawn quad against its schematic (make layout-review) =="; cat build/layout-review.log; \
 	[ "$$(cat build/layout-review.rc)" = 0 ] || { echo "make test: layout review failed"; status=1; }; \
 	echo "== unit tests (make unit-test) =="; cat build/unit-test.log; \
