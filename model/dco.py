@@ -3,53 +3,79 @@ import functools
 
 import numpy as np
 
-from model.fit import FINE_BITS, FINE_MAX
+from model.fit import FINE_BITS, FINE_MAX, FitError, measured_bands
 
 CARRY_LOW, CARRY_HIGH = 511, 512
 F_JITTER_HZ = 640e6           # the fit's random period jitter is given at this code
 
 
+def band_ends(fit, band):
+    """f(band, 0) and f(band, 1023), Hz; a band the fit does not hold fails."""
+    held = measured_bands(fit)
+    if band not in held:
+        raise FitError(f"band {band} is not in this fit, which holds bands {held[0]} to {held[-1]}")
+    return fit["f_fine0_hz"][band], fit["f_fine1023_hz"][band]
+
+
+def in_band(fit, band, table):
+    """Offsets of the bit bands' rows (Hz) carried to band as fractions of each band's span."""
+    spans = np.array([fit["f_fine1023_hz"][b] - fit["f_fine0_hz"][b] for b in fit["bit_bands"]])
+    fraction = np.asarray(table, dtype=float) / spans[:, None]
+    low, high = band_ends(fit, band)
+    return (high - low) * np.array([np.interp(band, fit["bit_bands"], column) for column in fraction.T])
+
+
 def fine_worths(fit, band):
-    """w_k(band), Hz: the single-bit worths f(band, 2^k) - f(band, 0), interpolated in band.
+    """w_k(band), Hz: the single-bit worths f(band, 2^k) - f(band, 0), interpolated in band."""
+    return in_band(fit, band, fit["bit_hz"])
 
-    Each bit's worth is interpolated as a fraction of its band's span, so the
-    band table holds at both ends of every band.
+
+def fine_offsets(fit, band):
+    """f(band, code) - f(band, 0) for every code, Hz.
+
+    The fine units are replicated, so the frequency is a function of the code
+    value, built as the sum of each set bit's measured worth w_k, with the
+    compression that the carry codes 2^k - 1 measure. With F(0) = 0 and m the
+    top set bit of a code, r the rest,
+
+        F(2^m + r) = w_m + kappa_m F(r),   kappa_m = (F(2^(m+1) - 1) - w_m) / F(2^m - 1),
+
+    so F is exact at 0, at every single bit, at every carry code and at 1023,
+    and a bit whose units are dead or wired to the wrong enable shows in the
+    model as the same step of the wrong sign at its carry. The low bits' own
+    pattern is kept under each higher bit, scaled by kappa, as a ring's
+    compression scales every unit's worth. Where the lower bits add up to
+    under half an LSB (a broken bank), kappa is undefined, and that carry's
+    compression is spread as a ramp over r instead, still exact at both ends.
     """
-    table = np.asarray(fit["bit_hz"], dtype=float)
-    spans = [fit["f_fine1023_hz"][b] - fit["f_fine0_hz"][b] for b in fit["bit_bands"]]
-    fraction = table / np.asarray(spans)[:, None]
-    span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
-    return span * np.array([np.interp(band, fit["bit_bands"], fraction[:, k]) for k in range(FINE_BITS)])
-
-
-def fine_curve(fit, band):
-    """Codes and offsets, Hz, of the measured points of one band's fine curve."""
-    codes = np.array([0] + [1 << k for k in range(FINE_BITS)] + [FINE_MAX], dtype=float)
-    offsets = np.concatenate(([0.0], fine_worths(fit, band),
-                              [fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]]))
-    if np.any(np.diff(offsets) <= 0):
-        raise ValueError(f"band {band}: the fine curve through the single-bit worths is not monotonic")
-    return codes, offsets
+    low, high = band_ends(fit, band)
+    worths = fine_worths(fit, band)
+    full = np.concatenate(([worths[0]], in_band(fit, band, fit["carry_hz"]), [high - low]))
+    lsb = (high - low) / FINE_MAX
+    offsets = np.zeros(FINE_MAX + 1)
+    offsets[1] = worths[0]
+    for m in range(1, FINE_BITS):
+        size = 1 << m
+        below = offsets[:size]
+        if abs(full[m - 1]) >= 0.5 * lsb:
+            kappa = (full[m] - worths[m]) / full[m - 1]
+            offsets[size:2 * size] = worths[m] + kappa * below
+        else:
+            excess = full[m] - worths[m] - full[m - 1]
+            offsets[size:2 * size] = worths[m] + below + excess * np.arange(size) / (size - 1)
+    return offsets
 
 
 def frequency(fit, band, fine):
-    """f(band, fine), linear in the code between 0, each single bit alone and 1023.
-
-    The fine units are replicated, so the frequency is a function of the code
-    value, and it is compressive: the single-bit worths, each measured alone from
-    code 0, add up to more than the span. Adding them would put a wrong-sign
-    step of tens of LSB at the major carry, which the DCO does not have, so the
-    curve is drawn through the measured codes instead. The DNL of the low bits
-    (within 2 LSB by dco_tune) is left out.
-    """
-    codes, offsets = fine_curve(fit, band)
-    return fit["f_fine0_hz"][band] + float(np.interp(int(fine), codes, offsets))
+    """f(band, fine), Hz, from the band's fine 0 and the code's offset (fine_offsets)."""
+    return band_ends(fit, band)[0] + float(fine_offsets(fit, band)[int(fine)])
 
 
 def fine_gain(fit, band, fine):
     """The local fine gain at a code, Hz a code, over 64 codes around it."""
     low, high = max(0, int(fine) - 32), min(FINE_MAX, int(fine) + 32)
-    return (frequency(fit, band, high) - frequency(fit, band, low)) / (high - low)
+    offsets = fine_offsets(fit, band)
+    return (offsets[high] - offsets[low]) / (high - low)
 
 
 def supply_sensitivity(fit, f_hz):
@@ -69,21 +95,22 @@ def code_table(fit):
 
 
 def code_for(fit, f_hz):
-    """The (band, fine) nearest f_hz, in the band that holds it nearest mid-range."""
+    """The (band, fine) nearest f_hz, in the band that holds it nearest mid-range.
+
+    A band holds f_hz when some code of it runs at least as fast and some code
+    no faster, so a fine curve with a gap or a step back is searched whole.
+    """
     best = None
-    for band in range(32):
-        low, high = fit["f_fine0_hz"][band], fit["f_fine1023_hz"][band]
-        if low <= f_hz <= high:
+    for band in measured_bands(fit):
+        low, high = band_ends(fit, band)
+        f_all = low + fine_offsets(fit, band)
+        if f_all.min() <= f_hz <= f_all.max():
             middle = abs((f_hz - low) / (high - low) - 0.5)
             if best is None or middle < best[0]:
-                best = (middle, band)
+                best = (middle, band, int(np.argmin(np.abs(f_all - f_hz))))
     if best is None:
         raise ValueError(f"no band holds {f_hz / 1e6:.1f} MHz")
-    band = best[1]
-    codes, offsets = fine_curve(fit, band)
-    f_all = fit["f_fine0_hz"][band] + np.interp(np.arange(FINE_MAX + 1), codes, offsets)
-    fine = int(np.argmin(np.abs(f_all - f_hz)))
-    return band, fine
+    return best[1], best[2]
 
 
 def supply_pwl(points):

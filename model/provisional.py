@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from model.fit import BANDS, FINE_BITS, FINE_MAX, check
+from model.fit import BANDS, CARRY_CODES, FINE_BITS, FINE_MAX, check
 
 OUT = pathlib.Path(__file__).resolve().parent.parent / "tests" / "cases" / "fits"
 
@@ -51,8 +51,9 @@ def band_table(scale):
 def make(corner):
     spec = CORNERS[corner]
     f0, f1023 = band_table(spec["scale"])
-    bit_hz = [[float((f1023[b] - f0[b]) / FINE_MAX * (1 << k)) for k in range(FINE_BITS)]
-              for b in BIT_BANDS]
+    lsb = [(f1023[b] - f0[b]) / FINE_MAX for b in BIT_BANDS]
+    bit_hz = [[float(x * (1 << k)) for k in range(FINE_BITS)] for x in lsb]
+    carry_hz = [[float(x * c) for c in CARRY_CODES] for x in lsb]
     fit = {
         "corner": corner, "vdd": spec["vdd"], "temp": spec["temp"],
         "made_by": SOURCE,
@@ -60,6 +61,8 @@ def make(corner):
         "f_fine1023_hz": [float(x) for x in f1023],
         "bit_bands": BIT_BANDS,
         "bit_hz": bit_hz,
+        "carry_codes": CARRY_CODES,
+        "carry_hz": carry_hz,
         "supply_dv": -0.09,
         "supply_codes": [[0, 0], spec["lock_code"], [31, 1023]],
         "supply_dt_frac": list(spec["dt_frac"]),

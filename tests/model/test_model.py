@@ -13,10 +13,61 @@ from model.phase import decode, sample
 from model.quad import Quad
 
 FITS = pathlib.Path(__file__).resolve().parent.parent / "cases" / "fits"
+COMPRESSION = 0.5             # exp(-0.5): the gain at 1023 is 0.61 of the gain at 0
+
+
+def plain(code):
+    """Fine units switched on by a code: bit k drives 2^k units."""
+    return code
+
+
+def bit8_on_bit7(code):
+    """Units switched on when bit 8's units hang on bit 7's enable."""
+    return (code & 0x7F) + (512 if code & 0x200 else 0) + (384 if code & 0x80 else 0)
+
+
+def curve(span, units):
+    """A compressive fine curve, Hz above fine 0, that reaches span at 1023 units."""
+    return span * (1 - np.exp(-COMPRESSION * units / 1023)) / (1 - np.exp(-COMPRESSION))
+
+
+def drawn(units_of=plain, compression=True):
+    """The committed tt fit's band table, supply, timing and jitter, with its fine
+    code measured off a known curve: units_of(code) units on a compressive or a
+    linear ring."""
+    fit = json.loads((FITS / "tt.json").read_text())
+    fit["bit_hz"], fit["carry_codes"], fit["carry_hz"] = [], fits.CARRY_CODES, []
+    for band in fit["bit_bands"]:
+        span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
+        offset = (lambda c: curve(span, units_of(c))) if compression else (lambda c: span * units_of(c) / 1023)
+        fit["bit_hz"].append([offset(1 << k) for k in range(10)])
+        fit["carry_hz"].append([offset(c) for c in fits.CARRY_CODES])
+    return fits.check(fit)
+
+
+def truth(fit, band, units_of=plain, compression=True):
+    span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
+    units = np.array([units_of(c) for c in range(1024)], dtype=float)
+    return curve(span, units) if compression else span * units / 1023
+
+
+def measured_codes():
+    return sorted({0, 1023, *fits.CARRY_CODES, *(1 << k for k in range(10))})
+
+
+def one_band(fit, band):
+    """fit cut down to one measured band, as the fine_loop bench writes it."""
+    row = fit["bit_bands"].index(band)
+    cut = copy.deepcopy(fit)
+    for name in ("f_fine0_hz", "f_fine1023_hz"):
+        cut[name] = [f if b == band else None for b, f in enumerate(fit[name])]
+    cut["bit_bands"], cut["bit_hz"], cut["carry_hz"] = [band], [fit["bit_hz"][row]], [fit["carry_hz"][row]]
+    cut["supply_codes"], cut["supply_dt_frac"] = [[band, 474]], [0.0]
+    return fits.check(cut)
 
 
 def tt():
-    return fits.load(FITS / "tt.json")
+    return drawn()
 
 
 def flat(fit):
@@ -27,23 +78,50 @@ class Fit(unittest.TestCase):
     def test_committed_fits_load(self):
         for corner in ("tt", "ss_hot", "ff_cold"):
             self.assertEqual(fits.load(FITS / f"{corner}.json")["corner"], corner)
-        self.assertIn("jitter", tt())
+        self.assertIn("jitter", fits.load(FITS / "tt.json"))
 
     def test_missing_or_garbled_field_fails(self):
-        good = json.loads((FITS / "tt.json").read_text())
+        good = tt()
         cases = [("f_fine0_hz", None), ("bit_hz", [[1.0] * 10] * 4), ("supply_dv", "0.09"),
                  ("ref_hz", True), ("f_fine1023_hz", good["f_fine0_hz"]),
                  ("supply_codes", [[0, 2000]]), ("tdc_settle_ps", 20000.0),
                  ("jitter", {"dco_period_rms_ps": 0.5, "made_by": "x"}),
-                 ("bit_bands", [0, 15, 8, 23, 31]), ("codereg_skew_ps", float("nan"))]
+                 ("bit_bands", [0, 15, 8, 23, 31]), ("codereg_skew_ps", float("nan")),
+                 ("carry_codes", None), ("carry_hz", None),
+                 ("carry_codes", [1, 3, 7, 15, 31, 63, 127, 255]),
+                 ("carry_codes", [3, 7, 15, 31, 63, 127, 255, 511, 1023]),
+                 ("carry_hz", good["carry_hz"][:4]),
+                 ("carry_hz", [row[:7] for row in good["carry_hz"]]),
+                 ("carry_hz", [row[:7] + ["1e6"] for row in good["carry_hz"]]),
+                 ("carry_hz", [row[:7] + [float("nan")] for row in good["carry_hz"]])]
         for name, bad in cases:
             broken = copy.deepcopy(good)
             if bad is None:
                 del broken[name]
             else:
                 broken[name] = bad
-            with self.subTest(name=name), self.assertRaises(FitError):
+            with self.subTest(name=name, bad=bad), self.assertRaises(FitError):
                 fits.check(broken)
+
+    def test_one_band_fit(self):
+        cut = one_band(tt(), 15)
+        self.assertAlmostEqual(dco.frequency(cut, 15, 300), dco.frequency(tt(), 15, 300))
+        self.assertEqual(dco.code_for(cut, 640e6)[0], 15)
+        with self.assertRaises(FitError):
+            dco.frequency(cut, 16, 512)
+        broken = copy.deepcopy(cut)
+        broken["f_fine1023_hz"][16] = 700e6
+        with self.assertRaises(FitError):
+            fits.check(broken)
+        for bands in ([15, 16], [14]):
+            broken = copy.deepcopy(cut)
+            broken["bit_bands"] = bands
+            with self.subTest(bit_bands=bands), self.assertRaises(FitError):
+                fits.check(broken)
+        broken = copy.deepcopy(cut)
+        broken["supply_codes"] = [[16, 474]]
+        with self.assertRaises(FitError):
+            fits.check(broken)
 
     def test_unreadable_file_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".json") as handle:
@@ -55,25 +133,6 @@ class Fit(unittest.TestCase):
             fits.load("/nonexistent/nokit.json")
 
 
-def binary():
-    """tt with exactly binary bit worths, so the fine code is linear."""
-    fit = copy.deepcopy(tt())
-    for row, band in zip(fit["bit_hz"], fit["bit_bands"]):
-        lsb = (fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]) / 1023
-        row[:] = [lsb * (1 << k) for k in range(10)]
-    return fit
-
-
-def compressive():
-    """tt with bits whose worths alone add up to 1.18 spans, the gain falling along the code."""
-    fit = copy.deepcopy(tt())
-    for row, band in zip(fit["bit_hz"], fit["bit_bands"]):
-        span = fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]
-        row[:] = [span * x for x in (0.0012, 0.0025, 0.005, 0.0102, 0.0185, 0.0372,
-                                     0.077, 0.157, 0.303, 0.564)]
-    return fit
-
-
 class Frequency(unittest.TestCase):
     def test_band_table_ends(self):
         fit = tt()
@@ -81,28 +140,54 @@ class Frequency(unittest.TestCase):
             self.assertAlmostEqual(dco.frequency(fit, band, 0), fit["f_fine0_hz"][band])
             self.assertAlmostEqual(dco.frequency(fit, band, 1023), fit["f_fine1023_hz"][band])
 
-    def test_bit_worths_add(self):
-        fit = binary()
+    def test_linear_sum_is_linear(self):
+        fit = drawn(compression=False)
+        for band in (0, 8, 12, 31):
+            lsb = (fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]) / 1023
+            offsets = dco.fine_offsets(fit, band)
+            with self.subTest(band=band):
+                np.testing.assert_allclose(offsets, lsb * np.arange(1024), rtol=0, atol=1e-6 * lsb)
         worths = dco.fine_worths(fit, 15)
-        self.assertAlmostEqual(dco.frequency(fit, 15, 300) - dco.frequency(fit, 15, 0), 300 * worths[0])
-        self.assertAlmostEqual(dco.frequency(fit, 15, 512) - dco.frequency(fit, 15, 0), worths[9])
         self.assertAlmostEqual(worths[9] / worths[0], 512, delta=1e-6)
 
-    def test_compressive_fine_curve(self):
-        fit = compressive()
-        worths = fit["bit_hz"][0]
-        for k in range(10):
-            self.assertAlmostEqual(dco.frequency(fit, 0, 1 << k) - dco.frequency(fit, 0, 0), worths[k])
-        self.assertAlmostEqual(dco.frequency(fit, 0, 1023), fit["f_fine1023_hz"][0])
-        steps = np.diff([dco.frequency(fit, 0, c) for c in range(1024)])
-        self.assertGreater(steps.min(), 0)
+    def test_compressive_exact_at_measured_codes(self):
+        fit = drawn()
+        for band in (0, 23):
+            row = fit["bit_bands"].index(band)
+            offsets = dco.fine_offsets(fit, band)
+            lsb = (fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]) / 1023
+            measured = dict(zip([1 << k for k in range(10)], fit["bit_hz"][row]))
+            measured.update(zip(fits.CARRY_CODES, fit["carry_hz"][row]))
+            measured.update({0: 0.0, 1023: lsb * 1023})
+            self.assertEqual(sorted(measured), measured_codes())
+            for code, value in measured.items():
+                with self.subTest(band=band, code=code):
+                    self.assertAlmostEqual(offsets[code], value, delta=1e-6 * lsb)
+
+            # A ring compressed exponentially is drawn exactly at every code
+            np.testing.assert_allclose(offsets, truth(fit, band), rtol=0, atol=1e-6 * lsb)
+            self.assertGreater(np.diff(offsets).min(), 0)
         self.assertLess(dco.fine_gain(fit, 0, 900), 0.8 * dco.fine_gain(fit, 0, 100))
 
-    def test_fine_curve_not_monotonic(self):
-        fit = compressive()
-        fit["bit_hz"][0][9] = 1.01 * (fit["f_fine1023_hz"][0] - fit["f_fine0_hz"][0])
-        with self.assertRaises(ValueError):
-            dco.frequency(fit, 0, 700)
+    def test_bit8_on_bit7_steps_back_at_its_carry(self):
+        fit = drawn(bit8_on_bit7)
+        for band in (15, 17):
+            offsets = dco.fine_offsets(fit, band)
+            expected = truth(fit, band, bit8_on_bit7)
+            lsb = (fit["f_fine1023_hz"][band] - fit["f_fine0_hz"][band]) / 1023
+            with self.subTest(band=band):
+                np.testing.assert_allclose(offsets, expected, rtol=0, atol=1e-6 * lsb)
+                step = offsets[256] - offsets[255]
+                self.assertAlmostEqual(step, expected[256] - expected[255], delta=1e-6 * lsb)
+                self.assertLess(step / lsb, -500)
+                np.testing.assert_allclose(offsets[256:384], offsets[:128], rtol=0, atol=1e-6 * lsb)
+
+        # A frequency in the gap that the slip leaves is met by a code at one of its edges
+        band = 15
+        offsets = dco.fine_offsets(fit, band)
+        f_gap = fit["f_fine0_hz"][band] + 0.5 * (offsets[127] + offsets[128])
+        _, code = dco.code_for(one_band(fit, band), f_gap)
+        self.assertIn(code, (127, 128, 383, 384))
 
     def test_gain_scaled(self):
         fit = tt()
@@ -111,6 +196,11 @@ class Frequency(unittest.TestCase):
         span_low = dco.frequency(low, 15, 600) - dco.frequency(low, 15, 400)
         self.assertAlmostEqual(span_low / span, 0.63)
         self.assertAlmostEqual(dco.frequency(low, 15, 0), dco.frequency(fit, 15, 0))
+        for row, scaled in zip(fit["carry_hz"], low["carry_hz"]):
+            np.testing.assert_allclose(scaled, 0.63 * np.array(row))
+        cut = fits.with_gain(one_band(fit, 15), 0.63)
+        self.assertIsNone(cut["f_fine1023_hz"][16])
+        self.assertAlmostEqual(dco.frequency(cut, 15, 600) - dco.frequency(cut, 15, 400), span_low)
 
 
 class Edges(unittest.TestCase):
