@@ -21,6 +21,7 @@ STATUS_BITS = dict(lock=0, lol=1, saturation=2, clamp=3, cal_fail=4, gain_valid=
                    target_clamped=6, quad_en=7)
 
 READ_BEFORE_PS = 200          # band_d/fine_d are read this long before the rising edge
+START_CODE_CYCLES = 32        # a start code must reach the code register within this many cycles
 
 
 def fit_from_env():
@@ -67,8 +68,15 @@ class Loop:
     """One reference cycle at a time: read the logic's next code, clock the code
     register, place the DCO edges, drive the TDC word, clock the divider."""
 
-    def __init__(self, dut, fit, supply=None, seed=1, jitter=True, carry=True, watch_status=False):
-        """supply: [(t, v), ...] with t from the start of the case; set_supply takes simulation times."""
+    def __init__(self, dut, fit, supply=None, seed=1, jitter=True, carry=True, watch_status=False,
+                 start_code=None):
+        """supply: [(t, v), ...] with t from the start of the case; set_supply takes simulation times.
+
+        start_code: (band, fine) that the DCO runs from the start until the logic
+        first drives it, for a fit that holds only that code's band. The logic's
+        reset code is then never modelled, so a case may use it only where the
+        cycles before that code reach the register are not looked back on.
+        """
         self.dut, self.fit = dut, fit
         self.period_ps = int(round(1e12 / fit["ref_hz"]))
         self.t_ref = self.period_ps * 1e-12
@@ -78,6 +86,7 @@ class Loop:
         self.supply_points = [(self.t_base + t, v) for t, v in supply or [(0.0, fit["vdd"])]]
         self.seed, self.jitter, self.carry = seed, jitter, carry
         self.watch_status = watch_status
+        self.start_code = start_code
         self.writes = []
         self.dco = None
         self.quad = Quad()
@@ -131,6 +140,8 @@ class Loop:
         self.edge_ps = get_sim_time("ps") + self.period_ps
         await Timer(self.period_ps // 2, "ps")
         band, fine = value(dut.band_d, "band_d"), value(dut.fine_d, "fine_d")
+        if self.start_code is not None:
+            band, fine = self.start_code
         self.dco = dco_model.Dco(self.fit, dco_model.supply_pwl(self.supply_points), band, fine,
                                  seed=self.seed, jitter=self.jitter, carry=self.carry,
                                  t0=self.now())
@@ -159,7 +170,13 @@ class Loop:
             if self.writes:
                 addr, data = self.writes.pop(0)
                 dut.reg_we.value, dut.reg_addr.value, dut.reg_wdata.value = 1, addr, data
-            self.dco.set_code(t_edge + self.codereg_delay, band, fine)
+            if self.start_code == (band, fine):
+                self.start_code = None
+            if self.start_code is None:
+                self.dco.set_code(t_edge + self.codereg_delay, band, fine)
+            elif len(self.records["t"]) >= START_CODE_CYCLES:
+                raise AssertionError(f"the logic did not drive the start code {self.start_code} "
+                                     f"within {START_CODE_CYCLES} cycles")
 
             # Rising edge: the TDC samples the DCO phase
             await Timer(READ_BEFORE_PS, "ps")

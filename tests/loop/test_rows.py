@@ -5,13 +5,15 @@ import math
 import cocotb
 import numpy as np
 
-from harness import (ADAPTIVE, FALLBACK, bandwidth, cold_start, fit_from_env, n_to_word,
-                     progress, report, wait_lock)
+from harness import (ADAPTIVE, CTRL, FALLBACK, GAIN_FAST, GUARD, MANUAL, MANUAL_CODE, TARGET,
+                     Loop, bandwidth, cold_start, fit_from_env, n_to_word, progress, report,
+                     wait_lock)
 from model import dco, measure
 from model.fit import check
 
 N = 16
 LOCK_LIMIT = 4e-6
+MANUAL_CYCLES = 16
 
 
 def cycles(loop, seconds):
@@ -59,6 +61,49 @@ async def row_bw_fallback(dut):
     bw = await bandwidth(loop, N, 48, 160, "target", lsbs=4)
     bw_one = await bandwidth(loop, N, 24, 160, "target", lsbs=1)
     report("row_bw_fallback", bw_fallback_khz=bw / 1e3, bw_fallback_one_lsb_khz=bw_one / 1e3)
+
+
+@cocotb.test()
+async def row_bw_manual_exit(dut):
+    """Manual at the 640 MHz code, then fallback with gb = 0: leaving manual mode
+    calibrates the gain around that code and skips the search, and the loop locks
+    in the 1 MHz gear. Its bandwidth is read from TARGET steps of 4 LSBs of N, as
+    row_bw_fallback reads it.
+
+    The DCO runs at the manual code from the start, so a fit of that band alone
+    serves. The logic's reset code is not modelled, which the case never sees:
+    the calibration sums start 16 cycles after the manual code is in the register.
+    """
+    fit = fit_from_env()
+    band, fine = dco.code_for(fit, N * fit["ref_hz"])
+    progress(f"row_bw_manual_exit: manual at band {band} fine {fine}, then fallback gb = 0, "
+             "48 TARGET steps of 4/64 of N")
+    loop = Loop(dut, fit, watch_status=True, start_code=(band, fine))
+    await loop.start(mode=MANUAL)
+    loop.write(MANUAL_CODE, band << 10 | fine)
+    loop.write(TARGET, n_to_word(N))
+    loop.write(GUARD, 0)
+    await loop.cycles(MANUAL_CYCLES)
+    switch = len(loop.records["t"])
+    loop.write(CTRL, FALLBACK)
+    await wait_lock(loop, LOCK_LIMIT)
+    held = int(np.count_nonzero(np.array(loop.records["quad_en"][switch:]) == 0))
+
+    # Read Ki 2 us on: the serial math finishes the mode write's part before the new span's,
+    # so the calibrated Ki can come into use after the lock
+    await loop.cycles(cycles(loop, 2e-6))
+    word = await loop.read(GAIN_FAST)
+    cal_fail = int(loop.status_bit("cal_fail")[-1])
+    locked, carries = len(loop.records["t"]), loop.dco.carries
+    lock_band, lock_fine = loop.records["band"][-1], int(np.median(loop.records["fine"][-16:]))
+    bw = await bandwidth(loop, N, 48, 160, "target", lsbs=4)
+    fines = np.array(loop.records["fine"][locked:])
+    report("row_bw_manual_exit", bw_khz=bw / 1e3, gain_word=word, ki_mantissa=word & 0xF,
+           ki_shift=(word >> 4) & 0x7, cal_fail=cal_fail, held_cycles=held,
+           manual_band=band, manual_fine=fine, lock_band=lock_band, lock_fine=lock_fine,
+           lock_gain_khz=dco.fine_gain(fit, lock_band, lock_fine) / 1e3,
+           step_fine_low=int(fines.min()), step_fine_high=int(fines.max()),
+           bands=len(set(loop.records["band"][switch:])), carry_crossings=loop.dco.carries - carries)
 
 
 @cocotb.test()
