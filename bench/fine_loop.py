@@ -1,13 +1,13 @@
 """fine_loop: the 640 MHz band's fine code on transistors, and the loop around its model
 
-The DCO is transistors: a coarse calibration finds the band that holds
+Transistors: the DCO alone. A coarse calibration finds the band that holds
 640 MHz nearest mid-range, and one run at T/50 measures that band's fine code
-at 0, every single bit, every carry code 2^k - 1 and 1023. The loop is the
-model: the RTL in cocotb around the edge-by-edge DCO drawn from those codes
-(model/dco.py), in manual mode at the 640 MHz code, then in fallback with
-gb = 0, where leaving manual mode calibrates the gain around that code and the
-loop locks in the 1 MHz gear. Its bandwidth is read from TARGET steps of 4 LSBs
-of N, as the blocks bench's row bw_fallback is read.
+at 0, every single bit, every carry code 2^k - 1 and 1023. Model: the loop,
+the RTL in cocotb around the edge-by-edge DCO drawn from those codes, in
+manual mode at the 640 MHz code, then in fallback with gb = 0, where leaving
+manual mode calibrates the gain around that code and the loop locks in the
+1 MHz gear. Its bandwidth is read from TARGET steps of 4 LSBs of N, as the
+blocks bench's bw_fallback is read.
 """
 import json
 import shutil
@@ -37,16 +37,19 @@ COUNT_SMALL = 3         # cycles measured at codes below 32, where a step is a f
 COUNT_LARGE = 2
 SLOWEST = 1.1           # a broken bank may run any code as slow as fine 0: windows hold that, and a tenth more
 
-# Fields the bench does not measure, each with a value whose effect on the case is nil
+# Fields the bench does not measure, their stand-ins, and what each does to the case
 NOT_MEASURED = (
     "supply sensitivity not measured, 0 at one code: the case holds the supply at vdd, "
     "so the model multiplies it by 0; "
-    "TDC settling not measured, 500 ps stands in: the logic "
-    "captures tdc_q on the falling edge of ref_clk, 12.5 ns after the sample, so any "
-    "settling inside the first half cycle gives the same words; "
-    "code register skew and the DCO's carry shift not measured, both 0: they act only "
-    "where the code crosses 511/512, which the case counts and prints (carry_crossings); "
-    "code register delay left at the model's default")
+    "TDC settling not measured, 500 ps stands in: the logic captures tdc_q on the falling "
+    "edge of ref_clk, 12.5 ns after the sample, so any settling inside the first half "
+    "cycle gives the same words; "
+    "code register skew and the DCO's carry shift not measured, both 0: they act only where "
+    "the code crosses 511/512, which the case counts over its steps and prints "
+    "(carry_crossings); "
+    "code register delay not measured, the model's default of 150 ps stands in: a new code "
+    "then acts 150 ps into its reference cycle, 133 ps (0.5 % of the cycle) sooner than "
+    "a register delay of 283 ps (tests/cases/fits/tt.json at commit 027d9ae)")
 
 
 def measure_band(corner):
@@ -136,6 +139,8 @@ def main():
     sr.figure("worst_step_lsb", steps.min(), "{:.3f}")
     sr.figure("worst_step_code", int(np.argmin(steps)), "{:.0f}")
     sr.figure("scatter_max_ps", scatter * 1e12, "{:.4f}")
+    _, code = dco.code_for(fit, blocks.F_TOP)
+    sr.figure("manual_error_pct", 100 * (dco.frequency(fit, band, code) / blocks.F_TOP - 1), "{:.4f}")
 
     case = run_case(fit_path, corner)
     sr.figure("bw_khz", case["bw_khz"])

@@ -992,6 +992,19 @@ One note a failure: symptom, cause, fix.
   586, not 595).
 - Fix: dropped; kicks stay at T/200.
 
+### The fine_loop bench read a wrong-sign step at the major carry
+- Symptom: fine 512 read 2.8 LSB below fine 511 at tt, band 17 (`signoff sim
+  signoff/troughtrack.toml fine_loop --corner tt` with the codes in code
+  order), with a scatter of 0.53 ps over its two cycles against 0.09 ps at
+  most elsewhere.
+- Cause: the codes ran in code order, so 512 followed 511. That step moves
+  the code by one but switches all ten bits, and settle_after drops no cycle
+  for it.
+- Fix: the single bits run first, each after the bit below, then the carry
+  codes, each after the one below, so a step that settle_after rates as
+  small switches two bits at most.
+  Fine 512 then read 1.7 LSB above 511, with a scatter of 0.04 ps.
+
 ## Model and closed-loop tests (model/, tests/loop/)
 
 ### Every loop case after the first failed at once
@@ -1045,6 +1058,18 @@ One note a failure: symptom, cause, fix.
   bits put f(511) above f(512). `dco_tune` finds no wrong-sign step.
 - Fix: the model draws f(code) linearly through f(0), each f(2^k) and f(1023).
   The DNL of the low bits (within 2.25 LSB in `dco_tune`) is left out.
+
+### The model refused a faulty DCO's fit
+- Symptom: with bit 8's fine units on bit 7's enable (the planted fault), the
+  blocks bench's model stopped on every case (band 16: the fine curve through
+  the single-bit worths is not monotonic), so the fault showed only as rows
+  with no figure.
+- Cause: a line through f(0), each f(2^k) and f(1023) cannot hold a wrong-sign
+  step, so the model refused curves that had one.
+- Fix: fits carry the carry codes 2^k - 1 as well, and the model builds each
+  code from its set bits' worths, scaled at each carry to the measured
+  compression (`model/dco.py`, `fine_offsets`). It is exact at every measured
+  code, so the slip is a step of 511 codes' worth in the model too.
 
 ### forced_saturation saw no retry at ss_hot
 - Cause: 640 MHz lies in the top band at ss_hot, so the search on the low
