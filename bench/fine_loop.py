@@ -60,7 +60,7 @@ def measure_band(corner):
     band, _ = blocks.nearest_code([1 / est(b, 0) for b in range(BANDS)],
                                   [1 / est(b, FINE_MAX) for b in range(BANDS)], blocks.F_TOP)
 
-    # every measured code of the band in one run
+    # measure every code of the band in one run
     slowest = SLOWEST * est(band, 0)
     segments = [Segment(band, code, vdd, 0, COUNT_SMALL if code < 32 else COUNT_LARGE,
                         est(band, code), "fine", period_max=slowest) for code in CODES]
@@ -129,7 +129,7 @@ def main():
     spice_s = time.time() - began
     blocks.progress(f"  fit of band {band} written to {fit_path}")
 
-    # the measured band, before the model runs
+    # print the measured band before the model runs
     lsb = (f_of[FINE_MAX] - f_of[0]) / FINE_MAX
     steps = np.diff(dco.fine_offsets(fit, band)) / lsb
     sr.figure("band", band, "{:.0f}")
