@@ -26,6 +26,7 @@ SOURCE = {
     "ref_edge": "schematic",
     "por_ramp": "schematic",
     "blocks": "model fitted to schematic runs, quad extracted",
+    "fine_loop": "RTL and model of one band, fitted to a schematic DCO run",
     "loop": "schematic, quad extracted, and RTL",
     "logic_tests": "RTL and model",
     "quad": "drawn layout, bounding box",

@@ -72,7 +72,8 @@ async def row_bw_manual_exit(dut):
 
     The DCO runs at the manual code from the start, so a fit of that band alone
     serves. The logic's reset code is not modelled, which the case never sees:
-    the calibration sums start 16 cycles after the manual code is in the register.
+    the calibration sums start over ten cycles after the manual code is in the
+    register, and nothing before them is kept.
     """
     fit = fit_from_env()
     band, fine = dco.code_for(fit, N * fit["ref_hz"])
