@@ -23,6 +23,9 @@ import spicerun as sr  # noqa: E402
 from dcoruns import Segment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.fit import CARRY_CODES  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent / "blocks"
 
 # Time steps: the convergence pair runs the bench again with BLOCKS_STEP_SCALE=2.
@@ -38,7 +41,6 @@ RELTOL = 1e-4
 TRTOL = 40              # the step stays at T/50: local-error control adds no steps at the edges
 RATIO = 1.3             # fastest over slowest code of one run
 
-CARRY_CODES = [(1 << k) - 1 for k in range(2, 10)]   # 3 ... 511, each below its carry
 SUPPLY_DV = -0.09
 SUPPLY_TARGETS_HZ = [290e6, 465e6, 650e6]
 SKEW = 100e-12          # fine bit 9 this late at the carry
