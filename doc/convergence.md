@@ -105,14 +105,19 @@ bench's convergence mode, which makes the DCO measurement and the pair alone:
 
     TROUGHTRACK_LOOP=convergence signoff sim signoff/troughtrack.toml loop --corner tt
 
-## DCO benches
+## DCO measurement (`blocks`) and `supply_track`
 
-`dco_tune` runs every sweep at T/50 of the fastest code in the run (band sweeps
-at T/30) and `supply_track` at T/50, with its inverter chain at 5 ps. The pairs
-were run at tt on the settled DCO (commit d750700) with `python3
-bench/crossing.py --name NAME --process tt --temp 27 --vdd 1.8 -- python3
-bench/dco_tune.py --steps 100` and the same with `bench/supply_track.py
---steps 100`.
+The `blocks` bench measures the DCO once a corner, for the DCO's own rows and
+for the model's fit. Its start cases, band sweeps and fine sweeps are those of
+the former `dco_tune` bench, moved unchanged into `bench/dcotune.py`: every
+sweep runs at T/50 of the fastest code in the sweep (band sweeps at T/30).
+`supply_track` runs at T/50, with its inverter chain at 5 ps. The pairs below
+were run on the former `dco_tune` at tt on the settled DCO (commit d750700),
+with `python3 bench/crossing.py --name NAME --process tt --temp 27 --vdd 1.8
+-- python3 bench/dco_tune.py --steps 100` and the same with
+`bench/supply_track.py --steps 100`. The same pair is now `BLOCKS_STEP_SCALE=2
+signoff sim signoff/troughtrack.toml blocks --corner tt`, which halves every
+step of the bench.
 
 | figure | T/50 | T/100 | shift | resolution | holds |
 |---|---|---|---|---|---|
@@ -168,26 +173,23 @@ commit 42569d0.
 
 ## Blocks bench
 
-The blocks bench fits the model from code-stepped DCO runs at T/50 and reads
-the carry term in a run of its own at T/100. The figures of this section are
-unlabelled in the history. They were made before commit 1e405e1, on the
-divider's schematic, so they need not be the bench's figures today, which every
-CI run prints (`tdc_settle_ps`, `codereg_skew_ps`, `carry_ps_per_ps`,
-`jitter_dco_period_rms_ps`, `jitter_divider_period_rms_ps`).
+Besides the DCO sweeps above, the blocks bench measures the supply steps at
+T/50 and reads the carry term in a run of its own at T/100. The model's fit
+takes its band table from the band sweeps and its bit and carry worths from
+the fine sweeps, each worth scaled from its sweep's own span to the band
+sweeps' span, since the two steps differ.
 
-The pair at tt (T/50 against T/100, the DCO runs read back from the same
-bench) moved 115 of its 118 fitted DCO figures by less than their resolution.
-The three that did not:
-
-| figure | T/50 | T/100 | resolution |
-|---|---|---|---|
-| bit 0 worth at band 8 | | shift 0.36 LSB | 0.3 LSB |
-| bit 2 worth at band 31 | | shift 0.33 LSB | 0.3 LSB |
-| carry term | 0.0957 ps/ps | 0.0812 ps/ps | 0.005 ps/ps |
+Before the DCO's sweeps moved into it, the bench fitted the model from
+code-stepped runs of its own at T/50. Its pair at tt (T/50 against T/100), made
+before commit 1e405e1 on the divider's schematic and unlabelled in the history,
+moved 115 of its 118 fitted DCO figures by less than their resolution; bit 0
+at band 8 (0.36 LSB), bit 2 at band 31 (0.33 LSB) and the carry term (0.0957
+against 0.0812 ps/ps) did not. Those runs are gone: the bit worths now come
+from the fine sweeps, whose pair is in the section above.
 
 The carry term alone at band 17 read 0.0805, 0.0924 and 0.0947 ps/ps at 50,
-100 and 200 steps a cycle, so it now runs at T/100. The other parts held at
-half step by hand: TDC settling 222.6 to 215.9 ps, code register skew 5.05 to
+100 and 200 steps a cycle, so it now runs at T/100. In the same unlabelled
+runs the other parts held at half step by hand: TDC settling 222.6 to 215.9 ps, code register skew 5.05 to
 4.69 ps, DCO white jitter 0.1232 to 0.1241 ps a cycle, divider 0.2098 to
 0.2095 ps.
 

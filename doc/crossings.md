@@ -46,14 +46,15 @@ this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
 | `codereg_skew` skew | 10.28 ps | 10.79 ps | 12.44 ps | 1.27 ps | 20 ps |
 | `supply_track` ratio | 0.927 | 1.092 | | | 0.8-1.25 |
 | `tdc_sweep` count errors | timed out | 0 of 193, void | | | 0 |
-| `dco_tune` start failures (30 cases) | 0 | 0 | | | 0 |
+| DCO start failures (30 cases; `dco_tune`, now in `blocks`) | 0 | 0 | | | 0 |
 
 The released `por_ramp` rows with mismatch come from `signoff sim
 signoff/troughtrack.toml por_ramp --corner ss_hot_rc_low` (and
 `ff_cold_rc_high`), the two corners of the own row `por_release_rc`. The
 `supply_track` runs take the 640 MHz code of the case (band 27, fine 413 at
 ss_cold; band 16, fine 496 at ff_hot_low) and took 334 and 461 s. The DCO's
-start cases are `dco_tune`'s: bands 0, 7, 15, 23 and 31 at fine 0 and 1023,
+start cases, then `dco_tune`'s and now the `blocks` bench's (`bench/blocks.py
+--starts-only` runs them alone): bands 0, 7, 15, 23 and 31 at fine 0 and 1023,
 from three initial states of the ring, with the enable from a stage like the
 power-on reset's output stage (`bench/dco_tune.py --starts-only` at
 ff_hot_low, 356 s; at ss_cold the whole bench ran, its start cases passed and
