@@ -63,6 +63,20 @@ ROWS = ["lock_time_us", "period_jitter_ps", "bw_adaptive_khz", "bw_fallback_khz"
         "release_overshoot_pct", "droop_recovery_us"]
 
 
+def commit():
+    """The project's commit, marked when the tree differs from it; "unknown" outside git."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, timeout=30)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    if head.returncode or dirty.returncode:
+        return "unknown"
+    return head.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
+
+
 def progress(message):
     print(message, file=sys.stderr, flush=True)
 
@@ -345,7 +359,7 @@ def main():
     settle = tdc_settle(corner, band, fine, 1 / f_top)
     register = codereg_skew(corner)
     record = {"corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
-              "made_by": f"bench/blocks.py at {corner['name']}, {time.strftime('%Y-%m-%d')}"
+              "made_by": f"bench/blocks.py at {corner['name']}, {time.strftime('%Y-%m-%d')}, commit {commit()}"
                          + (f", time steps / {STEP_SCALE:g}" if STEP_SCALE != 1 else "")}
     record.update(fit)
     record.update({"ref_hz": REF_HZ, "tdc_settle_ps": settle * 1e12,

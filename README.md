@@ -207,7 +207,7 @@ make test     # what CI runs: unit tests, signoff run, the pending list (about 4
 and, while designing:
 
 ```
-make sim BENCH=dco_tune CORNER=tt     # one bench at one corner (signoff sim)
+make sim BENCH=blocks CORNER=tt       # one bench at one corner (signoff sim)
 make behav                            # the closed loop on behavioural blocks (under a minute)
 make rtl-test                         # the logic's cocotb tests, reset test, model cases and timing (about 3 min)
 make unit-test                        # tests of the model, the benches' measures and the results generator (about 3 min)
