@@ -36,6 +36,10 @@ CODES = [0] + [1 << k for k in range(FINE_BITS)] + CARRY_CODES + [FINE_MAX]
 COUNT_SMALL = 3         # cycles measured at codes below 32, where a step is a few LSB
 COUNT_LARGE = 2
 SLOWEST = 1.1           # a broken bank may run any code as slow as fine 0: windows hold that, and a tenth more
+F_TOP = 640e6           # the code of the 640 MHz DCO (160 MHz out)
+CALIBRATION_BANDS = [0, 8, 15, 23, 31]
+CAL_STEPS = 10
+CAL_RELTOL = 3e-3
 
 # Fields the bench does not measure, their stand-ins, and what each does to the case
 NOT_MEASURED = (
@@ -52,13 +56,38 @@ NOT_MEASURED = (
     "a register delay of 283 ps (tests/cases/fits/tt.json at commit 027d9ae)")
 
 
+def calibrate(corner):
+    """Period at fine 0 and 1023 of the bit bands, T/10, sizing the later runs only.
+
+    Two runs, the upper and the lower bit bands, each at the step of its own
+    fastest code, since the range spans 5:1.
+    """
+    name = corner["name"]
+    table, seconds = {}, 0.0
+    for j, group in enumerate((CALIBRATION_BANDS[:1:-1], CALIBRATION_BANDS[1::-1])):
+        codes = [(b, f) for b in group for f in (1023, 0)]
+        slow = [dcoruns.SPREAD / dcoruns.prior_hz(b, f, name) for b, f in codes]
+        segments = [Segment(b, f, corner["vdd"], 0, 1, t, "band") for (b, f), t in zip(codes, slow)]
+        # drop the cycles a step needs to settle
+        for previous, segment in zip(segments[:-1], segments[1:]):
+            segment.settle = dcoruns.settle_after(previous, segment)
+        fastest = max(dcoruns.prior_hz(b, f, name) for b, f in codes) * dcoruns.SPREAD
+        seconds += dcoruns.run(f"calibrate{j}", segments, CAL_STEPS, CAL_RELTOL, tmax=1 / fastest / CAL_STEPS)
+        for s in segments:
+            if 1 / s.period > fastest:
+                sr.fail(f"the DCO runs above {fastest / 1e6:.0f} MHz at band {s.band}, "
+                        "faster than the start-up prior allows")
+            table[(s.band, s.fine)] = s.period
+    return table, seconds
+
+
 def measure_band(corner):
     """The band that holds 640 MHz nearest mid-range, and its fine code: {code: Hz}."""
     vdd = corner["vdd"]
-    table, _ = blocks.calibrate(corner)
+    table, _ = calibrate(corner)
     est = lambda b, f: dcoruns.interp_period(table, b, f)  # noqa: E731
     band, _ = blocks.nearest_code([1 / est(b, 0) for b in range(BANDS)],
-                                  [1 / est(b, FINE_MAX) for b in range(BANDS)], blocks.F_TOP)
+                                  [1 / est(b, FINE_MAX) for b in range(BANDS)], F_TOP)
 
     # measure every code of the band in one run
     slowest = SLOWEST * est(band, 0)
@@ -78,9 +107,9 @@ def measure_band(corner):
 def write_fit(path, corner, band, f_of):
     """A fit of one band, from its measured codes; the other bands stay null."""
     f0, f1023 = f_of[0], f_of[FINE_MAX]
-    if not f0 <= blocks.F_TOP <= f1023:
+    if not f0 <= F_TOP <= f1023:
         sr.fail(f"band {band} runs {f0 / 1e6:.2f} to {f1023 / 1e6:.2f} MHz at T/50, "
-                f"which does not hold {blocks.F_TOP / 1e6:.0f} MHz")
+                f"which does not hold {F_TOP / 1e6:.0f} MHz")
     record = {
         "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
         "made_by": f"bench/fine_loop.py at {corner['name']}, {time.strftime('%Y-%m-%d')}: "
@@ -139,8 +168,8 @@ def main():
     sr.figure("worst_step_lsb", steps.min(), "{:.3f}")
     sr.figure("worst_step_code", int(np.argmin(steps)), "{:.0f}")
     sr.figure("scatter_max_ps", scatter * 1e12, "{:.4f}")
-    _, code = dco.code_for(fit, blocks.F_TOP)
-    sr.figure("manual_error_pct", 100 * (dco.frequency(fit, band, code) / blocks.F_TOP - 1), "{:.4f}")
+    _, code = dco.code_for(fit, F_TOP)
+    sr.figure("manual_error_pct", 100 * (dco.frequency(fit, band, code) / F_TOP - 1), "{:.4f}")
 
     case = run_case(fit_path, corner)
     sr.figure("bw_khz", case["bw_khz"])
