@@ -3,8 +3,8 @@
     python3 doc/results.py RUN_FOLDER LABEL > build/results.md
 
 RUN_FOLDER is a `signoff run` folder (`make test` keeps a copy in
-build/results); LABEL names the run. The table and the paragraph on random
-jitter after it are generated: paste them into the README between its markers,
+build/results); LABEL names the run. The table and the paragraphs on random
+jitter and on the model against transistors after it are generated: paste them into the README between its markers,
 never edit them there. A figure that the paragraph needs and the run does not
 hold stops the script with an error.
 """
@@ -23,7 +23,6 @@ CORNERS = ["tt", "ss_hot", "ff_cold"]
 # What each bench's figures rest on: quad is drawn and simulated as extracted,
 # every other block as its schematic with wire loads
 SOURCE = {
-    "dco_tune": "schematic",
     "supply_track": "schematic",
     "tdc_sweep": "schematic, quad extracted",
     "quad_mc": "extracted",
@@ -49,6 +48,7 @@ MODEL_BENCH = "blocks"
 MODEL_SOURCE = "model fitted to schematic runs, quad extracted"
 
 JITTER_ROW = "period_jitter"
+AGREEMENT_ROW = "model_agreement"
 JITTER_CORNER = "tt"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -234,6 +234,39 @@ def jitter_paragraph(folder, values):
     return textwrap.fill(text, width=78, break_on_hyphens=False)
 
 
+def agreement_paragraph(folder, values):
+    """The model against transistors: the row and the ten transistor cycles, at each corner."""
+    settling, largest, rms = [], [], []
+    for corner in CORNERS:
+        figures = bench_figures(folder, "loop", corner)
+        for name in ("settling_mismatch_pct", "pair_model_mismatch_pct", "pair_model_mismatch_rms_pct"):
+            if name not in figures or not math.isfinite(figures[name]):
+                raise ResultsError(f"loop at {corner} printed no {name}")
+        row = [float(item["value"]) for item in values.get(AGREEMENT_ROW, [])
+               if item["where"].replace(",", " ").partition(" ")[0] == corner]
+        if len(row) != 1 or not math.isclose(row[0], figures["settling_mismatch_pct"], rel_tol=1e-6):
+            raise ResultsError(f"row {AGREEMENT_ROW} at {corner} in values.csv ({row}) is not the loop "
+                               f"bench's settling_mismatch_pct ({figures['settling_mismatch_pct']:g})")
+        settling.append(figures["settling_mismatch_pct"])
+        largest.append(figures["pair_model_mismatch_pct"])
+        rms.append(figures["pair_model_mismatch_rms_pct"])
+
+    def three(numbers):
+        return ", ".join(f"{v:.3g} %" for v in numbers)
+
+    text = (
+        f"The row `{AGREEMENT_ROW}` compares the model's settling time with that of "
+        "run 1, whose blocks are behavioural and fitted to the same DCO "
+        f"measurement ({three(settling)} at {', '.join(CORNERS)}), so it cannot show "
+        "the model's own error against transistors. The loop bench therefore also "
+        "runs the model from the code and offset at which run 2's ten transistor "
+        "cycles start, with the same gains and switch edge, and compares the two "
+        "responses cycle by cycle, in % of the start offset: the largest "
+        f"difference is {three(largest)} and the rms {three(rms)} at the same corners."
+    )
+    return textwrap.fill(text, width=78, break_on_hyphens=False)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -241,12 +274,13 @@ def main():
     try:
         values = read_values(folder)
         lines = table(folder, label, values)
-        paragraph = jitter_paragraph(folder, values)
+        paragraphs = [jitter_paragraph(folder, values), agreement_paragraph(folder, values)]
     except ResultsError as error:
         sys.exit(f"results: {error}")
     print("\n".join(lines))
-    print()
-    print(paragraph)
+    for paragraph in paragraphs:
+        print()
+        print(paragraph)
 
 
 if __name__ == "__main__":

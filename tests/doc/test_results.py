@@ -123,6 +123,39 @@ class Results(unittest.TestCase):
         self.assertEqual(done.stdout, "")
         self.assertIn("jitter_flicker_4_cycles_rms_ps", done.stderr)
 
+    def loop_logs(self, run, pairs):
+        """The loop bench's logs at three corners: (settling, largest, rms) a corner."""
+        for corner, (settling, largest, rms) in zip(results.CORNERS, pairs):
+            folder = run / "spec" / "loop" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "command.log").write_text(
+                f"settling_mismatch_pct = {settling}\npair_model_mismatch_pct = {largest}\n"
+                f"pair_model_mismatch_rms_pct = {rms}\n")
+
+    def test_agreement_paragraph_takes_each_corner(self):
+        values = VALUES + [("model_agreement", c, v) for c, v in zip(results.CORNERS, ("0.05", "8.02", "8.78"))]
+        run = make_run(self.folder, values=values)
+        self.loop_logs(run, [(0.05, 12.5, 6.1), (8.02, 30.25, 14), (8.78, 7.5, 3.2)])
+        text = " ".join(results.agreement_paragraph(run, results.read_values(run)).split())
+        self.assertIn("(0.05 %, 8.02 %, 8.78 % at tt, ss_hot, ff_cold)", text)
+        self.assertIn("the largest difference is 12.5 %, 30.2 %, 7.5 % and the rms 6.1 %, 14 %, 3.2 %", text)
+
+    def test_agreement_against_the_row_fails(self):
+        values = VALUES + [("model_agreement", c, "1.0") for c in results.CORNERS]
+        run = make_run(self.folder, values=values)
+        self.loop_logs(run, [(1.0, 5, 2), (2.0, 5, 2), (1.0, 5, 2)])
+        with self.assertRaisesRegex(results.ResultsError, "model_agreement at ss_hot"):
+            results.agreement_paragraph(run, results.read_values(run))
+
+    def test_agreement_without_the_pair_figure_fails(self):
+        values = VALUES + [("model_agreement", c, "1.0") for c in results.CORNERS]
+        run = make_run(self.folder, values=values)
+        self.loop_logs(run, [(1.0, 5, 2)] * 3)
+        log = run / "spec" / "loop" / "ff_cold" / "command.log"
+        log.write_text(log.read_text().replace("pair_model_mismatch_rms_pct", "other"))
+        with self.assertRaisesRegex(results.ResultsError, "ff_cold printed no pair_model_mismatch_rms_pct"):
+            results.agreement_paragraph(run, results.read_values(run))
+
 
 if __name__ == "__main__":
     unittest.main()
