@@ -12,7 +12,8 @@
 * and 4 fF of the predivider's clock input: a CMOS edge of 57 ps up, 46 ps
 * down (10-90 %) at tt, shaped by the corner as the DCO's own tap is. The tap
 * inverter sits on its own supply so that power_mw is the quad's alone.
-* en is high from the start: the synchroniser and the pair start by themselves.
+* en is high from the start. rst_n holds the clear until 1.5 ns, inside a low
+* phase of clk, so every sample starts from 00 at the same clk edge.
 .param vdd=1.8
 .param fclk=640e6
 .param tclk={1/fclk}
@@ -22,33 +23,36 @@
 Vdd  VDD  0 {vdd}
 Vddt VDDT 0 {vdd}
 Ven  en   0 {vdd}
+Vrst rst_n 0 PWL(0 0 1.5n 0 1.53n {vdd})
 Vdrv drv  0 PULSE({vdd} 0 {tclk/4} 30p 30p {tclk/2-30p} {tclk})
 XTP clk drv VDDT VDDT sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 m=6 mult=6  $ tap inverter, 6 inv_u
 XTN clk drv 0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6
 Ctap clk 0 19f                                                         $ tap wire 15 fF + predivider clock 4 fF
 
 *---- DUT ----------------------------------------------------------------------
-Xdut clk en VDD i q VDD 0 quad
+Xdut clk en rst_n i q VDD 0 quad
 Cli i 0 {cout}
 Clq q 0 {cout}
 
 *---- Measures -----------------------------------------------------------------
-* After 8 ns (the synchroniser and the pair have started), from the first rise
-* of i: its fall and next rise give the duty cycle and the period; the first
-* rise of q after it gives the spacing; 10-90 % edges of both outputs, the
-* slowest printed; supply power over one output period (power_mw, for review).
-* Each measure starts from the one before, so none depends on the state the
-* pair woke in. Each starts from a sentinel, since a failed measure keeps its
-* value, and the figures are printed as failed unless every time was found
-* and they come in order.
+* From the second rise of i after the clear (the first after 9 ns): its fall
+* and next rise give the duty cycle and the period; the first rise of q after
+* it gives the spacing; 10-90 % edges of both outputs, the slowest printed;
+* supply power over one output period (power_mw, for review).
+* The first rise of i after the clear is launched by en_s rather than by q,
+* and its cycle is off by up to 0.87 deg (sf_cold, sample 23), so it is
+* skipped. Each measure starts from the one before and from a sentinel,
+* since a failed measure keeps its value, and the figures are printed as
+* failed unless every time was found and they come in order.
 
 *---- Control ------------------------------------------------------------------
 .control
-* Step 10 ps, 156 steps of the 640 MHz clock. Its pair against 5 ps on the
-* drawn divider (nominal devices, tt, ss_hot, sf_cold) moved duty by at most
-* 0.002 %, spacing 0.0002 deg and the edge 0.36 ps, each under its resolution
-* (0.01 %, 0.01 deg, 1 ps), in 0.6 of the time.
-tran 10p 25n
+* Step 12.5 ps, 125 steps of the 640 MHz clock. Against 10 ps it moved
+* duty by at most 0.0025 %, spacing 0.0035 deg and the edge 0.61 ps
+* (ff_cold), each under its resolution (0.01 %, 0.01 deg, 1 ps); see
+* doc/convergence.md. The last measured edge (q's second rise) comes by
+* 20.1 ns in every sample at every corner.
+tran 12.5p 21n
 let vh = 0.5*mean(v(VDD))
 let v10 = 0.2*vh
 let v90 = 1.8*vh
@@ -60,13 +64,13 @@ let t_ir2 = -1
 let t_qr = -1
 let t_qf = -1
 let t_qr2 = -1
-meas tran t_ir when v(i)=$&vh rise=1 from=8n
+meas tran t_ir when v(i)=$&vh rise=1 from=9n
 meas tran t_if when v(i)=$&vh fall=1 from=$&t_ir
 meas tran t_ir2 when v(i)=$&vh rise=1 from=$&t_if
 meas tran t_qr when v(q)=$&vh rise=1 from=$&t_ir
 meas tran t_qf when v(q)=$&vh fall=1 from=$&t_qr
 meas tran t_qr2 when v(q)=$&vh rise=1 from=$&t_qf
-let ordered = (t_ir gt 8e-9) and (t_if gt t_ir) and (t_ir2 gt t_if) and (t_qr gt t_ir) and (t_qf gt t_qr) and (t_qr2 gt t_qf)
+let ordered = (t_ir gt 9e-9) and (t_if gt t_ir) and (t_ir2 gt t_if) and (t_qr gt t_ir) and (t_qf gt t_qr) and (t_qr2 gt t_qf)
 
 * 10-90 % edges and supply current
 let ta = t_ir - 500p

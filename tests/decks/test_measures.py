@@ -166,7 +166,7 @@ figures = run("ref_edge", ref(90, 120))
 check("ref, slower fall", figures, "edge_ps", 120, 0.5)
 
 # ---- quad_mc ----------------------------------------------------------------
-# Output period 6.25 ns from 9 ns on; straight edges with known 10-90 % times.
+# Output period 6.25 ns from 11.5 ns on; straight edges with known 10-90 % times.
 
 def quad_outputs(high_i, delay_q, edges_i, edges_q, q_runs=True):
     def train(start, high, rise, fall):
@@ -176,8 +176,8 @@ def quad_outputs(high_i, delay_q, edges_i, edges_q, q_runs=True):
             points += [f"{t:.6e} 0 {t + rise / 0.8:.6e} 1.8", f"{t + high:.6e} 1.8 {t + high + fall / 0.8:.6e} 0"]
         return "PWL(0 0 " + " ".join(points) + ")"
     lines = ["Vdd VDD 0 {vdd}", "Rload VDD 0 1k",
-             f"Vi i 0 {train(9e-9, high_i, *edges_i)}"]
-    lines.append(f"Vq q 0 {train(9e-9 + delay_q, 3.125e-9, *edges_q)}" if q_runs else "Vq q 0 0")
+             f"Vi i 0 {train(11.5e-9, high_i, *edges_i)}"]
+    lines.append(f"Vq q 0 {train(11.5e-9 + delay_q, 3.125e-9, *edges_q)}" if q_runs else "Vq q 0 0")
     return "\n".join(lines)
 
 
