@@ -4,12 +4,16 @@
 .include ../spice/por.spice
 
 *---- Options ------------------------------------------------------------------
-.options method=trap
+* Steps of up to 16 ns, shortened at por_n's 2 ns edges by the tight
+* truncation-error tolerance: against 4 ns steps, release_v moved by under
+* 0.5 mV and hold_pct by under 0.004 % (doc/convergence.md).
+.options method=trap trtol=1
 
 *---- Parameters ---------------------------------------------------------------
 * The supply ramps 0 -> vdd in 10 us, droops by 90 mV for 1 us (10 ns edges),
 * falls to 1.0 V and back (brown-out), then collapses to 0 V for 2 us and
-* returns in 1 us.
+* returns in 1 us. The run ends 1 us after the supply is back, and por_n
+* rises again by 23.2 us at every corner.
 .param vdd=1.8
 .param droop=0.09
 .param t_dr=12u
@@ -42,14 +46,14 @@ Cnet por_n 0 45f
 
 *---- Control ------------------------------------------------------------------
 .control
-tran 4n 25u
+tran 16n 24u
 
 let t1 = cs_tdr
 let t2 = cs_tdr + 2.02u
 let t3 = cs_tbo
 let t4 = cs_tbo + 2u
 let t5 = cs_tco + 2u
-let t6 = cs_tco + 5u
+let t6 = cs_tco + 4u
 
 * release and delay
 let t_rel = -1
