@@ -24,7 +24,7 @@ CODE_TOLERANCE = 0.01   # the 640 MHz code is searched again beyond this
 CHAIN_STAGES = 20
 CHAIN_FANOUT = 4
 CHAIN_PERIOD = 8e-9     # input period; each supply level holds three
-CHAIN_TMAX = 5e-12
+CHAIN_TMAX = 10e-12    # against 5 ps the ratio moved by at most 0.0015 (tt, ss_hot, ff_cold)
 STEPS = 50              # T/100 moved the ratio by 0.004 at tt
 SC_HD = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
