@@ -93,8 +93,9 @@ bench's convergence mode, which makes the DCO measurement and the pair alone:
 ## DCO benches
 
 `dco_tune` runs every sweep at T/50 of the fastest code in the run (band sweeps
-at T/30) and `supply_track` at T/50, with its inverter chain at 5 ps. The pairs
-were run at tt on the settled DCO (commit d750700) with `python3
+at T/30) and `supply_track` at T/50, with its inverter chain at 10 ps (5 ps
+before commit 0a47312, see below). The pairs were run at tt on the settled
+DCO (commit d750700) with `python3
 bench/crossing.py --name NAME --process tt --temp 27 --vdd 1.8 -- python3
 bench/dco_tune.py --steps 100` and the same with `bench/supply_track.py
 --steps 100`.
@@ -124,6 +125,25 @@ fine steps' pair stays open. Those T/100 runs gave the same verdicts as T/50:
 | `floor_codes_below` | 1024 | 1024 | 90 |
 | `fine_negative_steps` | 0 | 0 | 0 |
 | `fine_dnl_lsb` | 1.43 | 2.26 | 1.39 |
+
+### Inverter chain of `supply_track`
+
+The chain runs 48 ns at a 10 ps step since commit 0a47312. Its pair against
+5 ps, from the bench itself (`signoff sim signoff/troughtrack.toml
+supply_track --corner CORNER -j 1` on commits 027d9ae and 0a47312), with
+every DCO figure, the band and the fine code unchanged:
+
+| corner | `chain_delay_ps` 5 ps, 10 ps | `ratio` 5 ps | `ratio` 10 ps | shift | resolution | holds |
+|---|---|---|---|---|---|---|
+| tt | 1660.2, 1661.3 | 0.97940 | 0.98094 | +0.0015 | 0.01 | yes |
+| ss_hot | 2144.9, 2145.7 | 0.94618 | 0.94676 | +0.0006 | 0.01 | yes |
+| ff_cold | 1372.1, 1373.4 | 1.07567 | 1.07695 | +0.0013 | 0.01 | yes |
+
+The chain's run took 5.8-5.9 s of CPU against 10.3-10.6 s at the three
+corners (medians of three runs of each). The whole bench took 58.5, 46.4 and
+75.9 s before and 50.0, 37.1 and 78.9 s after (tt, ss_hot, ff_cold, user and
+system time of `signoff sim -j 1`), a difference within the machine's load.
+Its map and track runs keep their steps (the T/50 pair above).
 
 ### Start windows
 
@@ -170,10 +190,111 @@ half step by hand: TDC settling 222.6 to 215.9 ps, code register skew 5.05 to
 
 ## Quadrature divider (`quad_mc`)
 
-The deck runs at a 10 ps step, 156 steps of the 640 MHz input clock, on the
-drawn divider's extraction. Its pair against 5 ps on nominal devices, from
-the run folders of the CI run of commit 26b404c (`ngspice` on each `run.sp`
-with signoff's `.spiceinit`, the step edited):
+The deck holds the divider's clear (`rst_n`) until 1.5 ns, inside a low phase
+of the clock, so every run starts from 00 at the same clock edge. It measures
+from the second rise of CLK_I after the clear (the first after 9 ns), runs for
+21 ns at a 12.5 ps step (125 steps of the 640 MHz input clock), and simulates
+the drawn divider's extraction. In every one of the 155 runs (30 samples and
+nominal devices at each of five corners) the last measured edge, the second
+rise of CLK_Q, came by 20.1 ns.
+
+### The measured cycle
+
+Up to commit 027d9ae the divider woke in whatever state the operating point
+left it, and the deck measured from the first rise of CLK_I after 8 ns in a
+25 ns run. A synchroniser flop can sit near its metastable point in the
+operating point and resolve a few nanoseconds later, and the pair's first
+cycle after it is not steady. The first cycle after the clear is not steady
+either, because its rise of CLK_I follows `en_s` rather than CLK_Q. The
+windows below come from 25 ns runs of the old deck and 27 ns runs of the
+cleared one at 10 ps, with the deck's measures repeated from each start (hand
+decks made from the run folders of `signoff sim`). Each shift is the largest
+over the 155 runs against the steady window:
+
+| deck | window | duty | spacing | edge |
+|---|---|---|---|---|
+| free wake | first rise after 4 ns | 0.087 % | 0.45 deg (sf_cold, sample 3) | 0.06 ps |
+| free wake | first rise after 5 ns | 0.0003 % | 0.0014 deg | 0.002 ps |
+| cleared | first rise after the clear | 0.17 % | 0.87 deg (sf_cold, sample 23) | 0.09 ps |
+| cleared | second rise, against the third | 0.0003 % | 0.0007 deg | 0.001 ps |
+
+The free wake's first rise of CLK_I came as late as 7.3 ns (tt, sample 18),
+so a window that starts before 8 ns depends on how late the synchroniser
+resolves. The cleared deck's window starts at 11.85 to 12.26 ns in every run.
+
+### The pair
+
+The old deck (commit 027d9ae: free wake, from 8 ns, 25 ns at 10 ps) against
+the new one (commit 52c8bd2: clear, second rise, 21 ns at 12.5 ps), every run
+at every corner, with `signoff sim signoff/troughtrack.toml quad_mc --corner
+CORNER -j 1` on each commit and the same `build/layout/quad.ext.spice`:
+
+| figure | largest shift | at | resolution | holds |
+|---|---|---|---|---|
+| `duty_i_pct` | -0.0027 % | ff_cold, sample 25 | 0.01 % | yes |
+| `duty_q_pct` | -0.0028 % | ff_cold, sample 20 | 0.01 % | yes |
+| `iq_deg` | -0.0051 deg | tt, sample 15 | 0.01 deg | yes |
+| `edge_ps` | +0.62 ps | ff_cold, nominal | 1 ps | yes |
+| `power_mw` (review) | +0.014 mW | ff_cold, sample 21 | | |
+
+The rows, as the two commits print them (duty and spacing as mean ± 3σ of
+the 30 samples, the edge on nominal devices):
+
+| corner | `duty_i` | `duty_q` | `iq_spacing` | `out_edge` |
+|---|---|---|---|---|
+| tt | 49.519…50.361 / 49.518…50.359 | 49.416…50.745 / 49.414…50.743 | 89.240…90.645 / 89.239…90.647 | 157.02 / 157.28 |
+| ss_hot | 49.544…50.855 / 49.542…50.853 | 49.370…51.393 / 49.369…51.392 | 88.847…90.994 / 88.846…90.995 | 209.57 / 209.80 |
+| ff_cold | 49.493…50.076 / 49.491…50.075 | 49.426…50.346 / 49.424…50.344 | 89.475…90.453 / 89.474…90.454 | 139.60 / 140.22 |
+| sf_cold | 48.892…49.906 / 48.891…49.905 | 48.748…50.332 / 48.747…50.330 | 89.130…91.091 / 89.130…91.091 | 206.08 / 206.38 |
+| fs_cold | 49.711…50.838 / 49.709…50.837 | 49.547…51.342 / 49.546…51.339 | 89.044…90.829 / 89.043…90.831 | 156.12 / 155.92 |
+
+At the four crossing corners of `make crossing-blocks` (nominal devices,
+`python3 bench/crossing_blocks.py quad_mc` on both commits) the largest
+shifts were 0.0026 % of duty, 0.0005 deg and 0.62 ps (ff_cold_rc_high).
+
+The step alone, on the cleared deck (nominal devices and samples 1 to 5 at
+each corner, `ngspice` on the run folders' `run.sp` with the step edited),
+moved duty by at most 0.0025 %, spacing 0.0035 deg and the edge 0.61 ps
+(ff_cold, nominal). Against 5 ps on nominal devices:
+
+| corner | figure | 5 ps | 12.5 ps | shift |
+|---|---|---|---|---|
+| tt | `duty_i_pct` | 49.9400 | 49.9371 | -0.003 % |
+| tt | `iq_deg` | 89.9902 | 89.9902 | 0 |
+| tt | `edge_ps` | 156.655 | 157.283 | +0.63 ps |
+| ss_hot | `duty_q_pct` | 50.3266 | 50.3242 | -0.002 % |
+| ss_hot | `edge_ps` | 209.357 | 209.803 | +0.45 ps |
+| ff_cold | `duty_i_pct` | 49.7857 | 49.7809 | -0.005 % |
+| ff_cold | `edge_ps` | 139.570 | 140.220 | +0.65 ps |
+| sf_cold | `iq_deg` | 90.1405 | 90.1390 | -0.0015 deg |
+| sf_cold | `edge_ps` | 205.932 | 206.378 | +0.45 ps |
+
+Two samples at ff_cold (21 and 29) read a higher `power_mw` on the cleared
+deck, in every window (1.2103 against 1.1904 mW for sample 21 at 10 ps).
+After the free wake, the node between the two pfets of the first
+synchroniser flop's slave keeper sat 0.41 V away from where the clear leaves
+it. No device drives that node while the flop holds a 1. The cleared start
+is the one the power-on reset gives the chip.
+
+One run takes 2.7 s of CPU against 3.6 s (tt, nominal, median of six runs of
+each, alternated on a machine loaded to 5-10), so the bench's 155 runs in CI
+take about 0.75 of the time. The whole `signoff sim` at each corner
+(31 runs, user and system time of `-j 1`):
+
+| corner | commit 027d9ae | commit 52c8bd2 |
+|---|---|---|
+| tt | 134.6 s | 93.2 s |
+| ss_hot | 95.1 s | 76.6 s |
+| ff_cold | 112.1 s | 93.8 s |
+| sf_cold | 134.7 s | 85.6 s |
+| fs_cold | 110.7 s | 95.4 s |
+| all five | 587 s | 445 s |
+
+### Earlier pairs
+
+The 10 ps step replaced 5 ps on the drawn divider (commit 82b4ed2). Its pair
+on nominal devices, from the run folders of the CI run of commit 26b404c
+(`ngspice` on each `run.sp` with signoff's `.spiceinit`, the step edited):
 
 | corner | figure | 10 ps | 5 ps | shift | resolution | holds |
 |---|---|---|---|---|---|---|
@@ -226,6 +347,113 @@ on the merged one:
 The two runs took 42 and 14 s of wall time on a loaded machine. The pair
 woke in different states (first rise of CLK_I at 8.87 and 12.00 ns), which
 the deck's measures do not depend on.
+
+## Power-on reset (`por_ramp`)
+
+The deck steps by at most 16 ns with `trtol=1`, so ngspice shortens its steps
+only at the fast edges (`por_n` rises in about 2 ns) and keeps 16 ns on the
+ramp and the flat stretches. A run takes 1727 time points on average, where
+the 4 ns step took 6300. The run ends at 24 us, 1 us after the collapse's
+supply is back, since `por_n` rises again by 23.13 us in every hand run
+below (23.04 us at tt).
+
+With the default tolerance the step sets the error. `release_v` is the
+supply where `por_n` crosses VDD/2 on a ramp of 0.18 mV a nanosecond, and
+with no time point on `por_n`'s edge the crossing can be placed up to half a
+step away. At 8 ns `release_v` moved by up to 0.79 mV from 4 ns (`delay_ns`
+by up to 4.7 ns), and at 16 ns by 1.09 mV on nominal devices, over the
+resolution. The tight
+tolerance puts time points on the edge. Against 4 ns with the default
+tolerance, and against 2 ns, over nominal devices and samples 1, 2, 3 and 5
+at tt (27, -40 and 125 C), ss_hot and ff_cold (both at -40 and 125 C) and
+the two crossing corners, 45 runs in all (`ngspice` on `run.sp` from the
+run folders of `signoff sim`, edited):
+
+| step, tolerance | time points | `release_v` vs 4 ns | vs 2 ns | `hold_pct` vs 4 ns | `droop_trips` |
+|---|---|---|---|---|---|
+| 4 ns, default | 6300 | | 0.33 mV | | 0 |
+| 8 ns, default | 3179 | 0.79 mV | 0.64 mV | 0.0017 % | 0 |
+| 8 ns, `trtol=1` | 3266 | 0.33 mV | 0.18 mV | 0.0017 % | 0 |
+| 12 ns, `trtol=1` | 2240 | 0.29 mV | 0.32 mV | 0.0020 % | 0 |
+| 16 ns, `trtol=1` | 1727 | 0.48 mV | 0.45 mV | 0.0037 % | 0 |
+
+The pair of the commit, the old deck (commit 027d9ae: 4 ns, 25 us) against
+the new one (commit 5575348: 16 ns with `trtol=1`, 24 us), with `signoff sim
+signoff/troughtrack.toml por_ramp --corner CORNER -j 1` on each commit at
+tt, ss_hot, ff_cold, ss_hot_rc_low and ff_cold_rc_high. Given a corner,
+signoff runs every row there, so each corner ran 91 runs (nominal devices,
+and 30 samples at the corner's temperature, at -40 C and at 125 C), 455 in
+all:
+
+| figure | largest shift | at | resolution | holds |
+|---|---|---|---|---|
+| `release_v` | -0.58 mV | ff_cold, 125 C, sample 20 | 1 mV | yes |
+| `hold_pct` | -0.0041 % | tt, 125 C, sample 9 | 0.1 % | yes |
+| `droop_trips` | 0 | 0 in every run | | yes |
+| `delay_ns` (review) | -3.3 ns | tt, sample 29 | | |
+| `brownout_v` (review) | +2.5 mV | ff_cold, sample 2 | | |
+| `rerelease_v` (review) | -9.9 mV | ff_cold, -40 C, sample 23 | | |
+
+`rerelease_v` moves most at ff_cold, where `por_n` rises again while the
+supply is still coming back at 1.89 V a microsecond. Between 4 and 2 ns it
+moved by 4.8 mV, so it was never resolved to 1 mV. The rows as the two
+commits print them:
+
+| corner | `por_release` | `por_release_temp` | `por_hold` | `por_release_rc` |
+|---|---|---|---|---|
+| tt | 1.32211 / 1.32199 V | 1.2876…1.3632 / 1.2877…1.3632 V | 1.339…1.742 / 1.339…1.741 % | |
+| ss_hot | 1.32853 / 1.32858 V | 1.3122…1.3958 / 1.3121…1.3958 V | 1.387…1.791 / 1.388…1.791 % | |
+| ff_cold | 1.32529 / 1.32492 V | 1.2774…1.3400 / 1.2777…1.3397 V | 1.319…1.677 / 1.319…1.677 % | |
+| ss_hot_rc_low | | | | 1.4631…1.5118 / 1.4630…1.5118 V |
+| ff_cold_rc_high | | | | 1.2586…1.2814 / 1.2583…1.2812 V |
+
+One run takes 0.55 s of CPU against 1.21 s (tt, nominal and a 125 C sample,
+medians of six runs of each, alternated). The whole `signoff sim` at each
+corner (91 runs, user and system time of `-j 1`):
+
+| corner | commit 027d9ae | commit 5575348 |
+|---|---|---|
+| tt | 128.1 s | 57.8 s |
+| ss_hot | 115.7 s | 48.9 s |
+| ff_cold | 109.7 s | 49.5 s |
+| ss_hot_rc_low | 118.9 s | 59.5 s |
+| ff_cold_rc_high | 115.6 s | 50.2 s |
+
+In CI the bench makes 243 runs: nominal devices at tt, ss_hot and ff_cold,
+30 samples at -40 C and 30 at 125 C at each of them, and 30 samples at each
+crossing corner.
+
+The idle stretch between the ramp and the droop stays 2 us long, because
+`static_uw` is read in its second microsecond and the delay capacitor is
+still charging in its first (80 mV below the supply at 10 us). With the
+droop at 11 us, `static_uw` read 4.282 against 4.200 uW at tt, and the run
+would save 62 of its 1727 time points.
+
+## Other short decks
+
+`quad_gate` was not made shorter. Its 1090 ns run is limited by its 100 ps
+step, and that step does not hold its own pair: halving it raises
+`short_pulse` by 0.0089 of an output period (56 ps) at tt. The converged
+figure lies above the deck's at every corner, so the row's verdict (at least
+0.45) errs to the safe side. Runs of the deck from `signoff sim`'s run
+folders (commit 027d9ae, nominal devices) with the step edited:
+
+| corner | 50 ps | 100 ps (the deck) | 200 ps | 200 ps, `trtol=1` | 400 ps, `trtol=1` |
+|---|---|---|---|---|---|
+| tt | 0.4981 | 0.4892 | 0.4911 | 0.4991 | 0.4990 |
+| ss_hot | 0.4960 | 0.4921 | 0.4860 | 0.4966 | 0.4965 |
+| ff_cold | 0.4947 | 0.4873 | 0.4880 | 0.4975 | 0.4976 |
+| CPU, tt | 22.6 s | 14.1 s | 11.7 s | 21.3 s | 20.6 s |
+
+`early_pulses` was 0 and `release_ns` moved by under 0.2 ns in every run. A
+200 ps step is cheaper but moves `short_pulse` by up to 0.006 of a period,
+and the settings that converge it cost more than the deck's, so the step
+stays and its pair is open.
+
+`ref_edge` (one run a corner, about 12 s of CPU at tt, most of it in its two
+5.5 ns edges at 10 ps) and `codereg_skew` (3.6 s a run at tt, ten runs in CI
+with its temperatures and its planted fault) take too little of CI to be
+worth a new pair, and were left as they are.
 
 ## TDC bench (`tdc_sweep`)
 
