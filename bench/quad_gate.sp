@@ -6,7 +6,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 *---- Options ------------------------------------------------------------------
-.options method=trap
+.options method=trap trtol=1
 
 *---- Parameters ---------------------------------------------------------------
 * The supply ramps from 0 in 100 ns and por_n releases 300-400 ns in. The
@@ -76,7 +76,7 @@ Clq q 0 {cout}
 
 *---- Control ------------------------------------------------------------------
 .control
-tran 20p 1090n 0 100p
+tran 20p 1090n 0 400p
 
 let ten = cs_ten
 let tbo = cs_tbo
