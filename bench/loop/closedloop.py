@@ -542,10 +542,12 @@ def preset_frequency(rec):
 def write_fit(path, corner, vdd, temp, dco, made_by):
     """A model fit of this corner from the loop bench's own DCO measurement.
 
-    Only the measured band is fitted in its fine code (linear, binary bit
-    worths of the measured LSB); the other bands hold the five-band ranking.
-    The supply sensitivity is not measured here and is set to 0: the settling
-    run holds the supply constant.
+    Only the measured band is fitted in its fine code, which is linear in the
+    measured LSB: the bit worths are binary and the offsets at the carry codes
+    2^k - 1 are c LSB in every row, so carries add no step of their own. The
+    other bands hold the five-band ranking. The supply sensitivity is not
+    measured here and is set to 0, because the closed-loop runs hold the
+    supply constant.
     """
     lsb, band = dco["lsb_hz"], dco["band"]
     f0 = [f - 512 * lsb for f in dco["f_band_hz"]]
@@ -553,9 +555,11 @@ def write_fit(path, corner, vdd, temp, dco, made_by):
     if min(f0) <= 0:
         spicerun.fail("the fitted band table has a band at or below 0 Hz")
     bit_bands = [0, 8, 15, 23, 31]
+    carry_codes = [(1 << k) - 1 for k in range(2, 10)]
     fit = {"corner": corner, "vdd": vdd, "temp": temp, "made_by": made_by,
            "f_fine0_hz": f0, "f_fine1023_hz": [f + 1023 * lsb for f in f0],
            "bit_bands": bit_bands, "bit_hz": [[lsb * 2 ** k for k in range(10)] for _ in bit_bands],
+           "carry_codes": carry_codes, "carry_hz": [[lsb * c for c in carry_codes] for _ in bit_bands],
            "supply_dv": -0.09, "supply_codes": [[band, dco["c"]]], "supply_dt_frac": [0.0],
            "ref_hz": F_REF, "tdc_settle_ps": 500.0, "codereg_skew_ps": 0.0,
            "carry_ps_per_ps": 0.0}

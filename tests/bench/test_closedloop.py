@@ -284,5 +284,21 @@ class Files(unittest.TestCase):
         self.assertEqual(json.loads(path.read_text())["made_by"], "test")
 
 
+    def test_fit_carries_follow_the_linear_code(self):
+        dco = {"band": 14, "c": 520, "f_at_c": 627.0e6, "lsb_hz": 0.17e6,
+               "f_band_hz": list(250e6 + 27e6 * np.arange(32))}
+        path = self.folder / "fit.json"
+        written = cl.write_fit(path, "tt", 1.8, 27, dco, "test")
+        self.assertEqual(written["carry_codes"], [3, 7, 15, 31, 63, 127, 255, 511])
+        self.assertEqual(len(written["carry_hz"]), len(written["bit_bands"]))
+        fit = load(path)
+        for band, row in zip(fit["bit_bands"], fit["carry_hz"]):
+            self.assertEqual(len(row), 8)
+            for code, offset in zip(fit["carry_codes"], row):
+                self.assertAlmostEqual(offset, code * 0.17e6, delta=1e-3)
+                self.assertAlmostEqual(frequency(fit, band, code) - frequency(fit, band, 0),
+                                       offset, delta=1)
+
+
 if __name__ == "__main__":
     unittest.main()
