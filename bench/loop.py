@@ -21,22 +21,38 @@ Run 3 also reads the start code's frequency again at half the measurement's
 time step, the convergence pair (convergence_*). TROUGHTRACK_LOOP=convergence
 makes the DCO measurement and that pair alone, and prints only their figures.
 
-| figure                 | run   | what                                              |
-|------------------------|-------|---------------------------------------------------|
-| freq_error_pct         | 1 (3) | average frequency error, last 16 of 48 cycles, %  |
-| settling_mismatch_pct  | 1 (3) | model against the run, settling time, %           |
-| power_mw               | 2 (3) | analog supply power (2: its ten cycles; 3: the    |
-|                        |       | last 16), mW                                      |
-| count_errors           | 2 (3) | cycles whose decoded TDC count misses the DCO's   |
-|                        |       | own edges                                         |
-| wrong_sign_cycles      | 2 (3) | cycles 4 to 10 after the switch whose frequency   |
-|                        |       | has not moved toward the target                   |
-| *_run                  |       | the run each of the figures above comes from      |
+| figure                      | run   | what                                             |
+|-----------------------------|-------|--------------------------------------------------|
+| freq_error_pct              | 1 (3) | average frequency error, last 16 of 48 cycles, % |
+| settling_mismatch_pct       | 1 (3) | model against the run, settling time, %          |
+| power_mw                    | 2 (3) | analog supply power (2: its ten cycles; 3: the   |
+|                             |       | last 16), mW                                     |
+| count_errors                | 2 (3) | cycles whose decoded TDC count misses the DCO's  |
+|                             |       | own edges                                        |
+| wrong_sign_cycles           | 2 (3) | cycles 4 to 10 after the switch whose frequency  |
+|                             |       | has not moved toward the target                  |
+| pair_model_mismatch_pct     | 2     | model against the ten cycles: the largest        |
+|                             |       | frequency difference of cycles 1 to 10 over the  |
+|                             |       | start offset, %                                  |
+| pair_model_mismatch_rms_pct | 2     | the same difference, rms over the ten cycles, %  |
+| *_run                       |       | the run each of the figures above comes from     |
+
+The mismatch of cycle n is abs(f_run(n) - f_model(n)) / abs(f_start -
+f_target), where f_start is the frequency run 2 measured over its preset
+window. The model starts from the same band and preset code, with the same
+gains and switch edge, its band moved so that the preset code runs at
+f_start, and its DCO placed at the phase that the transistor TDC read at
+the edge before the switch. TDC rounding moves a correction by a whole
+eighth, so without that phase the two could differ by a cycle's correction
+where the model is exact. The pair_model_* figures are made in run 2 only.
 
 For review: settle_* come from run 1 (3), pair_* from run 2, model_* from
-the model started at the settling run's code with its gains, power_dco_mhz
-is the DCO frequency over the power window, cpu_time_s the CPU time of this
-bench and its simulations.
+the model started at the settling run's code with its gains,
+pair_c<n>_error_pct and pair_model_c<n>_error_pct are the error of cycle n
+after the switch in run 2 and in the model, pair_tdc_phase_eighths is that
+phase as a fraction of an eighth and pair_tdc_phase_spread_eighths how far
+it is uncertain, power_dco_mhz is the DCO frequency over the power window,
+cpu_time_s the CPU time of this bench and its simulations.
 """
 import json
 import os
@@ -129,6 +145,17 @@ def main():
                               folder / "model")
     mismatch = cl.mismatch_pct(model["settle_cycles"], settling["settle_cycles"])
 
+    # Model from the ten cycles' own start: code, frequency and TDC phase
+    if kind == SETTLING:
+        fine_pair = dco["fine"][cl.PAIR_OFFSET]
+        preset = dict(dco, c=fine_pair, f_at_c=pair["f_start_hz"])
+        cl.write_fit(folder / "pair_fit.json", corner["name"], vdd, corner["temp"], preset,
+                     made_by + ", its band moved to the ten cycles' start frequency")
+        model_pair = cl.model_settling(folder / "pair_fit.json", dco["band"], fine_pair,
+                                       gain["word"], folder / "model_pair",
+                                       cycles=cl.PAIR_CYCLES, phase=pair["tdc_phase"])
+        response = cl.response_mismatch(pair["f"], model_pair["f_hz"], pair["f_start_hz"])
+
     # Figures
     checks = PAIR if kind == SETTLING else WHOLE
     figures = [
@@ -156,8 +183,16 @@ def main():
         ("gain_fast_word", gain["word"], "{:d}"),
     ]
     if kind == SETTLING:
-        figures += [("pair_start_error_pct", pair["start_error_pct"], "{:.4f}"),
-                    ("pair_fine", dco["fine"][cl.PAIR_OFFSET], "{:d}")]
+        figures += [("pair_model_mismatch_pct", response[0], "{:.2f}"),
+                    ("pair_model_mismatch_rms_pct", response[1], "{:.2f}"),
+                    ("pair_model_mismatch_run", PAIR, "{:d}"),
+                    ("pair_start_error_pct", pair["start_error_pct"], "{:.4f}"),
+                    ("pair_fine", fine_pair, "{:d}"),
+                    ("pair_tdc_phase_eighths", pair["tdc_phase"], "{:.3f}"),
+                    ("pair_tdc_phase_spread_eighths", pair["tdc_phase_spread"], "{:.3f}")]
+        for n, (f_run, f_model) in enumerate(zip(pair["f"], model_pair["f_hz"]), 1):
+            figures += [(f"pair_c{n}_error_pct", 100 * (f_run / cl.F_TARGET - 1), "{:.4f}"),
+                        (f"pair_model_c{n}_error_pct", 100 * (f_model / cl.F_TARGET - 1), "{:.4f}")]
     else:
         figures += convergence_figures
     figures += [("run_time_s", time.time() - start, "{:.0f}"),

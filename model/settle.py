@@ -19,19 +19,22 @@ def start_code(fit, target, offset=-0.02):
 
 
 def settle(fit_path, target, gain_fast, band=None, fine=None, gain_slow=None, cycles=CYCLES,
-           out=None, seed=1):
+           out=None, seed=1, phase=None):
     """Run manual -> fallback (gb = 0, 1 MHz gear) for cycles reference cycles.
 
     Returns the settling time in reference cycles and us (last crossing of
-    +-0.5 %, interpolated between cycles) and the frequency of each cycle.
-    gain_fast and gain_slow are GAIN_FAST and GAIN_SLOW register words.
+    +-0.5 %, interpolated between cycles; None when the run ends outside it)
+    and the frequency of each cycle. gain_fast and gain_slow are GAIN_FAST and
+    GAIN_SLOW register words. phase, if given, places the DCO so that the
+    edge before the switch samples it that fraction of an eighth past a TDC
+    step.
     """
     fit_path = pathlib.Path(fit_path).resolve()
     fit = load(fit_path)
     if band is None or fine is None:
         band, fine = start_code(fit, target)
     run = dict(band=band, fine=fine, target=target, gain_fast=gain_fast, gain_slow=gain_slow,
-               cycles=cycles, seed=seed)
+               cycles=cycles, seed=seed, phase=phase)
     out = pathlib.Path(out or tempfile.mkdtemp(prefix="settle_")).resolve()
     os.environ["TROUGHTRACK_SETTLE"] = json.dumps(run)
     outcome = run_cocotb("test_settle", ["settle_run"], fit_path, fit["corner"], out / "run")
@@ -59,6 +62,9 @@ def main():
                         options.gain_slow, options.cycles, options.out)
     except (FitError, RuntimeError, OSError, ValueError) as error:
         print(f"model.settle: {error}", file=sys.stderr)
+        return 1
+    if result["settle_cycles"] is None:
+        print("model.settle: not within 0.5 % at the end of the run", file=sys.stderr)
         return 1
     print(f"settle_cycles = {result['settle_cycles']:.3f}")
     print(f"settle_us = {result['settle_us']:.4f}")

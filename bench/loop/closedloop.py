@@ -30,6 +30,7 @@ SIGN_FROM = 4               # at D = 3 the correction shows from this cycle on
 G_FAST = 0.108              # loop gain of the 1 MHz gear, the logic's nominal
 KP_FAST = 0                 # the logic's nominal proportional gain of that gear
 COUNT_SLACK = 1.25          # eighths: a right count differs by under one step
+PHASE_STEPS = 1000          # trial fractions of an eighth for the TDC's sampling delay
 SETTLED_LSB = 0.25          # a code read to a quarter LSB, under the rounding of the code
 WARM_WINDOWS = 2            # 9 ns windows before a frequency is read from en
 RING_STEADY = 0.02          # ring periods before the first sample within 2 % of its period
@@ -521,7 +522,44 @@ def pair_figures(folder, vdd):
     out["power_mw"] = 1e3 * average_power(rec["t"], rec["i_vdd"], vdd, a, b)
     phase = dco_phase(rec["dco"])(np.array([a, b]))
     out["power_dco_hz"] = (phase[1] - phase[0]) / (b - a)
+    out["f_start_hz"] = f_start
+    out["tdc_phase"], out["tdc_phase_spread"] = tdc_phase(rec, s - 1)
     return out
+
+
+def tdc_phase(rec, edge):
+    """Fraction of an eighth that the TDC's phase holds at reference edge EDGE, and its spread.
+
+    The TDC samples the ring a fixed delay after ref_clk, so its word reads
+    floor(8 (phase + delay)) up to a whole count. The fraction x at which
+    floor(8 phase + x) keeps one fixed distance to every decoded word, from
+    EDGE on, gives that delay to within the spread of x, which is about an
+    eighth over the number of words. A word off by a count (count_errors)
+    is outvoted by the others.
+    """
+    log, index = rec["log"], rec["ref_index"]
+    valid = log["edge"] >= 1
+    words, sample_index = log["tdc_q"][valid], index[valid] - 1
+    keep = sample_index >= edge
+    words, sample_index = words[keep], sample_index[keep]
+    if len(words) < 3 or edge not in sample_index:
+        spicerun.fail(f"fewer than three TDC samples from reference edge {edge}")
+    eighths = 8 * dco_phase(rec["dco"])(rec["ref"][sample_index])
+    phi = np.array([decode(int(w))[2] for w in words])
+
+    # Agreement of every word with each trial fraction
+    trial = (np.arange(PHASE_STEPS) + 0.5) / PHASE_STEPS
+    distance = (phi[None, :] - np.floor(eighths[None, :] + trial[:, None])) % 512
+    agree = np.array([np.max(np.bincount(row.astype(int), minlength=512)) for row in distance])
+    best = np.flatnonzero(agree == agree.max())
+    say(f"TDC phase: {agree.max()} of {len(words)} words agree on one sampling delay")
+
+    # Middle of the agreeing fractions, which may wrap past 1
+    turn = np.exp(2j * np.pi * trial[best])
+    middle = np.angle(np.mean(turn)) / (2 * np.pi) % 1.0
+    spread = len(best) / PHASE_STEPS
+    fraction = (eighths[list(sample_index).index(edge)] + middle) % 1.0
+    return float(fraction), float(spread)
 
 
 def preset_frequency(rec):
@@ -567,15 +605,24 @@ def write_fit(path, corner, vdd, temp, dco, made_by):
     return fit
 
 
-def model_settling(fit_path, band, fine, gain_word, out):
-    """Settling time of the model started at (band, fine) with GAIN_FAST = gain_word."""
+def model_settling(fit_path, band, fine, gain_word, out, cycles=LOOP_CYCLES, phase=None):
+    """The model started at (band, fine) with GAIN_FAST = gain_word, CYCLES cycles from the switch.
+
+    PHASE, if given, is the fraction of an eighth that the model's TDC reads
+    at the edge before the switch (tdc_phase of a transistor run). A run that
+    has not settled to 0.5 % by its end has an infinite settling time.
+    """
     from model.fit import FitError
     from model.settle import settle
     try:
         result = settle(fit_path, N_TARGET, gain_word, band=band, fine=fine,
-                        cycles=LOOP_CYCLES, out=out)
+                        cycles=cycles, out=out, phase=phase)
     except (FitError, RuntimeError, OSError, ValueError) as error:
         spicerun.fail(f"model settling run: {error}")
+    if result["settle_cycles"] is None:
+        result["settle_cycles"] = float("inf")
+    if len(result.get("f_hz", [])) != cycles:
+        spicerun.fail(f"the model's run gave no frequency for each of its {cycles} cycles")
     return result
 
 
@@ -585,3 +632,28 @@ def mismatch_pct(model_cycles, run_cycles):
         spicerun.fail(f"settling times {model_cycles} (model) and {run_cycles} (run) "
                       f"cannot be compared")
     return 100 * abs(model_cycles - run_cycles) / run_cycles
+
+
+def response_mismatch(f_run, f_model, f_start, f_target=F_TARGET):
+    """Largest and rms difference of two responses over their cycles, in % of the start offset.
+
+    f_run[n - 1] and f_model[n - 1] are the frequencies of cycle n after the
+    switch, both started at f_start, so 100 % is a difference as large as the
+    whole offset |f_start - f_target|.
+    """
+    try:
+        run = np.asarray(f_run, dtype=float)
+        model = np.asarray(f_model, dtype=float)
+        offset = abs(float(f_start) - float(f_target))
+    except (TypeError, ValueError):
+        spicerun.fail("response mismatch: the responses or the start are not numbers")
+    if run.ndim != 1 or run.size == 0 or run.shape != model.shape:
+        spicerun.fail(f"response mismatch: {run.size} cycles of the run against "
+                      f"{model.size} of the model")
+    if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model)) and np.isfinite(offset)):
+        spicerun.fail("response mismatch: a cycle or the start has no finite frequency")
+    if offset < 1e-4 * f_target:
+        spicerun.fail(f"response mismatch: the run starts {100 * offset / f_target:.4f} % from "
+                      f"target, too near to scale a mismatch by")
+    difference = np.abs(run - model) / offset
+    return 100 * float(np.max(difference)), 100 * float(np.sqrt(np.mean(difference ** 2)))

@@ -36,12 +36,14 @@ def dco_edges(f_of_cycle, cycles, t0=0.0, per_ref=None):
     return np.array(edges)
 
 
-def record(f_of_cycle, cycles, tamper=None):
-    """A run record as run_record makes it: ref edges, DCO edges, logged TDC words."""
+def record(f_of_cycle, cycles, tamper=None, delay=0.0):
+    """A run record as run_record makes it: ref edges, DCO edges, logged TDC words.
+
+    The TDC samples DELAY (in DCO cycles) after each reference edge."""
     ref = np.arange(1, cycles + 1) * T_REF + 0.3e-9
     dco = dco_edges(f_of_cycle, cycles + 2, t0=0.0)
     phase = cl.dco_phase(dco)(ref)
-    words = [sample(p) for p in phase]
+    words = [sample(p + delay) for p in phase]
     if tamper:
         tamper(words)
     # The row at edge n holds the sample of edge n - 1
@@ -230,6 +232,103 @@ class Mismatch(unittest.TestCase):
         self.assertAlmostEqual(cl.mismatch_pct(10.0, 8.0), 25.0)
 
 
+class TdcPhase(unittest.TestCase):
+    def setUp(self):
+        self.f = 640e6 * (1 + 0.03 * np.sin(np.arange(40)))
+
+    def offset(self, rec, edge, delay):
+        """Distance, in eighths round the circle, of the found fraction from the true one."""
+        found, spread = cl.tdc_phase(rec, edge)
+        true = (8 * (cl.dco_phase(rec["dco"])(rec["ref"][edge:edge + 1])[0] + delay)) % 1.0
+        return abs((found - true + 0.5) % 1.0 - 0.5), spread
+
+    def test_known_delay(self):
+        for delay in (0.0, 0.3 / 8, 0.85 / 8, 2.6 / 8):
+            miss, spread = self.offset(record(self.f, 20, delay=delay), 3, delay)
+            self.assertLess(spread, 0.3)
+            self.assertLessEqual(miss, spread / 2 + 0.01)
+
+    def test_one_word_off_is_outvoted(self):
+        def bump(words):
+            words[9] = words[9] ^ (1 << 8) ^ (1 << 14)
+        miss, spread = self.offset(record(self.f, 20, bump, delay=0.4 / 8), 3, 0.4 / 8)
+        self.assertLessEqual(miss, spread / 2 + 0.01)
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(SystemExit):
+            cl.tdc_phase(record(self.f, 20), 18)
+
+
+class ModelPhase(unittest.TestCase):
+    def test_model_starts_at_the_phase_asked(self):
+        folder = Path(tempfile.mkdtemp())
+        dco = {"band": 17, "c": 398, "f_at_c": 635.1e6, "lsb_hz": 103.3e3,
+               "f_band_hz": list(250e6 + 23e6 * np.arange(32))}
+        cl.write_fit(folder / "fit.json", "tt", 1.8, 27, dco, "test")
+        word = cl.gains(103.3e3)["word"]
+        for phase in (0.3, 0.85):
+            result = cl.model_settling(folder / "fit.json", 17, 398, word, folder / f"m{phase}",
+                                       cycles=cl.PAIR_CYCLES, phase=phase)
+            self.assertAlmostEqual(result["start_phase"], phase, places=6)
+            self.assertEqual(len(result["f_hz"]), cl.PAIR_CYCLES)
+            self.assertAlmostEqual(result["f_hz"][0] / 635.1e6, 1, delta=1e-6)
+
+
+class ResponseMismatch(unittest.TestCase):
+    def setUp(self):
+        # From 0.5 % below target, correcting a fifth of what is left from cycle 4 on
+        self.f_start = cl.F_TARGET * 0.995
+        error = -0.005 * 0.8 ** np.maximum(np.arange(1, 11) - 3, 0)
+        self.run = cl.F_TARGET * (1 + error)
+
+    def test_same_response(self):
+        self.assertEqual(cl.response_mismatch(self.run, self.run.copy(), self.f_start), (0.0, 0.0))
+
+    def test_known_answer(self):
+        model = self.run.copy()
+        model[4] += 0.1 * (cl.F_TARGET - self.f_start)
+        model[7] -= 0.05 * (cl.F_TARGET - self.f_start)
+        largest, rms = cl.response_mismatch(self.run, model, self.f_start)
+        self.assertAlmostEqual(largest, 10.0, places=6)
+        self.assertAlmostEqual(rms, 100 * np.sqrt((0.1 ** 2 + 0.05 ** 2) / 10), places=6)
+
+    def test_swapped_sign(self):
+        mirror = 2 * cl.F_TARGET - self.run
+        largest, _ = cl.response_mismatch(self.run, mirror, self.f_start)
+        self.assertAlmostEqual(largest, 200.0, places=6)
+
+    def test_double_correction(self):
+        model = self.f_start + 2 * (self.run - self.f_start)
+        largest, _ = cl.response_mismatch(self.run, model, self.f_start)
+        moved = (self.run - self.f_start) / (cl.F_TARGET - self.f_start)
+        self.assertAlmostEqual(largest, 100 * moved.max(), places=6)
+        self.assertGreater(largest, 50.0)
+
+    def test_from_above(self):
+        f_start = cl.F_TARGET * 1.005
+        run = 2 * cl.F_TARGET - self.run
+        model = run.copy()
+        model[2] -= 0.2 * (f_start - cl.F_TARGET)
+        self.assertAlmostEqual(cl.response_mismatch(run, model, f_start)[0], 20.0, places=6)
+
+    def test_missing_cycle_fails(self):
+        with self.assertRaises(SystemExit):
+            cl.response_mismatch(self.run, self.run[:9], self.f_start)
+        with self.assertRaises(SystemExit):
+            cl.response_mismatch([], [], self.f_start)
+
+    def test_garbled_input_fails(self):
+        broken = self.run.copy()
+        broken[3] = np.nan
+        for run, model, start in ((broken, self.run, self.f_start),
+                                  (self.run, ["x"] * 10, self.f_start),
+                                  (self.run, self.run, None),
+                                  (self.run, self.run, cl.F_TARGET),
+                                  (self.run, self.run, float("inf"))):
+            with self.assertRaises(SystemExit):
+                cl.response_mismatch(run, model, start)
+
+
 class Window(unittest.TestCase):
     def test_known_frequency(self):
         edges = np.arange(0, 40e-9, 1 / 633.3e6)
@@ -282,7 +381,6 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(frequency(fit, 14, 584) - frequency(fit, 14, 520), 64 * 0.17e6,
                                delta=1)
         self.assertEqual(json.loads(path.read_text())["made_by"], "test")
-
 
     def test_fit_carries_follow_the_linear_code(self):
         dco = {"band": 14, "c": 520, "f_at_c": 627.0e6, "lsb_hz": 0.17e6,

@@ -26,7 +26,10 @@ async def settle_run(dut):
     loop.write(GAIN_FAST, run["gain_fast"])
     if run.get("gain_slow") is not None:
         loop.write(GAIN_SLOW, run["gain_slow"])
-    await loop.cycles(MANUAL_CYCLES)
+    await loop.cycles(MANUAL_CYCLES - 1)
+    if run.get("phase") is not None:
+        place_phase(loop, run["phase"])
+    await loop.cycles(1)
     progress(f"settle_run: manual at band {run['band']} fine {run['fine']}, then fallback")
     switch = len(loop.records["t"])
     loop.write(CTRL, FALLBACK)
@@ -36,11 +39,30 @@ async def settle_run(dut):
     _, f = loop.frequency()
     f = f[switch:switch + run["cycles"]]
     f_target = run["target"] * fit["ref_hz"]
-    result = dict(settle_cycles=measure.settling_cycles(f, f_target),
+    try:
+        settle_cycles = measure.settling_cycles(f, f_target)
+    except measure.MeasureError:
+        settle_cycles = None
+    result = dict(settle_cycles=settle_cycles,
                   start_error_pct=100 * (f[0] / f_target - 1),
                   final_error_pct=100 * (np.mean(f[-16:]) / f_target - 1),
+                  start_phase=8 * loop.records["phase"][switch - 1] % 1.0,
                   quad_en=loop.records["quad_en"][switch:switch + run["cycles"]],
                   f_hz=f.tolist())
-    result["settle_us"] = result["settle_cycles"] / fit["ref_hz"] * 1e6
+    result["settle_us"] = None if settle_cycles is None else settle_cycles / fit["ref_hz"] * 1e6
     (out_dir() / "settle.json").write_text(json.dumps(result, indent=1) + "\n")
-    progress(f"settle_run: settled to 0.5 % in {result['settle_cycles']:.2f} cycles")
+    if settle_cycles is None:
+        progress("settle_run: not within 0.5 % at the end of the run")
+    else:
+        progress(f"settle_run: settled to 0.5 % in {settle_cycles:.2f} cycles")
+
+
+def place_phase(loop, fraction):
+    """Delay the DCO so that its phase at the next reference edge is FRACTION of an eighth
+    past a TDC step; the code must hold until that edge."""
+    dco = loop.dco
+    _, band, fine, offset = dco.segments[-1]
+    period = dco.period(band, fine, dco.supply(dco.edges[-1]), offset)
+    t_next = loop.edge_ps * 1e-12
+    eighths = 8 * (dco.count + len(dco.edges) - 1 + (t_next - dco.edges[-1]) / period)
+    dco.shift((eighths - fraction) % 1.0 * period / 8)
