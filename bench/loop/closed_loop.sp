@@ -11,8 +11,12 @@
 * nodes (a few to 40 fC) otherwise hold the step far below its limit and reject
 * one step in four at ff_cold. The ring nodes (about 0.45 pC) keep their
 * charge-relative test. KLU: SPARSE 1.3 is this build's default, and KLU
-* takes a third off the whole deck's time.
-.options method=trap chgtol=1e-13 klu
+* takes a third off the whole deck's time. bypass=1 skips a device's
+* evaluation while its terminal voltages hold still, which takes a fifth off
+* the ten transistor cycles and moves their figures by less than their
+* resolution (doc/convergence.md). Keep it out of the DCO measurement: at its
+* 6.25 ps step it moved the start code's frequency by 2 to 8 LSB.
+.options method=trap chgtol=1e-13 klu bypass=1
 
 * ---- Parameters -------------------------------------------------------------
 .param loop_vdd=@VDD@

@@ -64,6 +64,73 @@ moved the tap loads by 0.03 to 0.06 fF, more than the 0.01 fF to which they
 are written into the DCO decks, so the 5 ps step stays. At 20 ps they moved by
 up to 0.08 fF.
 
+### Cost of the ten cycles
+
+The ten-cycle transistor run takes three quarters of the bench's time at
+every corner. Its step stays at the 31.25 ps limit all through (9822 time
+points at tt), it needs 4.8 Newton iterations a point, and device evaluation
+takes three quarters of its transient. Another 40 to 60 s of each run go to
+setting up the deck before the transient starts, of which ngspice counts 11
+to 13 s as parsing. The kit's FET subcircuits carry their own binned models,
+and the set-up time grows faster than the device count (the code register
+alone takes 2.7 s, four of them 49 s).
+
+A setting is changed only where its pair moves none of the ten cycles'
+figures by more than the resolution below.
+
+| figure | resolution | because |
+|---|---|---|
+| `power_mw` | 0.01 mW | the reference 1 ns later moved it by 0.009 mW at tt (above) |
+| `count_errors`, `wrong_sign_cycles` | exact | counts |
+| `pair_start_error_pct` | one fine LSB, 0.011 to 0.021 % | the preset code's own step |
+| `pair_model_mismatch_pct` | 10 % | one TDC step corrects the frequency by Ki LSB, 0.081 to 0.082 % of the target, which is 10.2 to 10.9 % of the start offset, so a correction that falls one cycle apart moves the figure by that much |
+| `pair_model_mismatch_rms_pct` | 3 % | the same step in one of the ten cycles |
+
+Each pair below is the ten-cycle deck that `signoff sim
+signoff/troughtrack.toml loop --corner C` wrote at commit 027d9ae, run again
+with `ngspice -b pair.sp` in a copy of its run folder with only the named
+setting changed. The figures come from the bench's own code at commit
+f3970c7 (`pair_figures`, the model run and `response_mismatch`). Run again
+unchanged at tt and ff_cold, the deck wrote the bench's waveforms byte for
+byte.
+
+| setting | corner | `power_mw` | counts, wrong sign | `pair_start_error_pct` | `pair_model_mismatch_pct` | rms | holds |
+|---|---|---|---|---|---|---|---|
+| as before | tt | 5.3832 | 0, 0 | -0.7643 | 4.35 | 2.57 | |
+| `.options bypass=1` | tt | 5.3847 | 0, 0 | -0.7740 | 13.34 | 4.85 | yes |
+| as before | ss_hot | 4.8825 | 0, 0 | -0.7545 | 11.81 | 5.08 | |
+| `.options bypass=1` | ss_hot | 4.8821 | 0, 0 | -0.7557 | 11.78 | 5.09 | yes |
+| as before | ff_cold | 5.9794 | 0, 0 | -0.8045 | 3.31 | 2.16 | |
+| `.options bypass=1` | ff_cold | 5.9818 | 0, 0 | -0.8111 | 3.14 | 2.10 | yes |
+| step limit 40 ps | tt | 5.3860 | 0, 0 | -0.9311 | 10.26 | 4.34 | no |
+
+With `bypass=1` ngspice skips a device's evaluation while its terminal
+voltages hold still. It took the same number of iterations (within 0.3 %), and
+the transient took 179 s against 220 s at tt and 158 s against 203 s at
+ff_cold, each pair run side by side on one machine. At tt the mismatch rose by
+9 points because the model's correction of cycle 8 came one cycle ahead of the
+transistors', which is under one correction. The closed-loop runs therefore
+use it. The 40 ps step took a fifth off the time points (7733), but the
+trapezoidal rule slowed the ring and moved the start 10 LSB lower, so the step
+stays at 31.25 ps.
+
+The other parts of the bench stay as they were:
+
+- The 22.6 ns before the first reference edge (tt) are set by the ring's
+  creep at ss_hot (above), and the 3.6 ns after the last edge by the ph0
+  edges that the last cycle needs. Together they are 26 of the run's 301 ns.
+- The run saves only the six vectors that its figures read.
+- The band ranking at 50 ps (`dco_bands`, against 25 ps) took 7.4 to 8.3 s
+  against 10.7 to 11.4 s and chose the same band at the three corners, but it
+  moved the ranked frequencies by 0.1 % (band 0) to 2.0 % (band 31, ff_cold),
+  0.5 % and 0.7 % at the two bands either side of tt's choice. The band is
+  chosen by a margin of only 0.31 % at tt (half the difference of the two
+  nearest bands' distances from the aim), so the 25 ps step stays.
+- `bypass=1` in the LSB run (`dco_lsb`) saved 1.4 to 2.6 s a corner but moved
+  the start code's frequency by 2.1 LSB (ff_cold) to 8.2 LSB (ss_hot), so the
+  DCO measurement runs without it.
+- `tap_loads` keeps its 5 ps step (above).
+
 ### Pairs of the loop bench
 
 A pair is the same code read at the measurement's step and at half of it, in
