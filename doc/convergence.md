@@ -114,6 +114,17 @@ use it. The 40 ps step took a fifth off the time points (7733), but the
 trapezoidal rule slowed the ring and moved the start 10 LSB lower, so the step
 stays at 31.25 ps.
 
+The whole bench, `signoff sim signoff/troughtrack.toml loop --corner C` at
+commit 027d9ae and at commit abf4787 (with `bypass=1`) started together on a
+machine shared with other work, gave every figure of the earlier run except
+those of its ten cycles, which moved as in the pairs above, and took:
+
+| corner | machine load | 027d9ae | abf4787 |
+|---|---|---|---|
+| tt | 10 to 13 | 378 s (358 s CPU) | 321 s (300 s CPU) |
+| ss_hot | 12 | 387 s (346 s CPU) | 354 s (311 s CPU) |
+| ff_cold | 3 to 9 | 317 s (316 s CPU) | 260 s (260 s CPU) |
+
 The other parts of the bench stay as they were:
 
 - The 22.6 ns before the first reference edge (tt) are set by the ring's
