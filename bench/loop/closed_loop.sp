@@ -11,7 +11,9 @@
 * nodes (a few to 40 fC) otherwise hold the step far below its limit and reject
 * one step in four at ff_cold. The ring nodes (about 0.45 pC) keep their
 * charge-relative test. KLU: SPARSE 1.3 is this build's default, and KLU
-* takes a third off the whole deck's time.
+* takes a third off the whole deck's time. No device bypass: it took a fifth
+* off the ten transistor cycles but moved their correction at tt by a cycle
+* (doc/convergence.md).
 .options method=trap chgtol=1e-13 klu
 
 * ---- Parameters -------------------------------------------------------------
