@@ -527,9 +527,9 @@ def schedule(configs, plans, hold, settle):
 
 
 def generator_lines(windows, vdd):
-    """Lines, pulse trains, the one-hot register and the selection of every
-    window's trains, which make refin."""
-    lines = [f"Bc{p} c{p} 0 V = {{v(ph{p})}}" for p in range(8)]
+    """Lines, pulse trains, the counter and the selection of every window's
+    trains, which make refin."""
+    lines = [f"Ec{p} c{p} 0 ph{p} 0 1" for p in range(8)]
 
     def per_window(value, default=0.0):
         points = [(0, default)]
@@ -539,9 +539,11 @@ def generator_lines(windows, vdd):
         return points
 
     # pulse trains: a tap delayed by a matched lossless line (an exact delay),
-    # cut off by the same tap a pulse width later. Only the trains that a
-    # window's program visits get lines, because every line adds five
-    # equations and is evaluated at every time point of the run.
+    # less the same tap a pulse width later. Only the trains that a window's
+    # program visits get lines, because every line adds five equations. The
+    # difference is a linear source, so it adds no work at each iteration. It
+    # dips to -1 as the tap falls, which the counter's clocks and the
+    # first-train check read as low.
     made = {}
     for w in windows:
         nodes = {}
@@ -556,11 +558,11 @@ def generator_lines(windows, vdd):
                 lines += [f"Tl{n} c{p} 0 l{n} 0 Z0=50 TD={delay:.6e} rel=10 abs=10", f"Rl{n} l{n} 0 50",
                           f"Tm{n} c{p} 0 m{n} 0 Z0=50 TD={delay + w['pulse']:.6e} rel=10 abs=10",
                           f"Rm{n} m{n} 0 50",
-                          f"Bt{n} t{n} 0 V = {{min(max(v(l{n})/{vdd},0),1)*(1-min(max(v(m{n})/{vdd},0),1))}}"]
+                          f"Gt{n} 0 t{n} l{n} m{n} {1 / vdd:.6g}", f"Rt{n} t{n} 0 1"]
             nodes[name] = made[key]
         w["train_nodes"] = nodes
 
-    # window selectors and the register's clear between windows
+    # window selectors and the counter's clear between windows
     clear = [(0, 1)]
     for i, w in enumerate(windows):
         lines.append(pwl(f"lw{i}", f"lw{i}", per_window(lambda w2, w=w: 1.0 if w2 is w else 0.0)))
@@ -568,34 +570,42 @@ def generator_lines(windows, vdd):
                   (w["b"] + 0.1e-9, 0), (w["b"] + 0.1e-9 + EDGE, 1)]
     lines.append(pwl("crst", "crst", clear))
 
-    # one-hot register, one stage a state and a last, idle one. It leaves its
-    # clear only while the first train is low, so that it never steps on part
-    # of a pulse.
+    # the counter leaves its clear only while the first train is low, so that
+    # it never steps on part of a pulse
     first = " + ".join(f"v(lw{i})*v({w['train_nodes'][w['states'][0]['train']]})"
                        for i, w in enumerate(windows))
     lines += [f"Bfirst first 0 V = {{{first}}}",
               "Bready_set ready_set 0 V = {rg_sg(0.5-v(crst))*rg_sg(0.1-v(first))}",
               f"Xready one ready_set crst ready 0 tdc_latch vdd=1", "Vone one 0 1",
-              "Bstop stop 0 V = {1-v(ready)}"]
-    count = max(len(w["states"]) for w in windows) + 1
-    for k in range(count):
-        prev = f"s{k - 1}" if k else "0"
-        set_first = "stop" if k == 0 else "0"
-        lines += [f"Xsh{k} clkm clks stop {set_first} {prev} s{k} 0 tdc_shift",
-                  f"Be{k} e{k} 0 V = {{rg_sg(v(s{k})-0.8)}}"]
-    # each window's own sums first, so that no source depends on every train
+              "Bstop stop 0 V = {1-v(ready)}",
+              "Xcount clkm clks stop s 0 tdc_counter"]
+
+    # state decode: a step, which moves only with the slave, once the pulse
+    # has fallen below 30 %
+    for k in range(max(len(w["states"]) for w in windows)):
+        lines.append(f"Be{k} e{k} 0 V = {{abs(v(s)-{k}) < 0.5 ? 1 : 0}}")
+
+    # each window's own sums first, so that no source depends on every train.
+    # refin is shaped after the selection, from the selected train's two
+    # lines, so it keeps the tap's own edge and never dips.
     for i, w in enumerate(windows):
-        steps = [f"v(e{k})*v({w['train_nodes'][st['train']]})" for k, st in enumerate(w["states"])]
-        fires = [f"v(e{k})*v({w['train_nodes'][st['train']]})" for k, st in enumerate(w["states"])
-                 if st["fire"]]
-        lines += [f"Bck{i} ck{i} 0 V = {{{' + '.join(steps)}}}",
-                  f"Bfi{i} fi{i} 0 V = {{{' + '.join(fires)}}}"]
-    steps = [f"v(lw{i})*v(ck{i})" for i in range(len(windows))]
-    fires = [f"v(lw{i})*v(fi{i})" for i in range(len(windows))]
-    lines += ["Bclkn clkn 0 V = {" + " + ".join(steps) + "}",
+        nodes = [w["train_nodes"][st["train"]][1:] for st in w["states"]]
+        fired = [(k, n) for k, (n, st) in enumerate(zip(nodes, w["states"])) if st["fire"]]
+        steps = " + ".join(f"v(e{k})*v(t{n})" for k, n in enumerate(nodes))
+        starts = " + ".join(f"v(e{k})*v(l{n})" for k, n in fired)
+        ends = " + ".join(f"v(e{k})*v(m{n})" for k, n in fired)
+        lines += [f"Bck{i} ck{i} 0 V = {{{steps}}}", f"Bfl{i} fl{i} 0 V = {{{starts}}}",
+                  f"Bfm{i} fm{i} 0 V = {{{ends}}}"]
+
+    def selected(node):
+        return " + ".join(f"v(lw{i})*v({node}{i})" for i in range(len(windows)))
+
+    lines += ["Bclkn clkn 0 V = {" + selected("ck") + "}",
               "Bclkm clkm 0 V = {rg_sg(v(clkn)-0.7)}",
               "Bclks clks 0 V = {rg_sg(0.3-v(clkn))}",
-              "Bfire fire 0 V = {" + " + ".join(fires) + "}"]
+              "Bfl fl 0 V = {" + selected("fl") + "}",
+              "Bfm fm 0 V = {" + selected("fm") + "}",
+              f"Bfire fire 0 V = {{min(max(v(fl)/{vdd},0),1)*(1-min(max(v(fm)/{vdd},0),1))}}"]
 
     # hold edge: a latch keeps refin high until the window's release time
     release = [(0, 0)]
@@ -626,6 +636,9 @@ def long_run(run, configs, plans, vdd, hold):
              pwl("ini", "ini", [(0, 1), (0.3e-9, 1), (0.35e-9, 0)]),
              pwl("rst_en", "rst_en", [(0, 0), (t_rst, 0), (t_rst + EDGE, 1)])]
     lines += code_sources(segments, vdd)
+    # Start the operating point from the ring's stop state. Left to itself,
+    # gmin stepping can end with the DCO's enable buffer at mid-supply.
+    lines += [".nodeset " + " ".join(f"v(ph{k})={0 if k < 4 else vdd:g}" for k in range(8))]
     lines += ["*---- Edge generator"] + generator_lines(windows, vdd)
     # refbuf's Schmitt stage inverts, so its driver stages take refin inverted
     lines += [f"Xrst ph1 ph2 ini rst_en rst_n 0 tdc_rstgen vdd={vdd}",

@@ -8,19 +8,20 @@
 .func rg_b(x) {min(max(x,0),1)}
 .func rg_latch(x, set, rst) {rg_b(max(set, rg_sg(x-0.5)))*(1-rg_b(rst)) - x}
 
-* One stage of the one-hot register that steps the edge program. The master
-* takes the previous stage while clkm is high and the slave takes the master
-* while clks is high. The two clocks never overlap, so the token moves once
-* as a pulse of the current train ends, however slow its edges.
-.subckt tdc_shift clkm clks rst set prev s VSS
+* The counter that steps the edge program. The master takes the slave's
+* count plus one while clkm is high and the slave takes the master while clks
+* is high. The two clocks never overlap, so the count moves once as a pulse of
+* the current train ends, however slow its edges. The master counts on from
+* the slave's nearest whole number, so a step left short is not carried on.
+.subckt tdc_counter clkm clks stop s VSS
 .param ck={1p/40p}
-Bm VSS m I = {ck*(max(rg_b(v(set,VSS)), (1-rg_b(v(rst,VSS)))*(rg_b(v(clkm,VSS))*rg_b(v(prev,VSS)) + (1-rg_b(v(clkm,VSS)))*rg_sg(v(m,VSS)-0.5))) - v(m,VSS))}
+Bm VSS m I = {ck*((1-v(stop,VSS))*v(clkm,VSS)*(floor(v(s,VSS)+0.5)+1-v(m,VSS)) - v(stop,VSS)*v(m,VSS))}
 Cm m VSS 1p
 Rm m VSS 1G
-Bs VSS s I = {ck*(max(rg_b(v(set,VSS)), (1-rg_b(v(rst,VSS)))*(rg_b(v(clks,VSS))*rg_b(v(m,VSS)) + (1-rg_b(v(clks,VSS)))*rg_sg(v(s,VSS)-0.5))) - v(s,VSS))}
+Bs VSS s I = {ck*((1-v(stop,VSS))*v(clks,VSS)*(v(m,VSS)-v(s,VSS)) - v(stop,VSS)*v(s,VSS))}
 Cs s VSS 1p
 Rs s VSS 1G
-.ends tdc_shift
+.ends tdc_counter
 
 * Reset release: rst_n rises with the first rise of ph2 after en (armed while
 * ph1 and ph2 are low), a quarter cycle from the rises of ph0 and ph4, and

@@ -1,5 +1,6 @@
 """Tests of the tdc_sweep bench's judging, on waveforms with known answers."""
 import math
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -311,6 +312,19 @@ class PartsTest(unittest.TestCase):
             line = next(x for x in lines if x.startswith(f"Tl{node[1:]} "))
             self.assertIn(f"c{p} 0 l{node[1:]} 0", line)
             self.assertIn(f"TD={delay:.6e}", line)
+
+    def test_fire_path_holds_only_fire_states(self):
+        period = 1 / 480e6
+        plan = ts.sweep_plan(period, (100e-12, 130e-12), DRIVER, ideal_cal(period))
+        window = dict(plan, a=10e-9, b=10e-9 + plan["length"], T=period, name="f480", code=(8, 0), config=0)
+        lines = ts.generator_lines([window], VDD)
+        fires = [k for k, st in enumerate(plan["states"]) if st["fire"]]
+        for name in ("Bfl0 ", "Bfm0 "):
+            line = next(x for x in lines if x.startswith(name))
+            self.assertEqual([int(k) for k in re.findall(r"v\(e(\d+)\)", line)], fires)
+        steps = next(x for x in lines if x.startswith("Bck0 "))
+        self.assertEqual(len(re.findall(r"v\(e\d+\)", steps)), len(plan["states"]))
+        self.assertEqual(sum(x.startswith("Be") for x in lines), len(plan["states"]))
 
     def test_edge_spans_with_known_crossings(self):
         t = np.arange(0, 20e-9, 1e-12)
