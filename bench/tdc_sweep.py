@@ -45,7 +45,10 @@ MIN_DELAY = 10e-12          # shortest line delay
 PROBE_ROOM = 60e-12         # a probe's line, so that its correction leaves it positive
 
 # Runs
-SETTLE_CYCLES = {"sweep": 3, "boundary": 3}  # after each code step; the sweep run's probes come last
+# Cycles after each code step. The sweep's edges follow the taps themselves and
+# its probes come last, so they need no settled period. The boundary run aims
+# its edges from where the probes landed, so it waits for the period to settle.
+SETTLE_CYCLES = {"sweep": 2, "boundary": 3}
 SETTLE_EXTRA = 0.3e-9
 STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most TMAX
 TMAX = 40e-12
