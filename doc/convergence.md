@@ -242,3 +242,122 @@ the saved time points and waveforms were the same row for row up to the
 shorter run's last point, and every figure came out unchanged, at tt,
 ss_hot and ff_cold (`signoff sim` on commit c9b8c48 at tt and dc6ab0d at
 ss_hot and ff_cold). No new pair was therefore run.
+
+### Where the bench's time goes
+
+Each ngspice run prints its statistics (`rusage all`), and the bench notes
+each run's wall time. A run at tt of commit 027d9ae (`signoff sim
+signoff/troughtrack.toml tdc_sweep --corner tt`, on a machine loaded to
+about 4) spent it as follows:
+
+| run | simulated | time points | Newton iterations | ngspice |
+|---|---|---|---|---|
+| search (DCO and one driver) | 100.4 ns | 3000 | 12514 | 20 s |
+| calibration (DUT and nine drivers) | 93.8 ns | 3227 | 15684 | 52 s |
+| sweep (DUT and edge generator) | 262.2 ns | 7757 | 45465 | 222 s |
+
+The sweep run cost 4.7 ms an iteration against about 3.3 ms for the
+calibration, which simulates the same DUT, and the difference was the edge
+generator (`doc/failures.md`, "the edge generator cost two fifths of the
+sweep run").
+
+### Cuts tried
+
+A hand run below is the first 40 ns of the tt sweep deck of that run, run
+with ngspice by hand in a copy of its run folder, the variants side by side.
+
+| cut | run | result | made |
+|---|---|---|---|
+| save only the 39 vectors the bench reads | hand run | the same data file, 57 s against 56 s | no |
+| `reltol` 5e-3 or 1e-2 in place of 3e-3 | hand run | 5405 and 5734 iterations against 5526, no faster, because the step sits at its 40 ps limit | no |
+| `vntol=1e-4` or `abstol=1e-9` | hand run | 5364 and 5518 iterations against 5526, within the machine's scatter | no |
+| `bypass=1` | | already set | |
+| edge generator on a counter, trains as linear sources, operating point from the ring's stop state | three corners, below | sweep 37372 iterations against 45465 at tt, 3.3 ms an iteration against 4.7 ms | yes, commit 2bdb8d7 |
+| calibration of 4 cycles, the last three measured | tt, the bench's calibration run again with `CAL_CYCLES` and `CAL_SETTLE` changed, on the search of a 2bdb8d7 run | f640 at band 15, fine 1023 (a step that slows the ring) measured 1283 ps for 1560 ps, probe offsets -32 to +30 ps | no |
+| calibration of 5 cycles, the last three measured | the same | that configuration 1486 ps for 1560 ps, its phase offsets moved up to 29 ps | no |
+| two cycles of settling after each code step in the sweep run, not three | three corners, below | 247 ns against 262 ns at tt | yes, commit b4e3c5f |
+
+Fewer saved vectors and looser tolerances do not pay, because the cost lies
+in evaluating the devices at each iteration. A coarser step was not tried on
+the sweep (see above). The calibration needs three settled cycles, so its
+dwell stays. The sweep's edges follow the taps through their lines, and its
+probes come after the sixteen centre edges, so the sweep needs no settled
+period. The boundary run places its edges from where the probes landed and
+keeps three cycles.
+
+### Pairs of the cuts
+
+Every figure of the bench, `signoff sim signoff/troughtrack.toml tdc_sweep
+--corner C` on each commit. The count is judged, and it was 0 of 193 edges
+in every run and every configuration. The same commit gives the same
+figures run to run.
+
+| figure | tt 027d9ae | tt 2bdb8d7 | tt b4e3c5f | ss_hot 027d9ae | ss_hot 2bdb8d7 | ss_hot b4e3c5f | ff_cold 027d9ae | ff_cold 2bdb8d7 | ff_cold b4e3c5f |
+|---|---|---|---|---|---|---|---|---|---|
+| `count_errors` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `edges_tested` | 193 | 193 | 193 | 193 | 193 | 193 | 193 | 193 | 193 |
+| `q_settle_ps` | 403.3 | 389.8 | 376.6 | 571.7 | 619.0 | 658.8 | 906.6 | 375.2 | 262.2 |
+| `q_read_margin_ps_min` | 258 | 271 | 336 | 248 | 170 | 130 | 226 | 393 | 397 |
+| `tdc_power_uw` | 79.4 | 79.7 | 80.9 | 61.6 | 61.7 | 63.0 | 103.8 | 152.4 | 101.6 |
+| `prediv_power_uw` | 634.9 | 634.7 | 665.7 | 390.9 | 390.8 | 425.7 | 1084.4 | 1079.1 | 1109.2 |
+| `ref_edge_ps_median` | 109.1 | 110.3 | 111.1 | 136.1 | 135.6 | 136.2 | 97.3 | 101.6 | 101.5 |
+| `ref_edge_ps_max` | 113.4 | 117.6 | 116.8 | 139.6 | 138.4 | 138.1 | 102.3 | 103.8 | 104.3 |
+| `ref_delay_ps_min` | 268.7 | 268.3 | 268.7 | 332.2 | 324.7 | 326.1 | 227.5 | 225.5 | 227.5 |
+| `ref_delay_ps_max` | 313.2 | 313.4 | 313.4 | 379.6 | 379.5 | 379.7 | 258.8 | 259.0 | 259.6 |
+| `probe_offset_ps_min` | -8.2 | -7.9 | -7.2 | -69.3 | -69.3 | -69.3 | -9.4 | -7.7 | -9.7 |
+| `probe_offset_ps_max` | 6.5 | 6.6 | 5.6 | 2.6 | 2.2 | 2.7 | 2.6 | 2.4 | 2.7 |
+| `a_settle_frac_max` | 0.254 | 0.254 | 0.255 | 0.220 | 0.220 | 0.219 | 0.304 | 0.307 | 0.306 |
+| `sweep_gap_16ths_max` | 2.47 | 2.47 | 2.46 | 2.41 | 2.37 | 2.37 | 2.58 | 2.55 | 2.54 |
+| `sweep_off_centre_ps_min` | -32.1 | -33.6 | -33.1 | -70.9 | -71.2 | -72.0 | -24.7 | -24.3 | -23.2 |
+| `sweep_off_centre_ps_max` | 28.7 | 28.7 | 28.8 | 19.5 | 19.3 | 19.6 | 25.6 | 25.7 | 26.3 |
+| top band, fine 1023 (MHz) | 998.3 | 997.3 | 997.3 | 675.0 | 674.6 | 674.6 | 1444.4 | 1441.7 | 1441.9 |
+| sweep run, simulated | 262 ns | 262 ns | 247 ns | 301 ns | 301 ns | 284 ns | 272 ns | 272 ns | 257 ns |
+| sweep run, Newton iterations | 45465 | 37372 | 35391 | 44417 | 37574 | 35626 | 56888 | 48584 | 46745 |
+
+The other measured frequencies moved by at most 0.4 MHz, except the top
+band at fine 0 (902.7, 901.5 and 901.4 MHz at tt, 1314.9, 1312.3 and
+1311.1 MHz at ff_cold). The simulated ring runs a little faster where the
+run takes more time points, and the old register added time points at every
+step.
+
+Three kinds of review figure rest on single near-coincidences, and they
+move between runs that differ in nothing that matters:
+
+- `q_settle_ps` and `q_read_margin_ps_min` come from the one sampler that
+  resolves last, which sampled its tap or counter bit close to its
+  threshold. With only the `.nodeset` added to 027d9ae, the tt run ended on
+  the false operating point, its ring started 1.9 ns later, and the two
+  moved from 403.3 to 376.2 ps and from 258 to 348 ps.
+- `tdc_power_uw` and `prediv_power_uw` depend on the word held by the hold
+  edge and on the counter's state over the window. At ff_cold the word held
+  by 027d9ae and 2bdb8d7 differs in one phase bit (0x8a38f against 0x8a39f,
+  the same decoded phase), which alone moves the TDC's power during the hold
+  from 42.5 to 131.9 uW.
+- `ref_edge_ps_*` is read between time points 40 ps apart on an edge of
+  about 100 ps. The old register's steps added time points near some edges.
+
+At ss_hot the read margin came nearer the bench's 100 ps guard: 130 ps on
+b4e3c5f. In every run the longest settling there follows sweep edges at f480
+(band 22, fine 0), where the phase samplers settle 0.5 to 0.66 ns after ref
+and the next edge comes 0.79 to 0.83 ns later. The new generator lands those
+edges 1 to 2 ps earlier than the old one did, where they were planned, so
+they sample slightly nearer the tap's threshold.
+
+### Run times
+
+CPU time of the whole bench, as it prints it (`cpu_time_s`), the old and the
+new commit run side by side on the same machine:
+
+| corner | 027d9ae | 2bdb8d7 | b4e3c5f | load |
+|---|---|---|---|---|
+| tt | 295 s | 202 s | | about 4 |
+| tt | 287 s | | 222 s | 2 to 4 |
+| tt | 350 s | | 216 s | 10 to 12 |
+| ss_hot | 296 s | 211 s | | about 4 |
+| ss_hot | 317 s | | 208 s | 3 to 12 |
+| ff_cold | 460 s | | 291 s | 10 to 12 |
+
+Over its four pairs, b4e3c5f took 937 s against 1414 s, a third less, and
+its sweep runs took 628 s against 1104 s. Pairs on the same commits scatter
+by about a tenth with the machine's load, so the Newton iterations in the
+pairs table above are the steadier measure of the work.

@@ -365,7 +365,48 @@ the prediv notes, the real `dco` for the bench notes.
   in the fifth cycle and within 0.1 % in the sixth; after 12/0 to 19/0
   within 0.1 % in the fourth. The fine-only step 31/0 to 31/1023 was within
   0.1 % in the second cycle.
-- Fix: none. The waits after each code step stay at three cycles.
+- Fix: none. The waits after each code step stay at three cycles. (The sweep
+  run later went to two, because its edges follow the taps themselves; see
+  `doc/convergence.md`, "TDC bench".)
+
+### bench: the edge generator cost two fifths of the sweep run
+- Symptom: at tt (commit 027d9ae, `signoff sim`) the sweep run took 222 s
+  of the bench's 295 s, 4.7 ms a Newton iteration, where the calibration
+  run, the same DUT without the generator, took 3.3 ms.
+- Cause: every behavioural source is evaluated with its derivatives at every
+  iteration, busy or not. The generator had 27 master-slave register stages
+  of clamped and regenerative expressions and a clamped product for each of
+  its 128 trains, most of them idle at any time. On the first 40 ns of the
+  tt deck, run by hand side by side, the deck took about 38 s, 29 s with
+  the register and the products taken out, and 22 s with no generator.
+- Fix: one master-slave counter steps the program, and each state is a
+  plain step decode of its count. Each train is the difference of its two
+  lines, taken by a linear source. refin is shaped after the selection, as
+  the clamped product of the selected train's two lines, so it keeps the
+  tap's own edge. The sweep run at tt then took 37372 Newton iterations
+  against 45465 and 127 s against 222 s, the two run side by side. The
+  register had also held back a pulse that came soon after a step while its
+  next stage was still rising: the old deck landed such sweep edges up to
+  7 ps late at ss_hot (`ref_delay_ps_min` 332.2 ps, now 324.7 ps).
+
+### bench: the sweep run started from a false operating point
+- Symptom: at ff_cold (commit 027d9ae) the sweep run's operating point had
+  the DCO's enable buffer at 0.92 V with en low, every tap near mid-supply
+  and 0.31 A in the DCO's supply. The log read "Dynamic gmin stepping
+  failed", then "True gmin stepping completed". The ring started from there
+  at 3.4 ns. With the counter generator the same happened at tt.
+- Cause: the sweep deck does not solve directly, where the calibration deck
+  does. At ff_cold, with the generator left out and rst_n from a source,
+  dynamic gmin stepping found the true state, but with the behavioural reset
+  generator it failed too. True gmin stepping then reports success on a
+  state that is no solution of the circuit.
+- Fix: a `.nodeset` of the eight taps to the ring's stop state (taps 0-3 low,
+  4-7 high). With the counter generator the operating point then solves
+  directly at tt and ss_hot, in 72 iterations against 1487. With the old
+  generator the same `.nodeset` still ended on the false state at tt, so the
+  two went in together. At ff_cold the false state remains, as before. Supply
+  sources that ramp from 0 V in 50 ps gave the true state there in a hand
+  run, but they move the start of every run, so they were not made.
 
 ## Quadrature divider, reference buffer, power-on reset, code register (spice/quad.spice, spice/refbuf.spice, spice/por.spice, spice/codereg.spice)
 
