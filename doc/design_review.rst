@@ -18,7 +18,9 @@ bench inside ``signoff run signoff/troughtrack.toml`` (the CI run). A cocotb
 test named ``module.test`` is in ``tests/rtl/`` (the logic alone) or
 ``tests/loop/`` (the logic closed around the model), and runs in the
 ``logic_tests`` bench. Figures and the run that made them are in the README's
-results table.
+results table. The DCO's rows and sweeps moved from the ``dco_tune`` bench into
+``blocks`` at commit 08775fa unchanged, so the runs named ``blocks`` for them
+below were ``dco_tune`` runs before that commit.
 
 Review of the plan
 ------------------
@@ -51,22 +53,22 @@ Review of the plan
      - A DCO span sized for a 1.6:1 corner spread cannot reach 640 MHz at ss_hot and 320 MHz at ff_cold.
      - high
      - The span was sized from a unit ring measured at each corner (``sizing/``), with margin at both ends.
-     - ``sizing/ring.py`` tables; ``dco_tune`` rows ``dco_fmax`` at ss_hot and ``dco_fmin`` at ff_cold.
+     - ``sizing/ring.py`` tables; ``blocks`` rows ``dco_fmax`` at ss_hot and ``dco_fmin`` at ff_cold.
    * - R5
      - An 8-bit fine code cannot meet step, overlap and droop headroom together.
      - high
      - ``fine[9:0]`` with a 10.8 code word; band search at N_eff with the probe at half the fine range.
-     - ``dco_tune`` rows ``dco_fine_step``, ``dco_overlap`` at three corners; ``test_logic.droop_then_guard_release`` (ss_hot, 90 mV step, GUARD 15 to 0).
+     - ``blocks`` rows ``dco_fine_step``, ``dco_overlap`` at three corners; ``test_logic.droop_then_guard_release`` (ss_hot, 90 mV step, GUARD 15 to 0).
    * - R6
      - A long-channel fine LSB on every ring node swamps its own step and is non-monotonic.
      - medium
      - Fine units are short pull-down devices only; bits 7-9 on every node, 4-6 on single nodes, bits 0-3 as width-difference pairs.
-     - ``dco_tune`` bit worths at bands 0, 8, 15, 23 and 31 and its own rows ``fine_negative_steps`` and ``fine_dnl`` (see F4).
+     - ``blocks`` bit worths at bands 0, 8, 15, 23 and 31 and its own rows ``fine_negative_steps`` and ``fine_dnl`` (see F4).
    * - R7
      - The DCO power line sat below the switching floor of its nodes.
      - medium
      - DCO budget 4.8 mW with the node capacitance written beside the devices.
-     - ``dco_tune`` supply current at the 640 MHz code; ``loop`` row ``power`` with both outputs into 0.5 pF.
+     - ``blocks`` supply current at the 640 MHz code; ``loop`` row ``power`` with both outputs into 0.5 pF.
    * - R8
      - The TDC word and the logic's clock race on the same edge.
      - medium
@@ -109,7 +111,7 @@ Second review of the plan
      - At ff_cold, fallback at N = 8 and gb = 15/128 needs 282.5 MHz with the fine code outside the watchdog's end zone.
      - medium
      - The DCO's floor is designed for it: band 0 reaches 282.5 MHz with more than 64 fine codes to spare at ff_cold.
-     - Own row ``fallback_floor`` of ``dco_tune``; ``test_loop.fallback_n8_largest_guard``; ``test_logic.fallback_n8_guard15`` at ff_cold's fit.
+     - Own row ``fallback_floor`` of ``blocks``; ``test_loop.fallback_n8_largest_guard``; ``test_logic.fallback_n8_guard15`` at ff_cold's fit.
    * - 3
      - With a guardband below the droop's sensitivity, loss of lock lifts the clamp and the clock overshoots when the droop ends.
      - medium
@@ -162,7 +164,7 @@ Review of the first landing
      - The fine code was non-monotonic at band 31 and every carry was about 5 LSB wide, where the loop locks.
      - high
      - Fine units rebuilt as short pull-downs with exact unit ratios; the low bits as width-difference pairs, trimmed.
-     - ``dco_tune`` own rows ``fine_negative_steps`` and ``fine_dnl`` from every bit's worth at bands 0, 8, 15, 23, 31, three corners.
+     - ``blocks`` own rows ``fine_negative_steps`` and ``fine_dnl`` from every bit's worth at bands 0, 8, 15, 23, 31, three corners.
    * - F5
      - Fine-step and loop figures lay below the simulation's resolution, with a fixed deck correction.
      - medium
@@ -192,7 +194,7 @@ Review of the first landing
      - The DCO start was tested only where it is easiest, from an ideal enable edge.
      - medium
      - Start cases at bands 0, 7, 15, 23, 31 with ``en`` from a stage like the POR's output stage.
-     - ``dco_tune`` ``start_failures`` at three corners; the start cases at the crossing corners in ``doc/crossings.md``.
+     - ``blocks`` ``start_failures`` at three corners; the start cases at the crossing corners in ``doc/crossings.md``.
    * - F11
      - The quadrature divider had no power-up clear.
      - medium

@@ -13,7 +13,7 @@ commit d5ade65 on. Every note outside the section on the drawn divider was
 written before that commit, so the TDC, loop and blocks figures in them come
 from the divider's schematic.
 
-## DCO (spice/dco.spice, bench/dco_tune.py)
+## DCO (spice/dco.spice, bench/dco_tune.py, since commit 08775fa bench/dcotune.py in blocks)
 
 Each note: symptom, cause, fix. Runs are hand runs in /tmp/dco at tt unless
 said (ngspice 45, sky130A continuous models), or `signoff sim ... dco_tune`.
@@ -589,6 +589,17 @@ others from before a711066. The quad's notes are on its schematic.
 - PULSE edges that fall on other sources' breakpoints gave "Timestep too
   small": the delay is offset (20.13 ns).
 
+### quad_gate's 100 ps step read the shortest pulse low
+- Symptom: halving the deck's 100 ps step raised `short_pulse` by 0.0089 of
+  an output period (56 ps) at tt, and 200 ps moved it by up to 0.006 (runs of
+  the deck from `signoff sim`'s folders, commit 027d9ae, nominal devices).
+- Cause: with the default truncation control the step follows the local
+  error, and the long quiet stretches while por_n holds the clock let it grow
+  to the limit, so the enable's edges fell between time points unevenly.
+- Fix: `trtol=1` with a 400 ps limit. It holds its pair (400 against 200 ps
+  within 0.0006, both within 0.001 of a 50 ps run), for about 6 s more a run.
+  In the CI run of 21c0c34 the row read 0.499, 0.4965 and 0.4976.
+
 ## Drawn quadrature divider (layout/quad.py, signoff/quad.toml)
 
 Runs are `signoff sim signoff/troughtrack.toml quad_mc` on the extracted quad
@@ -1076,6 +1087,20 @@ before e62f818, all on the divider's schematic.
   codes, each after the one below, so a step that settle_after rates as
   small switches two bits at most.
   Fine 512 then read 1.7 LSB above 511, with a scatter of 0.04 ps.
+
+### The bit-8 slip left 640 MHz unreachable and was no catch
+- Symptom: in the CI run of a90911a the planted fault dco_bit8_on_bit7 (fine
+  bit 8's units on bit 7's enable) moved `bw_manual_exit` to 666 kHz at
+  ss_hot, but signoff did not count it as caught.
+- Cause: the slip empties codes 256-383, and at ff_cold the 640 MHz code lies
+  at fine 318 of band 9, inside them. No code reaches 640 MHz, the loop does
+  not lock, `fine_loop` exits non-zero, and a row that errors at one corner
+  is no catch, whatever another corner reads.
+- Fix: a second slip of the fine bank, bit 9 with three units in place of
+  four (dco_bit9_three_units), steps back at the major carry without leaving
+  a frequency unreachable, and is caught at tt and ss_hot (3514 and 654 kHz
+  in the CI run of 21c0c34). The bit-8 slip stays as a fault and is listed in
+  `signoff/pending`.
 
 ## Model and closed-loop tests (model/, tests/loop/)
 
