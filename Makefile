@@ -15,6 +15,7 @@
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
 #   make sizing          regenerate the sizing tables (generated files, committed)
 #   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
+#   make datasheet LABEL=".." write the results table of doc/datasheet.md from the same run
 
 SHELL        := /bin/bash
 BASE_PYTHON  ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.7/bin/python3) python3)
@@ -26,7 +27,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots datasheet gds layout layout-plot layout-review
 
 all: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -102,6 +103,11 @@ plots: venv
 	@[ -n "$(LABEL)" ] || { echo "make plots: give LABEL, the run the plots come from"; exit 1; }
 	@[ -d build/results/spec ] || { echo "make plots: build/results/spec is missing: run make test first"; exit 1; }
 	python3 doc/plots/plots.py build/results/spec "$(LABEL)"
+
+datasheet: venv
+	@[ -n "$(LABEL)" ] || { echo "make datasheet: give LABEL, the run the results come from"; exit 1; }
+	@[ -d build/results/spec ] || { echo "make datasheet: build/results/spec is missing: run make test first"; exit 1; }
+	python3 doc/datasheet.py build/results "$(LABEL)"
 
 # The sign-off's last line is its verdict; SIGNOFF FAIL or ERROR fails the target.
 # Both configurations run, quad's first; SIGNOFF FAIL or ERROR in either fails the target.
