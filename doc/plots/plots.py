@@ -182,6 +182,8 @@ def noise_sources(f, fig):
     phase noise of its own. The dither and the TDC's share change the code
     once a reference cycle, so the phase between edges is a straight line
     (sinc^4). The ring's flicker is the bench's bound and is not in the model.
+    The bench takes that bound behind a first-order high pass at 100 kHz, so
+    behind this loop's own transfer it reads a few % apart.
     """
     t_out = 4 / cl.F_TARGET
     g = gain_for(1e3 * fig["bw_adaptive_khz"])
