@@ -162,6 +162,30 @@ range for 16 cycles, or when no lock comes within 128 cycles of acquisition.
 STATUS counts the retries, and after the 15th the watchdog no longer acts
 until the next reset.
 
+### Outputs held by a search
+
+`quad_en` falls, and `CLK_I` and `CLK_Q` stop low, whenever the band search
+and calibration run again: after a TARGET, CTRL or GUARD write that moves
+N_eff by 0.5 or more, and when the watchdog acts. In the logic tests of the
+CI run of commit 3f04bd8 (`logic_tests`, the RTL around the model at each
+corner's fit) the outputs were held for 1.83, 2.25 and 2.65 µs (tt, ss_hot,
+ff_cold) after a TARGET write from 16 to 12, and for 2.23, 2.25 and 2.25 µs
+when the watchdog searched after a 0.2 V supply rise. The divider always
+finishes a pulse it has begun, so the last pulse before a stop and the first
+after it are whole.
+
+### Loss of the reference
+
+The logic, the code register and the TDC all run on `ref_clk`, so when the
+reference stops they stop with it. The code register keeps the last code, and
+the DCO and the outputs run on at that code, with the frequency moving with
+the supply and temperature as an open-loop ring does. `lock` and `quad_en`
+keep their last values, because the IP has no detector for a missing
+reference. Nothing in the benches runs this case. It follows from the clocking
+of the blocks, so if your system must know, you must watch the reference
+yourself and reset the logic when it returns, by taking its `rst_n` low
+through an AND with `por_n`.
+
 ### Calibration failure
 
 The calibration measures the phase change for 256 fine codes over 8 cycles
