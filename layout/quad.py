@@ -76,10 +76,12 @@ def flop(p, d, qo, ql, ckp, ckb, rst_n, rst, mo):
     m1, m2, mx, km1, km2 = p + "m1", p + "m2", p + "mx", p + "km1", p + "km2"
     s1, sy, ks1, ks2 = p + "s1", p + "sy", p + "ks1", p + "ks2"
     P, N = "p", "n"
-    # Slots run from the output end: the output inverter beside buffer A, the
-    # slave node s1's four slots together, then m2's four, so that the nets
-    # on the output edge's path are the shortest.
+    # Slots run from the output end: the clamp and the output inverter beside
+    # buffer A, the slave node s1's four slots together, then m2's four, so
+    # that the nets on the output edge's path are the shortest.
     return [
+        # output clamp: XOC, an nfet alone
+        (Device(N, 0.42, 1, rst, "VSS", qo),),
         # output inverter
         (Device(P, 1.04, mo, s1, "VDD", qo),
          Device(N, 0.42, mo, s1, "VSS", qo)),
@@ -103,7 +105,7 @@ def flop(p, d, qo, ql, ckp, ckb, rst_n, rst, mo):
         (Device(P, 0.42, 1, ckb, km1, m1, start=1),
          Device(N, 0.42, 1, ckp, km2, m1, start=1, gate_col=0)),
         # master gate TM2 / TM1
-        (Device(P, 0.42, 1, ckp, d, m1, start=1),
+        (Device(P, 0.84, 1, ckp, d, m1, start=1),
          Device(N, 0.42, 1, ckb, d, m1, start=1, gate_col=0)),
         # slave NOR: S1R / S1Q
         (Device(P, 1.04, 2, rst, "VDD", sy),

@@ -58,10 +58,10 @@ XBQ o2 q VDD VSS quad_obuf $ CLK_Q
 * s1 (slave gate, open while clk is high); ql = NOR(s1, rst) = q for the
 * logic, qo = !s1 through an output inverter of mo units. Keepers are clocked
 * inverters, so no gate fights one as it opens. With rst_n low, m2 and s1 are
-* forced high in either clock phase, so q = 0.
+* forced high in either clock phase, so q = 0, and qo is held low.
 .subckt quad_ff d qo ql ckp ckb rst_n rst VDD VSS mo=3
 XTM1 m1 ckb d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ master gate; minimum, it drives only m1
-XTM2 m1 ckp d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTM2 m1 ckp d VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x: m1 follows the cross-connect's slow rise before the clock closes the gate (ss, -40 C)
 XM1P m2 m1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m=2 mult=2 $ master NAND, 2 units: drives s1 through the slave gate at the clock edge
 XM1R m2 rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ clear pull-up; minimum, off in use, so it adds little to m2
 XM1N m2 m1 mx VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2  $ series pair at twice the width: 2 units of pull-down
@@ -82,6 +82,7 @@ XKS3 s1 ckb ks2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XKS4 ks2 ql VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOP qo s1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.30 as=0.30 pd=2.66 ps=2.66 m={mo} mult={mo} $ output inverter, FO ~4 into buffer A for mo = 3
 XON qo s1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={mo} mult={mo}
+XOC qo rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ output clamp: in the supply ramp s1 rises behind VDD, and without it the buffers passed a pulse while the clear was on (ff, 125 C, 1.71 V)
 .ends quad_ff
 
 * Output buffer: 11 then 44 units into 0.5 pF
