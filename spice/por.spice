@@ -1,16 +1,18 @@
 * por: power-on reset
 *
-* The release threshold is set by MND, a long nfet whose gate sees d = 0.81 VDD
+* The release threshold is set by MND, a long nfet whose gate sees d = 0.79 VDD
 * and whose drain current is compared with the current of the poly pull-up
 * RPU. MND is biased just below its zero-temperature-coefficient point (about
-* 0.6 uA in W/L = 0.42/16), where its falling threshold voltage and falling
+* 1.2 uA in W/L = 0.84/16), where its falling threshold voltage and falling
 * mobility cancel; RPU's negative temperature coefficient raises the trip
-* current at heat and takes up the rest. Release lies at 1.28-1.40 V over
+* current at heat and takes up the rest. Release lies at 1.33-1.41 V over
 * the process skews at -40 and 125 C with 30 mismatch samples, where an nfet
 * in weak inversion moved 1.22-1.53 V. The trip current follows RPU, so the
 * resistor corner moves the release as far as the process does: ss with
-* low-corner resistors at 125 C releases at 1.48 V, ff with high-corner ones
-* at -40 C at 1.27 V, and the divider is centred between the two.
+* low-corner resistors at 125 C releases at 1.50 V, ff with high-corner ones
+* at 1.31 V (-40 C) and 1.24 V (125 C). MND is 0.84 um wide because at
+* 0.42 um its threshold moved further with the process at 125 C, and the two
+* ff cases with high-corner resistors then fell under 1.2 V.
 * Below about 1 V of supply no logic works, so each stage of the output chain
 * has its "off" device long (l = 0.5, Vth 0.58 V n, 0.90 V p against 0.62 V
 * for a short pfet, sizing/tables/fet_vth.csv) and its "on" device short: at
@@ -20,15 +22,15 @@
 * diffusion a side.
 .subckt por por_n VDD VSS
 
-* divider, d = 0.81 VDD (xhigh_po, 7.4 kOhm/um at tt; 1.6 MOhm, 1.2 uA at 1.89 V)
-XR1a VDD r1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=32  $ 0.24 MOhm
-XR1b r1m d   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9   $ 67 kOhm, shorted by MPH once tripped: k 0.81 -> 0.84, the hysteresis
+* divider, d = 0.79 VDD (xhigh_po, 7.4 kOhm/um at tt; 1.6 MOhm, 1.2 uA at 1.89 V)
+XR1a VDD r1m VSS sky130_fd_pr__res_xhigh_po w=0.35 l=38  $ 0.28 MOhm
+XR1b r1m d   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9   $ 67 kOhm, shorted by MPH once tripped: k 0.79 -> 0.82, the hysteresis
 XR2  d   VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=172 $ 1.27 MOhm
 XMPH r1m s d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis switch, on once s is low
 
 * detector
-XMND s d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 16: temperature-flat Vgs at the trip current; 6.7 um2 for 7 mV sigma of release
-XRPU VDD s VSS sky130_fd_pr__res_xhigh_po w=0.35 l=183   $ 1.35 MOhm: 0.6 uA at the trip, 1.4 uA static once released at 1.89 V
+XMND s d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ l = 16: temperature-flat Vgs at the trip current
+XRPU VDD s VSS sky130_fd_pr__res_xhigh_po w=0.35 l=91.5 $ 0.68 MOhm: 1.2 uA at the trip, 2.8 uA static once released at 1.89 V
 Cw_s s VSS 2f                                              $ wire, 5 um
 
 * det = not s, detb = det inverted
