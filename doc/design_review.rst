@@ -272,7 +272,7 @@ the sign-off.
      - The cross-connect l1 crossed the block (29 fF) on a one-unit pull-down, and at ss_hot flop 2's master could close before it fell; one sample of a trial drawing divided by 5.
      - high
      - The slave NOR's pull-down has 2 units; l1 falls to 10 % in 541 ps in place of 1257 ps.
-     - ``quad_mc`` at five corners with 30 samples (a dropped cycle reads as a duty of 40 %); the crossing runs in ``doc/crossings.md``. A glitch on CLK_I in the supply ramp at ff, 125 °C, 1.71 V stays open (``crossing-quad-powerup``).
+     - ``quad_mc`` at five corners with 30 samples (a dropped cycle reads as a duty of 40 %); the crossing runs in ``doc/crossings.md``. A glitch on CLK_I in the supply ramp at ff, 125 °C, 1.71 V is held off by an output clamp on the clear, and that corner (``ff_hot_low``) is in ``quad_early_pulses``.
    * - L5
      - A slip in the drawing, such as a missing via, would reach the loop benches unseen.
      - medium

@@ -24,24 +24,25 @@ section as signoff would:
 ## Results
 
 The runs were made on 2026-12-21, on nominal devices unless a row says
-otherwise: the small blocks and the DCO on commit a24e9c9 (or a later one
-with the same circuits), the TDC on 5d550a9, whose DCO, predivider, TDC and
-divider are the same. The rows marked extracted ran on the drawn divider's
-extraction (`make crossing-blocks` on a copy of the tree with the drawing of
-this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
+otherwise: the DCO on commit a24e9c9 (or a later one with the same
+circuits), the TDC on 5d550a9, whose DCO, predivider, TDC and divider are the
+same, the reference buffer and the code register on a24e9c9. The power-on
+reset and the drawn divider (rows marked extracted) ran with `make
+crossing-blocks` on the circuits and drawing of commit 3d50418. A limit is
+the sign-off row's, where one exists.
 
 | bench, figure | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high | limit |
 |---|---|---|---|---|---|
-| `por_ramp` release | 1.381 V | 1.289 V | 1.485 V | 1.267 V | 1.2-1.55 V |
-| `por_ramp` release, 30 mismatch samples | | | 1.463-1.512 V | 1.259-1.281 V | 1.2-1.55 V |
-| `por_ramp` supply at `por_n`'s fall, brown-out to 1.0 V | 1.031 V | 1.179 V | 1.378 V | 1.000 V | |
+| `por_ramp` release | 1.391 V | 1.368 V | 1.504 V | 1.307 V | 1.2-1.55 V |
+| `por_ramp` release, 30 mismatch samples | | | 1.479-1.532 V | 1.298-1.323 V | 1.2-1.55 V |
+| `por_ramp` supply at `por_n`'s fall, brown-out to 1.0 V | 1.070 V | 1.258 V | 1.393 V | 1.000 V | |
 | `por_ramp` resets on a 90 mV droop | 0 | 0 | 0 | 0 | 0 |
 | `por_ramp` highest `por_n` below 1 V | 1.40 % | 1.63 % | 1.79 % | 1.38 % | 10 % |
-| `quad_mc` duty of I, Q (extracted) | 49.82, 49.93 % | 49.89, 49.99 % | 50.19, 50.33 % | 49.79, 49.87 % | 48.5-51.5 % |
-| `quad_mc` I/Q spacing (extracted) | 90.24 deg | 89.97 deg | 90.00 deg | 89.99 deg | 88-92 deg |
-| `quad_mc` slowest edge (extracted) | 203.3 ps | 148.0 ps | 209.4 ps | 139.6 ps | 300 ps |
-| `quad_gate` early pulses (extracted) | 0 | 1 | 0 | 0 | 0 |
-| `quad_gate` shortest pulse (extracted) | 0.457 | 0.492 | 0.494 | 0.488 | 0.45 of a period |
+| `quad_mc` duty of I, Q (extracted) | 49.97, 50.12 % | 49.89, 49.98 % | 50.29, 50.38 % | 49.77, 49.85 % | 48.5-51.5 % |
+| `quad_mc` I/Q spacing (extracted) | 90.07 deg | 90.00 deg | 89.99 deg | 90.02 deg | 88-92 deg |
+| `quad_mc` slowest edge (extracted) | 203.6 ps | 149.0 ps | 210.0 ps | 140.1 ps | 300 ps |
+| `quad_gate` early pulses (extracted) | 0 | 0 | 0 | 0 | 0 |
+| `quad_gate` shortest pulse (extracted) | 0.498 | 0.498 | 0.496 | 0.497 | 0.45 of a period |
 | `ref_edge` slowest edge | 119.7 ps | 102.8 ps | 129.3 ps | 88.6 ps | 150 ps |
 | `codereg_skew` skew | 10.28 ps | 10.79 ps | 12.44 ps | 1.27 ps | 20 ps |
 | `supply_track` ratio | 0.927 | 1.092 | | | 0.8-1.25 |
@@ -72,21 +73,24 @@ released at 1.544 V with low-corner resistors at ss and 125 C, 6 mV inside
 the limit, with 6-10 mV of mismatch sigma. The divider was recentred between
 the two resistor crossings (top resistor 38 to 32 um), and those crossings
 are now the row `por_release_rc`, run by CI at two corners of their own.
-Crossing temperature and passives at once is still out of reach: ff at
-125 C and 1.89 V with high-corner resistors releases at 1.165-1.281 V over
-30 samples. No row asks for that case, and it is listed in
-`signoff/pending` (`crossing-por-double`).
+Crossing temperature and passives at once, ff at 125 C and 1.89 V with
+high-corner resistors, released at 1.165-1.197 V over 30 samples. The
+detector is now twice as wide at the same length (0.84/16) with half the
+pull-up, which narrows the process spread at 125 C, and that case releases
+at 1.229-1.267 V. It is the third corner of `por_release_rc`
+(`ff_hot_rc_high`), and the resistor dependence itself stays
+(doc/attempts/por_double.md).
 
-The drawn divider sends one glitch out at ff_hot_low as the supply ramps:
-CLK_I rises to 0.62 of VDD at 44 ns, with VDD at 0.75 V and por_n holding
-the clear. Its slave node s1, pulled up through the keeper's minimum pfets
+The drawn divider sent one glitch out at ff_hot_low as the supply ramped:
+CLK_I rose to 0.62 of VDD at 44 ns, with VDD at 0.75 V and por_n holding the
+clear. Its slave node s1, pulled up through the keeper's minimum pfets
 against 11 fF of drawn wire, lags VDD, and in weak inversion the output chain
-passes that on. The trials that removed it moved other rows
-(`doc/failures.md`, "A glitch on CLK_I in the supply ramp"), so the case
-stands in `signoff/pending` (`crossing-quad-powerup`). The shortest pulse at
-ss_cold, 0.457 of a period, is the closest to its 0.45: the instants at which
-en toggles fall differently against a drawn clock, and two trial drawings gave
-0.436 and 0.439 there.
+passed that on. An nfet on each flop's output node, gated by the clear, now
+holds o1 and o2 low while por_n is low, and the case is a corner of
+`quad_early_pulses` (`ff_hot_low`, doc/attempts/quad_powerup.md). The
+clamp's longer rst track made flop 2 miss the first cross-connect edge at
+ss_cold, and the master gate's pfet went to 0.84 um in every flop. That also
+raised the shortest pulse at ss_cold from 0.457 to 0.498 of a period.
 
 An earlier code register gave 21.3 ps of skew at ss and -40 C, where nine
 bits switching together slowed the shared clock phases. Each flop now makes

@@ -539,9 +539,20 @@ others from before a711066. The quad's notes are on its schematic.
 - Fix: top resistor 38 to 32 um (d = 0.81 VDD): 1.485 and 1.267 V on nominal
   devices, 1.463-1.512 and 1.259-1.281 V over 30 samples, kept as the row
   `por_release_rc` at two corners of its own (`signoff sim ... por_ramp`,
-  2026-12-21). Crossing temperature and passives at once still fails: ff at
-  125 C and 1.89 V with high-corner resistors releases at 1.165-1.281 V (on
-  `signoff/pending`, `crossing-por-double`).
+  2026-12-21). Crossing temperature and passives at once still failed: ff at
+  125 C and 1.89 V with high-corner resistors released at 1.165-1.197 V
+  (the next note).
+
+### por: 1.165 V with fast devices at 125 C and high-corner resistors
+- Symptom: `signoff sim ... por_ramp --corner ff_cold_rc_high`, its 125 C
+  runs, 30 samples: 1.165-1.197 V against 1.2 V.
+- Cause: MND's trip current follows RPU, and at 125 C the resistor corner
+  moved the release by 120-150 mV. At 0.42 um width MND's threshold also fell
+  further with the process at 125 C than a wider device's does.
+- Fix: MND 0.84/16 with RPU halved (0.68 MOhm) and the top divider resistor
+  at 38 um: 1.229-1.267 V there, every other por row held, and the case is a
+  corner of `por_release_rc` (ff_hot_rc_high). A 27 um2 detector delayed the
+  release in `quad_gate`'s 100 ns ramp past its 420 ns (doc/attempts/por_double.md).
 
 ### refbuf: 163 ps fall at ss_hot on the real load
 - Symptom: `ref_edge` with the `tdc` cell, its route and the logic's clock
@@ -668,8 +679,23 @@ spread and the planted fault) or 26b404c (the other two).
   quad_gate's shortest pulse at ss_cold to 0.436 of a period; 2 units in the
   Johnson pair's flops only put duty_q's 3σ at 51.64 % at ss_hot; a clear
   pull-up on s1 gave one sample at ss_hot that divided by 5 (the note
-  above). None is kept, and the case stands in `signoff/pending`
-  (crossing-quad-powerup).
+  above).
+- Fix: an nfet on each flop's output node, gated by rst, holds o1 and o2 low
+  while the clear is on, so the buffers pass nothing whatever s1 does. The
+  case is now a corner of `quad_early_pulses` (ff_hot_low), and the attempts
+  are recorded in doc/attempts/quad_powerup.md.
+
+### The clamp's rst track slowed the first cross-connect edge at ss, -40 C
+- Symptom: with the output clamp drawn, `quad_mc` at ss, -40 C, 1.71 V
+  (`make crossing-blocks`) gave no duty figure: CLK_I's first pulse after en
+  was 4.4 ns long, and q rose one clock late.
+- Cause: rst now runs the length of each flop (36 fF against 24 fF), and the
+  next tracks took 1-2 fF more (d1, l1). The first rise of l1 after en came
+  later, and flop 2's minimum master gate let m1 reach only 0.86 V before the
+  clock closed it (1.0 V in the former drawing).
+- Fix: the master gate's pfet at 0.84 um in every flop. m1 then settles in
+  time, and the shortest pulse at ss_cold rose from 0.457 to 0.497 of a
+  period.
 
 ### The planted synchroniser fault shorted VDD to VSS
 - Symptom: with the second synchroniser flop's clear tied to the supplies in

@@ -9,3 +9,5 @@ project's rules ask before such a row may stand unmet with its best figure
 |---|---|---|
 | [fine_dnl.md](fine_dnl.md), with [1](fine_dnl_1.md), [2](fine_dnl_2.md), [3](fine_dnl_3.md) | `fine_dnl` | unmet at tt, ss_hot and ff_cold (1.48, 2.25 and 1.88 LSB against 1 LSB) |
 | [supply_tracking.md](supply_tracking.md) | `supply_tracking` | met by the fourth design, the earlier designs kept for their causes |
+| [quad_powerup.md](quad_powerup.md), with [1](quad_powerup_1.md), [2](quad_powerup_2.md), [3](quad_powerup_3.md) | `quad_early_pulses` at ff_hot_low | met by the third design |
+| [por_double.md](por_double.md), with [1](por_double_1.md), [2](por_double_2.md), [3](por_double_3.md) | `por_release_rc` at ff_hot_rc_high | met by the third design |
