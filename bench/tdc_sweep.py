@@ -639,9 +639,11 @@ def long_run(run, configs, plans, vdd, hold):
              pwl("ini", "ini", [(0, 1), (0.3e-9, 1), (0.35e-9, 0)]),
              pwl("rst_en", "rst_en", [(0, 0), (t_rst, 0), (t_rst + EDGE, 1)])]
     lines += code_sources(segments, vdd)
-    # Start the operating point from the ring's stop state. Left to itself,
-    # gmin stepping can end with the DCO's enable buffer at mid-supply.
-    lines += [".nodeset " + " ".join(f"v(ph{k})={0 if k < 4 else vdd:g}" for k in range(8))]
+    # Start the operating point from the ring's stop state. Where it still
+    # does not solve directly (ff_cold), step the sources and not gmin: true
+    # gmin stepping reported success there with every node near mid-supply.
+    lines += [".nodeset " + " ".join(f"v(ph{k})={0 if k < 4 else vdd:g}" for k in range(8)),
+              ".options gminsteps=0"]
     lines += ["*---- Edge generator"] + generator_lines(windows, vdd)
     # refbuf's Schmitt stage inverts, so its driver stages take refin inverted
     lines += [f"Xrst ph1 ph2 ini rst_en rst_n 0 tdc_rstgen vdd={vdd}",
@@ -652,7 +654,7 @@ def long_run(run, configs, plans, vdd, hold):
               "Xtdc ref " + " ".join(PH + A + B + Q) + " vdd_tdc 0 tdc"]
     lines += quad_instance(netlist) + top_loads()
     names = PH + ["ref", "refin", "rst_n"] + A + Q
-    vectors = [f"v({n})" for n in names] + ["i(Vpre)", "i(Vtdc)"]
+    vectors = [f"v({n})" for n in names] + ["i(Vpre)", "i(Vtdc)", "i(Vdco)"]
     lines += ["*---- Control", ".control",
               f"tran {tmax:.3e} {t_end:.6e} 0 {tmax:.3e}",
               f"wrdata {run}.dat " + " ".join(vectors), "rusage all", ".endc"]
@@ -662,7 +664,21 @@ def long_run(run, configs, plans, vdd, hold):
     sr.run(run, "\n".join(lines) + "\n", minutes=RUN_MINUTES)
     note(f"{run}: ngspice took {time.time() - started:.0f} s")
     t, v = sr.read_wrdata(Path(sr.env("DIR")) / f"{run}.dat", len(vectors))
-    return t, dict(zip(names + ["ipre", "itdc"], v)), windows
+    d = dict(zip(names + ["ipre", "itdc", "idco"], v))
+    stop_state(d, vdd, run)
+    return t, d, windows
+
+
+def stop_state(d, vdd, run):
+    """The run must start from the ring's stop state: taps 0-3 low, 4-7 high, ref low."""
+    low = [f"ph{k}" for k in range(4)] + ["ref"]
+    high = [f"ph{k}" for k in range(4, 8)]
+    off = [n for n in low if d[n][0] > 0.1 * vdd] + [n for n in high if d[n][0] < 0.9 * vdd]
+    note(f"{run}: operating point with ph0 {d['ph0'][0]:.3g} V, ph4 {d['ph4'][0]:.3g} V, "
+         f"{-d['idco'][0] * 1e6:.3g} uA in the DCO's supply")
+    if off:
+        sr.fail(f"{run}: the run started from a false operating point ({', '.join(off)} "
+                f"not at the stop state's rail, {-d['idco'][0] * 1e3:.3g} mA in the DCO's supply)")
 
 
 # ---------------------------------------------------------------- judging
