@@ -38,6 +38,8 @@ STEP_START = 0.04e-9        # a pulse's fall to the next train starting to be se
 STEP_END = 0.12e-9          # ... and fully selected, after the pulse is past 30 %
 QUIET = 0.04e-9             # margin around every step of the register
 MAX_STEPS = 6               # register steps from one fire to the next, at most
+MAX_BRIDGED = 16            # ... where no path of the window's own trains exists
+BRIDGE_MARGIN = 1e-12       # a bridge's pulse lies this far inside the switch window
 MIN_SPACING = 0.6e-9        # ref rise to rise: the word must settle before it is read
 HOLD = 12.5e-9              # hold edge: one 40 MHz reference period
 SHIFT = 5e-12               # boundary edges aim this far either side of the crossing
@@ -404,8 +406,10 @@ def program(T, spans, pulse, trains, groups):
                     break
                 frontier = grown
             if best is None:
+                best = bridge(T, spans, pulse, trains, s0, residue, used, last_fire)
+            if best is None:
                 sr.fail(f"edge plan at {1e-6 / T:.0f} MHz: no path to edge {len(used) + 1} of group "
-                        f"{tag} within {MAX_STEPS} register steps")
+                        f"{tag} within {MAX_BRIDGED} register steps")
             for name, P, at in best[1:-1]:
                 states.append({"train": name, "P": P, "time": at, "fire": False})
             name, P, at = best[-1]
@@ -413,6 +417,53 @@ def program(T, spans, pulse, trains, groups):
             used.add(residue(name, P))
             last_fire = at
     return states
+
+
+def bridge(T, spans, pulse, trains, s0, residue, used, last_fire):
+    """The earliest path from state S0 to a train with a new residue through
+    wait trains made for it, which are added to TRAINS. A step to another
+    train moves the program by a time within the switch window, which at the
+    top band of ff_cold is under 20 ps wide, so the window's own trains can
+    leave no path. The bridges split the way into equal switches, after as
+    many pulses of S0's train as MIN_SPACING asks."""
+    rise, top = spans
+    low = pulse + STEP_END + top / 2 + rise + QUIET + BRIDGE_MARGIN
+    high = T - top + STEP_START - QUIET - BRIDGE_MARGIN
+    name, P, at = s0["train"], s0["P"], s0["time"]
+    best = None
+    for target, (p, delay) in trains.items():
+        gap = (p * T / 8 + delay - at) % T
+        for switches in range(1, MAX_BRIDGED + 1):
+            way = gap + math.ceil((switches * low - gap) / T) * T
+            if way > switches * high:
+                continue
+            stays = max(0, math.ceil((last_fire + MIN_SPACING - at - way) / T - 1e-9))
+            arrival = at + stays * T + way
+            key = residue(target, round((arrival - delay) / T * 8))
+            if key is None or key in used or stays + switches > MAX_BRIDGED:
+                continue
+            if best is None or arrival < best[0]:
+                best = (arrival, target, stays, switches, way)
+
+    # stays on S0's train, then the bridges, each step checked against successors
+    if best is None:
+        return None
+    _, target, stays, switches, way = best
+    path = [(name, P, at)]
+    for _ in range(stays):
+        path.append((name, path[-1][1] + 8, path[-1][2] + T))
+    for j in range(1, switches + 1):
+        step = target
+        if j < switches:
+            offset = (path[-1][2] + way / switches - T / 8) % T
+            q = int(offset // (T / 8))
+            step = f"r{len(trains)}"
+            trains[step] = (q, T / 8 + offset - q * T / 8)
+        found = [x for x in successors(T, spans, pulse, trains, path[-1]) if x[0] == step]
+        if not found:
+            sr.fail(f"edge plan at {1e-6 / T:.0f} MHz: a bridge to {target} left the switch window")
+        path.append(found[0])
+    return path
 
 
 def lead(T, delay):

@@ -264,6 +264,66 @@ class PartsTest(unittest.TestCase):
         with self.assertRaises(SystemExit):
             ts.program(period, (100e-12, 130e-12), sweep["pulse"], sweep["trains"], groups)
 
+    def test_bridge_known_answer(self):
+        # a switch moves 801 to 879 ps: a train 300 ps on is reached in four
+        # switches of 825 ps, after no stay, as the last fire lies 600 ps back
+        period = 1e-9
+        spans, pulse = (80e-12, 120e-12), 500e-12
+        trains = {"a": (0, 100e-12), "y": (2, 150e-12)}
+        start = {"train": "a", "P": 8, "time": period + 100e-12}
+        path = ts.bridge(period, spans, pulse, trains, start, lambda name, P: name if name == "y" else None,
+                         set(), start["time"])
+        self.assertEqual([step[0] for step in path], ["a", "r2", "r3", "r4", "y"])
+        for step, expected in zip(path, np.arange(5) * 825e-12 + start["time"]):
+            self.assertAlmostEqual(step[2], expected, delta=1e-16)
+        self.assertEqual(path[-1][1], 8 * 4 + 2)
+
+    def test_bridge_waits_for_the_spacing(self):
+        # a train 825 ps on takes one switch, but a fire 1.5 ns apart asks for
+        # a stay of one cycle first (a second switch would need 1.6-1.76 ns)
+        period = 1e-9
+        spans, pulse = (80e-12, 120e-12), 500e-12
+        start = {"train": "a", "P": 8, "time": period + 100e-12}
+        only_y = lambda name, P: name if name == "y" else None
+        trains = {"a": (0, 100e-12), "y": (7, 50e-12)}
+        path = ts.bridge(period, spans, pulse, trains, start, only_y, set(), start["time"])
+        self.assertEqual([step[0] for step in path], ["a", "y"])
+        spacing = ts.MIN_SPACING
+        try:
+            ts.MIN_SPACING = 1.5e-9
+            path = ts.bridge(period, spans, pulse, trains, start, only_y, set(), start["time"])
+        finally:
+            ts.MIN_SPACING = spacing
+        self.assertEqual([step[0] for step in path], ["a", "a", "y"])
+        self.assertAlmostEqual(path[-1][2] - start["time"], period + 825e-12, delta=1e-16)
+
+    def test_boundary_plan_at_the_fastest_band(self):
+        # ff_cold, band 31, fine 1023: the eight waits gave no path to edge 4 of
+        # group e, because a switch there moves 547 to 566 ps of a 694 ps cycle
+        period = 693.52e-12
+        spans, pulse = (76.70e-12, 127.35e-12), 247.06e-12
+        lines = {0: (4, 126.98), 1: (5, 113.27), 2: (6, 117.73), 3: (7, 113.57),
+                 4: (0, 90.80), 5: (1, 117.30), 6: (2, 113.85), 7: (3, 116.69)}
+        probes = {0: -2.56, 1: -1.46, 2: 0.09, 3: -1.58, 4: -2.52, 5: -2.12, 6: -2.90, 7: -1.93}
+        trains = {f"k{k}": (p, delay * 1e-12) for k, (p, delay) in lines.items()}
+        probes = {k: v * 1e-12 for k, v in probes.items()}
+        plan = ts.boundary_plan(period, spans, probes, trains, pulse)
+        self.assertTrue(any(name[0] == "r" for name in plan["trains"]))
+        for sign in (-1, 1):
+            self.assertEqual(sorted(e["phase"] for e in plan["edges"] if e["sign"] == sign), list(range(8)))
+        times = [e["time"] for e in plan["edges"]]
+        self.assertGreaterEqual(min(np.diff(times)), ts.MIN_SPACING - 1e-15)
+        for a, b in zip(plan["states"], plan["states"][1:]):
+            reachable = ts.successors(period, spans, pulse, plan["trains"], (a["train"], a["P"], a["time"]))
+            self.assertIn((b["train"], b["P"]), [(n, P) for n, P, _ in reachable])
+        without = ts.bridge
+        try:
+            ts.bridge = lambda *args: None
+            with self.assertRaises(SystemExit):
+                ts.boundary_plan(period, spans, probes, trains, pulse)
+        finally:
+            ts.bridge = without
+
     def test_phase_error_wraps(self):
         self.assertEqual(ts.phase_error(sample(0.0), 511.5), 1)
         self.assertEqual(ts.phase_error(sample(63 + 7.5 / 8), 0.2), -1)
