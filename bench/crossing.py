@@ -54,6 +54,8 @@ def main():
     parser.add_argument("--cells", default="dco", help="comma-separated cells of spice/")
     parser.add_argument("--netlist", help="a netlist to use in place of the cells")
     parser.add_argument("--name", help="corner name (default from the arguments)")
+    parser.add_argument("--minutes", type=int, default=120,
+                        help="time-out of each ngspice run of a bench that reads it (tdc_sweep)")
     parser.add_argument("command", nargs=argparse.REMAINDER, help="the bench command, after --")
     args = parser.parse_args()
     command = args.command[1:] if args.command[:1] == ["--"] else args.command
@@ -79,7 +81,8 @@ def main():
     # run the bench as signoff would
     env = dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_PROCESS=args.process,
                SIGNOFF_VDD=f"{args.vdd:g}", SIGNOFF_TEMP=f"{args.temp:g}", SIGNOFF_SEED="1",
-               SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+               SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               TROUGHTRACK_RUN_MINUTES=str(args.minutes))
     print(f"crossing: {name} in {folder}", file=sys.stderr)
     sys.exit(subprocess.run(command, cwd=ROOT, env=env).returncode)
 

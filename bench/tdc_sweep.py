@@ -1,6 +1,7 @@
 """tdc_sweep: count errors of troughtrack's embedded TDC at one corner."""
 import argparse
 import math
+import os
 import resource
 import sys
 import time
@@ -56,13 +57,14 @@ STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most
 TMAX = 40e-12
 RELTOL = 3e-3
 OPTIONS = "bypass=1"
-RUN_MINUTES = 30
+RUN_MINUTES = int(os.environ.get("TROUGHTRACK_RUN_MINUTES", "30"))
 WINDOW_EXTRA = 0.5e-9       # a window's length past its first cycle and planned edges
 
 # Judging
 READ_BEFORE = 5e-12         # a word is read this long before the next ref rise
 SWEEP_GAP = 3.0             # widest stretch of two cycles left without an edge, sixteenths
 SETTLE_GUARD = 100e-12      # the word must settle this long before it is read
+CAPTURE = 12.5e-9           # the logic captures the word on ref's fall, half a 40 MHz period on
 
 # Wire loads of the top (spice/troughtrack.spice) and the logic's inputs
 REF_WIRE = "30f"            # refbuf to the tdc's tree root and codereg, and to the logic
@@ -800,11 +802,15 @@ def judge(t, d, windows, vdd):
     r0 = cross[0][cross[0] > release]
     rises = rising(t, d["ref"], vdd)
     falls = crossings(t, d["ref"], half, rising=False)
-    q_cross = np.sort(np.concatenate([sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]))
+    q_cross = [sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]
+    q_bit = np.concatenate([np.full(len(c), k // 2) for k, c in enumerate(q_cross)])
+    q_cross = np.concatenate(q_cross)
+    order = np.argsort(q_cross, kind="stable")
+    q_cross, q_bit = q_cross[order], q_bit[order]
     result = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "bad": [],
               "boundary": [], "gap": 0.0, "edge_ps": [], "ref_delay": {}, "centre": [],
               "spans": {}, "probe": {},
-              "period": {}, "release": release}
+              "period": {}, "release": release, "latest": None}
     for w in windows:
         found = rises[(rises > w["a"]) & (rises < w["b"] + 1e-9)]
         if len(found) != len(w["edges"]):
@@ -825,10 +831,13 @@ def judge(t, d, windows, vdd):
             if any(abs(phase_error(word_at(t, d, r, vdd), true)) > 1 for r in reads):
                 result["errors"] += 1
                 result["bad"].append((w["name"], w["code"], at, word_at(t, d, read, vdd), true))
-            late = q_cross[(q_cross > at) & (q_cross < read)]
+            late = np.nonzero((q_cross > at) & (q_cross < read))[0]
             if len(late):
-                result["settle"] = max(result["settle"], late[-1] - at)
-                result["settle_margin"] = min(result["settle_margin"], read - late[-1])
+                last = q_cross[late[-1]]
+                if last - at > result["settle"]:
+                    result["latest"] = (f"q{q_bit[late[-1]]}", w["name"], w["code"], at, read)
+                result["settle"] = max(result["settle"], last - at)
+                result["settle_margin"] = min(result["settle_margin"], read - last)
             if w["kind"] == "sweep" and edge["probe"]:
                 k = edge["phase"]
                 offset = at - cross[k][np.argmin(np.abs(cross[k] - at))]
@@ -889,6 +898,8 @@ def a_settle(t, d, vdd, t_from):
 def merge(total, result):
     for key in ("edges", "errors"):
         total[key] += result[key]
+    if result["latest"] and result["settle"] >= total["settle"]:
+        total["latest"] = result["latest"]
     total["settle"] = max(total["settle"], result["settle"])
     total["settle_margin"] = min(total["settle_margin"], result["settle_margin"])
     total["gap"] = max(total["gap"], result["gap"])
@@ -903,6 +914,9 @@ def main():
     parser = argparse.ArgumentParser(description="Count errors of the TDC at the corner signoff gives.")
     parser.add_argument("--boundary", action="store_true",
                         help="add the run with edges 5 ps either side of every tap's rise")
+    parser.add_argument("--capture", action="store_true",
+                        help="judge the words' settling against the logic's capture on ref's fall, "
+                             "not against the bench's next edge")
     args = parser.parse_args()
     started = time.time()
     c = sr.corner()
@@ -931,7 +945,7 @@ def main():
     power = {s: -np.trapezoid(d[s][m], t[m]) * vdd / span for s in ("itdc", "ipre")}
     note(f"sweep: {sweep['edges']} edges, {sweep['errors']} count errors")
     total = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "gap": 0.0,
-             "boundary": [], "edge_ps": []}
+             "boundary": [], "edge_ps": [], "latest": None}
     merge(total, sweep)
 
     # boundary edges, placed from where the sweep run's probes landed
@@ -949,7 +963,18 @@ def main():
         note(f"boundary: {boundary['edges']} edges, {boundary['errors']} count errors")
         merge(total, boundary)
 
-    if total["settle_margin"] < SETTLE_GUARD:
+    if total["latest"] is None:
+        sr.fail("no output bit moved after any ref edge")
+    bit, name, code, at, read = total["latest"]
+    note(f"latest settling: {bit}, {total['settle'] * 1e12:.0f} ps after the edge at {at * 1e9:.3f} ns "
+         f"({name}, band {code[0]} fine {code[1]}), {(read - at - total['settle']) * 1e12:.0f} ps before "
+         f"its read, {(CAPTURE - total['settle']) * 1e9:.2f} ns before the logic's capture")
+    # The edges come as close as MIN_SPACING, where the logic captures a word
+    # CAPTURE after its edge, so a crossing run may judge settling there.
+    if args.capture and CAPTURE - total["settle"] < SETTLE_GUARD:
+        sr.fail(f"a word settled {total['settle'] * 1e12:.0f} ps after its edge, less than "
+                f"{SETTLE_GUARD * 1e12:.0f} ps before the logic's capture")
+    if not args.capture and total["settle_margin"] < SETTLE_GUARD:
         sr.fail(f"a word settled {total['settle_margin'] * 1e12:.0f} ps before it was read, "
                 f"less than {SETTLE_GUARD * 1e12:.0f} ps: the edges are too close")
     delays = [x for v in sweep["ref_delay"].values() for x in v]
@@ -979,6 +1004,8 @@ def main():
     sr.figure("probe_offset_ps_min", min(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("probe_offset_ps_max", max(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("q_read_margin_ps_min", total["settle_margin"] * 1e12, "{:.0f}")
+    if args.capture:
+        sr.figure("q_capture_margin_ps_min", (CAPTURE - total["settle"]) * 1e12, "{:.0f}")
     sr.figure("a_settle_frac_max", a_frac, "{:.3f}")
     sr.figure("sweep_gap_16ths_max", total["gap"], "{:.2f}")
     sr.figure("sweep_off_centre_ps_min", min(sweep["centre"]) * 1e12, "{:.1f}")
