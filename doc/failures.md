@@ -420,9 +420,89 @@ from before c7276dc (the pruned deck's times from before eadfe8b).
   4-7 high). With the counter generator the operating point then solves
   directly at tt and ss_hot, in 72 iterations against 1487. With the old
   generator the same `.nodeset` still ended on the false state at tt, so the
-  two went in together. At ff_cold the false state remains, as before. Supply
-  sources that ramp from 0 V in 50 ps gave the true state there in a hand
-  run, but they move the start of every run, so they were not made.
+  two went in together. At ff_cold the false state remained. Supply sources
+  that ramp from 0 V in 50 ps gave the true state there in a hand run, but
+  they move the start of every run, so they were not made.
+- Second fix (commit d1fc5b3): the long runs carry `.options gminsteps=0`,
+  so that ngspice steps the sources, not gmin, where the operating point
+  does not solve directly. Only ff_cold takes that path. A `.nodeset` of the
+  enable buffer's three nodes beside the taps' did not help (the same false
+  state), and a `.ic` of them held those nodes but left the rest at
+  mid-supply. `.options rshunt=1e12` also found the true state, but it
+  changes the circuit at every corner. The bench now notes the operating
+  point and stops on any run whose taps or ref do not start at the stop
+  state's rails.
+
+  | corner | solved by | `eni` (en low) | DCO supply at t = 0 | sweep figures |
+  |---|---|---|---|---|
+  | ff_cold, before | true gmin stepping | 0.918 V | 308 mA | |
+  | ff_cold, after | source stepping | 81 nV | 28 nA | moved, 0 of 193 edges |
+  | tt, before and after | direct | 0.75 uV | 0.108 uA | unchanged |
+  | ss_hot, before and after | direct | 23 uV | 1.03 uA | unchanged |
+
+  The operating points are `op` runs of the sweep decks that `signoff sim
+  signoff/troughtrack.toml tdc_sweep --corner C` wrote on commit 3f04bd8,
+  with and without the option, and the currents after agree with the notes of
+  the bench's own runs on d1fc5b3. Every figure of those runs at tt and
+  ss_hot was the same as on 3f04bd8. At ff_cold the ring now starts from the
+  stop state, and the figures moved as much as the pairs in
+  `doc/convergence.md` ("TDC bench") move between runs of no consequence.
+
+### bench: the boundary plan found no path at ff_cold's top band
+- Symptom: `make tdc-boundary` at ff_cold (commit 5d550a9) stopped after the
+  sweep run: "1445 MHz: no path to edge 5 of group e within 6 register
+  steps". Replayed on the sweep run of commit 3f04bd8 (1442 MHz, band 31,
+  fine 1023), the planner stopped at edge 4 and found no path at 8, 10 or
+  12 steps either.
+- Cause: a step to another train must start after the register has stepped
+  on the 247 ps pulse it leaves, and before that train's previous pulse
+  could reach the register. At T = 693.5 ps this leaves 547 to 566 ps after
+  the pulse left, a window of 19 ps, against 76 ps at fine 0 of the same
+  band and 224 ps or more at every other configuration of the three
+  corners. The boundary plan's 16 trains and 8 waits then form a graph in
+  which some boundary trains cannot be reached from others, whatever the
+  depth. Even grids of 2 to 8 waits an eighth did no better, except 6 an
+  eighth at 14 steps (82 states).
+- Fix (commit b2b01cb): where the search over the window's own trains finds
+  no path, the planner makes one. It takes the earliest train of a new
+  residue that n equal switches inside the window reach, after the stays on
+  the current train that `MIN_SPACING` asks for, and places a wait train at
+  each of the n - 1 instants between (`bridge` in `bench/tdc_sweep.py`).
+  Every step is checked against the planner's own `successors`. Plans that
+  found a path before are unchanged: the other 23 configurations of tt,
+  ss_hot and ff_cold, replayed from the same runs, gave the same states, and
+  the CI sweep never takes this path. At ff_cold's top band the window needs
+  58 states and 33 ns, against 17 to 33 states and 13 to 26 ns elsewhere.
+
+### bench: a late word voided the crossing run at ff_hot_low
+- Symptom: at ff, 125 C, 1.71 V (commit 5d550a9) the sweep gave 0 count
+  errors of 193 edges, but q14 settled 640 ps after its edge and 50 ps
+  before the bench read the word, inside the 100 ps guard, so the run was
+  voided.
+- Cause: the edge program fires ref again as soon as `MIN_SPACING` (0.6 ns
+  rise to rise) and the register allow, about 0.7 ns apart for the probes
+  and at the top band, where the logic captures each word on ref's fall,
+  12.5 ns after its rise. q14 samples counter B's lowest bit, and an edge
+  close to that bit's change resolves slowly.
+- Fix: `tdc_sweep.py --capture` judges the latest settling against the
+  logic's capture (`CAPTURE`, 12.5 ns), with the same 100 ps guard, and
+  prints the margin as `q_capture_margin_ps_min`. The crossing runs use it.
+  Spacing the edges 1.5 ns apart would have let the bench see every word
+  settle before its next edge, but it stretched the sweep run from 257 to
+  410 ns at ff_cold (1.0 ns: 321 ns), which the slowest crossing cannot
+  afford. Note that a bit which has not begun to move when the next edge
+  comes is not seen by either judgement. CI keeps the guard against the
+  read.
+
+### bench: the ss_cold crossing passed the 30-minute time-out
+- Symptom: at ss, -40 C, 1.71 V the sweep's ngspice run was stopped at 250
+  of 308 ns (commit 5d550a9) and at 253 of 306 ns (12b41ac).
+- Cause: the slowest ring and the most Newton iterations of any case, about
+  37 minutes of one thread, where CI's bench limit is 40 minutes for the
+  whole bench and each run 30.
+- Fix: `bench/crossing.py` gives each run of its bench a time-out of
+  `--minutes` (120 by default) through `TROUGHTRACK_RUN_MINUTES`, which only
+  `tdc_sweep.py` reads. `signoff` never sets it, so CI's bound stays 30.
 
 ## Quadrature divider, reference buffer, power-on reset, code register (spice/quad.spice, spice/refbuf.spice, spice/por.spice, spice/codereg.spice)
 
