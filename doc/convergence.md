@@ -680,6 +680,31 @@ and the next edge comes 0.79 to 0.83 ns later. The new generator lands those
 edges 1 to 2 ps earlier than the old one did, where they were planned, so
 they sample slightly nearer the tap's threshold.
 
+### Operating point
+
+Since commit d1fc5b3 the long runs step the sources where their operating
+point does not solve directly, which only ff_cold does, so that the ring
+starts from its stop state there too (`doc/failures.md`, "the sweep run
+started from a false operating point"). At tt and ss_hot every figure stayed
+as on 3f04bd8. At ff_cold these moved (`signoff sim
+signoff/troughtrack.toml tdc_sweep --corner ff_cold` on each commit):
+
+| figure | ff_cold 3f04bd8 (false start) | ff_cold d1fc5b3 |
+|---|---|---|
+| `count_errors` of `edges_tested` | 0 of 193 | 0 of 193 |
+| `q_settle_ps` | 262.2 | 240.1 |
+| `q_read_margin_ps_min` | 397 | 396 |
+| `tdc_power_uw` | 101.6 | 95.5 |
+| `prediv_power_uw` | 1109.2 | 1101.3 |
+| `ref_delay_ps_min`, `_max` | 227.5, 259.6 | 225.2, 261.5 |
+| `probe_offset_ps_min`, `_max` | -9.7, 2.7 | -8.3, 3.4 |
+| `sweep_off_centre_ps_min`, `_max` | -23.2, 26.3 | -24.1, 28.1 |
+| top band, fine 0 and 1023 (MHz) | 1311.1, 1441.9 | 1311.9, 1442.0 |
+| sweep run, Newton iterations | 46745 | 46073 |
+
+The other figures stayed within 0.2 MHz, 0.4 ps or 0.001. These are the
+kinds of figure that the pairs above move between runs of no consequence.
+
 ### Run times
 
 CPU time of the whole bench, as it prints it (`cpu_time_s`), the old and the
