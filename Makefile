@@ -9,6 +9,7 @@
 #   make fits            the model's fits from the blocks bench at three corners
 #   make loop-all        the whole transistor closed loop at three corners (about an hour on 3 cores)
 #   make crossing-blocks the small blocks at the crossing corners
+#   make crossing-tdc    the TDC sweep at its two crossing corners (outside CI)
 #   make tdc-boundary    the TDC's boundary edges at three corners (outside CI)
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
@@ -26,7 +27,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks crossing-tdc tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review
 
 all: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -64,6 +65,11 @@ loop-all: layout
 
 crossing-blocks: layout
 	python3 bench/crossing_blocks.py
+
+# The TDC sweep at ss_cold and ff_hot_low, its settling judged against the logic's capture.
+crossing-tdc: layout
+	python3 bench/crossing.py --process ss --temp -40 --vdd 1.71 --res high --cap high --cells dco,prediv,tdc,quad --name tdc_ss_cold -- python3 bench/tdc_sweep.py --capture
+	python3 bench/crossing.py --process ff --temp 125 --vdd 1.71 --res low --cap low --cells dco,prediv,tdc,quad --name tdc_ff_hot_low -- python3 bench/tdc_sweep.py --capture
 
 # The TDC's boundary run, outside CI: edges 5 ps either side of every tap's rise.
 tdc-boundary: layout

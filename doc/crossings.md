@@ -21,12 +21,19 @@ section as signoff would:
     python3 bench/crossing.py --process ss --temp -40 --vdd 1.71 --res high --cap high \
         --cells dco --name dco_ss_cold -- python3 bench/supply_track.py
 
+The TDC's two cases run through `make crossing-tdc`, which gives
+`tdc_sweep.py` the option `--capture`: a word's settling is then judged
+against the logic's capture on ref's fall, 12.5 ns after the edge, and not
+against the bench's next edge, which can come 0.6 ns later. Each ngspice run
+under `bench/crossing.py` may take 120 minutes (`--minutes`), where CI gives
+it 30.
+
 ## Results
 
 The runs were made on 2026-12-21, on nominal devices unless a row says
 otherwise: the small blocks and the DCO on commit a24e9c9 (or a later one
-with the same circuits), the TDC on 5d550a9, whose DCO, predivider, TDC and
-divider are the same. The rows marked extracted ran on the drawn divider's
+with the same circuits), the TDC on ae0bde3 (`make crossing-tdc`), whose
+DCO, predivider and TDC are the same and whose divider is drawn. The rows marked extracted ran on the drawn divider's
 extraction (`make crossing-blocks` on a copy of the tree with the drawing of
 this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
 
@@ -45,7 +52,10 @@ this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
 | `ref_edge` slowest edge | 119.7 ps | 102.8 ps | 129.3 ps | 88.6 ps | 150 ps |
 | `codereg_skew` skew | 10.28 ps | 10.79 ps | 12.44 ps | 1.27 ps | 20 ps |
 | `supply_track` ratio | 0.927 | 1.092 | | | 0.8-1.25 |
-| `tdc_sweep` count errors | timed out | 0 of 193, void | | | 0 |
+| `tdc_sweep` count errors | 0 of 193 | 0 of 193 | | | 0 |
+| `tdc_sweep` latest settling after its edge | 548 ps (q7) | 419 ps (q3) | | | |
+| `tdc_sweep` margin to the logic's capture | 11.95 ns | 12.08 ns | | | 100 ps (the bench's guard) |
+| `tdc_sweep` margin to the bench's next edge | 276 ps | 281 ps | | | |
 | DCO start failures (30 cases; `dco_tune`, now in `blocks`) | 0 | 0 | | | 0 |
 
 The released `por_ramp` rows with mismatch come from `signoff sim
@@ -92,16 +102,19 @@ An earlier code register gave 21.3 ps of skew at ss and -40 C, where nine
 bits switching together slowed the shared clock phases. Each flop now makes
 its own phases (10.3 ps), and the case is the row `codereg_skew_temp`.
 
-The TDC sweep is not settled at the crossings. At ff_hot_low the sweep gave
-193 edges and 0 count errors, but one output word changed 50 ps before the
-bench's next reference edge, inside the bench's 100 ps guard, so the bench
-voids the run (1520 s). The late bit was q14, the sample of counter B's
-lowest bit, which moved 640 ps after its reference edge against a median of
-217 ps over the run, as a sample taken close to the counter's change
-resolves slowly (the counter's own bits are not in the run's data). The
-logic captures the word half a reference cycle later, but the bench cannot
-judge edges placed this close. At ss_cold the sweep's ngspice run passed the bench's
-30-minute time-out twice on a machine loaded to 8 or 9: it had reached 250
-of 308 ns (commit 5d550a9) and 253 of 306 ns (commit 12b41ac, with the
-pruned lines), so the bench needs about 37 minutes of one thread there. Both stay on
-`signoff/pending` (`tdc-crossing`).
+The TDC sweep holds at both of its crossings (commit ae0bde3, `make
+crossing-tdc`, machine loaded to about 6). At ss_cold the bench took 220 s,
+157 s of it in the sweep run, where on commit 5d550a9 and 12b41ac, before
+the bench's cuts, that run twice passed its 30-minute time-out. At
+ff_hot_low it took 206 s. On 5d550a9 that run was voided because q14, the
+sample of counter B's lowest bit, settled 640 ps after its edge and 50 ps
+before the bench's next edge, inside the bench's 100 ps guard. The logic
+captures the word on ref's fall, half a reference cycle after its edge, so
+the crossing runs now judge settling there. On ae0bde3 the latest bit at
+ff_hot_low (q3, at f480, band 7, fine 1023) settled 419 ps after its edge,
+12.08 ns before the capture, and 281 ps before the next edge, so the guard
+against the next edge held as well. The later bench lands its edges
+differently, and none of them came as close to counter B's change as on
+5d550a9. A bit that has not begun to move when the next edge comes
+is seen by neither judgement (`doc/failures.md`, "a late word voided the
+crossing run at ff_hot_low").

@@ -484,25 +484,32 @@ from before c7276dc (the pruned deck's times from before eadfe8b).
   and at the top band, where the logic captures each word on ref's fall,
   12.5 ns after its rise. q14 samples counter B's lowest bit, and an edge
   close to that bit's change resolves slowly.
-- Fix: `tdc_sweep.py --capture` judges the latest settling against the
-  logic's capture (`CAPTURE`, 12.5 ns), with the same 100 ps guard, and
-  prints the margin as `q_capture_margin_ps_min`. The crossing runs use it.
-  Spacing the edges 1.5 ns apart would have let the bench see every word
-  settle before its next edge, but it stretched the sweep run from 257 to
-  410 ns at ff_cold (1.0 ns: 321 ns), which the slowest crossing cannot
-  afford. Note that a bit which has not begun to move when the next edge
-  comes is not seen by either judgement. CI keeps the guard against the
-  read.
+- Fix (commit ae0bde3): `tdc_sweep.py --capture` judges the latest settling
+  against the logic's capture (`CAPTURE`, 12.5 ns) with the same 100 ps
+  guard, and prints the margin as `q_capture_margin_ps_min`. The bench also
+  notes which bit settled last, after which edge. The crossing runs use the
+  option, and CI keeps the guard against the next edge. Spacing every edge
+  1.5 ns apart would have let the bench see each word settle before its next
+  edge, but it stretched the ff_cold sweep run from 257 to 410 ns in a
+  replay of the planner (1.0 ns: 321 ns). Note that a bit which has not
+  begun to move when the next edge comes is seen by neither judgement. On
+  ae0bde3 the run at ff_hot_low gave 0 count errors of 193 edges, its latest
+  bit (q3) settled 419 ps after its edge, 12.08 ns before the capture, and
+  the read margin was 281 ps, so the guard against the next edge held too
+  (`doc/crossings.md`).
 
 ### bench: the ss_cold crossing passed the 30-minute time-out
 - Symptom: at ss, -40 C, 1.71 V the sweep's ngspice run was stopped at 250
-  of 308 ns (commit 5d550a9) and at 253 of 306 ns (12b41ac).
-- Cause: the slowest ring and the most Newton iterations of any case, about
-  37 minutes of one thread, where CI's bench limit is 40 minutes for the
-  whole bench and each run 30.
-- Fix: `bench/crossing.py` gives each run of its bench a time-out of
-  `--minutes` (120 by default) through `TROUGHTRACK_RUN_MINUTES`, which only
-  `tdc_sweep.py` reads. `signoff` never sets it, so CI's bound stays 30.
+  of 308 ns (commit 5d550a9) and at 253 of 306 ns (12b41ac), on a machine
+  loaded to 8 or 9.
+- Cause: the slowest ring of the cases, on the bench before the cuts of
+  commits 2bdb8d7 and b4e3c5f (`doc/convergence.md`, "TDC bench").
+- Fix: the cuts brought the sweep run there to 157 s of ngspice and the
+  whole bench to 220 s (commit ae0bde3, machine loaded to about 6). Crossing
+  runs are outside CI, so `bench/crossing.py` also gives each run of its
+  bench a time-out of `--minutes` (120 by default) through
+  `TROUGHTRACK_RUN_MINUTES`, which only `tdc_sweep.py` reads. `signoff`
+  never sets it, so CI's bound stays 30 minutes a run.
 
 ## Quadrature divider, reference buffer, power-on reset, code register (spice/quad.spice, spice/refbuf.spice, spice/por.spice, spice/codereg.spice)
 
