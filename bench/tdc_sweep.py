@@ -378,8 +378,8 @@ def program(T, spans, pulse, trains, groups):
     """States of one window: a wait on the first train, then for each group
     (tag, count, residue) COUNT fires, each the earliest pulse reachable in at
     most MAX_STEPS steps whose residue(train, P) is new for the group and which
-    comes MIN_SPACING after the last fire. residue gives None for a train that
-    may only wait."""
+    comes MIN_SPACING after the last fire, or else the first through bridge
+    trains made for it. residue gives None for a train that may only wait."""
     tag, _, residue = groups[0]
     first = next(n for n in trains if residue(n, trains[n][0]) is not None)
     p, delay = trains[first]
