@@ -705,6 +705,30 @@ signoff/troughtrack.toml tdc_sweep --corner ff_cold` on each commit):
 The other figures stayed within 0.2 MHz, 0.4 ps or 0.001. These are the
 kinds of figure that the pairs above move between runs of no consequence.
 
+### Boundary edges (`make tdc-boundary`)
+
+The boundary run adds 16 edges a configuration, 5 ps either side of each
+tap's rise, placed from where the sweep run's probes landed, and judges each
+where it landed against the run's own crossings. It runs outside CI. The
+three commands of `make tdc-boundary` were run side by side on commit
+ae0bde3, on a machine loaded to about 5:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `count_errors` of `edges_tested` | 0 of 321 | 0 of 321 | 0 of 321 |
+| boundary edges within 5 and 10 ps before a tap's rise | 36, 64 | 36, 60 | 36, 63 |
+| boundary edges within 5 and 10 ps after a tap's rise | 30, 64 | 26, 60 | 32, 65 |
+| `boundary_period_shift_pct` | 0.037 | 0.051 | 0.050 |
+| `cpu_time_s` | 296 s | 307 s | 401 s |
+
+The sweep run's figures equal those of the CI bench on the same code, but
+for `q_settle_ps` and `q_read_margin_ps_min` at ff_cold, which here take the
+boundary run's words too. At ff_cold's top band (1442 MHz) the plan took its bridge trains
+(`doc/failures.md`, "the boundary plan found no path at ff_cold's top
+band"), 72 states against 17 to 36 at the other configurations. On commit
+611c12f the same run had given 0 count errors of 321 edges at tt and
+ss_hot, in 1658 and 1781 s before the bench's cuts, and no figure at ff_cold.
+
 ### Run times
 
 CPU time of the whole bench, as it prints it (`cpu_time_s`), the old and the
