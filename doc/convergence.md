@@ -747,3 +747,14 @@ Over its four pairs, b4e3c5f took 937 s against 1414 s, a third less, and
 its sweep runs took 628 s against 1104 s. Pairs on the same commits scatter
 by about a tenth with the machine's load, so the Newton iterations in the
 pairs table above are the steadier measure of the work.
+
+The source stepping of commit d1fc5b3 and the bridges and judging options
+that followed left the CI bench's work where it was. Three corners run side
+by side on commit 3f04bd8, then on 27be664, each on a machine loaded to
+about 5:
+
+| corner | 3f04bd8 | 27be664 | sweep run, Newton iterations |
+|---|---|---|---|
+| tt | 199 s | 200 s | 35391 and 35391 |
+| ss_hot | 204 s | 173 s | 35626 and 35626 |
+| ff_cold | 277 s | 223 s | 46745 and 46073 |
