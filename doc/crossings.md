@@ -32,8 +32,10 @@ it 30.
 
 The runs were made on 2026-12-21, on nominal devices unless a row says
 otherwise: the small blocks and the DCO on commit a24e9c9 (or a later one
-with the same circuits), the TDC on ae0bde3 (`make crossing-tdc`), whose
-DCO, predivider and TDC are the same and whose divider is drawn. The rows marked extracted ran on the drawn divider's
+with the same circuits), the TDC on ae0bde3 (the commands of `make
+crossing-tdc`, repeated with the same figures by `make crossing-tdc` on
+005e4eb), whose DCO, predivider and TDC are the same and whose divider is
+drawn. The rows marked extracted ran on the drawn divider's
 extraction (`make crossing-blocks` on a copy of the tree with the drawing of
 this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
 
@@ -102,11 +104,10 @@ An earlier code register gave 21.3 ps of skew at ss and -40 C, where nine
 bits switching together slowed the shared clock phases. Each flop now makes
 its own phases (10.3 ps), and the case is the row `codereg_skew_temp`.
 
-The TDC sweep holds at both of its crossings (commit ae0bde3, `make
-crossing-tdc`, machine loaded to about 6). At ss_cold the bench took 220 s,
-157 s of it in the sweep run, where on commit 5d550a9 and 12b41ac, before
-the bench's cuts, that run twice passed its 30-minute time-out. At
-ff_hot_low it took 206 s. On 5d550a9 that run was voided because q14, the
+The TDC sweep holds at both of its crossings. At ss_cold the bench took
+205 to 220 s of one thread, 146 to 157 s of it in the sweep run, where on
+commits 5d550a9 and 12b41ac, before the bench's cuts, that run twice passed
+its 30-minute time-out. At ff_hot_low it took 180 to 207 s. On 5d550a9 that run was voided because q14, the
 sample of counter B's lowest bit, settled 640 ps after its edge and 50 ps
 before the bench's next edge, inside the bench's 100 ps guard. The logic
 captures the word on ref's fall, half a reference cycle after its edge, so
