@@ -723,11 +723,12 @@ ae0bde3, on a machine loaded to about 5:
 
 The sweep run's figures equal those of the CI bench on the same code, but
 for `q_settle_ps` and `q_read_margin_ps_min` at ff_cold, which here take the
-boundary run's words too. At ff_cold's top band (1442 MHz) the plan took its bridge trains
-(`doc/failures.md`, "the boundary plan found no path at ff_cold's top
-band"), 72 states against 17 to 36 at the other configurations. On commit
-611c12f the same run had given 0 count errors of 321 edges at tt and
-ss_hot, in 1658 and 1781 s before the bench's cuts, and no figure at ff_cold.
+boundary run's words too. At ff_cold's top band (1442 MHz) the plan took its
+bridge trains (`doc/failures.md`, "the boundary plan found no path at
+ff_cold's top band"), 72 states against 17 to 36 at the other
+configurations. On commit 611c12f the same run had given 0 count errors of
+321 edges at tt and ss_hot, in 1658 and 1781 s before the bench's cuts, and
+no figure at ff_cold.
 
 ### Run times
 

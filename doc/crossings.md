@@ -56,7 +56,7 @@ this commit, 2026-12-21). A limit is the sign-off row's, where one exists.
 | `supply_track` ratio | 0.927 | 1.092 | | | 0.8-1.25 |
 | `tdc_sweep` count errors | 0 of 193 | 0 of 193 | | | 0 |
 | `tdc_sweep` latest settling after its edge | 548 ps (q7) | 419 ps (q3) | | | |
-| `tdc_sweep` margin to the logic's capture | 11.95 ns | 12.08 ns | | | 100 ps (the bench's guard) |
+| `tdc_sweep` margin to the logic's capture | 11.95 ns | 12.08 ns | | | at least 100 ps (the bench's guard) |
 | `tdc_sweep` margin to the bench's next edge | 276 ps | 281 ps | | | |
 | DCO start failures (30 cases; `dco_tune`, now in `blocks`) | 0 | 0 | | | 0 |
 
@@ -104,18 +104,18 @@ An earlier code register gave 21.3 ps of skew at ss and -40 C, where nine
 bits switching together slowed the shared clock phases. Each flop now makes
 its own phases (10.3 ps), and the case is the row `codereg_skew_temp`.
 
-The TDC sweep holds at both of its crossings. At ss_cold the bench took
-205 to 220 s of one thread, 146 to 157 s of it in the sweep run, where on
+The TDC sweep holds at both of its crossings. At ss_cold the bench took 205
+to 220 s of one thread, 146 to 157 s of it in the sweep run, where on
 commits 5d550a9 and 12b41ac, before the bench's cuts, that run twice passed
-its 30-minute time-out. At ff_hot_low it took 180 to 207 s. On 5d550a9 that run was voided because q14, the
-sample of counter B's lowest bit, settled 640 ps after its edge and 50 ps
-before the bench's next edge, inside the bench's 100 ps guard. The logic
-captures the word on ref's fall, half a reference cycle after its edge, so
-the crossing runs now judge settling there. On ae0bde3 the latest bit at
-ff_hot_low (q3, at f480, band 7, fine 1023) settled 419 ps after its edge,
-12.08 ns before the capture, and 281 ps before the next edge, so the guard
-against the next edge held as well. The later bench lands its edges
-differently, and none of them came as close to counter B's change as on
-5d550a9. A bit that has not begun to move when the next edge comes
-is seen by neither judgement (`doc/failures.md`, "a late word voided the
-crossing run at ff_hot_low").
+its 30-minute time-out. At ff_hot_low it took 180 to 207 s. On 5d550a9 that
+run was voided because q14, the sample of counter B's lowest bit, settled
+640 ps after its edge and 50 ps before the bench's next edge, inside the
+bench's 100 ps guard. The logic captures the word on ref's fall, half a
+reference cycle after its edge, so the crossing runs now judge settling
+there. On ae0bde3 the latest bit at ff_hot_low (q3, at f480, band 7, fine
+1023) settled 419 ps after its edge, 12.08 ns before the capture, and 281 ps
+before the next edge, so the guard against the next edge held as well. The
+later bench lands its edges differently, and no word settled as late as on
+5d550a9. A bit that has not begun to move when the
+next edge comes is seen by neither judgement (`doc/failures.md`, "a late
+word voided the crossing run at ff_hot_low").

@@ -471,8 +471,11 @@ from before c7276dc (the pruned deck's times from before eadfe8b).
   Every step is checked against the planner's own `successors`. Plans that
   found a path before are unchanged: the other 23 configurations of tt,
   ss_hot and ff_cold, replayed from the same runs, gave the same states, and
-  the CI sweep never takes this path. At ff_cold's top band the window needs
-  58 states and 33 ns, against 17 to 33 states and 13 to 26 ns elsewhere.
+  the CI sweep never takes this path. In the replay the window at ff_cold's
+  top band took 58 states and 33 ns, against 17 to 33 states and 13 to 26 ns
+  elsewhere. In the boundary run of commit ae0bde3 it took 72 states, 53 of
+  them on bridges, and every edge was placed (`doc/convergence.md`,
+  "Boundary edges").
 
 ### bench: a late word voided the crossing run at ff_hot_low
 - Symptom: at ff, 125 C, 1.71 V (commit 5d550a9) the sweep gave 0 count
@@ -502,10 +505,12 @@ from before c7276dc (the pruned deck's times from before eadfe8b).
 - Symptom: at ss, -40 C, 1.71 V the sweep's ngspice run was stopped at 250
   of 308 ns (commit 5d550a9) and at 253 of 306 ns (12b41ac), on a machine
   loaded to 8 or 9.
-- Cause: the slowest ring of the cases, on the bench before the cuts of
-  commits 2bdb8d7 and b4e3c5f (`doc/convergence.md`, "TDC bench").
-- Fix: the cuts brought the sweep run there to 157 s of ngspice and the
-  whole bench to 220 s (commit ae0bde3, machine loaded to about 6). Crossing
+- Cause: the bench of those commits, on a loaded machine. Its sweep run at
+  tt took 816 to 875 s then (note "idle lines slowed the sweep run"),
+  against 125 s on commit 27be664, after the cuts of `doc/convergence.md`
+  ("TDC bench").
+- Fix: none was needed in the circuit. On commit ae0bde3 the sweep run at
+  ss_cold took 157 s of ngspice and the whole bench 220 s. Crossing
   runs are outside CI, so `bench/crossing.py` also gives each run of its
   bench a time-out of `--minutes` (120 by default) through
   `TROUGHTRACK_RUN_MINUTES`, which only `tdc_sweep.py` reads. `signoff`
