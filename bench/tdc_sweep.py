@@ -1,6 +1,7 @@
 """tdc_sweep: count errors of troughtrack's embedded TDC at one corner."""
 import argparse
 import math
+import os
 import resource
 import sys
 import time
@@ -38,8 +39,10 @@ STEP_START = 0.04e-9        # a pulse's fall to the next train starting to be se
 STEP_END = 0.12e-9          # ... and fully selected, after the pulse is past 30 %
 QUIET = 0.04e-9             # margin around every step of the register
 MAX_STEPS = 6               # register steps from one fire to the next, at most
+MAX_BRIDGED = 16            # ... where no path of the window's own trains exists
+BRIDGE_MARGIN = 1e-12       # a bridge's pulse lies this far inside the switch window
 MIN_SPACING = 0.6e-9        # ref rise to rise: the word must settle before it is read
-HOLD = 12.5e-9              # hold edge: one 40 MHz reference period
+HOLD = 12.5e-9              # hold edge: ref high for half a 40 MHz reference period
 SHIFT = 5e-12               # boundary edges aim this far either side of the crossing
 MIN_DELAY = 10e-12          # shortest line delay
 PROBE_ROOM = 60e-12         # a probe's line, so that its correction leaves it positive
@@ -54,13 +57,14 @@ STEPS_PER_CYCLE = 10        # maximum time step T / STEPS_PER_CYCLE, and at most
 TMAX = 40e-12
 RELTOL = 3e-3
 OPTIONS = "bypass=1"
-RUN_MINUTES = 30
+RUN_MINUTES = int(os.environ.get("TROUGHTRACK_RUN_MINUTES", "30"))
 WINDOW_EXTRA = 0.5e-9       # a window's length past its first cycle and planned edges
 
 # Judging
 READ_BEFORE = 5e-12         # a word is read this long before the next ref rise
 SWEEP_GAP = 3.0             # widest stretch of two cycles left without an edge, sixteenths
 SETTLE_GUARD = 100e-12      # the word must settle this long before it is read
+CAPTURE = 12.5e-9           # the logic captures the word on ref's fall, half a 40 MHz period on
 
 # Wire loads of the top (spice/troughtrack.spice) and the logic's inputs
 REF_WIRE = "30f"            # refbuf to the tdc's tree root and codereg, and to the logic
@@ -374,8 +378,8 @@ def program(T, spans, pulse, trains, groups):
     """States of one window: a wait on the first train, then for each group
     (tag, count, residue) COUNT fires, each the earliest pulse reachable in at
     most MAX_STEPS steps whose residue(train, P) is new for the group and which
-    comes MIN_SPACING after the last fire. residue gives None for a train that
-    may only wait."""
+    comes MIN_SPACING after the last fire, or else the first through bridge
+    trains made for it. residue gives None for a train that may only wait."""
     tag, _, residue = groups[0]
     first = next(n for n in trains if residue(n, trains[n][0]) is not None)
     p, delay = trains[first]
@@ -404,8 +408,10 @@ def program(T, spans, pulse, trains, groups):
                     break
                 frontier = grown
             if best is None:
+                best = bridge(T, spans, pulse, trains, s0, residue, used, last_fire)
+            if best is None:
                 sr.fail(f"edge plan at {1e-6 / T:.0f} MHz: no path to edge {len(used) + 1} of group "
-                        f"{tag} within {MAX_STEPS} register steps")
+                        f"{tag} within {MAX_BRIDGED} register steps")
             for name, P, at in best[1:-1]:
                 states.append({"train": name, "P": P, "time": at, "fire": False})
             name, P, at = best[-1]
@@ -413,6 +419,53 @@ def program(T, spans, pulse, trains, groups):
             used.add(residue(name, P))
             last_fire = at
     return states
+
+
+def bridge(T, spans, pulse, trains, s0, residue, used, last_fire):
+    """The earliest path from state S0 to a train with a new residue through
+    wait trains made for it, which are added to TRAINS. A step to another
+    train moves the program by a time within the switch window, which at the
+    top band of ff_cold is under 20 ps wide, so the window's own trains can
+    leave no path. The bridges split the way into equal switches, after as
+    many pulses of S0's train as MIN_SPACING asks."""
+    rise, top = spans
+    low = pulse + STEP_END + top / 2 + rise + QUIET + BRIDGE_MARGIN
+    high = T - top + STEP_START - QUIET - BRIDGE_MARGIN
+    name, P, at = s0["train"], s0["P"], s0["time"]
+    best = None
+    for target, (p, delay) in trains.items():
+        gap = (p * T / 8 + delay - at) % T
+        for switches in range(1, MAX_BRIDGED + 1):
+            way = gap + math.ceil((switches * low - gap) / T) * T
+            if way > switches * high:
+                continue
+            stays = max(0, math.ceil((last_fire + MIN_SPACING - at - way) / T - 1e-9))
+            arrival = at + stays * T + way
+            key = residue(target, round((arrival - delay) / T * 8))
+            if key is None or key in used or stays + switches > MAX_BRIDGED:
+                continue
+            if best is None or arrival < best[0]:
+                best = (arrival, target, stays, switches, way)
+
+    # stays on S0's train, then the bridges, each step checked against successors
+    if best is None:
+        return None
+    _, target, stays, switches, way = best
+    path = [(name, P, at)]
+    for _ in range(stays):
+        path.append((name, path[-1][1] + 8, path[-1][2] + T))
+    for j in range(1, switches + 1):
+        step = target
+        if j < switches:
+            offset = (path[-1][2] + way / switches - T / 8) % T
+            q = int(offset // (T / 8))
+            step = f"r{len(trains)}"
+            trains[step] = (q, T / 8 + offset - q * T / 8)
+        found = [x for x in successors(T, spans, pulse, trains, path[-1]) if x[0] == step]
+        if not found:
+            sr.fail(f"edge plan at {1e-6 / T:.0f} MHz: a bridge to {target} left the switch window")
+        path.append(found[0])
+    return path
 
 
 def lead(T, delay):
@@ -639,9 +692,11 @@ def long_run(run, configs, plans, vdd, hold):
              pwl("ini", "ini", [(0, 1), (0.3e-9, 1), (0.35e-9, 0)]),
              pwl("rst_en", "rst_en", [(0, 0), (t_rst, 0), (t_rst + EDGE, 1)])]
     lines += code_sources(segments, vdd)
-    # Start the operating point from the ring's stop state. Left to itself,
-    # gmin stepping can end with the DCO's enable buffer at mid-supply.
-    lines += [".nodeset " + " ".join(f"v(ph{k})={0 if k < 4 else vdd:g}" for k in range(8))]
+    # Start the operating point from the ring's stop state. Where it still
+    # does not solve directly (ff_cold), step the sources and not gmin: true
+    # gmin stepping reported success there with every node near mid-supply.
+    lines += [".nodeset " + " ".join(f"v(ph{k})={0 if k < 4 else vdd:g}" for k in range(8)),
+              ".options gminsteps=0"]
     lines += ["*---- Edge generator"] + generator_lines(windows, vdd)
     # refbuf's Schmitt stage inverts, so its driver stages take refin inverted
     lines += [f"Xrst ph1 ph2 ini rst_en rst_n 0 tdc_rstgen vdd={vdd}",
@@ -652,7 +707,7 @@ def long_run(run, configs, plans, vdd, hold):
               "Xtdc ref " + " ".join(PH + A + B + Q) + " vdd_tdc 0 tdc"]
     lines += quad_instance(netlist) + top_loads()
     names = PH + ["ref", "refin", "rst_n"] + A + Q
-    vectors = [f"v({n})" for n in names] + ["i(Vpre)", "i(Vtdc)"]
+    vectors = [f"v({n})" for n in names] + ["i(Vpre)", "i(Vtdc)", "i(Vdco)"]
     lines += ["*---- Control", ".control",
               f"tran {tmax:.3e} {t_end:.6e} 0 {tmax:.3e}",
               f"wrdata {run}.dat " + " ".join(vectors), "rusage all", ".endc"]
@@ -662,7 +717,21 @@ def long_run(run, configs, plans, vdd, hold):
     sr.run(run, "\n".join(lines) + "\n", minutes=RUN_MINUTES)
     note(f"{run}: ngspice took {time.time() - started:.0f} s")
     t, v = sr.read_wrdata(Path(sr.env("DIR")) / f"{run}.dat", len(vectors))
-    return t, dict(zip(names + ["ipre", "itdc"], v)), windows
+    d = dict(zip(names + ["ipre", "itdc", "idco"], v))
+    stop_state(d, vdd, run)
+    return t, d, windows
+
+
+def stop_state(d, vdd, run):
+    """The run must start from the ring's stop state: taps 0-3 low, 4-7 high, ref low."""
+    low = [f"ph{k}" for k in range(4)] + ["ref"]
+    high = [f"ph{k}" for k in range(4, 8)]
+    off = [n for n in low if d[n][0] > 0.1 * vdd] + [n for n in high if d[n][0] < 0.9 * vdd]
+    note(f"{run}: operating point with ph0 {d['ph0'][0]:.3g} V, ph4 {d['ph4'][0]:.3g} V, "
+         f"{-d['idco'][0] * 1e6:.3g} uA in the DCO's supply")
+    if off:
+        sr.fail(f"{run}: the run started from a false operating point ({', '.join(off)} "
+                f"not at the stop state's rail, {-d['idco'][0] * 1e3:.3g} mA in the DCO's supply)")
 
 
 # ---------------------------------------------------------------- judging
@@ -733,11 +802,15 @@ def judge(t, d, windows, vdd):
     r0 = cross[0][cross[0] > release]
     rises = rising(t, d["ref"], vdd)
     falls = crossings(t, d["ref"], half, rising=False)
-    q_cross = np.sort(np.concatenate([sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]))
+    q_cross = [sr.crossings(t, d[n], half, r) for n in Q for r in (True, False)]
+    q_bit = np.concatenate([np.full(len(c), k // 2) for k, c in enumerate(q_cross)])
+    q_cross = np.concatenate(q_cross)
+    order = np.argsort(q_cross, kind="stable")
+    q_cross, q_bit = q_cross[order], q_bit[order]
     result = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "bad": [],
               "boundary": [], "gap": 0.0, "edge_ps": [], "ref_delay": {}, "centre": [],
               "spans": {}, "probe": {},
-              "period": {}, "release": release}
+              "period": {}, "release": release, "latest": None}
     for w in windows:
         found = rises[(rises > w["a"]) & (rises < w["b"] + 1e-9)]
         if len(found) != len(w["edges"]):
@@ -758,10 +831,13 @@ def judge(t, d, windows, vdd):
             if any(abs(phase_error(word_at(t, d, r, vdd), true)) > 1 for r in reads):
                 result["errors"] += 1
                 result["bad"].append((w["name"], w["code"], at, word_at(t, d, read, vdd), true))
-            late = q_cross[(q_cross > at) & (q_cross < read)]
+            late = np.nonzero((q_cross > at) & (q_cross < read))[0]
             if len(late):
-                result["settle"] = max(result["settle"], late[-1] - at)
-                result["settle_margin"] = min(result["settle_margin"], read - late[-1])
+                last = q_cross[late[-1]]
+                if last - at > result["settle"]:
+                    result["latest"] = (f"q{q_bit[late[-1]]}", w["name"], w["code"], at, read)
+                result["settle"] = max(result["settle"], last - at)
+                result["settle_margin"] = min(result["settle_margin"], read - last)
             if w["kind"] == "sweep" and edge["probe"]:
                 k = edge["phase"]
                 offset = at - cross[k][np.argmin(np.abs(cross[k] - at))]
@@ -822,6 +898,8 @@ def a_settle(t, d, vdd, t_from):
 def merge(total, result):
     for key in ("edges", "errors"):
         total[key] += result[key]
+    if result["latest"] and result["settle"] >= total["settle"]:
+        total["latest"] = result["latest"]
     total["settle"] = max(total["settle"], result["settle"])
     total["settle_margin"] = min(total["settle_margin"], result["settle_margin"])
     total["gap"] = max(total["gap"], result["gap"])
@@ -836,6 +914,9 @@ def main():
     parser = argparse.ArgumentParser(description="Count errors of the TDC at the corner signoff gives.")
     parser.add_argument("--boundary", action="store_true",
                         help="add the run with edges 5 ps either side of every tap's rise")
+    parser.add_argument("--capture", action="store_true",
+                        help="judge the words' settling against the logic's capture on ref's fall, "
+                             "not against the bench's next edge")
     args = parser.parse_args()
     started = time.time()
     c = sr.corner()
@@ -864,7 +945,7 @@ def main():
     power = {s: -np.trapezoid(d[s][m], t[m]) * vdd / span for s in ("itdc", "ipre")}
     note(f"sweep: {sweep['edges']} edges, {sweep['errors']} count errors")
     total = {"edges": 0, "errors": 0, "settle": 0.0, "settle_margin": math.inf, "gap": 0.0,
-             "boundary": [], "edge_ps": []}
+             "boundary": [], "edge_ps": [], "latest": None}
     merge(total, sweep)
 
     # boundary edges, placed from where the sweep run's probes landed
@@ -882,7 +963,18 @@ def main():
         note(f"boundary: {boundary['edges']} edges, {boundary['errors']} count errors")
         merge(total, boundary)
 
-    if total["settle_margin"] < SETTLE_GUARD:
+    if total["latest"] is None:
+        sr.fail("no output bit moved after any ref edge")
+    bit, name, code, at, read = total["latest"]
+    note(f"latest settling: {bit}, {total['settle'] * 1e12:.0f} ps after the edge at {at * 1e9:.3f} ns "
+         f"({name}, band {code[0]} fine {code[1]}), {(read - at - total['settle']) * 1e12:.0f} ps before "
+         f"its read, {(CAPTURE - total['settle']) * 1e9:.2f} ns before the logic's capture")
+    # The edges come as close as MIN_SPACING, where the logic captures a word
+    # CAPTURE after its edge, so a crossing run may judge settling there.
+    if args.capture and CAPTURE - total["settle"] < SETTLE_GUARD:
+        sr.fail(f"a word settled {total['settle'] * 1e12:.0f} ps after its edge, less than "
+                f"{SETTLE_GUARD * 1e12:.0f} ps before the logic's capture")
+    if not args.capture and total["settle_margin"] < SETTLE_GUARD:
         sr.fail(f"a word settled {total['settle_margin'] * 1e12:.0f} ps before it was read, "
                 f"less than {SETTLE_GUARD * 1e12:.0f} ps: the edges are too close")
     delays = [x for v in sweep["ref_delay"].values() for x in v]
@@ -912,6 +1004,8 @@ def main():
     sr.figure("probe_offset_ps_min", min(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("probe_offset_ps_max", max(sweep["probe"].values()) * 1e12, "{:.1f}")
     sr.figure("q_read_margin_ps_min", total["settle_margin"] * 1e12, "{:.0f}")
+    if args.capture:
+        sr.figure("q_capture_margin_ps_min", (CAPTURE - total["settle"]) * 1e12, "{:.0f}")
     sr.figure("a_settle_frac_max", a_frac, "{:.3f}")
     sr.figure("sweep_gap_16ths_max", total["gap"], "{:.2f}")
     sr.figure("sweep_off_centre_ps_min", min(sweep["centre"]) * 1e12, "{:.1f}")

@@ -680,6 +680,56 @@ and the next edge comes 0.79 to 0.83 ns later. The new generator lands those
 edges 1 to 2 ps earlier than the old one did, where they were planned, so
 they sample slightly nearer the tap's threshold.
 
+### Operating point
+
+Since commit d1fc5b3 the long runs step the sources where their operating
+point does not solve directly, which only ff_cold does, so that the ring
+starts from its stop state there too (`doc/failures.md`, "the sweep run
+started from a false operating point"). At tt and ss_hot every figure stayed
+as on 3f04bd8. At ff_cold these moved (`signoff sim
+signoff/troughtrack.toml tdc_sweep --corner ff_cold` on each commit):
+
+| figure | ff_cold 3f04bd8 (false start) | ff_cold d1fc5b3 |
+|---|---|---|
+| `count_errors` of `edges_tested` | 0 of 193 | 0 of 193 |
+| `q_settle_ps` | 262.2 | 240.1 |
+| `q_read_margin_ps_min` | 397 | 396 |
+| `tdc_power_uw` | 101.6 | 95.5 |
+| `prediv_power_uw` | 1109.2 | 1101.3 |
+| `ref_delay_ps_min`, `_max` | 227.5, 259.6 | 225.2, 261.5 |
+| `probe_offset_ps_min`, `_max` | -9.7, 2.7 | -8.3, 3.4 |
+| `sweep_off_centre_ps_min`, `_max` | -23.2, 26.3 | -24.1, 28.1 |
+| top band, fine 0 and 1023 (MHz) | 1311.1, 1441.9 | 1311.9, 1442.0 |
+| sweep run, Newton iterations | 46745 | 46073 |
+
+The other figures stayed within 0.2 MHz, 0.4 ps or 0.001. These are the
+kinds of figure that the pairs above move between runs of no consequence.
+
+### Boundary edges (`make tdc-boundary`)
+
+The boundary run adds 16 edges a configuration, 5 ps either side of each
+tap's rise, placed from where the sweep run's probes landed, and judges each
+where it landed against the run's own crossings. It runs outside CI. The
+three commands of `make tdc-boundary` were run side by side on commit
+ae0bde3, on a machine loaded to about 5:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `count_errors` of `edges_tested` | 0 of 321 | 0 of 321 | 0 of 321 |
+| boundary edges within 5 and 10 ps before a tap's rise | 36, 64 | 36, 60 | 36, 63 |
+| boundary edges within 5 and 10 ps after a tap's rise | 30, 64 | 26, 60 | 32, 65 |
+| `boundary_period_shift_pct` | 0.037 | 0.051 | 0.050 |
+| `cpu_time_s` | 296 s | 307 s | 401 s |
+
+The sweep run's figures equal those of the CI bench on the same code, but
+for `q_settle_ps` and `q_read_margin_ps_min` at ff_cold, which here take the
+boundary run's words too. At ff_cold's top band (1442 MHz) the plan took its
+bridge trains (`doc/failures.md`, "the boundary plan found no path at
+ff_cold's top band"), 72 states against 17 to 36 at the other
+configurations. On commit 611c12f the same run had given 0 count errors of
+321 edges at tt and ss_hot, in 1658 and 1781 s before the bench's cuts, and
+no figure at ff_cold.
+
 ### Run times
 
 CPU time of the whole bench, as it prints it (`cpu_time_s`), the old and the
@@ -698,3 +748,14 @@ Over its four pairs, b4e3c5f took 937 s against 1414 s, a third less, and
 its sweep runs took 628 s against 1104 s. Pairs on the same commits scatter
 by about a tenth with the machine's load, so the Newton iterations in the
 pairs table above are the steadier measure of the work.
+
+The source stepping of commit d1fc5b3 and the bridges and judging options
+that followed left the CI bench's work where it was. Three corners run side
+by side on commit 3f04bd8, then on 27be664, each on a machine loaded to
+about 5:
+
+| corner | 3f04bd8 | 27be664 | sweep run, Newton iterations |
+|---|---|---|---|
+| tt | 199 s | 200 s | 35391 and 35391 |
+| ss_hot | 204 s | 173 s | 35626 and 35626 |
+| ff_cold | 277 s | 223 s | 46745 and 46073 |
