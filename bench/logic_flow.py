@@ -1,0 +1,141 @@
+"""The reference-rate logic through the stock OpenROAD flow, and its checks"""
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import flowreport  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
+LIBERTY = PDK / "libs.ref/sky130_fd_sc_hd/lib"
+SCRIPTS = ROOT / "bench/flow"
+CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
+TYPICAL = "tt_025C_1v80"
+# One thread, so the bench sits beside CI's single-thread simulations
+THREADS = 1
+FLOW_MINUTES = 30
+CHECK_MINUTES = 20
+
+
+def fail(message):
+    print(f"logic_flow: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def progress(message):
+    print(f"logic_flow: {message}", file=sys.stderr, flush=True)
+
+
+def run(step, command, folder, minutes=CHECK_MINUTES, env=None):
+    """Run one tool into FOLDER/step.log; a non-zero exit or a time-out ends the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / f"{step}.log"
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    env={**os.environ, **(env or {})}, timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            fail(f"{step} ran past {minutes} min (see {log})")
+        except OSError as error:
+            fail(f"{step} did not start: {error}")
+    if result.returncode != 0:
+        fail(f"{step} exited with {result.returncode} (see {log})")
+    return log
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_flow")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    if not PDK.is_dir():
+        fail(f"no kit at {PDK} (PDK_ROOT)")
+    for tool in ("make", "yosys", "openroad", "sta", "klayout", "magic", "netgen"):
+        if subprocess.run(["sh", "-c", f"command -v {tool}"], capture_output=True).returncode != 0:
+            fail(f"{tool} not found on PATH")
+
+    # Run the flow from a clean work folder
+    orfs = work / "orfs"
+    subprocess.run(["rm", "-rf", str(orfs)], check=True)
+    progress(f"stock flow on {THREADS} thread(s) into {orfs}")
+    run("flow", ["make", "-C", str(ROOT / "flow"), f"NUM_CORES={THREADS}", f"WORK_HOME={orfs}"],
+        work, FLOW_MINUTES)
+    results = orfs / "results/sky130hd/troughtrack/base"
+    for name in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+        if not (results / name).is_file():
+            fail(f"the flow left no {results / name}")
+
+    # Time each corner alone on the routed netlist and its parasitics
+    timing = {}
+    for corner, view in list(CORNERS.items()) + [("typical", TYPICAL)]:
+        progress(f"static timing at {corner} ({view})")
+        folder = work / f"sta_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        env = {"FLOW_LIB": str(LIBERTY / f"sky130_fd_sc_hd__{view}.lib"),
+               "FLOW_NETLIST": str(results / "6_final.v"), "FLOW_SPEF": str(results / "6_final.spef"),
+               "FLOW_SDC": str(ROOT / "flow/constraint.sdc"), "FLOW_OUT": str(folder)}
+        if corner == "typical":
+            env["FLOW_POWER"] = "1"
+        timing[corner] = run("sta", ["sta", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], folder, env=env)
+        flowreport.timed_paths(folder)
+
+    # Antenna rule, area, instances and a powered netlist
+    progress("antenna check and figures on 6_final.odb")
+    physical = work / "physical"
+    log = run("openroad", ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
+                           str(SCRIPTS / "physical.tcl")], physical,
+              env={"FLOW_ODB": str(results / "6_final.odb"), "FLOW_OUT": str(physical)})
+
+    # DRC with the pins drawn as metal
+    progress("DRC with the kit's KLayout deck")
+    drc = work / "drc"
+    run("pins", ["klayout", "-b", "-r", str(SCRIPTS / "pins.py"), "-rd", f"input={results / '6_final.gds'}",
+                 "-rd", f"output={drc / 'pins.gds'}"], drc)
+    run("drc", ["klayout", "-b", "-r", str(PDK / "libs.tech/klayout/drc/sky130A_mr.drc"),
+                "-rd", f"input={drc / 'pins.gds'}", "-rd", "top_cell=troughtrack_logic",
+                "-rd", f"report={drc / 'drc.lyrdb'}", "-rd", "feol=true", "-rd", "beol=true",
+                "-rd", "offgrid=true", "-rd", f"thr={THREADS}"], drc, minutes=30)
+
+    # LVS: Magic's extraction against the powered netlist in Netgen
+    progress("Magic extraction and Netgen LVS")
+    lvs = work / "lvs"
+    env = {"FLOW_GDS": str(results / "6_final.gds"), "FLOW_OUT": str(lvs)}
+    run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
+                    str(SCRIPTS / "extract.tcl")], lvs, env=env)
+    (lvs / "powered.v").write_text((physical / "powered.v").read_text())
+    netgen = run("netgen", ["netgen", "-batch", "source", str(SCRIPTS / "lvs.tcl")], lvs, env=env)
+
+    # Figures
+    try:
+        slacks = flowreport.worst_slacks([timing["slow"], timing["fast"]])
+        drc_errors = flowreport.drc_markers(drc / "drc.lyrdb")
+        lvs_errors = flowreport.lvs_errors(lvs / "lvs.json")
+        if (lvs_errors == 0) != flowreport.lvs_matched(netgen):
+            raise flowreport.ReportError("Netgen's verdict and its mismatch count disagree")
+        antenna = flowreport.antenna_violations(log)
+        figures = flowreport.physical(log)
+        masters = (physical / "masters.txt").read_text().split()
+        if len(masters) != figures["instances"]:
+            raise flowreport.ReportError("the instance list and the instance count differ")
+        cells = flowreport.logic_cells(masters)
+        power = flowreport.total_power_mw(work / "sta_typical/power.rpt")
+        seconds = flowreport.flow_seconds(orfs / "flow_seconds")
+    except flowreport.ReportError as error:
+        fail(str(error))
+
+    print(f"setup_slack_ns = {slacks['setup_slack_ns']:.3f}")
+    print(f"hold_slack_ns = {slacks['hold_slack_ns']:.3f}")
+    print(f"drc_errors = {drc_errors}")
+    print(f"lvs_errors = {lvs_errors}")
+    print(f"antenna_violations = {antenna}")
+    print(f"core_area_um2 = {figures['core_area_um2']:.0f}")
+    print(f"cells = {cells}")
+    print(f"power_mw = {power:.3f}")
+    print(f"flow_seconds = {seconds:.0f}")
+
+
+if __name__ == "__main__":
+    started = time.time()
+    main()
+    progress(f"done in {time.time() - started:.0f} s")
