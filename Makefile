@@ -13,6 +13,7 @@
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
+#   make flow            the logic through the stock OpenROAD flow into build/flow (about 13 min on one thread)
 #   make sizing          regenerate the sizing tables (generated files, committed)
 #   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
 
@@ -26,7 +27,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review flow
 
 all: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -91,6 +92,10 @@ $(EXTRACTED): $(GDS) layout/fingers.py spice/quad.spice signoff/quad.toml
 # Wiring capacitance and the change from schematic to extracted at tt (about a minute)
 layout-review: layout
 	python3 layout/review.py build/extracted/quad.spice
+
+# The logic from rtl/ to a routed, filled layout (flow/Makefile); NUM_CORES=1 as the logic_flow bench runs it
+flow:
+	$(MAKE) -C flow NUM_CORES=$(or $(NUM_CORES),2)
 
 layout-plot: gds
 	python3 layout/plot.py build/layout/quad.gds doc/plots/quad_layout.png

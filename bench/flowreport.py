@@ -191,10 +191,11 @@ def lvs_errors(path):
 def lvs_matched(path):
     """Netgen's final verdict line from its console log."""
     text = read_text(path)
-    verdicts = re.findall(r"^Final result:\s*(.*)$", text, re.M)
-    if not verdicts:
+    # The verdict follows on the same line or the next
+    verdicts = re.findall(r"^Final result:[ \t]*\n?(.*)$", text, re.M)
+    if not verdicts or not verdicts[-1].strip():
         raise ReportError(f"{path}: Netgen gave no final result")
-    return "Circuits match uniquely" in verdicts[-1]
+    return verdicts[-1].strip().startswith("Circuits match uniquely")
 
 
 # Physical figures

@@ -152,6 +152,8 @@ class Lvs(Files):
 
     def test_verdict(self):
         self.assertTrue(fr.lvs_matched(self.write("good.log", "Final result: Circuits match uniquely.\n")))
+        self.assertTrue(fr.lvs_matched(self.write("next.log", "Final result: \nCircuits match uniquely.\n.\n")))
+        self.assertFalse(fr.lvs_matched(self.write("pins.log", "Final result: \nTop level cell failed pin matching.\n")))
         self.assertFalse(fr.lvs_matched(self.write("bad.log", "Final result: Netlists do not match.\n")))
         with self.assertRaises(fr.ReportError):
             fr.lvs_matched(self.write("stopped.log", "Reading netlist file layout.spice\n"))
