@@ -13,7 +13,7 @@
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
-#   make flow            the logic through the stock OpenROAD flow into build/flow (about 13 min on one thread)
+#   make flow            the logic through the stock OpenROAD flow into build/flow (about 11 min on one thread)
 #   make sizing          regenerate the sizing tables (generated files, committed)
 #   make plots LABEL=".." redraw doc/plots/*.png from the last `make test` run
 

@@ -255,6 +255,7 @@ make tdc-boundary                     # the TDC's edges 5 ps either side of ever
 make layout                           # draw quad, extract it in Magic, merge its fingers (build/layout/)
 make layout-review                    # the drawn quad's wiring and its figures against the schematic at tt
 make layout-plot                      # redraw doc/plots/quad_layout.png
+make flow                             # the logic through the stock OpenROAD flow into build/flow (about 11 min on one thread)
 make sizing                           # regenerate the sizing tables
 make plots LABEL="..."                # redraw doc/plots/*.png from the last make test
 ```
@@ -274,9 +275,12 @@ make plots LABEL="..."                # redraw doc/plots/*.png from the last mak
   Verilog 13, Yosys with OpenSTA, Magic, Netgen and KLayout (which signoff
   calls for the drawn quad), the SKY130 PDK at `$PDK_ROOT/sky130A`, and
   Python 3.11 (packages pinned in `requirements.txt`, gdstk among them).
+- OpenROAD with OpenROAD-flow-scripts at `/opt/orfs/flow` (platform
+  sky130hd) for `make flow` and the `logic_flow` bench. The flow takes about
+  11 minutes of one thread, and the bench with its checks about 12.
 
 ## What is not done
 
 Everything unmet or not yet built stands in `signoff/pending`, which CI
-prints. The largest open parts are the logic's place-and-route flow with its
-timing, DRC, LVS and antenna rows, the fine code's DNL, and the datasheet.
+prints. The largest open parts are the fine code's DNL, the logic's cell and
+power budget after place and route, and the datasheet.

@@ -88,13 +88,96 @@ windows (12.8 µs), by at most H. H is 15/16 of the guardband in fallback and
 frozen for 12.0–12.4 µs, and the clamp holds through a loss of lock during a
 droop.
 
-## Timing
+## Physical implementation
 
-The logic's flow (`logic_flow`) is not built yet. Until it is, the
-`logic_tests` bench runs `bench/logic_sta.sh`: Yosys maps the RTL onto
-sky130_fd_sc_hd at ss_100C_1v60, and OpenSTA times it at 25 ns with a 5 %
-derate, 0.65 ns of input delay on `tdc_q`, 1.0 ns of output delay and 5 fF a
-net. It prints the setup and hold slack as figures, not as rows.
+The logic is placed and routed by the stock OpenROAD flow
+(OpenROAD-flow-scripts, platform sky130hd) from `flow/`. You run it with
+`make flow`, which writes the routed and filled layout to
+`build/flow/results/sky130hd/troughtrack/base/6_final.*`. Yosys reads the
+SystemVerilog through its slang front end, and the flow maps it onto
+sky130_fd_sc_hd.
+
+| Item | Setting |
+|---|---|
+| Floorplan | square core at 40 % utilisation, 60,470 µm², pins placed by the flow |
+| Placement density | 0.60 |
+| Timing corners | ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), both repaired in one run |
+| Repair margins | 0.2 ns setup, 0.1 ns hold |
+| Fill | fill_1 to fill_8, no decap cells |
+
+The kit has no Liberty view at 1.71 V and 125 C or at 1.89 V and -40 C. The
+slow view at 1.60 V and 100 C is slower than ss_hot, and the fast view at
+1.95 V and -40 C is faster than ff_cold, so the two views bound the analog
+corners.
+
+### Constraints
+
+`flow/constraint.sdc` holds the figures below, each with its source beside
+it. A derate of 1.05 late and 0.95 early applies to every cell and net.
+
+| Port | Constraint | Source |
+|---|---|---|
+| `ref_clk` | 25 ns, 150 ps edges | 40 MHz reference, `ref_edge` limit |
+| `tdc_q` | input 0.65 ns max, 0.10 ns min | `q_settle_ps` of `tdc_sweep` at ss_hot (622 ps) |
+| `band_d`, `fine_d` | output 0.04 ns max, -0.15 ns min, 22 fF | codereg's setup (32 ps) and hold (142 ps) at ss_hot, 100 µm of wire |
+| `reg_we`, `reg_addr`, `reg_wdata` | input 5.0 ns max, 0.1 ns min | bus master on `ref_clk`, a fifth of the cycle |
+| `reg_rdata`, `lock`, `lol`, `quad_en` | output 5.0 ns max, 0 min, 20 fF | a fifth of the cycle |
+| `rst_n` | 25 ns max delay, no hold check | asynchronous, released through `rst_sync` |
+
+`phase_meter` captures the decoded TDC phase on the falling edge, so the
+paths from `tdc_q` to that capture, and from it to the rising-edge flops,
+are half-cycle paths. OpenSTA times both, and the bench fails if either is
+missing. Port delays count from `ref_clk` at the port, which is also the
+clock at codereg's pin, so the logic's own clock tree adds to the code path.
+
+The code register's setup and hold come from `bench/sta/codereg_setup.sp`,
+a hand-run ngspice deck at ss, 1.71 V and 125 C. One flop of
+`spice/codereg.spice` is driven by a sky130_fd_sc_hd__buf_2 into 20 fF. A
+bisection on the data's offset from the clock finds the latest change that
+keeps clk-to-q within 10 % of its value at 2 ns of setup, and the earliest
+change after the edge that the flop no longer takes, for rising and falling
+data. You run it by replacing `{PDK_ROOT}` and `{ROOT}` in the deck and
+calling `ngspice -b` (about 14 minutes of one thread).
+
+### Checks
+
+The `logic_flow` bench (`bench/logic_flow.py`) runs the whole flow on one
+thread in its run folder, then checks the result:
+
+| Figure | How it is made |
+|---|---|
+| `setup_slack_ns`, `hold_slack_ns` | OpenSTA on `6_final.v` with OpenRCX's `6_final.spef`, one Liberty corner a session, propagated clocks; the worse of slow and fast |
+| `drc_errors` | markers of the kit's KLayout deck `sky130A_mr.drc` (FEOL, BEOL, off-grid) on a copy of `6_final.gds` whose pin shapes (datatype 16) are copied to drawn metal (datatype 20) |
+| `lvs_errors` | Magic's extraction of `6_final.gds` against a powered netlist written from `6_final.odb` in Netgen, with the cells' SPICE from the kit |
+| `antenna_violations` | pins in violation from `check_antennas` on `6_final.odb` |
+| `core_area_um2`, `cells` | core box, and instances other than fill and taps |
+| `power_mw` | OpenSTA's `report_power` at tt_025C_1v80 on the routed netlist, default activity (inputs at 0.1 of the clock, propagated) |
+| `flow_seconds` | the flow's wall time on one thread |
+
+The readers in `bench/flowreport.py` fail on a missing, empty or garbled
+report, so a stopped tool never gives a zero.
+
+### Results
+
+From `signoff sim signoff/troughtrack.toml logic_flow --corner tt` on commit
+f162b7b (723 s of one thread, 673 s of it the flow):
+
+| Figure | Value |
+|---|---|
+| Setup slack (slow) | 0.779 ns |
+| Hold slack (fast) | 0.140 ns |
+| DRC markers | 0 |
+| LVS mismatches | 0 |
+| Antenna violations | 0 |
+| Core area | 60,470 µm² |
+| Cells (without fill and taps) | 2766 |
+| Power at tt, default activity | 4.81 mW |
+
+The worst setup path is the second half cycle, from the falling-edge capture
+`phi_cap` through the two subtractions to `error_o`. The code outputs keep
+1.29 ns at the slow corner. Before the flow, `logic_tests` still runs
+`bench/logic_sta.sh` (Yosys and OpenSTA at ss_100C_1v60, unplaced, 5 fF a
+net), which prints its own slacks as figures, not rows.
 
 ## Open design items
 
@@ -107,5 +190,8 @@ net. It prints the setup and hold slack as figures, not as rows.
   model case `droop_then_guard_release` cannot end at 640 MHz. It stays in as
   a listed miss (`tests/loop/misses.txt`), and the logic holds its outputs and
   bounds its retries there.
-- The logic's flow, with its own setup, hold, DRC, LVS and antenna rows, is
-  not built. The cell count (2497) sits just under the 2500 planned.
+- The routed logic holds 2766 cells against the 2500 planned. The flow's
+  synthesis gives 2578, and port, hold and repair buffers and the clock tree
+  add the rest. Its power at tt with OpenSTA's default activity is 4.8 mW
+  against about 0.4 mW planned. No switching activity from the logic's own
+  tests has been read in yet.
