@@ -1,9 +1,4 @@
-"""Figures of the logic's routed layout, read from the flow's and the checkers' reports
-
-Every reader raises ReportError on a missing file, an empty or garbled report
-or a value out of any sensible range, so the logic_flow bench never prints a
-figure that a tool did not make.
-"""
+"""Figures of the routed logic from the tools' reports"""
 import json
 import math
 import re
@@ -15,6 +10,8 @@ SLACK_BOUND_NS = 1000.0
 PHYSICAL_ONLY = re.compile(r"__(fill|tapvpwrvgnd|decap|lpflow_decapkapwr)_\d+$")
 
 
+# Every reader raises this on a missing, empty or garbled report, or a value
+# out of range, so the bench never prints a figure that a tool did not make.
 class ReportError(Exception):
     pass
 
@@ -58,8 +55,11 @@ def keyed_values(path, keys):
 # Timing
 
 def corner_slacks(path):
-    """Setup and hold slack (ns) of one corner's STA session."""
-    slacks = keyed_values(path, ("setup_slack_ns", "hold_slack_ns"))
+    """Setup and hold slack (ns) of one corner's STA session, every loaded net with parasitics."""
+    slacks = keyed_values(path, ("setup_slack_ns", "hold_slack_ns", "unannotated_loaded_nets"))
+    bare = slacks.pop("unannotated_loaded_nets")
+    if bare != 0:
+        raise ReportError(f"{path}: {bare:g} loaded nets have no parasitics")
     for key, value in slacks.items():
         if abs(value) > SLACK_BOUND_NS:
             raise ReportError(f"{path}: {key} {value:g} ns means no path was timed")

@@ -1,5 +1,6 @@
 """The reference-rate logic through the stock OpenROAD flow, and its checks"""
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -52,12 +53,13 @@ def main():
     if not PDK.is_dir():
         fail(f"no kit at {PDK} (PDK_ROOT)")
     for tool in ("make", "yosys", "openroad", "sta", "klayout", "magic", "netgen"):
-        if subprocess.run(["sh", "-c", f"command -v {tool}"], capture_output=True).returncode != 0:
+        if shutil.which(tool) is None:
             fail(f"{tool} not found on PATH")
 
     # Run the flow from a clean work folder
     orfs = work / "orfs"
-    subprocess.run(["rm", "-rf", str(orfs)], check=True)
+    for folder in ("orfs", "sta_slow", "sta_fast", "sta_typical", "physical", "drc", "lvs"):
+        shutil.rmtree(work / folder, ignore_errors=True)
     progress(f"stock flow on {THREADS} thread(s) into {orfs}")
     run("flow", ["make", "-C", str(ROOT / "flow"), f"NUM_CORES={THREADS}", f"WORK_HOME={orfs}"],
         work, FLOW_MINUTES)
@@ -103,7 +105,9 @@ def main():
     env = {"FLOW_GDS": str(results / "6_final.gds"), "FLOW_OUT": str(lvs)}
     run("extract", ["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "libs.tech/magic/sky130A.magicrc"),
                     str(SCRIPTS / "extract.tcl")], lvs, env=env)
-    (lvs / "powered.v").write_text((physical / "powered.v").read_text())
+    if not (physical / "powered.v").is_file():
+        fail(f"OpenROAD wrote no {physical / 'powered.v'}")
+    shutil.copy(physical / "powered.v", lvs / "powered.v")
     netgen = run("netgen", ["netgen", "-batch", "source", str(SCRIPTS / "lvs.tcl")], lvs, env=env)
 
     # Figures
@@ -121,7 +125,7 @@ def main():
         cells = flowreport.logic_cells(masters)
         power = flowreport.total_power_mw(work / "sta_typical/power.rpt")
         seconds = flowreport.flow_seconds(orfs / "flow_seconds")
-    except flowreport.ReportError as error:
+    except (flowreport.ReportError, OSError) as error:
         fail(str(error))
 
     print(f"setup_slack_ns = {slacks['setup_slack_ns']:.3f}")

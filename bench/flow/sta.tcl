@@ -19,6 +19,28 @@ if { [info exists env(FLOW_POWER)] } {
   report_power -digits 6 > $out/power.rpt
 }
 
+# Nets with loads but no parasitics: a dangling output may have none
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set unannotated [sta::redirect_string_end]
+set bare 0
+foreach name [split $unannotated "\n"] {
+  set name [string trim $name]
+  if { $name eq "" || [string match "Found *" $name] } {
+    continue
+  }
+  set pin [get_pins -quiet $name]
+  if { $pin ne "" } {
+    set net [get_nets -quiet -of_objects $pin]
+  } else {
+    set net [get_nets -quiet $name]
+  }
+  if { $net eq "" || [llength [get_pins -quiet -of_objects $net -filter "direction==input"]] > 0 } {
+    incr bare
+  }
+}
+puts "unannotated_loaded_nets $bare"
+
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
 exit

@@ -24,8 +24,9 @@ class Files(unittest.TestCase):
 
 
 class Slacks(Files):
-    def corner(self, name, setup, hold):
-        return self.write(name, f"Warning: a line the tool adds\nsetup_slack_ns {setup}\nhold_slack_ns {hold}\n")
+    def corner(self, name, setup, hold, bare=0):
+        return self.write(name, f"Warning: a line the tool adds\nunannotated_loaded_nets {bare}\n"
+                                f"setup_slack_ns {setup}\nhold_slack_ns {hold}\n")
 
     def test_known_corner(self):
         slacks = fr.corner_slacks(self.corner("slow", "0.7783", "0.3347"))
@@ -51,13 +52,18 @@ class Slacks(Files):
         with self.assertRaises(fr.ReportError):
             fr.corner_slacks(self.write("empty", ""))
         with self.assertRaises(fr.ReportError):
-            fr.corner_slacks(self.write("no_hold", "setup_slack_ns 0.5\n"))
+            fr.corner_slacks(self.write("no_hold", "unannotated_loaded_nets 0\nsetup_slack_ns 0.5\n"))
+        with self.assertRaises(fr.ReportError):
+            fr.corner_slacks(self.write("no_count", "setup_slack_ns 0.5\nhold_slack_ns 0.1\n"))
+        with self.assertRaises(fr.ReportError):
+            fr.corner_slacks(self.corner("no_parasitics", "0.9", "0.3", bare=2766))
         with self.assertRaises(fr.ReportError):
             fr.corner_slacks(self.corner("garbled", "0.5x", "0.1"))
         with self.assertRaises(fr.ReportError):
             fr.corner_slacks(self.corner("untimed", "1e+30", "0.1"))
         with self.assertRaises(fr.ReportError):
-            fr.corner_slacks(self.write("twice", "setup_slack_ns 1\nsetup_slack_ns 2\nhold_slack_ns 1\n"))
+            fr.corner_slacks(self.write("twice", "unannotated_loaded_nets 0\nsetup_slack_ns 1\n"
+                                                 "setup_slack_ns 2\nhold_slack_ns 1\n"))
         with self.assertRaises(fr.ReportError):
             fr.worst_slacks([])
 
