@@ -1,6 +1,7 @@
 """The reference-rate logic through the stock OpenROAD flow, and its checks"""
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -36,14 +37,19 @@ def run(step, command, folder, minutes=CHECK_MINUTES, env=None):
     log = folder / f"{step}.log"
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    env={**os.environ, **(env or {})}, timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            fail(f"{step} ran past {minutes} min (see {log})")
+            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                       env={**os.environ, **(env or {})}, start_new_session=True)
         except OSError as error:
             fail(f"{step} did not start: {error}")
-    if result.returncode != 0:
-        fail(f"{step} exited with {result.returncode} (see {log})")
+        try:
+            code = process.wait(timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            # Stop the tool's own children too (make starts openroad and yosys)
+            os.killpg(process.pid, signal.SIGTERM)
+            process.wait()
+            fail(f"{step} ran past {minutes} min (see {log})")
+    if code != 0:
+        fail(f"{step} exited with {code} (see {log})")
     return log
 
 
