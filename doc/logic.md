@@ -160,7 +160,7 @@ report, so a stopped tool never gives a zero.
 ### Results
 
 From `signoff sim signoff/troughtrack.toml logic_flow --corner tt` on commit
-f162b7b (723 s of one thread, 673 s of it the flow):
+df07a46 (709 s of one thread, 657 s of it the flow):
 
 | Figure | Value |
 |---|---|
