@@ -126,6 +126,20 @@ def period(t, phases, level, t0, t1, cycles):
     return sxy / sxx, used
 
 
+def window_period(t, phases, level, t0, t1, cycles):
+    """Period over CYCLES whole cycles in [t0, t1], or over those there are.
+
+    A code that runs well below its estimate (a faulty bank, say) leaves fewer
+    cycles in its window than planned; at least half of them, and two, are
+    measured as they are. Returns (period or None, cycles used, planned cycles met).
+    """
+    p, used = period(t, phases, level, t0, t1, cycles)
+    if p is None and used >= max(2, cycles // 2):
+        p, used = period(t, phases, level, t0, t1, used)
+        return p, used, False
+    return p, used, p is not None
+
+
 def plan(codes, f_est, settle_cycles, meas_cycles, settle_ns, vdd_of=None, first_extra_ns=0.0,
          t_first=0.5e-9):
     """Segments for CODES: start time, code, supply, settle and measure windows."""
@@ -186,7 +200,10 @@ def run_sweeps(name, sweeps, vdd, reltol=RELTOL, minutes=20):
         phases, nodes, idd = vecs[:8], vecs[8:16], vecs[16]
         for seg in segments:
             t0, t1 = seg["t0"] + seg["settle"], seg["end"]
-            p, used = period(t, phases + nodes, seg["vdd"] / 2, t0, t1, cycles)
+            p, used, planned = window_period(t, phases + nodes, seg["vdd"] / 2, t0, t1, cycles)
+            if p is not None and not planned:
+                print(f"{tag}: band {seg['code'][0]} fine {seg['code'][1]} gave {used} whole cycles "
+                      f"in its window, {cycles} planned; measured over {used}", file=sys.stderr)
             if p is None:
                 sr.fail(f"{tag}: band {seg['code'][0]} fine {seg['code'][1]} gave {used} whole cycles "
                         f"in its window, {cycles} expected (ring stopped or far off its estimate)")
