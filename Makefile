@@ -10,7 +10,7 @@
 #   make loop-all        the whole transistor closed loop at three corners (about an hour on 3 cores)
 #   make crossing-blocks the small blocks at the crossing corners
 #   make crossing-tdc    the TDC sweep at its two crossing corners (outside CI)
-#   make tdc-boundary    the TDC's boundary edges at three corners (outside CI)
+#   make tdc-boundary    the TDC sweep with its boundary edges at three corners, as CI runs it
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad

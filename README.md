@@ -255,7 +255,7 @@ make fits                             # the model's fits from the blocks bench, 
 make loop-all                         # the whole transistor closed loop at three corners (about an hour on 3 cores)
 make crossing-blocks                  # the small blocks at the crossing corners
 make crossing-tdc                     # the TDC sweep at ss_cold and ff_hot_low, judged at the logic's capture (about 8 min)
-make tdc-boundary                     # the TDC's edges 5 ps either side of every tap's rise (outside CI)
+make tdc-boundary                     # the TDC sweep with its boundary edges at three corners, as in CI
 make layout                           # draw quad, extract it in Magic, merge its fingers (build/layout/)
 make layout-review                    # the drawn quad's wiring and its figures against the schematic at tt
 make layout-plot                      # redraw doc/plots/quad_layout.png
