@@ -73,7 +73,7 @@ crossing-tdc: layout
 	python3 bench/crossing.py --process ss --temp -40 --vdd 1.71 --res high --cap high --cells dco,prediv,tdc,quad --name tdc_ss_cold -- python3 bench/tdc_sweep.py --capture
 	python3 bench/crossing.py --process ff --temp 125 --vdd 1.71 --res low --cap low --cells dco,prediv,tdc,quad --name tdc_ff_hot_low -- python3 bench/tdc_sweep.py --capture
 
-# The TDC's boundary run, outside CI: edges 5 ps either side of every tap's rise.
+# The TDC sweep with its boundary edges (5 ps either side of every tap's rise), as CI runs it.
 tdc-boundary: layout
 	python3 bench/crossing.py --process tt --temp 27 --vdd 1.8 --cells dco,prediv,tdc,quad --name tdc_boundary_tt -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ss --temp 125 --vdd 1.71 --cells dco,prediv,tdc,quad --name tdc_boundary_ss_hot -- python3 bench/tdc_sweep.py --boundary
