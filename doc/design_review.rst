@@ -184,7 +184,7 @@ Review of the first landing
      - ``tdc_sweep`` simulated another circuit: a doubled tap load, an ideal ``ref``, no ``quad`` on ph0.
      - medium
      - No doubled load; ``quad`` on ph0 with its reset and 0.5 pF outputs; ``ref`` through copies of ``refbuf``'s output stages into the real ``tdc`` and its clock loads.
-     - ``tdc_sweep`` at three corners (row ``tdc_count``, sweep edges over two DCO cycles); the edges 5 ps either side of each tap's rise run outside CI (``make tdc-boundary``: 321 edges and 0 count errors at tt, ss_hot and ff_cold on commit ae0bde3, recorded in ``doc/convergence.md``, "Boundary edges"); the crossing runs in ``doc/crossings.md`` (``make crossing-tdc``).
+     - ``tdc_sweep`` at three corners (row ``tdc_count``, sweep edges over two DCO cycles); the same bench then places edges 5 ps either side of each tap's rise (321 edges and 0 count errors at tt, ss_hot and ff_cold, ``doc/convergence.md``, "Boundary edges"); the crossing runs in ``doc/crossings.md`` (``make crossing-tdc``).
    * - F9
      - The POR threshold rested on corners cancelling, and ``por_n`` followed VDD at ff and 125 °C.
      - medium

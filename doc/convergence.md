@@ -709,7 +709,8 @@ kinds of figure that the pairs above move between runs of no consequence.
 
 The boundary run adds 16 edges a configuration, 5 ps either side of each
 tap's rise, placed from where the sweep run's probes landed, and judges each
-where it landed against the run's own crossings. It runs outside CI. The
+where it landed against the run's own crossings. The CI bench `tdc_sweep`
+runs it at every corner since commit 531bbcd; before, it ran outside CI. The
 three commands of `make tdc-boundary` were run side by side on commit
 ae0bde3, on a machine loaded to about 5:
 
@@ -729,6 +730,13 @@ ff_cold's top band"), 72 states against 17 to 36 at the other
 configurations. On commit 611c12f the same run had given 0 count errors of
 321 edges at tt and ss_hot, in 1658 and 1781 s before the bench's cuts, and
 no figure at ff_cold.
+
+The CI bench with the boundary run (`signoff sim signoff/troughtrack.toml
+tdc_sweep --corner tt,ss_hot,ff_cold -j 3` on a clone of commit 531bbcd,
+after the drawn divider's output clamps, machine loaded to about 4) gave 0
+count errors of 321 edges at every corner, with 35, 36 and 25 edges within
+5 ps before a tap's rise and 27, 26 and 33 after (tt, ss_hot, ff_cold), in
+275, 280 and 360 s of one thread.
 
 ### Run times
 
