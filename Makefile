@@ -10,6 +10,7 @@
 #   make loop-all        the whole transistor closed loop at three corners (about an hour on 3 cores)
 #   make crossing-blocks the small blocks at the crossing corners
 #   make tdc-boundary    the TDC's boundary edges at three corners (outside CI)
+#   make -j2 dco-fine    the blocks bench with its DCO sweeps at T/100 at three corners (outside CI)
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
@@ -26,7 +27,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary sizing signoff pending venv plots gds layout layout-plot layout-review
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary dco-fine sizing signoff pending venv plots gds layout layout-plot layout-review
 
 all: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -70,6 +71,15 @@ tdc-boundary: layout
 	python3 bench/crossing.py --process tt --temp 27 --vdd 1.8 --cells dco,prediv,tdc,quad --name tdc_boundary_tt -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ss --temp 125 --vdd 1.71 --cells dco,prediv,tdc,quad --name tdc_boundary_ss_hot -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ff --temp -40 --vdd 1.89 --cells dco,prediv,tdc,quad --name tdc_boundary_ff_cold -- python3 bench/tdc_sweep.py --boundary
+
+# The DCO's sweeps and supply steps at T/100, bands too, outside CI: about 45 minutes
+# of one thread a corner, one run folder a corner (build/signoff/dco_fine_CORNER).
+DCO_FINE_CORNERS := tt ss_hot ff_cold
+
+dco-fine: $(addprefix dco-fine-,$(DCO_FINE_CORNERS))
+
+dco-fine-%: layout
+	BLOCKS_DCO_STEPS=100 BLOCKS_BAND_STEPS=100 signoff sim signoff/dco_fine.toml blocks --corner $* --out build/signoff/dco_fine_$*
 
 # The GDS alone, which a planted layout fault rebuilds; then Magic's extraction
 # (signoff extract, with its LVS match) with the parallel fingers merged, which

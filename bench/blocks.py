@@ -33,6 +33,27 @@ DECKS = Path(__file__).resolve().parent / "blocks"
 # and the supply steps at T/50.
 STEP_SCALE = float(os.environ.get("BLOCKS_STEP_SCALE", "1"))
 STEPS_PER_CYCLE = 50 * STEP_SCALE
+
+
+def steps_option(name, default):
+    """Steps a cycle from the environment variable NAME, else DEFAULT."""
+    text = os.environ.get(name)
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        value = 0.0
+    if not 10 <= value <= 1000:
+        sr.fail(f"{name}={text}: give the steps a cycle, 10 to 1000")
+    return value
+
+
+# The DCO's sweeps and supply steps alone at a finer step, outside CI (make dco-fine):
+# BLOCKS_DCO_STEPS sets the fine, 640 MHz and supply runs, BLOCKS_BAND_STEPS the band
+# sweeps (by default the same share of the first as in CI).
+DCO_STEPS = steps_option("BLOCKS_DCO_STEPS", dcosim.STEPS_PER_CYCLE) * STEP_SCALE
+BAND_STEPS = steps_option("BLOCKS_BAND_STEPS", DCO_STEPS / STEP_SCALE * dcotune.BAND_STEP_SHARE) * STEP_SCALE
 # The carry term is a difference of two edge shifts of about 10 ps: at tt, band 17, it read
 # 0.081, 0.092 and 0.095 ps a ps at 50, 100 and 200 steps a cycle, so its run takes 100.
 CARRY_STEPS_PER_CYCLE = 100 * STEP_SCALE
@@ -105,7 +126,7 @@ def measure_dco(corner):
     sr.figure("start_failures", failures, "{:.0f}")
     if failures:
         sr.fail("the ring did not start at every start code; no sweep can be sized")
-    tune = dcotune.sweeps(vdd, f_at, round(dcosim.STEPS_PER_CYCLE * STEP_SCALE))
+    tune = dcotune.sweeps(vdd, f_at, round(DCO_STEPS), round(BAND_STEPS))
     f0, f1 = tune["bands"]
     table = {}
     for b in range(32):
@@ -127,10 +148,10 @@ def measure_dco(corner):
              Segment(b, 512, vdd, 2, 3, est(b, 512), "carry", late9=SKEW),
              Segment(b, 511, vdd, 2, 3, est(b, 511), "carry", late9=SKEW)]
     runs = dcoruns.pack(supply, RATIO)
-    progress(f"blocks: {len(runs)} supply runs at {STEPS_PER_CYCLE:g} steps a cycle, the carry at "
+    progress(f"blocks: {len(runs)} supply runs at {DCO_STEPS:g} steps a cycle, the carry at "
              f"{CARRY_STEPS_PER_CYCLE:g}")
     for j, segments in enumerate(runs):
-        dcoruns.run(f"supply{j}", segments, STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
+        dcoruns.run(f"supply{j}", segments, DCO_STEPS, RELTOL, trtol=TRTOL)
     dcoruns.run("carry", carry, CARRY_STEPS_PER_CYCLE, RELTOL, trtol=TRTOL)
     runs.append(carry)
     with open(Path(sr.env("DIR")) / "dco_segments.txt", "w") as out:
@@ -360,7 +381,9 @@ def main():
     register = codereg_skew(corner)
     record = {"corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
               "made_by": f"bench/blocks.py at {corner['name']}, {time.strftime('%Y-%m-%d')}, commit {commit()}"
-                         + (f", time steps / {STEP_SCALE:g}" if STEP_SCALE != 1 else "")}
+                         + (f", time steps / {STEP_SCALE:g}" if STEP_SCALE != 1 else "")
+                         + (f", DCO sweeps at T/{DCO_STEPS:g} (bands T/{BAND_STEPS:g})"
+                            if "BLOCKS_DCO_STEPS" in os.environ or "BLOCKS_BAND_STEPS" in os.environ else "")}
     record.update(fit)
     record.update({"ref_hz": REF_HZ, "tdc_settle_ps": settle * 1e12,
                    "codereg_skew_ps": 0.0 if register is None else register[0] * 1e12})

@@ -207,11 +207,12 @@ def code_640(f_at):
     return band, fine
 
 
-def sweeps(vdd, f_at, steps):
+def sweeps(vdd, f_at, steps, band_steps=None):
     """Bands, fine codes of five bands and the 640 MHz code, in one ngspice run.
 
-    Bands run at fine 0 and 1023 in four transients; each fine band runs every
-    bit alone, every carry 2^k - 1 -> 2^k and code 0 again. Returns
+    Bands run at fine 0 and 1023 in four transients (at BAND_STEPS steps a
+    cycle, by default a share of STEPS); each fine band runs every bit alone,
+    every carry 2^k - 1 -> 2^k and code 0 again. Returns
     {"bands": (f0, f1), "fine": {band: ({code: f}, lsb)}, "c640": segments, "codes640": codes,
     "resolution": LSB}.
     """
@@ -221,21 +222,25 @@ def sweeps(vdd, f_at, steps):
         hi = np.interp(band, START_BANDS, [f_at[(b, 1023)] for b in START_BANDS])
         return lo + (hi - lo) * fine / 1023
 
+    if band_steps is None:
+        band_steps = round(steps * BAND_STEP_SHARE)
     b640, fi640 = code_640(f_at)
     lo_c, hi_c = max(0, fi640 - 128), min(1023, fi640 + 128)
     runs = []
     for group in range(4):
         codes = [(b, fi) for b in range(8 * group, 8 * group + 8) for fi in (0, 1023)]
-        runs.append((f"bands{group}", plan(codes, estimate, BAND_SETTLE), BAND_CYCLES,
-                     round(steps * BAND_STEP_SHARE)))
+        runs.append((f"bands{group}", plan(codes, estimate, BAND_SETTLE), BAND_CYCLES, band_steps))
     for band in FINE_BANDS:
         codes = [(band, c) for c in FINE_CODES] + [(band, FINE_CODES[0])]
         runs.append((f"fine_b{band}", plan(codes, estimate, FINE_SETTLE, FINE_CYCLES), FINE_CYCLES, steps))
     codes640 = [(b640, fi640), (b640, lo_c), (b640, hi_c)]
     runs.append(("c640", plan(codes640, estimate, FINE_SETTLE, C640_CYCLES), C640_CYCLES, steps))
-    print(f"blocks: DCO band, fine and 640 MHz sweeps, {sum(len(r[1]) for r in runs)} codes",
-          file=sys.stderr, flush=True)
-    dcosim.run_sweeps("sweeps", runs, vdd, minutes=40)
+    print(f"blocks: DCO band, fine and 640 MHz sweeps, {sum(len(r[1]) for r in runs)} codes, "
+          f"T/{steps} (bands T/{band_steps})", file=sys.stderr, flush=True)
+
+    # stretch the time-out with the step, since T/100 took up to 38 minutes of one thread
+    slower = max(1.0, steps / dcosim.STEPS_PER_CYCLE, band_steps / (dcosim.STEPS_PER_CYCLE * BAND_STEP_SHARE))
+    dcosim.run_sweeps("sweeps", runs, vdd, minutes=40 * slower)
 
     f0, f1 = np.zeros(32), np.zeros(32)
     for _, segs, *_ in runs[:4]:
