@@ -11,6 +11,7 @@
 #   make crossing-blocks the small blocks at the crossing corners
 #   make tdc-boundary    the TDC's boundary edges at three corners (outside CI)
 #   make -j2 dco-fine    the blocks bench with its DCO sweeps at T/100 at three corners (outside CI)
+#   make dco-fine-table  those runs against the last make test's blocks runs (DCO_FINE_REF=.. for others)
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
@@ -27,7 +28,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary dco-fine sizing signoff pending venv plots gds layout layout-plot layout-review
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks tdc-boundary dco-fine dco-fine-table sizing signoff pending venv plots gds layout layout-plot layout-review
 
 all: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -80,6 +81,12 @@ dco-fine: $(addprefix dco-fine-,$(DCO_FINE_CORNERS))
 
 dco-fine-%: layout
 	BLOCKS_DCO_STEPS=100 BLOCKS_BAND_STEPS=100 signoff sim signoff/dco_fine.toml blocks --corner $* --out build/signoff/dco_fine_$*
+
+# Shifts of the DCO's, the fit's and the model's figures from the blocks runs at CI's steps
+DCO_FINE_REF ?= build/results/spec/blocks
+
+dco-fine-table: venv
+	python3 bench/stepshift.py $(DCO_FINE_REF) build/signoff $(DCO_FINE_CORNERS)
 
 # The GDS alone, which a planted layout fault rebuilds; then Magic's extraction
 # (signoff extract, with its LVS match) with the parallel fingers merged, which
