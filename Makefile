@@ -73,14 +73,20 @@ tdc-boundary: layout
 	python3 bench/crossing.py --process ss --temp 125 --vdd 1.71 --cells dco,prediv,tdc,quad --name tdc_boundary_ss_hot -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ff --temp -40 --vdd 1.89 --cells dco,prediv,tdc,quad --name tdc_boundary_ff_cold -- python3 bench/tdc_sweep.py --boundary
 
-# The DCO's sweeps and supply steps at T/100, bands too, outside CI: about 45 minutes
-# of one thread a corner, one run folder a corner (build/signoff/dco_fine_CORNER).
+# The blocks bench with the DCO's sweeps and supply steps at T/100, bands too, outside
+# CI: 11 to 14 minutes of one thread a corner, one run folder a corner
+# (build/signoff/dco_fine_CORNER). signoff sim exits 1 on the rows missed at every
+# corner (fine_dnl, and the stretch row droop_recovery), so its status is ignored
+# and the bench's own log decides whether the run finished.
 DCO_FINE_CORNERS := tt ss_hot ff_cold
 
 dco-fine: $(addprefix dco-fine-,$(DCO_FINE_CORNERS))
 
 dco-fine-%: layout
-	BLOCKS_DCO_STEPS=100 BLOCKS_BAND_STEPS=100 signoff sim signoff/dco_fine.toml blocks --corner $* --out build/signoff/dco_fine_$*
+	-BLOCKS_DCO_STEPS=100 BLOCKS_BAND_STEPS=100 signoff sim $(CONFIG) blocks --corner $* --out build/signoff/dco_fine_$*
+	@log=build/signoff/dco_fine_$*/spec/blocks/$*/command.log; \
+	grep -q '^run_time_s = ' $$log && ! grep -q '^bench failed' $$log \
+	  || { echo "dco-fine: the blocks bench did not finish at $*; see $$log"; exit 1; }
 
 # Shifts of the DCO's, the fit's and the model's figures from the blocks runs at CI's steps
 DCO_FINE_REF ?= build/results/spec/blocks

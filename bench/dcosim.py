@@ -23,8 +23,8 @@ CODE_RSRC = "4k"
 # Maximum time step T/50 of the fastest code in a run. Against T/100 it moves
 # the fine steps by up to 0.23 LSB (0.03 LSB on average) and the frequencies by
 # 0.2 to 0.6 %, both downwards, at tt; T/35 put 0.9 LSB between two
-# measurements of one code. T/100 takes the DCO sweeps past 30 minutes of one thread,
-# so CI runs T/50 (--steps 100 runs the finer step).
+# measurements of one code. CI runs T/50, and make dco-fine runs the blocks
+# bench's sweeps at T/100 (doc/convergence.md, DCO measurement).
 STEPS_PER_CYCLE = 50
 RELTOL = 1e-4
 SUPPLY_RAMP = 0.5e-9    # supply steps between segments

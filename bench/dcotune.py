@@ -238,7 +238,7 @@ def sweeps(vdd, f_at, steps, band_steps=None):
     print(f"blocks: DCO band, fine and 640 MHz sweeps, {sum(len(r[1]) for r in runs)} codes, "
           f"T/{steps} (bands T/{band_steps})", file=sys.stderr, flush=True)
 
-    # stretch the time-out with the step, since T/100 took up to 38 minutes of one thread
+    # stretch the time-out with the finer of the two steps
     slower = max(1.0, steps / dcosim.STEPS_PER_CYCLE, band_steps / (dcosim.STEPS_PER_CYCLE * BAND_STEP_SHARE))
     dcosim.run_sweeps("sweeps", runs, vdd, minutes=40 * slower)
 
