@@ -98,7 +98,14 @@ def compare(base_run, fine_run, corner):
     for path in paths:
         if not path.exists():
             raise Missing(f"{path} is missing")
-    moves = convergence.moves(*(json.loads(p.read_text()) for p in paths))
+    base_fit, fine_fit = (json.loads(p.read_text()) for p in paths)
+
+    # the supply codes follow the band table, so the two steps may pick neighbours
+    if base_fit["supply_codes"] != fine_fit["supply_codes"]:
+        lines.append(f"fit: supply steps at {base_fit['supply_codes']} against {fine_fit['supply_codes']}, "
+                     "compared in order")
+        fine_fit = dict(fine_fit, supply_codes=base_fit["supply_codes"])
+    moves = convergence.moves(base_fit, fine_fit)
     over = [m for m in moves if m[3] >= m[4]]
     lines.append(f"fit: {len(moves) - len(over)} of {len(moves)} figures move less than their resolution")
     for name, x, y, move, resolution in over:

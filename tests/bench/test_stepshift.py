@@ -64,6 +64,14 @@ class Compare(unittest.TestCase):
         self.assertIn("fit: 14 of 16 figures move less than their resolution", lines)
         self.assertTrue(any(line.strip().startswith("f_fine0_hz[0]") for line in lines))
 
+    def test_supply_at_other_codes_is_compared_in_order(self):
+        fine = self.run_folder("b", BASE)
+        moved = dict(fit(), supply_codes=[[3, 371]], supply_dt_frac=[0.095])
+        (fine / "fit.json").write_text(json.dumps(moved))
+        lines = stepshift.compare(self.run_folder("a", BASE), fine, "tt")
+        self.assertIn("fit: supply steps at [[3, 370]] against [[3, 371]], compared in order", lines)
+        self.assertIn("fit: 15 of 16 figures move less than their resolution", lines)
+
     def test_missing_log_fails(self):
         with self.assertRaisesRegex(stepshift.Missing, "command.log is missing"):
             stepshift.compare(self.root / "none", self.run_folder("b", BASE), "tt")
