@@ -210,21 +210,125 @@ step of the bench.
 | `supply_track` ratio | 0.979 | 0.983 | 0.004 | 0.01 | yes |
 
 A run at T/35 failed the bench's own repeat check (one code measured twice
-differed by 0.91 LSB), so no coarser step holds. At T/100 `dco_tune` took 1993
-to 2307 s of one thread (`signoff sim` at the three corners, commit 317faa5),
-over the 30 minutes that a bench may take at a corner, so CI runs T/50 and the
-fine steps' pair stays open. Those T/100 runs gave the same verdicts as T/50:
+differed by 0.91 LSB), so no coarser step holds. The former `dco_tune` at
+T/100 took 1993 to 2307 s of one thread (`signoff sim` at the three corners,
+commit 317faa5) and gave the same verdicts as T/50.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `fmin_mhz` | 182.96 | 120.39 | 269.50 |
-| `fmax_mhz` | 1004.14 | 676.47 | 1464.33 |
-| `overlap_pct` | 8.32 | 9.23 | 7.65 |
-| `fine_step_pct` | 0.0633 | 0.0739 | 0.0598 |
-| `start_failures` | 0 | 0 | 0 |
-| `floor_codes_below` | 1024 | 1024 | 90 |
-| `fine_negative_steps` | 0 | 0 | 0 |
-| `fine_dnl_lsb` | 1.43 | 2.26 | 1.39 |
+### The sweeps at T/100
+
+CI's DCO figures come from sweeps at T/50, with the bands at T/30. Their
+counterparts at T/100, bands included, are recorded below, and every DCO row
+and every model row keeps its verdict at T/100.
+
+`make -j2 dco-fine` runs the blocks bench outside CI at tt, ss_hot and
+ff_cold, one run folder a corner, with `BLOCKS_DCO_STEPS=100` and
+`BLOCKS_BAND_STEPS=100`:
+
+    signoff sim signoff/troughtrack.toml blocks --corner CORNER --out build/signoff/dco_fine_CORNER
+
+The two variables set the steps of the band, fine and 640 MHz sweeps and of
+the supply steps, and nothing else. The carry run stays at T/100 and every
+other run keeps its step. The fit and the model's rows are made from these
+sweeps exactly as in CI. `make dco-fine-table DCO_FINE_REF=FOLDER` then
+prints every shift against blocks runs at CI's steps (`bench/stepshift.py`).
+Note that `signoff sim` exits 1 on the rows missed at every corner, so the
+target judges each run by the bench's own log. The bands run at T/100, not
+T/60, because the frequencies move with the square of the step. T/30 against
+T/60 moved them by up to 0.57 %, which leaves T/60 about 0.14 % from T/120,
+over the 0.1 % resolution.
+
+The CI run of commit 3f04bd8 (T/50) against `make -j2 dco-fine` on commit
+1dcf7c6 (T/100), figures at tt, ss_hot and ff_cold:
+
+| row | limit | T/50 | T/100 | largest shift | verdict at both | least margin, T/50 and T/100 |
+|---|---|---|---|---|---|---|
+| `dco_fmin` | at most 320 MHz | 182.72, 120.26, 269.08 | 183.02, 120.42, 269.59 | +0.51 MHz | met | 50.9 and 50.4 MHz (ff_cold) |
+| `dco_fmax` | at least 640 MHz | 999.53, 673.16, 1457.93 | 1005.13, 677.19, 1465.67 | +7.74 MHz | met | 33.2 and 37.2 MHz (ss_hot) |
+| `dco_overlap` | at least 3 % | 8.29, 9.17, 7.62 | 8.33, 9.24, 7.66 | +0.07 % | met | 4.62 and 4.66 % (ff_cold) |
+| `dco_fine_step` | at most 0.1 % | 0.0657, 0.0734, 0.0639 | 0.0633, 0.0739, 0.0598 | -0.0042 % | met | 0.0266 and 0.0261 % (ss_hot) |
+| `dco_start` | 0 | 0, 0, 0 | 0, 0, 0 | 0 | met | |
+| `fine_monotonic` | 0 | 0, 0, 0 | 0, 0, 0 | 0 | met | |
+| `fine_dnl` | at most 1 LSB | 1.48, 2.25, 1.88 | 1.43, 2.26, 1.39 | -0.49 LSB (ff_cold) | missed (pending) | |
+| `fallback_floor` | at least 64 codes | 1024, 1024, 93 | 1024, 1024, 90 | -3 codes | met | 29 and 26 codes (ff_cold) |
+| `lock_time` | at most 4 us | 2.93, 2.53, 2.93 | 2.93, 3.33, 2.93 | +0.80 us (ss_hot) | met | 1.07 and 0.67 us |
+| `period_jitter` (tt) | at most 6 ps | 0.533 | 0.501 | -0.033 ps | met | 5.47 and 5.50 ps |
+| `bw_adaptive` | 70 to 130 kHz | 94.2, 90.3, 97.1 | 89.2, 94.9, 96.2 | -5.1 kHz (tt) | met | 20.3 (ss_hot) and 19.2 kHz (tt) |
+| `bw_fallback` | 700 to 1300 kHz | 939.2, 963.3, 1225.8 | 911.7, 955.2, 994.9 | -230.9 kHz (ff_cold) | met | 74.2 (ff_cold) and 211.7 kHz (tt) |
+| `release_overshoot` | at most 0.25 % | 0.145, 0.178, 0.143 | 0.152, 0.171, 0.152 | +0.009 % | met | 0.072 and 0.079 % (ss_hot) |
+| `droop_recovery` (stretch) | at most 2 us | 15.46, 15.06, 3.34 | 15.46, 15.06, 3.84 | +0.50 us (ff_cold) | missed | |
+
+The review figures and the fit, with the same runs:
+
+| figure | tt | ss_hot | ff_cold | resolution |
+|---|---|---|---|---|
+| shift of the 55 fine steps | -0.23 to +0.07 LSB | -0.11 to +0.07 LSB | -1.33 to +0.45 LSB | 0.1 LSB |
+| shift of the 50 bit worths | -0.18 to +0.71 LSB | -0.26 to +0.10 LSB | -0.43 to +0.70 LSB | |
+| shift of the 64 band frequencies | +0.16 to +0.68 % | +0.13 to +0.67 % | +0.19 to +0.68 % | 0.1 % |
+| `f_640_mhz` | 646.48, 647.77 | 641.93, 643.09 | 647.64, 649.10 | |
+| `carry_ps_per_ps` | 0.0760, 0.0828 | 0.0552, 0.0648 | 0.1142, 0.1178 | 0.005 |
+| fitted figures within their resolution (`bench/convergence.py`) | 107 of 122 | 97 of 120 | 106 of 120 | |
+| `run_time_s` | 554, 813 s | 432, 634 s | 471, 677 s | |
+
+The fitted figures that moved too far are band frequencies (up to 0.68 %
+against 0.5 %) and the carry term. The largest step shift, at ff_cold, is one
+T/50 outlier: band 15, fine 255 to 256, read 2.881 LSB at T/50 and 1.553 at
+T/100. That step alone set CI's `fine_dnl_lsb` of 1.88 at ff_cold. At T/100
+the worst step there is band 31, fine 63 to 64 (2.393 LSB). The whole bench
+took 634 to 813 s of one thread at T/100, within the 30 minutes a bench may
+take, and CI still runs T/50. The same runs made earlier on commits 0c1f0a2
+(tt, ss_hot) and af05cb9 (ff_cold), whose bench code is that of 1dcf7c6,
+gave every figure the same.
+
+The carry run is at T/100 in both, but its step and the times of its code
+changes follow the band table's estimates (15.58 against 15.52 ps at tt).
+Its term moved by 0.0068 ps/ps at tt and 0.0096 at ss_hot, over its 0.005
+resolution. Between T/100 and T/200, where the band table moves by under
+0.06 %, it moved by at most 0.0014 (below).
+
+### Pair of the T/100 sweeps
+
+The same bench at T/200 (`BLOCKS_DCO_STEPS=200 BLOCKS_BAND_STEPS=200 signoff
+sim signoff/troughtrack.toml blocks --corner CORNER --out
+build/signoff/dco_pair_CORNER`, commit 1dcf7c6) against T/100:
+
+| figure | tt | ss_hot | ff_cold | resolution |
+|---|---|---|---|---|
+| largest shift of the DCO rows' figures | +0.43 MHz (`fmax_mhz`) | +0.30 MHz (`fmax_mhz`) | +0.58 MHz (`fmax_mhz`), -1 code (`floor_codes_below`) | |
+| shift of the 55 fine steps | -0.025 to +0.040 LSB | -0.017 to +0.032 LSB | -0.016 to +0.023 LSB | 0.1 LSB |
+| shift of the 50 bit worths | -0.11 to +0.03 LSB | -0.10 to +0.03 LSB | -0.09 to +0.03 LSB | |
+| shift of the 64 band frequencies | +0.011 to +0.058 % | +0.008 to +0.059 % | +0.015 to +0.060 % | 0.1 % |
+| `fine_dnl_lsb` | 1.429, 1.423 | 2.258, 2.243 | 1.393, 1.398 | 0.1 LSB |
+| `carry_ps_per_ps` | 0.0828, 0.0825 | 0.0648, 0.0657 | 0.1178, 0.1192 | 0.005 |
+| fitted figures within their resolution | 122 of 122 | 120 of 120 | 120 of 120 | |
+| `lock_time_us` | 2.93, 2.93 | 3.33, 2.93 | 2.93, 2.93 | |
+| `period_jitter_ps` | 0.501, 0.593 | | | |
+| `bw_adaptive_khz` | 89.2, 92.7 | 94.9, 109.4 | 96.2, 96.1 | |
+| `bw_fallback_khz` | 911.7, 1075.6 | 955.2, 1069.7 | 994.9, 857.7 | |
+| `release_overshoot_pct` | 0.152, 0.122 | 0.171, 0.141 | 0.152, 0.139 | |
+| `droop_recovery_us` | 15.46, 15.46 | 15.06, 15.06 | 3.84, 0.64 | |
+| `run_time_s` | 813, 1192 s | 634, 1090 s | 677, 1169 s | |
+
+Every DCO figure and the carry term hold at T/100. The model's rows do not
+follow the fit so closely. Although every fitted figure at T/200 lies within
+its resolution of T/100, `bw_fallback_khz` moves by 12 to 18 %, and
+`bw_adaptive_khz` at ss_hot by 15 %. `lock_time_us` at ss_hot moves by one
+step of 0.4 us. At ff_cold the droop case no longer trips the guard
+(`model_droop_outputs_held_us` 0 against 2.275 us, dip -7.6 % against
+-20.3 %), so `droop_recovery_us` falls from 3.84 to 0.64 us and the stretch
+row is met there. Every other verdict is the same at T/200. The model's rows
+therefore scatter with fits that differ by less than their resolution, by
+about as much as they moved between T/50 and T/100. CI's `bw_fallback_khz` of
+1226 kHz at ff_cold is the far end of that scatter (`signoff/pending`,
+model-fit-scatter).
+
+The `fine_loop` bench (row `bw_manual_exit`) measures its band's fine code in
+a run of its own at T/50. With `BLOCKS_STEP_SCALE=2`, which puts that run at
+T/100 and leaves its calibration runs as they are (`signoff sim
+signoff/troughtrack.toml fine_loop --corner CORNER --out
+build/signoff/fine_loop_t100_CORNER`, commit 1dcf7c6), the row read 1063.4,
+926.8 and 1159.1 kHz at tt, ss_hot and ff_cold, against 1014.1, 1035.5 and
+961.4 kHz in the CI run of 3f04bd8. It is met at both steps, with at least
+141 kHz to the 700 to 1300 kHz limits at T/100.
 
 ### Inverter chain of `supply_track`
 

@@ -181,8 +181,10 @@ Notes 1 to 10 are from before commit f1c0dba, the first in the history, notes
   with the square of the step.
 - Fix: none that fits the time limit. At T/100 the bench took 1993 to 2307 s
   of one thread (commit 317faa5), over the 30 minutes allowed a bench at a
-  corner, so CI runs T/50 (1367 to 1524 s of CPU). The T/100 figures are in
-  `doc/convergence.md`.
+  corner, so CI runs T/50 (1367 to 1524 s of CPU). The blocks bench, which
+  now holds these sweeps, takes 634 to 813 s at T/100 (commit 1dcf7c6).
+  `make dco-fine` runs it there outside CI, and every row keeps its verdict
+  (`doc/convergence.md`, The sweeps at T/100).
 
 ### 15. Slow band enables
 - Symptom: when band bit 4 turns off, the ring runs fast for three cycles
