@@ -54,6 +54,7 @@ def steps_option(name, default):
 # sweeps (by default the same share of the first as in CI).
 DCO_STEPS = steps_option("BLOCKS_DCO_STEPS", dcosim.STEPS_PER_CYCLE) * STEP_SCALE
 BAND_STEPS = steps_option("BLOCKS_BAND_STEPS", DCO_STEPS / STEP_SCALE * dcotune.BAND_STEP_SHARE) * STEP_SCALE
+
 # The carry term is a difference of two edge shifts of about 10 ps: at tt, band 17, it read
 # 0.081, 0.092 and 0.095 ps a ps at 50, 100 and 200 steps a cycle, so its run takes 100.
 CARRY_STEPS_PER_CYCLE = 100 * STEP_SCALE

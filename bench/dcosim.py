@@ -24,7 +24,7 @@ CODE_RSRC = "4k"
 # the fine steps by up to 0.23 LSB (0.03 LSB on average) and the frequencies by
 # 0.2 to 0.6 %, both downwards, at tt; T/35 put 0.9 LSB between two
 # measurements of one code. CI runs T/50, and make dco-fine runs the blocks
-# bench's sweeps at T/100 (doc/convergence.md, DCO measurement).
+# bench's sweeps at T/100 (doc/convergence.md, The sweeps at T/100).
 STEPS_PER_CYCLE = 50
 RELTOL = 1e-4
 SUPPLY_RAMP = 0.5e-9    # supply steps between segments
