@@ -229,7 +229,9 @@ ff_cold, one run folder a corner, with `BLOCKS_DCO_STEPS=100` and
 The two variables set the steps of the band, fine and 640 MHz sweeps and of
 the supply steps, and nothing else. The carry run stays at T/100 and every
 other run keeps its step. The fit and the model's rows are made from these
-sweeps exactly as in CI. `make dco-fine-table DCO_FINE_REF=FOLDER` then
+sweeps exactly as in CI. Unset, the variables leave CI's steps, and the bench
+on commit 753fb58 gave every figure of the CI run of 3f04bd8 at tt and
+ff_cold (572 and 475 s against 554 and 471 s). `make dco-fine-table DCO_FINE_REF=FOLDER` then
 prints every shift against blocks runs at CI's steps (`bench/stepshift.py`).
 Note that `signoff sim` exits 1 on the rows missed at every corner, so the
 target judges each run by the bench's own log. The bands run at T/100, not
