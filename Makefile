@@ -11,6 +11,8 @@
 #   make crossing-blocks the small blocks at the crossing corners
 #   make crossing-tdc    the TDC sweep at its two crossing corners (outside CI)
 #   make tdc-boundary    the TDC sweep with its boundary edges at three corners, as CI runs it
+#   make -j2 dco-fine    the blocks bench with its DCO sweeps at T/100 at three corners (outside CI)
+#   make dco-fine-table  those runs against the last make test's blocks runs (DCO_FINE_REF=.. for others)
 #   make layout          draw quad (build/layout/quad.gds) and extract it for the benches
 #   make layout-review   the drawn quad's wiring and its figures against the schematic at tt
 #   make layout-plot     redraw doc/plots/quad_layout.png from the drawn quad
@@ -29,7 +31,7 @@ CONFIG       := signoff/troughtrack.toml
 BENCH        ?= loop
 CORNER       ?= tt
 
-.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks crossing-tdc tdc-boundary sizing signoff pending venv plots datasheet gds layout layout-plot layout-review flow
+.PHONY: all test sim behav rtl-test unit-test fits loop-all crossing-blocks crossing-tdc tdc-boundary dco-fine dco-fine-table sizing signoff pending venv plots datasheet gds layout layout-plot layout-review flow
 
 all: layout
 	signoff sim $(CONFIG) loop --corner tt
@@ -78,6 +80,27 @@ tdc-boundary: layout
 	python3 bench/crossing.py --process tt --temp 27 --vdd 1.8 --cells dco,prediv,tdc,quad --name tdc_boundary_tt -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ss --temp 125 --vdd 1.71 --cells dco,prediv,tdc,quad --name tdc_boundary_ss_hot -- python3 bench/tdc_sweep.py --boundary
 	python3 bench/crossing.py --process ff --temp -40 --vdd 1.89 --cells dco,prediv,tdc,quad --name tdc_boundary_ff_cold -- python3 bench/tdc_sweep.py --boundary
+
+# The blocks bench with the DCO's sweeps and supply steps at T/100, bands too, outside
+# CI: 11 to 14 minutes of one thread a corner, one run folder a corner
+# (build/signoff/dco_fine_CORNER). signoff sim exits 1 on the rows missed at every
+# corner (fine_dnl, and the stretch row droop_recovery), so its status is ignored
+# and the bench's own log decides whether the run finished.
+DCO_FINE_CORNERS := tt ss_hot ff_cold
+
+dco-fine: $(addprefix dco-fine-,$(DCO_FINE_CORNERS))
+
+dco-fine-%: layout
+	-BLOCKS_DCO_STEPS=100 BLOCKS_BAND_STEPS=100 signoff sim $(CONFIG) blocks --corner $* --out build/signoff/dco_fine_$*
+	@log=build/signoff/dco_fine_$*/spec/blocks/$*/command.log; \
+	grep -q '^run_time_s = ' $$log && ! grep -q '^bench failed' $$log \
+	  || { echo "dco-fine: the blocks bench did not finish at $*; see $$log"; exit 1; }
+
+# Shifts of the DCO's, the fit's and the model's figures from the blocks runs at CI's steps
+DCO_FINE_REF ?= build/results/spec/blocks
+
+dco-fine-table: venv
+	python3 bench/stepshift.py $(DCO_FINE_REF) build/signoff $(DCO_FINE_CORNERS)
 
 # The GDS alone, which a planted layout fault rebuilds; then Magic's extraction
 # (signoff extract, with its LVS match) with the parallel fingers merged, which
