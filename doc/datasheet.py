@@ -149,8 +149,8 @@ def span(numbers):
     return f"{low:.4g}" if f"{low:.4g}" == f"{high:.4g}" else f"{low:.4g} to {high:.4g}"
 
 
-def conditions(row, text):
-    corners = row.get("corners", [])
+def conditions(row, text, once=False):
+    corners = [] if once else row.get("corners", [])
     if len(corners) > 1:
         return f"{text}, at {', '.join(corners[:-1])} and {corners[-1]}"
     return f"{text}, at {corners[0]}" if corners else text
@@ -176,6 +176,10 @@ def results_table(table, values, config, label):
         name = row["name"]
         found = values.get(name, [])
         state = status(line["Status"], row)
+
+        # A bench that no corner bears on runs once; its row's corner is nominal
+        bench = row["figure"].rpartition(".")[0]
+        once = "no_corners" in config["benches"].get(bench, {})
         unit = f" {line['Unit']}" if line["Unit"] else ""
         limit = "none" if line["Limit"] == "no limit" else line["Limit"] + unit
         if line["Status"].startswith("not measured"):
@@ -193,8 +197,9 @@ def results_table(table, values, config, label):
             if not worst_ok:
                 raise DatasheetError(f"row {name}: the table's worst {line['Worst']} is none of "
                                      "its values in values.csv")
-            cells = [line["Worst"] + unit, line["Where"], span(numbers) + unit, source(row, found, config), state]
-        lines.append(f"| `{name}` | {conditions(row, line['Row'])} | {limit} | " + " | ".join(cells) + " |")
+            where = "one run" if once else line["Where"]
+            cells = [line["Worst"] + unit, where, span(numbers) + unit, source(row, found, config), state]
+        lines.append(f"| `{name}` | {conditions(row, line['Row'], once)} | {limit} | " + " | ".join(cells) + " |")
     return lines
 
 

@@ -34,6 +34,7 @@ SOURCE = {
     "fine_loop": "RTL and model of one band, fitted to a schematic DCO run",
     "loop": "schematic, quad extracted, and RTL",
     "logic_tests": "RTL and model",
+    "logic_flow": "routed logic (stock OpenROAD flow, sky130hd)",
     "quad": "drawn layout, bounding box",
 }
 LOOP_SOURCE = {
