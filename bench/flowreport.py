@@ -103,6 +103,34 @@ def total_power_mw(path):
     return 1e3 * watts
 
 
+def cocotb_case(path, test):
+    """The one result of a cocotb test in its results.xml; a failure, a skip or no result fails."""
+    text = read_text(path)
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: not a results file ({error})") from None
+    cases = [case for case in root.iter("testcase") if case.get("name") == test]
+    if len(cases) != 1:
+        raise ReportError(f"{path}: {len(cases)} results for {test}")
+    for outcome in ("failure", "error", "skipped"):
+        found = cases[0].find(outcome)
+        if found is not None:
+            detail = (found.get("message") or found.text or "").strip().splitlines()
+            raise ReportError(f"{path}: {test} {outcome}{': ' + detail[0] if detail else ''}")
+
+
+def activity_annotation(path):
+    """Pins that the VCD annotated, from the bench's power session; every cell output must be one."""
+    values = keyed_values(path, ("vcd_pins", "cell_outputs", "outputs_without_vcd"))
+    if values["vcd_pins"] <= 0 or values["cell_outputs"] <= 0:
+        raise ReportError(f"{path}: the VCD annotated no pin, so its scope or names did not match")
+    if values["outputs_without_vcd"] != 0:
+        raise ReportError(f"{path}: {values['outputs_without_vcd']:g} of {values['cell_outputs']:g} "
+                          "cell outputs have no activity from the VCD")
+    return values
+
+
 # Layout
 
 def antenna_violations(path):

@@ -1,4 +1,5 @@
 """The reference-rate logic through the stock OpenROAD flow, and its checks"""
+import json
 import os
 import shutil
 import signal
@@ -13,9 +14,18 @@ import flowreport  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A"
 LIBERTY = PDK / "libs.ref/sky130_fd_sc_hd/lib"
+CELL_MODELS = PDK / "libs.ref/sky130_fd_sc_hd/verilog"
 SCRIPTS = ROOT / "bench/flow"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 TYPICAL = "tt_025C_1v80"
+FIT = ROOT / "tests/cases/fits/tt.json"
+SEED = 20240607
+# Locked cases of tests/loop/test_power.py whose activity gives the power
+CASES = {"adaptive": "activity_adaptive", "fallback": "activity_fallback"}
+ACTIVITY_SCOPE = "logic_activity/dut"
+# The kit's functional models switch gates at once and flops after this
+# delay, so every capture in the gate-level run sees the value before its edge
+UNIT_DELAY = "#0.05"
 # One thread, so the bench sits beside CI's single-thread simulations
 THREADS = 1
 FLOW_MINUTES = 30
@@ -58,13 +68,15 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     if not PDK.is_dir():
         fail(f"no kit at {PDK} (PDK_ROOT)")
-    for tool in ("make", "yosys", "openroad", "sta", "klayout", "magic", "netgen"):
+    for tool in ("make", "yosys", "openroad", "sta", "klayout", "magic", "netgen", "iverilog", "vvp",
+                 "cocotb-config"):
         if shutil.which(tool) is None:
             fail(f"{tool} not found on PATH")
 
     # Run the flow from a clean work folder
     orfs = work / "orfs"
-    for folder in ("orfs", "sta_slow", "sta_fast", "sta_typical", "physical", "drc", "lvs"):
+    for folder in ("orfs", "sta_slow", "sta_fast", "sta_typical", "physical", "drc", "lvs", "activity",
+                   *(f"power_{case}" for case in CASES)):
         shutil.rmtree(work / folder, ignore_errors=True)
     progress(f"stock flow on {THREADS} thread(s) into {orfs}")
     run("flow", ["make", "-C", str(ROOT / "flow"), f"NUM_CORES={THREADS}", f"WORK_HOME={orfs}"],
@@ -87,6 +99,44 @@ def main():
             env["FLOW_POWER"] = "1"
         timing[corner] = run("sta", ["sta", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], folder, env=env)
         flowreport.timed_paths(folder)
+
+    # Locked cases on the routed netlist, each dumping its window's activity
+    windows, powers = {}, {}
+    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
+    sources = " ".join(str(path) for path in models + [results / "6_final.v", SCRIPTS / "activity.v"])
+    activity = work / "activity"
+    for case, test in CASES.items():
+        progress(f"gate-level run of {test} on 6_final.v")
+        out = activity / case
+        out.mkdir(parents=True, exist_ok=True)
+        vcd = out / "activity.vcd"
+        env = {"TROUGHTRACK_FIT": str(FIT), "TROUGHTRACK_OUT": str(out), "TROUGHTRACK_CORNER": "tt",
+               "RANDOM_SEED": str(SEED), "COCOTB_RESULTS_FILE": str(out / "results.xml"), "TESTCASE": test}
+        run("sim", ["make", "-s", "-C", str(ROOT / "tests/loop"), "MODULE=test_power",
+                    "TOPLEVEL=logic_activity", f"VERILOG_SOURCES={sources}", f"BUILD={activity}",
+                    f"SIM_BUILD={activity / 'sim_build'}", f"COMPILE_ARGS=-DFUNCTIONAL -DUNIT_DELAY={UNIT_DELAY}",
+                    f"PLUSARGS=+vcd={vcd}"], out, env=env)
+        try:
+            flowreport.cocotb_case(out / "results.xml", test)
+            windows[case] = json.loads((out / f"{test}.json").read_text())
+        except (flowreport.ReportError, OSError, json.JSONDecodeError) as error:
+            fail(f"the gate-level run of {test} failed: {error}")
+        if not vcd.is_file():
+            fail(f"{test} left no {vcd}")
+
+        # Power at tt from that window's activity
+        progress(f"power at typical ({TYPICAL}) from the {case} window")
+        folder = work / f"power_{case}"
+        env = {"FLOW_LIB": str(LIBERTY / f"sky130_fd_sc_hd__{TYPICAL}.lib"),
+               "FLOW_NETLIST": str(results / "6_final.v"), "FLOW_SPEF": str(results / "6_final.spef"),
+               "FLOW_SDC": str(ROOT / "flow/constraint.sdc"), "FLOW_OUT": str(folder),
+               "FLOW_VCD": str(vcd), "FLOW_SCOPE": ACTIVITY_SCOPE}
+        log = run("power", ["sta", "-no_splash", "-exit", str(SCRIPTS / "power.tcl")], folder, env=env)
+        try:
+            flowreport.activity_annotation(log)
+            powers[case] = flowreport.total_power_mw(folder / "power.rpt")
+        except flowreport.ReportError as error:
+            fail(str(error))
 
     # Antenna rule, area, instances and a powered netlist
     progress("antenna check and figures on 6_final.odb")
@@ -129,7 +179,7 @@ def main():
         if len(masters) != figures["instances"]:
             raise flowreport.ReportError("the instance list and the instance count differ")
         cells = flowreport.logic_cells(masters)
-        power = flowreport.total_power_mw(work / "sta_typical/power.rpt")
+        vectorless = flowreport.total_power_mw(work / "sta_typical/power.rpt")
         seconds = flowreport.flow_seconds(orfs / "flow_seconds")
     except (flowreport.ReportError, OSError) as error:
         fail(str(error))
@@ -141,7 +191,11 @@ def main():
     print(f"antenna_violations = {antenna}")
     print(f"core_area_um2 = {figures['core_area_um2']:.0f}")
     print(f"cells = {cells}")
-    print(f"power_mw = {power:.3f}")
+    print(f"power_mw = {max(powers.values()):.3f}")
+    for case in CASES:
+        print(f"power_{case}_mw = {powers[case]:.3f}")
+    print(f"power_window_us = {min(window['window_us'] for window in windows.values()):.2f}")
+    print(f"power_vectorless_mw = {vectorless:.3f}")
     print(f"flow_seconds = {seconds:.0f}")
 
 

@@ -107,6 +107,52 @@ class Power(Files):
             fr.total_power_mw(self.write("power.rpt", text))
 
 
+class CocotbCase(Files):
+    def results(self, body):
+        return self.write("results.xml", '<testsuites name="results"><testsuite name="all" package="all">'
+                                         f'{body}</testsuite></testsuites>')
+
+    def test_passed(self):
+        fr.cocotb_case(self.results('<testcase name="activity_adaptive" classname="test_power" time="3.1"/>'
+                                    '<testcase name="activity_fallback" classname="test_power"/>'),
+                       "activity_adaptive")
+
+    def test_failed_or_missing_fails(self):
+        failed = self.results('<testcase name="activity_adaptive" classname="test_power">'
+                              '<failure message="activity_adaptive: lock lost in the window"/></testcase>')
+        with self.assertRaises(fr.ReportError) as caught:
+            fr.cocotb_case(failed, "activity_adaptive")
+        self.assertIn("lock lost", str(caught.exception))
+        with self.assertRaises(fr.ReportError):
+            fr.cocotb_case(self.results('<testcase name="activity_adaptive"><skipped/></testcase>'),
+                           "activity_adaptive")
+        with self.assertRaises(fr.ReportError):
+            fr.cocotb_case(self.results('<testcase name="activity_fallback"/>'), "activity_adaptive")
+        with self.assertRaises(fr.ReportError):
+            fr.cocotb_case(Path(self.folder.name) / "absent.xml", "activity_adaptive")
+        with self.assertRaises(fr.ReportError):
+            fr.cocotb_case(self.write("cut.xml", "<testsuites><testsuite>"), "activity_adaptive")
+
+
+class Annotation(Files):
+    def session(self, vcd, outputs, bare):
+        return self.write("power.log", f"Annotated {vcd} pin activities.\nvcd_pins {vcd}\n"
+                                       f"cell_outputs {outputs}\noutputs_without_vcd {bare}\n")
+
+    def test_complete(self):
+        values = fr.activity_annotation(self.session(9869, 3045, 0))
+        self.assertEqual(values["vcd_pins"], 9869)
+        self.assertEqual(values["cell_outputs"], 3045)
+
+    def test_incomplete_fails(self):
+        with self.assertRaises(fr.ReportError):
+            fr.activity_annotation(self.session(0, 3045, 3045))
+        with self.assertRaises(fr.ReportError):
+            fr.activity_annotation(self.session(9000, 3045, 12))
+        with self.assertRaises(fr.ReportError):
+            fr.activity_annotation(self.write("stopped.log", "vcd_pins 9869\ncell_outputs 3045\n"))
+
+
 class Antenna(Files):
     def test_counts(self):
         clean = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
