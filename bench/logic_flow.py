@@ -86,6 +86,16 @@ def main():
         if not (results / name).is_file():
             fail(f"the flow left no {results / name}")
 
+    # Antenna rule, area, instances and a powered netlist
+    progress("antenna check and figures on 6_final.odb")
+    physical = work / "physical"
+    log = run("openroad", ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
+                           str(SCRIPTS / "physical.tcl")], physical,
+              env={"FLOW_ODB": str(results / "6_final.odb"), "FLOW_OUT": str(physical)})
+    netlist = physical / "routed.v"
+    if not netlist.is_file():
+        fail(f"OpenROAD wrote no {netlist}")
+
     # Time each corner alone on the routed netlist and its parasitics
     timing = {}
     for corner, view in list(CORNERS.items()) + [("typical", TYPICAL)]:
@@ -93,7 +103,7 @@ def main():
         folder = work / f"sta_{corner}"
         folder.mkdir(parents=True, exist_ok=True)
         env = {"FLOW_LIB": str(LIBERTY / f"sky130_fd_sc_hd__{view}.lib"),
-               "FLOW_NETLIST": str(results / "6_final.v"), "FLOW_SPEF": str(results / "6_final.spef"),
+               "FLOW_NETLIST": str(netlist), "FLOW_SPEF": str(results / "6_final.spef"),
                "FLOW_SDC": str(ROOT / "flow/constraint.sdc"), "FLOW_OUT": str(folder)}
         if corner == "typical":
             env["FLOW_POWER"] = "1"
@@ -103,10 +113,10 @@ def main():
     # Locked cases on the routed netlist, each dumping its window's activity
     windows, powers = {}, {}
     models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
-    sources = " ".join(str(path) for path in models + [results / "6_final.v", SCRIPTS / "activity.v"])
+    sources = " ".join(str(path) for path in models + [netlist, SCRIPTS / "activity.v"])
     activity = work / "activity"
     for case, test in CASES.items():
-        progress(f"gate-level run of {test} on 6_final.v")
+        progress(f"gate-level run of {test} on {netlist.name}")
         out = activity / case
         out.mkdir(parents=True, exist_ok=True)
         vcd = out / "activity.vcd"
@@ -128,7 +138,7 @@ def main():
         progress(f"power at typical ({TYPICAL}) from the {case} window")
         folder = work / f"power_{case}"
         env = {"FLOW_LIB": str(LIBERTY / f"sky130_fd_sc_hd__{TYPICAL}.lib"),
-               "FLOW_NETLIST": str(results / "6_final.v"), "FLOW_SPEF": str(results / "6_final.spef"),
+               "FLOW_NETLIST": str(netlist), "FLOW_SPEF": str(results / "6_final.spef"),
                "FLOW_SDC": str(ROOT / "flow/constraint.sdc"), "FLOW_OUT": str(folder),
                "FLOW_VCD": str(vcd), "FLOW_SCOPE": ACTIVITY_SCOPE}
         log = run("power", ["sta", "-no_splash", "-exit", str(SCRIPTS / "power.tcl")], folder, env=env)
@@ -137,13 +147,6 @@ def main():
             powers[case] = flowreport.total_power_mw(folder / "power.rpt")
         except flowreport.ReportError as error:
             fail(str(error))
-
-    # Antenna rule, area, instances and a powered netlist
-    progress("antenna check and figures on 6_final.odb")
-    physical = work / "physical"
-    log = run("openroad", ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
-                           str(SCRIPTS / "physical.tcl")], physical,
-              env={"FLOW_ODB": str(results / "6_final.odb"), "FLOW_OUT": str(physical)})
 
     # DRC with the pins drawn as metal
     progress("DRC with the kit's KLayout deck")

@@ -25,3 +25,11 @@ export SETUP_SLACK_MARGIN = 0.2
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+
+# Clock tree
+# clkbuf_8 on clusters of up to 30 flops, with no dummy loads. The stock tree
+# of clkbuf_16 on clusters of about ten, balanced by dummy loads, held 79
+# cells and drew 0.63 of the logic's 1.42 mW at tt (doc/attempts/logic_cells.md).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -buf_list sky130_fd_sc_hd__clkbuf_8 \
+                  -sink_clustering_size 30 -sink_clustering_max_diameter 100

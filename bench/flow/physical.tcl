@@ -20,4 +20,17 @@ puts "instances [llength [$block getInsts]]"
 
 # Netlist with supplies and physical cells, for LVS
 write_verilog -include_pwr_gnd $out/powered.v
+
+# Netlist for timing, power and simulation: every cell but fill, taps and decaps.
+# The flow's 6_final.v also leaves out the antenna diodes, whose pins the
+# extraction keeps on their nets, so those nets would be read only in part.
+set bare_masters {}
+foreach lib [[ord::get_db] getLibs] {
+  foreach master [$lib getMasters] {
+    if { [regexp {__(fill|tapvpwrvgnd|decap|lpflow_decapkapwr)_\d+$} [$master getName]] } {
+      lappend bare_masters [$master getName]
+    }
+  }
+}
+write_verilog -remove_cells $bare_masters $out/routed.v
 exit
