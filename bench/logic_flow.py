@@ -89,9 +89,9 @@ def main():
     # Antenna rule, area, instances and a powered netlist
     progress("antenna check and figures on 6_final.odb")
     physical = work / "physical"
-    log = run("openroad", ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
-                           str(SCRIPTS / "physical.tcl")], physical,
-              env={"FLOW_ODB": str(results / "6_final.odb"), "FLOW_OUT": str(physical)})
+    layout_log = run("openroad", ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit",
+                                  str(SCRIPTS / "physical.tcl")], physical,
+                     env={"FLOW_ODB": str(results / "6_final.odb"), "FLOW_OUT": str(physical)})
     netlist = physical / "routed.v"
     if not netlist.is_file():
         fail(f"OpenROAD wrote no {netlist}")
@@ -176,8 +176,8 @@ def main():
         lvs_errors = flowreport.lvs_errors(lvs / "lvs.json")
         if (lvs_errors == 0) != flowreport.lvs_matched(netgen):
             raise flowreport.ReportError("Netgen's verdict and its mismatch count disagree")
-        antenna = flowreport.antenna_violations(log)
-        figures = flowreport.physical(log)
+        antenna = flowreport.antenna_violations(layout_log)
+        figures = flowreport.physical(layout_log)
         masters = (physical / "masters.txt").read_text().split()
         if len(masters) != figures["instances"]:
             raise flowreport.ReportError("the instance list and the instance count differ")
