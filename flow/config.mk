@@ -28,7 +28,7 @@ export PLACE_DENSITY    = 0.60
 
 # Clock tree
 # clkbuf_8 on clusters of up to 30 flops, with no dummy loads. The stock tree
-# of clkbuf_16 on clusters of about ten, balanced by dummy loads, held 79
+# of clkbuf_16 on clusters of about ten, balanced by dummy loads, held 78
 # cells and drew 0.63 of the logic's 1.42 mW at tt (doc/attempts/logic_cells.md).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                   -buf_list sky130_fd_sc_hd__clkbuf_8 \

@@ -259,7 +259,7 @@ make tdc-boundary                     # the TDC's edges 5 ps either side of ever
 make layout                           # draw quad, extract it in Magic, merge its fingers (build/layout/)
 make layout-review                    # the drawn quad's wiring and its figures against the schematic at tt
 make layout-plot                      # redraw doc/plots/quad_layout.png
-make flow                             # the logic through the stock OpenROAD flow into build/flow (about 11 min on one thread)
+make flow                             # the logic through the stock OpenROAD flow into build/flow (about 15 min on one thread)
 make sizing                           # regenerate the sizing tables
 make plots LABEL="..."                # redraw doc/plots/*.png from the last make test
 make datasheet LABEL="..."            # write the results table of doc/datasheet.md from the same run
@@ -282,7 +282,8 @@ make datasheet LABEL="..."            # write the results table of doc/datasheet
   Python 3.11 (packages pinned in `requirements.txt`, gdstk among them).
 - OpenROAD with OpenROAD-flow-scripts at `/opt/orfs/flow` (platform
   sky130hd) for `make flow` and the `logic_flow` bench. The flow takes about
-  11 minutes of one thread, and the bench with its checks about 12.
+  15 minutes of one thread, and the bench with its checks and its gate-level
+  runs about 16.
 
 ## What is not done
 

@@ -911,6 +911,23 @@ the last three from before e57a8ad or e41bd35.
   the new nominal the code ran straight into the zone and the count was 15.
 - Fix: the test counts up to the hold's edge and asks for exactly 16 cycles.
 
+### Without port buffers the code outputs missed setup after routing
+- Symptom: the stock flow with `DONT_BUFFER_PORTS=1` on commit 0d0ffd0 missed
+  setup by 0.74 ns at the slow corner on `band_d` and `fine_d` (hand run of the
+  flow, timed with `bench/flow/sta.tcl`).
+- Cause: without a port buffer the small cells that end the half-cycle path
+  drive the 22 fF of each code output themselves.
+- Fix: the port buffers stay (doc/attempts/logic_cells_1.md).
+
+### logic_flow found two loaded nets without parasitics after a clock-tree change
+- Symptom: `logic_flow` stopped with "2 loaded nets have no parasitics" when
+  the clock tree of commit 6ab685e was first run on the bench of commit 0d0ffd0.
+- Cause: that layout holds one antenna diode. The flow's `6_final.v` leaves
+  diodes out, but `6_final.spef` keeps the diode's pin on its net, so OpenSTA
+  read the net only in part.
+- Fix: the bench writes its own netlist from `6_final.odb` with every cell but
+  fill, taps and decaps, and times, simulates and powers that one.
+
 ## Closed loop (bench/loop.py, bench/behav.py, spice/behav/, spice/troughtrack.spice)
 
 One note a failure: symptom, cause, fix. The first ten notes are from before

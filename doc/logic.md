@@ -103,6 +103,7 @@ sky130_fd_sc_hd.
 | Placement density | 0.60 |
 | Timing corners | ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), both repaired in one run |
 | Repair margins | 0.2 ns setup, 0.1 ns hold |
+| Clock tree | clkbuf_8 only, clusters of up to 30 sinks within 100 µm, no dummy loads |
 | Fill | fill_1 to fill_8, no decap cells |
 
 The kit has no Liberty view at 1.71 V and 125 C or at 1.89 V and -40 C. The
@@ -146,36 +147,76 @@ thread in its run folder, then checks the result:
 
 | Figure | How it is made |
 |---|---|
-| `setup_slack_ns`, `hold_slack_ns` | OpenSTA on `6_final.v` with OpenRCX's `6_final.spef`, one Liberty corner a session, propagated clocks; the worse of slow and fast |
+| `setup_slack_ns`, `hold_slack_ns` | OpenSTA on the routed netlist with OpenRCX's `6_final.spef`, one Liberty corner a session, propagated clocks; the worse of slow and fast |
 | `drc_errors` | markers of the kit's KLayout deck `sky130A_mr.drc` (FEOL, BEOL, off-grid) on a copy of `6_final.gds` whose pin shapes (datatype 16) are copied to drawn metal (datatype 20) |
 | `lvs_errors` | Magic's extraction of `6_final.gds` against a powered netlist written from `6_final.odb` in Netgen, with the cells' SPICE from the kit |
 | `antenna_violations` | pins in violation from `check_antennas` on `6_final.odb` |
-| `core_area_um2`, `cells` | core box, and instances other than fill and taps |
-| `power_mw` | OpenSTA's `report_power` at tt_025C_1v80 on the routed netlist, default activity (inputs at 0.1 of the clock, propagated) |
+| `core_area_um2`, `cells` | core box, and instances other than fill, taps and decaps |
+| `power_adaptive_mw`, `power_fallback_mw` | OpenSTA's `report_power` at tt_025C_1v80 on the routed netlist and its extraction, with the activity of that case's window |
+| `power_mw` | the higher of the two |
+| `power_window_us` | length of the window |
+| `power_vectorless_mw` | the same report with OpenSTA's default activity (inputs at 0.1 of the clock, propagated), for comparison |
 | `flow_seconds` | the flow's wall time on one thread |
 
-The readers in `bench/flowreport.py` fail on a missing, empty or garbled
+The routed netlist is written from `6_final.odb` with every cell but fill,
+taps and decaps. The flow's own `6_final.v` leaves out the antenna diodes,
+whose pins the extraction keeps, so a net with a diode would be read only in
+part. The readers in `bench/flowreport.py` fail on a missing, empty or garbled
 report, so a stopped tool never gives a zero.
+
+### Power
+
+The power comes from the logic's own switching in two locked cases at
+N = 16, with the DCO at 640 MHz. The bench runs `tests/loop/test_power.py` on
+the routed netlist in Icarus with the kit's functional cell models
+(`primitives.v` and `sky130_fd_sc_hd.v` with `FUNCTIONAL`), around the model at
+the tt fit, as the closed-loop tests run the RTL. Gates switch at once and
+flops 50 ps after their clock (`UNIT_DELAY`), so every capture sees the value
+from before its edge.
+
+| Case | Mode | Window |
+|---|---|---|
+| `activity_adaptive` | adaptive, from reset release | 200 cycles (5 µs), 2 µs after the lock flag |
+| `activity_fallback` | fallback, guardband 0 | the same |
+
+Each case locks within 4 µs and then must hold the lock flag and `quad_en`
+high and lol low through its window, with the mean frequency within 0.25 % of
+640 MHz, so the run is also a functional check of the routed netlist. The
+top `logic_activity` (`bench/flow/activity.v`) starts the VCD dump at the
+window's first edge, and OpenSTA reads it with `read_vcd`, counting activity
+from the first time stamp. Every cell output must take its activity from the
+VCD, and the bench fails if one does not. The two runs and their power
+reports take about 15 s.
 
 ### Results
 
 From `signoff sim signoff/troughtrack.toml logic_flow --corner tt` on commit
-df07a46 (709 s of one thread, 657 s of it the flow):
+bc9207b (970 s of one thread, 904 s of it the flow). Detailed routing took
+679 s of it, against 442 s with the stock clock tree (`make flow` on commit
+0d0ffd0).
 
 | Figure | Value |
 |---|---|
-| Setup slack (slow) | 0.779 ns |
-| Hold slack (fast) | 0.140 ns |
+| Setup slack (slow) | 0.719 ns |
+| Hold slack (fast) | 0.135 ns |
 | DRC markers | 0 |
 | LVS mismatches | 0 |
 | Antenna violations | 0 |
 | Core area | 60,470 µm² |
-| Cells (without fill and taps) | 2766 |
-| Power at tt, default activity | 4.81 mW |
+| Cells (without fill, taps and decaps) | 2718 |
+| Power at tt, adaptive window | 1.036 mW |
+| Power at tt, fallback window | 0.939 mW |
+| Power at tt, default activity | 4.43 mW |
+
+Both locked cases pass on the routed netlist, with the same lock time
+(2.94 µs) and window error as on the RTL. In the adaptive window the flops
+draw 0.62 mW, 0.60 mW of it internal power with little switching at their
+outputs, the clock tree 0.25 mW and the combinational logic 0.16 mW. OpenSTA's default activity
+overstates the total fourfold.
 
 The worst setup path is the second half cycle, from the falling-edge capture
 `phi_cap` through the two subtractions to `error_o`. The code outputs keep
-1.29 ns at the slow corner. Before the flow, `logic_tests` still runs
+1.37 ns at the slow corner. Before the flow, `logic_tests` still runs
 `bench/logic_sta.sh` (Yosys and OpenSTA at ss_100C_1v60, unplaced, 5 fF a
 net), which prints its own slacks as figures, not rows.
 
@@ -190,8 +231,13 @@ net), which prints its own slacks as figures, not rows.
   model case `droop_then_guard_release` cannot end at 640 MHz. It stays in as
   a listed miss (`tests/loop/misses.txt`), and the logic holds its outputs and
   bounds its retries there.
-- The routed logic holds 2766 cells against the 2500 planned. The flow's
-  synthesis gives 2578, and port, hold and repair buffers and the clock tree
-  add the rest. Its power at tt with OpenSTA's default activity is 4.8 mW
-  against about 0.4 mW planned. No switching activity from the logic's own
-  tests has been read in yet.
+- The routed logic holds 2718 cells against the 2500 planned. Synthesis
+  leaves 2475 once placement has removed its buffers, and the placement
+  buffers (112) and output port buffers (33) that the half-cycle path needs
+  at the slow corner take it over. Four flow settings were tried
+  (doc/attempts/logic_cells.md). A count under 2500 needs about 220 fewer
+  cells out of synthesis, or a faster half-cycle path, from the RTL.
+- The logic draws 1.04 mW at tt locked in adaptive mode against about 0.4 mW
+  planned. The flops take 0.62 mW of it, nearly all internal power drawn on
+  each clock edge, so the budget needs fewer flops clocked every cycle, not a
+  leaner tree.
