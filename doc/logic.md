@@ -209,9 +209,10 @@ bc9207b (970 s of one thread, 904 s of it the flow). Detailed routing took
 | Power at tt, default activity | 4.43 mW |
 
 Both locked cases pass on the routed netlist, with the same lock time
-(2.94 µs) and window error as on the RTL. In the adaptive window the flops
-draw 0.62 mW, 0.60 mW of it internal power with little switching at their
-outputs, the clock tree 0.25 mW and the combinational logic 0.16 mW. OpenSTA's default activity
+(2.94 µs) and window error as on the RTL (the same cases run by hand on
+`rtl/`). In the adaptive window the flops draw 0.62 mW, 0.60 mW of it
+internal power with little switching at their outputs, the clock tree
+0.25 mW and the combinational logic 0.16 mW. OpenSTA's default activity
 overstates the total fourfold.
 
 The worst setup path is the second half cycle, from the falling-edge capture
