@@ -289,8 +289,8 @@ reading of the changed plan for the band hop and the lasting-move release
 mismatch samples (F31, F32), and readings of the documents, the bandwidth
 rows and the IP as an integrator would take it (F33 to F37). The findings
 that stand open here are not answered yet: the supply-move work (F19, F20,
-F26 to F30), the flow (F24), the drawn DCO (F25), and the margins and
-evidence of F31, F32 and F34 to F37.
+F26 to F30), the drawn DCO (F25), and the margins and evidence of F31, F32
+and F34 to F36.
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +329,8 @@ evidence of F31, F32 and F34 to F37.
    * - F24
      - The logic's setup slack before placement is +1.07 ns at ss_100C_1v60 on the half-cycle path.
      - medium
-     - Open: the ``logic_flow`` bench.
-     - Open: ``flow_setup`` at the slow and fast corners.
+     - The ``logic_flow`` bench takes ``rtl/`` through the stock OpenROAD flow for sky130hd (``flow/``: ``CORNERS = slow fast`` with the ss_100C_1v60 and ff_n40C_1v95 Liberty, 0.1 ns of hold margin, 5 % derate in the SDC, whose ``tdc_q`` input delay is the ``tdc_sweep`` settling figure and whose code outputs carry ``codereg``'s measured setup and hold), then times the routed netlist with its parasitics one corner at a time, checks DRC in the kit's KLayout deck, LVS as Magic's extraction against the netlist in Netgen, and antennas. The half-cycle path from the falling-edge capture stays the worst path; no RTL change was needed.
+     - ``logic_flow`` (rows ``flow_setup``, ``flow_hold``, ``flow_drc``, ``flow_lvs``, ``flow_antenna``): on commit bc9207b (``signoff sim ... logic_flow``) +0.719 ns setup at the slow corner and +0.135 ns hold at the fast corner, 0 DRC markers, LVS matched, 0 antenna violations; the README gives the CI run's figures. The cell count (2718 against 2500) and the power from gate-level activity (1.04 mW against about 0.4 mW) stay on ``signoff/pending`` (``logic-budget``, four attempts in ``doc/attempts/``).
    * - F25
      - The DCO's top band reaches 673 MHz at ss_hot on estimated wire loads, 5 % over 640 MHz, and a drawn ring runs slower.
      - medium
