@@ -320,7 +320,7 @@ and F34 to F36.
      - No circuit fault moved a row of the model: the fault tried made the model refuse its fit, and the model rows' bench was too long to rerun at three corners.
      - high
      - The model builds each fine code from its set bits' measured worths, compressed at the measured carry codes 2^k - 1, so a faulty DCO is modelled (``model/dco.py``, ``fine_offsets``). The own row ``bw_manual_exit`` takes the 1 MHz gear's bandwidth after leaving manual mode at the 640 MHz code, on the model of that band measured by the short ``fine_loop`` bench (under 2 minutes a corner).
-     - The fault ``dco_bit9_three_units`` (bit 9 with three fine units) must fail ``bw_manual_exit`` in CI. ``dco_bit8_on_bit7`` (bit 8's units on bit 7's enable) leaves 640 MHz unreachable at ff_cold, where ``bw_manual_exit`` has no figure, so it is aimed at the model row ``bw_adaptive`` through ``blocks``: on a patched copy of 9acb235 it read 542.9, 49.0 and 128.6 kHz (tt, ss_hot, ff_cold) against 70-130 kHz, and must fail it in CI.
+     - The fault ``dco_bit9_three_units`` (bit 9 with three fine units) must fail ``bw_manual_exit`` in CI. ``dco_bit8_on_bit7`` (bit 8's units on bit 7's enable) leaves 640 MHz unreachable at ff_cold, where ``bw_manual_exit`` has no figure, and is listed on ``signoff/pending``. Aimed at the model row ``bw_adaptive`` through ``blocks`` it was caught in the CI run of f688315, but a fault's corners run one after another and its three ``blocks`` runs took 26 minutes at the end of CI, so it stays aimed at ``fine_loop``.
    * - F23
      - ``model_agreement`` compares the model with behavioural blocks fitted from the same measurement (0.05 % at tt), which cannot show the model's error against transistors.
      - medium

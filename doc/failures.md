@@ -1236,13 +1236,14 @@ before e62f818, all on the divider's schematic.
 - Fix: a second slip of the fine bank, bit 9 with three units in place of
   four (dco_bit9_three_units), steps back at the major carry without leaving
   a frequency unreachable, and is caught at tt and ss_hot (3514 and 654 kHz
-  in the CI run of 21c0c34). The bit-8 slip is aimed at `bw_adaptive` in the
-  `blocks` bench instead. There its slow codes first stopped the DCO sweeps
-  ("band 0 fine 256 gave 3 whole cycles in its window, 4 expected" at
-  ff_cold), since each window is planned from the code's estimate. The sweeps
-  now measure such a code over the cycles it has (at least half the planned
-  ones), and on a patched copy of 9acb235 the model row read 542.9, 49.0 and
-  128.6 kHz at tt, ss_hot and ff_cold.
+  in the CI run of 21c0c34). Aimed at `bw_adaptive` in the `blocks` bench,
+  the bit-8 slip first stopped the DCO sweeps ("band 0 fine 256 gave 3 whole
+  cycles in its window, 4 expected" at ff_cold), since each window is planned
+  from the code's estimate. The sweeps now measure such a code over the
+  cycles it has (at least half the planned ones), and the slip was caught in
+  the CI run of f688315. Signoff reruns a fault's corners one after another,
+  though, and the three `blocks` runs took 26 minutes at the end of CI, so
+  the slip is aimed at `fine_loop` again and listed in `signoff/pending`.
 
 ## Model and closed-loop tests (model/, tests/loop/)
 
