@@ -286,5 +286,12 @@ make datasheet LABEL="..."            # write the results table of doc/datasheet
 ## What is not done
 
 Everything unmet or not yet built stands in `signoff/pending`, which CI
-prints. The largest open parts are the fine code's DNL and the logic's cell and
-power budget after place and route.
+prints. The fine code's DNL misses its row after three recorded attempts
+(`doc/attempts/`). The routed logic holds 2718 cells and draws 1.04 mW,
+against a plan of 2500 cells and about 0.4 mW. The planted slip of fine bit 8
+is not caught by the short bench it is aimed at. The model's bandwidth rows
+move by 12 to 18 % between DCO fits that differ by less than their
+resolution (`doc/convergence.md`). A lasting supply move of 90 mV inside the
+supply range still makes the logic search its band with the outputs held,
+which is why the stretch row `droop_recovery` is missed and one closed-loop
+case is a listed miss.
