@@ -292,6 +292,7 @@ against a plan of 2500 cells and about 0.4 mW. The planted slip of fine bit 8
 is not caught by the short bench it is aimed at. The model's bandwidth rows
 move by 12 to 18 % between DCO fits that differ by less than their
 resolution (`doc/convergence.md`). A lasting supply move of 90 mV inside the
-supply range still makes the logic search its band with the outputs held,
-which is why the stretch row `droop_recovery` is missed and one closed-loop
-case is a listed miss.
+supply range can still make the logic search its band with the outputs held,
+or leave the clock some percent slow for tens of microseconds in adaptive
+mode, which is why the stretch row `droop_recovery` is missed and one
+closed-loop case is a listed miss.
