@@ -1,10 +1,5 @@
 # Power of the routed logic from a simulated window's activity
-read_liberty $env(FLOW_LIB)
-read_verilog $env(FLOW_NETLIST)
-link_design troughtrack_logic
-read_sdc $env(FLOW_SDC)
-set_propagated_clock [all_clocks]
-read_spef $env(FLOW_SPEF)
+source [file join [file dirname [info script]] load.tcl]
 read_vcd -scope $env(FLOW_SCOPE) $env(FLOW_VCD)
 
 # Annotation: every cell output must take its activity from the VCD, not from propagation
