@@ -182,7 +182,16 @@ fault's corners one after another, and those three `blocks` runs took 26
 minutes at the end of the run, so the bit-8 slip is aimed at `fine_loop`
 again, where at ff_cold it leaves 640 MHz unreachable and is no catch; it
 stands on `signoff/pending`. In `signoff/quad.toml` the Johnson pair's
-cross-connect drawn without its via at flop 2 was caught by LVS.
+cross-connect drawn without its via at flop 2 was caught by LVS. The run took
+3160 s on 8 cores, 1680 s of it the faults.
+
+The CI run of commit 7c0b669 (2026-12-22), with the bit-8 slip aimed at
+`fine_loop` again, gave the same values.csv to the last digit, five of six
+faults caught and the same verdicts, in 1902 s on 8 cores. There the benches
+took 6954 s of one thread, the longest `logic_flow` (1091 s), and the faults
+810 s, and `bench/times.py` estimated the same CI on 2 cores at 3951 s (66
+min): the benches' CPU over 2, the faults' over 2, and the other phases at
+their wall time.
 
 ## Layout
 
@@ -239,7 +248,7 @@ from `requirements.txt` first):
 
 ```
 make          # the loop bench at tt: transistors and RTL, prints its figures (about 6 min)
-make test     # what CI runs: unit tests, signoff run, the pending list (about 15 min on 8 cores)
+make test     # what CI runs: unit tests, signoff run, the pending list (about 32 min on 8 cores)
 ```
 
 and, while designing:
